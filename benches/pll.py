@@ -259,7 +259,7 @@ def supplies(vdd, standins=()):
     return (
         f".include {ROOT / 'benches' / 'sampler_load.sp'}\n"
         + (f".include {STANDIN_FILE}\n" if standins else "")
-        + ".options method=trap\n"
+        + ".options method=trap klu\n"
         f"vsupply vdd 0 {vdd}\n"
         f"vlane vlane 0 {vdd}\n")
 
@@ -297,7 +297,7 @@ def loop_deck(vdd, band, code, vlock, ref_delay, enable_time, standins=()):
         + f".ic v(vctrl)={vlock:.4f} v(pumpout)={vlock:.4f} v(xfilter.{FILTER_C1_NODE})={vlock:.4f}\n")
 
 
-FILTER_C1_NODE = "c1top"
+FILTER_C1_NODE = "zero"
 STANDIN_VCENTRE = 0.85
 STANDIN_KVCO = 400e6
 LOOP_VECTORS = ["v(refclk)", "v(divclk)", "v(lockwin)", "v(ph0)", "v(vctrl)", "i(vsupply)"]
@@ -423,7 +423,7 @@ def main():
     # timed start: divider edges with the PFD held off
     started = child_seconds()
     preview = sim.run("loop_start", loop_deck(vdd, band, code, vlock, 1.0, 1.0, standins),
-                      f"tran {MAX_STEP:.0e} 70n 0 {MAX_STEP:.0e}", ["v(divclk)"], folder=folder)
+                      f"tran {MAX_STEP:.3g} 70n 0 {MAX_STEP:.3g}", ["v(divclk)"], folder=folder)
     preview_seconds = child_seconds() - started
     div_edges = waves.crossings(preview["scale"], preview["v(divclk)"], vdd / 2)
     div_edges = div_edges[div_edges > 30e-9]
@@ -436,7 +436,7 @@ def main():
     started = child_seconds()
     values = sim.run("loop", loop_deck(vdd, band, code, vlock, first_ref - REFBUF_DELAY - 0.5e-9,
                                        first_ref - 5e-9, standins),
-                     f"tran {MAX_STEP:.0e} {RUN_TIME:.2e} 0 {MAX_STEP:.0e}", LOOP_VECTORS,
+                     f"tran {MAX_STEP:.3g} {RUN_TIME:.2e} 0 {MAX_STEP:.3g}", LOOP_VECTORS,
                      folder=folder)
     print(f"loop_cpu_minutes = {(child_seconds() - started) / 60:.1f}")
 

@@ -97,8 +97,8 @@ rin refin vss 1e9
 .ends refbuf_standin
 
 .subckt loopfilter_standin vdd vss in vctrl vcal_lo vcal_mid vcal_hi preset sel1 sel0
-c1 c1top vss 28p
-r1 in c1top 22k
+c1 zero vss 28p
+r1 in zero 22k
 c2 in vss 0.5p
 r3 in vctrl 8k
 c3 vctrl vss 0.2p

@@ -1,0 +1,58 @@
+# ==============================================================================
+# Makefile                    Builds, benches and sign-off of ludlaneclock
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/ludlaneclock.toml
+CORNER  ?= tt
+SIMDIR   = build/signoff/ludlaneclock.sim.$(1)/spec/$(1)/$(CORNER)
+
+.PHONY: all deps build test loop ring divider bias pfd pump plots signoff clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+deps: build/.deps
+
+build/.deps: requirements.txt
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	mkdir -p build && touch $@
+
+build: deps
+
+# ------------------------------------------------------------------------------
+# Tests of the project's own measurements
+# ------------------------------------------------------------------------------
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Benches at one corner (CORNER=tt, ss_hot or ff_cold)
+# ------------------------------------------------------------------------------
+
+ring divider bias pfd pump: deps
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+loop: deps
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) doc/plots/lock.py $(call SIMDIR,loop)/lock.csv doc/plots/lock.png $(CORNER)
+
+plots: deps
+	$(PYTHON) doc/plots/tuning.py $(call SIMDIR,ring)/tuning.csv doc/plots/tuning.png
+
+# ------------------------------------------------------------------------------
+# Sign-off, every configuration
+# ------------------------------------------------------------------------------
+
+signoff: build
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

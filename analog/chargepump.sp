@@ -1,0 +1,148 @@
+* ==============================================================================
+* chargepump.sp               Current-steering charge pump, 6-bit code
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Charge pump
+* ------------------------------------------------------------------------------
+
+.subckt chargepump vdd vss up upb dn dnb ibias code5 code4 code3 code2 code1 code0 out
+
+* bias diodes
+XPdiode    ibias   ibias   vdd     vdd  sky130_fd_pr__pfet_01v8 w=20    l=4    nf=20  ad=5.8    as=5.8    pd=51.6   ps=51.6     $ 20 fingers, 10 uA
+XPnref     nref    ibias   vdd     vdd  sky130_fd_pr__pfet_01v8 w=6     l=4    nf=6   ad=1.74   as=1.74   pd=15.48  ps=15.48    $ six source fingers, 3 uA
+XNnref     nref    nref    vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=4    nf=2   ad=0.58   as=0.58   pd=5.16   ps=5.16     $ two sink fingers, 3 uA
+
+* code inverters
+XPinv5     codeb5  code5   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNinv5     codeb5  code5   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPinv4     codeb4  code4   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNinv4     codeb4  code4   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPinv3     codeb3  code3   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNinv3     codeb3  code3   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPinv2     codeb2  code2   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNinv2     codeb2  code2   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPinv1     codeb1  code1   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNinv1     codeb1  code1   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPinv0     codeb0  code0   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNinv0     codeb0  code0   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* gate switches
+* The code switches the mirror gates, not the drains, so no series switch
+* takes headroom at the ends of the window. Each gate line passes through a
+* transmission gate because at ss and -40 C the pfet diode sits 1.3 V below
+* vdd, where a lone pfet pass device is off.
+XPpass5    pgate5  codeb5  ibias   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNpassp5   pgate5  code5   ibias   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPoff5     pgate5  code5   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNpass5    ngate5  code5   nref    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPpassn5   ngate5  codeb5  nref    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNoff5     ngate5  codeb5  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPpass4    pgate4  codeb4  ibias   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNpassp4   pgate4  code4   ibias   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPoff4     pgate4  code4   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNpass4    ngate4  code4   nref    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPpassn4   ngate4  codeb4  nref    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNoff4     ngate4  codeb4  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPpass3    pgate3  codeb3  ibias   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNpassp3   pgate3  code3   ibias   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPoff3     pgate3  code3   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNpass3    ngate3  code3   nref    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPpassn3   ngate3  codeb3  nref    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNoff3     ngate3  codeb3  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPpass2    pgate2  codeb2  ibias   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNpassp2   pgate2  code2   ibias   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPoff2     pgate2  code2   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNpass2    ngate2  code2   nref    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPpassn2   ngate2  codeb2  nref    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNoff2     ngate2  codeb2  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPpass1    pgate1  codeb1  ibias   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNpassp1   pgate1  code1   ibias   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPoff1     pgate1  code1   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNpass1    ngate1  code1   nref    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPpassn1   ngate1  codeb1  nref    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNoff1     ngate1  codeb1  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPpass0    pgate0  codeb0  ibias   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNpassp0   pgate0  code0   ibias   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPoff0     pgate0  code0   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNpass0    ngate0  code0   nref    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPpassn0   ngate0  codeb0  nref    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNoff0     ngate0  codeb0  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* ------------------------------------------------------------------------------
+* Current cells and steering
+* ------------------------------------------------------------------------------
+
+* binary-weighted cells
+* Every mirror finger is the same 1/4 device, so model bins and narrow-width
+* shifts cancel in the ratios. Each cell is one device of whole fingers (nf),
+* which simulates exactly as the fingers drawn apart.
+XPsrc5     srcp    pgate5  vdd     vdd  sky130_fd_pr__pfet_01v8 w=96    l=4    nf=96  ad=27.84  as=27.84  pd=247.7  ps=247.7    $ 32 units of three fingers, 48 uA
+XNsnk5     srcn    ngate5  vss     vss  sky130_fd_pr__nfet_01v8 w=32    l=4    nf=32  ad=9.28   as=9.28   pd=82.56  ps=82.56    $ 32 units of one finger
+XPsrc4     srcp    pgate4  vdd     vdd  sky130_fd_pr__pfet_01v8 w=48    l=4    nf=48  ad=13.92  as=13.92  pd=123.8  ps=123.8    $ 16 units of three fingers, 24 uA
+XNsnk4     srcn    ngate4  vss     vss  sky130_fd_pr__nfet_01v8 w=16    l=4    nf=16  ad=4.64   as=4.64   pd=41.28  ps=41.28    $ 16 units of one finger
+XPsrc3     srcp    pgate3  vdd     vdd  sky130_fd_pr__pfet_01v8 w=24    l=4    nf=24  ad=6.96   as=6.96   pd=61.92  ps=61.92    $ 8 units of three fingers, 12 uA
+XNsnk3     srcn    ngate3  vss     vss  sky130_fd_pr__nfet_01v8 w=8     l=4    nf=8   ad=2.32   as=2.32   pd=20.64  ps=20.64    $ 8 units of one finger
+XPsrc2     srcp    pgate2  vdd     vdd  sky130_fd_pr__pfet_01v8 w=12    l=4    nf=12  ad=3.48   as=3.48   pd=30.96  ps=30.96    $ 4 units of three fingers, 6 uA
+XNsnk2     srcn    ngate2  vss     vss  sky130_fd_pr__nfet_01v8 w=4     l=4    nf=4   ad=1.16   as=1.16   pd=10.32  ps=10.32    $ 4 units of one finger
+XPsrc1     srcp    pgate1  vdd     vdd  sky130_fd_pr__pfet_01v8 w=6     l=4    nf=6   ad=1.74   as=1.74   pd=15.48  ps=15.48    $ 2 units of three fingers, 3 uA
+XNsnk1     srcn    ngate1  vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=4    nf=2   ad=0.58   as=0.58   pd=5.16   ps=5.16     $ 2 units of one finger
+XPsrc0     srcp    pgate0  vdd     vdd  sky130_fd_pr__pfet_01v8 w=3     l=4    nf=3   ad=0.87   as=0.87   pd=7.74   ps=7.74     $ 1 unit of three fingers, 1.5 uA
+XNsnk0     srcn    ngate0  vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=4    nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58     $ 1 unit of one finger
+
+* steering switches
+XPup       out     upb     srcp    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ small drop at 94.5 uA
+XPupd      dummy   up      srcp    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+XNdn       out     dn      srcn    vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ small drop at 94.5 uA
+XNdnd      dummy   dnb     srcn    vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* ------------------------------------------------------------------------------
+* Replica buffer, dummy follows out
+* ------------------------------------------------------------------------------
+
+* Two complementary five-transistor halves drive dummy together, so it follows
+* out over 0.4 to 1.3 V at every corner. Each half can source or sink its tail.
+* The pfet loads are wide and short to keep their Vsg under 1 V. A long pfet
+* needs about 1.35 V here and drives the nfet input into triode at 1.3 V.
+
+* nfet input half, top of the window
+XNtail     tailn   nref    vss     vss  sky130_fd_pr__nfet_01v8 w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58   $ about 12 uA, eight sink fingers
+XNin       mirp    out     tailn   vss  sky130_fd_pr__nfet_01v8 w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58   $ low Vgs at 1.3 V in
+XNfb       dummy   dummy   tailn   vss  sky130_fd_pr__nfet_01v8 w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XPld       mirp    mirp    vdd     vdd  sky130_fd_pr__pfet_01v8 w=10    l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58   $ wide, Vsg under 1 V
+XPout      dummy   mirp    vdd     vdd  sky130_fd_pr__pfet_01v8 w=10    l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
+
+* pfet input half, bottom of the window
+XPtail     tailp   ibias   vdd     vdd  sky130_fd_pr__pfet_01v8 w=32    l=4    ad=9.28   as=9.28   pd=64.58  ps=64.58   $ about 16 uA, 32 source fingers
+XPin       mirn    out     tailp   vdd  sky130_fd_pr__pfet_01v8 w=16    l=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58   $ low Vsg at 0.4 V in
+XPfb       dummy   dummy   tailp   vdd  sky130_fd_pr__pfet_01v8 w=16    l=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58
+XNld       mirn    mirn    vss     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XNout      dummy   mirn    vss     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+
+Cw_ibias  ibias   vss  20f
+Cw_nref   nref    vss  10f
+Cw_srcp   srcp    vss  40f
+Cw_srcn   srcn    vss  40f
+Cw_dummy  dummy   vss  10f
+Cw_tailn  tailn   vss  2f
+Cw_tailp  tailp   vss  2f
+Cw_mirp   mirp    vss  2f
+Cw_mirn   mirn    vss  2f
+Cw_pgate5 pgate5  vss  10f
+Cw_ngate5 ngate5  vss  10f
+Cw_pgate4 pgate4  vss  6f
+Cw_ngate4 ngate4  vss  6f
+Cw_pgate3 pgate3  vss  4f
+Cw_ngate3 ngate3  vss  4f
+Cw_pgate2 pgate2  vss  3f
+Cw_ngate2 ngate2  vss  3f
+Cw_pgate1 pgate1  vss  2f
+Cw_ngate1 ngate1  vss  2f
+Cw_pgate0 pgate0  vss  2f
+Cw_ngate0 ngate0  vss  2f
+
+.ends chargepump
