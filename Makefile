@@ -42,7 +42,7 @@ loop: deps
 	$(PYTHON) doc/plots/lock.py $(call SIMDIR,loop)/lock.csv doc/plots/lock.png $(CORNER)
 
 plots: deps
-	$(PYTHON) doc/plots/tuning.py $(call SIMDIR,ring)/tuning.csv doc/plots/tuning.png
+	$(PYTHON) doc/plots/tuning.py $(call SIMDIR,ring)/tuning.csv --output doc/plots/tuning.png
 
 # ------------------------------------------------------------------------------
 # Sign-off, every configuration

@@ -1,0 +1,207 @@
+* ==============================================================================
+* vco.sp                      Four-stage differential ring with bands
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Ring stage
+* ------------------------------------------------------------------------------
+
+.subckt vco_stage ina inb outa outb vctrl vbp vbn vdd vss
+* starving devices, shared by both halves
+XMhead   head  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=22   l=0.3  ad=6.38  as=6.38  pd=44.58 ps=44.58  $ 6.6 um2 for matching, four replica diodes
+XMtune   tail  vctrl deg   vss  sky130_fd_pr__nfet_01v8     w=6.7  l=0.3  ad=1.943 as=1.943 pd=13.98 ps=13.98  $ 2 um2 for matching, keeps vctrl load low
+XRdeg    deg   vss   vss        sky130_fd_pr__res_high_po   w=0.69 l=2.7                                       $ 1.8 kOhm, spreads tuning over the window
+XMfloor  tail  vbn   vss   vss  sky130_fd_pr__nfet_01v8     w=18   l=0.5  ad=5.22  as=5.22  pd=36.58 ps=36.58  $ 180 uA floor, 18 bias diodes
+
+* inverters
+XMpa     outa  ina   head  vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58  $ twice the nfet for equal edges
+XMna     outa  ina   tail  vss  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ lvt, band 7 speed at ss_hot
+XMpb     outb  inb   head  vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58  $ as XMpa
+XMnb     outb  inb   tail  vss  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ as XMna
+
+* weak latch
+XMla     outa  outb  head  vdd  sky130_fd_pr__pfet_01v8     w=1.8  l=0.15 ad=0.522 as=0.522 pd=4.18  ps=4.18   $ a third of the inverters, ring still starts
+XMlna    outa  outb  tail  vss  sky130_fd_pr__nfet_01v8_lvt w=0.9  l=0.15 ad=0.261 as=0.261 pd=2.38  ps=2.38   $ a third of the inverters
+XMlb     outb  outa  head  vdd  sky130_fd_pr__pfet_01v8     w=1.8  l=0.15 ad=0.522 as=0.522 pd=4.18  ps=4.18   $ as XMla
+XMlnb    outb  outa  tail  vss  sky130_fd_pr__nfet_01v8_lvt w=0.9  l=0.15 ad=0.261 as=0.261 pd=2.38  ps=2.38   $ as XMlna
+
+* wire estimates
+Cw_head  head  vss   2f
+Cw_tail  tail  vss   2f
+.ends vco_stage
+
+* ------------------------------------------------------------------------------
+* Band capacitors of one ring node
+* ------------------------------------------------------------------------------
+
+.subckt vco_band node t1 t2 t3 t4 t5 t6 t7 vss
+* steps of 1.16 on a ring node of about 40 fF
+* (the kit model adds 0.15 um to w and l)
+XC1      node  s1    sky130_fd_pr__cap_mim_m3_1 w=1.64 l=1.64
+XC2      node  s2    sky130_fd_pr__cap_mim_m3_1 w=1.76 l=1.76
+XC3      node  s3    sky130_fd_pr__cap_mim_m3_1 w=1.90 l=1.90
+XC4      node  s4    sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2.03
+XC5      node  s5    sky130_fd_pr__cap_mim_m3_1 w=2.20 l=2.20
+XC6      node  s6    sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36
+XC7      node  s7    sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
+
+* switches to vss
+XMs1     s1    t1    vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ RC near 10 ps with XC7
+XMs2     s2    t2    vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+XMs3     s3    t3    vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+XMs4     s4    t4    vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+XMs5     s5    t5    vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+XMs6     s6    t6    vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+XMs7     s7    t7    vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+.ends vco_band
+
+* ------------------------------------------------------------------------------
+* Band decoder, binary to thermometer
+* ------------------------------------------------------------------------------
+
+.subckt vco_decoder band2 band1 band0 t1 t2 t3 t4 t5 t6 t7 vdd vss
+* static gates of minimum size, tk high switches capacitor k in
+
+* t1 = nand(b2, b1, b0)
+XM1p2    t1    band2 vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM1p1    t1    band1 vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM1p0    t1    band0 vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM1n2    t1    band2 x1a   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM1n1    x1a   band1 x1b   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM1n0    x1b   band0 vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+
+* t2 = nand(b2, b1)
+XM2p2    t2    band2 vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM2p1    t2    band1 vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM2n2    t2    band2 x2a   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM2n1    x2a   band1 vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+
+* t3 = not(b2 and (b1 or b0))
+XM3p2    t3    band2 vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM3p1    t3    band1 x3a   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM3p0    x3a   band0 vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM3n2    t3    band2 x3b   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM3n1    x3b   band1 vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM3n0    x3b   band0 vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+
+* t4 = not(b2)
+XM4p2    t4    band2 vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM4n2    t4    band2 vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+
+* t5 = not(b2 or (b1 and b0))
+XM5p2    t5    band2 x5a   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM5p1    x5a   band1 vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM5p0    x5a   band0 vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM5n2    t5    band2 vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM5n1    t5    band1 x5b   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM5n0    x5b   band0 vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+
+* t6 = nor(b2, b1)
+XM6p2    t6    band2 x6a   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM6p1    x6a   band1 vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM6n2    t6    band2 vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM6n1    t6    band1 vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+
+* t7 = nor(b2, b1, b0)
+XM7p2    t7    band2 x7a   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM7p1    x7a   band1 x7b   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM7p0    x7b   band0 vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM7n2    t7    band2 vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM7n1    t7    band1 vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XM7n0    t7    band0 vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+.ends vco_decoder
+
+* ------------------------------------------------------------------------------
+* Phase and divider buffer, dummy load
+* ------------------------------------------------------------------------------
+
+.subckt vco_buffer in out vdd vss
+XMp1     mid   in    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ light load on the ring node
+XMn1     mid   in    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ half the pfet
+XMp2     out   mid   vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ fanout of four into one sampler load
+XMn2     out   mid   vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ half the pfet
+Cw_mid   mid   vss   1f
+.ends vco_buffer
+
+.subckt vco_dummy_load in vdd vss
+* copy of the prescaler's clock input inverter
+XMp      out   in    vdd   vdd  sky130_fd_pr__pfet_01v8     w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38  ps=5.38   $ as the prescaler input pfet
+XMn      out   in    vss   vss  sky130_fd_pr__nfet_01v8     w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98   $ as the prescaler input nfet
+Cw_out   out   vss   1f
+.ends vco_dummy_load
+
+* ------------------------------------------------------------------------------
+* Oscillator
+* ------------------------------------------------------------------------------
+
+.subckt vco vdd vss vctrl ibias band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv
+* floor bias from ibias
+XMdiode  ibias ibias vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 10 uA from the bias sink
+XMmirror vbn   ibias vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1:1 copy into the floor diode
+XMbn     vbn   vbn   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ one eighteenth of XMfloor
+
+* replica of one stage for the pfet starving gate
+XMrp     vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=5.5  l=0.3  ad=1.595 as=1.595 pd=11.58 ps=11.58  $ a quarter of XMhead
+XMrtune  vbp   vctrl rdeg1 vss  sky130_fd_pr__nfet_01v8     w=1.7  l=0.3  ad=0.493 as=0.493 pd=3.98  ps=3.98   $ a quarter of XMtune
+XRrdeg1  rdeg1 rdeg2 vss        sky130_fd_pr__res_high_po   w=0.69 l=2.7                                       $ four in series, four times XRdeg
+XRrdeg2  rdeg2 rdeg3 vss        sky130_fd_pr__res_high_po   w=0.69 l=2.7
+XRrdeg3  rdeg3 rdeg4 vss        sky130_fd_pr__res_high_po   w=0.69 l=2.7
+XRrdeg4  rdeg4 vss   vss        sky130_fd_pr__res_high_po   w=0.69 l=2.7
+XMrfloor vbp   vbn   vss   vss  sky130_fd_pr__nfet_01v8     w=4.5  l=0.5  ad=1.305 as=1.305 pd=9.58  ps=9.58   $ a quarter of XMfloor
+
+* ring, node nk at 45k degrees
+Xs0      n3    n7    n0    n4    vctrl vbp vbn vdd vss vco_stage
+Xs1      n4    n0    n1    n5    vctrl vbp vbn vdd vss vco_stage
+Xs2      n5    n1    n2    n6    vctrl vbp vbn vdd vss vco_stage
+Xs3      n6    n2    n3    n7    vctrl vbp vbn vdd vss vco_stage
+
+* bands
+Xdec     band2 band1 band0 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_decoder
+Xb0      n0    t1 t2 t3 t4 t5 t6 t7 vss vco_band
+Xb1      n1    t1 t2 t3 t4 t5 t6 t7 vss vco_band
+Xb2      n2    t1 t2 t3 t4 t5 t6 t7 vss vco_band
+Xb3      n3    t1 t2 t3 t4 t5 t6 t7 vss vco_band
+Xb4      n4    t1 t2 t3 t4 t5 t6 t7 vss vco_band
+Xb5      n5    t1 t2 t3 t4 t5 t6 t7 vss vco_band
+Xb6      n6    t1 t2 t3 t4 t5 t6 t7 vss vco_band
+Xb7      n7    t1 t2 t3 t4 t5 t6 t7 vss vco_band
+
+* phase buffers
+Xp0      n0    ph0   vdd   vss  vco_buffer
+Xp1      n1    ph1   vdd   vss  vco_buffer
+Xp2      n2    ph2   vdd   vss  vco_buffer
+Xp3      n3    ph3   vdd   vss  vco_buffer
+Xp4      n4    ph4   vdd   vss  vco_buffer
+Xp5      n5    ph5   vdd   vss  vco_buffer
+Xp6      n6    ph6   vdd   vss  vco_buffer
+Xp7      n7    ph7   vdd   vss  vco_buffer
+
+* divider buffer and its dummies
+Xd0      n0    clkdiv vdd  vss  vco_buffer
+Xd1      n1    dummy1 vdd  vss  vco_buffer
+Xd2      n2    dummy2 vdd  vss  vco_buffer
+Xd3      n3    dummy3 vdd  vss  vco_buffer
+Xd4      n4    dummy4 vdd  vss  vco_buffer
+Xd5      n5    dummy5 vdd  vss  vco_buffer
+Xd6      n6    dummy6 vdd  vss  vco_buffer
+Xd7      n7    dummy7 vdd  vss  vco_buffer
+Xl1      dummy1 vdd  vss   vco_dummy_load
+Xl2      dummy2 vdd  vss   vco_dummy_load
+Xl3      dummy3 vdd  vss   vco_dummy_load
+Xl4      dummy4 vdd  vss   vco_dummy_load
+Xl5      dummy5 vdd  vss   vco_dummy_load
+Xl6      dummy6 vdd  vss   vco_dummy_load
+Xl7      dummy7 vdd  vss   vco_dummy_load
+
+* wire estimates
+Cw_n0    n0    vss   5f
+Cw_n1    n1    vss   5f
+Cw_n2    n2    vss   5f
+Cw_n3    n3    vss   5f
+Cw_n4    n4    vss   5f
+Cw_n5    n5    vss   5f
+Cw_n6    n6    vss   5f
+Cw_n7    n7    vss   5f
+Cw_vbp   vbp   vss   10f
+Cw_vbn   vbn   vss   5f
+.ends vco

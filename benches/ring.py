@@ -1,0 +1,315 @@
+# ==============================================================================
+# ring.py                     Oscillator tuning testbench and its measurements
+# ==============================================================================
+
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import sim, waves  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+
+BANDS           = tuple(range(8))
+VCTRL           = (0.40, 0.55, 0.70, 0.85, 1.00, 1.15, 1.30)
+TARGET_MHZ      = 800.0
+WINDOW_MIDDLE   = 0.85
+
+START           = 5e-9
+SETTLE          = 2e-9
+STEP_EDGE       = 0.2e-9
+CYCLES          = 5
+STEPS_PER_CYCLE = 50
+IBIAS           = 10e-6
+CLKDIV_LOAD     = "10f"
+
+# Typical band edges size the windows and the step limit only. The step limit
+# keeps 50 steps a cycle up to 10% above the typical top of each band.
+LOWEST_TT_HZ    = 270e6
+HIGHEST_TT_HZ   = 1150e6
+BAND_STEP       = 1.16
+FAST_MARGIN     = 1.1
+
+CAP_STEP        = 0.15
+CAP_RAMP        = 10e-9
+CAP_HOLD        = 5e-9
+POWER_CYCLES    = 20
+
+
+class TuningError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Tuning table measurements
+# ------------------------------------------------------------------------------
+
+def table_array(rows, bands=BANDS):
+    """Check a tuning table of (band, vctrl, MHz) rows and return it as an array."""
+    try:
+        table = np.asarray(rows, dtype=float)
+    except (TypeError, ValueError):
+        raise TuningError("tuning table rows are not numbers of equal length") from None
+    if table.size == 0:
+        raise TuningError("tuning table is empty")
+    if table.ndim != 2 or table.shape[1] != 3:
+        raise TuningError("tuning table rows must be band, vctrl, MHz")
+    if not np.all(np.isfinite(table)):
+        raise TuningError("tuning table holds a value that is not finite")
+    if np.any(table[:, 2] <= 0):
+        raise TuningError("tuning table holds a frequency that is not positive")
+    found = set(int(b) for b in table[:, 0])
+    missing = sorted(set(bands) - found)
+    if missing:
+        raise TuningError(f"tuning table has no rows for band {missing}")
+    for band in bands:
+        if np.count_nonzero(table[:, 0] == band) < 2:
+            raise TuningError(f"band {band} has fewer than two vctrl points")
+    return table
+
+
+def band_curve(table, band):
+    """vctrl and MHz of one band, sorted by vctrl."""
+    rows = table[table[:, 0] == band]
+    order = np.argsort(rows[:, 1])
+    return rows[order, 1], rows[order, 2]
+
+
+def fmin_mhz(rows, bands=BANDS):
+    return float(table_array(rows, bands)[:, 2].min())
+
+
+def fmax_mhz(rows, bands=BANDS):
+    return float(table_array(rows, bands)[:, 2].max())
+
+
+def overlap_pct(rows, bands=BANDS):
+    """Least overlap of adjacent bands, as a share of the narrower band's range."""
+    table = table_array(rows, bands)
+    ordered = sorted(bands)
+    worst = np.inf
+    for lower, upper in zip(ordered[:-1], ordered[1:]):
+        low_a, high_a = band_curve(table, lower)[1].min(), band_curve(table, lower)[1].max()
+        low_b, high_b = band_curve(table, upper)[1].min(), band_curve(table, upper)[1].max()
+        narrower = min(high_a - low_a, high_b - low_b)
+        if narrower <= 0:
+            raise TuningError(f"band {lower} or {upper} does not tune")
+        shared = min(high_a, high_b) - max(low_a, low_b)
+        worst = min(worst, 100.0 * shared / narrower)
+    return float(worst)
+
+
+def kvco_near(rows, target_mhz=TARGET_MHZ, middle=WINDOW_MIDDLE, bands=BANDS):
+    """Slope in MHz/V where a band crosses target_mhz, with the band and vctrl.
+
+    Of the bands that cross the target, the one whose crossing lies nearest
+    the middle of the window is taken, as the band search would choose it.
+    """
+    table = table_array(rows, bands)
+    best = None
+    for band in bands:
+        vctrl, mhz = band_curve(table, band)
+        for index in range(len(vctrl) - 1):
+            f0, f1 = mhz[index], mhz[index + 1]
+            if min(f0, f1) <= target_mhz <= max(f0, f1) and f0 != f1:
+                slope = (f1 - f0) / (vctrl[index + 1] - vctrl[index])
+                crossing = vctrl[index] + (target_mhz - f0) / slope
+                if best is None or abs(crossing - middle) < abs(best[2] - middle):
+                    best = (float(slope), band, float(crossing))
+    if best is None:
+        raise TuningError(f"no band crosses {target_mhz:g} MHz")
+    return best
+
+
+def calibration_span(rows, vcal_lo, vcal_hi, bands=BANDS):
+    """Least ratio over bands of the frequency at vcal_hi to that at vcal_lo.
+
+    The band search accepts a band only when the target lies 5% inside its
+    counts at vcal_lo and vcal_hi, so with band steps of 1.16 every channel
+    is accepted only if each band spans 1.16 x 1.05 x 1.05 = 1.28 or more.
+    """
+    table = table_array(rows, bands)
+    if not (np.isfinite(vcal_lo) and np.isfinite(vcal_hi)) or vcal_hi <= vcal_lo:
+        raise TuningError(f"vcal_lo {vcal_lo} and vcal_hi {vcal_hi} do not bound a range")
+    worst = np.inf
+    for band in bands:
+        vctrl, mhz = band_curve(table, band)
+        if vcal_lo < vctrl[0] or vcal_hi > vctrl[-1]:
+            raise TuningError(f"vcal range lies outside the swept window of band {band}")
+        worst = min(worst, np.interp(vcal_hi, vctrl, mhz) / np.interp(vcal_lo, vctrl, mhz))
+    return float(worst)
+
+
+# ------------------------------------------------------------------------------
+# Testbench
+# ------------------------------------------------------------------------------
+
+def calibration_voltages(folder):
+    """vcal_lo and vcal_hi of the bias at the corner, settled, with its consumers."""
+    values = sim.run(
+        "ring_vcal",
+        "vsupply vdd 0 {vdd}\n"
+        "xbias vdd 0 ibias_cp ibias_vco vcal_lo vcal_mid vcal_hi bias\n"
+        "xcp  ibias_cp  ibias_cp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
+        "ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+        "xvco ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
+        "ad=1.16 as=1.16 pd=8.58 ps=8.58\n",
+        "tran 10n 3u", ["v(vcal_lo)", "v(vcal_hi)"], folder=folder)
+    return float(values["v(vcal_lo)"][-1]), float(values["v(vcal_hi)"][-1])
+
+
+def circuit(vctrl_source, band):
+    bits = [(band >> bit) & 1 for bit in (2, 1, 0)]
+    phases = " ".join(f"ph{k}" for k in range(8))
+    loads = "\n".join(f"Xload{k}  ph{k}  vload vss  sampler_load" for k in range(8))
+    return f"""
+.include {ROOT / 'benches' / 'sampler_load.sp'}
+
+* supplies and bias
+Vdd     vdd   0     {{vdd}}
+Vload   vload 0     {{vdd}}
+Vss     vss   0     0
+Ibias   ibias vss   {IBIAS}
+Vband2  band2 0     {{{bits[0]}*vdd}}
+Vband1  band1 0     {{{bits[1]}*vdd}}
+Vband0  band0 0     {{{bits[2]}*vdd}}
+Vvctrl  vctrl 0     {vctrl_source}
+
+* oscillator and its loads
+Xvco    vdd vss vctrl ibias band2 band1 band0 {phases} clkdiv vco
+{loads}
+* prescaler clock input and its wire, estimate
+Cclkdiv clkdiv vss  {CLKDIV_LOAD}
+
+* start-up kick, differential on ring node 0
+.ic v(xvco.n0)=0 v(xvco.n4)={{vdd}}
+"""
+
+
+def band_timing(band):
+    """Hold time of each vctrl level and the step limit for one band."""
+    slowest = LOWEST_TT_HZ * BAND_STEP ** band
+    fastest = HIGHEST_TT_HZ * BAND_STEP ** (band - 7) * FAST_MARGIN
+    hold = SETTLE + CYCLES / slowest
+    return hold, 1.0 / (STEPS_PER_CYCLE * fastest)
+
+
+def sweep_band(band, folder):
+    """MHz at every vctrl level of one band, from ph0's rising crossings."""
+    hold, max_step = band_timing(band)
+    points, starts = [], []
+    now = START
+    points.append(f"0 {VCTRL[0]}")
+    for index, level in enumerate(VCTRL):
+        if index:
+            points.append(f"{now:.4e} {VCTRL[index - 1]}")
+            points.append(f"{now + STEP_EDGE:.4e} {level}")
+            now += STEP_EDGE
+        starts.append(now + SETTLE)
+        now += hold
+    source = "pwl(" + " ".join(points) + ")"
+    waves_out = sim.run(f"ring_band{band}", circuit(source, band),
+                        f"tran 10p {now:.4e} 0 {max_step:.3e}",
+                        ["v(ph0)"], folder=folder)
+    time, ph0 = waves_out["scale"], waves_out["v(ph0)"]
+    threshold = 0.5 * sim.corner()["vdd"]
+    rows = []
+    for index, level in enumerate(VCTRL):
+        stop = starts[index] + hold - SETTLE
+        inside = (time >= starts[index]) & (time <= stop)
+        rows.append((band, level, waves.frequency(time[inside], ph0[inside], threshold) / 1e6))
+    return rows
+
+
+def cap_and_power(band, vctrl, folder):
+    """vctrl input capacitance from a slow ramp, and supply power at vctrl."""
+    _, max_step = band_timing(band)
+    period = 1.0 / (TARGET_MHZ * 1e6)
+    power_stop = START + SETTLE + POWER_CYCLES * period
+    low, high = vctrl - CAP_STEP / 2, vctrl + CAP_STEP / 2
+    ramp_start = power_stop + STEP_EDGE + CAP_HOLD
+    ramp_stop = ramp_start + CAP_RAMP
+    stop = ramp_stop + CAP_HOLD
+    source = (f"pwl(0 {vctrl} {power_stop:.4e} {vctrl} {power_stop + STEP_EDGE:.4e} {low} "
+              f"{ramp_start:.4e} {low} {ramp_stop:.4e} {high})")
+    result = sim.run(f"ring_cap{band}", circuit(source, band),
+                     f"tran 10p {stop:.4e} 0 {max_step:.3e}",
+                     ["v(ph0)", "i(vvctrl)", "i(vdd)"], folder=folder)
+    time = result["scale"]
+    vdd = sim.corner()["vdd"]
+    edges = waves.crossings(time, result["v(ph0)"], vdd / 2)
+
+    # power over whole cycles at vctrl
+    inside = edges[(edges >= START + SETTLE) & (edges <= power_stop)]
+    if inside.size < 4:
+        raise waves.WaveError("too few cycles for the power measurement")
+    charge = cumulative(time, -result["i(vdd)"])
+    drawn = np.interp(inside[-1], time, charge) - np.interp(inside[0], time, charge)
+    power_mw = 1e3 * vdd * drawn / (inside[-1] - inside[0])
+    frequency_mhz = 1e-6 * (inside.size - 1) / (inside[-1] - inside[0])
+
+    # charge into vctrl, averaged over one period either side of the ramp
+    into = cumulative(time, -result["i(vvctrl)"])
+    before = edges[(edges > ramp_start - CAP_HOLD + SETTLE) & (edges < ramp_start)]
+    after = edges[edges > ramp_stop + SETTLE]
+    if before.size < 2 or after.size < 2:
+        raise waves.WaveError("too few cycles around the vctrl ramp")
+    cap_ff = 1e15 * (period_mean(time, into, after[:2]) - period_mean(time, into, before[-2:])) \
+        / CAP_STEP
+    return cap_ff, power_mw, frequency_mhz
+
+
+def cumulative(time, current):
+    steps = 0.5 * (current[1:] + current[:-1]) * np.diff(time)
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def period_mean(time, values, edges):
+    grid = np.linspace(edges[0], edges[1], 201)
+    return float(np.mean(np.interp(grid, time, values)))
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    where = sim.corner()
+    rows = []
+    for band in BANDS:
+        rows.extend(sweep_band(band, where["dir"]))
+    table = table_array(rows)
+    with open(where["dir"] / "tuning.csv", "w") as out:
+        out.write("band,vctrl,mhz\n")
+        for band, vctrl, mhz in table:
+            out.write(f"{int(band)},{vctrl:.2f},{mhz:.2f}\n")
+
+    slope, band, vctrl = kvco_near(table)
+    vcal_lo, vcal_hi = calibration_voltages(where["dir"])
+    cap_ff, power_mw, measured_mhz = cap_and_power(band, vctrl, where["dir"])
+
+    print(f"fmin_mhz = {fmin_mhz(table):.1f}")
+    print(f"fmax_mhz = {fmax_mhz(table):.1f}")
+    print(f"overlap_pct = {overlap_pct(table):.1f}")
+    print(f"cal_span_min = {calibration_span(table, vcal_lo, vcal_hi):.3f}")
+    print(f"kvco_800_mhz_per_v = {slope:.1f}")
+    print(f"band_800 = {band}")
+    print(f"vctrl_800_v = {vctrl:.3f}")
+    print(f"vctrl_cap_ff = {cap_ff:.1f}")
+    print(f"power_800_mw = {power_mw:.2f}")
+    print(f"f_power_mhz = {measured_mhz:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, waves.WaveError, TuningError) as error:
+        print(f"ring: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,181 @@
+# ==============================================================================
+# test_ring.py                Tuning table range, overlap and slope
+# ==============================================================================
+
+import math
+
+import pytest
+
+from benches import ring
+
+VCTRL = (0.40, 0.85, 1.30)
+
+
+def band_rows(band, low_mhz, high_mhz):
+    middle = 0.5 * (low_mhz + high_mhz)
+    return [(band, VCTRL[0], low_mhz), (band, VCTRL[1], middle), (band, VCTRL[2], high_mhz)]
+
+
+def two_bands():
+    # band 0 covers 300 to 400 MHz, band 1 covers 360 to 480 MHz
+    return band_rows(0, 300.0, 400.0) + band_rows(1, 360.0, 480.0)
+
+
+# ------------------------------------------------------------------------------
+# Range
+# ------------------------------------------------------------------------------
+
+def test_range_of_two_bands():
+    rows = two_bands()
+    assert ring.fmin_mhz(rows, bands=(0, 1)) == pytest.approx(300.0)
+    assert ring.fmax_mhz(rows, bands=(0, 1)) == pytest.approx(480.0)
+
+
+def test_range_ignores_row_order():
+    rows = list(reversed(two_bands()))
+    assert ring.fmin_mhz(rows, bands=(0, 1)) == pytest.approx(300.0)
+    assert ring.fmax_mhz(rows, bands=(0, 1)) == pytest.approx(480.0)
+
+
+# ------------------------------------------------------------------------------
+# Overlap
+# ------------------------------------------------------------------------------
+
+def test_overlap_of_two_bands():
+    # shared 360 to 400 MHz, narrower band spans 100 MHz
+    assert ring.overlap_pct(two_bands(), bands=(0, 1)) == pytest.approx(40.0)
+
+
+def test_overlap_of_disjoint_bands_is_negative():
+    rows = band_rows(0, 300.0, 400.0) + band_rows(1, 420.0, 520.0)
+    assert ring.overlap_pct(rows, bands=(0, 1)) == pytest.approx(-20.0)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_overlap_finds_the_worst_pair(worst_first):
+    # pair 0-1 shares 10 of 100 MHz, pair 1-2 shares 50 of 100 MHz
+    weak = band_rows(0, 300.0, 400.0) + band_rows(1, 390.0, 490.0) + band_rows(2, 440.0, 540.0)
+    # pair 0-1 shares 50 of 100 MHz, pair 1-2 shares 10 of 100 MHz
+    strong = band_rows(0, 300.0, 400.0) + band_rows(1, 350.0, 450.0) + band_rows(2, 440.0, 540.0)
+    rows = weak if worst_first else strong
+    assert ring.overlap_pct(rows, bands=(0, 1, 2)) == pytest.approx(10.0)
+    assert ring.overlap_pct(list(reversed(rows)), bands=(0, 1, 2)) == pytest.approx(10.0)
+
+
+# ------------------------------------------------------------------------------
+# Slope at the target
+# ------------------------------------------------------------------------------
+
+def test_slope_where_a_band_crosses_the_target():
+    rows = band_rows(0, 600.0, 1000.0)
+    slope, band, vctrl = ring.kvco_near(rows, target_mhz=800.0, bands=(0,))
+    assert slope == pytest.approx(400.0 / 0.9)
+    assert band == 0
+    assert vctrl == pytest.approx(0.85)
+
+
+def test_slope_sign_follows_the_table():
+    rows = [(0, 0.40, 1000.0), (0, 0.85, 800.0), (0, 1.30, 600.0)]
+    slope, _, _ = ring.kvco_near(rows, target_mhz=700.0, bands=(0,))
+    assert slope == pytest.approx(-200.0 / 0.45)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_slope_takes_the_crossing_nearest_mid_window(reverse):
+    # band 0 reaches 800 MHz at 1.22 V, band 1 at 0.85 V
+    rows = band_rows(0, 500.0, 830.0) + band_rows(1, 700.0, 900.0)
+    if reverse:
+        rows = list(reversed(rows))
+    slope, band, vctrl = ring.kvco_near(rows, target_mhz=800.0, bands=(0, 1))
+    assert band == 1
+    assert vctrl == pytest.approx(0.85)
+    assert slope == pytest.approx(100.0 / 0.45)
+
+
+def test_slope_without_a_crossing_raises():
+    with pytest.raises(ring.TuningError):
+        ring.kvco_near(band_rows(0, 300.0, 400.0), target_mhz=800.0, bands=(0,))
+
+
+# ------------------------------------------------------------------------------
+# Bad tables
+# ------------------------------------------------------------------------------
+
+def test_missing_band_raises():
+    rows = two_bands()
+    with pytest.raises(ring.TuningError, match="band"):
+        ring.overlap_pct(rows, bands=(0, 1, 2))
+    with pytest.raises(ring.TuningError):
+        ring.fmin_mhz(rows, bands=(0, 1, 2))
+
+
+def test_not_a_number_raises():
+    rows = two_bands()
+    rows[2] = (0, 1.30, math.nan)
+    with pytest.raises(ring.TuningError, match="finite"):
+        ring.fmax_mhz(rows, bands=(0, 1))
+
+
+def test_empty_table_raises():
+    with pytest.raises(ring.TuningError, match="empty"):
+        ring.fmin_mhz([], bands=(0, 1))
+
+
+def test_garbled_rows_raise():
+    with pytest.raises(ring.TuningError):
+        ring.overlap_pct([(0, 0.4), (1, 0.4)], bands=(0, 1))
+    with pytest.raises(ring.TuningError):
+        ring.overlap_pct([(0, 0.4, 300.0), (1, 0.4)], bands=(0, 1))
+    with pytest.raises(ring.TuningError):
+        ring.overlap_pct([(0, 0.4, "fast"), (1, 0.4, 360.0)], bands=(0, 1))
+
+
+def test_band_with_one_point_raises():
+    rows = two_bands()[:1] + band_rows(1, 360.0, 480.0)
+    with pytest.raises(ring.TuningError, match="two"):
+        ring.overlap_pct(rows, bands=(0, 1))
+
+
+def test_flat_band_raises():
+    rows = [(0, 0.40, 300.0), (0, 1.30, 300.0)] + band_rows(1, 360.0, 480.0)
+    with pytest.raises(ring.TuningError, match="tune"):
+        ring.overlap_pct(rows, bands=(0, 1))
+
+
+# ------------------------------------------------------------------------------
+# Span between the calibration voltages
+# ------------------------------------------------------------------------------
+
+def linear_bands(spans):
+    """Bands 0 to 7 over 0.40 to 1.30 V whose ratio between 0.6 and 1.1 V is spans[band]."""
+    rows = []
+    for band, span in enumerate(spans):
+        at_low = 300.0 * 1.16 ** band
+        slope = at_low * (span - 1) / 0.5
+        for vctrl in (0.40, 0.55, 0.70, 0.85, 1.00, 1.15, 1.30):
+            rows.append((band, vctrl, at_low + slope * (vctrl - 0.6)))
+    return rows
+
+
+def test_span_between_calibration_voltages():
+    rows = linear_bands([1.4] * 8)
+    assert ring.calibration_span(rows, 0.6, 1.1) == pytest.approx(1.4, rel=1e-6)
+
+
+@pytest.mark.parametrize("narrow_band", [0, 7])
+def test_span_takes_the_narrowest_band(narrow_band):
+    spans = [1.5] * 8
+    spans[narrow_band] = 1.2
+    assert ring.calibration_span(linear_bands(spans), 0.6, 1.1) == pytest.approx(1.2, rel=1e-6)
+
+
+def test_span_with_swapped_voltages_raises():
+    with pytest.raises(ring.TuningError):
+        ring.calibration_span(linear_bands([1.4] * 8), 1.1, 0.6)
+
+
+def test_span_outside_the_window_raises():
+    with pytest.raises(ring.TuningError):
+        ring.calibration_span(linear_bands([1.4] * 8), 0.3, 1.1)
+    with pytest.raises(ring.TuningError):
+        ring.calibration_span(linear_bands([1.4] * 8), 0.6, float("nan"))
