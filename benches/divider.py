@@ -1,0 +1,195 @@
+# ==============================================================================
+# divider.py                  Divider count testbench and its measurement
+# ==============================================================================
+
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import sim, waves  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+
+PAIRS = tuple((p, s) for p in range(4, 9) for s in range(p) if 2 * p + s <= 16)
+
+# name: band, vctrl, step limit, slowest plausible input
+SETTINGS = {
+    "low":  (0, 0.40, 200e-12, 0.12e9),
+    "high": (7, 1.30,  28e-12, 0.60e9),
+}
+
+WARMUP          = 3
+PERIODS         = 3
+STARTUP_CYCLES  = 40
+IBIAS           = 10e-6
+DIVCLK_LOAD     = "5f"
+BIT_EDGE        = 100e-12
+
+
+class CountError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Counting
+# ------------------------------------------------------------------------------
+
+def schedule(pairs=PAIRS, warmup=WARMUP, periods=PERIODS):
+    """Expected input cycles in each divclk period, None while warming up."""
+    if warmup < 0 or periods < 1:
+        raise CountError("warmup must be 0 or more and periods 1 or more")
+    expected = [None] * warmup
+    for p, s in pairs:
+        if not (4 <= p <= 8 and 0 <= s < p and 2 * p + s <= 16):
+            raise CountError(f"P = {p}, S = {s} is not a valid pair")
+        expected += [2 * p + s] * periods
+    return expected
+
+
+def edge_array(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise CountError(f"{name} edges must be a 1-D array")
+    if not np.all(np.isfinite(edges)):
+        raise CountError(f"{name} edges hold a value that is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise CountError(f"{name} edges are not strictly increasing")
+    return edges
+
+
+def period_counts(clk_edges, div_edges):
+    """Input rising edges in each divclk period, (div[i], div[i + 1]]."""
+    clk = edge_array(clk_edges, "clock")
+    div = edge_array(div_edges, "divclk")
+    if clk.size == 0:
+        raise CountError("no clock edges")
+    index = np.searchsorted(clk, div, side="right")
+    return np.diff(index)
+
+
+def count_errors(clk_edges, div_edges, expected):
+    """Scheduled periods whose count is wrong or that never came."""
+    if not any(n is not None for n in expected):
+        raise CountError("the schedule expects no period")
+    counts = period_counts(clk_edges, div_edges)
+    errors = 0
+    for index, cycles in enumerate(expected):
+        if cycles is None:
+            continue
+        if index >= counts.size or counts[index] != cycles:
+            errors += 1
+    return errors
+
+
+# ------------------------------------------------------------------------------
+# Pair sequence, stepped by divclk
+# ------------------------------------------------------------------------------
+
+def sequence_table(expected, pairs=PAIRS, warmup=WARMUP, periods=PERIODS):
+    """State table: state m drives the P and S bits that period m loads.
+
+    The last state raises done once the final period has ended.
+    """
+    lines = []
+    last = len(expected) + 1
+    for state in range(last + 1):
+        pair = min(max(state - warmup, 0) // periods, len(pairs) - 1)
+        p, s = pairs[pair]
+        bits = [(p >> k) & 1 for k in (3, 2, 1, 0)] + [(s >> k) & 1 for k in (2, 1, 0)]
+        bits.append(1 if state == last else 0)
+        outputs = " ".join(f"{b}s" for b in bits)
+        following = min(state + 1, last)
+        for level in (0, 1):
+            lines.append(f"{state} {outputs} {level} -> {following}")
+    return "\n".join(lines) + "\n"
+
+
+def circuit(band, vctrl, vdd):
+    bits = [(band >> k) & 1 for k in (2, 1, 0)]
+    phases = " ".join(f"ph{k}" for k in range(8))
+    loads = "\n".join(f"Xload{k}  ph{k}  vdd   vss   sampler_load" for k in range(8))
+    return f"""
+.include {ROOT / 'benches' / 'sampler_load.sp'}
+
+* supplies and bias
+Vdd     vdd   0     {{vdd}}
+Vss     vss   0     0
+Ibias   ibias vss   {IBIAS}
+Vband2  band2 0     {{{bits[0]}*vdd}}
+Vband1  band1 0     {{{bits[1]}*vdd}}
+Vband0  band0 0     {{{bits[2]}*vdd}}
+Vvctrl  vctrl 0     {vctrl}
+
+* oscillator, loads and divider
+Xvco    vdd vss vctrl ibias band2 band1 band0 {phases} clkdiv vco
+{loads}
+Xpre    vdd vss clkdiv mc pout prescaler
+Xsw     vdd vss pout p3 p2 p1 p0 s2 s1 s0 mc divclk swallow
+Cdiv    divclk vss  {DIVCLK_LOAD}
+
+* pair sequence, one state a divclk period
+* The bits change just after each divclk edge. That edge is also the one that loads
+* P and S, so every period runs on a single pair.
+Adiv    [divclk] [divclk_d] threshold
+Alow    low   pulldown
+Anone   none  pulldown
+Aseq    [low] divclk_d none [dp3 dp2 dp1 dp0 ds2 ds1 ds0 ddone] sequence
+Abits   [dp3 dp2 dp1 dp0 ds2 ds1 ds0 ddone] [p3 p2 p1 p0 s2 s1 s0 done] bits
+.model  threshold adc_bridge(in_low={0.48 * vdd:.3f} in_high={0.52 * vdd:.3f})
+.model  pulldown  d_pulldown
+.model  sequence  d_state(clk_delay=0.2n reset_delay=0.2n state_file="sequence.txt" reset_state=0)
+.model  bits      dac_bridge(out_low=0 out_high={vdd} t_rise={BIT_EDGE} t_fall={BIT_EDGE})
+
+* start-up kick, differential on ring node 0
+.ic v(xvco.n0)=0 v(xvco.n4)={{vdd}}
+"""
+
+
+def run_setting(name, expected, where):
+    band, vctrl, step, slowest = SETTINGS[name]
+    folder = where["dir"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sequence.txt").write_text(sequence_table(expected))
+
+    # The run ends on done, so stop only bounds a divider that stops counting.
+    cycles = STARTUP_CYCLES + sum(16 if n is None else n for n in expected)
+    stop = cycles / slowest
+
+    # Device bypass stays off. On the slow band 0 edges it skips the discharge of
+    # precharged nodes and reports periods that the circuit counts right.
+    analysis = ("option method=trap xtrtol=7 klu reltol=3e-3\n"
+                "save v(clkdiv) v(divclk) v(done)\n"
+                "stop when v(done) > 0.5\n"
+                f"tran {step:.3e} {stop:.3e}")
+    values = sim.run(f"divider_{name}", circuit(band, vctrl, where["vdd"]), analysis,
+                     ["v(clkdiv)", "v(divclk)"], folder=folder)
+    level = where["vdd"] / 2
+    clk = waves.crossings(values["scale"], values["v(clkdiv)"], level)
+    div = waves.crossings(values["scale"], values["v(divclk)"], level)
+    fin = waves.frequency(values["scale"], values["v(clkdiv)"], level,
+                          start=values["scale"][-1] / 2)
+    return count_errors(clk, div, expected), fin
+
+
+def main():
+    where = sim.corner()
+    expected = schedule()
+    errors = 0
+    frequency = {}
+    for name in SETTINGS:
+        miscounted, frequency[name] = run_setting(name, expected, where)
+        errors += miscounted
+    print(f"count_errors = {errors}")
+    print(f"fin_low_mhz = {frequency['low'] / 1e6:.1f}")
+    print(f"fin_high_mhz = {frequency['high'] / 1e6:.1f}")
+
+
+if __name__ == "__main__":
+    main()
