@@ -32,13 +32,21 @@ CODE_MAX     = 63
 BANDWIDTH    = 2.1e6
 WINDOW       = (0.40, 1.30)
 START_ERROR  = 2e-9
-RUN_TIME     = 1.6e-6
+RUN_TIME     = 2.2e-6
 MAX_STEP     = 25e-12
 LOCK_CYCLES  = 10
 SPUR_CYCLES  = 20
 REFBUF_DELAY = 0.3e-9
 
 FILTER = {"c1": 28e-12, "r1": 22e3, "c2": 0.5e-12, "r3": 8e3, "c3": 0.25e-12}
+FILTER_C1_NODE = "zero"
+LOOP_VECTORS = ["v(refclk)", "v(divclk)", "v(lockwin)", "v(ph0)", "v(vctrl)", "i(vsupply)"]
+PLL_VECTORS  = ["v(refclk)", "v(divclk)", "v(lockwin)", "v(ph0)", "v(xpll.vctrl)", "i(vsupply)"]
+
+STANDIN_FILE    = ROOT / "benches" / "standin.sp"
+STANDIN_BLOCKS  = ("bias", "refbuf", "pfd", "chargepump", "loopfilter", "vco", "divider")
+STANDIN_VCENTRE = 0.85
+STANDIN_KVCO    = 400e6
 
 
 class MeasureError(ValueError):
@@ -232,10 +240,6 @@ def bits(value, width):
     return ["vdd" if (value >> bit) & 1 else "0" for bit in reversed(range(width))]
 
 
-STANDIN_FILE = ROOT / "benches" / "standin.sp"
-STANDIN_BLOCKS = ("bias", "refbuf", "pfd", "chargepump", "loopfilter", "vco", "divider")
-
-
 def oscillator_lines(band, vctrl_source, standins=()):
     """The vco, its loads and the divider at N = 16, as in the loop."""
     band_pins = " ".join(bits(band, 3))
@@ -265,42 +269,56 @@ def supplies(vdd, standins=()):
 
 
 def ring_deck(vdd, band, vctrl):
-    """Oscillator at one band and control voltage, biased by the real bias."""
+    """Oscillator at one band, its filter's input held at vctrl, the pump idle.
+
+    vctrl reaches the vco through the real filter, as in the loop, because the
+    ring's switching rides on vctrl through R3 and moves the frequency.
+    """
     return (
         supplies(vdd)
+        + f"vtune pumpout 0 {vctrl}\n"
         + "xbias vdd 0 ibias_cp ibias_vco vcal_lo vcal_mid vcal_hi bias\n"
-        + "xcpload vdd ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
-          "ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+        + f"xpump vdd 0 0 vdd 0 vdd ibias_cp {' '.join(bits(0, 6))} pumpout chargepump\n"
+        + "xfilter vdd 0 pumpout vctrl vcal_lo vcal_mid vcal_hi 0 0 vdd loopfilter\n"
         + "cdivload divclk 0 5f\n"
-        + oscillator_lines(band, f"vtune vctrl 0 {vctrl}\n"))
+        + oscillator_lines(band, ""))
 
 
 def loop_deck(vdd, band, code, vlock, ref_delay, enable_time, standins=()):
     """The whole loop, started at vlock with the PFD released at enable_time."""
-    code_pins = " ".join(bits(code, 6))
+    source = (
+        f"vref refsrc 0 pulse(0 {vdd} {ref_delay:.4e} 1n 1n 9n 20n)\n"
+        "rref refsrc refin 50\n"
+        f"venable en 0 pulse(0 {vdd} {enable_time:.4e} 100p 100p 1 2)\n"
+        "clogicclk refclk 0 20f\n")
+    loads = "".join(f"xload{k} ph{k} vlane 0 sampler_load\n" for k in range(8))
+    if not standins:
+        controls = " ".join(["0", "0", "vdd"] + bits(code, 6) + bits(band, 3)
+                            + bits(P_LOOP, 4) + bits(S_LOOP, 3))
+        return (
+            supplies(vdd)
+            + f".include {ROOT / 'analog' / 'pll.sp'}\n"
+            + source
+            + f"xpll vdd 0 refin refclk divclk lockwin en {controls} "
+              "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pll\n"
+            + loads
+            + f".ic v(xpll.vctrl)={vlock:.4f} v(xpll.pumpout)={vlock:.4f} "
+              f"v(xpll.xfilter.{FILTER_C1_NODE})={vlock:.4f}\n")
 
     def name(block):
         return f"{block}_standin" if block in standins else block
 
+    code_pins = " ".join(bits(code, 6))
     return (
         supplies(vdd, standins)
-        + f"vref refsrc 0 pulse(0 {vdd} {ref_delay:.4e} 1n 1n 9n 20n)\n"
-        + "rref refsrc refin 50\n"
-        + f"venable en 0 pulse(0 {vdd} {enable_time:.4e} 100p 100p 1 2)\n"
+        + source
         + f"xbias vdd 0 ibias_cp ibias_vco vcal_lo vcal_mid vcal_hi {name('bias')}\n"
         + f"xrefbuf vdd 0 refin refclk {name('refbuf')}\n"
-        + "clogicclk refclk 0 20f\n"
         + f"xpfd vdd 0 refclk divclk en up upb dn dnb lockwin {name('pfd')}\n"
         + f"xpump vdd 0 up upb dn dnb ibias_cp {code_pins} pumpout {name('chargepump')}\n"
         + f"xfilter vdd 0 pumpout vctrl vcal_lo vcal_mid vcal_hi 0 0 vdd {name('loopfilter')}\n"
         + oscillator_lines(band, "", standins)
         + f".ic v(vctrl)={vlock:.4f} v(pumpout)={vlock:.4f} v(xfilter.{FILTER_C1_NODE})={vlock:.4f}\n")
-
-
-FILTER_C1_NODE = "zero"
-STANDIN_VCENTRE = 0.85
-STANDIN_KVCO = 400e6
-LOOP_VECTORS = ["v(refclk)", "v(divclk)", "v(lockwin)", "v(ph0)", "v(vctrl)", "i(vsupply)"]
 
 
 # ------------------------------------------------------------------------------
@@ -436,8 +454,10 @@ def main():
     started = child_seconds()
     values = sim.run("loop", loop_deck(vdd, band, code, vlock, first_ref - REFBUF_DELAY - 0.5e-9,
                                        first_ref - 5e-9, standins),
-                     f"tran {MAX_STEP:.3g} {RUN_TIME:.2e} 0 {MAX_STEP:.3g}", LOOP_VECTORS,
-                     folder=folder)
+                     f"tran {MAX_STEP:.3g} {RUN_TIME:.2e} 0 {MAX_STEP:.3g}",
+                     LOOP_VECTORS if standins else PLL_VECTORS, folder=folder)
+    if not standins:
+        values["v(vctrl)"] = values.pop("v(xpll.vctrl)")
     print(f"loop_cpu_minutes = {(child_seconds() - started) / 60:.1f}")
 
     figures = loop_figures(values, vdd, folder)

@@ -87,8 +87,9 @@ The table lists each finding with its failing case, its fix and its cover.
    * - R9
      - The transistor loop run sat on the 30-minute line.
      - moderate
-     - Lean fit in the loop bench, a 2 ns start, a 1.6 us run, a timed start first,
-       and the two-run method if the projection passes 25 minutes.
+     - Lean fit in the loop bench, a 2 ns start, a timed start first, and the two-run
+       method if the projection passes 25 minutes. The run is 2.2 us, not 1.6 us, because
+       the filter's slow tail had not settled at 1.6 us (``doc/notes/loop-settling-tail.md``).
      - The loop bench prints ``projected_minutes`` from its timed start and
        ``loop_cpu_minutes``. The README records the CPU time of each corner.
    * - R10
@@ -105,7 +106,8 @@ The table lists each finding with its failing case, its fix and its cover.
        error.
      - serious
      - Each band must span at least 1.28:1 between vcal_lo and vcal_hi at every corner.
-     - See section 1.2.
+     - Row ``band_span_cal`` (ring bench). Met at tt and ff_cold, missed at ss_hot and
+       listed (section 1.2).
    * - S2
      - A lock window stuck low passed every row, because only the last 10 cycles were
        counted.
@@ -127,3 +129,32 @@ The table lists each finding with its failing case, its fix and its cover.
      - Count first at the end towards the target, go to the neighbour at once, and
        include a forced retry in the lock-time figure.
      - Logic and model: not built yet, listed in ``signoff/pending`` with that rule.
+
+1.2 Band span between the calibration voltages
+----------------------------------------------
+
+Case S1 was checked on the schematic. The vco tunes more steeply than the plan's first
+cut (about 590 MHz/V at 800 MHz at tt), and vcal_lo and vcal_hi lie about 0.25 V either
+side of vcal_mid at tt. The ring bench runs the bias at the corner, reads vcal_lo and
+vcal_hi, and prints ``cal_span_min``, the least ratio over the eight bands of the
+frequency at vcal_hi to that at vcal_lo. The project's row ``band_span_cal`` holds it at
+1.28 or more at every corner.
+
+The table below gives the figure of each corner from single ring bench runs
+(``signoff sim`` of the ring bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cal_span_min
+   * - tt
+     - 1.339
+   * - ss_hot
+     - 1.259
+   * - ff_cold
+     - 1.430
+
+The row is missed at ss_hot. There the floor current of band 7 flattens its tuning curve
+near vcal_lo (0.49 V), so the case is fixed at tt and ff_cold only, and the row stays in
+``signoff/pending`` until the vco's floor current and band plan are changed.
