@@ -21,7 +21,7 @@ PAIRS = tuple((p, s) for p in range(4, 9) for s in range(p) if 2 * p + s <= 16)
 
 # name: band, vctrl, step limit, slowest plausible input
 SETTINGS = {
-    "low":  (0, 0.40, 200e-12, 0.12e9),
+    "low":  (0, 0.40,  80e-12, 0.12e9),
     "high": (7, 1.30,  28e-12, 0.60e9),
 }
 
@@ -162,9 +162,10 @@ def run_setting(name, expected, where):
     cycles = STARTUP_CYCLES + sum(16 if n is None else n for n in expected)
     stop = cycles / slowest
 
-    # Device bypass stays off. On the slow band 0 edges it skips the discharge of
-    # precharged nodes and reports periods that the circuit counts right.
-    analysis = ("option method=trap xtrtol=7 klu reltol=3e-3\n"
+    # Default tolerances, no device bypass, and about 50 steps a cycle at the low
+    # setting. Looser settings lost the discharge of precharged TSPC nodes on the
+    # slow band 0 edges and reported periods that the circuit counts right.
+    analysis = ("option method=trap klu\n"
                 "save v(clkdiv) v(divclk) v(done)\n"
                 "stop when v(done) > 0.5\n"
                 f"tran {step:.3e} {stop:.3e}")

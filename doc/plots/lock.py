@@ -24,7 +24,7 @@ def main(table_path, image_path, corner):
     upper.plot(time, error, marker=".", linewidth=0.8)
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("phase error (ps)")
-    upper.set_title(f"Transistor loop run (schematic), {corner}, N = 16, 800 MHz\n"
+    upper.set_title(f"Loop bench, transistor run (schematic), {corner}, N = 16, 800 MHz\n"
                     "divclk minus refclk at each reference edge", fontsize=9)
     lower.plot(time, vctrl, marker=".", linewidth=0.8, color="tab:red")
     lower.set_ylabel("vctrl (V)")

@@ -25,12 +25,10 @@ times the tt rate, so that setting alone projects to about 50 minutes.
 
 ## 3. Status
 
-The budget is not met, and ff_cold has no complete divider run. Device bypass cuts the load
-time by about 20% but gives false miscounts, so it is not used. Three ways to shorten the
-run remain untried: a looser reltol at ff_cold only, and a swallow counter with fewer devices
-(it holds 250 of the divider's 282). The slow convergence at ff_cold matches the one found in
-the ring testbench, where it was traced to the lane sampler load at -40 C.
-
-A shorter run at ff_cold, low setting (312 MHz), with the pair held at P = 4 and S = 3 for
-220 ns, gave three divclk periods of 11 input cycles each after the counters had left their
-start state.
+The budget is not met. Device bypass and a looser reltol both gave false miscounts (see
+`divider-bypass-miscount.md` and `divider-ss-hot-miscount.md`), so the bench runs with the
+default tolerances, an 80 ps step limit at the low setting and 28 ps at the high one. The
+lane sampler load was changed to plain gate capacitance, which removed the slow convergence
+at -40 C, and ff_cold now completes. Each corner takes about 35 minutes of CPU. A swallow
+counter with fewer devices (it holds 250 of the divider's 282) is the remaining way to
+shorten it.

@@ -31,5 +31,6 @@ at most 0.10 V over a half cycle at 125 C.
 
 ## 3. Fix
 
-Device bypass is not used in the divider testbench. The testbench keeps KLU and a reltol of
-3e-3, which counted every period in the runs above.
+Device bypass is not used in the divider testbench. The reltol of 3e-3 was dropped later
+as well, because with a 200 ps step limit it miscounted at tt (see
+`divider-ss-hot-miscount.md`).

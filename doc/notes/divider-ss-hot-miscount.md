@@ -1,29 +1,24 @@
-# Divider miscount at ss_hot, lowest input frequency
+# Divider miscounts from loose bench tolerances
 
 ## 1. Failure
 
-The divider bench at ss_hot, band 0 at vctrl 0.40 V (233 MHz in), counted 14 input cycles
-in one output period where P = 6, S = 4 needs 16. It was the second counted period of that
-pair, so the pair change itself was not the cause. The other 53 counted periods at that
-setting, and every period at 992 MHz, counted right. The run was
-`signoff sim signoff/ludlaneclock.toml divider --corner ss_hot`.
+The divider bench once ran its low setting (band 0, vctrl 0.40 V) with a 200 ps step
+limit (about 20 steps a cycle), a reltol of 3e-3 and xtrtol 7, to keep its run time short.
+At ss_hot it counted 14 input cycles in one output period where P = 6, S = 4 needs 16. At
+tt the same settings gave 33 short periods of 108, each missing one or two divide-by-3
+cycles, while the high setting counted every period right.
 
 ## 2. Cause
 
-Not found yet. Two candidates are open. The bench runs the low setting with a 200 ps step
-limit (about 21 steps a cycle), a reltol of 3e-3 and xtrtol 7 to keep its run time near
-25 minutes, and a coarse step can lose the discharge of a precharged TSPC node. The
-other candidate is a real hold or leakage fault of a TSPC stage at 125 C at the slowest
-clock, where each dynamic node floats for about 2 ns.
+The coarse steps lose the discharge of precharged TSPC nodes on the slow band 0 edges, so
+a divide-by-3 cycle of the prescaler reads as a divide-by-2 cycle. The circuit was not at
+fault. With an 80 ps step limit (about 50 steps a cycle) and the default tolerances, the
+pair (6, 4) alone counted 16 in every one of 11 periods at ss_hot, and the whole low
+setting counted every period right at tt, ss_hot and ff_cold (the divider bench run
+through `signoff sim` at each corner).
 
-## 3. Check
+## 3. Fix
 
-The pair (6, 4) alone was run again at ss_hot, 233 MHz, with an 80 ps step limit (about
-50 steps a cycle) and the default tolerances, for 11 output periods after start-up. Every
-period counted 16. This points at the bench's step limit rather than the circuit, but it
-does not prove it, because the failing period came after 13 other pairs.
-
-## 4. Open
-
-The low setting needs 50 steps a cycle in the bench, which roughly doubles its run time.
-Until that is afforded, the row `divider_count` stays in `signoff/pending`.
+The bench runs the low setting with an 80 ps step limit and the default tolerances. Its
+low setting takes about 20 to 25 minutes of CPU a corner, against the plan's 4 minutes for
+the whole bench.
