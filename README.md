@@ -58,8 +58,12 @@ ff_cold (721 MHz/V). The ring's Kvco near 800 MHz lies above the plan's 150 to 3
 and the pump code absorbs it.
 
 The transistor loop run starts at N = 16 in the band and at the control voltage that its
-lean fit finds at the corner, with the PFD released 2 ns off, and runs 2.2 us with a 25 ps
-step limit. Its lock transient at tt is plotted in `doc/plots/lock.png`, and the tuning
+lean fit finds at the corner, and runs 2.2 us with a 25 ps step limit. The reference comes
+through 50 ohm with 1 ns edges. Band, pump code, P, S, preset and select are tied to the
+rails, and the PFD enable steps high 5 ns before the first reference edge, as the
+sequencer releases it, with that edge about 2 ns ahead of the divider's. Before the
+transistor loop, the loop was closed with behavioural stand-ins of every block
+(`benches/standin.sp`, selected by `benches/pll.py --standin`), which are not run in CI. Its lock transient at tt is plotted in `doc/plots/lock.png`, and the tuning
 curves of the eight bands at tt in `doc/plots/tuning.png`. Random jitter, the spacing of
 the phases over mismatch, the loop's bandwidth and phase margin over N, the lock time and
 every logic, bring-up and flow row are not measured yet.
@@ -100,20 +104,21 @@ The table below lists where each part is kept.
 
 ## 4. Loop run time
 
-The transistor loop holds about 850 devices with its sampler loads. The CPU time of its ngspice run in the same CI
-run, with the other benches sharing the machine's eight cores, is given below.
+The transistor loop holds about 850 devices with its sampler loads. The CPU time of its
+ngspice run in the CI run, with the other benches sharing the machine's eight cores, is
+given below.
 
 | Corner | CPU minutes | Projected from the timed start |
 |---|---|---|
-| tt | 25.4 | 29.3 |
-| ss_hot | 25.4 | 27.1 |
-| ff_cold | 34.7 | 41.8 |
+| tt | 33.0 | 38.0 |
+| ss_hot | 30.1 | 29.7 |
+| ff_cold | 41.0 | 37.5 |
 
 The divider bench takes about 35 CPU minutes a corner and is the longest bench after the
-loop, so a whole CI run takes about 45 minutes on eight cores, against the 30 minutes
-that CI aims at.
+loop. The whole CI run took 53 minutes on eight cores, against the 30 minutes that CI
+aims at.
 
 The specification moves to its two-run method where one run would take over 30 minutes a
-corner, and the plan does so at a projection of 25 minutes. That method is not built yet,
-so the single transistor run is kept at every corner, and the item stays in
-`signoff/pending`.
+corner, and the plan does so at a projection of 25 minutes. Every corner projects past 25
+minutes, and tt and ff_cold took over 30. The two-run method is not built yet, so the
+single transistor run is kept at every corner, and the item stays in `signoff/pending`.
