@@ -240,7 +240,7 @@ def bits(value, width):
     return ["vdd" if (value >> bit) & 1 else "0" for bit in reversed(range(width))]
 
 
-def oscillator_lines(band, vctrl_source, standins=()):
+def oscillator_lines(band, standins=()):
     """The vco, its loads and the divider at N = 16, as in the loop."""
     band_pins = " ".join(bits(band, 3))
     p_pins = " ".join(bits(P_LOOP, 4))
@@ -253,7 +253,6 @@ def oscillator_lines(band, vctrl_source, standins=()):
         divider = (f"xprescaler vdd 0 clkdiv mc prescaled prescaler\n"
                    f"xswallow vdd 0 prescaled {p_pins} {s_pins} mc divclk swallow\n")
     return (
-        f"{vctrl_source}"
         f"xvco vdd 0 vctrl ibias_vco {band_pins} ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv {vco}\n"
         f"{divider}"
         f"{loads}")
@@ -281,7 +280,7 @@ def ring_deck(vdd, band, vctrl):
         + f"xpump vdd 0 0 vdd 0 vdd ibias_cp {' '.join(bits(0, 6))} pumpout chargepump\n"
         + "xfilter vdd 0 pumpout vctrl vcal_lo vcal_mid vcal_hi 0 0 vdd loopfilter\n"
         + "cdivload divclk 0 5f\n"
-        + oscillator_lines(band, ""))
+        + oscillator_lines(band))
 
 
 def loop_deck(vdd, band, code, vlock, ref_delay, enable_time, standins=()):
@@ -317,7 +316,7 @@ def loop_deck(vdd, band, code, vlock, ref_delay, enable_time, standins=()):
         + f"xpfd vdd 0 refclk divclk en up upb dn dnb lockwin {name('pfd')}\n"
         + f"xpump vdd 0 up upb dn dnb ibias_cp {code_pins} pumpout {name('chargepump')}\n"
         + f"xfilter vdd 0 pumpout vctrl vcal_lo vcal_mid vcal_hi 0 0 vdd {name('loopfilter')}\n"
-        + oscillator_lines(band, "", standins)
+        + oscillator_lines(band, standins)
         + f".ic v(vctrl)={vlock:.4f} v(pumpout)={vlock:.4f} v(xfilter.{FILTER_C1_NODE})={vlock:.4f}\n")
 
 
