@@ -1,0 +1,483 @@
+// ==============================================================================
+// sequencer.sv                Band search, pump setting and lock detector
+// ==============================================================================
+
+module sequencer #(
+    parameter int GAIN = 32
+) (
+    input  logic        clk,
+    input  logic        rstn,
+
+    input  logic        restart,
+    input  logic        force_band,
+    input  logic        auto_recalibrate,
+    input  logic [3:0]  p_shadow,
+    input  logic [2:0]  s_shadow,
+    input  logic [2:0]  band_forced,
+    input  logic [5:0]  code_forced,
+    input  logic        lockwin,
+
+    output logic        count_clear,
+    output logic        count_start,
+    output logic        count_long,
+    input  logic        count_done,
+    input  logic        count_timeout,
+    input  logic [15:0] count_value,
+
+    output logic [2:0]  band,
+    output logic [5:0]  code,
+    output logic [3:0]  p,
+    output logic [2:0]  s,
+    output logic        preset,
+    output logic [1:0]  sel,
+    output logic        pfd_en,
+    output logic        lock,
+    output logic        lock_lost,
+    output logic        calibrated,
+    output logic        busy,
+    output logic        error,
+    output logic [2:0]  error_code
+);
+
+    // --------------------------------------------------------------------------
+    // Constants
+    // --------------------------------------------------------------------------
+
+    localparam logic [1:0] VCAL_LO  = 2'b00;
+    localparam logic [1:0] VCAL_MID = 2'b01;
+    localparam logic [1:0] VCAL_HI  = 2'b10;
+
+    localparam logic [6:0] BIAS_WAIT_CYCLES   = 7'd96;
+    localparam logic [6:0] PRESET_WAIT_CYCLES = 7'd56;
+    localparam logic [5:0] CLEAN_CYCLES       = 6'd32;
+    localparam logic [2:0] BAD_CYCLES         = 3'd4;
+
+    localparam logic [2:0] ERROR_DIVIDE    = 3'd1;
+    localparam logic [2:0] ERROR_BANDS     = 3'd2;
+    localparam logic [2:0] ERROR_GAIN      = 3'd3;
+    localparam logic [2:0] ERROR_NO_DIVCLK = 3'd4;
+    localparam logic [2:0] ERROR_RETRY     = 3'd5;
+
+    // The sum 2 G N + d must fit the 14-bit remainder.
+    if (GAIN < 1 || GAIN > 255) begin : gain_range
+        $error("GAIN must lie between 1 and 255");
+    end
+
+    typedef enum logic [3:0] {
+        HALT,
+        RESTART,
+        SETUP,
+        BIAS_WAIT,
+        SEARCH,
+        NEIGHBOUR,
+        END_SETUP,
+        END_SETTLE,
+        END_COUNT,
+        MID_SETTLE,
+        MID_COUNT,
+        GAIN_SETUP,
+        DIVIDE,
+        FORCED,
+        APPLY,
+        TRACK
+    } state_t;
+
+    // --------------------------------------------------------------------------
+    // State
+    // --------------------------------------------------------------------------
+
+    state_t      state;
+    logic [6:0]  timer;
+    logic [4:0]  channel;
+    logic [3:0]  p_hold;
+    logic [2:0]  s_hold;
+    logic [1:0]  search_step;
+    logic [2:0]  pair_base;
+    logic [9:0]  mid_low;
+    logic [9:0]  mid_high;
+    logic        high_valid;
+    logic        neighbour_high;
+    logic [9:0]  mid_kept;
+    logic        side_high;
+    logic        retried;
+    logic [9:0]  difference;
+    logic [13:0] remainder;
+    logic [16:0] divisor;
+    logic [4:0]  quotient;
+    logic [2:0]  divide_step;
+    logic [1:0]  lockwin_sync;
+    logic [4:0]  clean;
+    logic [1:0]  bad;
+
+    // --------------------------------------------------------------------------
+    // Counts and targets
+    // --------------------------------------------------------------------------
+
+    logic [9:0]  count;
+    logic [9:0]  target_short;
+    logic [9:0]  target_long;
+    logic        keep;
+    logic [9:0]  pair_low;
+    logic [9:0]  pair_high;
+    logic        low_nearer;
+    logic        accept;
+    logic [2:0]  neighbour;
+    logic        at_edge;
+    logic        neighbour_in_pair;
+    logic [9:0]  neighbour_mid;
+    logic [4:0]  n_shadow;
+    logic        legal;
+    logic        greater;
+    logic        counting;
+
+    assign count        = |count_value[15:10] ? 10'h3FF : count_value[9:0];
+    assign target_short = {2'b00, channel, 3'b000};
+    assign target_long  = {1'b0, channel, 4'b0000};
+
+    // band not faster than the target
+    assign keep = count <= (search_step == 2'd2 ? target_long : target_short);
+
+    // nearer of b and b + 1, the lower on a tie
+    assign pair_low   = neighbour_high ? mid_low : count;
+    assign pair_high  = neighbour_high ? count : mid_high;
+    assign low_nearer = {1'b0, target_long, 1'b0} <= {1'b0, pair_low} + {1'b0, pair_high};
+
+    // target inside the end count by 5%
+    assign accept = side_high
+                  ? 15'(20 * target_long) <= 15'(19 * count)
+                  : 15'(20 * target_long) >= 15'(21 * count);
+
+    assign at_edge           = side_high ? band == 3'd7 : band == 3'd0;
+    assign neighbour         = side_high ? band + 3'd1 : band - 3'd1;
+    assign neighbour_in_pair = neighbour == pair_base || (neighbour == pair_base + 3'd1 && high_valid);
+    assign neighbour_mid     = neighbour == pair_base ? mid_low : mid_high;
+
+    assign n_shadow = {p_shadow, 1'b0} + {2'b00, s_shadow};
+    assign legal    = p_shadow >= 4'd4 && p_shadow <= 4'd8
+                   && {1'b0, s_shadow} < p_shadow
+                   && n_shadow <= 5'd16;
+
+    assign greater = {3'b000, remainder} >= divisor;
+
+    assign counting = state == SEARCH || state == NEIGHBOUR || state == END_COUNT || state == MID_COUNT;
+
+    // --------------------------------------------------------------------------
+    // Lock window synchroniser
+    // --------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rstn)
+        if (!rstn) lockwin_sync <= 2'b11;
+        else       lockwin_sync <= {lockwin_sync[0], lockwin};
+
+    // --------------------------------------------------------------------------
+    // Sequencer
+    // --------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rstn)
+        if (!rstn) begin
+            state          <= RESTART;
+            timer          <= 7'd0;
+            channel         <= 5'd8;
+            p_hold         <= 4'd4;
+            s_hold         <= 3'd0;
+            search_step    <= 2'd0;
+            pair_base      <= 3'd0;
+            mid_low        <= 10'd0;
+            mid_high       <= 10'd0;
+            high_valid     <= 1'b0;
+            neighbour_high <= 1'b0;
+            mid_kept       <= 10'd0;
+            side_high      <= 1'b0;
+            retried        <= 1'b0;
+            difference     <= 10'd0;
+            remainder      <= 14'd0;
+            divisor        <= 17'd0;
+            quotient       <= 5'd0;
+            divide_step    <= 3'd0;
+            clean          <= 5'd0;
+            bad            <= 2'd0;
+            count_clear    <= 1'b0;
+            count_start    <= 1'b0;
+            count_long     <= 1'b0;
+            band           <= 3'd4;
+            code           <= 6'd1;
+            p              <= 4'd4;
+            s              <= 3'd0;
+            preset         <= 1'b1;
+            sel            <= VCAL_MID;
+            pfd_en         <= 1'b0;
+            lock           <= 1'b0;
+            lock_lost      <= 1'b0;
+            calibrated     <= 1'b0;
+            error          <= 1'b0;
+            error_code     <= 3'd0;
+        end else begin
+            count_clear <= 1'b0;
+            count_start <= 1'b0;
+            lock_lost   <= 1'b0;
+
+            // Lock is cleared alone in RESTART, one cycle before anything
+            // else moves.
+            if (restart) begin
+                state <= RESTART;
+                lock  <= 1'b0;
+            end else begin
+                case (state)
+                    HALT: ;
+
+                    RESTART: begin
+                        lock  <= 1'b0;
+                        state <= SETUP;
+                    end
+
+                    // step 1, divider at N = 8
+                    SETUP: begin
+                        pfd_en      <= 1'b0;
+                        preset      <= 1'b1;
+                        sel         <= VCAL_MID;
+                        p           <= 4'd4;
+                        s           <= 3'd0;
+                        count_clear <= 1'b1;
+                        calibrated  <= 1'b0;
+                        error       <= 1'b0;
+                        error_code  <= 3'd0;
+                        retried     <= 1'b0;
+                        high_valid  <= 1'b0;
+                        p_hold      <= p_shadow;
+                        s_hold      <= s_shadow;
+                        channel      <= n_shadow;
+                        timer       <= BIAS_WAIT_CYCLES - 7'd1;
+                        if (legal) begin
+                            state <= BIAS_WAIT;
+                        end else begin
+                            error      <= 1'b1;
+                            error_code <= ERROR_DIVIDE;
+                            state      <= HALT;
+                        end
+                    end
+
+                    // step 2, bias and preset
+                    BIAS_WAIT:
+                        if (timer != 7'd0) begin
+                            timer <= timer - 7'd1;
+                        end else if (force_band) begin
+                            state <= FORCED;
+                        end else begin
+                            band        <= 3'd4;
+                            search_step <= 2'd0;
+                            count_start <= 1'b1;
+                            count_long  <= 1'b0;
+                            state       <= SEARCH;
+                        end
+
+                    // step 3, three-step search at vcal_mid
+                    SEARCH:
+                        if (count_done) begin
+                            count_start <= 1'b1;
+                            case (search_step)
+                                2'd0: begin
+                                    band        <= keep ? 3'd6 : 3'd2;
+                                    search_step <= 2'd1;
+                                    count_long  <= 1'b0;
+                                end
+                                2'd1: begin
+                                    band        <= keep ? band + 3'd1 : band - 3'd1;
+                                    search_step <= 2'd2;
+                                    count_long  <= 1'b1;
+                                end
+                                default:
+                                    if (keep && band == 3'd7) begin
+                                        count_start <= 1'b0;
+                                        pair_base   <= band;
+                                        mid_low     <= count;
+                                        mid_kept    <= count;
+                                        state       <= END_SETUP;
+                                    end else if (keep) begin
+                                        pair_base      <= band;
+                                        mid_low        <= count;
+                                        neighbour_high <= 1'b1;
+                                        band           <= band + 3'd1;
+                                        state          <= NEIGHBOUR;
+                                    end else begin
+                                        pair_base      <= band - 3'd1;
+                                        mid_high       <= count;
+                                        high_valid     <= 1'b1;
+                                        neighbour_high <= 1'b0;
+                                        band           <= band - 3'd1;
+                                        state          <= NEIGHBOUR;
+                                    end
+                            endcase
+                        end
+
+                    // step 4, the other of b and b + 1
+                    NEIGHBOUR:
+                        if (count_done) begin
+                            mid_low    <= pair_low;
+                            mid_high   <= pair_high;
+                            high_valid <= 1'b1;
+                            band       <= low_nearer ? pair_base : pair_base + 3'd1;
+                            mid_kept   <= low_nearer ? pair_low : pair_high;
+                            state      <= END_SETUP;
+                        end
+
+                    // step 5, end of the window on the target's side
+                    END_SETUP: begin
+                        side_high <= target_long > mid_kept;
+                        sel       <= target_long > mid_kept ? VCAL_HI : VCAL_LO;
+                        timer     <= PRESET_WAIT_CYCLES - 7'd1;
+                        state     <= END_SETTLE;
+                    end
+
+                    END_SETTLE:
+                        if (timer != 7'd0) begin
+                            timer <= timer - 7'd1;
+                        end else begin
+                            count_start <= 1'b1;
+                            count_long  <= 1'b1;
+                            state       <= END_COUNT;
+                        end
+
+                    END_COUNT:
+                        if (count_done) begin
+                            if (accept) begin
+                                difference <= count > mid_kept ? count - mid_kept : mid_kept - count;
+                                state      <= GAIN_SETUP;
+                            end else if (retried) begin
+                                error      <= 1'b1;
+                                error_code <= ERROR_RETRY;
+                                sel        <= VCAL_MID;
+                                state      <= HALT;
+                            end else if (at_edge) begin
+                                error      <= 1'b1;
+                                error_code <= ERROR_BANDS;
+                                sel        <= VCAL_MID;
+                                state      <= HALT;
+                            end else begin
+                                retried <= 1'b1;
+                                band    <= neighbour;
+                                if (neighbour_in_pair) begin
+                                    mid_kept <= neighbour_mid;
+                                    state    <= END_SETUP;
+                                end else begin
+                                    sel   <= VCAL_MID;
+                                    timer <= PRESET_WAIT_CYCLES - 7'd1;
+                                    state <= MID_SETTLE;
+                                end
+                            end
+                        end
+
+                    // A neighbour outside b and b + 1 is reached only when
+                    // 64-cycle and 128-cycle counts disagree by a count; it
+                    // gets its own vcal_mid count first.
+                    MID_SETTLE:
+                        if (timer != 7'd0) begin
+                            timer <= timer - 7'd1;
+                        end else begin
+                            count_start <= 1'b1;
+                            count_long  <= 1'b1;
+                            state       <= MID_COUNT;
+                        end
+
+                    MID_COUNT:
+                        if (count_done) begin
+                            mid_kept <= count;
+                            state    <= END_SETUP;
+                        end
+
+                    // step 6, code = round(G N / d) by restoring division
+                    GAIN_SETUP:
+                        if (difference == 10'd0) begin
+                            error      <= 1'b1;
+                            error_code <= ERROR_GAIN;
+                            sel        <= VCAL_MID;
+                            state      <= HALT;
+                        end else begin
+                            remainder   <= 14'(2 * GAIN * channel) + {4'd0, difference};
+                            divisor     <= {difference, 7'd0};
+                            quotient    <= 5'd0;
+                            divide_step <= 3'd0;
+                            state       <= DIVIDE;
+                        end
+
+                    DIVIDE: begin
+                        if (greater) remainder <= remainder - divisor[13:0];
+                        divisor     <= divisor >> 1;
+                        quotient    <= {quotient[3:0], greater};
+                        divide_step <= divide_step + 3'd1;
+                        if (divide_step == 3'd0 && greater) begin
+                            error      <= 1'b1;
+                            error_code <= ERROR_GAIN;
+                            sel        <= VCAL_MID;
+                            state      <= HALT;
+                        end else if (divide_step == 3'd6) begin
+                            if ({quotient, greater} == 6'd0) begin
+                                error      <= 1'b1;
+                                error_code <= ERROR_GAIN;
+                                sel        <= VCAL_MID;
+                                state      <= HALT;
+                            end else begin
+                                code  <= {quotient, greater};
+                                state <= APPLY;
+                            end
+                        end
+                    end
+
+                    FORCED: begin
+                        band <= band_forced;
+                        code <= code_forced;
+                        if (code_forced == 6'd0) begin
+                            error      <= 1'b1;
+                            error_code <= ERROR_GAIN;
+                            state      <= HALT;
+                        end else begin
+                            state <= APPLY;
+                        end
+                    end
+
+                    // step 6, loop released
+                    APPLY: begin
+                        p          <= p_hold;
+                        s          <= s_hold;
+                        preset     <= 1'b0;
+                        pfd_en     <= 1'b1;
+                        clean      <= 5'd0;
+                        bad        <= 2'd0;
+                        calibrated <= 1'b1;
+                        state      <= TRACK;
+                    end
+
+                    // step 7, lock detector
+                    TRACK:
+                        if (lockwin_sync[1]) begin
+                            clean <= 5'd0;
+                            if (lock && bad == 2'(BAD_CYCLES - 3'd1)) begin
+                                lock      <= 1'b0;
+                                lock_lost <= 1'b1;
+                                bad       <= 2'd0;
+                                if (auto_recalibrate) state <= RESTART;
+                            end else if (lock) begin
+                                bad <= bad + 2'd1;
+                            end
+                        end else begin
+                            bad <= 2'd0;
+                            if (clean == 5'(CLEAN_CYCLES - 6'd1)) lock <= 1'b1;
+                            else                                  clean <= clean + 5'd1;
+                        end
+
+                    default:
+                        state <= HALT;
+                endcase
+
+                // a count with no divider clock
+                if (count_timeout && counting) begin
+                    error      <= 1'b1;
+                    error_code <= ERROR_NO_DIVCLK;
+                    sel        <= VCAL_MID;
+                    state      <= HALT;
+                end
+            end
+        end
+
+    assign busy = state != HALT && state != TRACK;
+
+endmodule
