@@ -63,7 +63,7 @@ module sequencer #(
         $error("GAIN must lie between 1 and 255");
     end
 
-    typedef enum logic [3:0] {
+    typedef enum logic [4:0] {
         HALT,
         RESTART,
         SETUP,
@@ -73,6 +73,7 @@ module sequencer #(
         END_SETUP,
         END_SETTLE,
         END_COUNT,
+        ACCEPT,
         MID_SETTLE,
         MID_COUNT,
         GAIN_SETUP,
@@ -100,10 +101,9 @@ module sequencer #(
     logic [9:0]  mid_kept;
     logic        side_high;
     logic        retried;
-    logic [9:0]  difference;
-    logic [13:0] remainder;
-    logic [16:0] divisor;
-    logic [4:0]  quotient;
+    logic [11:0] work;
+    logic [10:0] divisor;
+    logic [5:0]  digits;
     logic [2:0]  divide_step;
     logic [1:0]  lockwin_sync;
     logic [4:0]  clean;
@@ -116,36 +116,22 @@ module sequencer #(
     logic [9:0]  count;
     logic [9:0]  target_short;
     logic [9:0]  target_long;
-    logic        keep;
     logic [9:0]  pair_low;
     logic [9:0]  pair_high;
-    logic        low_nearer;
-    logic        accept;
     logic [2:0]  neighbour;
     logic        at_edge;
     logic        neighbour_in_pair;
     logic [9:0]  neighbour_mid;
     logic [4:0]  n_shadow;
     logic        legal;
-    logic        greater;
     logic        counting;
 
     assign count        = |count_value[15:10] ? 10'h3FF : count_value[9:0];
     assign target_short = {2'b00, channel, 3'b000};
     assign target_long  = {1'b0, channel, 4'b0000};
 
-    // band not faster than the target
-    assign keep = count <= (search_step == 2'd2 ? target_long : target_short);
-
-    // nearer of b and b + 1, the lower on a tie
-    assign pair_low   = neighbour_high ? mid_low : count;
-    assign pair_high  = neighbour_high ? count : mid_high;
-    assign low_nearer = {1'b0, target_long, 1'b0} <= {1'b0, pair_low} + {1'b0, pair_high};
-
-    // target inside the end count by 5%
-    assign accept = side_high
-                  ? 15'(20 * target_long) <= 15'(19 * count)
-                  : 15'(20 * target_long) >= 15'(21 * count);
+    assign pair_low  = neighbour_high ? mid_low : count;
+    assign pair_high = neighbour_high ? count : mid_high;
 
     assign at_edge           = side_high ? band == 3'd7 : band == 3'd0;
     assign neighbour         = side_high ? band + 3'd1 : band - 3'd1;
@@ -157,9 +143,71 @@ module sequencer #(
                    && {1'b0, s_shadow} < p_shadow
                    && n_shadow <= 5'd16;
 
-    assign greater = {3'b000, remainder} >= divisor;
-
     assign counting = state == SEARCH || state == NEIGHBOUR || state == END_COUNT || state == MID_COUNT;
+
+    // --------------------------------------------------------------------------
+    // Shared subtractor
+    // --------------------------------------------------------------------------
+
+    logic [11:0] operand_a;
+    logic [11:0] operand_b;
+    // Bit 11 is zero whenever the division keeps a difference.
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [12:0] difference;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic        below;
+    logic [9:0]  margin;
+    logic [10:0] margin_scaled;
+    logic        keep;
+    logic        low_nearer;
+    logic        accept;
+    logic [13:0] numerator;
+
+    always_comb
+        case (state)
+            SEARCH: begin
+                operand_a = {2'b00, search_step == 2'd2 ? target_long : target_short};
+                operand_b = {2'b00, count};
+            end
+            NEIGHBOUR: begin
+                operand_a = 12'(pair_low) + 12'(pair_high);
+                operand_b = {1'b0, target_long, 1'b0};
+            end
+            END_SETUP: begin
+                operand_a = {2'b00, mid_kept};
+                operand_b = {2'b00, target_long};
+            end
+            ACCEPT: begin
+                operand_a = side_high ? work : {2'b00, target_long};
+                operand_b = side_high ? {2'b00, target_long} : work;
+            end
+            GAIN_SETUP: begin
+                operand_a = side_high ? work : {2'b00, mid_kept};
+                operand_b = side_high ? {2'b00, mid_kept} : work;
+            end
+            default: begin
+                operand_a = work;
+                operand_b = {1'b0, divisor};
+            end
+        endcase
+
+    assign difference = {1'b0, operand_a} - {1'b0, operand_b};
+    assign below      = difference[12];
+    assign margin     = difference[9:0];
+
+    // band not faster than the target
+    assign keep = !below;
+
+    // nearer of b and b + 1 by 2T against their sum, the lower on a tie
+    assign low_nearer = !below;
+
+    // Target inside the end count by 5%, as 20 (end - target) >= end on the
+    // high side and 20 (target - end) >= end on the low side. A margin of 52
+    // or more always passes, so only its low six bits are scaled.
+    assign margin_scaled = {margin[5:0], 4'b0000} + {2'b00, margin[5:0], 2'b00};
+    assign accept        = !below && (|margin[9:6] || margin_scaled >= {1'b0, work[9:0]});
+
+    assign numerator = 14'(2 * GAIN * channel) + {4'd0, margin};
 
     // --------------------------------------------------------------------------
     // Lock window synchroniser
@@ -189,10 +237,9 @@ module sequencer #(
             mid_kept       <= 10'd0;
             side_high      <= 1'b0;
             retried        <= 1'b0;
-            difference     <= 10'd0;
-            remainder      <= 14'd0;
-            divisor        <= 17'd0;
-            quotient       <= 5'd0;
+            work           <= 12'd0;
+            divisor        <= 11'd0;
+            digits         <= 6'd0;
             divide_step    <= 3'd0;
             clean          <= 5'd0;
             bad            <= 2'd0;
@@ -322,8 +369,8 @@ module sequencer #(
 
                     // step 5, end of the window on the target's side
                     END_SETUP: begin
-                        side_high <= target_long > mid_kept;
-                        sel       <= target_long > mid_kept ? VCAL_HI : VCAL_LO;
+                        side_high <= below;
+                        sel       <= below ? VCAL_HI : VCAL_LO;
                         timer     <= PRESET_WAIT_CYCLES - 7'd1;
                         state     <= END_SETTLE;
                     end
@@ -339,30 +386,33 @@ module sequencer #(
 
                     END_COUNT:
                         if (count_done) begin
-                            if (accept) begin
-                                difference <= count > mid_kept ? count - mid_kept : mid_kept - count;
-                                state      <= GAIN_SETUP;
-                            end else if (retried) begin
-                                error      <= 1'b1;
-                                error_code <= ERROR_RETRY;
-                                sel        <= VCAL_MID;
-                                state      <= HALT;
-                            end else if (at_edge) begin
-                                error      <= 1'b1;
-                                error_code <= ERROR_BANDS;
-                                sel        <= VCAL_MID;
-                                state      <= HALT;
+                            work  <= {2'b00, count};
+                            state <= ACCEPT;
+                        end
+
+                    ACCEPT:
+                        if (accept) begin
+                            state <= GAIN_SETUP;
+                        end else if (retried) begin
+                            error      <= 1'b1;
+                            error_code <= ERROR_RETRY;
+                            sel        <= VCAL_MID;
+                            state      <= HALT;
+                        end else if (at_edge) begin
+                            error      <= 1'b1;
+                            error_code <= ERROR_BANDS;
+                            sel        <= VCAL_MID;
+                            state      <= HALT;
+                        end else begin
+                            retried <= 1'b1;
+                            band    <= neighbour;
+                            if (neighbour_in_pair) begin
+                                mid_kept <= neighbour_mid;
+                                state    <= END_SETUP;
                             end else begin
-                                retried <= 1'b1;
-                                band    <= neighbour;
-                                if (neighbour_in_pair) begin
-                                    mid_kept <= neighbour_mid;
-                                    state    <= END_SETUP;
-                                end else begin
-                                    sel   <= VCAL_MID;
-                                    timer <= PRESET_WAIT_CYCLES - 7'd1;
-                                    state <= MID_SETTLE;
-                                end
+                                sel   <= VCAL_MID;
+                                timer <= PRESET_WAIT_CYCLES - 7'd1;
+                                state <= MID_SETTLE;
                             end
                         end
 
@@ -384,39 +434,40 @@ module sequencer #(
                             state    <= END_SETUP;
                         end
 
-                    // step 6, code = round(G N / d) by restoring division
+                    // step 6, code = round(G N / d) = floor((2 G N + d) / 2d)
                     GAIN_SETUP:
-                        if (difference == 10'd0) begin
+                        if (margin == 10'd0) begin
                             error      <= 1'b1;
                             error_code <= ERROR_GAIN;
                             sel        <= VCAL_MID;
                             state      <= HALT;
                         end else begin
-                            remainder   <= 14'(2 * GAIN * channel) + {4'd0, difference};
-                            divisor     <= {difference, 7'd0};
-                            quotient    <= 5'd0;
+                            work        <= {4'd0, numerator[13:6]};
+                            digits      <= numerator[5:0];
+                            divisor     <= {margin, 1'b0};
                             divide_step <= 3'd0;
                             state       <= DIVIDE;
                         end
 
+                    // Restoring division, one quotient bit a cycle. The first
+                    // step only checks that the quotient stays below 64.
                     DIVIDE: begin
-                        if (greater) remainder <= remainder - divisor[13:0];
-                        divisor     <= divisor >> 1;
-                        quotient    <= {quotient[3:0], greater};
+                        work        <= {below ? work[10:0] : difference[10:0], digits[5]};
+                        digits      <= {digits[4:0], !below};
                         divide_step <= divide_step + 3'd1;
-                        if (divide_step == 3'd0 && greater) begin
+                        if (divide_step == 3'd0 && !below) begin
                             error      <= 1'b1;
                             error_code <= ERROR_GAIN;
                             sel        <= VCAL_MID;
                             state      <= HALT;
                         end else if (divide_step == 3'd6) begin
-                            if ({quotient, greater} == 6'd0) begin
+                            if ({digits[4:0], !below} == 6'd0) begin
                                 error      <= 1'b1;
                                 error_code <= ERROR_GAIN;
                                 sel        <= VCAL_MID;
                                 state      <= HALT;
                             end else begin
-                                code  <= {quotient, greater};
+                                code  <= {digits[4:0], !below};
                                 state <= APPLY;
                             end
                         end
