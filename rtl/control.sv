@@ -4,7 +4,7 @@
 
 module control #(
     parameter int         GAIN    = 32,
-    parameter logic [6:0] ADDRESS = 7'h4C
+    parameter logic [6:0] ADDRESS = 7'h52
 ) (
     input  logic       refclk,
     input  logic       rstn,

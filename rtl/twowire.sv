@@ -3,7 +3,7 @@
 // ==============================================================================
 
 module twowire #(
-    parameter logic [6:0] ADDRESS = 7'h4C
+    parameter logic [6:0] ADDRESS = 7'h52
 ) (
     input  logic       clk,
     input  logic       rstn,

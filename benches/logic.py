@@ -1,0 +1,193 @@
+# ==============================================================================
+# logic.py                    Logic bench around the model, and reset test
+# ==============================================================================
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+
+CASES = (
+    "typical", "channels", "gain_equal", "locked_write", "no_divclk", "failed_search",
+    "illegal_divide", "forced_band", "band_too_fast", "search_band0", "search_band7",
+    "between_bands", "retry", "retry_failed", "drift", "soft_reset", "bus",
+)
+
+SEED         = 1
+BUILD_JOBS   = 2
+RTL_FILES    = ("twowire.sv", "freqcount.sv", "sequencer.sv", "control.sv")
+MODEL_FILES  = ("loop_math.sv", "pll_model.sv")
+BENCH_DIR    = ROOT / "benches" / "logic"
+PARAMS       = ROOT / "tests" / "cases" / "model_params_tt.txt"
+
+# Model warnings are the model's own; the logic is linted on its own with -Wall.
+VERILATOR_FLAGS = ("--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style")
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^(checks|failures|assert_failures) = ({NUMBER})\s*$", re.MULTILINE)
+CASE_FIGURE = re.compile(rf"^figure (\w+) = ({NUMBER})\s*$", re.MULTILINE)
+RESET = re.compile(rf"^reset_unknowns = ({NUMBER})\s*$", re.MULTILINE)
+FAILED_CHECK = re.compile(r"^FAIL (.*)$", re.MULTILINE)
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Output parsing
+# ------------------------------------------------------------------------------
+
+def parse_case(text):
+    """Checks, failures, figures and failed check lines of one case run."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        if name in found:
+            raise LogicError(f"{name} printed twice")
+        found[name] = float(value)
+    for name in ("checks", "failures", "assert_failures"):
+        if name not in found:
+            raise LogicError(f"no {name} line")
+    if found["checks"] < 1:
+        raise LogicError("the case made no checks")
+    if not 0 <= found["failures"] <= found["checks"]:
+        raise LogicError(f"failures {found['failures']:g} outside 0 to {found['checks']:g}")
+    lines = FAILED_CHECK.findall(text)
+    if len(lines) < found["failures"]:
+        raise LogicError(f"{found['failures']:g} failures but {len(lines)} FAIL lines")
+    return {
+        "checks": int(found["checks"]),
+        "failures": int(found["failures"]),
+        "assert_failures": int(found["assert_failures"]),
+        "figures": {name: float(value) for name, value in CASE_FIGURE.findall(text)},
+        "lines": lines,
+    }
+
+
+def parse_reset(text):
+    """Unknown output bits printed by the Icarus reset test."""
+    values = RESET.findall(text)
+    if len(values) != 1:
+        raise LogicError(f"{len(values)} reset_unknowns lines, not 1")
+    unknowns = float(values[0])
+    if unknowns < 0 or unknowns != int(unknowns):
+        raise LogicError(f"reset_unknowns {values[0]} is not a count")
+    return int(unknowns)
+
+
+def summarize(results):
+    """Failed checks over every case, with a crashed case as one failure.
+
+    results maps a case name to its parse_case dict, or to None when the
+    run crashed or printed garbage.
+    """
+    if not results:
+        raise LogicError("no cases ran")
+    failures = 0
+    failed = []
+    for name, result in results.items():
+        if result is None:
+            failures += 1
+            failed.append(name)
+        elif result["failures"] > 0:
+            failures += result["failures"]
+            failed.append(name)
+    return failures, len(results), failed
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run(command, folder, log):
+    result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    (folder / log).write_text(result.stdout)
+    return result.returncode, result.stdout
+
+
+def reset_test(folder):
+    sources = [str(BENCH_DIR / "reset_test.sv")] + [str(ROOT / "rtl" / f) for f in RTL_FILES]
+    code, text = run(["iverilog", "-g2012", "-o", "reset.vvp", "-s", "reset_test"] + sources,
+                     folder, "reset_build.log")
+    if code != 0:
+        raise LogicError("iverilog failed, see reset_build.log")
+    code, text = run(["vvp", "-n", "reset.vvp"], folder, "reset_run.log")
+    if code != 0:
+        raise LogicError("vvp failed, see reset_run.log")
+    return parse_reset(text)
+
+
+def build(folder, model_dir):
+    sources = [str(model_dir / f) for f in MODEL_FILES]
+    sources += [str(ROOT / "rtl" / f) for f in RTL_FILES]
+    sources.append(str(BENCH_DIR / "logic_bench.sv"))
+    for source in sources:
+        if not pathlib.Path(source).is_file():
+            raise LogicError(f"{source} is missing")
+    command = (["verilator", *VERILATOR_FLAGS, "--top-module", "logic_bench",
+                "-Mdir", "obj", "-o", "logic_bench", "-j", str(BUILD_JOBS)] + sources)
+    code, _ = run(command, folder, "build.log")
+    binary = folder / "obj" / "logic_bench"
+    if code != 0 or not binary.is_file():
+        raise LogicError("verilator build failed, see build.log")
+    return binary
+
+
+def run_case(binary, folder, name, params):
+    code, text = run([str(binary), f"+case={name}", f"+params={params}",
+                      f"+verilator+seed+{SEED}"], folder, f"case_{name}.log")
+    if code != 0:
+        print(f"logic case {name} exited with {code}, see case_{name}.log", file=sys.stderr)
+        return None
+    try:
+        return parse_case(text)
+    except LogicError as error:
+        print(f"logic case {name}: {error}", file=sys.stderr)
+        return None
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    model_dir = pathlib.Path(os.environ.get("LOGIC_MODEL_DIR") or ROOT / "model")
+    params = pathlib.Path(os.environ.get("LOGIC_PARAMS") or PARAMS).resolve()
+    if not params.is_file():
+        raise LogicError(f"model parameters {params} are missing")
+
+    unknowns = reset_test(folder)
+    binary = build(folder, model_dir)
+    results = {name: run_case(binary, folder, name, params) for name in CASES}
+    failures, cases, failed = summarize(results)
+
+    for name, result in results.items():
+        if result is None:
+            continue
+        for line in result["lines"]:
+            print(f"failed check {line}", file=sys.stderr)
+        for figure, value in result["figures"].items():
+            print(f"{figure} = {value:.6g}")
+    if failed:
+        print("failed cases: " + " ".join(failed), file=sys.stderr)
+    print(f"reset_unknowns = {unknowns}")
+    print(f"cases = {cases}")
+    print(f"failures = {failures}")
+
+    # a crashed case is a failed simulation
+    if any(result is None for result in results.values()):
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except LogicError as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
