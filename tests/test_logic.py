@@ -1,0 +1,134 @@
+# ==============================================================================
+# test_logic.py               Parsing and totals of the logic bench
+# ==============================================================================
+
+import pathlib
+
+import pytest
+
+from benches import logic
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def case_text(checks, failures, fail_lines=0, asserts=0):
+    lines = [f"FAIL typical: check {i}" for i in range(fail_lines)]
+    lines += [f"assert_failures = {asserts}", f"checks = {checks}", f"failures = {failures}"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Case output
+# ------------------------------------------------------------------------------
+
+def test_passed_case_from_a_run():
+    result = logic.parse_case((CASES / "logic_case_passed.log").read_text())
+    assert result["checks"] == 21
+    assert result["failures"] == 0
+    assert result["assert_failures"] == 0
+    assert result["figures"]["typical_lock_cycles"] == pytest.approx(819.5)
+    assert result["figures"]["typical_code"] == pytest.approx(12.0)
+    assert result["lines"] == []
+
+
+def test_failed_case_from_a_run():
+    result = logic.parse_case((CASES / "logic_case_failed.log").read_text())
+    assert result["checks"] == 29
+    assert result["failures"] == 4
+    assert len(result["lines"]) == 4
+    assert result["lines"][0] == "retry: step 4 does not count band 6"
+
+
+def test_checks_and_failures_not_swapped():
+    result = logic.parse_case(case_text(checks=9, failures=2, fail_lines=2))
+    assert (result["checks"], result["failures"]) == (9, 2)
+
+
+@pytest.mark.parametrize("missing", ["checks", "failures", "assert_failures"])
+def test_missing_total_fails(missing):
+    text = "".join(line + "\n" for line in case_text(5, 0).splitlines()
+                   if not line.startswith(missing + " "))
+    with pytest.raises(logic.LogicError):
+        logic.parse_case(text)
+
+
+def test_garbled_total_fails():
+    with pytest.raises(logic.LogicError):
+        logic.parse_case("assert_failures = 0\nchecks = 12\nfailures = two\n")
+
+
+def test_repeated_total_fails():
+    with pytest.raises(logic.LogicError):
+        logic.parse_case(case_text(5, 0) + "failures = 0\n")
+
+
+def test_more_failures_than_checks_fails():
+    with pytest.raises(logic.LogicError):
+        logic.parse_case(case_text(checks=3, failures=4, fail_lines=4))
+
+
+def test_failures_without_their_lines_fail():
+    with pytest.raises(logic.LogicError):
+        logic.parse_case(case_text(checks=8, failures=2, fail_lines=1))
+
+
+def test_case_without_checks_fails():
+    with pytest.raises(logic.LogicError):
+        logic.parse_case(case_text(checks=0, failures=0))
+
+
+def test_empty_output_fails():
+    with pytest.raises(logic.LogicError):
+        logic.parse_case("")
+
+
+# ------------------------------------------------------------------------------
+# Reset test output
+# ------------------------------------------------------------------------------
+
+def test_reset_from_a_run():
+    assert logic.parse_reset((CASES / "logic_reset.log").read_text()) == 0
+
+
+def test_reset_counts_unknowns():
+    assert logic.parse_reset("reset_unknowns = 7\n") == 7
+
+
+@pytest.mark.parametrize("text", ["", "reset_unknowns = x\n", "reset_unknowns = 1.5\n",
+                                  "reset_unknowns = 0\nreset_unknowns = 0\n"])
+def test_reset_garbled_fails(text):
+    with pytest.raises(logic.LogicError):
+        logic.parse_reset(text)
+
+
+# ------------------------------------------------------------------------------
+# Totals
+# ------------------------------------------------------------------------------
+
+def passed(checks=10):
+    return {"checks": checks, "failures": 0, "assert_failures": 0, "figures": {}, "lines": []}
+
+
+def failed(count):
+    return {"checks": 10, "failures": count, "assert_failures": 0, "figures": {},
+            "lines": ["x"] * count}
+
+
+def test_totals_add_failed_checks():
+    assert logic.summarize({"a": failed(3), "b": passed(), "c": failed(1)}) == (4, 3, ["a", "c"])
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_totals_in_both_orders(order):
+    results = {"a": failed(2), "b": passed()}
+    failures, cases, names = logic.summarize({name: results[name] for name in order})
+    assert (failures, cases, names) == (2, 2, ["a"])
+
+
+def test_crashed_case_is_a_failure():
+    assert logic.summarize({"a": passed(), "b": None}) == (1, 2, ["b"])
+
+
+def test_no_cases_fails():
+    with pytest.raises(logic.LogicError):
+        logic.summarize({})
