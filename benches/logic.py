@@ -25,7 +25,13 @@ BUILD_JOBS   = 2
 RTL_FILES    = ("twowire.sv", "freqcount.sv", "sequencer.sv", "control.sv")
 MODEL_FILES  = ("loop_math.sv", "pll_model.sv")
 BENCH_DIR    = ROOT / "benches" / "logic"
-PARAMS       = ROOT / "tests" / "cases" / "model_params_tt.txt"
+PARAMS       = ROOT / "tests" / "cases" / "params_tt.txt"
+BANDS        = range(8)
+
+# The typical file holds one table set twice. The drift case gets a set B
+# of set A's frequencies times 0.865, band 7's top at ss_hot over tt in the
+# ring bench (992 / 1147 MHz), which bounds the drift of one part.
+DRIFT_SCALE  = 0.865
 
 # Model warnings are the model's own; the logic is linted on its own with -Wall.
 VERILATOR_FLAGS = ("--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style")
@@ -80,6 +86,34 @@ def parse_reset(text):
     if unknowns < 0 or unknowns != int(unknowns):
         raise LogicError(f"reset_unknowns {values[0]} is not a count")
     return int(unknowns)
+
+
+def drift_params(text, scale=DRIFT_SCALE):
+    """The parameter file with set B replaced by set A's frequencies times scale."""
+    kept = []
+    rows = {band: [] for band in BANDS}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "tune_b":
+            continue
+        kept.append(line)
+        if words and words[0] == "tune_a":
+            try:
+                if len(words) != 4:
+                    raise ValueError
+                band, vctrl, hz = int(words[1]), float(words[2]), float(words[3])
+            except ValueError:
+                raise LogicError(f"garbled tuning row: {line}") from None
+            if band not in rows or not hz > 0:
+                raise LogicError(f"tuning row out of range: {line}")
+            rows[band].append((vctrl, hz))
+    counts = {len(points) for points in rows.values()}
+    if len(counts) != 1 or counts == {0}:
+        raise LogicError("set A does not hold the same number of points for every band")
+    for band, points in rows.items():
+        for vctrl, hz in points:
+            kept.append(f"tune_b {band} {vctrl:.4f} {hz * scale:.6e}")
+    return "\n".join(kept) + "\n"
 
 
 def summarize(results):
@@ -141,6 +175,13 @@ def build(folder, model_dir):
     return binary
 
 
+def case_params(folder, params):
+    """Parameter file of each case: the typical one, or its drifted copy."""
+    drifted = folder / "params_drift.txt"
+    drifted.write_text(drift_params(params.read_text()))
+    return {name: drifted if name == "drift" else params for name in CASES}
+
+
 def run_case(binary, folder, name, params):
     code, text = run([str(binary), f"+case={name}", f"+params={params}",
                       f"+verilator+seed+{SEED}"], folder, f"case_{name}.log")
@@ -164,7 +205,8 @@ def main():
 
     unknowns = reset_test(folder)
     binary = build(folder, model_dir)
-    results = {name: run_case(binary, folder, name, params) for name in CASES}
+    files = case_params(folder, params)
+    results = {name: run_case(binary, folder, name, files[name]) for name in CASES}
     failures, cases, failed = summarize(results)
 
     for name, result in results.items():

@@ -132,3 +132,49 @@ def test_crashed_case_is_a_failure():
 def test_no_cases_fails():
     with pytest.raises(logic.LogicError):
         logic.summarize({})
+
+
+# ------------------------------------------------------------------------------
+# Drifted parameter file
+# ------------------------------------------------------------------------------
+
+def table_text(points=2, extra=""):
+    lines = ["corner tt", "vdd 1.8"]
+    for name in ("tune_a", "tune_b"):
+        for band in range(8):
+            for index in range(points):
+                lines.append(f"{name} {band} {0.4 + 0.9 * index:.4f} {100e6 * (band + 1) * (index + 1):.6e}")
+    return "\n".join(lines) + "\n" + extra
+
+
+def rows(text, name):
+    return [line.split()[1:] for line in text.splitlines() if line.startswith(name + " ")]
+
+
+def test_drift_scales_set_b_only():
+    text = logic.drift_params(table_text(), scale=0.5)
+    set_a = rows(text, "tune_a")
+    set_b = rows(text, "tune_b")
+    assert len(set_a) == len(set_b) == 16
+    assert float(set_a[3][2]) == pytest.approx(400e6)
+    band, vctrl, hz = set_b[3]
+    assert (int(band), float(vctrl)) == (1, pytest.approx(1.3))
+    assert float(hz) == pytest.approx(200e6)
+    assert "vdd 1.8" in text.splitlines()
+
+
+def test_drift_default_slows_set_b():
+    text = logic.drift_params(table_text())
+    assert float(rows(text, "tune_b")[0][2]) == pytest.approx(100e6 * logic.DRIFT_SCALE)
+
+
+@pytest.mark.parametrize("extra", ["tune_a 3 0.4\n", "tune_a 9 0.4 1e8\n",
+                                   "tune_a 2 0.4 -1e8\n", "tune_a 2 low 1e8\n"])
+def test_drift_garbled_table_fails(extra):
+    with pytest.raises(logic.LogicError):
+        logic.drift_params(table_text(extra=extra))
+
+
+def test_drift_without_set_a_fails():
+    with pytest.raises(logic.LogicError):
+        logic.drift_params("corner tt\nvdd 1.8\n")

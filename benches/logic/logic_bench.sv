@@ -826,23 +826,26 @@ module logic_bench;
     task automatic case_drift();
         for (int direction = 0; direction < 2; direction++) begin
             real from, to;
+            int  falls_before;
             from = direction == 0 ? 0.0 : 1.0;
             to   = 1.0 - from;
             drift = from;
-            locked_vmin = 10.0;
-            locked_vmax = -10.0;
             reset_release();
             settle(16, 0, 1);
+            locked_vmin  = 10.0;
+            locked_vmax  = -10.0;
+            falls_before = lock_falls;
             for (int i = 1; i <= 400; i++) begin
                 drift = from + (to - from) * i / 400.0;
                 microseconds(0.1);
             end
             microseconds(5.0);
+            figure($sformatf("band_%0d", direction), dut.ctrl.band);
             figure($sformatf("locked_%0d", direction), lock);
+            figure($sformatf("lock_falls_%0d", direction), lock_falls - falls_before);
             figure($sformatf("vctrl_%0d", direction), dut.vctrl);
             figure($sformatf("vmin_%0d", direction), locked_vmin);
             figure($sformatf("vmax_%0d", direction), locked_vmax);
-            figure($sformatf("lock_falls_%0d", direction), lock_falls);
         end
     endtask
 
