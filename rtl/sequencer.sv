@@ -69,6 +69,7 @@ module sequencer #(
         SETUP,
         BIAS_WAIT,
         SEARCH,
+        PAIR_SETUP,
         NEIGHBOUR,
         END_SETUP,
         END_SETTLE,
@@ -106,7 +107,6 @@ module sequencer #(
     logic [5:0]  digits;
     logic [2:0]  divide_step;
     logic [1:0]  lockwin_sync;
-    logic [4:0]  clean;
     logic [1:0]  bad;
 
     // --------------------------------------------------------------------------
@@ -143,7 +143,7 @@ module sequencer #(
                    && {1'b0, s_shadow} < p_shadow
                    && n_shadow <= 5'd16;
 
-    assign counting = state == SEARCH || state == NEIGHBOUR || state == END_COUNT || state == MID_COUNT;
+    assign counting = state == SEARCH || state == PAIR_SETUP || state == NEIGHBOUR || state == END_COUNT || state == MID_COUNT;
 
     // --------------------------------------------------------------------------
     // Shared subtractor
@@ -151,10 +151,7 @@ module sequencer #(
 
     logic [11:0] operand_a;
     logic [11:0] operand_b;
-    // Bit 11 is zero whenever the division keeps a difference.
-    /* verilator lint_off UNUSEDSIGNAL */
     logic [12:0] difference;
-    /* verilator lint_on UNUSEDSIGNAL */
     logic        below;
     logic [9:0]  margin;
     logic [10:0] margin_scaled;
@@ -169,9 +166,13 @@ module sequencer #(
                 operand_a = {2'b00, search_step == 2'd2 ? target_long : target_short};
                 operand_b = {2'b00, count};
             end
+            PAIR_SETUP: begin
+                operand_a = {1'b0, target_long, 1'b0};
+                operand_b = work;
+            end
             NEIGHBOUR: begin
-                operand_a = 12'(pair_low) + 12'(pair_high);
-                operand_b = {1'b0, target_long, 1'b0};
+                operand_a = {2'b00, count};
+                operand_b = work;
             end
             END_SETUP: begin
                 operand_a = {2'b00, mid_kept};
@@ -198,7 +199,9 @@ module sequencer #(
     // band not faster than the target
     assign keep = !below;
 
-    // nearer of b and b + 1 by 2T against their sum, the lower on a tie
+    // Band b is the nearer, or ties, when the two counts add up to 2T or
+    // more. work holds 2T less the first count, so the second is compared
+    // with it and no adder is needed.
     assign low_nearer = !below;
 
     // Target inside the end count by 5%, as 20 (end - target) >= end on the
@@ -241,7 +244,6 @@ module sequencer #(
             divisor        <= 11'd0;
             digits         <= 6'd0;
             divide_step    <= 3'd0;
-            clean          <= 5'd0;
             bad            <= 2'd0;
             count_clear    <= 1'b0;
             count_start    <= 1'b0;
@@ -342,21 +344,28 @@ module sequencer #(
                                     end else if (keep) begin
                                         pair_base      <= band;
                                         mid_low        <= count;
+                                        work           <= {2'b00, count};
                                         neighbour_high <= 1'b1;
                                         band           <= band + 3'd1;
-                                        state          <= NEIGHBOUR;
+                                        state          <= PAIR_SETUP;
                                     end else begin
                                         pair_base      <= band - 3'd1;
                                         mid_high       <= count;
+                                        work           <= {2'b00, count};
                                         high_valid     <= 1'b1;
                                         neighbour_high <= 1'b0;
                                         band           <= band - 3'd1;
-                                        state          <= NEIGHBOUR;
+                                        state          <= PAIR_SETUP;
                                     end
                             endcase
                         end
 
                     // step 4, the other of b and b + 1
+                    PAIR_SETUP: begin
+                        work  <= below ? 12'd0 : difference[11:0];
+                        state <= NEIGHBOUR;
+                    end
+
                     NEIGHBOUR:
                         if (count_done) begin
                             mid_low    <= pair_low;
@@ -491,16 +500,16 @@ module sequencer #(
                         s          <= s_hold;
                         preset     <= 1'b0;
                         pfd_en     <= 1'b1;
-                        clean      <= 5'd0;
+                        timer      <= 7'(CLEAN_CYCLES - 6'd1);
                         bad        <= 2'd0;
                         calibrated <= 1'b1;
                         state      <= TRACK;
                     end
 
-                    // step 7, lock detector
+                    // step 7, lock detector, timer counting clean cycles down
                     TRACK:
                         if (lockwin_sync[1]) begin
-                            clean <= 5'd0;
+                            timer <= 7'(CLEAN_CYCLES - 6'd1);
                             if (lock && bad == 2'(BAD_CYCLES - 3'd1)) begin
                                 lock      <= 1'b0;
                                 lock_lost <= 1'b1;
@@ -511,8 +520,8 @@ module sequencer #(
                             end
                         end else begin
                             bad <= 2'd0;
-                            if (clean == 5'(CLEAN_CYCLES - 6'd1)) lock <= 1'b1;
-                            else                                  clean <= clean + 5'd1;
+                            if (timer == 7'd0) lock <= 1'b1;
+                            else               timer <= timer - 7'd1;
                         end
 
                     default:

@@ -16,7 +16,7 @@ module twowire #(
     input  logic [7:0] read_data
 );
 
-    localparam int FILTER = 3;
+    localparam int FILTER = 4;
     localparam int SKEW   = 2;
 
     // --------------------------------------------------------------------------
