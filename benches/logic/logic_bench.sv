@@ -283,6 +283,10 @@ module logic_bench;
         start_pending = 1;
     end
 
+    real release_time = -1.0;
+
+    always @(posedge dut.ctrl.pfd_en) release_time = $realtime;
+
     always @(posedge lock) begin
         lock_rises++;
         if (lock_time < 0.0) lock_time = $realtime;
@@ -566,6 +570,7 @@ module logic_bench;
         logic [7:0] values [4];
         reset_release();
         settle(16, 0, 1);
+        figure("release_cycles", (release_time - start_time) * UNIT / REF_PERIOD);
         figure("lock_cycles", lock_us() * 1e-6 / REF_PERIOD);
         figure("band", dut.ctrl.band);
         figure("code", dut.ctrl.code);
@@ -829,9 +834,20 @@ module logic_bench;
             int  falls_before;
             from = direction == 0 ? 0.0 : 1.0;
             to   = 1.0 - from;
-            drift = from;
-            reset_release();
-            settle(16, 0, 1);
+            if (direction == 0) begin
+                reset_release();
+                settle(16, 0, 1);
+            end else begin
+                fork
+                    write_register(REG_CTRL, CTRL_START);
+                    begin
+                        @(posedge dut.refclk iff dut.ctrl.restart);
+                        cycles(2);
+                        drift = from;
+                    end
+                join
+                settle(16, 0, 1);
+            end
             locked_vmin  = 10.0;
             locked_vmax  = -10.0;
             falls_before = lock_falls;
@@ -877,13 +893,44 @@ module logic_bench;
         bus_stop();
         check(!acked, "a foreign address was acknowledged");
 
-        // 30 ns glitch on scl while idle and inside a write
-        scl = 1'b0;
-        #(30e-9 / UNIT);
-        scl = 1'b1;
-        write_register(REG_DIVS, 8'd1);
-        read_register(REG_DIVS, values[0]);
-        check(values[0] == 8'd1, "write after an scl glitch");
+        // Spikes of 30 and 50 ns on scl inside a data bit, started 0 to 15 ns
+        // after a sampling edge, must not add a bit.
+        for (int spike = 0; spike < 2; spike++)
+            for (int phase = 0; phase < 4; phase++) begin
+                logic [7:0] value;
+                value = 8'(16 * spike + 4 * phase + 3);
+                bus_start();
+                send_byte({ADDRESS, 1'b0}, acked);
+                send_byte(REG_BAND, acked);
+                for (int i = 7; i >= 0; i--) begin
+                    sda_drive_low = !value[i];
+                    quarter();
+                    scl = 1'b1;
+                    quarter();
+                    quarter();
+                    scl = 1'b0;
+                    if (i == 4) begin
+                        #(0.2 * QUARTER / UNIT);
+                        @(posedge dut.refclk);
+                        #((phase * 5e-9 + 1e-12) / UNIT);
+                        scl = 1'b1;
+                        #((spike == 0 ? 30e-9 : 50e-9) / UNIT);
+                        scl = 1'b0;
+                    end
+                    quarter();
+                end
+                sda_drive_low = 1'b0;
+                quarter();
+                scl = 1'b1;
+                quarter();
+                quarter();
+                scl = 1'b0;
+                quarter();
+                bus_stop();
+                check(dut.ctrl.band_forced == value[2:0] && acked,
+                      $sformatf("write with a %0d ns scl spike at phase %0d ns", spike == 0 ? 30 : 50,
+                                5 * phase));
+            end
         check(bus_nacks == 0, $sformatf("%0d bytes not acknowledged", bus_nacks));
     endtask
 
