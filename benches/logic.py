@@ -17,7 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = (
     "typical", "channels", "gain_equal", "locked_write", "no_divclk", "failed_search",
     "illegal_divide", "forced_band", "band_too_fast", "search_band0", "search_band7",
-    "between_bands", "retry", "retry_failed", "drift", "soft_reset", "bus",
+    "between_bands", "gain_range", "retry", "retry_failed", "drift", "soft_reset", "bus",
 )
 
 SEED         = 1

@@ -801,6 +801,24 @@ module logic_bench;
         sel_last = dut.ctrl.sel;
     end
 
+    // A vco that runs six times faster at vcal_hi gives a count difference
+    // above 2 G N at N = 8, so the rounded code is 0 and out of range.
+    bit gain_push = 0;
+
+    always @(posedge dut.refclk)
+        if (gain_push && dut.ctrl.preset && dut.ctrl.sel == VCAL_HI) begin
+            tune_scale = tune_scale * 6.0;
+            gain_push  = 0;
+        end
+
+    task automatic case_gain_range();
+        reset_release();
+        settle(16, 0, 1);
+        gain_push = 1;
+        calibrate_scaled(8, scale_for(8, 2, 1.03), ERROR_GAIN);
+        check(!gain_push, "no end count at vcal_hi to push");
+    endtask
+
     task automatic case_retry();
         reset_release();
         settle(16, 0, 1);
@@ -954,6 +972,7 @@ module logic_bench;
             "search_band0":   case_search_band0();
             "search_band7":   case_search_band7();
             "between_bands":  case_between_bands();
+            "gain_range":     case_gain_range();
             "retry":          case_retry();
             "retry_failed":   case_retry_failed();
             "drift":          case_drift();
