@@ -126,6 +126,7 @@ module sequencer #(
     logic        legal;
     logic        counting;
 
+    // counts above 1023 saturate
     assign count        = |count_value[15:10] ? 10'h3FF : count_value[9:0];
     assign target_short = {2'b00, channel, 3'b000};
     assign target_long  = {1'b0, channel, 4'b0000};
@@ -143,7 +144,8 @@ module sequencer #(
                    && {1'b0, s_shadow} < p_shadow
                    && n_shadow <= 5'd16;
 
-    assign counting = state == SEARCH || state == PAIR_SETUP || state == NEIGHBOUR || state == END_COUNT || state == MID_COUNT;
+    assign counting = state == SEARCH || state == PAIR_SETUP || state == NEIGHBOUR
+                   || state == END_COUNT || state == MID_COUNT;
 
     // --------------------------------------------------------------------------
     // Shared subtractor
@@ -228,7 +230,7 @@ module sequencer #(
         if (!rstn) begin
             state          <= RESTART;
             timer          <= 7'd0;
-            channel         <= 5'd8;
+            channel        <= 5'd8;
             p_hold         <= 4'd4;
             s_hold         <= 3'd0;
             search_step    <= 2'd0;
@@ -294,7 +296,7 @@ module sequencer #(
                         high_valid  <= 1'b0;
                         p_hold      <= p_shadow;
                         s_hold      <= s_shadow;
-                        channel      <= n_shadow;
+                        channel     <= n_shadow;
                         timer       <= BIAS_WAIT_CYCLES - 7'd1;
                         if (legal) begin
                             state <= BIAS_WAIT;
@@ -334,6 +336,7 @@ module sequencer #(
                                     search_step <= 2'd2;
                                     count_long  <= 1'b1;
                                 end
+                                // band 7 has no b + 1 to count
                                 default:
                                     if (keep && band == 3'd7) begin
                                         count_start <= 1'b0;
@@ -425,9 +428,10 @@ module sequencer #(
                             end
                         end
 
-                    // A neighbour outside b and b + 1 is reached only when
-                    // 64-cycle and 128-cycle counts disagree by a count; it
-                    // gets its own vcal_mid count first.
+                    // A neighbour outside b and b + 1 has no 128-cycle count
+                    // at vcal_mid, so it is counted there first. This needs a
+                    // count on or next to the target, where 64-cycle and
+                    // 128-cycle counts can disagree.
                     MID_SETTLE:
                         if (timer != 7'd0) begin
                             timer <= timer - 7'd1;

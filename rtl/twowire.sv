@@ -64,7 +64,7 @@ module twowire #(
 
     // A controller may move sda right at the falling edge of scl. Data is
     // delayed two cycles behind the clock so that change is never read as a
-    // start or stop condition; the 100 ns data set-up still covers it.
+    // start or stop condition. The 100 ns data set-up time covers the delay.
     assign sda_clean = sda_delay[SKEW-1];
 
     // --------------------------------------------------------------------------

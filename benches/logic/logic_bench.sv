@@ -341,8 +341,8 @@ module logic_bench;
     // Calibration replay
     // --------------------------------------------------------------------------
 
-    // The plan's steps 3 to 6 replayed on the recorded counts. It gives the
-    // band, code or error that the logic must end with.
+    // Steps 3 to 6 of the calibration replayed on the recorded counts. The
+    // replay gives the band, code or error that the logic must end with.
     int replay_band;
     int replay_code;
     int replay_error;
@@ -844,7 +844,7 @@ module logic_bench;
     endtask
 
     // Locked on one set of tables, drifted slowly to the other with lock
-    // high. The figures say what the loop did; the monitors above fail the
+    // high. The figures say what the loop did. The monitors above fail the
     // case if lock stays high off frequency or outside the control window.
     task automatic case_drift();
         for (int direction = 0; direction < 2; direction++) begin
