@@ -299,10 +299,10 @@ module logic_bench;
     endfunction
 
     // --------------------------------------------------------------------------
-    // Settings frozen while locked, lock never high off frequency
+    // Outputs frozen while locked, lock never high off frequency
     // --------------------------------------------------------------------------
 
-    logic [15:0] settings_last   = '0;
+    logic [19:0] settings_last   = '0;
     logic        lock_last       = 1'b0;
     int          frozen_breaks   = 0;
     int          window_breaks   = 0;
@@ -312,11 +312,12 @@ module logic_bench;
     real         locked_vmax     = -10.0;
 
     always @(negedge dut.refclk) begin
-        logic [15:0] settings;
-        settings = {dut.ctrl.band, dut.ctrl.code, dut.ctrl.p, dut.ctrl.s};
+        logic [19:0] settings;
+        settings = {dut.ctrl.band, dut.ctrl.code, dut.ctrl.p, dut.ctrl.s,
+                    dut.ctrl.preset, dut.ctrl.sel, dut.ctrl.pfd_en};
         if (settings != settings_last && (lock_last || lock) && rstn) begin
             frozen_breaks++;
-            $display("FAIL %s: band, code, P or S moved with lock high", case_name);
+            $display("FAIL %s: an output moved with lock high", case_name);
         end
         settings_last = settings;
         lock_last     = lock;
