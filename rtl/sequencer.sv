@@ -3,7 +3,7 @@
 // ==============================================================================
 
 module sequencer #(
-    parameter int GAIN = 32
+    parameter int GAIN = 28
 ) (
     input  logic        clk,
     input  logic        rstn,

@@ -26,8 +26,8 @@ def test_passed_case_from_a_run():
     assert result["checks"] == 21
     assert result["failures"] == 0
     assert result["assert_failures"] == 0
-    assert result["figures"]["typical_lock_cycles"] == pytest.approx(814.5)
-    assert result["figures"]["typical_code"] == pytest.approx(11.0)
+    assert result["figures"]["typical_lock_cycles"] == pytest.approx(816.5)
+    assert result["figures"]["typical_code"] == pytest.approx(10.0)
     assert result["lines"] == []
 
 
