@@ -30,16 +30,19 @@ BANDS        = range(8)
 
 # The typical file holds one table set twice. The drift case gets a set B
 # of set A's frequencies times 0.865, band 7's top at ss_hot over tt in the
-# ring bench (992 / 1147 MHz), which bounds the drift of one part.
+# ring bench (992 / 1147 MHz), taken as a bound on the drift of one part.
 DRIFT_SCALE  = 0.865
 
-# Model warnings are the model's own; the logic is linted on its own with -Wall.
+# Lint and style warnings are kept out of the bench build. The logic is
+# linted alone with -Wall, and its warning count is printed.
 VERILATOR_FLAGS = ("--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style")
+LINT_FLAGS      = ("--lint-only", "-Wall", "-Wno-fatal", "--top-module", "control")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^(checks|failures|assert_failures) = ({NUMBER})\s*$", re.MULTILINE)
 CASE_FIGURE = re.compile(rf"^figure (\w+) = ({NUMBER})\s*$", re.MULTILINE)
 RESET = re.compile(rf"^reset_unknowns = ({NUMBER})\s*$", re.MULTILINE)
+WARNING = re.compile(r"^%Warning-", re.MULTILINE)
 FAILED_CHECK = re.compile(r"^FAIL (.*)$", re.MULTILINE)
 
 
@@ -116,6 +119,11 @@ def drift_params(text, scale=DRIFT_SCALE):
     return "\n".join(kept) + "\n"
 
 
+def count_warnings(text):
+    """Warnings in a Verilator log, one per message."""
+    return len(WARNING.findall(text))
+
+
 def summarize(results):
     """Failed checks over every case, with a crashed case as one failure.
 
@@ -157,6 +165,14 @@ def reset_test(folder):
     if code != 0:
         raise LogicError("vvp failed, see reset_run.log")
     return parse_reset(text)
+
+
+def lint(folder):
+    sources = [str(ROOT / "rtl" / f) for f in RTL_FILES]
+    code, text = run(["verilator", *LINT_FLAGS] + sources, folder, "lint.log")
+    if code != 0:
+        raise LogicError("verilator lint failed, see lint.log")
+    return count_warnings(text)
 
 
 def build(folder, model_dir):
@@ -203,6 +219,7 @@ def main():
     if not params.is_file():
         raise LogicError(f"model parameters {params} are missing")
 
+    warnings = lint(folder)
     unknowns = reset_test(folder)
     binary = build(folder, model_dir)
     files = case_params(folder, params)
@@ -218,6 +235,7 @@ def main():
             print(f"{figure} = {value:.6g}")
     if failed:
         print("failed cases: " + " ".join(failed), file=sys.stderr)
+    print(f"lint_warnings = {warnings}")
     print(f"reset_unknowns = {unknowns}")
     print(f"cases = {cases}")
     print(f"failures = {failures}")

@@ -178,3 +178,19 @@ def test_drift_garbled_table_fails(extra):
 def test_drift_without_set_a_fails():
     with pytest.raises(logic.LogicError):
         logic.drift_params("corner tt\nvdd 1.8\n")
+
+
+# ------------------------------------------------------------------------------
+# Lint log
+# ------------------------------------------------------------------------------
+
+def test_warnings_counted_once_each():
+    text = ("%Warning-UNUSEDSIGNAL: rtl/a.sv:3:5: Signal is not used: 'x'\n"
+            "   3 |     logic x;\n"
+            "%Warning-WIDTH: rtl/a.sv:9:1: Operator ASSIGN expects 4 bits\n"
+            "- V e r i l a t i o n   R e p o r t\n")
+    assert logic.count_warnings(text) == 2
+
+
+def test_clean_lint_has_no_warnings():
+    assert logic.count_warnings("- V e r i l a t i o n   R e p o r t\n") == 0
