@@ -23,7 +23,6 @@ CASES = (
 SEED         = 1
 BUILD_JOBS   = 2
 RTL_FILES    = ("twowire.sv", "freqcount.sv", "sequencer.sv", "control.sv")
-MODEL_FILES  = ("loop_math.sv", "pll_model.sv")
 BENCH_DIR    = ROOT / "benches" / "logic"
 PARAMS       = ROOT / "tests" / "cases" / "params_tt.txt"
 BANDS        = range(8)
@@ -43,6 +42,7 @@ FIGURE = re.compile(rf"^(checks|failures|assert_failures) = ({NUMBER})\s*$", re.
 CASE_FIGURE = re.compile(rf"^figure (\w+) = ({NUMBER})\s*$", re.MULTILINE)
 RESET = re.compile(rf"^reset_unknowns = ({NUMBER})\s*$", re.MULTILINE)
 WARNING = re.compile(r"^%Warning-", re.MULTILINE)
+PACKAGE = re.compile(r"^\s*package\s+\w+\s*;", re.MULTILINE)
 FAILED_CHECK = re.compile(r"^FAIL (.*)$", re.MULTILINE)
 
 
@@ -175,8 +175,16 @@ def lint(folder):
     return count_warnings(text)
 
 
+def model_sources(model_dir):
+    """Every model file but its testbenches, packages first, ahead of their users."""
+    files = sorted(f for f in model_dir.glob("*.sv") if "bench" not in f.name)
+    if not any(f.name == "pll_model.sv" for f in files):
+        raise LogicError(f"no pll_model.sv in {model_dir}")
+    return sorted(files, key=lambda f: PACKAGE.search(f.read_text()) is None)
+
+
 def build(folder, model_dir):
-    sources = [str(model_dir / f) for f in MODEL_FILES]
+    sources = [str(f) for f in model_sources(model_dir)]
     sources += [str(ROOT / "rtl" / f) for f in RTL_FILES]
     sources.append(str(BENCH_DIR / "logic_bench.sv"))
     for source in sources:

@@ -194,3 +194,22 @@ def test_warnings_counted_once_each():
 
 def test_clean_lint_has_no_warnings():
     assert logic.count_warnings("- V e r i l a t i o n   R e p o r t\n") == 0
+
+
+# ------------------------------------------------------------------------------
+# Model sources
+# ------------------------------------------------------------------------------
+
+def test_model_packages_first_and_benches_left_out(tmp_path):
+    (tmp_path / "a_top.sv").write_text("module a_top;\nendmodule\n")
+    (tmp_path / "pll_model.sv").write_text("module pll_model;\nendmodule\n")
+    (tmp_path / "z_math.sv").write_text("// maths\npackage z_math;\nendpackage\n")
+    (tmp_path / "model_bench.sv").write_text("module model_bench;\nendmodule\n")
+    names = [f.name for f in logic.model_sources(tmp_path)]
+    assert names == ["z_math.sv", "a_top.sv", "pll_model.sv"]
+
+
+def test_model_without_top_fails(tmp_path):
+    (tmp_path / "loop_math.sv").write_text("package loop_math;\nendpackage\n")
+    with pytest.raises(logic.LogicError):
+        logic.model_sources(tmp_path)
