@@ -23,8 +23,8 @@ a cycle. The nearer band of b and b + 1 is found without an adder: 2T less the f
 held, and the second count is compared with it. The clean-cycle count of the lock detector
 runs on the wait timer.
 
-These changes brought the logic to 1474 cells at GAIN = 28 (about 1000 in the sequencer when
-mapped alone). It is still about three times
-the estimate. Most of what remains is the operand selection of the shared subtractor and the
-next-state logic of 18 states with wide registers. A serial comparator would cut it further
-at the cost of a longer calibration.
+These changes brought the logic to 1474 cells at GAIN = 28, about 1000 of them in the
+sequencer when it is mapped alone. That is still about three times the estimate. Narrowing
+the subtractor's operand selection to two sources on one side saved nothing when tried, so
+most of what remains is the next-state and load selection of 18 states over about 115
+flip-flops. A serial comparator would cut it further at the cost of a longer calibration.
