@@ -26,5 +26,5 @@ runs on the wait timer.
 These changes brought the logic to 1474 cells at GAIN = 28, about 1000 of them in the
 sequencer when it is mapped alone. That is still about three times the estimate. Narrowing
 the subtractor's operand selection to two sources on one side saved nothing when tried, so
-most of what remains is the next-state and load selection of 18 states over about 115
+most of what remains is the next-state and load selection of 18 states over 127
 flip-flops. A serial comparator would cut it further at the cost of a longer calibration.
