@@ -1,0 +1,228 @@
+// =============================================================================
+// model_bench.sv              Calibration and step runs of the model
+// =============================================================================
+
+`timescale 1fs / 1fs
+
+module model_bench;
+
+  // ---------------------------------------------------------------------------
+  // Two-wire port of the logic
+  // ---------------------------------------------------------------------------
+
+  localparam logic [6:0] ADDRESS     = 7'h52;
+  localparam logic [7:0] REG_CTRL    = 8'h00;
+  localparam logic [7:0] REG_DIVP    = 8'h01;
+  localparam logic [7:0] REG_DIVS    = 8'h02;
+  localparam logic [7:0] REG_STATUS  = 8'h05;
+  localparam logic [7:0] CTRL_START  = 8'h01;
+  localparam int         STATUS_LOCK = 0;
+  localparam int         STATUS_ERROR = 2;
+  localparam real        UNIT        = 1e-15;        // time unit, s
+  localparam real        QUARTER     = 625e-9;       // 400 kHz
+
+  logic rstn = 1'b0;
+  logic scl = 1'b1;
+  logic sda_drive_low = 1'b0;
+  logic sda, lock;
+  real  drift = 0.0;
+  real  tune_scale = 1.0;
+  logic divclk_stop = 1'b0;
+  logic acked;
+  real  last_bit = 0.0;
+
+  pll_model dut (
+      .rstn         (rstn),
+      .scl          (scl),
+      .sda_drive_low(sda_drive_low),
+      .sda          (sda),
+      .lock         (lock),
+      .drift        (drift),
+      .tune_scale   (tune_scale),
+      .divclk_stop  (divclk_stop)
+  );
+
+  task automatic quarter();
+    #(QUARTER / UNIT);
+  endtask
+
+  task automatic bus_start();
+    sda_drive_low = 1'b0;
+    scl = 1'b1;
+    quarter();
+    sda_drive_low = 1'b1;
+    quarter();
+    scl = 1'b0;
+    quarter();
+  endtask
+
+  task automatic bus_stop();
+    sda_drive_low = 1'b1;
+    quarter();
+    scl = 1'b1;
+    quarter();
+    sda_drive_low = 1'b0;
+    quarter();
+  endtask
+
+  task automatic send_byte(input logic [7:0] value);
+    for (int bit_index = 7; bit_index >= 0; bit_index--) begin
+      sda_drive_low = !value[bit_index];
+      quarter();
+      scl = 1'b1;
+      last_bit = $realtime;
+      quarter();
+      quarter();
+      scl = 1'b0;
+      quarter();
+    end
+    sda_drive_low = 1'b0;
+    quarter();
+    scl = 1'b1;
+    quarter();
+    acked = !sda;
+    quarter();
+    scl = 1'b0;
+    quarter();
+  endtask
+
+  task automatic receive_byte(output logic [7:0] value);
+    sda_drive_low = 1'b0;
+    for (int bit_index = 7; bit_index >= 0; bit_index--) begin
+      quarter();
+      scl = 1'b1;
+      quarter();
+      value[bit_index] = sda;
+      quarter();
+      scl = 1'b0;
+      quarter();
+    end
+    sda_drive_low = 1'b0;      // no acknowledge, last byte
+    quarter();
+    scl = 1'b1;
+    quarter();
+    quarter();
+    scl = 1'b0;
+    quarter();
+  endtask
+
+  int bus_errors = 0;
+
+  task automatic write_register(input logic [7:0] address, input logic [7:0] value);
+    bus_start();
+    send_byte({ADDRESS, 1'b0});
+    if (!acked) bus_errors++;
+    send_byte(address);
+    if (!acked) bus_errors++;
+    send_byte(value);
+    if (!acked) bus_errors++;
+    bus_stop();
+  endtask
+
+  task automatic read_register(input logic [7:0] address, output logic [7:0] value);
+    bus_start();
+    send_byte({ADDRESS, 1'b0});
+    if (!acked) bus_errors++;
+    send_byte(address);
+    if (!acked) bus_errors++;
+    scl = 1'b1;
+    quarter();
+    bus_start();
+    send_byte({ADDRESS, 1'b1});
+    if (!acked) bus_errors++;
+    receive_byte(value);
+    bus_stop();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Forced neighbour retry
+  // ---------------------------------------------------------------------------
+
+  // On the first end count the vco is made 15% slower when the count is taken
+  // at vcal_hi, or 15% faster at vcal_lo, so the kept band fails its margin
+  // and the search must move to the neighbour.
+  int  retry = 0;
+  int  retry_applied = 0;
+
+  always @(posedge dut.refclk)
+    if (retry != 0 && retry_applied == 0 && dut.preset && dut.sel != 2'b01 && dut.bias_ready) begin
+      tune_scale = dut.sel == 2'b10 ? tune_scale * 0.85 : tune_scale * 1.15;
+      retry_applied = dut.sel == 2'b10 ? 1 : -1;
+    end
+
+  // ---------------------------------------------------------------------------
+  // Lock watch
+  // ---------------------------------------------------------------------------
+
+  real lock_time = -1.0;
+  int  lock_rises = 0;
+  int  lock_falls = 0;
+
+  always @(posedge lock) begin
+    lock_rises++;
+    if (lock_time < 0.0) lock_time = $realtime;
+  end
+
+  always @(negedge lock) if (lock_rises > 0) lock_falls++;
+
+  // ---------------------------------------------------------------------------
+  // Run
+  // ---------------------------------------------------------------------------
+
+  initial begin
+    int step_cycles;
+
+    if ($value$plusargs("step_cycles=%d", step_cycles)) begin
+      #((115e-9 + step_cycles * 20e-9) / UNIT);
+      $display("assert_failures = %0d", dut.assert_failures);
+      $finish;
+    end else begin
+      run_calibration();
+    end
+  end
+
+  task automatic run_calibration();
+    int         divide, no_write;
+    real        run_us, hold_us, start_time, scale;
+    logic [7:0] status;
+
+    if (!$value$plusargs("divide=%d", divide)) $fatal(1, "no +divide=N");
+    if ($value$plusargs("tune_scale=%f", scale)) tune_scale = scale;
+    if (!$value$plusargs("run_us=%f", run_us)) run_us = 40.0;
+    if (!$value$plusargs("hold_us=%f", hold_us)) hold_us = 4.0;
+    void'($value$plusargs("retry=%d", retry));
+    no_write = $test$plusargs("no_write") ? 1 : 0;
+
+    #(500e-9 / UNIT);
+    rstn = 1'b1;
+    start_time = $realtime;
+    if (no_write == 0) begin
+      #(1e-6 / UNIT);
+      write_register(REG_DIVP, 8'(divide / 2));
+      write_register(REG_DIVS, 8'(divide % 2));
+      lock_time = -1.0;
+      lock_rises = 0;
+      lock_falls = 0;
+      write_register(REG_CTRL, CTRL_START);
+      start_time = last_bit;
+    end
+
+    wait (lock_time >= 0.0 || ($realtime - start_time) * UNIT > run_us * 1e-6);
+    if (lock_time >= 0.0) #(hold_us * 1e-6 / UNIT);
+    read_register(REG_STATUS, status);
+
+    $display("locked = %0d", lock_time >= 0.0 ? 1 : 0);
+    $display("lock_us = %.4f", lock_time >= 0.0 ? (lock_time - start_time) * UNIT * 1e6 : -1.0);
+    $display("band = %0d", dut.band);
+    $display("code = %0d", dut.code);
+    $display("vlock = %.5f", dut.vctrl);
+    $display("error = %0d", status[STATUS_ERROR]);
+    $display("status = %0d", status);
+    $display("lock_falls = %0d", lock_falls);
+    $display("retry_applied = %0d", retry_applied);
+    $display("bus_errors = %0d", bus_errors);
+    $display("assert_failures = %0d", dut.assert_failures);
+    $finish;
+  endtask
+
+endmodule
