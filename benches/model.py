@@ -1,0 +1,853 @@
+# ==============================================================================
+# model.py                    Model fit, model runs and loop gain
+# ==============================================================================
+
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import pfd, pump, sim, waves  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RTL = pathlib.Path(os.environ.get("LUDLANECLOCK_RTL", ROOT / "rtl"))
+MODEL = ROOT / "model"
+
+# ------------------------------------------------------------------------------
+# Loop constants
+# ------------------------------------------------------------------------------
+
+F_REF        = 50e6
+T_REF        = 1 / F_REF
+PUMP_UNIT    = 1.5e-6
+CODE_MAX     = 63
+BANDWIDTH    = 2.1e6
+WINDOW       = (0.40, 1.30)
+CHANNELS     = tuple(range(8, 17))
+BANDS        = tuple(range(8))
+RETRY_DIVIDE = 12
+FAIL_SCALE   = 0.5
+RUN_US       = 40.0
+HOLD_US      = 4.0
+
+FILTER = {"c1": 28e-12, "r1": 22e3, "c2": 0.5e-12, "r3": 8e3, "c3": 0.25e-12}
+
+# ------------------------------------------------------------------------------
+# Fit settings
+# ------------------------------------------------------------------------------
+
+SUPPLY_RAMP    = 10e-9
+PRESET_AT      = 1.5e-6
+PRESET_RUN     = 4e-6
+PRESET_STEP    = 2e-9
+PRESET_START   = 0.40
+PRESET_BAND    = 5e-3
+BIAS_BAND      = 0.10
+VCO_INPUT_LOAD = "pfet"
+
+AC_POINTS      = "dec 10 100k 100meg"
+PUMP_CODE      = 29
+PUMP_SWEEP     = (0.40, 1.30, 0.15)
+
+WINDOW_ERRORS  = tuple(round(0.5e-9 + 0.1e-9 * k, 13) for k in range(9))
+PFD_STEP       = "2p"
+PFD_MAX_STEP   = "20p"
+
+TUNE_SETTLE    = 1.5e-9
+TUNE_CYCLES    = 3
+TUNE_STEPS     = 40
+TUNE_EDGE      = 0.2e-9
+LOWEST_HZ      = 200e6
+HIGHEST_HZ     = 1400e6
+BAND_STEP      = 1.16
+
+SCALARS = ("vdd", "bias_start", "vcal_lo", "vcal_mid", "vcal_hi", "c1", "r1", "c2", "r3", "c3",
+           "preset_ohm", "reset_pulse", "window_delay")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+def filter_impedance(frequency, values=FILTER):
+    """Transimpedance from pump current to vctrl of the third-order filter."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    shunt = 1 / (1 / (values["r1"] + 1 / (s * values["c1"])) + s * values["c2"])
+    branch = values["r3"] + 1 / (s * values["c3"])
+    node = 1 / (1 / shunt + 1 / branch)
+    return node * (1 / (s * values["c3"])) / branch
+
+
+def open_loop(frequency, pump_current, kvco_hz, divide, values=FILTER):
+    """Open-loop gain of the charge-pump loop, Kvco in Hz/V."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return (pump_current / (2 * np.pi)) * filter_impedance(frequency, values) \
+        * (2 * np.pi * kvco_hz / s) / divide
+
+
+def crossover(pump_current, kvco_hz, divide, values=FILTER):
+    """Unity-gain frequency and phase margin in degrees (PFD sampling lag excluded)."""
+    if pump_current <= 0 or kvco_hz <= 0 or divide <= 0:
+        raise MeasureError("pump current, Kvco and N must be positive")
+    grid = np.logspace(3, 9, 6001)
+    gain = np.abs(open_loop(grid, pump_current, kvco_hz, divide, values))
+    below = np.nonzero(gain < 1)[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError("no unity-gain crossing between 1 kHz and 1 GHz")
+    upper = below[0]
+    lower = upper - 1
+    fraction = math.log(gain[lower]) / (math.log(gain[lower]) - math.log(gain[upper]))
+    unity = grid[lower] * (grid[upper] / grid[lower]) ** fraction
+    phase = np.degrees(np.angle(open_loop(unity, pump_current, kvco_hz, divide, values)))
+    return unity, 180 + phase
+
+
+def sampled_margin(unity, margin):
+    """Phase margin less the PFD's sampling lag of half a reference period."""
+    return margin - 360.0 * unity * T_REF / 2
+
+
+def pump_code(kvco_hz, divide, unit=PUMP_UNIT, bandwidth=BANDWIDTH, values=FILTER):
+    """Pump code whose unity-gain frequency lies nearest the target bandwidth."""
+    best = None
+    for code in range(1, CODE_MAX + 1):
+        unity, _ = crossover(code * unit, kvco_hz, divide, values)
+        distance = abs(math.log(unity / bandwidth))
+        if best is None or distance < best[0]:
+            best = (distance, code)
+    return best[1]
+
+
+# ------------------------------------------------------------------------------
+# Filter state update, as in the model
+# ------------------------------------------------------------------------------
+
+def expm(matrix):
+    """Matrix exponential by scaling and squaring of a 12-term series."""
+    matrix = np.asarray(matrix, dtype=float)
+    norm = np.max(np.sum(np.abs(matrix), axis=1))
+    squarings = 0
+    while norm > 0.5:
+        norm /= 2
+        squarings += 1
+    scaled = matrix / 2.0 ** squarings
+    term = np.eye(matrix.shape[0])
+    total = term.copy()
+    for n in range(1, 13):
+        term = term @ scaled / n
+        total = total + term
+    for _ in range(squarings):
+        total = total @ total
+    return total
+
+
+def filter_step(state, dt, current, values, preset_conductance=0.0, vcal=0.0):
+    """Exact filter state (v_zero, v_in, v_ctrl) after dt with constant inputs."""
+    c1, r1, c2, r3, c3 = (values[k] for k in ("c1", "r1", "c2", "r3", "c3"))
+    g1, g3, gp = 1 / r1, 1 / r3, preset_conductance
+    matrix = np.array([
+        [-(g1 + gp) / c1, g1 / c1, 0.0, gp * vcal / c1],
+        [g1 / c2, -(g1 + g3) / c2, g3 / c2, current / c2],
+        [0.0, g3 / c3, -(g3 + gp) / c3, gp * vcal / c3],
+        [0.0, 0.0, 0.0, 0.0]]) * dt
+    step = expm(matrix)
+    return step[:3, :3] @ np.asarray(state, dtype=float) + step[:3, 3]
+
+
+def preset_settle(values, preset_ohm, start, target, band=PRESET_BAND, step=2e-9, limit=20e-6):
+    """Time for the model's vctrl to enter target +- band under preset from start."""
+    state = np.array([start, start, start], dtype=float)
+    time = 0.0
+    inside_since = None
+    while time < limit:
+        state = filter_step(state, step, 0.0, values, 1 / preset_ohm, target)
+        time += step
+        if abs(state[2] - target) <= band and abs(state[0] - target) <= band:
+            if inside_since is None:
+                inside_since = time
+        else:
+            inside_since = None
+        if inside_since is not None and time - inside_since > 20 * step:
+            return inside_since
+    return math.inf
+
+
+def preset_resistance(values, settle, start, target):
+    """Switch resistance whose model preset settles in the measured time."""
+    if not settle > 0:
+        raise MeasureError(f"preset settle time {settle!r} is not positive")
+    low, high = 10.0, 1e7
+    for _ in range(40):
+        middle = math.sqrt(low * high)
+        if preset_settle(values, middle, start, target) > settle:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+def write_params(params, path):
+    """Write the model parameters in the model's own line format."""
+    missing = [key for key in SCALARS if key not in params]
+    if missing:
+        raise MeasureError("parameters missing: " + ", ".join(missing))
+    lines = [f"corner {params.get('corner', 'unnamed')}"]
+    for key in SCALARS:
+        value = float(params[key])
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"parameter {key} = {value!r} is not positive")
+        lines.append(f"{key:<14} {value:.6e}")
+
+    pumps = params["pump"]
+    lines.append(f"pump_points    {len(pumps)}")
+    for vout, up, dn, leak in pumps:
+        lines.append(f"pump           {vout:.4f} {up:.6e} {dn:.6e} {leak:.6e}")
+
+    points = {len(params[name][band]) for name in ("tune_a", "tune_b") for band in BANDS}
+    if len(points) != 1:
+        raise MeasureError("every band of both table sets must have the same points")
+    lines.append(f"tune_points    {points.pop()}")
+    for name in ("tune_a", "tune_b"):
+        for band in BANDS:
+            for vctrl, hz in params[name][band]:
+                lines.append(f"{name:<14} {band} {vctrl:.4f} {hz:.6e}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    """Read a parameter file; any garbled, unknown or missing entry raises."""
+    params = {"pump": [], "tune_a": {b: [] for b in BANDS}, "tune_b": {b: [] for b in BANDS}}
+    counts = {}
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as problem:
+        raise MeasureError(f"cannot read {path}: {problem}") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        key = words[0]
+        try:
+            if key == "corner" and len(words) == 2:
+                params["corner"] = words[1]
+            elif key in SCALARS and len(words) == 2:
+                if key in params:
+                    raise ValueError("repeated")
+                params[key] = float(words[1])
+                if not (math.isfinite(params[key]) and params[key] > 0):
+                    raise ValueError("not positive")
+            elif key in ("pump_points", "tune_points") and len(words) == 2:
+                counts[key] = int(words[1])
+            elif key == "pump" and len(words) == 5:
+                params["pump"].append(tuple(float(w) for w in words[1:]))
+            elif key in ("tune_a", "tune_b") and len(words) == 4:
+                band = int(words[1])
+                if band not in BANDS:
+                    raise ValueError("band out of range")
+                params[key][band].append((float(words[2]), float(words[3])))
+            else:
+                raise ValueError("unknown key or wrong number of values")
+        except ValueError as problem:
+            raise MeasureError(f"{path} line {number}: {problem}: {line!r}") from None
+    missing = [key for key in SCALARS if key not in params]
+    if missing:
+        raise MeasureError(f"{path}: missing " + ", ".join(missing))
+    if counts.get("pump_points") != len(params["pump"]) or len(params["pump"]) < 2:
+        raise MeasureError(f"{path}: pump rows do not match pump_points")
+    for name in ("tune_a", "tune_b"):
+        for band in BANDS:
+            rows = params[name][band]
+            if counts.get("tune_points") != len(rows) or len(rows) < 2:
+                raise MeasureError(f"{path}: {name} band {band} rows do not match tune_points")
+            if any(b[0] <= a[0] for a, b in zip(rows, rows[1:])) or any(r[1] <= 0 for r in rows):
+                raise MeasureError(f"{path}: {name} band {band} is not a rising vctrl table")
+    return params
+
+
+# ------------------------------------------------------------------------------
+# Tuning tables
+# ------------------------------------------------------------------------------
+
+def frequency(params, band, vctrl, table="tune_a"):
+    """Vco frequency of a band at vctrl, the end segments extended as in the model."""
+    rows = np.asarray(params[table][band], dtype=float)
+    v, f = rows[:, 0], rows[:, 1]
+    k = int(np.clip(np.searchsorted(v, vctrl) - 1, 0, len(v) - 2))
+    return float(f[k] + (f[k + 1] - f[k]) * (vctrl - v[k]) / (v[k + 1] - v[k]))
+
+
+def local_slope(params, band, vctrl, table="tune_a", span=0.02):
+    """Tuning slope in Hz/V at vctrl, averaged over vctrl +- span."""
+    return (frequency(params, band, vctrl + span, table)
+            - frequency(params, band, vctrl - span, table)) / (2 * span)
+
+
+def unit_current(params, vctrl):
+    """Mean of the up and down unit currents at the pump output voltage."""
+    rows = np.asarray(params["pump"], dtype=float)
+    up = np.interp(vctrl, rows[:, 0], rows[:, 1])
+    dn = np.interp(vctrl, rows[:, 0], rows[:, 2])
+    return float((up + dn) / 2)
+
+
+def filter_values(params):
+    return {key: params[key] for key in ("c1", "r1", "c2", "r3", "c3")}
+
+
+def channel_loop(params, divide, band, code, vlock):
+    """Bandwidth and margin of one channel with the local slope at its lock voltage."""
+    kvco = local_slope(params, band, vlock)
+    current = code * unit_current(params, vlock)
+    unity, margin = crossover(current, kvco, divide, filter_values(params))
+    return {"bw_mhz": unity / 1e6, "pm_deg": sampled_margin(unity, margin),
+            "kvco_mhz_per_v": kvco / 1e6, "icp_ua": current * 1e6}
+
+
+def worst_of(channels, name, pick):
+    """The least (pick=min) or greatest (pick=max) figure over channels."""
+    values = [float(channel[name]) for channel in channels]
+    if not values:
+        raise MeasureError(f"no channel gives {name}")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{name} holds a value that is not finite")
+    return pick(values)
+
+
+def gain_scale(params, channels, bandwidth=BANDWIDTH):
+    """Factor on every pump code that puts the geometric centre of the bandwidths at target.
+
+    The codes are scaled without rounding, so the factor carries the RTL's
+    quantization only through the channels' measured lock points.
+    """
+    def centre(scale):
+        widths = []
+        for channel in channels:
+            kvco = local_slope(params, channel["band"], channel["vlock"])
+            current = scale * channel["code"] * unit_current(params, channel["vlock"])
+            widths.append(crossover(current, kvco, channel["divide"], filter_values(params))[0])
+        return math.sqrt(min(widths) * max(widths))
+
+    low, high = 0.05, 20.0
+    if not centre(low) < bandwidth < centre(high):
+        raise MeasureError("no code scale centres the bandwidth")
+    for _ in range(50):
+        middle = math.sqrt(low * high)
+        if centre(middle) < bandwidth:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def rtl_gain():
+    """Default GAIN of the RTL's control module."""
+    found = re.search(r"parameter\s+(?:int\s+)?GAIN\s*=\s*(\d+)", control_source().read_text())
+    if not found:
+        raise MeasureError("control has no GAIN parameter")
+    return int(found.group(1))
+
+
+# ------------------------------------------------------------------------------
+# Model build and runs
+# ------------------------------------------------------------------------------
+
+FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
+
+
+def parse_figures(text, required):
+    """Figures printed as "name = number" by a model run; missing or garbled ones raise."""
+    figures = {}
+    for line in text.splitlines():
+        found = FIGURE.match(line.strip())
+        if not found:
+            continue
+        try:
+            figures[found.group(1)] = float(found.group(2))
+        except ValueError:
+            raise MeasureError(f"garbled figure line {line!r}") from None
+        if not math.isfinite(figures[found.group(1)]):
+            raise MeasureError(f"figure {found.group(1)} is not finite")
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise MeasureError("model run printed no " + ", ".join(missing))
+    return figures
+
+
+def parse_edges(text, cycles):
+    """Phase errors of the EDGE lines of a step run, one per reference edge."""
+    errors = []
+    for line in text.splitlines():
+        if not line.startswith("EDGE"):
+            continue
+        words = line.split()
+        try:
+            index, error = int(words[1]), float(words[2])
+        except (IndexError, ValueError):
+            raise MeasureError(f"garbled edge line {line!r}") from None
+        if index != len(errors) + 1 or not math.isfinite(error):
+            raise MeasureError(f"edge line out of order or not finite: {line!r}")
+        errors.append(error)
+    if len(errors) < cycles:
+        raise MeasureError(f"step run gave {len(errors)} edges, {cycles} needed")
+    return np.array(errors[:cycles])
+
+
+def control_source():
+    source = RTL / "control.sv"
+    if source.exists():
+        return source
+    return MODEL / "standin" / "control.sv"
+
+
+def build(folder):
+    """Verilate the model testbench around the RTL into folder/model_build."""
+    folder = pathlib.Path(folder)
+    target = folder / "model_build" / "model_bench"
+    if target.exists():
+        return target
+    if (RTL / "control.sv").exists():
+        logic = sorted(str(path) for path in RTL.glob("*.sv"))
+    else:
+        logic = [str(MODEL / "standin" / "control.sv")]
+    sources = [str(MODEL / "loop_math.sv")] + logic \
+        + [str(MODEL / "pll_model.sv"), str(MODEL / "model_bench.sv")]
+    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--top-module", "model_bench", "-Mdir", str(folder / "model_build"),
+               "-o", "model_bench", "-j", "1"] + sources
+    result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    (folder / "model_build.log").write_text(result.stdout)
+    if result.returncode != 0 or not target.exists():
+        raise MeasureError(f"model build failed, see {folder / 'model_build.log'}")
+    return target
+
+
+def run_model(folder, params, name, arguments, required):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = build(folder)
+    params_file = folder / f"{name}_params.txt"
+    write_params(params, params_file)
+    result = subprocess.run([str(binary), f"+params={params_file}"] + arguments, cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / f"{name}.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise MeasureError(f"model run {name} failed, see {folder / (name + '.log')}")
+    return result.stdout, parse_figures(result.stdout, required)
+
+
+CALIBRATION_FIGURES = ("locked", "lock_us", "band", "code", "vlock", "error", "lock_falls",
+                       "retry_applied", "bus_errors", "assert_failures")
+
+
+def calibrate(params, divide, folder, tune_scale=1.0, retry=False, name=None):
+    """Model run from reset release to lock at channel N = divide."""
+    arguments = [f"+divide={divide}", f"+tune_scale={tune_scale}", f"+run_us={RUN_US}",
+                 f"+hold_us={HOLD_US}"]
+    if retry:
+        arguments.append("+retry=1")
+    name = name or f"calibrate_n{divide}"
+    text, figures = run_model(folder, params, name, arguments, CALIBRATION_FIGURES)
+    figures["asserts"] = [line for line in text.splitlines() if line.startswith("ASSERT")]
+    for key in ("band", "code", "locked", "error", "assert_failures", "lock_falls",
+                "retry_applied", "bus_errors"):
+        figures[key] = int(figures[key])
+    figures["divide"] = divide
+    return figures
+
+
+def step_response(params, band, code, vstart, start_error, cycles, folder):
+    """Phase error (s, divider late positive) at each reference edge of a model step run."""
+    arguments = [f"+step_band={band}", f"+step_code={code}", f"+step_vstart={vstart}",
+                 f"+step_error={start_error}", f"+step_cycles={cycles}"]
+    text, figures = run_model(folder, params, "step", arguments, ("assert_failures",))
+    if figures["assert_failures"] != 0:
+        raise MeasureError("the step run failed an assertion")
+    return parse_edges(text, cycles)
+
+
+# ------------------------------------------------------------------------------
+# Fit decks
+# ------------------------------------------------------------------------------
+
+def bits(value, width):
+    return ["vdd" if (value >> bit) & 1 else "0" for bit in reversed(range(width))]
+
+
+def bias_lines():
+    return (
+        "xbias vdd 0 ibias_cp ibias_vco vcal_lo vcal_mid vcal_hi bias\n"
+        "Cw_cp ibias_cp 0 20f\n"
+        "Cw_vco ibias_vco 0 20f\n")
+
+
+def fit_bias_and_preset(vdd, folder):
+    """Bias start, vcal voltages and the preset's settling, from one supply ramp."""
+    deck = (
+        f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {vdd:g})\n"
+        + bias_lines()
+        + "XMvco ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 "
+          "ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+        + f"xpump vdd 0 0 vdd 0 vdd ibias_cp {' '.join(bits(PUMP_CODE, 6))} in chargepump\n"
+        + f"vpreset preset 0 pwl(0 0 {PRESET_AT:g} 0 {PRESET_AT + 1e-9:g} {vdd:g})\n"
+        + "xfilter vdd 0 in vctrl vcal_lo vcal_mid vcal_hi preset 0 vdd loopfilter\n"
+        + "Cvco vctrl 0 60f\n"
+        + f".ic v(in)={PRESET_START} v(vctrl)={PRESET_START} v(xfilter.zero)={PRESET_START}\n")
+    values = sim.run("model_bias", deck, f"tran 1n {PRESET_RUN:g} 0 {PRESET_STEP:g}",
+                     ["v(vcal_lo)", "v(vcal_mid)", "v(vcal_hi)", "v(vctrl)", "v(xfilter.zero)"],
+                     folder=folder)
+    time = values["scale"]
+    before = time < PRESET_AT
+    result = {}
+    for name in ("vcal_lo", "vcal_mid", "vcal_hi"):
+        result[name] = float(values[f"v({name})"][before][-1])
+    start = 0.0
+    for name in ("vcal_lo", "vcal_mid", "vcal_hi"):
+        wave = values[f"v({name})"][before]
+        inside = np.abs(wave - result[name]) <= BIAS_BAND * result[name]
+        if not inside[-1]:
+            raise MeasureError(f"{name} never settled before the preset")
+        outside = np.nonzero(~inside)[0]
+        start = max(start, float(time[before][outside[-1] + 1]) if outside.size else 0.0)
+    if not (WINDOW[0] - 0.1 < result["vcal_lo"] < result["vcal_mid"] < result["vcal_hi"]
+            < WINDOW[1] + 0.1):
+        raise MeasureError("vcal voltages out of order or outside the window: "
+                           f"{result['vcal_lo']:.3f} {result['vcal_mid']:.3f} "
+                           f"{result['vcal_hi']:.3f}")
+    result["bias_start"] = start
+    result["preset_settle"] = pump.settle_time(time, values["v(vctrl)"], result["vcal_mid"],
+                                               PRESET_AT, PRESET_BAND)
+    return result
+
+
+def fit_filter(vdd, vcal, folder):
+    """C1, R1, C2, R3 and C3 (vco input counted) from the filter's AC response."""
+    deck = (
+        f"vsupply vdd 0 {vdd}\n"
+        + f"vlo vcal_lo 0 {vcal['vcal_lo']:.4f}\n"
+        + f"vmid vcal_mid 0 {vcal['vcal_mid']:.4f}\n"
+        + f"vhi vcal_hi 0 {vcal['vcal_hi']:.4f}\n"
+        + f"vbiasin bias_in 0 {vcal['vcal_mid']:.4f}\n"
+        + "rbias bias_in in 1e9\n"
+        + "iac 0 in dc 0 ac 1\n"
+        + "xfilter vdd 0 in vctrl vcal_lo vcal_mid vcal_hi 0 0 vdd loopfilter\n"
+        + "xbias vdd 0 ibias_cp ibias_vco bvcal_lo bvcal_mid bvcal_hi bias\n"
+        + "XMcp ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 "
+          "ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+        + "xvco vdd 0 vctrl ibias_vco 0 0 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv vco\n"
+        + f".nodeset v(xbias.pbias)={vdd - 1.2:g} v(xbias.nbias)=0.6 "
+          f"v(in)={vcal['vcal_mid']:.4f} v(vctrl)={vcal['vcal_mid']:.4f}\n")
+    nodes = {"in": "v(in)", "zero": "v(xfilter.zero)", "ctrl": "v(vctrl)"}
+    analysis = f"ac {AC_POINTS}\n" + "".join(
+        f"let {name}_re = real({vector})\nlet {name}_im = imag({vector})\n"
+        for name, vector in nodes.items())
+    values = sim.run("model_filter", deck, analysis,
+                     [f"{name}_{part}" for name in nodes for part in ("re", "im")],
+                     folder=folder)
+    node = {name: values[f"{name}_re"] + 1j * values[f"{name}_im"] for name in nodes}
+    return filter_from_ac(values["scale"], node["in"], node["zero"], node["ctrl"])
+
+
+def filter_from_ac(frequency_hz, v_in, v_zero, v_ctrl):
+    """Element values from node voltages for 1 A of AC current into the filter's input.
+
+    v_zero / v_in = 1 / (1 + s R1 C1) and v_ctrl / v_in = 1 / (1 + s R3 C3) give the
+    two time constants; the input admittance is then linear in C1, C2 and C3.
+    """
+    f = np.real(np.asarray(frequency_hz, dtype=complex))
+    v_in, v_zero, v_ctrl = (np.asarray(v, dtype=complex) for v in (v_in, v_zero, v_ctrl))
+    if f.size < 3 or not (f.shape == v_in.shape == v_zero.shape == v_ctrl.shape):
+        raise MeasureError("AC response needs three or more points of equal length")
+    if not all(np.all(np.isfinite(v)) for v in (v_in, v_zero, v_ctrl)) or np.any(v_zero == 0):
+        raise MeasureError("AC response holds a value that is not finite")
+    s = 2j * np.pi * f
+    tau1 = float(np.median(np.real((v_in / v_zero - 1) / s)))
+    tau3 = float(np.median(np.real((v_in / v_ctrl - 1) / s)))
+    if not (tau1 > 0 and tau3 > 0):
+        raise MeasureError("filter time constants are not positive")
+    admittance = 1 / v_in
+    columns = np.stack([s / (1 + s * tau1), s, s / (1 + s * tau3)], axis=1)
+    weight = np.tile(1 / np.abs(admittance), 2)
+    matrix = np.concatenate([columns.real, columns.imag]) * weight[:, None]
+    target = np.concatenate([admittance.real, admittance.imag]) * weight
+    (c1, c2, c3), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if not (c1 > 0 and c2 > 0 and c3 > 0):
+        raise MeasureError(f"filter capacitances not positive: {c1:g} {c2:g} {c3:g}")
+    return {"c1": float(c1), "r1": tau1 / float(c1), "c2": float(c2),
+            "r3": tau3 / float(c3), "c3": float(c3)}
+
+
+def fit_pump(vdd, folder):
+    """Unit up and down currents and leakage over the window at a mid code."""
+    lines = []
+    for source, bit in zip(("vc5", "vc4", "vc3", "vc2", "vc1", "vc0"), pump.code_bits(PUMP_CODE)):
+        lines.append(f"alter {source} dc = {vdd * bit:g}")
+    drive = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0), "off": (0, vdd, 0, vdd)}
+    start, stop, step = PUMP_SWEEP
+    for plot, state in enumerate(("up", "dn", "off"), 1):
+        for source, level in zip(("vup", "vupb", "vdn", "vdnb"), drive[state]):
+            lines.append(f"alter {source} dc = {level:g}")
+        lines.append(f"dc Vout {start:g} {stop + step / 2:g} {step:g}")
+    for plot, state in enumerate(("up", "dn", "off"), 1):
+        lines.append(f"let {state}_current = dc{plot}.vout#branch")
+    values = sim.run("model_pump", pump.pump_circuit(vdd), "\n".join(lines),
+                     ["up_current", "dn_current", "off_current"], folder=folder)
+    voltage = values["scale"]
+    # Vout's branch current is the current that the pump drives into its output,
+    # and every state carries the leakage on top of the switched current.
+    leak = values["off_current"]
+    up = (values["up_current"] - leak) / PUMP_CODE
+    dn = (leak - values["dn_current"]) / PUMP_CODE
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise MeasureError("pump up or down current has the wrong sign")
+    return [(float(v), float(u), float(d), float(l)) for v, u, d, l in zip(voltage, up, dn, leak)]
+
+
+def fit_pfd(vdd, netlist, folder):
+    """Reset pulse width and lock-window threshold of the pfd.
+
+    A short run first finds the skew of the divider buffer against the
+    reference receiver, so the sweep lands on the intended errors at the pfd.
+    """
+    level = vdd / 2
+    calibration = sim.run("model_pfd_skew", pfd.circuit(vdd, [pfd.REF_DELAY + k * pfd.PERIOD
+                                                              for k in range(2)], netlist),
+                          f"tran {PFD_STEP} {pfd.REF_DELAY + 1.5 * pfd.PERIOD:.4g} 0 "
+                          f"{PFD_MAX_STEP}", ["v(refclk)", "v(divin)"], folder=folder)
+    ref_edges = waves.crossings(calibration["scale"], calibration["v(refclk)"], level)
+    div_edges = waves.crossings(calibration["scale"], calibration["v(divin)"], level)
+    if ref_edges.size != 2 or div_edges.size != 2:
+        raise MeasureError("the pfd skew run gave the wrong number of edges")
+    skew = float(np.mean(div_edges - ref_edges))
+
+    offsets = [0.0, 0.0, 0.0] + list(WINDOW_ERRORS) + [-e for e in WINDOW_ERRORS]
+    starts = [pfd.REF_DELAY + index * pfd.PERIOD + offset - skew
+              for index, offset in enumerate(offsets)]
+    stop = pfd.REF_DELAY + (len(offsets) - 1) * pfd.PERIOD + pfd.PERIOD / 2 + 3e-9
+    data = sim.run("model_pfd", pfd.circuit(vdd, starts, netlist),
+                   f"tran {PFD_STEP} {stop:.4g} 0 {PFD_MAX_STEP}",
+                   ["v(refclk)", "v(divin)", "v(up)", "v(lockwin)"], folder=folder)
+    time = data["scale"]
+    ref_edges = waves.crossings(time, data["v(refclk)"], level)
+    div_edges = waves.crossings(time, data["v(divin)"], level)
+    enabled = ref_edges[ref_edges > pfd.ENABLE_AT]
+    if enabled.size != len(offsets) - 1:
+        raise MeasureError(f"{enabled.size} enabled reference edges, not {len(offsets) - 1}")
+    applied = np.array([div_edges[np.argmin(np.abs(div_edges - e))] - e for e in enabled])
+    flags = np.interp(enabled + pfd.PERIOD / 2, time, data["v(lockwin)"]) > level
+    widths = pfd.cycle_widths(time, data["v(up)"], level, enabled[:2], pfd.PERIOD)
+    sweep = len(WINDOW_ERRORS)
+    late = window_threshold(applied[2:2 + sweep], flags[2:2 + sweep])
+    early = window_threshold(-applied[2 + sweep:], flags[2 + sweep:])
+    return {"reset_pulse": float(np.mean(widths)), "window_late": late, "window_early": early,
+            "window_delay": (late + early) / 2}
+
+
+def window_threshold(errors, flags):
+    """Error midway between the largest unflagged and the smallest flagged error."""
+    errors = np.asarray(errors, dtype=float)
+    flags = np.asarray(flags, dtype=bool)
+    if errors.size == 0 or errors.shape != flags.shape:
+        raise MeasureError("window sweep is empty or uneven")
+    if not flags.any() or flags.all():
+        raise MeasureError("window sweep does not bracket the threshold")
+    smallest_flagged = errors[flags].min()
+    largest_clean = errors[~flags].max()
+    if largest_clean > smallest_flagged:
+        raise MeasureError("lock window flags are not monotonic in the error")
+    return float((smallest_flagged + largest_clean) / 2)
+
+
+def tuning_points(vcal):
+    lo, mid, hi = vcal["vcal_lo"], vcal["vcal_mid"], vcal["vcal_hi"]
+    points = [WINDOW[0], lo, (lo + mid) / 2, mid, (mid + hi) / 2, hi, WINDOW[1]]
+    points = sorted(round(p, 4) for p in points)
+    kept = [points[0]]
+    for point in points[1:]:
+        if point - kept[-1] > 0.02:
+            kept.append(point)
+    return kept
+
+
+def tune_band(vdd, band, levels, folder):
+    """Frequency at each vctrl level of one band, with the bias block's ibias_vco."""
+    slowest = LOWEST_HZ * BAND_STEP ** band
+    fastest = HIGHEST_HZ * BAND_STEP ** (band - 7)
+    hold = TUNE_SETTLE + TUNE_CYCLES / slowest
+    max_step = 1 / (TUNE_STEPS * fastest)
+    points = [f"0 {levels[0]}"]
+    starts = []
+    now = 2e-9
+    for index, level in enumerate(levels):
+        if index:
+            points.append(f"{now:.4e} {levels[index - 1]}")
+            points.append(f"{now + TUNE_EDGE:.4e} {level}")
+            now += TUNE_EDGE
+        starts.append(now + TUNE_SETTLE)
+        now += hold
+    loads = "".join(f"xload{k} ph{k} vload 0 sampler_load\n" for k in range(8))
+    deck = (
+        f".include {ROOT / 'benches' / 'sampler_load.sp'}\n"
+        f"vsupply vdd 0 {vdd}\n"
+        f"vload vload 0 {vdd}\n"
+        + bias_lines()
+        + "XMcp ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 "
+          "ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+        + f"vvctrl vctrl 0 pwl({' '.join(points)})\n"
+        + f"xvco vdd 0 vctrl ibias_vco {' '.join(bits(band, 3))} "
+          "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv vco\n"
+        + loads
+        + "cclkdiv clkdiv 0 10f\n"
+        + f".nodeset v(xbias.pbias)={vdd - 1.2:g} v(xbias.nbias)=0.6\n"
+        + f".ic v(xvco.n0)=0 v(xvco.n4)={vdd:g}\n")
+    values = sim.run(f"model_band{band}", deck, f"tran 10p {now:.4e} 0 {max_step:.3e}",
+                     ["v(ph0)"], folder=folder)
+    time, wave = values["scale"], values["v(ph0)"]
+    rows = []
+    for start, level in zip(starts, levels):
+        inside = (time >= start) & (time <= start + hold - TUNE_SETTLE)
+        rows.append((level, waves.frequency(time[inside], wave[inside], vdd / 2,
+                                            least_cycles=2)))
+    return rows
+
+
+def fit(corner, folder):
+    """Block measurements at the corner, returned as model parameters; writes params.txt."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = corner["vdd"]
+    params = {"corner": corner["name"], "vdd": vdd}
+
+    bias = fit_bias_and_preset(vdd, folder)
+    params.update({k: bias[k] for k in ("vcal_lo", "vcal_mid", "vcal_hi", "bias_start")})
+    params["preset_settle"] = bias["preset_settle"]
+
+    params.update(fit_filter(vdd, bias, folder))
+    params["preset_ohm"] = preset_resistance(filter_values(params), bias["preset_settle"],
+                                             PRESET_START, bias["vcal_mid"])
+
+    params["pump"] = fit_pump(vdd, folder)
+    params.update(fit_pfd(vdd, corner["netlist"], folder))
+
+    levels = tuning_points(bias)
+    table = {band: tune_band(vdd, band, levels, folder) for band in BANDS}
+    params["tune_a"] = table
+    params["tune_b"] = table
+
+    write_params(params, folder / "params.txt")
+    return params
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    corner = sim.corner()
+    folder = corner["dir"]
+    failures = 0
+
+    started = child_seconds()
+    params = fit(corner, folder)
+    fit_seconds = child_seconds() - started
+    print(f"fit_cpu_minutes = {fit_seconds / 60:.2f}")
+    print(f"vcal_lo = {params['vcal_lo']:.4f}")
+    print(f"vcal_mid = {params['vcal_mid']:.4f}")
+    print(f"vcal_hi = {params['vcal_hi']:.4f}")
+    print(f"bias_start_us = {params['bias_start'] * 1e6:.3f}")
+    print(f"preset_settle_us = {params['preset_settle'] * 1e6:.3f}")
+    print(f"preset_kohm = {params['preset_ohm'] / 1e3:.2f}")
+    print(f"c1_pf = {params['c1'] * 1e12:.3f}")
+    print(f"r1_kohm = {params['r1'] / 1e3:.3f}")
+    print(f"c2_pf = {params['c2'] * 1e12:.4f}")
+    print(f"r3_kohm = {params['r3'] / 1e3:.3f}")
+    print(f"c3_pf = {params['c3'] * 1e12:.4f}")
+    print(f"pump_unit_ua = {unit_current(params, params['vcal_mid']) * 1e6:.4f}")
+    print(f"reset_pulse_ps = {params['reset_pulse'] * 1e12:.1f}")
+    print(f"window_late_ps = {params['window_late'] * 1e12:.1f}")
+    print(f"window_early_ps = {params['window_early'] * 1e12:.1f}")
+
+    started = child_seconds()
+    channels = []
+    for divide in CHANNELS:
+        result = calibrate(params, divide, folder)
+        failures += result["assert_failures"] + result["bus_errors"]
+        for line in result["asserts"]:
+            print(f"N = {divide}: {line}", file=sys.stderr)
+        if not result["locked"] or result["error"]:
+            print(f"N = {divide}: no lock (error bit {result['error']})", file=sys.stderr)
+            failures += 1
+            continue
+        result.update(channel_loop(params, divide, result["band"], result["code"],
+                                   result["vlock"]))
+        channels.append(result)
+        print(f"n{divide}_band = {result['band']}")
+        print(f"n{divide}_code = {result['code']}")
+        print(f"n{divide}_vlock = {result['vlock']:.4f}")
+        print(f"n{divide}_bw_mhz = {result['bw_mhz']:.3f}")
+        print(f"n{divide}_pm_deg = {result['pm_deg']:.2f}")
+        print(f"n{divide}_lock_us = {result['lock_us']:.3f}")
+
+    retry = calibrate(params, RETRY_DIVIDE, folder, retry=True, name="calibrate_retry")
+    failures += retry["assert_failures"] + retry["bus_errors"]
+    print(f"retry_applied = {retry['retry_applied']}")
+    print(f"retry_band = {retry['band']}")
+    print(f"retry_lock_us = {retry['lock_us']:.3f}")
+    if retry["retry_applied"] == 0 or not retry["locked"] or retry["error"]:
+        print("forced retry did not run or did not lock", file=sys.stderr)
+        failures += 1
+
+    impossible = calibrate(params, 16, folder, tune_scale=FAIL_SCALE, name="calibrate_fail")
+    failures += impossible["assert_failures"] + impossible["bus_errors"]
+    print(f"fail_error = {impossible['error']}")
+    print(f"fail_locked = {impossible['locked']}")
+    if impossible["locked"] or not impossible["error"]:
+        print("the calibration that cannot succeed locked or reported no error",
+              file=sys.stderr)
+        failures += 1
+    print(f"model_cpu_minutes = {(child_seconds() - started) / 60:.2f}")
+
+    if len(channels) != len(CHANNELS):
+        print("not every channel locked; bandwidth rows not measured", file=sys.stderr)
+        print(f"assert_failures = {failures}")
+        return 1
+
+    lock_times = [channel["lock_us"] for channel in channels] + [retry["lock_us"]]
+    print(f"bw_min_mhz = {worst_of(channels, 'bw_mhz', min):.3f}")
+    print(f"bw_max_mhz = {worst_of(channels, 'bw_mhz', max):.3f}")
+    print(f"pm_min_deg = {worst_of(channels, 'pm_deg', min):.2f}")
+    print(f"lock_us = {max(lock_times):.3f}")
+    print(f"assert_failures = {failures}")
+    scale = gain_scale(params, channels)
+    print(f"gain_scale = {scale:.4f}")
+    print(f"gain_for_2p1mhz = {rtl_gain() * scale:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimulationError, waves.WaveError, MeasureError, pump.MeasureError,
+            pfd.MeasureError) as problem:
+        print(f"model bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)
