@@ -409,9 +409,9 @@ def parse_edges(text, cycles):
 
 def control_source():
     source = RTL / "control.sv"
-    if source.exists():
-        return source
-    return MODEL / "standin" / "control.sv"
+    if not source.exists():
+        raise MeasureError(f"no control logic at {source}")
+    return source
 
 
 def build(folder):
@@ -420,10 +420,8 @@ def build(folder):
     target = folder / "model_build" / "model_bench"
     if target.exists():
         return target
-    if (RTL / "control.sv").exists():
-        logic = sorted(str(path) for path in RTL.glob("*.sv"))
-    else:
-        logic = [str(MODEL / "standin" / "control.sv")]
+    control_source()
+    logic = sorted(str(path) for path in RTL.glob("*.sv"))
     sources = [str(MODEL / "loop_math.sv")] + logic \
         + [str(MODEL / "pll_model.sv"), str(MODEL / "model_bench.sv")]
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",

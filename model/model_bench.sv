@@ -141,11 +141,32 @@ module model_bench;
   // On the first end count the vco is made 15% slower when the count is taken
   // at vcal_hi, or 15% faster at vcal_lo, so the kept band fails its margin
   // and the search must move to the neighbour.
-  int  retry = 0;
-  int  retry_applied = 0;
+  int   retry = 0;
+  int   retry_applied = 0;
+  logic armed = 1'b0;
+  int   end_counts = 0;
+  logic at_end = 1'b0;
+
+  logic [1:0] last_sel = 2'b01;
+
+  // an end count starts whenever the preset moves to an end, or to the other end
+  always @(posedge dut.refclk) begin
+    if (dut.preset && dut.sel != 2'b01 && (!at_end || dut.sel != last_sel)) end_counts++;
+    at_end   = dut.preset && dut.sel != 2'b01;
+    last_sel = dut.sel;
+  end
+
+  initial
+    if ($test$plusargs("trace"))
+      forever begin
+        @(dut.band, dut.sel, dut.preset, dut.pfd_en, dut.lock);
+        $display("TRACE %.3f us band %0d sel %0d preset %0d pfd_en %0d lock %0d vctrl %.4f",
+                 $realtime * UNIT * 1e6, dut.band, dut.sel, dut.preset, dut.pfd_en, dut.lock,
+                 dut.vctrl);
+      end
 
   always @(posedge dut.refclk)
-    if (retry != 0 && retry_applied == 0 && dut.preset && dut.sel != 2'b01 && dut.bias_ready) begin
+    if (armed && retry != 0 && retry_applied == 0 && dut.preset && dut.sel != 2'b01) begin
       tune_scale = dut.sel == 2'b10 ? tune_scale * 0.85 : tune_scale * 1.15;
       retry_applied = dut.sel == 2'b10 ? 1 : -1;
     end
@@ -164,6 +185,12 @@ module model_bench;
   end
 
   always @(negedge lock) if (lock_rises > 0) lock_falls++;
+
+  // A start runs the sequencer from its first step, which presets the filter
+  // with the pfd disabled; lock time after a start is taken from that edge.
+  real restart_time = -1.0;
+
+  always @(posedge dut.preset) restart_time = $realtime;
 
   // ---------------------------------------------------------------------------
   // Run
@@ -204,7 +231,10 @@ module model_bench;
       lock_rises = 0;
       lock_falls = 0;
       write_register(REG_CTRL, CTRL_START);
-      start_time = last_bit;
+      end_counts = 0;
+      armed = 1'b1;
+      start_time = restart_time;
+      if (start_time < last_bit) $fatal(1, "the start write did not restart the sequencer");
     end
 
     wait (lock_time >= 0.0 || ($realtime - start_time) * UNIT > run_us * 1e-6);
@@ -220,6 +250,7 @@ module model_bench;
     $display("status = %0d", status);
     $display("lock_falls = %0d", lock_falls);
     $display("retry_applied = %0d", retry_applied);
+    $display("end_counts = %0d", end_counts);
     $display("bus_errors = %0d", bus_errors);
     $display("assert_failures = %0d", dut.assert_failures);
     $finish;
