@@ -449,22 +449,33 @@ def run_model(folder, params, name, arguments, required):
     return result.stdout, parse_figures(result.stdout, required)
 
 
-CALIBRATION_FIGURES = ("locked", "lock_us", "band", "code", "vlock", "error", "lock_falls",
-                       "retry_applied", "bus_errors", "assert_failures")
+CALIBRATION_FIGURES = ("locked", "lock_us", "divide", "band", "code", "vlock", "error",
+                       "lock_falls", "retry_applied", "end_counts", "bus_errors",
+                       "assert_failures")
+RESET_DIVIDE = 16
 
 
 def calibrate(params, divide, folder, tune_scale=1.0, retry=False, name=None):
-    """Model run from reset release to lock at channel N = divide."""
+    """Model run from reset release to lock at channel N = divide.
+
+    The logic comes out of reset at N = 16, so that channel is timed from reset
+    release. Every other channel is written over the two-wire port and started,
+    and is timed from the sequencer's first step after the start.
+    """
     arguments = [f"+divide={divide}", f"+tune_scale={tune_scale}", f"+run_us={RUN_US}",
                  f"+hold_us={HOLD_US}"]
     if retry:
         arguments.append("+retry=1")
+    if divide == RESET_DIVIDE and not retry:
+        arguments.append("+no_write")
     name = name or f"calibrate_n{divide}"
     text, figures = run_model(folder, params, name, arguments, CALIBRATION_FIGURES)
     figures["asserts"] = [line for line in text.splitlines() if line.startswith("ASSERT")]
-    for key in ("band", "code", "locked", "error", "assert_failures", "lock_falls",
-                "retry_applied", "bus_errors"):
+    for key in ("divide", "band", "code", "locked", "error", "assert_failures", "lock_falls",
+                "retry_applied", "end_counts", "bus_errors"):
         figures[key] = int(figures[key])
+    if figures["locked"] and figures["divide"] != divide:
+        raise MeasureError(f"model run {name} locked at N = {figures['divide']}, not {divide}")
     figures["divide"] = divide
     return figures
 
@@ -605,15 +616,29 @@ def fit_pump(vdd, folder):
         lines.append(f"let {state}_current = dc{plot}.vout#branch")
     values = sim.run("model_pump", pump.pump_circuit(vdd), "\n".join(lines),
                      ["up_current", "dn_current", "off_current"], folder=folder)
-    voltage = values["scale"]
-    # Vout's branch current is the current that the pump drives into its output,
-    # and every state carries the leakage on top of the switched current.
-    leak = values["off_current"]
-    up = (values["up_current"] - leak) / PUMP_CODE
-    dn = (leak - values["dn_current"]) / PUMP_CODE
+    return pump_units(values["scale"], values["up_current"], values["dn_current"],
+                      values["off_current"])
+
+
+def pump_units(voltage, up_branch, dn_branch, off_branch, code=PUMP_CODE):
+    """Rows of vout, unit up current, unit down current and leakage.
+
+    The branch currents are those that the pump drives into its output, and
+    every state carries the leakage on top of the switched current.
+    """
+    voltage, up_branch, dn_branch, off_branch = (
+        np.asarray(v, dtype=float) for v in (voltage, up_branch, dn_branch, off_branch))
+    if not (voltage.shape == up_branch.shape == dn_branch.shape == off_branch.shape) \
+            or voltage.size < 2:
+        raise MeasureError("pump sweep must be equal arrays of two or more points")
+    if not all(np.all(np.isfinite(v)) for v in (voltage, up_branch, dn_branch, off_branch)):
+        raise MeasureError("pump sweep holds a value that is not finite")
+    up = (up_branch - off_branch) / code
+    dn = (off_branch - dn_branch) / code
     if np.any(up <= 0) or np.any(dn <= 0):
         raise MeasureError("pump up or down current has the wrong sign")
-    return [(float(v), float(u), float(d), float(l)) for v, u, d, l in zip(voltage, up, dn, leak)]
+    return [(float(v), float(u), float(d), float(l))
+            for v, u, d, l in zip(voltage, up, dn, off_branch)]
 
 
 def fit_pfd(vdd, netlist, folder):
@@ -811,7 +836,8 @@ def main():
     print(f"retry_applied = {retry['retry_applied']}")
     print(f"retry_band = {retry['band']}")
     print(f"retry_lock_us = {retry['lock_us']:.3f}")
-    if retry["retry_applied"] == 0 or not retry["locked"] or retry["error"]:
+    print(f"retry_end_counts = {retry['end_counts']}")
+    if retry["end_counts"] < 2 or not retry["locked"] or retry["error"]:
         print("forced retry did not run or did not lock", file=sys.stderr)
         failures += 1
 

@@ -1,0 +1,269 @@
+# ==============================================================================
+# test_model.py               Loop gain, fit arithmetic and model run parsing
+# ==============================================================================
+
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from benches import model
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+# R1 alone at the crossover: C1 huge, C2 and C3 negligible, R3 negligible
+RESISTIVE = {"c1": 1.0, "r1": 10e3, "c2": 1e-18, "r3": 1e-3, "c3": 1e-18}
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+def test_single_pole_crossover():
+    # |G| = Icp R1 Kvco / (2 pi f N) = 1 at f = 10 uA 10 kOhm 500 MHz/V / (2 pi 16)
+    unity, margin = model.crossover(10e-6, 500e6, 16, RESISTIVE)
+    assert unity == pytest.approx(10e-6 * 10e3 * 500e6 / (2 * math.pi * 16), rel=1e-3)
+    assert margin == pytest.approx(90.0, abs=0.1)
+
+
+def test_twice_the_pump_current_twice_the_crossover():
+    single, _ = model.crossover(10e-6, 500e6, 16, RESISTIVE)
+    double, _ = model.crossover(20e-6, 500e6, 16, RESISTIVE)
+    assert double / single == pytest.approx(2.0, rel=1e-3)
+
+
+def test_crossover_follows_n_inversely():
+    low, _ = model.crossover(10e-6, 500e6, 8, RESISTIVE)
+    high, _ = model.crossover(10e-6, 500e6, 16, RESISTIVE)
+    assert low / high == pytest.approx(2.0, rel=1e-3)
+
+
+def test_design_filter_margin():
+    # first-cut filter at 2.1 MHz: 69 degrees, 62 after the sampling lag
+    code = model.pump_code(230e6, 16)
+    unity, margin = model.crossover(code * model.PUMP_UNIT, 230e6, 16)
+    assert unity == pytest.approx(2.1e6, rel=0.1)
+    assert margin == pytest.approx(69.0, abs=2.0)
+    assert model.sampled_margin(unity, margin) == pytest.approx(margin - 360 * unity * 10e-9)
+
+
+def test_crossover_rejects_a_negative_current():
+    with pytest.raises(model.MeasureError):
+        model.crossover(-10e-6, 500e6, 16)
+
+
+# ------------------------------------------------------------------------------
+# Filter update
+# ------------------------------------------------------------------------------
+
+def test_filter_step_keeps_the_pump_charge():
+    # 1 uA for 1 us puts 1 pC on C1 + C2 + C3
+    state = model.filter_step([0.0, 0.0, 0.0], 1e-6, 1e-6, model.FILTER)
+    charge = sum(model.FILTER[c] * v for c, v in zip(("c1", "c2", "c3"), state))
+    assert charge == pytest.approx(1e-12, rel=1e-9)
+    assert state[1] > state[2] > 0 and state[1] > state[0] > 0
+
+
+def test_filter_step_presets_to_vcal():
+    state = model.filter_step([0.4, 0.4, 0.4], 20e-6, 0.0, model.FILTER, 1 / 1e3, 0.85)
+    assert state == pytest.approx([0.85, 0.85, 0.85], abs=1e-6)
+
+
+def test_preset_resistance_round_trip():
+    settle = model.preset_settle(model.FILTER, 8e3, 0.40, 0.85)
+    assert model.preset_resistance(model.FILTER, settle, 0.40, 0.85) == pytest.approx(8e3, rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Filter elements from the AC response
+# ------------------------------------------------------------------------------
+
+def filter_response(values, frequency):
+    s = 2j * np.pi * frequency
+    admittance = (s * values["c2"] + s * values["c1"] / (1 + s * values["r1"] * values["c1"])
+                  + s * values["c3"] / (1 + s * values["r3"] * values["c3"]))
+    v_in = 1 / admittance
+    return (v_in, v_in / (1 + s * values["r1"] * values["c1"]),
+            v_in / (1 + s * values["r3"] * values["c3"]))
+
+
+def test_filter_elements_from_ac():
+    values = {"c1": 28e-12, "r1": 22e3, "c2": 0.5e-12, "r3": 8e3, "c3": 0.28e-12}
+    frequency = np.logspace(5, 8, 31)
+    fitted = model.filter_from_ac(frequency, *filter_response(values, frequency))
+    for key, value in values.items():
+        assert fitted[key] == pytest.approx(value, rel=1e-3), key
+
+
+def test_filter_elements_swapped_nodes_fail():
+    values = {"c1": 28e-12, "r1": 22e3, "c2": 0.5e-12, "r3": 8e3, "c3": 0.28e-12}
+    frequency = np.logspace(5, 8, 31)
+    v_in, v_zero, v_ctrl = filter_response(values, frequency)
+    fitted = model.filter_from_ac(frequency, v_in, v_ctrl, v_zero)
+    assert fitted["c1"] != pytest.approx(values["c1"], rel=0.1)
+
+
+def test_filter_elements_not_finite_fail():
+    frequency = np.logspace(5, 8, 31)
+    v_in, v_zero, v_ctrl = filter_response(model.FILTER, frequency)
+    v_in[3] = np.nan
+    with pytest.raises(model.MeasureError):
+        model.filter_from_ac(frequency, v_in, v_zero, v_ctrl)
+
+
+# ------------------------------------------------------------------------------
+# Pump and window arithmetic
+# ------------------------------------------------------------------------------
+
+def test_pump_units():
+    # code 29: 29 x 1.5 uA up, 29 x 1.6 uA down, 1 nA leakage into the output
+    voltage = [0.4, 0.85, 1.3]
+    rows = model.pump_units(voltage, [43.5e-6 + 1e-9] * 3, [-46.4e-6 + 1e-9] * 3, [1e-9] * 3)
+    assert [row[1] for row in rows] == pytest.approx([1.5e-6] * 3)
+    assert [row[2] for row in rows] == pytest.approx([1.6e-6] * 3)
+    assert [row[3] for row in rows] == pytest.approx([1e-9] * 3)
+
+
+def test_pump_units_swapped_sign_fails():
+    with pytest.raises(model.MeasureError):
+        model.pump_units([0.4, 1.3], [-43.5e-6] * 2, [46.4e-6] * 2, [0.0] * 2)
+
+
+def test_window_threshold():
+    errors = [0.5e-9, 0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9]
+    flags = [False, False, False, True, True]
+    assert model.window_threshold(errors, flags) == pytest.approx(0.75e-9)
+
+
+def test_window_threshold_unbracketed_fails():
+    with pytest.raises(model.MeasureError):
+        model.window_threshold([0.5e-9, 0.6e-9], [False, False])
+
+
+def test_window_threshold_not_monotonic_fails():
+    with pytest.raises(model.MeasureError):
+        model.window_threshold([0.5e-9, 0.6e-9, 0.7e-9], [True, False, True])
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+def test_typical_parameter_file_reads():
+    params = model.read_params(CASES / "params_tt.txt")
+    assert params["c1"] == pytest.approx(28e-12, rel=0.05)
+    assert len(params["tune_a"][7]) == len(params["tune_b"][0])
+
+
+def test_parameter_file_round_trip(tmp_path):
+    params = model.read_params(CASES / "params_tt.txt")
+    model.write_params(params, tmp_path / "params.txt")
+    again = model.read_params(tmp_path / "params.txt")
+    for key in model.SCALARS:
+        assert again[key] == pytest.approx(params[key], rel=1e-6)
+    assert np.ravel(again["tune_a"][3]) == pytest.approx(np.ravel(params["tune_a"][3]), rel=1e-6)
+
+
+@pytest.mark.parametrize("change", [
+    ("r1 ", "r1 abc #"),                 # garbled number
+    ("window_delay", "# window_delay"),  # missing scalar
+    ("tune_a         5 ", "tune_a         9 "),  # band out of range
+    ("pump_points    7", "pump_points    6"),    # row count
+    ("c2 ", "c2 -"),                     # negative element
+    ("vdd ", "frequency 1 #"),           # unknown key
+])
+def test_garbled_parameter_file_fails(tmp_path, change):
+    text = (CASES / "params_tt.txt").read_text()
+    old, new = change
+    assert old in text
+    (tmp_path / "params.txt").write_text(text.replace(old, new, 1))
+    with pytest.raises(model.MeasureError):
+        model.read_params(tmp_path / "params.txt")
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.MeasureError):
+        model.read_params(tmp_path / "none.txt")
+
+
+# ------------------------------------------------------------------------------
+# Tuning tables and channel figures
+# ------------------------------------------------------------------------------
+
+def linear_params():
+    params = model.read_params(CASES / "params_tt.txt")
+    rows = [(0.4, 500e6), (0.85, 725e6), (1.3, 950e6)]
+    params["tune_a"] = {band: rows for band in model.BANDS}
+    return params
+
+
+def test_local_slope_of_a_linear_table():
+    params = linear_params()
+    assert model.local_slope(params, 2, 0.85) == pytest.approx(500e6)
+    assert model.frequency(params, 2, 1.4) == pytest.approx(1000e6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_in_both_orders(order):
+    channels = [{"bw_mhz": 1.9, "pm_deg": 61.0}, {"bw_mhz": 2.8, "pm_deg": 56.0},
+                {"bw_mhz": 2.2, "pm_deg": 59.0}][::order]
+    assert model.worst_of(channels, "bw_mhz", min) == 1.9
+    assert model.worst_of(channels, "bw_mhz", max) == 2.8
+    assert model.worst_of(channels, "pm_deg", min) == 56.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(model.MeasureError):
+        model.worst_of([], "bw_mhz", min)
+
+
+def test_gain_scale_centres_the_bandwidth():
+    params = linear_params()
+    channels = [{"divide": n, "band": 2, "code": 20, "vlock": 0.85} for n in (8, 16)]
+    scale = model.gain_scale(params, channels)
+    widths = [model.crossover(scale * 20 * model.unit_current(params, 0.85), 500e6, n,
+                              model.filter_values(params))[0] for n in (8, 16)]
+    assert math.sqrt(widths[0] * widths[1]) == pytest.approx(2.1e6, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Model run output
+# ------------------------------------------------------------------------------
+
+RUN = """locked = 1
+lock_us = 16.2500
+band = 6
+- model/model_bench.sv:250: Verilog $finish
+"""
+
+
+def test_figures_of_a_run():
+    figures = model.parse_figures(RUN, ("locked", "lock_us", "band"))
+    assert figures == {"locked": 1.0, "lock_us": 16.25, "band": 6.0}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(model.MeasureError):
+        model.parse_figures(RUN, ("locked", "code"))
+
+
+@pytest.mark.parametrize("line", ["lock_us = 1.2.3", "lock_us = nan", "lock_us = x"])
+def test_garbled_figure_fails(line):
+    with pytest.raises(model.MeasureError):
+        model.parse_figures(RUN.replace("lock_us = 16.2500", line), ("lock_us",))
+
+
+def test_edges_of_a_step_run():
+    text = "EDGE 1 2.0e-09 0.91\nEDGE 2 1.5e-09 0.92\nEDGE 3 -1.0e-10 0.92\n"
+    assert model.parse_edges(text, 3) == pytest.approx([2e-9, 1.5e-9, -1e-10])
+
+
+@pytest.mark.parametrize("text", [
+    "EDGE 1 2.0e-09 0.91\nEDGE 3 1.5e-09 0.92\n",   # edge skipped
+    "EDGE 1 2.0e-09 0.91\nEDGE 2 x 0.92\n",          # garbled
+    "EDGE 1 2.0e-09 0.91\n",                         # too few
+])
+def test_bad_step_run_fails(text):
+    with pytest.raises(model.MeasureError):
+        model.parse_edges(text, 2)
