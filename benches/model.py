@@ -69,7 +69,7 @@ HIGHEST_HZ     = 1400e6
 BAND_STEP      = 1.16
 
 SCALARS = ("vdd", "bias_start", "vcal_lo", "vcal_mid", "vcal_hi", "c1", "r1", "c2", "r3", "c3",
-           "preset_ohm", "reset_pulse", "window_delay")
+           "preset_ohm", "reset_pulse", "window_late", "window_early")
 
 
 class MeasureError(ValueError):
@@ -677,8 +677,7 @@ def fit_pfd(vdd, netlist, folder):
     sweep = len(WINDOW_ERRORS)
     late = window_threshold(applied[2:2 + sweep], flags[2:2 + sweep])
     early = window_threshold(-applied[2 + sweep:], flags[2 + sweep:])
-    return {"reset_pulse": float(np.mean(widths)), "window_late": late, "window_early": early,
-            "window_delay": (late + early) / 2}
+    return {"reset_pulse": float(np.mean(widths)), "window_late": late, "window_early": early}
 
 
 def window_threshold(errors, flags):

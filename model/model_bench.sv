@@ -243,6 +243,7 @@ module model_bench;
 
     $display("locked = %0d", lock_time >= 0.0 ? 1 : 0);
     $display("lock_us = %.4f", lock_time >= 0.0 ? (lock_time - start_time) * UNIT * 1e6 : -1.0);
+    $display("divide = %0d", 2 * dut.p + dut.s);
     $display("band = %0d", dut.band);
     $display("code = %0d", dut.code);
     $display("vlock = %.5f", dut.vctrl);

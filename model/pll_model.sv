@@ -27,7 +27,7 @@ module pll_model (
 
   real vdd, bias_start, vcal_lo, vcal_mid, vcal_hi;
   real c1, r1, c2, r3, c3, preset_ohm;
-  real reset_pulse, window_delay;
+  real reset_pulse, window_late, window_early;
   int  pump_points, tune_points;
   real pump_vout [16], pump_up [16], pump_dn [16], pump_leak [16];
   real tune_vctrl [2][BANDS][16], tune_hz [2][BANDS][16];
@@ -59,7 +59,7 @@ module pll_model (
       case (key)
         "corner": continue;
         "vdd", "bias_start", "vcal_lo", "vcal_mid", "vcal_hi", "c1", "r1", "c2", "r3", "c3",
-        "preset_ohm", "reset_pulse", "window_delay": begin
+        "preset_ohm", "reset_pulse", "window_late", "window_early": begin
           got = $sscanf(line, "%s %f", key, a);
           if (got != 2) fail_params({"no value for ", key});
           if (!(a > 0.0)) fail_params({key, " is not positive"});
@@ -76,7 +76,8 @@ module pll_model (
             "c3":           c3           = a;
             "preset_ohm":   preset_ohm   = a;
             "reset_pulse":  reset_pulse  = a;
-            "window_delay": window_delay = a;
+            "window_late":  window_late  = a;
+            "window_early": window_early = a;
             default: ;
           endcase
           seen++;
@@ -111,7 +112,7 @@ module pll_model (
     end
     $fclose(fd);
 
-    if (seen != 13) fail_params("a scalar is missing or repeated");
+    if (seen != 14) fail_params("a scalar is missing or repeated");
     if (pump_points == 0 || pumps != pump_points) fail_params("pump rows do not match pump_points");
     for (int set = 0; set < 2; set++)
       for (int k = 0; k < BANDS; k++)
@@ -356,8 +357,9 @@ module pll_model (
 
   // The flip-flop samples UP XOR DN a window delay after the first of the two
   // rises, so it flags an error larger than that delay whichever side leads.
+  // The delay differs a little with the leading side (fitted on each).
   always @(posedge either) begin
-    #(window_delay / UNIT);
+    #((up ? window_late : window_early) / UNIT);
     lockwin = pfd_en & (up ^ dn);
   end
 

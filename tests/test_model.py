@@ -167,7 +167,7 @@ def test_parameter_file_round_trip(tmp_path):
 
 @pytest.mark.parametrize("change", [
     ("r1 ", "r1 abc #"),                 # garbled number
-    ("window_delay", "# window_delay"),  # missing scalar
+    ("window_late", "# window_late"),    # missing scalar
     ("tune_a         5 ", "tune_a         9 "),  # band out of range
     ("pump_points    7", "pump_points    6"),    # row count
     ("c2 ", "c2 -"),                     # negative element
