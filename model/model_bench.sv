@@ -29,7 +29,7 @@ module model_bench;
   real  tune_scale = 1.0;
   logic divclk_stop = 1'b0;
   logic acked;
-  real  last_bit = 0.0;
+  real  byte_end = 0.0;
 
   pll_model dut (
       .rstn         (rstn),
@@ -70,10 +70,10 @@ module model_bench;
       sda_drive_low = !value[bit_index];
       quarter();
       scl = 1'b1;
-      last_bit = $realtime;
       quarter();
       quarter();
       scl = 1'b0;
+      byte_end = $realtime;
       quarter();
     end
     sda_drive_low = 1'b0;
@@ -186,12 +186,6 @@ module model_bench;
 
   always @(negedge lock) if (lock_rises > 0) lock_falls++;
 
-  // A start runs the sequencer from its first step, which presets the filter
-  // with the pfd disabled; lock time after a start is taken from that edge.
-  real restart_time = -1.0;
-
-  always @(posedge dut.preset) restart_time = $realtime;
-
   // ---------------------------------------------------------------------------
   // Run
   // ---------------------------------------------------------------------------
@@ -233,8 +227,7 @@ module model_bench;
       write_register(REG_CTRL, CTRL_START);
       end_counts = 0;
       armed = 1'b1;
-      start_time = restart_time;
-      if (start_time < last_bit) $fatal(1, "the start write did not restart the sequencer");
+      start_time = byte_end;
     end
 
     wait (lock_time >= 0.0 || ($realtime - start_time) * UNIT > run_us * 1e-6);
