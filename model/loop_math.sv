@@ -2,6 +2,8 @@
 // loop_math.sv                Filter state update and table look-up
 // =============================================================================
 
+`timescale 1fs / 1fs
+
 package loop_math;
 
   typedef real matrix4 [4][4];

@@ -162,7 +162,7 @@ module pll_model (
   // ---------------------------------------------------------------------------
 
   int  step_mode = 0;
-  int  step_band, step_code, step_cycles;
+  int  step_band, step_code;
   real step_vstart, step_error;
   logic step_enable = 1'b0;
 
@@ -269,8 +269,6 @@ module pll_model (
   endfunction
 
   real vco_period = 0.0;           // s
-  real last_period = 0.0;
-  int  vco_edges = 0;
 
   // ---------------------------------------------------------------------------
   // Divider, N = 2P + S taken at the output edge
@@ -294,14 +292,20 @@ module pll_model (
 
   logic vco_run = 1'b0;
 
+  // Each period is set by vctrl at the edge that starts it.
   initial begin
+    real next, change;
     wait (vco_run);
     forever begin
       advance();
-      vco_period = 1.0 / vco_frequency(int'(band), vctrl);
+      next = 1.0 / vco_frequency(int'(band), vctrl);
+      if (lock && vco_period > 0.0) begin
+        change = (next - vco_period) / vco_period;
+        if (change > GLITCH_BOUND || change < -GLITCH_BOUND)
+          flag($sformatf("vco period stepped by %.2f%% while locked", 100.0 * change));
+      end
+      vco_period = next;
       #(vco_period / UNIT);
-      vco_edges++;
-      last_period = vco_period;
       vco_edge();
     end
   end
@@ -380,25 +384,25 @@ module pll_model (
     $display("ASSERT %.4f us %s", now_s() * 1e6, what);
   endtask
 
-  // phase glitch while locked
-  always @(vco_edges) begin
-    if (lock && last_period > 0.0 && vco_period > 0.0) begin
-      real change;
-      change = (vco_period - last_period) / last_period;
-      if (change > GLITCH_BOUND || change < -GLITCH_BOUND)
-        flag($sformatf("vco period stepped by %.2f%% while locked", 100.0 * change));
-    end
-  end
+  // Settings frozen while locked. The values before each reference edge are
+  // compared, so a change in the same cycle as lock falls is caught too.
+  logic [15:0] settings, last_settings = '0;
+  logic        last_lock = 1'b0;
 
-  // settings frozen while locked
-  always @(band, code, p, s)
-    if (lock) flag($sformatf("band %0d code %0d P %0d S %0d changed while locked", band, code, p, s));
+  assign settings = {band, code, p, s};
+
+  always @(posedge refclk) begin
+    if (settings != last_settings && (lock || last_lock))
+      flag($sformatf("band %0d code %0d P %0d S %0d changed while locked", band, code, p, s));
+    last_settings = settings;
+    last_lock     = lock;
+  end
 
   // settings in range while the loop runs
   always @(posedge refclk)
     if (pfd_en) begin
       if (code < 1 || code > 63) flag($sformatf("pump code %0d out of range", code));
-      if (p < 4 || p > 8 || s >= p || 2 * p + s > 16)
+      if (p < 4 || p > 8 || int'(s) >= int'(p) || 2 * int'(p) + int'(s) > 16)
         flag($sformatf("P %0d S %0d out of range", p, s));
     end
 
