@@ -60,6 +60,8 @@ WINDOW_ERRORS  = tuple(round(0.5e-9 + 0.1e-9 * k, 13) for k in range(9))
 PFD_STEP       = "2p"
 PFD_MAX_STEP   = "20p"
 
+# 40 steps a cycle read band 6 at tt within 0.15% of 60 steps, and keep the fit
+# inside its CPU budget at ff_cold, where the sampler loads converge slowly.
 TUNE_SETTLE    = 1.5e-9
 TUNE_CYCLES    = 3
 TUNE_STEPS     = 40
