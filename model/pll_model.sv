@@ -18,7 +18,8 @@ module pll_model (
 
   localparam real REF_PERIOD    = 20e-9;     // s
   localparam real UNIT          = 1e-15;     // time unit, s
-  localparam real GLITCH_BOUND  = 0.02;     // vco period change in one cycle while locked
+  localparam real GLITCH_BOUND  = 0.02;      // vco period change in one cycle while locked
+  localparam real STEP_EDGE     = 110e-9;    // first reference edge of a step run, s
   localparam int  BANDS         = 8;
 
   // ---------------------------------------------------------------------------
@@ -443,28 +444,30 @@ module pll_model (
 
   // bias start-up
   initial begin
-    #(bias_start / UNIT + 1.0);
+    wait (ready);
+    #(bias_start / UNIT);
     bias_ready = 1'b1;
     if (step_mode == 0) vco_run = 1'b1;
   end
 
   // Step mode starts the vco so that its sixteenth edge, at vstart, lands
-  // step_error after the reference edge at 100 ns, and enables the pfd just
-  // before that reference edge.
+  // step_error after the reference edge at STEP_EDGE, and enables the pfd
+  // 1 ns before that edge.
   initial begin
     real start;
+    wait (ready);
     #1;
     if (step_mode != 0) begin
       x = '{step_vstart, step_vstart, step_vstart};
       vctrl = step_vstart;
       count = 0;
       modulus = 16;
-      start = 100e-9 + 10e-9 + step_error - 16.0 / vco_frequency(step_band, step_vstart);
+      start = STEP_EDGE + step_error - 16.0 / vco_frequency(step_band, step_vstart);
       if (start < 2e-9) $fatal(1, "step start lies before the run");
       #(start / UNIT - 1.0);
       updated = now_s();
       vco_run = 1'b1;
-      #((110e-9 - now_s()) / UNIT - 1e6);
+      #((STEP_EDGE - 1e-9 - now_s()) / UNIT);
       step_enable = 1'b1;
     end
   end
