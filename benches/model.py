@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from benches import pfd, pump, sim, waves  # noqa: E402
+from benches import bias as bias_bench, pfd, pump, sim, waves  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = pathlib.Path(os.environ.get("LUDLANECLOCK_RTL", ROOT / "rtl"))
@@ -50,7 +50,6 @@ PRESET_STEP    = 2e-9
 PRESET_START   = 0.40
 PRESET_BAND    = 5e-3
 BIAS_BAND      = 0.10
-VCO_INPUT_LOAD = "pfet"
 
 AC_POINTS      = "dec 10 100k 100meg"
 PUMP_CODE      = 29
@@ -66,6 +65,8 @@ TUNE_SETTLE    = 1.5e-9
 TUNE_CYCLES    = 3
 TUNE_STEPS     = 40
 TUNE_EDGE      = 0.2e-9
+
+# band edges that size the hold time and step limit only
 LOWEST_HZ      = 200e6
 HIGHEST_HZ     = 1400e6
 BAND_STEP      = 1.16
@@ -528,14 +529,12 @@ def fit_bias_and_preset(vdd, folder):
     result = {}
     for name in ("vcal_lo", "vcal_mid", "vcal_hi"):
         result[name] = float(values[f"v({name})"][before][-1])
-    start = 0.0
-    for name in ("vcal_lo", "vcal_mid", "vcal_hi"):
-        wave = values[f"v({name})"][before]
-        inside = np.abs(wave - result[name]) <= BIAS_BAND * result[name]
-        if not inside[-1]:
-            raise MeasureError(f"{name} never settled before the preset")
-        outside = np.nonzero(~inside)[0]
-        start = max(start, float(time[before][outside[-1] + 1]) if outside.size else 0.0)
+    start = bias_bench.worst(
+        bias_bench.settle_time(time[before], values[f"v({name})"][before], result[name],
+                               tolerance=BIAS_BAND)
+        for name in ("vcal_lo", "vcal_mid", "vcal_hi"))
+    if start > PRESET_AT / 2:
+        raise MeasureError(f"the bias took {start * 1e6:.2f} us to start")
     if not (WINDOW[0] - 0.1 < result["vcal_lo"] < result["vcal_mid"] < result["vcal_hi"]
             < WINDOW[1] + 0.1):
         raise MeasureError("vcal voltages out of order or outside the window: "
@@ -548,7 +547,11 @@ def fit_bias_and_preset(vdd, folder):
 
 
 def fit_filter(vdd, vcal, folder):
-    """C1, R1, C2, R3 and C3 (vco input counted) from the filter's AC response."""
+    """C1, R1, C2, R3 and C3 (vco input counted) from the filter's AC response.
+
+    The vco sits at its DC operating point, so C3 counts the gate load of the
+    tuning devices there rather than its mean over a cycle.
+    """
     deck = (
         f"vsupply vdd 0 {vdd}\n"
         + f"vlo vcal_lo 0 {vcal['vcal_lo']:.4f}\n"
@@ -762,6 +765,8 @@ def fit(corner, folder):
     params.update({k: bias[k] for k in ("vcal_lo", "vcal_mid", "vcal_hi", "bias_start")})
     params["preset_settle"] = bias["preset_settle"]
 
+    # The vcal buffers slew on C1 during the preset, so the model's switch
+    # resistance is the one that gives the measured settling time.
     params.update(fit_filter(vdd, bias, folder))
     params["preset_ohm"] = preset_resistance(filter_values(params), bias["preset_settle"],
                                              PRESET_START, bias["vcal_mid"])
@@ -882,6 +887,7 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (sim.SimulationError, waves.WaveError, MeasureError, pump.MeasureError,
-            pfd.MeasureError) as problem:
+            pfd.MeasureError, pfd.waves.WaveError, pfd.sim.SimulationError,
+            bias_bench.SettleError) as problem:
         print(f"model bench failed: {problem}", file=sys.stderr)
         sys.exit(1)
