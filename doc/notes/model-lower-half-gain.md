@@ -28,7 +28,17 @@ window varies far more than the 1.25:1 that the gain calibration assumes.
 
 ## 3. Fix
 
-The remedy lies in the vco and bias, which must keep the whole calibration window above the
-knee at every corner. GAIN moves the whole set and cannot mend the spread. The model bench
-prints gain_for_2p1mhz, the GAIN that puts the geometric centre of the bandwidths at
-2.1 MHz (27.5 at tt, 28.5 at ff_cold).
+GAIN moves every code together and cannot mend the spread between the two halves. The model
+bench prints gain_for_2p1mhz, the GAIN that puts the geometric centre of the bandwidths at
+2.1 MHz (27.5 at tt and 28.5 at ff_cold with the codes of GAIN = 32), and GAIN is now 28.
+The model bench then gave the figures below.
+
+| Corner | Bandwidth (MHz) | Least margin (deg) | Lock (us) | gain_for_2p1mhz |
+|---|---|---|---|---|
+| tt | 1.80 to 2.62 | 57.3 (N = 8) | 21.2 | 27.0 |
+| ss_hot | 1.89 to 2.76, N = 16 not calibrated | 52.0 (N = 14) | not measured | 25.5 |
+| ff_cold | 1.74 to 2.29 | 61.4 (N = 11) | 20.6 | 29.5 |
+
+The remedy for ss_hot lies in the vco and bias, which must keep the whole calibration window
+above the knee at every corner, so that each half window meets the 1.25:1 slope rule and
+band 7 or band 6 accepts 800 MHz there.
