@@ -44,37 +44,52 @@ XMpull  sense     vss     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0
 XMstart pbias     sense   vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ pulls pbias down while nbias is low
 
 * current outputs
-XMcp    ibias_cp  nbias   vss      vss  sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58  ps=40.58  $ copy of XMn1, 10 uA
+XMcp    ibias_cp  ngate   vss      vss  sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58  ps=40.58  $ copy of XMsink, drains within 0.2 V of each other
 XMvco   ibias_vco nbias   vss      vss  sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58  ps=40.58  $ copy of XMn1, 10 uA
 
-* mid-rail divider
-XRtop   vdd       mid_ref vss           sky130_fd_pr__res_high_po w=1 l=287                                 $ 0.472 vdd at 10 uA
-XRbot   mid_ref   vss     vss           sky130_fd_pr__res_high_po w=1 l=257
+* ------------------------------------------------------------------------------
+* Calibration window
+* ------------------------------------------------------------------------------
 
-* calibration amplifiers
-* The offsets sit inside the feedback of nfet-input amplifiers, so every input
-* stays at vcal_mid. A pfet input cannot follow 0.6 V at -40 C (Vsg 1.1 V).
-Xmid    vdd vss mid_ref vcal_mid vcal_mid nbias bias_ota
-Xlo     vdd vss mid_ref lo_sum   vcal_lo  nbias bias_ota
-Xhi     vdd vss mid_ref hi_sum   vcal_hi  nbias bias_ota
+* one divider of eight equal units, taps at 3/8, 4/8 and 5/8 of vdd
+XRd8    vdd       tap7    vss           sky130_fd_pr__res_high_po w=1 l=110                                 $ 35 kOhm unit, 6.4 uA at 1.8 V
+XRd7    tap7      tap6    vss           sky130_fd_pr__res_high_po w=1 l=110
+XRd6    tap6      hi_tap  vss           sky130_fd_pr__res_high_po w=1 l=110
+XRd5    hi_tap    mid_tap vss           sky130_fd_pr__res_high_po w=1 l=110
+XRd4    mid_tap   lo_tap  vss           sky130_fd_pr__res_high_po w=1 l=110
+XRd3    lo_tap    tap2    vss           sky130_fd_pr__res_high_po w=1 l=110
+XRd2    tap2      tap1    vss           sky130_fd_pr__res_high_po w=1 l=110
+XRd1    tap1      vss     vss           sky130_fd_pr__res_high_po w=1 l=110
 
-* offset currents
-XMlo    lo_sum    pbias   vdd      vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58  ps=32.58  $ copy of XMp2 into lo_sum
-XMhi    hi_sum    nbias   vss      vss  sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58  ps=40.58  $ copy of XMn1 out of hi_sum
-XMlob   vcal_lo   nbias   vss      vss  sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58  ps=40.58  $ returns XMlo, amplifier carries none
-XMhib   vcal_hi   pbias   vdd      vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58  ps=32.58  $ returns XMhi, amplifier carries none
+* followers
+* vcal_lo leaves the tail of its nfet pair 0.07 V at ff_cold. The follower
+* still holds its output within 1 mV there, but slews C1 more slowly.
+Xmid    vdd vss mid_tap vcal_mid vcal_mid nbias bias_ota
+Xlo     vdd vss lo_tap  vcal_lo  vcal_lo  nbias bias_ota
+Xhi     vdd vss hi_tap  vcal_hi  vcal_hi  nbias bias_ota
 
-* offset resistors
-XRklo   vcal_lo   lo_sum  vss           sky130_fd_pr__res_high_po w=1 l=73                                  $ 0.25 V at 10 uA, tt
-XRkhi   vcal_hi   hi_sum  vss           sky130_fd_pr__res_high_po w=1 l=73                                  $ matches XRklo
-XCklo   vcal_lo   lo_sum                sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                $ 1 pF, cancels the pole of Rk at the gate
-XCkhi   vcal_hi   hi_sum                sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                $ matches XCklo
+* ------------------------------------------------------------------------------
+* Pump unit current
+* ------------------------------------------------------------------------------
+
+* Xbottom holds the foot of XRcp at vcal_mid, so the sink current is
+* (vcal_hi - vcal_mid) over a res_high_po of the filter R1 width. XMreturn
+* feeds that current into vcal_hi, so its follower carries none of it.
+Xbottom  vdd vss foot    mid_tap  ngate   nbias bias_ota
+XRcp     vcal_hi  foot    vss           sky130_fd_pr__res_high_po w=0.69 l=43.80                            $ 21 kOhm, width of R1, 10 uA at tt
+XMsink   foot     ngate   vss      vss  sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58  ps=40.58  $ 10 uA at tt
+XMcopy   pdiode   ngate   vss      vss  sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58  ps=40.58  $ copy of XMsink
+XMpdiode pdiode   pdiode  vdd      vdd  sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8  as=5.8  pd=40.58  ps=40.58
+XMreturn vcal_hi  pdiode  vdd      vdd  sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8  as=5.8  pd=40.58  ps=40.58  $ returns XMsink into vcal_hi
 
 * wire estimates
 Cw_nbias   nbias    vss  5f
 Cw_pbias   pbias    vss  5f
 Cw_sense   sense    vss  1f
-Cw_mid     mid_ref  vss  3f
-Cw_lo_sum  lo_sum   vss  2f
-Cw_hi_sum  hi_sum   vss  2f
+Cw_lo_tap  lo_tap   vss  3f
+Cw_mid_tap mid_tap  vss  3f
+Cw_hi_tap  hi_tap   vss  3f
+Cw_foot    foot     vss  3f
+Cw_ngate   ngate    vss  5f
+Cw_pdiode  pdiode   vss  3f
 .ends bias

@@ -6,12 +6,10 @@
 * Ring stage
 * ------------------------------------------------------------------------------
 
-.subckt vco_stage ina inb outa outb vctrl vbp vbn vdd vss
+.subckt vco_stage ina inb outa outb vbp vbt vdd vss
 * starving devices, shared by both halves
-XMhead   head  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=22   l=0.3  ad=6.38  as=6.38  pd=44.58 ps=44.58  $ 6.6 um2 for matching, four replica diodes
-XMtune   tail  vctrl deg   vss  sky130_fd_pr__nfet_01v8     w=6.7  l=0.3  ad=1.943 as=1.943 pd=13.98 ps=13.98  $ 2 um2 for matching, keeps vctrl load low
-XRdeg    deg   vss   vss        sky130_fd_pr__res_high_po   w=0.69 l=2.7                                       $ 1.8 kOhm, spreads tuning over the window
-XMfloor  tail  vbn   vss   vss  sky130_fd_pr__nfet_01v8     w=18   l=0.5  ad=5.22  as=5.22  pd=36.58 ps=36.58  $ 180 uA floor, 18 bias diodes
+XMhead   head  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=66   l=0.3  ad=19.14 as=19.14 pd=132.58 ps=132.58 $ 19.8 um2, three times XMpdiode
+XMtail   tail  vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=30   l=0.3  ad=8.7   as=8.7   pd=60.58  ps=60.58  $ 9 um2, three times XMndiode
 
 * inverters
 XMpa     outa  ina   head  vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58  $ twice the nfet for equal edges
@@ -138,22 +136,24 @@ Cw_out   out   vss   1f
 * floor bias from ibias
 XMdiode  ibias ibias vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 10 uA from the bias sink
 XMmirror vbn   ibias vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1:1 copy into the floor diode
-XMbn     vbn   vbn   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ one eighteenth of XMfloor
+XMbn     vbn   vbn   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ a quarter of XMfloor
 
-* replica of one stage for the pfet starving gate
-XMrp     vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=5.5  l=0.3  ad=1.595 as=1.595 pd=11.58 ps=11.58  $ a quarter of XMhead
-XMrtune  vbp   vctrl rdeg1 vss  sky130_fd_pr__nfet_01v8     w=1.7  l=0.3  ad=0.493 as=0.493 pd=3.98  ps=3.98   $ a quarter of XMtune
-XRrdeg1  rdeg1 rdeg2 vss        sky130_fd_pr__res_high_po   w=0.69 l=2.7                                       $ four in series, four times XRdeg
-XRrdeg2  rdeg2 rdeg3 vss        sky130_fd_pr__res_high_po   w=0.69 l=2.7
-XRrdeg3  rdeg3 rdeg4 vss        sky130_fd_pr__res_high_po   w=0.69 l=2.7
-XRrdeg4  rdeg4 vss   vss        sky130_fd_pr__res_high_po   w=0.69 l=2.7
-XMrfloor vbp   vbn   vss   vss  sky130_fd_pr__nfet_01v8     w=4.5  l=0.5  ad=1.305 as=1.305 pd=9.58  ps=9.58   $ a quarter of XMfloor
+* tuning current, vctrl to vbp
+* The stages copy one degenerated branch instead of starving through vctrl
+* themselves. In the stage the tuning device had only 0.13 V across it and
+* the floor set the current, so the curves bent over inside the window.
+XMfloor  vbp   vbn   vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 40 uA floor, runs the ring at 0.40 V
+XMtune   vbp   vctrl deg   vss  sky130_fd_pr__nfet_01v8     w=40   l=0.3  ad=11.6  as=11.6  pd=80.58 ps=80.58  $ wide, knee below vcal_lo at every corner
+XRdeg    deg   vss   vss        sky130_fd_pr__res_high_po   w=0.69 l=8                                         $ 4 kOhm, sets the slope above the knee
+XMpdiode vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=22   l=0.3  ad=6.38  as=6.38  pd=44.58 ps=44.58  $ a third of XMhead
+XMpcopy  vbt   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=22   l=0.3  ad=6.38  as=6.38  pd=44.58 ps=44.58  $ same current into the tail diode
+XMndiode vbt   vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=10   l=0.3  ad=2.9   as=2.9   pd=20.58 ps=20.58  $ a third of XMtail
 
 * ring, node nk at 45k degrees
-Xs0      n3    n7    n0    n4    vctrl vbp vbn vdd vss vco_stage
-Xs1      n4    n0    n1    n5    vctrl vbp vbn vdd vss vco_stage
-Xs2      n5    n1    n2    n6    vctrl vbp vbn vdd vss vco_stage
-Xs3      n6    n2    n3    n7    vctrl vbp vbn vdd vss vco_stage
+Xs0      n3    n7    n0    n4    vbp vbt vdd vss vco_stage
+Xs1      n4    n0    n1    n5    vbp vbt vdd vss vco_stage
+Xs2      n5    n1    n2    n6    vbp vbt vdd vss vco_stage
+Xs3      n6    n2    n3    n7    vbp vbt vdd vss vco_stage
 
 * bands
 Xdec     band2 band1 band0 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_decoder
@@ -203,5 +203,7 @@ Cw_n5    n5    vss   5f
 Cw_n6    n6    vss   5f
 Cw_n7    n7    vss   5f
 Cw_vbp   vbp   vss   10f
+Cw_vbt   vbt   vss   10f
 Cw_vbn   vbn   vss   5f
+Cw_deg   deg   vss   2f
 .ends vco

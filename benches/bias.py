@@ -27,6 +27,10 @@ SLOW_STEP     = 0.5e-6
 LIMIT_US      = 5.0
 AVERAGE       = 1e-6
 
+# chargepump: 20 fingers in the diode on ibias, three in a unit source
+DIODE_FINGERS = 20
+UNIT_FINGERS  = 3
+
 VECTORS = ("v(vdd)", "i(vcp)", "i(vvco)", "v(vcal_lo)", "v(vcal_mid)", "v(vcal_hi)",
            "i(vsupply)", "v(xbias.pbias)")
 
@@ -106,6 +110,17 @@ def supply_reached(time, supply, point=SUPPLY_POINT):
     t0, t1 = time[first - 1], time[first]
     v0, v1 = supply[first - 1], supply[first]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def unit_current(pin_current, diode=DIODE_FINGERS, unit=UNIT_FINGERS):
+    """Pump unit current from the current that the pump's diode sinks into the pin."""
+    try:
+        value = float(pin_current)
+    except (TypeError, ValueError):
+        raise SettleError(f"pin current {pin_current!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0.0:
+        raise SettleError(f"pin current {value!r} A does not sink into the bias")
+    return value * unit / diode
 
 
 # ------------------------------------------------------------------------------
@@ -210,6 +225,7 @@ def main():
     print(f"vcal_mid = {settled['v(vcal_mid)']:.4f}")
     print(f"vcal_hi = {settled['v(vcal_hi)']:.4f}")
     print(f"ibias_cp_ua = {settled['i(vcp)'] * 1e6:.3f}")
+    print(f"pump_unit_ua = {unit_current(settled['i(vcp)']) * 1e6:.4f}")
     print(f"ibias_vco_ua = {settled['i(vvco)'] * 1e6:.3f}")
 
     # supply power, the consumer diodes' 20 uA included

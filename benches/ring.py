@@ -18,7 +18,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # ------------------------------------------------------------------------------
 
 BANDS           = tuple(range(8))
-VCTRL           = (0.40, 0.55, 0.70, 0.85, 1.00, 1.15, 1.30)
+WINDOW_ENDS     = (0.40, 1.30)
+HALF_POINTS     = 5
 TARGET_MHZ      = 800.0
 WINDOW_MIDDLE   = 0.85
 
@@ -27,13 +28,12 @@ SETTLE          = 2e-9
 STEP_EDGE       = 0.2e-9
 CYCLES          = 5
 STEPS_PER_CYCLE = 50
-IBIAS           = 10e-6
 CLKDIV_LOAD     = "10f"
 
 # Typical band edges size the windows and the step limit only. The step limit
 # keeps 50 steps a cycle up to 10% above the typical top of each band.
-LOWEST_TT_HZ    = 270e6
-HIGHEST_TT_HZ   = 1150e6
+LOWEST_TT_HZ    = 170e6
+HIGHEST_TT_HZ   = 1400e6
 BAND_STEP       = 1.16
 FAST_MARGIN     = 1.1
 
@@ -41,6 +41,7 @@ CAP_STEP        = 0.15
 CAP_RAMP        = 10e-9
 CAP_HOLD        = 5e-9
 POWER_CYCLES    = 20
+VCAL_RUN        = 3e-6
 
 
 class TuningError(ValueError):
@@ -147,22 +148,87 @@ def calibration_span(rows, vcal_lo, vcal_hi, bands=BANDS):
     return float(worst)
 
 
+def window_levels(vcal_lo, vcal_mid, vcal_hi, points=HALF_POINTS):
+    """vctrl levels of the sweep: the window ends and each half window at points."""
+    if not all(np.isfinite(v) for v in (vcal_lo, vcal_mid, vcal_hi)):
+        raise TuningError("a calibration voltage is not finite")
+    if not WINDOW_ENDS[0] < vcal_lo < vcal_mid < vcal_hi < WINDOW_ENDS[1]:
+        raise TuningError(f"vcal {vcal_lo:.3f}, {vcal_mid:.3f}, {vcal_hi:.3f} V do not rise "
+                          f"inside the control window")
+    if points < 3:
+        raise TuningError("a half window needs three points or more")
+    lower = np.linspace(vcal_lo, vcal_mid, points)
+    upper = np.linspace(vcal_mid, vcal_hi, points)[1:]
+    return (WINDOW_ENDS[0], *(float(v) for v in lower), *(float(v) for v in upper),
+            WINDOW_ENDS[1])
+
+
+def half_window(vctrl, mhz, start, stop, least=3, tolerance=1e-3):
+    """Points of one band from start to stop, which must both be sampled."""
+    inside = (vctrl >= start - tolerance) & (vctrl <= stop + tolerance)
+    volts, freqs = vctrl[inside], mhz[inside]
+    if volts.size < least:
+        raise TuningError(f"{start:.3f} to {stop:.3f} V holds {volts.size} points, "
+                          f"not {least} or more")
+    if abs(volts[0] - start) > tolerance or abs(volts[-1] - stop) > tolerance:
+        raise TuningError(f"{start:.3f} to {stop:.3f} V is not sampled at both ends")
+    return volts, freqs
+
+
+def slope_ratio(rows, vcal_lo, vcal_mid, vcal_hi, bands=BANDS):
+    """Worst ratio of largest to smallest local slope inside a half window.
+
+    The local slopes are those between neighbouring points of each half
+    window, vcal_lo to vcal_mid and vcal_mid to vcal_hi, in every band.
+    """
+    table = table_array(rows, bands)
+    if not vcal_lo < vcal_mid < vcal_hi:
+        raise TuningError(f"vcal {vcal_lo}, {vcal_mid}, {vcal_hi} V do not rise")
+    worst = 1.0
+    for band in bands:
+        vctrl, mhz = band_curve(table, band)
+        for start, stop in ((vcal_lo, vcal_mid), (vcal_mid, vcal_hi)):
+            volts, freqs = half_window(vctrl, mhz, start, stop)
+            if np.any(np.diff(volts) <= 0):
+                raise TuningError(f"band {band} holds two rows at one vctrl")
+            slopes = np.diff(freqs) / np.diff(volts)
+            if np.any(slopes <= 0):
+                raise TuningError(f"band {band} does not rise from {start:.3f} to {stop:.3f} V")
+            worst = max(worst, float(slopes.max() / slopes.min()))
+    return worst
+
+
+def frequency_at(rows, band, vctrl, bands=BANDS):
+    """MHz of one band at one vctrl, which must be a sampled level."""
+    table = table_array(rows, bands)
+    volts, mhz = band_curve(table, band)
+    near = np.nonzero(np.abs(volts - vctrl) <= 1e-3)[0]
+    if near.size != 1:
+        raise TuningError(f"band {band} has no single row at {vctrl:.3f} V")
+    return float(mhz[near[0]])
+
+
 # ------------------------------------------------------------------------------
 # Testbench
 # ------------------------------------------------------------------------------
 
 def calibration_voltages(folder):
-    """vcal_lo and vcal_hi of the bias at the corner, settled, with its consumers."""
-    values = sim.run(
-        "ring_vcal",
-        "vsupply vdd 0 {vdd}\n"
-        "xbias vdd 0 ibias_cp ibias_vco vcal_lo vcal_mid vcal_hi bias\n"
-        "xcp  ibias_cp  ibias_cp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
-        "ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
-        "xvco ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
-        "ad=1.16 as=1.16 pd=8.58 ps=8.58\n",
-        "tran 10n 3u", ["v(vcal_lo)", "v(vcal_hi)"], folder=folder)
-    return float(values["v(vcal_lo)"][-1]), float(values["v(vcal_hi)"][-1])
+    """vcal_lo, vcal_mid and vcal_hi of the bias at the corner, with its consumers."""
+    values = sim.run("ring_vcal", BIAS + "Vdd vdd 0 {vdd}\nXMvco ibias ibias vdd vdd "
+                     "sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n",
+                     f"tran 10n {VCAL_RUN:g}", ["v(vcal_lo)", "v(vcal_mid)", "v(vcal_hi)"],
+                     folder=folder)
+    return tuple(float(values[f"v({name})"][-1]) for name in ("vcal_lo", "vcal_mid", "vcal_hi"))
+
+
+# The bias runs from its own supply, so the supply current of the bench is the
+# oscillator's alone. Its pump output sinks from a diode as the pump's would.
+BIAS = """
+* bias and its pump consumer
+Vbias   vbias 0     {vdd}
+Xbias   vbias 0 ibias_cp ibias vcal_lo vcal_mid vcal_hi bias
+XMcp    ibias_cp ibias_cp vbias vbias sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+"""
 
 
 def circuit(vctrl_source, band):
@@ -172,16 +238,16 @@ def circuit(vctrl_source, band):
     return f"""
 .include {ROOT / 'benches' / 'sampler_load.sp'}
 
-* supplies and bias
+* supplies and band select
 Vdd     vdd   0     {{vdd}}
 Vload   vload 0     {{vdd}}
 Vss     vss   0     0
-Ibias   ibias vss   {IBIAS}
 Vband2  band2 0     {{{bits[0]}*vdd}}
 Vband1  band1 0     {{{bits[1]}*vdd}}
 Vband0  band0 0     {{{bits[2]}*vdd}}
 Vvctrl  vctrl 0     {vctrl_source}
 
+{BIAS}
 * oscillator and its loads
 Xvco    vdd vss vctrl ibias band2 band1 band0 {phases} clkdiv vco
 {loads}
@@ -201,15 +267,15 @@ def band_timing(band):
     return hold, 1.0 / (STEPS_PER_CYCLE * fastest)
 
 
-def sweep_band(band, folder):
+def sweep_band(band, levels, folder):
     """MHz at every vctrl level of one band, from ph0's rising crossings."""
     hold, max_step = band_timing(band)
     points, starts = [], []
     now = START
-    points.append(f"0 {VCTRL[0]}")
-    for index, level in enumerate(VCTRL):
+    points.append(f"0 {levels[0]}")
+    for index, level in enumerate(levels):
         if index:
-            points.append(f"{now:.4e} {VCTRL[index - 1]}")
+            points.append(f"{now:.4e} {levels[index - 1]}")
             points.append(f"{now + STEP_EDGE:.4e} {level}")
             now += STEP_EDGE
         starts.append(now + SETTLE)
@@ -221,7 +287,7 @@ def sweep_band(band, folder):
     time, ph0 = waves_out["scale"], waves_out["v(ph0)"]
     threshold = 0.5 * sim.corner()["vdd"]
     rows = []
-    for index, level in enumerate(VCTRL):
+    for index, level in enumerate(levels):
         stop = starts[index] + hold - SETTLE
         inside = (time >= starts[index]) & (time <= stop)
         rows.append((band, level, waves.frequency(time[inside], ph0[inside], threshold) / 1e6))
@@ -282,23 +348,30 @@ def period_mean(time, values, edges):
 
 def main():
     where = sim.corner()
+    vcal_lo, vcal_mid, vcal_hi = calibration_voltages(where["dir"])
+    levels = window_levels(vcal_lo, vcal_mid, vcal_hi)
     rows = []
     for band in BANDS:
-        rows.extend(sweep_band(band, where["dir"]))
+        rows.extend(sweep_band(band, levels, where["dir"]))
     table = table_array(rows)
     with open(where["dir"] / "tuning.csv", "w") as out:
         out.write("band,vctrl,mhz\n")
         for band, vctrl, mhz in table:
-            out.write(f"{int(band)},{vctrl:.2f},{mhz:.2f}\n")
+            out.write(f"{int(band)},{vctrl:.4f},{mhz:.2f}\n")
 
-    slope, band, vctrl = kvco_near(table)
-    vcal_lo, vcal_hi = calibration_voltages(where["dir"])
+    slope, band, vctrl = kvco_near(table, middle=vcal_mid)
     cap_ff, power_mw, measured_mhz = cap_and_power(band, vctrl, where["dir"])
 
     print(f"fmin_mhz = {fmin_mhz(table):.1f}")
     print(f"fmax_mhz = {fmax_mhz(table):.1f}")
     print(f"overlap_pct = {overlap_pct(table):.1f}")
     print(f"cal_span_min = {calibration_span(table, vcal_lo, vcal_hi):.3f}")
+    print(f"slope_ratio_max = {slope_ratio(table, vcal_lo, vcal_mid, vcal_hi):.3f}")
+    print(f"cal_top_mhz = {frequency_at(table, BANDS[-1], vcal_hi):.1f}")
+    print(f"cal_bottom_mhz = {frequency_at(table, BANDS[0], vcal_lo):.1f}")
+    print(f"vcal_lo = {vcal_lo:.4f}")
+    print(f"vcal_mid = {vcal_mid:.4f}")
+    print(f"vcal_hi = {vcal_hi:.4f}")
     print(f"kvco_800_mhz_per_v = {slope:.1f}")
     print(f"band_800 = {band}")
     print(f"vctrl_800_v = {vctrl:.3f}")

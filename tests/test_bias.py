@@ -130,3 +130,17 @@ def test_garbled_worst_raises(times):
 def test_dead_or_garbled_supply_raises(supply):
     with pytest.raises(ValueError):
         bias.supply_reached(np.linspace(0.0, 1.0, 5), supply)
+
+
+# Pump unit current
+
+def test_unit_is_three_twentieths_of_the_pin():
+    # a swapped ratio would give 66.7 uA, a halved one 0.75 uA
+    assert bias.unit_current(10e-6) == pytest.approx(1.5e-6)
+    assert bias.unit_current(8e-6) == pytest.approx(1.2e-6)
+
+
+@pytest.mark.parametrize("pin", [0.0, -10e-6, float("nan"), "10 uA", None])
+def test_dead_or_garbled_pin_raises(pin):
+    with pytest.raises(ValueError):
+        bias.unit_current(pin)

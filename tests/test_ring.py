@@ -179,3 +179,144 @@ def test_span_outside_the_window_raises():
         ring.calibration_span(linear_bands([1.4] * 8), 0.3, 1.1)
     with pytest.raises(ring.TuningError):
         ring.calibration_span(linear_bands([1.4] * 8), 0.6, float("nan"))
+
+
+# ------------------------------------------------------------------------------
+# Sweep levels of the calibration window
+# ------------------------------------------------------------------------------
+
+LO, MID, HI = 0.675, 0.900, 1.125
+
+
+def test_levels_hold_both_half_windows_and_the_ends():
+    levels = ring.window_levels(LO, MID, HI, points=5)
+    assert levels[0] == pytest.approx(0.40) and levels[-1] == pytest.approx(1.30)
+    assert levels[1:-1] == pytest.approx([0.675, 0.73125, 0.7875, 0.84375, 0.900,
+                                          0.95625, 1.0125, 1.06875, 1.125])
+
+
+@pytest.mark.parametrize("window", [(MID, LO, HI), (LO, HI, MID), (0.30, MID, HI),
+                                    (LO, MID, 1.40), (LO, math.nan, HI)])
+def test_levels_of_a_bad_window_raise(window):
+    with pytest.raises(ring.TuningError):
+        ring.window_levels(*window)
+
+
+# ------------------------------------------------------------------------------
+# Slope across each half window
+# ------------------------------------------------------------------------------
+
+def window_band(band, curve, points=5):
+    """Rows of one band at the window levels, with curve giving MHz at a vctrl."""
+    return [(band, v, curve(v)) for v in ring.window_levels(LO, MID, HI, points)]
+
+
+def straight(v):
+    return 500.0 + 800.0 * v
+
+
+def bent(v):
+    # slope 800 MHz/V below 0.84375 V and 400 MHz/V above, so the lower half
+    # window holds slopes of 800 and 400 on its last segment: a ratio of 2
+    knee = 0.84375
+    return 500.0 + 800.0 * min(v, knee) + 400.0 * max(v - knee, 0.0)
+
+
+def test_straight_bands_read_one():
+    rows = window_band(0, straight) + window_band(1, straight)
+    assert ring.slope_ratio(rows, LO, MID, HI, bands=(0, 1)) == pytest.approx(1.0)
+
+
+def test_halved_slope_reads_two():
+    rows = window_band(0, bent) + window_band(1, straight)
+    assert ring.slope_ratio(rows, LO, MID, HI, bands=(0, 1)) == pytest.approx(2.0)
+
+
+def test_upper_half_is_judged_on_its_own():
+    # 600 MHz/V up to vcal_mid, then 500 and 750 MHz/V in the upper half
+    def curve(v):
+        turn = 1.0125
+        return (300.0 + 600.0 * min(v, MID) + 500.0 * max(min(v, turn) - MID, 0.0)
+                + 750.0 * max(v - turn, 0.0))
+    rows = window_band(0, curve) + window_band(1, straight)
+    assert ring.slope_ratio(rows, LO, MID, HI, bands=(0, 1)) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_slope_ratio_takes_the_worst_band_in_either_order(worst_first):
+    def mild(v):
+        return 500.0 + 800.0 * min(v, 0.84375) + 640.0 * max(v - 0.84375, 0.0)
+    curves = (bent, mild) if worst_first else (mild, bent)
+    rows = window_band(0, curves[0]) + window_band(1, curves[1])
+    assert ring.slope_ratio(rows, LO, MID, HI, bands=(0, 1)) == pytest.approx(2.0)
+    assert ring.slope_ratio(list(reversed(rows)), LO, MID, HI, bands=(0, 1)) == \
+        pytest.approx(2.0)
+
+
+def test_ends_outside_the_window_are_ignored():
+    # 0.40 and 1.30 V lie on a flat floor and a bent top, outside the window
+    rows = window_band(0, straight)
+    rows[0] = (0, 0.40, 900.0)
+    rows[-1] = (0, 1.30, 1400.0)
+    assert ring.slope_ratio(rows, LO, MID, HI, bands=(0,)) == pytest.approx(1.0)
+
+
+def test_falling_band_raises():
+    rows = window_band(0, lambda v: 2000.0 - 800.0 * v)
+    with pytest.raises(ring.TuningError, match="rise"):
+        ring.slope_ratio(rows, LO, MID, HI, bands=(0,))
+
+
+def test_half_window_without_its_end_raises():
+    rows = [row for row in window_band(0, straight) if abs(row[1] - MID) > 1e-6]
+    with pytest.raises(ring.TuningError, match="ends"):
+        ring.slope_ratio(rows, LO, MID, HI, bands=(0,))
+
+
+def test_sparse_half_window_raises():
+    rows = [(0, v, straight(v)) for v in (0.40, LO, MID, HI, 1.30)]
+    with pytest.raises(ring.TuningError, match="points"):
+        ring.slope_ratio(rows, LO, MID, HI, bands=(0,))
+
+
+def test_slope_ratio_with_swapped_window_raises():
+    with pytest.raises(ring.TuningError):
+        ring.slope_ratio(window_band(0, straight), HI, MID, LO, bands=(0,))
+
+
+def test_slope_ratio_of_garbled_rows_raises():
+    rows = window_band(0, straight)
+    rows[3] = (0, rows[3][1], math.nan)
+    with pytest.raises(ring.TuningError):
+        ring.slope_ratio(rows, LO, MID, HI, bands=(0,))
+    with pytest.raises(ring.TuningError):
+        ring.slope_ratio([(0, 0.675), (0, 0.9)], LO, MID, HI, bands=(0,))
+
+
+# ------------------------------------------------------------------------------
+# Ends of the calibration window
+# ------------------------------------------------------------------------------
+
+def two_window_bands():
+    # band 0 runs 300 MHz at vcal_lo, band 1 runs 1100 MHz at vcal_hi
+    return (window_band(0, lambda v: 300.0 + 400.0 * (v - LO))
+            + window_band(1, lambda v: 700.0 + 400.0 * (v - LO) / (HI - LO)))
+
+
+def test_top_and_bottom_of_the_window():
+    rows = two_window_bands()
+    assert ring.frequency_at(rows, 1, HI, bands=(0, 1)) == pytest.approx(1100.0)
+    assert ring.frequency_at(rows, 0, LO, bands=(0, 1)) == pytest.approx(300.0)
+
+
+def test_top_and_bottom_do_not_swap_ends():
+    rows = two_window_bands()
+    assert ring.frequency_at(rows, 1, LO, bands=(0, 1)) == pytest.approx(700.0)
+    assert ring.frequency_at(rows, 0, HI, bands=(0, 1)) == pytest.approx(480.0)
+    assert ring.frequency_at(list(reversed(rows)), 1, HI, bands=(0, 1)) == \
+        pytest.approx(1100.0)
+
+
+def test_frequency_at_an_unsampled_level_raises():
+    with pytest.raises(ring.TuningError, match="row"):
+        ring.frequency_at(two_window_bands(), 0, 0.70, bands=(0, 1))
