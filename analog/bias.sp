@@ -64,7 +64,10 @@ XRd1    tap1      vss     vss           sky130_fd_pr__res_high_po w=1 l=110
 * followers
 * vcal_lo leaves the tail of its nfet pair 0.07 V at ff_cold. The follower
 * still holds its output within 1 mV there, but slews C1 more slowly.
+* vcal_mid has two followers in parallel, so the preset from 0.40 V settles
+* inside 1 us at ss_hot with twice the slew current into C1.
 Xmid    vdd vss mid_tap vcal_mid vcal_mid nbias bias_ota
+Xmid2   vdd vss mid_tap vcal_mid vcal_mid nbias bias_ota
 Xlo     vdd vss lo_tap  vcal_lo  vcal_lo  nbias bias_ota
 Xhi     vdd vss hi_tap  vcal_hi  vcal_hi  nbias bias_ota
 

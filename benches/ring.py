@@ -26,7 +26,7 @@ WINDOW_MIDDLE   = 0.85
 START           = 5e-9
 SETTLE          = 2e-9
 STEP_EDGE       = 0.2e-9
-CYCLES          = 5
+CYCLES          = 4
 STEPS_PER_CYCLE = 50
 CLKDIV_LOAD     = "10f"
 
@@ -36,6 +36,12 @@ LOWEST_TT_HZ    = 170e6
 HIGHEST_TT_HZ   = 1400e6
 BAND_STEP       = 1.16
 FAST_MARGIN     = 1.1
+
+# Above the tuning knee each level is held for fewer nanoseconds, since every
+# band runs at least 1 + 1.2 (vctrl - 0.5 V) times its 0.40 V frequency at
+# the three corners. A level that runs slower shows too few edges and fails.
+LEVEL_SPEEDUP   = 1.2
+LEVEL_KNEE      = 0.5
 
 CAP_STEP        = 0.15
 CAP_RAMP        = 10e-9
@@ -259,18 +265,19 @@ Cclkdiv clkdiv vss  {CLKDIV_LOAD}
 """
 
 
-def band_timing(band):
-    """Hold time of each vctrl level and the step limit for one band."""
+def band_timing(band, level=WINDOW_ENDS[0]):
+    """Hold time of one vctrl level and the step limit for one band."""
     slowest = LOWEST_TT_HZ * BAND_STEP ** band
     fastest = HIGHEST_TT_HZ * BAND_STEP ** (band - 7) * FAST_MARGIN
-    hold = SETTLE + CYCLES / slowest
+    speedup = max(1.0, 1.0 + LEVEL_SPEEDUP * (level - LEVEL_KNEE))
+    hold = SETTLE + CYCLES / (slowest * speedup)
     return hold, 1.0 / (STEPS_PER_CYCLE * fastest)
 
 
 def sweep_band(band, levels, folder):
     """MHz at every vctrl level of one band, from ph0's rising crossings."""
-    hold, max_step = band_timing(band)
-    points, starts = [], []
+    _, max_step = band_timing(band)
+    points, starts, holds = [], [], []
     now = START
     points.append(f"0 {levels[0]}")
     for index, level in enumerate(levels):
@@ -278,7 +285,9 @@ def sweep_band(band, levels, folder):
             points.append(f"{now:.4e} {levels[index - 1]}")
             points.append(f"{now + STEP_EDGE:.4e} {level}")
             now += STEP_EDGE
+        hold, _ = band_timing(band, level)
         starts.append(now + SETTLE)
+        holds.append(hold)
         now += hold
     source = "pwl(" + " ".join(points) + ")"
     waves_out = sim.run(f"ring_band{band}", circuit(source, band),
@@ -288,7 +297,7 @@ def sweep_band(band, levels, folder):
     threshold = 0.5 * sim.corner()["vdd"]
     rows = []
     for index, level in enumerate(levels):
-        stop = starts[index] + hold - SETTLE
+        stop = starts[index] + holds[index] - SETTLE
         inside = (time >= starts[index]) & (time <= stop)
         rows.append((band, level, waves.frequency(time[inside], ph0[inside], threshold) / 1e6))
     return rows
