@@ -37,9 +37,9 @@ HIGHEST_TT_HZ   = 1400e6
 BAND_STEP       = 1.16
 FAST_MARGIN     = 1.1
 
-# Above the tuning knee each level is held for fewer nanoseconds, since every
-# band runs at least 1 + 1.2 (vctrl - 0.5 V) times its 0.40 V frequency at
-# the three corners. A level that runs slower shows too few edges and fails.
+# Levels above the tuning knee are held for fewer nanoseconds. The hold takes
+# a band to run 1 + 1.2 (vctrl - 0.5 V) times its slowest estimate, and a level
+# that runs slower than that shows too few edges and fails.
 LEVEL_SPEEDUP   = 1.2
 LEVEL_KNEE      = 0.5
 
@@ -140,7 +140,8 @@ def calibration_span(rows, vcal_lo, vcal_hi, bands=BANDS):
 
     The band search accepts a band only when the target lies 5% inside its
     counts at vcal_lo and vcal_hi, so with band steps of 1.16 every channel
-    is accepted only if each band spans 1.16 x 1.05 x 1.05 = 1.28 or more.
+    is accepted only if each band spans 1.16 / 0.95^2 = 1.29 or more, 1.31
+    with one count of quantization at N = 8.
     """
     table = table_array(rows, bands)
     if not (np.isfinite(vcal_lo) and np.isfinite(vcal_hi)) or vcal_hi <= vcal_lo:
