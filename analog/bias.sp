@@ -44,7 +44,7 @@ XMpull  sense     vss     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0
 XMstart pbias     sense   vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ pulls pbias down while nbias is low
 
 * current outputs
-XMcp    ibias_cp  ngate   vss      vss  sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58  ps=40.58  $ copy of XMsink, drains within 0.2 V of each other
+XMcp    ibias_cp  ngate   vss      vss  sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58  ps=40.58  $ copy of XMsink
 XMvco   ibias_vco nbias   vss      vss  sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58  ps=40.58  $ copy of XMn1, 10 uA
 
 * ------------------------------------------------------------------------------
@@ -52,7 +52,7 @@ XMvco   ibias_vco nbias   vss      vss  sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 
 * ------------------------------------------------------------------------------
 
 * one divider of eight equal units, taps at 3/8, 4/8 and 5/8 of vdd
-XRd8    vdd       tap7    vss           sky130_fd_pr__res_high_po w=1 l=110                                 $ 35 kOhm unit, 6.4 uA at 1.8 V
+XRd8    vdd       tap7    vss           sky130_fd_pr__res_high_po w=1 l=110                                 $ 36 kOhm unit, 6.2 uA at 1.8 V
 XRd7    tap7      tap6    vss           sky130_fd_pr__res_high_po w=1 l=110
 XRd6    tap6      hi_tap  vss           sky130_fd_pr__res_high_po w=1 l=110
 XRd5    hi_tap    mid_tap vss           sky130_fd_pr__res_high_po w=1 l=110
@@ -79,7 +79,7 @@ Xhi     vdd vss hi_tap  vcal_hi  vcal_hi  nbias bias_ota
 * (vcal_hi - vcal_mid) over a res_high_po of the filter R1 width. XMreturn
 * feeds that current into vcal_hi, so its follower carries none of it.
 Xbottom  vdd vss foot    mid_tap  ngate   nbias bias_ota
-XRcp     vcal_hi  foot    vss           sky130_fd_pr__res_high_po w=0.69 l=43.80                            $ 21 kOhm, width of R1, 10 uA at tt
+XRcp     vcal_hi  foot    vss           sky130_fd_pr__res_high_po w=0.69 l=43.80                            $ width of R1, 10 uA with 0.22 V across at tt
 XMsink   foot     ngate   vss      vss  sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58  ps=40.58  $ 10 uA at tt
 XMcopy   pdiode   ngate   vss      vss  sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58  ps=40.58  $ copy of XMsink
 XMpdiode pdiode   pdiode  vdd      vdd  sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8  as=5.8  pd=40.58  ps=40.58

@@ -43,6 +43,10 @@ FAST_MARGIN     = 1.1
 LEVEL_SPEEDUP   = 1.2
 LEVEL_KNEE      = 0.5
 
+# A band that shows too few edges is run once more with every hold this many
+# times longer, which covers the slow crossing (ss at -40 C).
+RETRY_STRETCH   = 2.5
+
 CAP_STEP        = 0.15
 CAP_RAMP        = 10e-9
 CAP_HOLD        = 5e-9
@@ -266,16 +270,16 @@ Cclkdiv clkdiv vss  {CLKDIV_LOAD}
 """
 
 
-def band_timing(band, level=WINDOW_ENDS[0]):
+def band_timing(band, level=WINDOW_ENDS[0], stretch=1.0):
     """Hold time of one vctrl level and the step limit for one band."""
-    slowest = LOWEST_TT_HZ * BAND_STEP ** band
+    slowest = LOWEST_TT_HZ * BAND_STEP ** band / stretch
     fastest = HIGHEST_TT_HZ * BAND_STEP ** (band - 7) * FAST_MARGIN
     speedup = max(1.0, 1.0 + LEVEL_SPEEDUP * (level - LEVEL_KNEE))
     hold = SETTLE + CYCLES / (slowest * speedup)
     return hold, 1.0 / (STEPS_PER_CYCLE * fastest)
 
 
-def sweep_band(band, levels, folder):
+def sweep_band(band, levels, folder, stretch=1.0):
     """MHz at every vctrl level of one band, from ph0's rising crossings."""
     _, max_step = band_timing(band)
     points, starts, holds = [], [], []
@@ -286,7 +290,7 @@ def sweep_band(band, levels, folder):
             points.append(f"{now:.4e} {levels[index - 1]}")
             points.append(f"{now + STEP_EDGE:.4e} {level}")
             now += STEP_EDGE
-        hold, _ = band_timing(band, level)
+        hold, _ = band_timing(band, level, stretch)
         starts.append(now + SETTLE)
         holds.append(hold)
         now += hold
@@ -362,7 +366,11 @@ def main():
     levels = window_levels(vcal_lo, vcal_mid, vcal_hi)
     rows = []
     for band in BANDS:
-        rows.extend(sweep_band(band, levels, where["dir"]))
+        try:
+            rows.extend(sweep_band(band, levels, where["dir"]))
+        except waves.WaveError as error:
+            print(f"ring: band {band} again with longer holds ({error})", file=sys.stderr)
+            rows.extend(sweep_band(band, levels, where["dir"], RETRY_STRETCH))
     table = table_array(rows)
     with open(where["dir"] / "tuning.csv", "w") as out:
         out.write("band,vctrl,mhz\n")
