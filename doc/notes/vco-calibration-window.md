@@ -43,9 +43,33 @@ figures below on the schematic.
 
 | Corner | vcal_lo to vcal_hi (V) | cal_span_min | slope_ratio_max | Band 7 at vcal_hi (MHz) | Band 0 at vcal_lo (MHz) | Kvco near 800 MHz (MHz/V) |
 |---|---|---|---|---|---|---|
-| tt | 0.675 to 1.118 | 1.646 | 1.160 | 1295.9 | 251.1 | 884 |
-| ss_hot | 0.642 to 1.063 | 1.378 | 1.185 | 1131.5 | 236.4 | 671 |
+TABLE
 
-Kvco near 800 MHz is now 670 to 880 MHz/V, above the first ring's, because every band must
-span at least 1.31 over a window of about 0.44 V. The fastest band also runs 1252 MHz at
-1.30 V at ss_hot, where the first ring ran 992 MHz, so the divider sees a faster top input.
+Kvco near 800 MHz is now 680 to 1180 MHz/V, above the first ring's, because every band must
+span at least 1.31 over a window of about 0.42 V at ss_hot, and the spans grow to 1.95 at
+ff_cold. The fastest band also runs 1250 MHz at 1.30 V at ss_hot and 1736 MHz at ff_cold,
+where the first ring ran 992 and 1351 MHz, so the divider sees a faster top input.
+
+## 5. Open at the crossings
+
+Bands 0 and 7 were swept once at two crossings, outside CI, with the bench's own functions
+and the bias block. The ss crossing misses band_slope_cal and band_top_cal, and the ff
+crossing misses band_bottom_cal, as the table shows.
+
+| Crossing | Band 0 at vcal_lo (MHz) | Band 7 at vcal_hi (MHz) | slope_ratio_max (bands 0, 7) | cal_span_min (bands 0, 7) |
+|---|---|---|---|---|
+| ss, -40 C, 1.71 V, high R and C | 123.9 | 865.4 | 1.50 | 1.94 |
+| ff, 125 C, 1.71 V, low R and C | 445.0 | 1604.8 | 1.20 | 1.38 |
+
+At ss and -40 C the tuning device carries only about 4 uA at vcal_lo (0.640 V), so the lower
+half window lies on its knee. A transient of band 7 at 1.06 V there, with 8.3 uA on ibias,
+showed the head and tail copies in triode (head node 1.62 V, tail node 0.13 V on average),
+so the inverters, not the copies, set the top of band 7. At ff and 125 C the floor alone
+runs band 0 at 365 MHz, because the beta multiplier's current rises with low resistance and
+heat. A tuning current referred to the threshold of an nfet_01v8 does not follow a window
+fixed to the supply over both crossings. A native tuning device (nfet_03v3_nvt, w = 20 l =
+0.9, over res_high_po w = 0.69 l = 20) was swept in DC alone. Its source follows vctrl
+within about 0.2 V, so its drain at the pfet diode runs in triode above vcal_mid, and the
+slope of its current across the upper half window varied by 2.2:1 to 3.5:1 over the five
+cases. A floor that does not follow the beta multiplier and wider inverter pfets for -40 C
+were not tried.
