@@ -208,8 +208,8 @@ Xpump    vdd 0 low high low high ibias_cp low high high high low high in  charge
 Vpreset  preset 0  PWL(0 0 {PRESET_RISE:g} 0 {PRESET_RISE + PRESET_EDGE:g} {vdd:g})
 Xfilter  vdd 0 in vctrl vcal_lo vcal_mid vcal_hi preset low high  loopfilter
 
-* vco vctrl input, taken as 50 fF until measured
-Cvco     vctrl 0  50f
+* vco vctrl input, 39 to 41 fF in the ring bench
+Cvco     vctrl 0  40f
 .ic v(in)={START_VCTRL:g} v(vctrl)={START_VCTRL:g} v(xfilter.zero)={START_VCTRL:g}
 """
 

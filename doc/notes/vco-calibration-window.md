@@ -43,7 +43,13 @@ figures below on the schematic.
 
 | Corner | vcal_lo to vcal_hi (V) | cal_span_min | slope_ratio_max | Band 7 at vcal_hi (MHz) | Band 0 at vcal_lo (MHz) | Kvco near 800 MHz (MHz/V) |
 |---|---|---|---|---|---|---|
-TABLE
+| tt | 0.675 to 1.118 | 1.657 | 1.159 | 1295.0 | 251.2 | 891 |
+| ss_hot | 0.642 to 1.063 | 1.385 | 1.183 | 1130.5 | 236.4 | 681 |
+| ff_cold | 0.708 to 1.173 | 1.954 | 1.175 | 1576.2 | 295.5 | 1179 |
+
+The bench took 3.4, 3.4 and 6.8 CPU minutes at tt, ss_hot and ff_cold. Each band holds
+eleven vctrl levels (0.40 V, five points a half window, 1.30 V), and the vctrl input
+measured 39 to 41 fF.
 
 Kvco near 800 MHz is now 680 to 1180 MHz/V, above the first ring's, because every band must
 span at least 1.31 over a window of about 0.42 V at ss_hot, and the spans grow to 1.95 at
