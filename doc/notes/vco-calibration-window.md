@@ -79,3 +79,10 @@ within about 0.2 V, so its drain at the pfet diode runs in triode above vcal_mid
 slope of its current across the upper half window varied by 2.2:1 to 3.5:1 over the five
 cases. A floor that does not follow the beta multiplier and wider inverter pfets for -40 C
 were not tried.
+
+A fourth attempt halved the floor (XMfloor w = 2) and shortened XRdeg to l = 7 for the ff
+crossing. Band 0 at vcal_lo there fell to 319.8 MHz, but band 7 at vcal_hi at ss_hot fell to
+1029.9 MHz against 1053, and the slope ratio of bands 0 and 7 rose to 1.22 at ss_hot and
+1.25 at the ff crossing, so it was not kept. The band plan needs band 0 at vcal_lo at the
+fastest case and band 7 at vcal_hi at the slowest to lie 2.77:1 apart, and the floor moves
+both ends together.
