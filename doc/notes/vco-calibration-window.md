@@ -83,6 +83,6 @@ were not tried.
 A fourth attempt halved the floor (XMfloor w = 2) and shortened XRdeg to l = 7 for the ff
 crossing. Band 0 at vcal_lo there fell to 319.8 MHz, but band 7 at vcal_hi at ss_hot fell to
 1029.9 MHz against 1053, and the slope ratio of bands 0 and 7 rose to 1.22 at ss_hot and
-1.25 at the ff crossing, so it was not kept. The band plan needs band 0 at vcal_lo at the
-fastest case and band 7 at vcal_hi at the slowest to lie 2.77:1 apart, and the floor moves
-both ends together.
+1.25 at the ff crossing, so it was not kept. The band plan needs band 7 at vcal_hi in the
+slowest case to run at least 2.77 times band 0 at vcal_lo in the fastest (1053 over 380
+MHz), and the floor moves both ends together.
