@@ -144,7 +144,7 @@ XMbn     vbn   vbn   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.2
 * the floor set the current, so the curves bent over inside the window.
 XMfloor  vbp   vbn   vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 40 uA floor, runs the ring at 0.40 V
 XMtune   vbp   vctrl deg   vss  sky130_fd_pr__nfet_01v8     w=40   l=0.3  ad=11.6  as=11.6  pd=80.58 ps=80.58  $ wide, knee below vcal_lo at every corner
-XRdeg    deg   vss   vss        sky130_fd_pr__res_high_po   w=0.69 l=8                                         $ 4 kOhm, sets the slope above the knee
+XRdeg    deg   vss   vss        sky130_fd_pr__res_high_po   w=0.69 l=8                                         $ 4.3 kOhm, sets the slope above the knee
 XMpdiode vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=22   l=0.3  ad=6.38  as=6.38  pd=44.58 ps=44.58  $ a third of XMhead
 XMpcopy  vbt   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=22   l=0.3  ad=6.38  as=6.38  pd=44.58 ps=44.58  $ same current into the tail diode
 XMndiode vbt   vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=10   l=0.3  ad=2.9   as=2.9   pd=20.58 ps=20.58  $ a third of XMtail

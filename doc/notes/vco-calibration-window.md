@@ -6,7 +6,7 @@ The calibration window moved to three taps of one divider across vdd, at 3/8, 4/
 of the supply (0.675, 0.900 and 1.125 V at tt). On the ring with the starving devices in
 each stage, band 7 at tt ran 776 MHz from 0.40 to 0.55 V, and its slope then rose from about
 190 MHz/V at 0.62 V to 690 MHz/V at 0.92 V and fell to 430 MHz/V at 1.22 V. The lower half
-window held a slope ratio near 2:1, and at ss_hot band 7 spanned only 1.31 between 0.40 and
+window held a slope ratio above 2:1, and at ss_hot band 7 spanned only 1.31 between 0.40 and
 1.30 V, the whole control window.
 
 ## 2. Cause
@@ -18,9 +18,9 @@ set most of the stage current. The curve followed the tail node's squeeze, not v
 
 ## 3. Fix
 
-The stages no longer see vctrl. One branch (XMtune, w = 40 l = 0.3, over 4 kOhm of
-res_high_po) turns vctrl into a current with about 0.4 V of headroom, the floor device
-adds 40 uA, and a pfet diode carries the sum. Every head pfet copies that diode, and every
+The stages no longer see vctrl. One branch (XMtune, w = 40 l = 0.3, over 4.3 kOhm of
+res_high_po) turns vctrl into a current, the floor device adds 40 uA, and a pfet diode
+carries the sum. Every head pfet copies that diode, and every
 tail nfet copies a second diode fed from it. A wide tuning device keeps its knee below
 vcal_lo, and the resistor keeps the current linear above it. Three attempts were run with
 the ring bench's sweep at 0.05 V steps on bands 0 and 7, with an ideal 10 uA on ibias.
