@@ -52,6 +52,8 @@ CAP_RAMP        = 10e-9
 CAP_HOLD        = 5e-9
 POWER_CYCLES    = 20
 VCAL_RUN        = 3e-6
+VCAL_AGREE      = 2e-3
+WINDOW_VECTORS  = ("v(vcal_lo)", "v(vcal_mid)", "v(vcal_hi)")
 
 
 class TuningError(ValueError):
@@ -209,6 +211,19 @@ def slope_ratio(rows, vcal_lo, vcal_mid, vcal_hi, bands=BANDS):
     return worst
 
 
+def check_window(reference, measured, tolerance=VCAL_AGREE):
+    """Raise unless a sweep deck's vcal voltages match those the levels came from."""
+    reference = np.asarray(reference, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if reference.shape != (3,) or measured.shape != (3,):
+        raise TuningError("a window is vcal_lo, vcal_mid and vcal_hi")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(measured))):
+        raise TuningError("a vcal voltage is not finite")
+    worst = float(np.max(np.abs(measured - reference)))
+    if worst > tolerance:
+        raise TuningError(f"the sweep's bias moved vcal by {worst * 1e3:.1f} mV")
+
+
 def frequency_at(rows, band, vctrl, bands=BANDS):
     """MHz of one band at one vctrl, which must be a sampled level."""
     table = table_array(rows, bands)
@@ -227,9 +242,9 @@ def calibration_voltages(folder):
     """vcal_lo, vcal_mid and vcal_hi of the bias at the corner, with its consumers."""
     values = sim.run("ring_vcal", BIAS + "Vdd vdd 0 {vdd}\nXMvco ibias ibias vdd vdd "
                      "sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n",
-                     f"tran 10n {VCAL_RUN:g}", ["v(vcal_lo)", "v(vcal_mid)", "v(vcal_hi)"],
-                     folder=folder)
-    return tuple(float(values[f"v({name})"][-1]) for name in ("vcal_lo", "vcal_mid", "vcal_hi"))
+                     f"tran 10n {VCAL_RUN:g}", list(WINDOW_VECTORS), folder=folder)
+    return tuple(float(values[vector][-1]) for vector in WINDOW_VECTORS)
+
 
 
 # The bias runs from its own supply, so the supply current of the bench is the
@@ -297,7 +312,7 @@ def sweep_band(band, levels, folder, stretch=1.0):
     source = "pwl(" + " ".join(points) + ")"
     waves_out = sim.run(f"ring_band{band}", circuit(source, band),
                         f"tran 10p {now:.4e} 0 {max_step:.3e}",
-                        ["v(ph0)"], folder=folder)
+                        ["v(ph0)", *WINDOW_VECTORS], folder=folder)
     time, ph0 = waves_out["scale"], waves_out["v(ph0)"]
     threshold = 0.5 * sim.corner()["vdd"]
     rows = []
@@ -305,7 +320,7 @@ def sweep_band(band, levels, folder, stretch=1.0):
         stop = starts[index] + holds[index] - SETTLE
         inside = (time >= starts[index]) & (time <= stop)
         rows.append((band, level, waves.frequency(time[inside], ph0[inside], threshold) / 1e6))
-    return rows
+    return rows, tuple(float(waves_out[vector][-1]) for vector in WINDOW_VECTORS)
 
 
 def cap_and_power(band, vctrl, folder):
@@ -367,10 +382,12 @@ def main():
     rows = []
     for band in BANDS:
         try:
-            rows.extend(sweep_band(band, levels, where["dir"]))
+            measured, window = sweep_band(band, levels, where["dir"])
         except waves.WaveError as error:
             print(f"ring: band {band} again with longer holds ({error})", file=sys.stderr)
-            rows.extend(sweep_band(band, levels, where["dir"], RETRY_STRETCH))
+            measured, window = sweep_band(band, levels, where["dir"], RETRY_STRETCH)
+        check_window((vcal_lo, vcal_mid, vcal_hi), window)
+        rows.extend(measured)
     table = table_array(rows)
     with open(where["dir"] / "tuning.csv", "w") as out:
         out.write("band,vctrl,mhz\n")

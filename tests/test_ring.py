@@ -320,3 +320,32 @@ def test_top_and_bottom_do_not_swap_ends():
 def test_frequency_at_an_unsampled_level_raises():
     with pytest.raises(ring.TuningError, match="row"):
         ring.frequency_at(two_window_bands(), 0, 0.70, bands=(0, 1))
+
+
+# ------------------------------------------------------------------------------
+# Window of the sweep decks against the calibration run
+# ------------------------------------------------------------------------------
+
+def test_matching_window_passes():
+    ring.check_window((LO, MID, HI), (LO + 0.001, MID - 0.001, HI))
+
+
+@pytest.mark.parametrize("index", [0, 1, 2])
+def test_window_moved_by_3_mv_raises(index):
+    moved = [LO, MID, HI]
+    moved[index] += 0.003
+    with pytest.raises(ring.TuningError, match="moved"):
+        ring.check_window((LO, MID, HI), moved)
+    with pytest.raises(ring.TuningError, match="moved"):
+        ring.check_window(moved, (LO, MID, HI))
+
+
+def test_swapped_window_raises():
+    with pytest.raises(ring.TuningError):
+        ring.check_window((LO, MID, HI), (HI, MID, LO))
+
+
+@pytest.mark.parametrize("measured", [(LO, MID), (LO, math.nan, HI), ()])
+def test_garbled_window_raises(measured):
+    with pytest.raises(ring.TuningError):
+        ring.check_window((LO, MID, HI), measured)
