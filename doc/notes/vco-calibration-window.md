@@ -47,7 +47,8 @@ figures below on the schematic.
 | ss_hot | 0.642 to 1.063 | 1.385 | 1.183 | 1130.5 | 236.4 | 681 |
 | ff_cold | 0.708 to 1.173 | 1.954 | 1.175 | 1576.2 | 295.5 | 1179 |
 
-The bench took 3.4, 3.4 and 6.8 CPU minutes at tt, ss_hot and ff_cold. Each band holds
+The bench took 3.4 to 4.4 CPU minutes at tt and ss_hot and 6.8 to 8.1 at ff_cold over the
+runs made, with other simulations sharing the machine. Each band holds
 eleven vctrl levels (0.40 V, five points a half window, 1.30 V), and the vctrl input
 measured 39 to 41 fF.
 
