@@ -18,29 +18,42 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # ------------------------------------------------------------------------------
 
 BANDS           = tuple(range(8))
-VCTRL           = (0.40, 0.55, 0.70, 0.85, 1.00, 1.15, 1.30)
+WINDOW_ENDS     = (0.40, 1.30)
+HALF_POINTS     = 5
 TARGET_MHZ      = 800.0
 WINDOW_MIDDLE   = 0.85
 
 START           = 5e-9
 SETTLE          = 2e-9
 STEP_EDGE       = 0.2e-9
-CYCLES          = 5
+CYCLES          = 4
 STEPS_PER_CYCLE = 50
-IBIAS           = 10e-6
 CLKDIV_LOAD     = "10f"
 
 # Typical band edges size the windows and the step limit only. The step limit
 # keeps 50 steps a cycle up to 10% above the typical top of each band.
-LOWEST_TT_HZ    = 270e6
-HIGHEST_TT_HZ   = 1150e6
+LOWEST_TT_HZ    = 170e6
+HIGHEST_TT_HZ   = 1400e6
 BAND_STEP       = 1.16
 FAST_MARGIN     = 1.1
+
+# Levels above the tuning knee are held for fewer nanoseconds. The hold takes
+# a band to run 1 + 1.2 (vctrl - 0.5 V) times its slowest estimate, and a level
+# that runs slower than that shows too few edges and fails.
+LEVEL_SPEEDUP   = 1.2
+LEVEL_KNEE      = 0.5
+
+# A band that shows too few edges is run once more with every hold this many
+# times longer, which covers the slow crossing (ss at -40 C).
+RETRY_STRETCH   = 2.5
 
 CAP_STEP        = 0.15
 CAP_RAMP        = 10e-9
 CAP_HOLD        = 5e-9
 POWER_CYCLES    = 20
+VCAL_RUN        = 3e-6
+VCAL_AGREE      = 2e-3
+WINDOW_VECTORS  = ("v(vcal_lo)", "v(vcal_mid)", "v(vcal_hi)")
 
 
 class TuningError(ValueError):
@@ -133,7 +146,8 @@ def calibration_span(rows, vcal_lo, vcal_hi, bands=BANDS):
 
     The band search accepts a band only when the target lies 5% inside its
     counts at vcal_lo and vcal_hi, so with band steps of 1.16 every channel
-    is accepted only if each band spans 1.16 x 1.05 x 1.05 = 1.28 or more.
+    is accepted only if each band spans 1.16 / 0.95^2 = 1.29 or more, 1.31
+    with one count of quantization at N = 8.
     """
     table = table_array(rows, bands)
     if not (np.isfinite(vcal_lo) and np.isfinite(vcal_hi)) or vcal_hi <= vcal_lo:
@@ -147,22 +161,100 @@ def calibration_span(rows, vcal_lo, vcal_hi, bands=BANDS):
     return float(worst)
 
 
+def window_levels(vcal_lo, vcal_mid, vcal_hi, points=HALF_POINTS):
+    """vctrl levels of the sweep: the window ends and each half window at points."""
+    if not all(np.isfinite(v) for v in (vcal_lo, vcal_mid, vcal_hi)):
+        raise TuningError("a calibration voltage is not finite")
+    if not WINDOW_ENDS[0] < vcal_lo < vcal_mid < vcal_hi < WINDOW_ENDS[1]:
+        raise TuningError(f"vcal {vcal_lo:.3f}, {vcal_mid:.3f}, {vcal_hi:.3f} V do not rise "
+                          f"inside the control window")
+    if points < 3:
+        raise TuningError("a half window needs three points or more")
+    lower = np.linspace(vcal_lo, vcal_mid, points)
+    upper = np.linspace(vcal_mid, vcal_hi, points)[1:]
+    return (WINDOW_ENDS[0], *(float(v) for v in lower), *(float(v) for v in upper),
+            WINDOW_ENDS[1])
+
+
+def half_window(vctrl, mhz, start, stop, least=3, tolerance=1e-3):
+    """Points of one band from start to stop, which must both be sampled."""
+    inside = (vctrl >= start - tolerance) & (vctrl <= stop + tolerance)
+    volts, freqs = vctrl[inside], mhz[inside]
+    if volts.size < least:
+        raise TuningError(f"{start:.3f} to {stop:.3f} V holds {volts.size} points, "
+                          f"not {least} or more")
+    if abs(volts[0] - start) > tolerance or abs(volts[-1] - stop) > tolerance:
+        raise TuningError(f"{start:.3f} to {stop:.3f} V is not sampled at both ends")
+    return volts, freqs
+
+
+def slope_ratio(rows, vcal_lo, vcal_mid, vcal_hi, bands=BANDS):
+    """Worst ratio of largest to smallest local slope inside a half window.
+
+    The local slopes are those between neighbouring points of each half
+    window, vcal_lo to vcal_mid and vcal_mid to vcal_hi, in every band.
+    """
+    table = table_array(rows, bands)
+    if not vcal_lo < vcal_mid < vcal_hi:
+        raise TuningError(f"vcal {vcal_lo}, {vcal_mid}, {vcal_hi} V do not rise")
+    worst = 1.0
+    for band in bands:
+        vctrl, mhz = band_curve(table, band)
+        for start, stop in ((vcal_lo, vcal_mid), (vcal_mid, vcal_hi)):
+            volts, freqs = half_window(vctrl, mhz, start, stop)
+            if np.any(np.diff(volts) <= 0):
+                raise TuningError(f"band {band} holds two rows at one vctrl")
+            slopes = np.diff(freqs) / np.diff(volts)
+            if np.any(slopes <= 0):
+                raise TuningError(f"band {band} does not rise from {start:.3f} to {stop:.3f} V")
+            worst = max(worst, float(slopes.max() / slopes.min()))
+    return worst
+
+
+def check_window(reference, measured, tolerance=VCAL_AGREE):
+    """Raise unless a sweep deck's vcal voltages match those the levels came from."""
+    reference = np.asarray(reference, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if reference.shape != (3,) or measured.shape != (3,):
+        raise TuningError("a window is vcal_lo, vcal_mid and vcal_hi")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(measured))):
+        raise TuningError("a vcal voltage is not finite")
+    worst = float(np.max(np.abs(measured - reference)))
+    if worst > tolerance:
+        raise TuningError(f"the sweep's bias moved vcal by {worst * 1e3:.1f} mV")
+
+
+def frequency_at(rows, band, vctrl, bands=BANDS):
+    """MHz of one band at one vctrl, which must be a sampled level."""
+    table = table_array(rows, bands)
+    volts, mhz = band_curve(table, band)
+    near = np.nonzero(np.abs(volts - vctrl) <= 1e-3)[0]
+    if near.size != 1:
+        raise TuningError(f"band {band} has no single row at {vctrl:.3f} V")
+    return float(mhz[near[0]])
+
+
 # ------------------------------------------------------------------------------
 # Testbench
 # ------------------------------------------------------------------------------
 
 def calibration_voltages(folder):
-    """vcal_lo and vcal_hi of the bias at the corner, settled, with its consumers."""
-    values = sim.run(
-        "ring_vcal",
-        "vsupply vdd 0 {vdd}\n"
-        "xbias vdd 0 ibias_cp ibias_vco vcal_lo vcal_mid vcal_hi bias\n"
-        "xcp  ibias_cp  ibias_cp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
-        "ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
-        "xvco ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
-        "ad=1.16 as=1.16 pd=8.58 ps=8.58\n",
-        "tran 10n 3u", ["v(vcal_lo)", "v(vcal_hi)"], folder=folder)
-    return float(values["v(vcal_lo)"][-1]), float(values["v(vcal_hi)"][-1])
+    """vcal_lo, vcal_mid and vcal_hi of the bias at the corner, with its consumers."""
+    values = sim.run("ring_vcal", BIAS + "Vdd vdd 0 {vdd}\nXMvco ibias ibias vdd vdd "
+                     "sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n",
+                     f"tran 10n {VCAL_RUN:g}", list(WINDOW_VECTORS), folder=folder)
+    return tuple(float(values[vector][-1]) for vector in WINDOW_VECTORS)
+
+
+
+# The bias runs from its own supply, so the supply current of the bench is the
+# oscillator's alone. Its pump output sinks from a diode as the pump's would.
+BIAS = """
+* bias and its pump consumer
+Vbias   vbias 0     {vdd}
+Xbias   vbias 0 ibias_cp ibias vcal_lo vcal_mid vcal_hi bias
+XMcp    ibias_cp ibias_cp vbias vbias sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+"""
 
 
 def circuit(vctrl_source, band):
@@ -172,16 +264,16 @@ def circuit(vctrl_source, band):
     return f"""
 .include {ROOT / 'benches' / 'sampler_load.sp'}
 
-* supplies and bias
+* supplies and band select
 Vdd     vdd   0     {{vdd}}
 Vload   vload 0     {{vdd}}
 Vss     vss   0     0
-Ibias   ibias vss   {IBIAS}
 Vband2  band2 0     {{{bits[0]}*vdd}}
 Vband1  band1 0     {{{bits[1]}*vdd}}
 Vband0  band0 0     {{{bits[2]}*vdd}}
 Vvctrl  vctrl 0     {vctrl_source}
 
+{BIAS}
 * oscillator and its loads
 Xvco    vdd vss vctrl ibias band2 band1 band0 {phases} clkdiv vco
 {loads}
@@ -193,39 +285,42 @@ Cclkdiv clkdiv vss  {CLKDIV_LOAD}
 """
 
 
-def band_timing(band):
-    """Hold time of each vctrl level and the step limit for one band."""
-    slowest = LOWEST_TT_HZ * BAND_STEP ** band
+def band_timing(band, level=WINDOW_ENDS[0], stretch=1.0):
+    """Hold time of one vctrl level and the step limit for one band."""
+    slowest = LOWEST_TT_HZ * BAND_STEP ** band / stretch
     fastest = HIGHEST_TT_HZ * BAND_STEP ** (band - 7) * FAST_MARGIN
-    hold = SETTLE + CYCLES / slowest
+    speedup = max(1.0, 1.0 + LEVEL_SPEEDUP * (level - LEVEL_KNEE))
+    hold = SETTLE + CYCLES / (slowest * speedup)
     return hold, 1.0 / (STEPS_PER_CYCLE * fastest)
 
 
-def sweep_band(band, folder):
+def sweep_band(band, levels, folder, stretch=1.0):
     """MHz at every vctrl level of one band, from ph0's rising crossings."""
-    hold, max_step = band_timing(band)
-    points, starts = [], []
+    _, max_step = band_timing(band)
+    points, starts, holds = [], [], []
     now = START
-    points.append(f"0 {VCTRL[0]}")
-    for index, level in enumerate(VCTRL):
+    points.append(f"0 {levels[0]}")
+    for index, level in enumerate(levels):
         if index:
-            points.append(f"{now:.4e} {VCTRL[index - 1]}")
+            points.append(f"{now:.4e} {levels[index - 1]}")
             points.append(f"{now + STEP_EDGE:.4e} {level}")
             now += STEP_EDGE
+        hold, _ = band_timing(band, level, stretch)
         starts.append(now + SETTLE)
+        holds.append(hold)
         now += hold
     source = "pwl(" + " ".join(points) + ")"
     waves_out = sim.run(f"ring_band{band}", circuit(source, band),
                         f"tran 10p {now:.4e} 0 {max_step:.3e}",
-                        ["v(ph0)"], folder=folder)
+                        ["v(ph0)", *WINDOW_VECTORS], folder=folder)
     time, ph0 = waves_out["scale"], waves_out["v(ph0)"]
     threshold = 0.5 * sim.corner()["vdd"]
     rows = []
-    for index, level in enumerate(VCTRL):
-        stop = starts[index] + hold - SETTLE
+    for index, level in enumerate(levels):
+        stop = starts[index] + holds[index] - SETTLE
         inside = (time >= starts[index]) & (time <= stop)
         rows.append((band, level, waves.frequency(time[inside], ph0[inside], threshold) / 1e6))
-    return rows
+    return rows, tuple(float(waves_out[vector][-1]) for vector in WINDOW_VECTORS)
 
 
 def cap_and_power(band, vctrl, folder):
@@ -282,23 +377,36 @@ def period_mean(time, values, edges):
 
 def main():
     where = sim.corner()
+    vcal_lo, vcal_mid, vcal_hi = calibration_voltages(where["dir"])
+    levels = window_levels(vcal_lo, vcal_mid, vcal_hi)
     rows = []
     for band in BANDS:
-        rows.extend(sweep_band(band, where["dir"]))
+        try:
+            measured, window = sweep_band(band, levels, where["dir"])
+        except waves.WaveError as error:
+            print(f"ring: band {band} again with longer holds ({error})", file=sys.stderr)
+            measured, window = sweep_band(band, levels, where["dir"], RETRY_STRETCH)
+        check_window((vcal_lo, vcal_mid, vcal_hi), window)
+        rows.extend(measured)
     table = table_array(rows)
     with open(where["dir"] / "tuning.csv", "w") as out:
         out.write("band,vctrl,mhz\n")
         for band, vctrl, mhz in table:
-            out.write(f"{int(band)},{vctrl:.2f},{mhz:.2f}\n")
+            out.write(f"{int(band)},{vctrl:.4f},{mhz:.2f}\n")
 
-    slope, band, vctrl = kvco_near(table)
-    vcal_lo, vcal_hi = calibration_voltages(where["dir"])
+    slope, band, vctrl = kvco_near(table, middle=vcal_mid)
     cap_ff, power_mw, measured_mhz = cap_and_power(band, vctrl, where["dir"])
 
     print(f"fmin_mhz = {fmin_mhz(table):.1f}")
     print(f"fmax_mhz = {fmax_mhz(table):.1f}")
     print(f"overlap_pct = {overlap_pct(table):.1f}")
     print(f"cal_span_min = {calibration_span(table, vcal_lo, vcal_hi):.3f}")
+    print(f"slope_ratio_max = {slope_ratio(table, vcal_lo, vcal_mid, vcal_hi):.3f}")
+    print(f"cal_top_mhz = {frequency_at(table, BANDS[-1], vcal_hi):.1f}")
+    print(f"cal_bottom_mhz = {frequency_at(table, BANDS[0], vcal_lo):.1f}")
+    print(f"vcal_lo = {vcal_lo:.4f}")
+    print(f"vcal_mid = {vcal_mid:.4f}")
+    print(f"vcal_hi = {vcal_hi:.4f}")
     print(f"kvco_800_mhz_per_v = {slope:.1f}")
     print(f"band_800 = {band}")
     print(f"vctrl_800_v = {vctrl:.3f}")
