@@ -2,7 +2,9 @@
 # divider.py                  Divider count testbench and its measurement
 # ==============================================================================
 
+import concurrent.futures
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -19,16 +21,23 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 PAIRS = tuple((p, s) for p in range(4, 9) for s in range(p) if 2 * p + s <= 16)
 
-# name: band, vctrl, step limit, slowest plausible input
+# The warm-up runs on a pair other than the first counted one, so that every
+# counted period is the first one after a change of P and S.
+LEAD_PAIR       = (4, 1)
+WARMUP          = 1
+PERIODS         = 1
+
+# name: band, vctrl, slowest plausible input
 SETTINGS = {
-    "low":  (0, 0.40,  80e-12, 0.12e9),
-    "high": (7, 1.30,  28e-12, 0.60e9),
+    "low":  (0, 0.40, 0.12e9),
+    "high": (7, 1.30, 0.60e9),
 }
 
-WARMUP          = 3
-PERIODS         = 3
-STARTUP_CYCLES  = 40
-IBIAS           = 10e-6
+STEPS_PER_CYCLE = 50
+PROBE_TIME      = 30e-9
+PROBE_SETTLE    = 10e-9
+PROBE_STEP      = 20e-12
+STARTUP_CYCLES  = 60
 DIVCLK_LOAD     = "5f"
 BIT_EDGE        = 100e-12
 
@@ -41,14 +50,18 @@ class CountError(ValueError):
 # Counting
 # ------------------------------------------------------------------------------
 
+def check_pair(p, s):
+    if not (4 <= p <= 8 and 0 <= s < p and 2 * p + s <= 16):
+        raise CountError(f"P = {p}, S = {s} is not a valid pair")
+
+
 def schedule(pairs=PAIRS, warmup=WARMUP, periods=PERIODS):
     """Expected input cycles in each divclk period, None while warming up."""
     if warmup < 0 or periods < 1:
         raise CountError("warmup must be 0 or more and periods 1 or more")
     expected = [None] * warmup
     for p, s in pairs:
-        if not (4 <= p <= 8 and 0 <= s < p and 2 * p + s <= 16):
-            raise CountError(f"P = {p}, S = {s} is not a valid pair")
+        check_pair(p, s)
         expected += [2 * p + s] * periods
     return expected
 
@@ -92,16 +105,21 @@ def count_errors(clk_edges, div_edges, expected):
 # Pair sequence, stepped by divclk
 # ------------------------------------------------------------------------------
 
-def sequence_table(expected, pairs=PAIRS, warmup=WARMUP, periods=PERIODS):
+def sequence_table(expected, pairs=PAIRS, warmup=WARMUP, periods=PERIODS, lead=LEAD_PAIR):
     """State table: state m drives the P and S bits that period m loads.
 
     The last state raises done once the final period has ended.
     """
+    check_pair(*lead)
+    if lead == pairs[0]:
+        raise CountError("the lead pair must differ from the first counted pair")
     lines = []
     last = len(expected) + 1
     for state in range(last + 1):
-        pair = min(max(state - warmup, 0) // periods, len(pairs) - 1)
-        p, s = pairs[pair]
+        if state < warmup:
+            p, s = lead
+        else:
+            p, s = pairs[min((state - warmup) // periods, len(pairs) - 1)]
         bits = [(p >> k) & 1 for k in (3, 2, 1, 0)] + [(s >> k) & 1 for k in (2, 1, 0)]
         bits.append(1 if state == last else 0)
         outputs = " ".join(f"{b}s" for b in bits)
@@ -111,7 +129,11 @@ def sequence_table(expected, pairs=PAIRS, warmup=WARMUP, periods=PERIODS):
     return "\n".join(lines) + "\n"
 
 
-def circuit(band, vctrl, vdd):
+# ------------------------------------------------------------------------------
+# Testbench
+# ------------------------------------------------------------------------------
+
+def oscillator(band, vctrl):
     bits = [(band >> k) & 1 for k in (2, 1, 0)]
     phases = " ".join(f"ph{k}" for k in range(8))
     loads = "\n".join(f"Xload{k}  ph{k}  vdd   vss   sampler_load" for k in range(8))
@@ -121,18 +143,34 @@ def circuit(band, vctrl, vdd):
 * supplies and bias
 Vdd     vdd   0     {{vdd}}
 Vss     vss   0     0
-Ibias   ibias vss   {IBIAS}
+Xbias   vdd vss ibias_cp ibias vcal_lo vcal_mid vcal_hi bias
+XMcp    ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vband2  band2 0     {{{bits[0]}*vdd}}
 Vband1  band1 0     {{{bits[1]}*vdd}}
 Vband0  band0 0     {{{bits[2]}*vdd}}
 Vvctrl  vctrl 0     {vctrl}
 
-* oscillator, loads and divider
+* oscillator and its loads
 Xvco    vdd vss vctrl ibias band2 band1 band0 {phases} clkdiv vco
 {loads}
+
+* start-up kick, differential on ring node 0
+.ic v(xvco.n0)=0 v(xvco.n4)={{vdd}}
+"""
+
+
+def circuit(band, vctrl, vdd):
+    return oscillator(band, vctrl) + f"""
+* divider
 Xpre    vdd vss clkdiv mc pout prescaler
 Xsw     vdd vss pout p3 p2 p1 p0 s2 s1 s0 mc divclk swallow
 Cdiv    divclk vss  {DIVCLK_LOAD}
+
+* counter start
+* The program counter starts at its terminal count with divclk low, so the first
+* prescaler edge loads the lead pair. From its own power-up state the counter
+* falls through for about 30 input cycles first.
+.ic v(xsw.qb0)=0 v(xsw.qb1)={{vdd}} v(xsw.qb2)={{vdd}} v(xsw.qb3)={{vdd}} v(xsw.lastqb)={{vdd}}
 
 * pair sequence, one state a divclk period
 * The bits change just after each divclk edge. That edge is also the one that loads
@@ -146,29 +184,41 @@ Abits   [dp3 dp2 dp1 dp0 ds2 ds1 ds0 ddone] [p3 p2 p1 p0 s2 s1 s0 done] bits
 .model  pulldown  d_pulldown
 .model  sequence  d_state(clk_delay=0.2n reset_delay=0.2n state_file="sequence.txt" reset_state=0)
 .model  bits      dac_bridge(out_low=0 out_high={vdd} t_rise={BIT_EDGE} t_fall={BIT_EDGE})
-
-* start-up kick, differential on ring node 0
-.ic v(xvco.n0)=0 v(xvco.n4)={{vdd}}
 """
 
 
+def probe(name, where):
+    """Input frequency of one setting, from the oscillator and bias alone."""
+    band, vctrl, _ = SETTINGS[name]
+    folder = where["dir"] / name
+    values = sim.run(f"divider_{name}_probe", oscillator(band, vctrl),
+                     "option method=trap klu\n"
+                     f"tran {PROBE_STEP:.3e} {PROBE_TIME:.3e} 0 {PROBE_STEP:.3e}",
+                     ["v(clkdiv)"], folder=folder)
+    return waves.frequency(values["scale"], values["v(clkdiv)"], where["vdd"] / 2,
+                           start=PROBE_SETTLE)
+
+
 def run_setting(name, expected, where):
-    band, vctrl, step, slowest = SETTINGS[name]
+    band, vctrl, slowest = SETTINGS[name]
     folder = where["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sequence.txt").write_text(sequence_table(expected))
+
+    step = 1.0 / (STEPS_PER_CYCLE * probe(name, where))
 
     # The run ends on done, so stop only bounds a divider that stops counting.
     cycles = STARTUP_CYCLES + sum(16 if n is None else n for n in expected)
     stop = cycles / slowest
 
-    # Default tolerances, no device bypass, and about 50 steps a cycle at the low
-    # setting. Looser settings lost the discharge of precharged TSPC nodes on the
-    # slow band 0 edges and reported periods that the circuit counts right.
+    # Default tolerances and no device bypass. Looser settings lost the discharge
+    # of precharged TSPC nodes on the slow band 0 edges and reported periods that
+    # the circuit counts right.
     analysis = ("option method=trap klu\n"
                 "save v(clkdiv) v(divclk) v(done)\n"
                 "stop when v(done) > 0.5\n"
-                f"tran {step:.3e} {stop:.3e}")
+                f"tran {step:.3e} {stop:.3e}\n"
+                "rusage all")
     values = sim.run(f"divider_{name}", circuit(band, vctrl, where["vdd"]), analysis,
                      ["v(clkdiv)", "v(divclk)"], folder=folder)
     level = where["vdd"] / 2
@@ -179,18 +229,28 @@ def run_setting(name, expected, where):
     return count_errors(clk, div, expected), fin
 
 
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     where = sim.corner()
     expected = schedule()
-    errors = 0
-    frequency = {}
-    for name in SETTINGS:
-        miscounted, frequency[name] = run_setting(name, expected, where)
-        errors += miscounted
+    started = child_seconds()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SETTINGS)) as pool:
+        jobs = {name: pool.submit(run_setting, name, expected, where) for name in SETTINGS}
+        results = {name: job.result() for name, job in jobs.items()}
+    errors = sum(miscounted for miscounted, _ in results.values())
     print(f"count_errors = {errors}")
-    print(f"fin_low_mhz = {frequency['low'] / 1e6:.1f}")
-    print(f"fin_high_mhz = {frequency['high'] / 1e6:.1f}")
+    print(f"fin_low_mhz = {results['low'][1] / 1e6:.1f}")
+    print(f"fin_high_mhz = {results['high'][1] / 1e6:.1f}")
+    print(f"divider_cpu_minutes = {(child_seconds() - started) / 60:.1f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (sim.SimulationError, waves.WaveError, CountError) as error:
+        print(f"divider: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -77,6 +77,29 @@ def test_divclk_stopping_counts_the_rest():
     assert divider.count_errors(clk, div[:3], [8, 8, 8, 9, 9, 9]) == 4
 
 
+def test_dropped_clock_edge():
+    clk, div = edge_train([9, 10, 11, 12])
+    clk = np.delete(clk, 5 + 9 + 4)
+    assert divider.count_errors(clk, div, [9, 10, 11, 12]) == 1
+
+
+def test_extra_clock_edge():
+    clk, div = edge_train([9, 10, 11, 12])
+    clk = np.insert(clk, 5 + 9 + 10 + 3, clk[5 + 9 + 10 + 2] + 0.5 * PERIOD)
+    assert divider.count_errors(clk, div, [9, 10, 11, 12]) == 1
+
+
+def test_extra_divclk_edge_splits_a_period():
+    clk, div = edge_train([8, 16, 8])
+    div = np.insert(div, 2, div[1] + 5.5 * PERIOD)
+    assert divider.count_errors(clk, div, [8, 16, 8]) == 2
+
+
+def test_missing_final_period():
+    clk, div = edge_train([10, 11, 12])
+    assert divider.count_errors(clk, div[:-1], [10, 11, 12]) == 1
+
+
 def test_warmup_periods_are_not_judged():
     clk, div = edge_train([7, 3, 8, 8])
     assert divider.count_errors(clk, div, [None, None, 8, 8]) == 0
@@ -115,6 +138,25 @@ def test_invalid_pair_raises(pair):
 # Pair schedule and sequence table
 # ------------------------------------------------------------------------------
 
+def train_of(expected, lead=9):
+    return edge_train([lead if n is None else n for n in expected])
+
+
+def test_bench_schedule_counts_clean():
+    expected = divider.schedule()
+    clk, div = train_of(expected)
+    assert divider.count_errors(clk, div, expected) == 0
+
+
+def test_bench_schedule_in_reverse_order_is_caught():
+    expected = divider.schedule()
+    reverse = divider.schedule(divider.PAIRS[::-1])
+    clk, div = train_of(reverse)
+    wrong = sum(a != b for a, b in zip(expected, reverse))
+    assert wrong > 0
+    assert divider.count_errors(clk, div, expected) == wrong
+
+
 def test_schedule_covers_every_pair():
     expected = divider.schedule()
     assert len(divider.PAIRS) == 18
@@ -125,17 +167,37 @@ def test_schedule_covers_every_pair():
     assert sum(judged) == 229 * divider.PERIODS
 
 
+def table_rows(expected, pairs, **settings):
+    rows = {}
+    for line in divider.sequence_table(expected, pairs, **settings).splitlines():
+        fields = line.split()
+        rows[int(fields[0])] = ("".join(f[0] for f in fields[1:9]), int(fields[-1]))
+    return rows
+
+
 def test_sequence_table_states():
     pairs = ((5, 2), (8, 0))
     expected = divider.schedule(pairs, warmup=1, periods=2)
-    rows = {}
-    for line in divider.sequence_table(expected, pairs, warmup=1, periods=2).splitlines():
-        fields = line.split()
-        rows[int(fields[0])] = ("".join(f[0] for f in fields[1:9]), int(fields[-1]))
+    rows = table_rows(expected, pairs, warmup=1, periods=2, lead=(4, 1))
     # P S done, bits p3 p2 p1 p0 s2 s1 s0
-    assert rows[0] == ("01010100", 1)
+    assert rows[0] == ("01000010", 1)
+    assert rows[1] == ("01010100", 2)
     assert rows[2] == ("01010100", 3)
     assert rows[3] == ("10000000", 4)
     assert rows[4] == ("10000000", 5)
     assert rows[6] == ("10000001", 6)
     assert max(rows) == len(expected) + 1
+
+
+def test_every_counted_period_follows_a_change():
+    expected = divider.schedule()
+    rows = table_rows(expected, divider.PAIRS)
+    for state, cycles in enumerate(expected):
+        if cycles is not None:
+            assert rows[state][0][:7] != rows[state - 1][0][:7], state
+
+
+@pytest.mark.parametrize("lead", [(4, 0), (8, 1), (3, 2)])
+def test_bad_lead_pair_raises(lead):
+    with pytest.raises(divider.CountError):
+        divider.sequence_table(divider.schedule(), lead=lead)
