@@ -34,6 +34,7 @@ SETTINGS = {
 }
 
 STEPS_PER_CYCLE = 50
+XTRTOL          = 3
 PROBE_TIME      = 30e-9
 PROBE_SETTLE    = 10e-9
 PROBE_STEP      = 20e-12
@@ -211,10 +212,13 @@ def run_setting(name, expected, where):
     cycles = STARTUP_CYCLES + sum(16 if n is None else n for n in expected)
     stop = cycles / slowest
 
-    # Default tolerances and no device bypass. Looser settings lost the discharge
-    # of precharged TSPC nodes on the slow band 0 edges and reported periods that
-    # the circuit counts right.
+    # The XSPICE sequencer makes ngspice cut trtol to 1 for the whole deck, which
+    # took 2.5 times the steps of its default 7. xtrtol 3 is the compromise that
+    # kept divclk within 13 ps of the trtol 1 runs at every corner. Device bypass
+    # and a looser reltol lost the discharge of precharged TSPC nodes on the slow
+    # band 0 edges and reported periods that the circuit counts right.
     analysis = ("option method=trap klu\n"
+                f"set xtrtol={XTRTOL}\n"
                 "save v(clkdiv) v(divclk) v(done)\n"
                 "stop when v(done) > 0.5\n"
                 f"tran {step:.3e} {stop:.3e}\n"

@@ -2,33 +2,54 @@
 
 ## 1. Design
 
-The divider testbench runs the vco, the prescaler and the swallow counters on transistors, at
-band 0 with vctrl 0.40 V and at band 7 with vctrl 1.30 V. One transient a setting steps
-through the 18 (P, S) pairs. A state machine in the testbench (XSPICE d_state) advances on
-every divclk edge, so every simulated period is either one of three warm-up periods or one
-of the three counted periods of a pair. A setting holds about 750 input cycles, and the deck
-holds about 620 devices.
+The divider testbench runs the vco, the prescaler and the swallow counters on transistors,
+at band 0 with vctrl 0.40 V and at band 7 with vctrl 1.30 V, with the vco's ibias taken
+from the bias block (the pump-side output loaded by a pfet diode of w=4 l=1) and the eight
+lane sampler loads on the phases. Each setting is one transient that steps through the 18
+(P, S) pairs, and the two settings run as two ngspice processes at once. A state machine in
+the testbench (XSPICE d_state) advances on every divclk edge. The first period runs on the
+lead pair (4, 1) and is not counted. Every later period runs on the next of the 18 pairs,
+so each pair is counted once at each setting, and every counted period is the first one
+after a change of P and S.
 
-## 2. Problem
+The program counter starts at its terminal count with divclk low (an `.ic` on its
+flip-flop outputs), so the first prescaler edge loads the lead pair. A setting holds
+about 240 input cycles. The step limit is 50 steps a cycle of the input frequency, which a
+30 ns run of the oscillator and bias alone measures at the corner before each setting.
 
-The plan allows 4 minutes a corner for this testbench. The runs made are listed below.
+## 2. Run time
 
-| Corner | Solver options | Run time | Result |
-|---|---|---|---|
-| tt | trap, KLU, default reltol, step limit 100 ps and 25 ps | 716 s | count_errors = 0 |
-| ss_hot | trap, KLU, bypass, reltol 3e-3, step limit 200 ps and 28 ps | 416 s | 5 false miscounts (see the bypass note) |
-| ff_cold | trap, KLU, reltol 3e-3, step limit 200 ps and 28 ps | stopped after 16 min in the low setting | none |
+The first bench counted three periods of each pair after three warm-up periods, about 750
+input cycles a setting, from an ideal 10 uA ibias. It took about 35 CPU minutes a corner.
+The changes that brought it down are listed below, with the CPU time of the ngspice runs
+at tt (resource usage of the child processes).
 
-Every time point takes 6 to 7 Newton iterations of about 1.3 ms. At ff_cold in the low
-setting, 40 ns of transient took 1,315 accepted and 444 rejected time points, about four
-times the tt rate, so that setting alone projects to about 50 minutes.
+| Change | Input cycles a setting | CPU minutes at tt |
+|---|---|---|
+| three periods a pair, three warm-up periods | about 750 | about 35 |
+| one period a pair, one warm-up period, bias block | 277 | 12.6 |
+| counter started at its terminal count, lead pair (4, 1) | 241 | 10.3 |
+| xtrtol 3 (see the note on the XSPICE trtol) | 241 | |
 
-## 3. Status
+The CPU time of a run varied by up to 40% with the load of the machine. Two runs of the same
+deck at ss_hot took 50 s and 69 s, with identical counts of steps and iterations, so the
+counts in the note on the XSPICE trtol are the better measure of a change.
 
-The budget is not met. Device bypass and a looser reltol both gave false miscounts (see
-`divider-bypass-miscount.md` and `divider-ss-hot-miscount.md`), so the bench runs with the
-default tolerances, an 80 ps step limit at the low setting and 28 ps at the high one. The
-lane sampler load was changed to plain gate capacitance, which removed the slow convergence
-at -40 C, and ff_cold now completes. Each corner takes about 35 minutes of CPU. A swallow
-counter with fewer devices (it holds 250 of the divider's 282) is the remaining way to
-shorten it.
+## 3. Results
+
+The bench prints count_errors, fin_low_mhz, fin_high_mhz and divider_cpu_minutes. The runs
+through `signoff sim` gave the figures below.
+
+| Corner | count_errors | fin_low_mhz | fin_high_mhz | divider_cpu_minutes |
+|---|---|---|---|---|
+| tt | | | | |
+| ss_hot | 0 | 250.7 | 1016.4 | 5.5 |
+| ff_cold | | | | |
+
+## 4. Options not used
+
+Device bypass and a looser reltol both gave false miscounts (see the notes on the divider
+bypass miscount and on the loose bench tolerances). Gear integration took 48% more steps
+than trap. A step limit of 40 ps in place of 74 ps at band 0 left the count of steps
+unchanged, and so did itl4 20, abstol 1e-10 with vntol 1e-5, and an explicit trtol, which
+the XSPICE devices override.
