@@ -212,11 +212,10 @@ def run_setting(name, expected, where):
     cycles = STARTUP_CYCLES + sum(16 if n is None else n for n in expected)
     stop = cycles / slowest
 
-    # The XSPICE sequencer makes ngspice cut trtol to 1 for the whole deck, which
-    # took 2.5 times the steps of its default 7. xtrtol 3 is the compromise that
-    # kept divclk within 13 ps of the trtol 1 runs at every corner. Device bypass
-    # and a looser reltol lost the discharge of precharged TSPC nodes on the slow
-    # band 0 edges and reported periods that the circuit counts right.
+    # The XSPICE sequencer makes ngspice cut trtol to 1 for the whole deck. xtrtol 3
+    # takes about 40% fewer iterations and moved divclk by at most 15 ps from the
+    # trtol 1 runs. Device bypass and a looser reltol lost the discharge of
+    # precharged TSPC nodes on the slow band 0 edges and gave false miscounts.
     analysis = ("option method=trap klu\n"
                 f"set xtrtol={XTRTOL}\n"
                 "save v(clkdiv) v(divclk) v(done)\n"

@@ -28,12 +28,13 @@ at tt (resource usage of the child processes).
 |---|---|---|
 | three periods a pair, three warm-up periods | about 750 | about 35 |
 | one period a pair, one warm-up period, bias block | 277 | 12.6 |
-| counter started at its terminal count, lead pair (4, 1) | 241 | 10.3 |
-| xtrtol 3 (see the note on the XSPICE trtol) | 241 | |
+| counter started at its terminal count, lead pair (4, 1) | 240 | 10.3 |
+| xtrtol 3 (see the note on the divider bench's XSPICE trtol) | 240 | 8.2 |
 
-The CPU time of a run varied by up to 40% with the load of the machine. Two runs of the same
-deck at ss_hot took 50 s and 69 s, with identical counts of steps and iterations, so the
-counts in the note on the XSPICE trtol are the better measure of a change.
+The CPU time of a run varied by up to 40% with the load of the machine. Two runs at ss_hot
+with identical counts of steps and iterations took 50 s and 69 s, so the
+counts of iterations in the note on the divider bench's XSPICE trtol are the better
+measure of a change.
 
 ## 3. Results
 
@@ -42,14 +43,26 @@ through `signoff sim` gave the figures below.
 
 | Corner | count_errors | fin_low_mhz | fin_high_mhz | divider_cpu_minutes |
 |---|---|---|---|---|
-| tt | | | | |
+| tt | 0 | 271.1 | 1154.1 | 8.2 |
 | ss_hot | 0 | 250.7 | 1016.4 | 5.5 |
-| ff_cold | | | | |
+| ff_cold | 0 | 314.3 | 1356.8 | 9.0 |
+
+The runs took 6.2, 3.8 and 6.3 minutes of wall time with the two settings in parallel. The
+band 0 setting takes 70% to 76% of the CPU time. At tt it needs about 93 accepted steps an
+input cycle against 50 at band 7, and about 30% of its steps are rejected.
 
 ## 4. Options not used
 
-Device bypass and a looser reltol both gave false miscounts (see the notes on the divider
-bypass miscount and on the loose bench tolerances). Gear integration took 48% more steps
-than trap. A step limit of 40 ps in place of 74 ps at band 0 left the count of steps
-unchanged, and so did itl4 20, abstol 1e-10 with vntol 1e-5, and an explicit trtol, which
-the XSPICE devices override.
+Device bypass and a looser reltol both gave false miscounts (see the notes on divider
+miscounts from device bypass and from loose bench tolerances). The options below were run
+on 150 ns of the band 0 deck and left out. Their counts are listed against the default
+run's 7,268 accepted points and 43,659 iterations.
+
+| Option | Accepted points | Iterations |
+|---|---|---|
+| gear integration | 10,741 | 59,029 |
+| step limit 40 ps in place of 74 ps | 7,360 | 42,293 |
+| abstol 1e-10, vntol 1e-5 | 7,274 | 42,434 |
+
+itl4 20 and an explicit trtol, which the XSPICE devices override, left both counts
+exactly unchanged at ss_hot.
