@@ -51,6 +51,10 @@ The runs took 6.2, 3.8 and 6.3 minutes of wall time with the two settings in par
 band 0 setting takes 70% to 76% of the CPU time. At tt it needs about 93 accepted steps an
 input cycle against 50 at band 7, and about 30% of its steps are rejected.
 
+The counting was also run once on a deck with a wrong pair. Band 7 at tt, with the state
+table's fifth state driving (5, 1) where the schedule expects (5, 0), counted 11 input
+cycles in that period and gave count_errors = 1.
+
 ## 4. Options not used
 
 Device bypass and a looser reltol both gave false miscounts (see the notes on divider
