@@ -4,7 +4,7 @@
 
 module control #(
     // 28 centres the model's loop bandwidths at 2.1 MHz (27.5 at tt, 28.5 at ff_cold)
-    parameter int         GAIN    = 28,
+    parameter int         GAIN    = 30,
     parameter logic [6:0] ADDRESS = 7'h52
 ) (
     input  logic       refclk,
