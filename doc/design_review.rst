@@ -10,7 +10,7 @@ requirements and the plan, and who worked concrete cases through it. A second
 set of cases, found by reading the plan, was added later (S1 to S4). Every
 finding below was fixed in the plan or in the circuits, and each is covered by
 the row, bench or run named in the last column, or is marked plainly as not
-built yet. Rows named here are rows of ``signoff/ludlaneclock.toml`` and its
+built yet. The review of the first closed loop added F1 to F6 and G1 to G5. Rows named here are rows of ``signoff/ludlaneclock.toml`` and its
 locked limits. The severity is that of the failing case.
 
 1.1 Findings
@@ -32,16 +32,14 @@ The table lists each finding with its failing case, its fix and its cover.
        degrees of margin at 2.1 MHz, N = 16, before the PFD's sampling lag.
      - serious
      - C1 28 pF, R1 22 kOhm, C2 0.5 pF, R3 8 kOhm, C3 0.25 pF with the vco's input counted.
-     - Model rows ``phase_margin``, ``bandwidth_low``, ``bandwidth_high``: not built yet.
-       The loop bench prints the design crossover and margin at the corner
-       (``design_bw_mhz``, ``design_pm_deg``) from the measured Kvco and chosen pump code.
+     - Model rows ``phase_margin``, ``bandwidth_low`` and ``bandwidth_high`` at every
+       corner and every N from 8 to 16 (model bench).
    * - R2
      - Gain calibration counted N twice, so the bandwidth followed N.
      - serious
      - Two 128-cycle counts at N = 8, code = round(G N / dcount), 6-bit code of 1.5 uA units.
-     - The 6-bit pump of 1.5 uA units is built and measured by the pump bench. The
-       calibration logic, the model rows and the logic-bench case of equal gain at
-       N = 8 and 16 are not built yet.
+     - Model rows ``bandwidth_low`` and ``bandwidth_high`` over N = 8 to 16, and the
+       logic-bench case ``gain_equal`` (equal Icp Kvco / N at N = 8 and 16).
    * - R3
      - Lock window sampled inside the PFD's own reset pulse, and read clean with the
        divider leading on a wrong band.
@@ -49,14 +47,15 @@ The table lists each finding with its failing case, its fix and its cover.
      - A flip-flop samples UP XOR DN on UP OR DN delayed by about 1 ns.
      - Loop row ``lock_window``. The pfd bench cases with the divider 2 ns early and
        2 ns late (rows ``pfd_early``, ``pfd_late``) and aligned (``pfd_locked``). The
-       logic-bench case with the band one step too fast is not built yet.
+       logic-bench case ``band_too_fast``, where lock must drop.
    * - R4
      - Three-step search kept a bracketing band whose top lay below the target.
      - serious
      - Count band b + 1 too, keep the nearer, accept only with the target inside the
        band's own vcal_lo and vcal_hi counts with 5% margin.
-     - Band search logic, model rows ``lock_time`` and ``model_assertions`` and the
-       logic-bench cases: not built yet.
+     - Model rows ``lock_time`` and ``model_assertions`` (lock on a band whose window
+       misses the target), and the logic-bench cases ``channels``, ``failed_search``,
+       ``retry`` and ``retry_failed``.
    * - R5
      - vcal followed mu R (vcal_mid 1.20 to 1.54 V at the corners), and the filter had
        one preset input.
@@ -65,8 +64,8 @@ The table lists each finding with its failing case, its fix and its cover.
        vcal_mid -/+ Ibias Rk, buffered, selected by sel1 sel0, driving C1 and vctrl.
      - The bias bench prints the three voltages at every corner, and the crossings
        run outside CI are recorded in ``doc/notes/corner-crossings.md``. The pump
-       bench times the preset (``preset_settle_us``). The model's preset settling
-       is not built yet.
+       bench times the preset (``preset_settle_us``). The model presets the filter
+       through the switches' fitted resistance, inside row ``lock_time``.
    * - R6
      - Eight bands of 1.3:1 stepping 1.19 did not span the range, and binary
        capacitors left a negative overlap at the top.
@@ -77,21 +76,23 @@ The table lists each finding with its failing case, its fix and its cover.
      - Writing DIVP before DIVS moved N through 20 with lock high.
      - moderate
      - Shadow P and S, applied only at start after lock is cleared.
-     - Logic and model: not built yet.
+     - Logic-bench case ``locked_write``, and the model's assertion that band, code, P
+       and S never change while lock is high (row ``model_assertions``).
    * - R8
      - A count with no divclk never ended.
      - moderate
      - Refclk-side timeout with its own error code, both domains reset together,
        bounded polls in the bring-up code.
-     - Logic and bring-up code: not built yet.
+     - Logic-bench case ``no_divclk`` (error code 4). The bring-up code's bounded
+       polls are not built yet.
    * - R9
      - The transistor loop run sat on the 30-minute line.
      - moderate
      - Lean fit in the loop bench, a 2 ns start, a timed start first, and the two-run
        method if the projection passes 25 minutes. The run is 2.2 us, not 1.6 us, because
        the filter's slow tail had not settled at 1.6 us (``doc/notes/loop-settling-tail.md``).
-     - The loop bench prints ``projected_minutes`` from its timed start and
-       ``loop_cpu_minutes``. The README records the CPU time of each corner.
+     - The loop bench uses the two runs (F4), and the README records the CPU time of
+       each bench and corner.
    * - R10
      - A fast ramp starts a beta multiplier with no start-up circuit, and a 1 ns start
        sat on the 1000 ps limit of ``phase_step``.
@@ -105,9 +106,9 @@ The table lists each finding with its failing case, its fix and its cover.
        against band steps of 1.16, so about half of the legal targets ended in an
        error.
      - serious
-     - Each band must span at least 1.28:1 between vcal_lo and vcal_hi at every corner.
-     - Row ``band_span_cal`` (ring bench). Met at tt and ff_cold, missed at ss_hot and
-       listed (section 1.2).
+     - Each band must span at least 1.31:1 between vcal_lo and vcal_hi at every corner
+       (G4).
+     - Row ``band_span_cal`` (ring bench) at every corner (section 1.2).
    * - S2
      - A lock window stuck low passed every row, because only the last 10 cycles were
        counted.
@@ -121,40 +122,143 @@ The table lists each finding with its failing case, its fix and its cover.
      - moderate
      - Size the acceptance margin and band span to hold the drift, with a model case
        that locks at one extreme and drifts to the other.
-     - Still open and listed in ``signoff/pending``.
+     - Logic-bench case ``drift`` at tt, locked on one table set and drifted to a set
+       at 0.865 of it and back. Tables fitted at -40 C and 125 C are not built yet,
+       so the case stays listed in ``signoff/pending``.
    * - S4
      - A retry of the neighbour band adds a second pair of 128-cycle counts and takes
        lock to 25.1 us.
      - moderate
      - Count first at the end towards the target, go to the neighbour at once, and
        include a forced retry in the lock-time figure.
-     - Logic and model: not built yet, listed in ``signoff/pending`` with that rule.
+     - Logic-bench cases ``retry`` and ``retry_failed``, and row ``lock_time``, whose
+       figure includes a forced retry.
+   * - F1
+     - Lock was read before the loop had settled: the 2.2 us run at tt still drifted
+       about 50 ps/us while its last 10 cycles read 14 ps peak to peak.
+     - serious
+     - Row ``settle``, the drift of the mean error between the last two 10-cycle
+       windows, and a start without a frequency error (F3).
+     - Row ``settle`` (loop bench, settling run) at every corner.
+   * - F2
+     - The loop locked in the tuning knee at ss_hot, where the gain was a fraction of
+       what the pump code was set for.
+     - serious
+     - The ring's stages copy one degenerated tuning branch, so each band is linear over
+       the calibration window at 3/8 to 5/8 of vdd, and the pump code comes from the
+       half window that holds the lock point.
+     - Rows ``band_slope_cal`` (at most 1.25:1 in each half window) and ``band_span_cal``
+       (ring bench), ``lock_corners`` at ss_hot, and the model rows ``bandwidth_low``,
+       ``bandwidth_high`` and ``phase_margin`` at every channel with the local slope.
+   * - F3
+     - Every loop run was a frequency step as well as a phase step, because the fit's
+       lock voltage lay 10 to 80 mV from where the loop settled.
+     - serious
+     - The transistor cycles start from the settling run's filter voltages, corrected
+       from the transistor divider's own period with the PFD held off.
+     - Rows ``settle`` and ``model_agreement``. The cause found, the slow charging of
+       the floating bottom plates of switched-out band capacitors, is recorded in
+       ``doc/notes/loop-lock-voltage-offset.md``.
+   * - F4
+     - CI took 53 minutes on 8 cores, and the ff_cold loop timed out at 75 minutes in a
+       loaded run.
+     - serious
+     - The loop bench's two runs (settling run with a fitted behavioural vco and
+       divider, then transistor cycles), and a divider bench cut to about 10 CPU
+       minutes a corner.
+     - The CI wall time and the CPU time summed over every bench, corner and fault,
+       recorded in the README.
+   * - F5
+     - The extracted ring may not reach 800 MHz at the slow corners.
+     - moderate
+     - Band 7 at vcal_hi must reach 1053 MHz on the schematic at ss_hot until the
+       extracted ratio is measured.
+     - Row ``band_top_cal`` (ring bench) at every corner. The extracted ring and
+       ``fmax_drawn`` are not built yet.
+   * - F6
+     - The ring and divider benches biased the vco from an ideal 10 uA source, not the
+       loop's bias block.
+     - serious
+     - Both benches take ibias_vco from the bias block.
+     - Ring rows, ``band_span_cal``, ``divider_count`` and ``model_agreement`` on the
+       loop's own bias.
+   * - G1
+     - A search that ends on band 0 never counted band 0 at vcal_mid, and one that ends
+       on band 7 counted a band 8 that wraps to 0.
+     - serious
+     - Step 4 counts whichever of b and b + 1 the search did not count.
+     - Logic-bench cases ``search_band0`` and ``search_band7``, and row
+       ``model_assertions`` (codes and bands in range).
+   * - G2
+     - A half window at N = 8 holds 13 to 19 counts, and a doubled 64-cycle centre
+       count put the bandwidth at 3.1 to 3.25 MHz.
+     - serious
+     - 128-cycle centre counts, slope within 1.25:1 across each half window, and the
+       bias wait cut to 96 cycles.
+     - Model rows ``bandwidth_high`` and ``phase_margin`` at N = 8, and ``lock_time``
+       with a forced retry.
+   * - G3
+     - The calibration window scaled with Ibias Rk and grew by 1.75 from ff_cold to
+       ss_hot.
+     - serious
+     - vcal taps of one res_high_po divider across vdd, and the pump unit current
+       from the tap voltage across a res_high_po as wide as R1.
+     - The bias bench's three voltages and ``pump_unit_ua`` at every corner, and the
+       model rows at N = 8 and 16. The crossings outside CI are recorded in
+       ``doc/notes/vco-calibration-window.md`` and listed where missed.
+   * - G4
+     - With band spans of 1.28 the accepted ranges of adjacent bands do not meet.
+     - serious
+     - Every band spans at least 1.31, band 0 at vcal_lo at most 380 MHz, band 7 at
+       vcal_hi at least 1053 MHz on the schematic.
+     - Rows ``band_span_cal``, ``band_bottom_cal`` and ``band_top_cal`` (ring bench),
+       and the logic-bench case ``between_bands``.
+   * - G5
+     - The sign check of the transistor cycles would fail a working loop, whose own
+       overshoot reverses the error within ten cycles.
+     - serious
+     - Each cycle's net pump charge is judged against that cycle's own error where it
+       exceeds 50 ps, in a run separate from the cycles that give the spur.
+     - Row ``transistor_cycles`` and its tests in ``tests/test_pll.py`` (a known trace
+       with an overshoot reads 0).
 
-1.2 Band span between the calibration voltages
-----------------------------------------------
+1.2 Calibration window of the ring
+----------------------------------
 
-Case S1 was checked on the schematic. The vco tunes more steeply than the plan's first
-cut (about 590 MHz/V at 800 MHz at tt), and vcal_lo and vcal_hi lie about 0.25 V either
-side of vcal_mid at tt. The ring bench runs the bias at the corner, reads vcal_lo and
-vcal_hi, and prints ``cal_span_min``, the least ratio over the eight bands of the
-frequency at vcal_hi to that at vcal_lo. The project's row ``band_span_cal`` holds it at
-1.28 or more at every corner.
+Cases S1, F2 and G4 are checked on the schematic by the ring bench, which runs the bias
+block at the corner, reads vcal_lo, vcal_mid and vcal_hi (3/8, 4/8 and 5/8 of vdd), sweeps
+every band at five points in each half window, and prints the least band span
+(``cal_span_min``), the worst ratio of largest to smallest local slope inside either half
+window (``slope_ratio_max``), band 7 at vcal_hi (``cal_top_mhz``) and band 0 at vcal_lo
+(``cal_bottom_mhz``).
 
-The table below gives the figure of each corner from single ring bench runs
-(``signoff sim`` of the ring bench, schematic).
+The table below gives the figures of the sign-off run of CI recorded in the README.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - cal_span_min
+     - cal_span_min (at least 1.31)
+     - slope_ratio_max (at most 1.25)
+     - cal_top_mhz (at least 1053)
+     - cal_bottom_mhz (at most 380)
    * - tt
-     - 1.339
+     - 1.657
+     - 1.159
+     - 1295.0
+     - 251.2
    * - ss_hot
-     - 1.259
+     - 1.385
+     - 1.183
+     - 1130.5
+     - 236.4
    * - ff_cold
-     - 1.430
+     - 1.954
+     - 1.175
+     - 1576.2
+     - 295.5
 
-The row is missed at ss_hot. There the floor current of band 7 flattens its tuning curve
-near vcal_lo (0.49 V), so the case is fixed at tt and ff_cold only, and the row stays in
-``signoff/pending`` until the vco's floor current and band plan are changed.
+At the crossings, run outside CI on bands 0 and 7, the window is missed at ss, -40 C,
+1.71 V with high R and C (slope ratio 1.50, band 7 at vcal_hi 865 MHz) and at ff, 125 C,
+1.71 V with low R and C (band 0 at vcal_lo 445 MHz). These are listed in
+``signoff/pending`` (doc/notes/vco-calibration-window.md).
