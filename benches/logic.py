@@ -191,7 +191,8 @@ def build(folder, model_dir):
         if not pathlib.Path(source).is_file():
             raise LogicError(f"{source} is missing")
     command = (["verilator", *VERILATOR_FLAGS, "--top-module", "logic_bench",
-                "-Mdir", "obj", "-o", "logic_bench", "-j", str(BUILD_JOBS)] + sources)
+                f"-I{ROOT / 'model'}", "-Mdir", "obj", "-o", "logic_bench", "-j", str(BUILD_JOBS)]
+               + sources)
     code, _ = run(command, folder, "build.log")
     binary = folder / "obj" / "logic_bench"
     if code != 0 or not binary.is_file():

@@ -428,7 +428,7 @@ def build(folder):
     sources = [str(MODEL / "loop_math.sv")] + logic \
         + [str(MODEL / "pll_model.sv"), str(MODEL / "model_bench.sv")]
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "--top-module", "model_bench", "-Mdir", str(folder / "model_build"),
+               "--top-module", "model_bench", "-Mdir", str(folder / "model_build"), f"-I{MODEL}",
                "-o", "model_bench", "-j", "1"] + sources
     result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)

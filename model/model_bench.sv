@@ -28,8 +28,6 @@ module model_bench;
   real  drift = 0.0;
   real  tune_scale = 1.0;
   logic divclk_stop = 1'b0;
-  logic acked;
-  real  byte_end = 0.0;
 
   pll_model dut (
       .rstn         (rstn),
@@ -42,97 +40,11 @@ module model_bench;
       .divclk_stop  (divclk_stop)
   );
 
-  task automatic quarter();
-    #(QUARTER / UNIT);
-  endtask
+  // ---------------------------------------------------------------------------
+  // Two-wire controller
+  // ---------------------------------------------------------------------------
 
-  task automatic bus_start();
-    sda_drive_low = 1'b0;
-    scl = 1'b1;
-    quarter();
-    sda_drive_low = 1'b1;
-    quarter();
-    scl = 1'b0;
-    quarter();
-  endtask
-
-  task automatic bus_stop();
-    sda_drive_low = 1'b1;
-    quarter();
-    scl = 1'b1;
-    quarter();
-    sda_drive_low = 1'b0;
-    quarter();
-  endtask
-
-  task automatic send_byte(input logic [7:0] value);
-    for (int bit_index = 7; bit_index >= 0; bit_index--) begin
-      sda_drive_low = !value[bit_index];
-      quarter();
-      scl = 1'b1;
-      quarter();
-      quarter();
-      scl = 1'b0;
-      byte_end = $realtime;
-      quarter();
-    end
-    sda_drive_low = 1'b0;
-    quarter();
-    scl = 1'b1;
-    quarter();
-    acked = !sda;
-    quarter();
-    scl = 1'b0;
-    quarter();
-  endtask
-
-  task automatic receive_byte(output logic [7:0] value);
-    sda_drive_low = 1'b0;
-    for (int bit_index = 7; bit_index >= 0; bit_index--) begin
-      quarter();
-      scl = 1'b1;
-      quarter();
-      value[bit_index] = sda;
-      quarter();
-      scl = 1'b0;
-      quarter();
-    end
-    sda_drive_low = 1'b0;      // no acknowledge, last byte
-    quarter();
-    scl = 1'b1;
-    quarter();
-    quarter();
-    scl = 1'b0;
-    quarter();
-  endtask
-
-  int bus_errors = 0;
-
-  task automatic write_register(input logic [7:0] address, input logic [7:0] value);
-    bus_start();
-    send_byte({ADDRESS, 1'b0});
-    if (!acked) bus_errors++;
-    send_byte(address);
-    if (!acked) bus_errors++;
-    send_byte(value);
-    if (!acked) bus_errors++;
-    bus_stop();
-  endtask
-
-  task automatic read_register(input logic [7:0] address, output logic [7:0] value);
-    bus_start();
-    send_byte({ADDRESS, 1'b0});
-    if (!acked) bus_errors++;
-    send_byte(address);
-    if (!acked) bus_errors++;
-    scl = 1'b1;
-    quarter();
-    bus_start();
-    send_byte({ADDRESS, 1'b1});
-    if (!acked) bus_errors++;
-    receive_byte(value);
-    bus_stop();
-  endtask
+  `include "twowire_host.svh"
 
   // ---------------------------------------------------------------------------
   // Forced neighbour retry
@@ -245,7 +157,7 @@ module model_bench;
     $display("lock_falls = %0d", lock_falls);
     $display("retry_applied = %0d", retry_applied);
     $display("end_counts = %0d", end_counts);
-    $display("bus_errors = %0d", bus_errors);
+    $display("bus_errors = %0d", bus_nacks);
     $display("assert_failures = %0d", dut.assert_failures);
     $finish;
   endtask
