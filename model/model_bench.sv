@@ -20,6 +20,7 @@ module model_bench;
   localparam int         STATUS_ERROR = 2;
   localparam real        UNIT        = 1e-15;        // time unit, s
   localparam real        QUARTER     = 625e-9;       // 400 kHz
+  localparam real        REFERENCE_HZ = 50e6;
 
   logic rstn = 1'b0;
   logic scl = 1'b1;
@@ -50,10 +51,13 @@ module model_bench;
   // Forced neighbour retry
   // ---------------------------------------------------------------------------
 
-  // On the first end count the vco is made 15% slower when the count is taken
-  // at vcal_hi, or 15% faster at vcal_lo, so the kept band fails its margin
-  // and the search must move to the neighbour.
+  // On the first end count the vco is scaled so that the kept band's end of the
+  // window lies 10% short of the target, whatever the band's span at the corner,
+  // so the band fails its margin and the search must move to the neighbour.
+  localparam real RETRY_SHORT = 0.10;
+
   int   retry = 0;
+  int   divide = 0;
   int   retry_applied = 0;
   logic armed = 1'b0;
   int   end_counts = 0;
@@ -79,7 +83,11 @@ module model_bench;
 
   always @(posedge dut.refclk)
     if (armed && retry != 0 && retry_applied == 0 && dut.preset && dut.sel != 2'b01) begin
-      tune_scale = dut.sel == 2'b10 ? tune_scale * 0.85 : tune_scale * 1.15;
+      real target_hz, end_hz;
+      target_hz = divide * REFERENCE_HZ;
+      end_hz = dut.vco_frequency(dut.band, dut.sel == 2'b10 ? dut.vcal_hi : dut.vcal_lo);
+      if (dut.sel == 2'b10) tune_scale = tune_scale * (1.0 - RETRY_SHORT) * target_hz / end_hz;
+      else                  tune_scale = tune_scale * (1.0 + RETRY_SHORT) * target_hz / end_hz;
       retry_applied = dut.sel == 2'b10 ? 1 : -1;
     end
 
@@ -115,7 +123,7 @@ module model_bench;
   end
 
   task automatic run_calibration();
-    int         divide, no_write;
+    int         no_write;
     real        run_us, hold_us, start_time, scale;
     logic [7:0] status;
 

@@ -19,3 +19,9 @@ The retry is armed only after the start write. The bench counts end counts (a pr
 to either end, or from one end to the other) and the model bench fails unless the retry
 case shows two of them and locks without an error. At tt the retry at N = 12 locked in
 20.9 us against 16.2 us for the plain channel.
+
+A fixed 15% did not make the kept band fail at ff_cold once every band spanned up to 1.95
+between vcal_lo and vcal_hi: the retry case at N = 12 locked on its first band with one end
+count. The bench now scales the vco at the first end count so that the kept band's end of
+the window, read from the model's own tuning table, lies 10% short of the target at every
+corner.
