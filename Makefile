@@ -7,7 +7,7 @@ CONFIG  := signoff/ludlaneclock.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/ludlaneclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all deps build test loop ring divider bias pfd pump plots signoff clean
+.PHONY: all deps build test loop loop-full ring divider bias pfd pump plots signoff clean
 
 all: build
 
@@ -39,7 +39,14 @@ ring divider bias pfd pump: deps
 
 loop: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) doc/plots/lock.py $(call SIMDIR,loop)/lock.csv doc/plots/lock.png $(CORNER)
+	$(PYTHON) doc/plots/lock.py $(call SIMDIR,loop)/lock.csv doc/plots/lock.png $(CORNER) settling
+
+# whole transistor loop, 30 to 41 CPU minutes a corner, kept out of CI
+FULLDIR = build/signoff/full.sim.loop/spec/loop/$(CORNER)
+
+loop-full: deps
+	signoff sim benches/full.toml loop --corner $(CORNER)
+	$(PYTHON) doc/plots/lock.py $(FULLDIR)/lock.csv $(FULLDIR)/lock.png $(CORNER) full
 
 plots: deps
 	$(PYTHON) doc/plots/tuning.py $(call SIMDIR,ring)/tuning.csv --output doc/plots/tuning.png

@@ -1,13 +1,12 @@
 # ==============================================================================
-# pll.py                      Transistor loop bench and its measurements
+# pll.py                      Loop bench: settling run and transistor cycles
 # ==============================================================================
 
 import argparse
 import math
-import os
 import pathlib
-import sys
 import resource
+import sys
 
 import numpy as np
 
@@ -21,27 +20,51 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # Loop constants
 # ------------------------------------------------------------------------------
 
-F_REF        = 50e6
-T_REF        = 1 / F_REF
-N_LOOP       = 16
-P_LOOP       = 8
-S_LOOP       = 0
-F_TARGET     = N_LOOP * F_REF
-PUMP_UNIT    = 1.5e-6
-CODE_MAX     = 63
-BANDWIDTH    = 2.1e6
-WINDOW       = (0.40, 1.30)
-START_ERROR  = 2e-9
-RUN_TIME     = 2.2e-6
-MAX_STEP     = 25e-12
-LOCK_CYCLES  = 10
-SPUR_CYCLES  = 20
-REFBUF_DELAY = 0.3e-9
+F_REF          = 50e6
+T_REF          = 1 / F_REF
+N_LOOP         = 16
+P_LOOP         = 8
+S_LOOP         = 0
+F_TARGET       = N_LOOP * F_REF
+PUMP_UNIT      = 1.5e-6
+CODE_MAX       = 63
+BANDWIDTH      = 2.1e6
+WINDOW         = (0.40, 1.30)
+START_ERROR    = 2e-9
+LOCK_CYCLES    = 10
+REFBUF_DELAY   = 0.3e-9
+ENABLE_LEAD    = 5e-9
 
 FILTER = {"c1": 28e-12, "r1": 22e3, "c2": 0.5e-12, "r3": 8e3, "c3": 0.25e-12}
 FILTER_C1_NODE = "zero"
-LOOP_VECTORS = ["v(refclk)", "v(divclk)", "v(lockwin)", "v(ph0)", "v(vctrl)", "i(vsupply)"]
-PLL_VECTORS  = ["v(refclk)", "v(divclk)", "v(lockwin)", "v(ph0)", "v(xpll.vctrl)", "i(vsupply)"]
+
+# lean fit of the chosen band, vco started by a kick
+FIT_STOP       = 14e-9
+FIT_FROM       = 5e-9
+FIT_STEP       = 20e-12
+TABLE_SPREAD   = (-0.10, 0.10)
+CAP_STEP       = 0.10
+CAP_HOLD       = 4e-9
+CAP_RAMP       = 8e-9
+
+# settling run, behavioural oscillator and divider
+SETTLE_CYCLES  = 300
+SETTLE_FIRST   = 20e-9
+SETTLE_STEP    = 0.2e-9
+DIVIDER_SHARPNESS = 70
+
+# transistor cycles
+CYCLE_STEP     = 25e-12
+FREE_RUN       = 90e-9
+FREE_FROM      = 15e-9
+LEAD_IN        = 25e-9
+OFFSET_ERROR   = 0.5e-9
+SIGN_THRESHOLD = 50e-12
+
+# whole transistor run, make target only
+RUN_TIME       = 2.2e-6
+MAX_STEP       = 25e-12
+SPUR_CYCLES    = 20
 
 STANDIN_FILE    = ROOT / "benches" / "standin.sp"
 STANDIN_BLOCKS  = ("bias", "refbuf", "pfd", "chargepump", "loopfilter", "vco", "divider")
@@ -232,6 +255,168 @@ def supply_power(time, current, vdd, start, stop):
     return -vdd * charge / (stop - start)
 
 
+def drift(errors, cycles=LOCK_CYCLES):
+    """Change of the mean phase error between the last two windows of cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 * cycles:
+        raise MeasureError(f"{errors.size} reference edges, {2 * cycles} needed")
+    last, before = errors[-cycles:], errors[-2 * cycles:-cycles]
+    if not (np.all(np.isfinite(last)) and np.all(np.isfinite(before))):
+        raise MeasureError("a reference edge of the last windows has no divider edge")
+    return float(abs(last.mean() - before.mean()))
+
+
+def model_error_pct(model, run, start_error):
+    """Largest difference of the model's and the run's phase error, share of the step.
+
+    Both traces hold one error per reference edge from the first edge on; the
+    shorter trace sets the number of cycles compared.
+    """
+    model = np.asarray(model, dtype=float)
+    run = np.asarray(run, dtype=float)
+    if model.ndim != 1 or run.ndim != 1:
+        raise MeasureError("phase errors must be 1-D")
+    cycles = min(model.size, run.size)
+    if cycles < 2 * LOCK_CYCLES:
+        raise MeasureError(f"{cycles} cycles to compare, {2 * LOCK_CYCLES} needed")
+    if not (np.all(np.isfinite(model[:cycles])) and np.all(np.isfinite(run[:cycles]))):
+        raise MeasureError("a phase error is not finite")
+    if not math.isfinite(start_error) or start_error == 0:
+        raise MeasureError("the starting error must be finite and not zero")
+    return float(100 * np.max(np.abs(model[:cycles] - run[:cycles])) / abs(start_error))
+
+
+# ------------------------------------------------------------------------------
+# Transistor cycles
+# ------------------------------------------------------------------------------
+
+def divider_count_errors(vco_edges, div_edges, periods, modulus=N_LOOP):
+    """Divider periods that do not hold exactly modulus vco cycles.
+
+    The first periods + 1 divider edges are used; a period missing from the
+    run counts as an error, so a dead divider reads periods.
+    """
+    vco_edges = np.asarray(vco_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if not (np.all(np.isfinite(vco_edges)) and np.all(np.isfinite(div_edges))):
+        raise MeasureError("edge times are not finite")
+    if periods < 1:
+        raise MeasureError("at least one divider period must be judged")
+    div_edges = div_edges[:periods + 1]
+    counts = [np.count_nonzero((vco_edges >= start) & (vco_edges < stop))
+              for start, stop in zip(div_edges[:-1], div_edges[1:])]
+    missing = periods - len(counts)
+    return int(sum(count != modulus for count in counts)) + missing
+
+
+def filter_charges(time, zero, node_in, vctrl, ref_edges, values=FILTER, period=T_REF):
+    """Net charge into the filter's capacitors over each reference cycle.
+
+    The cycle of a reference edge runs from half a period before it to half a
+    period after, so that an early divider's dn pulse, which starts before the
+    reference edge, falls in the same cycle as its error. Every pump charge
+    stays on C1, C2 and C3, so their summed change is the pump output current
+    integrated over the cycle.
+    """
+    time = np.asarray(time, dtype=float)
+    nodes = [np.asarray(wave, dtype=float) for wave in (zero, node_in, vctrl)]
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if time.ndim != 1 or time.size < 2 or any(wave.shape != time.shape for wave in nodes):
+        raise MeasureError("time and node voltages must be equal arrays")
+    if not all(np.all(np.isfinite(wave)) for wave in nodes + [time, ref_edges]):
+        raise MeasureError("a node voltage or edge time is not finite")
+    if ref_edges.size == 0:
+        raise MeasureError("no reference edge")
+    stored = values["c1"] * nodes[0] + values["c2"] * nodes[1] + values["c3"] * nodes[2]
+    before = sample(time, stored, ref_edges - period / 2)
+    after = sample(time, stored, ref_edges + period / 2)
+    return after - before
+
+
+def sign_errors(errors, charges, threshold=SIGN_THRESHOLD):
+    """Cycles whose net pump charge opposes that cycle's own phase error.
+
+    A late divider (positive error) needs charge into the filter to speed the
+    vco up. Cycles whose error is within the threshold are not judged.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.ndim != 1 or errors.size == 0:
+        raise MeasureError("one charge is needed for every phase error")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a phase error or charge is not finite")
+    judged = np.abs(errors) > threshold
+    return int(np.count_nonzero(judged & (np.sign(charges) != np.sign(errors))))
+
+
+def divider_frequency(div_edges, start, modulus=N_LOOP, least_periods=1):
+    """vco frequency from the mean divider period after start."""
+    div_edges = np.asarray(div_edges, dtype=float)
+    div_edges = div_edges[div_edges >= start]
+    if div_edges.size < least_periods + 1:
+        raise MeasureError(f"{max(div_edges.size - 1, 0)} divider periods after "
+                           f"{start:g} s, {least_periods} needed")
+    return modulus * (div_edges.size - 1) / (div_edges[-1] - div_edges[0])
+
+
+def retimed_edges(edges, measured_hz, target_hz=F_TARGET):
+    """Edge times of a vco that starts the same way but runs at target_hz."""
+    if measured_hz <= 0 or target_hz <= 0:
+        raise MeasureError("frequencies must be positive")
+    return np.asarray(edges, dtype=float) * measured_hz / target_hz
+
+
+# ------------------------------------------------------------------------------
+# Tuning table
+# ------------------------------------------------------------------------------
+
+def lock_from_table(points, target=F_TARGET):
+    """Lock voltage and local slope from measured (vctrl, Hz) points of one band.
+
+    The voltage is interpolated between the two points that bracket the target,
+    and the slope is that of the same pair.
+    """
+    table = sorted(points)
+    if len(table) < 2:
+        raise MeasureError("the tuning table needs two points or more")
+    voltage = np.array([row[0] for row in table], dtype=float)
+    hertz = np.array([row[1] for row in table], dtype=float)
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(hertz))):
+        raise MeasureError("the tuning table holds a value that is not finite")
+    if np.any(np.diff(voltage) <= 0) or np.any(np.diff(hertz) <= 0):
+        raise MeasureError("the band does not tune upward over the table")
+    if not hertz[0] <= target <= hertz[-1]:
+        raise MeasureError(f"the table spans {hertz[0] / 1e6:.1f} to {hertz[-1] / 1e6:.1f} MHz, "
+                           f"not {target / 1e6:.1f} MHz")
+    upper = int(np.searchsorted(hertz, target))
+    upper = min(max(upper, 1), voltage.size - 1)
+    slope = (hertz[upper] - hertz[upper - 1]) / (voltage[upper] - voltage[upper - 1])
+    return float(voltage[upper - 1] + (target - hertz[upper - 1]) / slope), float(slope)
+
+
+def ramp_capacitance(time, charge, edges, ramp_start, ramp_stop, step):
+    """Capacitance from the charge moved by a vctrl ramp of the given step.
+
+    The charge is averaged over one vco period before the ramp and one after,
+    which cancels the ring's own kick-back.
+    """
+    time = np.asarray(time, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.shape != charge.shape or time.size < 2 or step == 0:
+        raise MeasureError("time and charge must be equal arrays, and the step not zero")
+    before = edges[edges < ramp_start]
+    after = edges[edges > ramp_stop]
+    if before.size < 2 or after.size < 2:
+        raise MeasureError("too few vco cycles around the ramp")
+
+    def mean_over(start, stop):
+        grid = np.linspace(start, stop, 201)
+        return float(np.mean(np.interp(grid, time, charge)))
+
+    return (mean_over(after[0], after[1]) - mean_over(before[-2], before[-1])) / step
+
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
@@ -267,6 +452,15 @@ def supplies(vdd, standins=()):
         f"vlane vlane 0 {vdd}\n")
 
 
+def reference(vdd, ref_delay, enable_time):
+    """50 MHz through 50 ohm with 1 ns edges, and the PFD enable step."""
+    return (
+        f"vref refsrc 0 pulse(0 {vdd} {ref_delay:.5e} 1n 1n 9n 20n)\n"
+        "rref refsrc refin 50\n"
+        f"venable en 0 pulse(0 {vdd} {enable_time:.5e} 100p 100p 1 2)\n"
+        "clogicclk refclk 0 20f\n")
+
+
 def ring_deck(vdd, band, vctrl):
     """Oscillator at one band, its filter's input held at vctrl, the pump idle.
 
@@ -280,16 +474,72 @@ def ring_deck(vdd, band, vctrl):
         + f"xpump vdd 0 0 vdd 0 vdd ibias_cp {' '.join(bits(0, 6))} pumpout chargepump\n"
         + "xfilter vdd 0 pumpout vctrl vcal_lo vcal_mid vcal_hi 0 0 vdd loopfilter\n"
         + "cdivload divclk 0 5f\n"
-        + oscillator_lines(band))
+        + oscillator_lines(band)
+        + f".ic v(xvco.n0)=0 v(xvco.n4)={vdd}\n")
+
+
+def capacitance_deck(vdd, band, vctrl):
+    """Oscillator with vctrl ramped by CAP_STEP around vctrl from a bench source."""
+    low, high = vctrl - CAP_STEP / 2, vctrl + CAP_STEP / 2
+    return (
+        supplies(vdd)
+        + f"vtune vctrl 0 pwl(0 {low:.4f} {CAP_HOLD:.4e} {low:.4f} "
+          f"{CAP_HOLD + CAP_RAMP:.4e} {high:.4f})\n"
+        + "xbias vdd 0 ibias_cp ibias_vco vcal_lo vcal_mid vcal_hi bias\n"
+        + "cdivload divclk 0 5f\n"
+        + oscillator_lines(band)
+        + f".ic v(xvco.n0)=0 v(xvco.n4)={vdd}\n")
+
+
+def settling_deck(vdd, code, table, vctrl_cap, state, start_phase, ref_delay, enable_time):
+    """Transistor bias, receiver, PFD, pump and filter around a behavioural vco.
+
+    The node phase holds the vco phase, in cycles, less that of a steady
+    800 MHz, so that it stays near zero and keeps its absolute tolerance.
+    divclk rises where the whole vco phase passes a multiple of N.
+    """
+    tuning = ", ".join(f"{voltage:.5f}, {hertz - F_TARGET:.6e}" for voltage, hertz in table)
+    code_pins = " ".join(bits(code, 6))
+    return (
+        supplies(vdd)
+        + reference(vdd, ref_delay, enable_time)
+        + "xbias vdd 0 ibias_cp ibias_vco vcal_lo vcal_mid vcal_hi bias\n"
+        + "xrefbuf vdd 0 refin refclk refbuf\n"
+        + "xpfd vdd 0 refclk divclk en up upb dn dnb lockwin pfd\n"
+        + f"xpump vdd 0 up upb dn dnb ibias_cp {code_pins} pumpout chargepump\n"
+        + "xfilter vdd 0 pumpout vctrl vcal_lo vcal_mid vcal_hi 0 0 vdd loopfilter\n"
+        + "\n* behavioural vco and divider, fitted at the corner\n"
+        + f"bvco 0 phase i='1e-9*pwl(v(vctrl), {tuning})'\n"
+        + "cphase phase 0 1n\n"
+        + f"bdivider divclk 0 v='{vdd / 2}*(1 + tanh({DIVIDER_SHARPNESS}"
+          f"*sin(2*pi*({F_TARGET / N_LOOP:.6e}*time + v(phase)/{N_LOOP}))))'\n"
+        + f"cvco vctrl 0 {vctrl_cap:.4e}\n"
+        + "xvcobias ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 "
+          "ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+        + f".ic v(vctrl)={state['vctrl']:.5f} v(pumpout)={state['pumpout']:.5f} "
+          f"v(xfilter.{FILTER_C1_NODE})={state['zero']:.5f} v(phase)={start_phase:.6f}\n")
+
+
+def cycles_deck(vdd, band, code, state, ref_delay, enable_time):
+    """Every block on transistors, the filter at state and the ring kicked."""
+    controls = " ".join(["0", "0", "vdd"] + bits(code, 6) + bits(band, 3)
+                        + bits(P_LOOP, 4) + bits(S_LOOP, 3))
+    loads = "".join(f"xload{k} ph{k} vlane 0 sampler_load\n" for k in range(8))
+    return (
+        supplies(vdd)
+        + f".include {ROOT / 'analog' / 'pll.sp'}\n"
+        + reference(vdd, ref_delay, enable_time)
+        + f"xpll vdd 0 refin refclk divclk lockwin en {controls} "
+          "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pll\n"
+        + loads
+        + f".ic v(xpll.vctrl)={state['vctrl']:.5f} v(xpll.pumpout)={state['pumpout']:.5f} "
+          f"v(xpll.xfilter.{FILTER_C1_NODE})={state['zero']:.5f} "
+          f"v(xpll.xvco.n0)=0 v(xpll.xvco.n4)={vdd}\n")
 
 
 def loop_deck(vdd, band, code, vlock, ref_delay, enable_time, standins=()):
     """The whole loop, started at vlock with the PFD released at enable_time."""
-    source = (
-        f"vref refsrc 0 pulse(0 {vdd} {ref_delay:.4e} 1n 1n 9n 20n)\n"
-        "rref refsrc refin 50\n"
-        f"venable en 0 pulse(0 {vdd} {enable_time:.4e} 100p 100p 1 2)\n"
-        "clogicclk refclk 0 20f\n")
+    source = reference(vdd, ref_delay, enable_time)
     loads = "".join(f"xload{k} ph{k} vlane 0 sampler_load\n" for k in range(8))
     if not standins:
         controls = " ".join(["0", "0", "vdd"] + bits(code, 6) + bits(band, 3)
@@ -321,14 +571,15 @@ def loop_deck(vdd, band, code, vlock, ref_delay, enable_time, standins=()):
 
 
 # ------------------------------------------------------------------------------
-# Lean fit: band, lock voltage, Kvco and pump code at the corner
+# Lean fit: band, tuning table, Kvco, vctrl load and pump code at the corner
 # ------------------------------------------------------------------------------
 
 def ring_frequency(corner, band, vctrl, folder):
-    values = sim.run(f"fit_b{band}_{vctrl:.3f}".replace(".", "p"),
+    values = sim.run(f"fit_b{band}_{vctrl:.4f}".replace(".", "p"),
                      ring_deck(corner["vdd"], band, vctrl),
-                     "tran 10p 40n 0 10p", ["v(ph0)"], folder=folder)
-    return waves.frequency(values["scale"], values["v(ph0)"], corner["vdd"] / 2, start=15e-9)
+                     f"tran {FIT_STEP:.3g} {FIT_STOP:.3g} 0 {FIT_STEP:.3g}", ["v(ph0)"],
+                     folder=folder)
+    return waves.frequency(values["scale"], values["v(ph0)"], corner["vdd"] / 2, start=FIT_FROM)
 
 
 def choose_band(measure, target=F_TARGET, middle=0.85):
@@ -362,22 +613,190 @@ def lock_voltage(measure, band, target=F_TARGET, points=(0.70, 1.00), steps=3):
     return v1 + (target - f1) / slope, slope
 
 
+def vctrl_capacitance(corner, band, vctrl, folder):
+    values = sim.run("fit_vctrl_load", capacitance_deck(corner["vdd"], band, vctrl),
+                     f"tran {FIT_STEP:.3g} {2 * CAP_HOLD + CAP_RAMP:.3g} 0 {FIT_STEP:.3g}",
+                     ["v(ph0)", "i(vtune)"], folder=folder)
+    time = values["scale"]
+    into = -values["i(vtune)"]
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (into[1:] + into[:-1]) * np.diff(time))))
+    edges = waves.crossings(time, values["v(ph0)"], corner["vdd"] / 2)
+    edges = edges[edges > 1e-9]
+    return ramp_capacitance(time, charge, edges, CAP_HOLD, CAP_HOLD + CAP_RAMP, CAP_STEP)
+
+
+def band_table(measure, band, centre):
+    """Measured points of the band around centre, with those the search took."""
+    for offset in TABLE_SPREAD:
+        measure(band, min(max(centre + offset, WINDOW[0]), WINDOW[1]))
+    return sorted((vctrl, hertz) for (which, vctrl), hertz in measure.cache.items()
+                  if which == band)
+
+
 # ------------------------------------------------------------------------------
-# Loop run
+# Settling run
 # ------------------------------------------------------------------------------
 
-def loop_figures(values, vdd, folder):
+def divider_start_phase(first_edge, error=START_ERROR):
+    """Starting vco phase offset, in cycles, that puts a divider edge error after first_edge."""
+    cycles = (F_TARGET * (first_edge + error)) % N_LOOP
+    return -cycles if cycles <= N_LOOP / 2 else N_LOOP - cycles
+
+
+def settling_run(vdd, fit, folder):
+    first = SETTLE_FIRST
+    ref_delay = first - REFBUF_DELAY - 0.5e-9
+    stop = first + (SETTLE_CYCLES + 0.5) * T_REF
+    state = {"vctrl": fit["vlock"], "pumpout": fit["vlock"], "zero": fit["vlock"]}
+    deck = settling_deck(vdd, fit["code"], fit["table"], fit["vctrl_cap"], state,
+                         divider_start_phase(first), ref_delay, first - ENABLE_LEAD)
+    values = sim.run("settling", deck, f"tran {SETTLE_STEP:.3g} {stop:.4e} 0 {SETTLE_STEP:.3g}",
+                     ["v(refclk)", "v(divclk)", "v(lockwin)", "v(vctrl)", "v(pumpout)",
+                      f"v(xfilter.{FILTER_C1_NODE})"], folder=folder)
+    time = values["scale"]
+    ref_edges = waves.crossings(time, values["v(refclk)"], vdd / 2)
+    div_edges = waves.crossings(time, values["v(divclk)"], vdd / 2)
+    if ref_edges.size == 0:
+        raise MeasureError("the settling run has no reference edge")
+    ref_edges = ref_edges[ref_edges < time[-1] - T_REF / 2]
+    errors = phase_errors(ref_edges, div_edges)
+    write_lock_table(folder / "lock.csv", ref_edges, errors, sample(time, values["v(vctrl)"],
+                                                                    ref_edges))
+    final = {"vctrl": values["v(vctrl)"][-1], "pumpout": values["v(pumpout)"][-1],
+             "zero": values[f"v(xfilter.{FILTER_C1_NODE})"][-1]}
+    return {"time": time, "errors": errors, "ref_edges": ref_edges,
+            "lockwin": values["v(lockwin)"], "final": final,
+            "refbuf_delay": ref_edges[0] - (ref_delay + 0.5e-9)}
+
+
+def write_lock_table(path, ref_edges, errors, vctrl):
+    with open(path, "w") as table:
+        table.write("cycle,time_ns,phase_error_ps,vctrl_v\n")
+        for cycle, (edge, error, control) in enumerate(zip(ref_edges, errors, vctrl)):
+            table.write(f"{cycle},{edge * 1e9:.4f},{error * 1e12:.3f},{control:.5f}\n")
+
+
+# ------------------------------------------------------------------------------
+# Transistor cycles
+# ------------------------------------------------------------------------------
+
+CYCLE_VECTORS = ["v(refclk)", "v(divclk)", "v(ph0)", "v(xpll.vctrl)", "v(xpll.pumpout)",
+                 f"v(xpll.xfilter.{FILTER_C1_NODE})", "i(vsupply)"]
+
+
+def free_run(vdd, fit, state, folder):
+    """Divider edges and vco frequency with the PFD held off."""
+    values = sim.run("cycles_free", cycles_deck(vdd, fit["band"], fit["code"], state, 10e-9, 1.0),
+                     f"tran {CYCLE_STEP:.3g} {FREE_RUN:.3g} 0 {CYCLE_STEP:.3g}", ["v(divclk)"],
+                     folder=folder)
+    div_edges = waves.crossings(values["scale"], values["v(divclk)"], vdd / 2)
+    return div_edges, divider_frequency(div_edges, FREE_FROM)
+
+
+def locked_run(name, vdd, fit, state, first_ref, refbuf_delay, folder):
+    """Ten reference cycles on transistors from first_ref, PFD released just before."""
+    stop = first_ref + LOCK_CYCLES * T_REF + 1e-9
+    values = sim.run(name, cycles_deck(vdd, fit["band"], fit["code"], state,
+                                       first_ref - refbuf_delay - 0.5e-9,
+                                       first_ref - ENABLE_LEAD),
+                     f"tran {CYCLE_STEP:.3g} {stop:.4e} 0 {CYCLE_STEP:.3g}", CYCLE_VECTORS,
+                     folder=folder)
+    time = values["scale"]
+    ref_edges = waves.crossings(time, values["v(refclk)"], vdd / 2)
+    ref_edges = ref_edges[ref_edges > first_ref - T_REF / 2][:LOCK_CYCLES + 1]
+    if ref_edges.size < LOCK_CYCLES + 1:
+        raise MeasureError(f"{name}: {ref_edges.size} reference edges, {LOCK_CYCLES + 1} needed")
+    div_edges = waves.crossings(time, values["v(divclk)"], vdd / 2)
+    div_edges = div_edges[div_edges > ref_edges[0] - T_REF / 2]
+    values["ref_edges"] = ref_edges
+    values["div_edges"] = div_edges
+    values["vco_edges"] = waves.crossings(time, values["v(ph0)"], vdd / 2)
+    values["errors"] = phase_errors(ref_edges, div_edges)
+    return values
+
+
+def transistor_cycles(vdd, fit, settled, folder):
+    figures = {}
+    settled_error = float(np.mean(settled["errors"][-LOCK_CYCLES:]))
+    state = dict(settled["final"])
+
+    # frequency error of the settled state on transistors
+    div_edges, measured = free_run(vdd, fit, state, folder)
+    correction = (F_TARGET - measured) / fit["slope"]
+    figures["free_mhz"] = measured / 1e6
+    figures["start_correction_mv"] = correction * 1e3
+    state = {node: voltage + correction for node, voltage in state.items()}
+    retimed = retimed_edges(div_edges, measured)
+    anchors = retimed[retimed >= LEAD_IN]
+    if anchors.size == 0:
+        raise MeasureError("the divider gave no edge after the lead-in")
+    anchor = anchors[0]
+
+    # cycles started in lock
+    locked = locked_run("cycles_lock", vdd, fit, state, anchor - settled_error,
+                        settled["refbuf_delay"], folder)
+    ref_edges = locked["ref_edges"]
+    time = locked["scale"]
+    figures["cycles_start_ps"] = locked["errors"][0] * 1e12
+    count_errors = divider_count_errors(locked["vco_edges"], locked["div_edges"], LOCK_CYCLES)
+    figures["spur_dbc"] = spur_dbc(time, locked["v(ph0)"], ref_edges[-1], cycles=LOCK_CYCLES)
+    figures["power_mw"] = 1e3 * supply_power(time, locked["i(vsupply)"], vdd,
+                                             ref_edges[0], ref_edges[-1])
+    figures["output_mhz"] = carrier_hz(time, locked["v(ph0)"], ref_edges[-1],
+                                       cycles=LOCK_CYCLES) / 1e6
+
+    # cycles started off in phase, judged cycle by cycle
+    offset = locked_run("cycles_offset", vdd, fit, state,
+                        anchor - settled_error - OFFSET_ERROR, settled["refbuf_delay"], folder)
+    count_errors += divider_count_errors(offset["vco_edges"], offset["div_edges"],
+                                         LOCK_CYCLES - 1)
+    judged = offset["ref_edges"][:LOCK_CYCLES]
+    errors = offset["errors"][:LOCK_CYCLES]
+    charges = filter_charges(offset["scale"], offset[f"v(xpll.xfilter.{FILTER_C1_NODE})"],
+                             offset["v(xpll.pumpout)"], offset["v(xpll.vctrl)"], judged)
+    wrong_sign = sign_errors(errors, charges)
+    figures["offset_start_ps"] = errors[0] * 1e12
+    figures["count_errors"] = count_errors
+    figures["sign_errors"] = wrong_sign
+    figures["cycle_errors"] = count_errors + wrong_sign
+    with open(folder / "offset.csv", "w") as table:
+        table.write("cycle,phase_error_ps,charge_fc\n")
+        for cycle, (error, charge) in enumerate(zip(errors, charges)):
+            table.write(f"{cycle},{error * 1e12:.3f},{charge * 1e15:.3f}\n")
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Model comparison
+# ------------------------------------------------------------------------------
+
+def loop_model():
+    """The model helper when it is part of the tree, else None."""
+    if not (ROOT / "benches" / "model.py").exists():
+        return None
+    from benches import model
+    return model
+
+
+def model_figures(model, params, fit, settled, folder):
+    errors = settled["errors"]
+    trace = model.step_response(params, fit["band"], fit["code"], fit["vlock"], errors[0],
+                                errors.size, folder)
+    return {"model_error_pct": model_error_pct(trace, errors, errors[0])}
+
+
+# ------------------------------------------------------------------------------
+# Whole transistor run (make loop-full)
+# ------------------------------------------------------------------------------
+
+def full_figures(values, vdd, folder):
     time = values["scale"]
     ref_edges = waves.crossings(time, values["v(refclk)"], vdd / 2)
     div_edges = waves.crossings(time, values["v(divclk)"], vdd / 2)
     ref_edges = ref_edges[ref_edges < time[-1] - T_REF / 2]
     errors = phase_errors(ref_edges, div_edges)
-
-    vctrl = sample(time, values["v(vctrl)"], ref_edges)
-    with open(folder / "lock.csv", "w") as table:
-        table.write("cycle,time_ns,phase_error_ps,vctrl_v\n")
-        for cycle, (edge, error, control) in enumerate(zip(ref_edges, errors, vctrl)):
-            table.write(f"{cycle},{edge * 1e9:.4f},{error * 1e12:.3f},{control:.5f}\n")
+    write_lock_table(folder / "lock.csv", ref_edges, errors,
+                     sample(time, values["v(vctrl)"], ref_edges))
 
     stop = ref_edges[-1]
     start = stop - SPUR_CYCLES * T_REF
@@ -385,6 +804,7 @@ def loop_figures(values, vdd, folder):
     for name, measure in (
             ("start_error_ps", lambda: start_error(errors) * 1e12),
             ("lock_ps", lambda: lock_peak_to_peak(errors) * 1e12),
+            ("drift_ps", lambda: drift(errors) * 1e12),
             ("window_errors", lambda: window_errors(time, values["v(lockwin)"], ref_edges, vdd)),
             ("spur_dbc", lambda: spur_dbc(time, values["v(ph0)"], stop)),
             ("output_mhz", lambda: carrier_hz(time, values["v(ph0)"], stop) / 1e6),
@@ -396,76 +816,144 @@ def loop_figures(values, vdd, folder):
     return figures
 
 
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["loop"])
-    parser.add_argument("--standin", default="", help="blocks run as behavioural stand-ins, "
-                        "comma-separated, from: " + ", ".join(STANDIN_BLOCKS))
-    arguments = parser.parse_args()
-    standins = tuple(block for block in arguments.standin.split(",") if block)
-    unknown = set(standins) - set(STANDIN_BLOCKS)
-    if unknown:
-        parser.error("no stand-in for " + ", ".join(sorted(unknown)))
-
-    corner = sim.corner()
-    folder = corner["dir"]
-    vdd = corner["vdd"]
-    cache = {}
-
-    def measure(band, vctrl):
-        key = (band, round(vctrl, 4))
-        if key not in cache:
-            cache[key] = ring_frequency(corner, band, vctrl, folder)
-        return cache[key]
-
-    if "vco" in standins:
-        band, vlock, slope = 0, STANDIN_VCENTRE, STANDIN_KVCO
-    else:
-        band = choose_band(measure)
-        vlock, slope = lock_voltage(measure, band)
-    code = pump_code(slope, N_LOOP)
-    unity, margin = crossover(code * PUMP_UNIT, slope, N_LOOP)
-    print(f"lock_band = {band}")
-    print(f"lock_vctrl = {vlock:.4f}")
-    print(f"kvco_mhz_per_v = {slope / 1e6:.1f}")
-    print(f"pump_code = {code}")
-    print(f"design_bw_mhz = {unity / 1e6:.3f}")
-    print(f"design_pm_deg = {margin:.1f}")
-
-    # timed start: divider edges with the PFD held off
-    started = child_seconds()
+def full_run(vdd, fit, standins, folder):
+    """The single run: every block on transistors, 2.2 us from a 2 ns phase step."""
+    band, code, vlock = fit["band"], fit["code"], fit["vlock"]
     preview = sim.run("loop_start", loop_deck(vdd, band, code, vlock, 1.0, 1.0, standins),
                       f"tran {MAX_STEP:.3g} 70n 0 {MAX_STEP:.3g}", ["v(divclk)"], folder=folder)
-    preview_seconds = child_seconds() - started
     div_edges = waves.crossings(preview["scale"], preview["v(divclk)"], vdd / 2)
     div_edges = div_edges[div_edges > 30e-9]
     if div_edges.size == 0:
         raise MeasureError("the divider gave no edge in the timed start")
     first_ref = div_edges[0] - START_ERROR
-    print(f"projected_minutes = {preview_seconds * RUN_TIME / 70e-9 / 60:.1f}")
-
-    # closed loop
-    started = child_seconds()
+    vectors = ["v(refclk)", "v(divclk)", "v(lockwin)", "v(ph0)",
+               "v(vctrl)" if standins else "v(xpll.vctrl)", "i(vsupply)"]
     values = sim.run("loop", loop_deck(vdd, band, code, vlock, first_ref - REFBUF_DELAY - 0.5e-9,
-                                       first_ref - 5e-9, standins),
-                     f"tran {MAX_STEP:.3g} {RUN_TIME:.2e} 0 {MAX_STEP:.3g}",
-                     LOOP_VECTORS if standins else PLL_VECTORS, folder=folder)
+                                       first_ref - ENABLE_LEAD, standins),
+                     f"tran {MAX_STEP:.3g} {RUN_TIME:.2e} 0 {MAX_STEP:.3g}", vectors,
+                     folder=folder)
     if not standins:
         values["v(vctrl)"] = values.pop("v(xpll.vctrl)")
-    print(f"loop_cpu_minutes = {(child_seconds() - started) / 60:.1f}")
+    return full_figures(values, vdd, folder)
 
-    figures = loop_figures(values, vdd, folder)
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def lean_fit(corner, folder, model, standins=()):
+    def measure(band, vctrl):
+        key = (band, round(vctrl, 4))
+        if key not in measure.cache:
+            measure.cache[key] = ring_frequency(corner, band, vctrl, folder)
+        return measure.cache[key]
+    measure.cache = {}
+
+    if "vco" in standins:
+        code = pump_code(STANDIN_KVCO, N_LOOP)
+        return {"band": 0, "vlock": STANDIN_VCENTRE, "slope": STANDIN_KVCO, "code": code,
+                "params": None}
+
+    params = None
+    if model is not None:
+        params = model.fit(corner, folder / "model")
+        chosen = model.calibrate(params, N_LOOP, folder / "model")
+        band, code, centre = int(chosen["band"]), int(chosen["code"]), float(chosen["vlock"])
+    else:
+        band = choose_band(measure)
+        centre, _ = lock_voltage(measure, band)
+        code = None
+    table = band_table(measure, band, centre)
+    vlock, slope = lock_from_table(table)
+    if code is None:
+        code = pump_code(slope, N_LOOP)
+    return {"band": band, "vlock": vlock, "slope": slope, "code": code, "table": table,
+            "vctrl_cap": vctrl_capacitance(corner, band, vlock, folder), "params": params}
+
+
+def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    missing = {"start_error_ps", "lock_ps", "window_errors", "spur_dbc", "power_mw"} - set(figures)
-    if missing:
-        print("not measured: " + ", ".join(sorted(missing)), file=sys.stderr)
-        return 1
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("--full", action="store_true",
+                        help="the single whole-transistor run in place of the two runs")
+    parser.add_argument("--standin", default="", help="with --full, blocks run as behavioural "
+                        "stand-ins, comma-separated, from: " + ", ".join(STANDIN_BLOCKS))
+    arguments = parser.parse_args()
+    standins = tuple(block for block in arguments.standin.split(",") if block)
+    unknown = set(standins) - set(STANDIN_BLOCKS)
+    if unknown:
+        parser.error("no stand-in for " + ", ".join(sorted(unknown)))
+    if standins and not arguments.full:
+        parser.error("stand-ins serve the whole run only (--full)")
+
+    corner = sim.corner()
+    folder = corner["dir"]
+    vdd = corner["vdd"]
+    model = None if arguments.full else loop_model()
+
+    # lean fit
+    started = child_seconds()
+    fit = lean_fit(corner, folder, model, standins)
+    unity, margin = crossover(fit["code"] * PUMP_UNIT, fit["slope"], N_LOOP)
+    print(f"lock_band = {fit['band']}")
+    print(f"lock_vctrl = {fit['vlock']:.4f}")
+    print(f"kvco_mhz_per_v = {fit['slope'] / 1e6:.1f}")
+    print(f"pump_code = {fit['code']}")
+    print(f"design_bw_mhz = {unity / 1e6:.3f}")
+    print(f"design_pm_deg = {margin:.1f}")
+    if "vctrl_cap" in fit:
+        print(f"vctrl_cap_ff = {fit['vctrl_cap'] * 1e15:.1f}")
+    print(f"fit_cpu_minutes = {(child_seconds() - started) / 60:.2f}")
+
+    if arguments.full:
+        started = child_seconds()
+        figures = full_run(vdd, fit, standins, folder)
+        print_figures(figures)
+        print(f"full_cpu_minutes = {(child_seconds() - started) / 60:.1f}")
+        needed = {"start_error_ps", "lock_ps", "drift_ps", "window_errors", "spur_dbc",
+                  "power_mw"}
+        missing = needed - set(figures)
+        if missing:
+            print("not measured: " + ", ".join(sorted(missing)), file=sys.stderr)
+            return 1
+        return 0
+
+    # settling run
+    started = child_seconds()
+    settled = settling_run(vdd, fit, folder)
+    errors = settled["errors"]
+    print_figures({
+        "start_error_ps": start_error(errors) * 1e12,
+        "lock_ps": lock_peak_to_peak(errors) * 1e12,
+        "drift_ps": drift(errors) * 1e12,
+        "window_errors": window_errors(settled["time"], settled["lockwin"],
+                                       settled["ref_edges"], vdd),
+        "settled_error_ps": float(np.mean(errors[-LOCK_CYCLES:])) * 1e12,
+        "settled_vctrl": settled["final"]["vctrl"],
+        "refbuf_delay_ps": settled["refbuf_delay"] * 1e12})
+    print(f"settling_cpu_minutes = {(child_seconds() - started) / 60:.2f}")
+
+    # transistor cycles
+    started = child_seconds()
+    print_figures(transistor_cycles(vdd, fit, settled, folder))
+    print(f"cycles_cpu_minutes = {(child_seconds() - started) / 60:.2f}")
+
+    # model against the settling run
+    if model is not None:
+        try:
+            print_figures(model_figures(model, fit["params"], fit, settled, folder / "model"))
+        except Exception as problem:  # the row fails on the missing figure
+            print(f"model_error_pct: not measured ({problem})", file=sys.stderr)
     return 0
 
 

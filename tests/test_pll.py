@@ -201,3 +201,274 @@ def test_lock_voltage_of_a_linear_band():
 def test_falling_band_raises():
     with pytest.raises(pll.MeasureError):
         pll.lock_voltage(lambda band, vctrl: 1e9 - 1e8 * vctrl, 3)
+
+
+# ------------------------------------------------------------------------------
+# Drift of the settling run
+# ------------------------------------------------------------------------------
+
+def test_drift_of_a_known_shift():
+    errors = [2e-9] * 5 + [10e-12] * 10 + [4e-12] * 10
+    assert pll.drift(errors) == pytest.approx(6e-12)
+
+
+def test_drift_is_a_magnitude_either_way():
+    rising = [0.0] * 10 + [1e-12] * 10 + [7e-12] * 10
+    falling = [0.0] * 10 + [7e-12] * 10 + [1e-12] * 10
+    assert pll.drift(rising) == pytest.approx(6e-12)
+    assert pll.drift(falling) == pytest.approx(6e-12)
+
+
+def test_drift_ignores_ripple_inside_a_window():
+    ripple = [5e-12, -5e-12] * 5
+    assert pll.drift([1e-9] * 4 + ripple + ripple) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_drift_of_the_slow_tail_reads_the_window_change():
+    # a tail decaying 2 ps a cycle changes its mean by 20 ps between windows, not 2 ps
+    tail = list(100e-12 - 2e-12 * np.arange(40))
+    assert pll.drift(tail) == pytest.approx(20e-12)
+
+
+def test_drift_short_or_garbled_raises():
+    with pytest.raises(pll.MeasureError):
+        pll.drift([0.0] * 19)
+    with pytest.raises(pll.MeasureError):
+        pll.drift([0.0] * 25 + [np.nan] + [0.0] * 4)
+
+
+# ------------------------------------------------------------------------------
+# Divider count of the transistor cycles
+# ------------------------------------------------------------------------------
+
+def counted_edges(counts, period=1.25e-9, start=10e-9):
+    """vco edges every period, and a divider edge after each count of them."""
+    total = sum(counts)
+    vco = start + period * np.arange(total + 1) + 0.3e-9
+    div = start + period * np.concatenate(([0], np.cumsum(counts))) + 0.1e-9
+    return vco, div
+
+
+def test_divider_of_sixteen_counts_clean():
+    vco, div = counted_edges([16] * 10)
+    assert pll.divider_count_errors(vco, div, 10) == 0
+
+
+def test_divider_miscounts_are_counted_wherever_they_fall():
+    vco, div = counted_edges([16, 15, 16, 16, 17, 16, 16, 16, 16, 32])
+    assert pll.divider_count_errors(vco, div, 10) == 3
+    vco, div = counted_edges([32, 16, 16, 16, 16, 16, 17, 16, 16, 15])
+    assert pll.divider_count_errors(vco, div, 10) == 3
+
+
+def test_divider_by_eight_is_wrong_every_period():
+    vco, div = counted_edges([8] * 10)
+    assert pll.divider_count_errors(vco, div, 10) == 10
+
+
+def test_dead_divider_reads_every_period():
+    vco, _ = counted_edges([16] * 10)
+    assert pll.divider_count_errors(vco, [], 10) == 10
+    assert pll.divider_count_errors(vco, [12e-9], 10) == 10
+
+
+def test_divider_count_garbled_raises():
+    vco, div = counted_edges([16] * 3)
+    with pytest.raises(pll.MeasureError):
+        pll.divider_count_errors(np.append(vco, np.nan), div, 3)
+    with pytest.raises(pll.MeasureError):
+        pll.divider_count_errors(vco, div, 0)
+
+
+# ------------------------------------------------------------------------------
+# Pump charge and its sign
+# ------------------------------------------------------------------------------
+
+def pumped_filter(errors, gain=1e-3, step=0.05e-9):
+    """Filter node voltages that take a charge step at each reference edge.
+
+    Each reference edge at 20 ns + k T pumps gain * error coulombs into the
+    filter, spread over the pulse that the error sets, starting at the earlier
+    of the two edges.
+    """
+    ref = edges(len(errors))
+    time = np.arange(0.0, ref[-1] + T, step)
+    charge = np.zeros_like(time)
+    for edge, error in zip(ref, errors):
+        begin = edge + min(error, 0.0)
+        width = abs(error) + 0.3e-9
+        charge += gain * error * np.clip((time - begin) / width, 0.0, 1.0)
+    total = sum(pll.FILTER[name] for name in ("c1", "c2", "c3"))
+    voltage = 0.9 + charge / total
+    return time, voltage, ref
+
+
+def test_filter_charge_of_known_pulses():
+    errors = np.array([500e-12, -300e-12, 80e-12])
+    time, voltage, ref = pumped_filter(errors)
+    charges = pll.filter_charges(time, voltage, voltage, voltage, ref)
+    assert charges == pytest.approx(1e-3 * errors, rel=1e-6)
+
+
+def test_early_divider_charge_falls_in_its_own_cycle():
+    errors = np.array([-2e-9, 0.0, 0.0])
+    time, voltage, ref = pumped_filter(errors)
+    charges = pll.filter_charges(time, voltage, voltage, voltage, ref)
+    assert charges[0] == pytest.approx(-2e-12, rel=1e-6)
+    assert charges[1:] == pytest.approx([0.0, 0.0], abs=1e-18)
+
+
+def test_filter_charge_weights_c1_most():
+    time = np.linspace(0, 100e-9, 1001)
+    step = np.where(time > 30e-9, 0.01, 0.0)
+    flat = np.zeros_like(time)
+    on_c1 = pll.filter_charges(time, step, flat, flat, [30e-9])[0]
+    on_c3 = pll.filter_charges(time, flat, flat, step, [30e-9])[0]
+    assert on_c1 == pytest.approx(0.01 * pll.FILTER["c1"])
+    assert on_c3 == pytest.approx(0.01 * pll.FILTER["c3"])
+
+
+def test_overshoot_trace_has_no_wrong_sign():
+    # started 500 ps late, the loop overshoots to early within the ten cycles
+    errors = 1e-12 * np.array([500, 420, 300, 160, 40, -60, -120, -140, -110, -70])
+    time, voltage, ref = pumped_filter(errors)
+    charges = pll.filter_charges(time, voltage, voltage, voltage, ref)
+    assert pll.sign_errors(errors, charges) == 0
+
+
+def test_wrong_sign_trace_reads_every_judged_cycle():
+    errors = 1e-12 * np.array([500, 420, 300, 160, 40, -60, -120, -140, -110, -70])
+    time, voltage, ref = pumped_filter(errors, gain=-1e-3)
+    charges = pll.filter_charges(time, voltage, voltage, voltage, ref)
+    assert pll.sign_errors(errors, charges) == 9
+
+
+def test_sign_check_judges_each_cycle_not_the_start():
+    errors = 1e-12 * np.array([500, 200, -100, -200])
+    assert pll.sign_errors(errors, [1, 1, -1, -1]) == 0
+    assert pll.sign_errors(errors, [1, 1, 1, 1]) == 2
+    assert pll.sign_errors(errors[::-1], [1, 1, 1, 1]) == 2
+
+
+def test_sign_check_skips_small_errors():
+    assert pll.sign_errors([40e-12, -49e-12, 51e-12], [-1, 1, -1]) == 1
+    assert pll.sign_errors([40e-12, -49e-12, 51e-12], [-1, 1, 0]) == 1
+
+
+def test_charge_and_sign_garbled_raise():
+    time = np.linspace(0, 100e-9, 101)
+    wave = np.full_like(time, 0.9)
+    with pytest.raises(pll.MeasureError):
+        pll.filter_charges(time, wave[:-1], wave, wave, [50e-9])
+    with pytest.raises(pll.MeasureError):
+        pll.filter_charges(time, wave, wave, wave, [95e-9])
+    with pytest.raises(pll.MeasureError):
+        pll.sign_errors([1e-10, 2e-10], [1.0])
+    with pytest.raises(pll.MeasureError):
+        pll.sign_errors([1e-10, np.nan], [1.0, 1.0])
+
+
+# ------------------------------------------------------------------------------
+# Model against the settling run
+# ------------------------------------------------------------------------------
+
+def step_trace(scale=1.0, cycles=40, start=2e-9):
+    k = np.arange(cycles)
+    return scale * start * np.exp(-k / 8) * np.cos(k / 5)
+
+
+def test_model_error_of_a_known_difference():
+    run = step_trace()
+    model = run.copy()
+    model[12] += 0.3e-9
+    assert pll.model_error_pct(model, run, 2e-9) == pytest.approx(15.0)
+
+
+def test_model_error_of_a_doubled_response():
+    run = step_trace()
+    model = step_trace(scale=2.0)
+    assert pll.model_error_pct(model, run, 2e-9) == pytest.approx(100.0)
+    assert pll.model_error_pct(run, model, 2e-9) == pytest.approx(100.0)
+
+
+def test_model_error_takes_the_worst_in_either_order():
+    run = step_trace()
+    model = run.copy()
+    model[3] += 0.1e-9
+    model[30] -= 0.2e-9
+    assert pll.model_error_pct(model, run, -2e-9) == pytest.approx(10.0)
+    model = run.copy()
+    model[3] -= 0.2e-9
+    model[30] += 0.1e-9
+    assert pll.model_error_pct(model, run, -2e-9) == pytest.approx(10.0)
+
+
+def test_model_error_compares_the_shorter_trace():
+    run = step_trace(cycles=40)
+    model = np.concatenate((run[:30], np.full(20, 1e-6)))
+    assert pll.model_error_pct(model[:30], run, 2e-9) == pytest.approx(0.0)
+
+
+def test_model_error_garbled_raises():
+    run = step_trace()
+    with pytest.raises(pll.MeasureError):
+        pll.model_error_pct(run[:5], run, 2e-9)
+    with pytest.raises(pll.MeasureError):
+        pll.model_error_pct(np.where(np.arange(40) == 7, np.nan, run), run, 2e-9)
+    with pytest.raises(pll.MeasureError):
+        pll.model_error_pct(run, run, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Tuning table, start correction and vctrl load
+# ------------------------------------------------------------------------------
+
+def test_lock_from_a_table_in_any_order():
+    points = [(0.8, 740e6), (0.9, 800e6 + 10e6), (1.0, 870e6), (0.7, 690e6)]
+    vlock, slope = pll.lock_from_table(points)
+    assert slope == pytest.approx(70e6 / 0.1)
+    assert vlock == pytest.approx(0.8 + 60e6 / 700e6)
+    assert pll.lock_from_table(points[::-1]) == pytest.approx((vlock, slope))
+
+
+def test_lock_from_a_table_outside_or_falling_raises():
+    with pytest.raises(pll.MeasureError):
+        pll.lock_from_table([(0.8, 700e6), (0.9, 750e6)])
+    with pytest.raises(pll.MeasureError):
+        pll.lock_from_table([(0.8, 900e6), (0.9, 750e6)])
+    with pytest.raises(pll.MeasureError):
+        pll.lock_from_table([(0.8, 790e6)])
+
+
+def test_divider_frequency_of_known_periods():
+    div = 10e-9 + 20.1e-9 * np.arange(4)
+    assert pll.divider_frequency(div, 5e-9) == pytest.approx(16 / 20.1e-9)
+    assert pll.divider_frequency(div, 15e-9) == pytest.approx(16 / 20.1e-9)
+    with pytest.raises(pll.MeasureError):
+        pll.divider_frequency(div, 40e-9)
+
+
+def test_retimed_edges_scale_from_the_start():
+    assert pll.retimed_edges([10e-9, 30e-9], 808e6) == pytest.approx([10.1e-9, 30.3e-9])
+    with pytest.raises(pll.MeasureError):
+        pll.retimed_edges([10e-9], 0.0)
+
+
+def test_divider_start_phase_puts_the_edge_late():
+    first = 20e-9
+    phase = pll.divider_start_phase(first)
+    whole = pll.F_TARGET * (first + pll.START_ERROR) + phase
+    assert abs(phase) <= pll.N_LOOP / 2
+    assert whole / pll.N_LOOP == pytest.approx(round(whole / pll.N_LOOP), abs=1e-9)
+
+
+def test_ramp_capacitance_of_a_known_load():
+    time = np.linspace(0, 20e-9, 4001)
+    voltage = np.interp(time, [0, 4e-9, 12e-9, 20e-9], [0.85, 0.85, 0.95, 0.95])
+    kick = 2e-15 * np.sin(2 * np.pi * 800e6 * time)
+    charge = 60e-15 * voltage + kick
+    vco = 0.3e-9 + np.arange(0, 20e-9, 1.25e-9)
+    assert pll.ramp_capacitance(time, charge, vco, 4e-9, 12e-9, 0.1) == pytest.approx(
+        60e-15, rel=1e-3)
+    with pytest.raises(pll.MeasureError):
+        pll.ramp_capacitance(time, charge, vco[vco > 5e-9], 4e-9, 12e-9, 0.1)

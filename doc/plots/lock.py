@@ -11,7 +11,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plot  # noqa: E402
 
 
-def main(table_path, image_path, corner):
+TITLES = {
+    "settling": "Loop bench, settling run (behavioural vco and divider)",
+    "full":     "Whole transistor loop run (schematic)",
+}
+
+
+def main(table_path, image_path, corner, run):
+    if run not in TITLES:
+        raise SystemExit(f"run must be one of: {', '.join(TITLES)}")
     with open(table_path) as table:
         rows = list(csv.DictReader(table))
     if not rows:
@@ -24,7 +32,7 @@ def main(table_path, image_path, corner):
     upper.plot(time, error, marker=".", linewidth=0.8)
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("phase error (ps)")
-    upper.set_title(f"Loop bench, transistor run (schematic), {corner}, N = 16, 800 MHz\n"
+    upper.set_title(f"{TITLES[run]}, {corner}, N = 16, 800 MHz\n"
                     "divclk minus refclk at each reference edge", fontsize=9)
     lower.plot(time, vctrl, marker=".", linewidth=0.8, color="tab:red")
     lower.set_ylabel("vctrl (V)")
@@ -36,6 +44,6 @@ def main(table_path, image_path, corner):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: lock.py LOCK_CSV IMAGE CORNER")
+    if len(sys.argv) != 5:
+        raise SystemExit("usage: lock.py LOCK_CSV IMAGE CORNER settling|full")
     main(*sys.argv[1:])
