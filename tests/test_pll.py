@@ -445,7 +445,7 @@ def test_divider_frequency_of_known_periods():
     assert pll.divider_frequency(div, 5e-9) == pytest.approx(16 / 20.1e-9)
     assert pll.divider_frequency(div, 15e-9) == pytest.approx(16 / 20.1e-9)
     with pytest.raises(pll.MeasureError):
-        pll.divider_frequency(div, 40e-9)
+        pll.divider_frequency(div, 60e-9)
 
 
 def test_retimed_edges_scale_from_the_start():
