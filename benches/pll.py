@@ -864,6 +864,7 @@ def lean_fit(corner, folder, model, standins=()):
         params = model.fit(corner, folder / "model")
         chosen = model.calibrate(params, N_LOOP, folder / "model")
         band, code, centre = int(chosen["band"]), int(chosen["code"]), float(chosen["vlock"])
+        measure(band, centre)
     else:
         band = choose_band(measure)
         centre, _ = lock_voltage(measure, band)

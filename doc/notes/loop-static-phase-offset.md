@@ -1,0 +1,31 @@
+# Static phase offset of the PFD and pump
+
+## 1. Failure
+
+The loop bench at tt counted 2 cycle errors in its second transistor run, which starts
+about 500 ps off in phase. Its last two cycles had the divider late by 142 and 104 ps, and
+the net pump charge into the filter over each of them was negative (-0.55 and -0.75 fC),
+so the pump slowed the vco although the divider was late. The row `transistor_cycles`
+judges every cycle whose error exceeds 50 ps, so both count.
+
+## 2. Cause
+
+Partly found. The loop settles with the divider late by a fixed amount, where up and dn
+deliver equal charge. The settling run at tt, with transistor PFD, pump and filter,
+settles at +143 ps with vctrl back within 0.1 mV of the fitted lock voltage, so the offset
+is not a frequency error. The whole transistor run of the first loop shows the same
+approach, its error still rising towards +85 ps at 2.0 us. In the offset run the charge
+per cycle crosses zero near +160 ps. Any cycle with an error between 50 ps and that
+point is a correction of the wrong sign by the row's rule, and a loop that settles from
+either side passes through that range.
+
+The PFD in analog/pfd.sp is symmetric from its inputs to qup and qdn. The pump's up
+switch is driven by upb, which comes from a nand2_1 with the enable, and its dn switch by
+dn, which comes from a buf_4, so the two switches see edges of different strength.
+Whether that sets the offset was not simulated.
+
+## 3. Next step
+
+The offset must come under 50 ps at every corner. The pump bench can measure the net
+charge of the PFD and pump together at zero phase error, and the drive of upb and dn can
+then be matched. The row `transistor_cycles` stays in `signoff/pending` until then.
