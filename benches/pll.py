@@ -48,11 +48,9 @@ CAP_HOLD       = 4e-9
 CAP_RAMP       = 8e-9
 
 # settling run, behavioural oscillator and divider
-SETTLE_CYCLES  = 200
+SETTLE_CYCLES  = 150
 SETTLE_FIRST   = 20e-9
-SETTLE_STEP    = 0.2e-9
-SETTLE_FINE    = 50e-12
-SETTLE_WINDOWS = ((30, 2.5e-9, 3.0e-9), (SETTLE_CYCLES, 1.0e-9, 1.5e-9))
+SETTLE_STEP    = 0.1e-9
 DIVIDER_SHARPNESS = 70
 
 # transistor cycles
@@ -493,32 +491,6 @@ def capacitance_deck(vdd, band, vctrl):
         + f".ic v(xvco.n0)=0 v(xvco.n4)={vdd}\n")
 
 
-def step_marks(first_edge, cycles=SETTLE_CYCLES, spacing=SETTLE_FINE, windows=SETTLE_WINDOWS):
-    """Times, every spacing, in a window around each reference edge.
-
-    Each window is (last cycle, lead, lag); the early windows are wider to hold
-    the starting error.
-    """
-    marks = []
-    for cycle in range(cycles + 1):
-        _, lead, lag = next(window for window in windows if cycle < window[0] or
-                            window is windows[-1])
-        edge = first_edge + cycle * T_REF
-        marks.extend(edge + np.arange(-lead, lag, spacing))
-    return np.asarray(marks)
-
-
-def mark_source(marks):
-    """An unconnected PWL source whose corners make ngspice step finely at the marks.
-
-    The PFD and pump switch on nodes whose charge lies below the step control's
-    charge tolerance, so without the marks a 200 ps step would jump their pulses.
-    """
-    pairs = [f"{time:.8e} {index % 2}" for index, time in enumerate(marks)]
-    lines = [" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
-    return "vmarks marks 0 pwl(" + "\n+ ".join(lines) + ")\nrmarks marks 0 1meg\n"
-
-
 def settling_deck(vdd, code, table, vctrl_cap, state, start_phase, ref_delay, enable_time):
     """Transistor bias, receiver, PFD, pump and filter around a behavioural vco.
 
@@ -542,7 +514,7 @@ def settling_deck(vdd, code, table, vctrl_cap, state, start_phase, ref_delay, en
         + f"bdivider divclk 0 v='{vdd / 2}*(1 + tanh({DIVIDER_SHARPNESS}"
           f"*sin(2*pi*({F_TARGET / N_LOOP:.6e}*time + v(phase)/{N_LOOP}))))'\n"
         + f"cvco vctrl 0 {vctrl_cap:.4e}\n"
-        + mark_source(step_marks(ref_delay + REFBUF_DELAY + 0.5e-9))
+
         + "xvcobias ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 "
           "ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
         + f".ic v(vctrl)={state['vctrl']:.5f} v(pumpout)={state['pumpout']:.5f} "

@@ -494,26 +494,3 @@ def test_model_figures_pass_the_run_start_to_the_model(tmp_path):
     assert figures["model_error_pct"] == pytest.approx(10.0)
     assert model.asked == (6, 11, 0.898, run[0], run.size)
 
-
-# ------------------------------------------------------------------------------
-# Step marks of the settling run
-# ------------------------------------------------------------------------------
-
-def test_step_marks_lie_in_the_windows_only():
-    windows = ((2, 2e-9, 3e-9), (4, 1e-9, 1.5e-9))
-    marks = pll.step_marks(20e-9, cycles=4, spacing=0.5e-9, windows=windows)
-    offsets = (marks - 20e-9) % T
-    offsets = np.where(offsets > T / 2, offsets - T, offsets)
-    cycles = np.round((marks - 20e-9 - offsets) / T).astype(int)
-    assert np.all(offsets[cycles < 2] >= -2e-9 - 1e-15) and np.all(offsets[cycles < 2] < 3e-9)
-    assert np.all(offsets[cycles >= 2] >= -1e-9 - 1e-15) and np.all(offsets[cycles >= 2] < 1.5e-9)
-    assert np.count_nonzero(cycles == 0) == 10 and np.count_nonzero(cycles == 3) == 5
-    assert np.all(np.diff(marks) > 0)
-
-
-def test_mark_source_keeps_every_mark():
-    marks = pll.step_marks(20e-9, cycles=2)
-    text = pll.mark_source(marks)
-    numbers = text.split("pwl(")[1].split(")")[0].replace("+", " ").split()
-    times = np.array(numbers[0::2], dtype=float)
-    assert times == pytest.approx(marks, abs=1e-15)
