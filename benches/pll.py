@@ -666,8 +666,7 @@ def settling_run(vdd, fit, folder):
     final = {"vctrl": values["v(vctrl)"][-1], "pumpout": values["v(pumpout)"][-1],
              "zero": values[f"v(xfilter.{FILTER_C1_NODE})"][-1]}
     return {"time": time, "errors": errors, "ref_edges": ref_edges,
-            "lockwin": values["v(lockwin)"], "final": final,
-            "refbuf_delay": ref_edges[0] - (ref_delay + 0.5e-9)}
+            "lockwin": values["v(lockwin)"], "final": final}
 
 
 def write_lock_table(path, ref_edges, errors, vctrl):
@@ -686,12 +685,18 @@ CYCLE_VECTORS = ["v(refclk)", "v(divclk)", "v(ph0)", "v(xpll.vctrl)", "v(xpll.pu
 
 
 def free_run(vdd, fit, state, folder):
-    """Divider edges and vco frequency with the PFD held off."""
-    values = sim.run("cycles_free", cycles_deck(vdd, fit["band"], fit["code"], state, 10e-9, 1.0),
-                     f"tran {CYCLE_STEP:.3g} {FREE_RUN:.3g} 0 {CYCLE_STEP:.3g}", ["v(divclk)"],
-                     folder=folder)
+    """Divider edges, vco frequency and receiver delay with the PFD held off."""
+    ref_delay = 10e-9
+    values = sim.run("cycles_free", cycles_deck(vdd, fit["band"], fit["code"], state,
+                                                ref_delay, 1.0),
+                     f"tran {CYCLE_STEP:.3g} {FREE_RUN:.3g} 0 {CYCLE_STEP:.3g}",
+                     ["v(divclk)", "v(refclk)"], folder=folder)
     div_edges = waves.crossings(values["scale"], values["v(divclk)"], vdd / 2)
-    return div_edges, divider_frequency(div_edges, FREE_FROM)
+    ref_edges = waves.crossings(values["scale"], values["v(refclk)"], vdd / 2)
+    ref_edges = ref_edges[ref_edges > ref_delay]
+    if ref_edges.size == 0:
+        raise MeasureError("the receiver gave no edge in the free run")
+    return div_edges, divider_frequency(div_edges, FREE_FROM), ref_edges[0] - ref_delay - 0.5e-9
 
 
 def locked_run(name, vdd, fit, state, first_ref, refbuf_delay, folder):
@@ -722,9 +727,10 @@ def transistor_cycles(vdd, fit, settled, folder):
     state = dict(settled["final"])
 
     # frequency error of the settled state on transistors
-    div_edges, measured = free_run(vdd, fit, state, folder)
+    div_edges, measured, refbuf_delay = free_run(vdd, fit, state, folder)
     correction = (F_TARGET - measured) / fit["slope"]
     figures["free_mhz"] = measured / 1e6
+    figures["refbuf_delay_ps"] = refbuf_delay * 1e12
     figures["start_correction_mv"] = correction * 1e3
     state = {node: voltage + correction for node, voltage in state.items()}
     retimed = retimed_edges(div_edges, measured)
@@ -735,7 +741,7 @@ def transistor_cycles(vdd, fit, settled, folder):
 
     # cycles started in lock
     locked = locked_run("cycles_lock", vdd, fit, state, anchor - settled_error,
-                        settled["refbuf_delay"], folder)
+                        refbuf_delay, folder)
     ref_edges = locked["ref_edges"]
     time = locked["scale"]
     figures["cycles_start_ps"] = locked["errors"][0] * 1e12
@@ -748,7 +754,7 @@ def transistor_cycles(vdd, fit, settled, folder):
 
     # cycles started off in phase, judged cycle by cycle
     offset = locked_run("cycles_offset", vdd, fit, state,
-                        anchor - settled_error - OFFSET_ERROR, settled["refbuf_delay"], folder)
+                        anchor - settled_error - OFFSET_ERROR, refbuf_delay, folder)
     count_errors += divider_count_errors(offset["vco_edges"], offset["div_edges"],
                                          LOCK_CYCLES - 1)
     judged = offset["ref_edges"][:LOCK_CYCLES]
@@ -941,8 +947,7 @@ def main():
         "window_errors": window_errors(settled["time"], settled["lockwin"],
                                        settled["ref_edges"], vdd),
         "settled_error_ps": float(np.mean(errors[-LOCK_CYCLES:])) * 1e12,
-        "settled_vctrl": settled["final"]["vctrl"],
-        "refbuf_delay_ps": settled["refbuf_delay"] * 1e12})
+        "settled_vctrl": settled["final"]["vctrl"]})
     print(f"settling_cpu_minutes = {(child_seconds() - started) / 60:.2f}")
 
     # transistor cycles
