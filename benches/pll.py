@@ -51,7 +51,7 @@ CAP_RAMP       = 8e-9
 SETTLE_CYCLES  = 150
 SETTLE_FIRST   = 20e-9
 SETTLE_STEP    = 0.1e-9
-DIVIDER_SHARPNESS = 70
+DIVIDER_GAIN   = 70                 # tanh gain, about a 100 ps divclk edge
 
 # transistor cycles
 CYCLE_STEP     = 25e-12
@@ -495,8 +495,9 @@ def settling_deck(vdd, code, table, vctrl_cap, state, start_phase, ref_delay, en
     """Transistor bias, receiver, PFD, pump and filter around a behavioural vco.
 
     The node phase holds the vco phase, in cycles, less that of a steady
-    800 MHz, so that it stays near zero and keeps its absolute tolerance.
-    divclk rises where the whole vco phase passes a multiple of N.
+    800 MHz. It stays within a few cycles, where the solver's relative
+    tolerance is a small part of a cycle; the whole phase would reach
+    thousands. divclk rises where the whole vco phase passes a multiple of N.
     """
     tuning = ", ".join(f"{voltage:.5f}, {hertz - F_TARGET:.6e}" for voltage, hertz in table)
     code_pins = " ".join(bits(code, 6))
@@ -511,10 +512,10 @@ def settling_deck(vdd, code, table, vctrl_cap, state, start_phase, ref_delay, en
         + "\n* behavioural vco and divider, fitted at the corner\n"
         + f"bvco 0 phase i='1e-9*pwl(v(vctrl), {tuning})'\n"
         + "cphase phase 0 1n\n"
-        + f"bdivider divclk 0 v='{vdd / 2}*(1 + tanh({DIVIDER_SHARPNESS}"
+        + f"bdivider divclk 0 v='{vdd / 2}*(1 + tanh({DIVIDER_GAIN}"
           f"*sin(2*pi*({F_TARGET / N_LOOP:.6e}*time + v(phase)/{N_LOOP}))))'\n"
         + f"cvco vctrl 0 {vctrl_cap:.4e}\n"
-
+        + "* vco's bias diode on ibias_vco\n"
         + "xvcobias ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 "
           "ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
         + f".ic v(vctrl)={state['vctrl']:.5f} v(pumpout)={state['pumpout']:.5f} "
