@@ -18,9 +18,10 @@ other node of the vco, vctrl, vbp, vbn and ibias_vco moved by less than 1 mV. A 
 is switched out floats behind its off nfet. It follows the ring node through the
 capacitor, its drain junction clamps it near 0 V at the bottom of each swing, and it
 charges up slowly, so its junction capacitance, and with it the load on the ring node,
-falls with time. At ss_hot, band 7 has all seven capacitors of each node switched out, and
-the ring at 0.64 V rose from 812.0 MHz (15 to 30 ns) to 815.5 MHz (135 to 150 ns), 0.4% and
-still rising, which is consistent with the larger offset there.
+falls with time. At ss_hot the first loop locked in band 7, which has all seven capacitors
+of each node switched out, and the ring there at 0.64 V rose from 812.0 MHz (15 to 30 ns)
+to 815.5 MHz (135 to 150 ns), 0.4% and still rising, which is consistent with the larger
+offset at that corner.
 
 Two smaller parts were found. The first fit started the ring without a kick and read it
 from 15 to 40 ns, while the present fit kicks the ring and reads 5 to 14 ns; at tt they
@@ -38,8 +39,14 @@ separate matter (see loop-static-phase-offset.md).
 In the bench, the transistor cycles start from the settling run's filter voltages moved by
 the difference that the transistor divider measures with the PFD held off (38 to 58 ns),
 using the fitted slope. This lines the two runs up at the start of the transistor cycles
-only. At tt the correction is +3.4 mV (797.9 MHz measured against 800 MHz), and the lock
-voltage that a long run reaches still depends on the floating plates.
+only, and the lock voltage that a long run reaches still depends on the floating plates.
+The table below gives what remains of the offset at each corner, as that correction.
+
+| Corner | Band | Fitted lock voltage | Free-running frequency | Correction |
+|---|---|---|---|---|
+| tt | 6 | 0.8981 V | 798.0 MHz | +3.4 mV |
+| ss_hot | 6 | 1.0307 V | 799.1 MHz | +3.5 mV |
+| ff_cold | 6 | 0.8023 V | 797.9 MHz | +3.0 mV |
 
 In the vco, a switched-out band capacitor needs a defined bottom plate, for example a
 pfet to vdd driven by the same thermometer bit, so that its load does not depend on the
