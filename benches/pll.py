@@ -867,10 +867,16 @@ def lean_fit(corner, folder, model, standins=()):
         return {"band": 0, "vlock": STANDIN_VCENTRE, "slope": STANDIN_KVCO, "code": code,
                 "params": None}
 
-    params = None
+    params, chosen = None, None
     if model is not None:
-        params = model.fit(corner, folder / "model")
-        chosen = model.calibrate(params, N_LOOP, folder / "model")
+        try:
+            params = model.fit(corner, folder / "model")
+            chosen = model.calibrate(params, N_LOOP, folder / "model")
+        except Exception as problem:  # the model row fails on its missing figure
+            print(f"model: not run ({problem}); the bench's own band search serves",
+                  file=sys.stderr)
+            params = None
+    if chosen is not None:
         band, code, centre = int(chosen["band"]), int(chosen["code"]), float(chosen["vlock"])
         measure(band, centre)
     else:
@@ -957,7 +963,7 @@ def main():
     print(f"cycles_cpu_minutes = {(child_seconds() - started) / 60:.2f}")
 
     # model against the settling run
-    if model is not None:
+    if fit.get("params") is not None:
         try:
             print_figures(model_figures(model, fit["params"], fit, settled, folder / "model"))
         except Exception as problem:  # the row fails on the missing figure
