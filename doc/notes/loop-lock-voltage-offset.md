@@ -45,7 +45,7 @@ The table below gives what remains of the offset at each corner, as that correct
 | Corner | Band | Fitted lock voltage | Free-running frequency | Correction |
 |---|---|---|---|---|
 | tt | 6 | 0.8981 V | 798.0 MHz | +3.4 mV |
-| ss_hot | 6 | 1.0307 V | 799.1 MHz | +3.5 mV |
+| ss_hot | 6 | 1.0307 V | 799.4 MHz | +2.5 mV |
 | ff_cold | 6 | 0.8023 V | 797.9 MHz | +3.0 mV |
 
 In the vco, a switched-out band capacitor needs a defined bottom plate, for example a

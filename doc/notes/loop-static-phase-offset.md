@@ -19,7 +19,7 @@ settles to.
 | Corner | Charge changes sign between | Settling run settles at |
 |---|---|---|
 | tt | +150 and +200 ps | +164 ps |
-| ss_hot | +171 and +231 ps | +194 ps |
+| ss_hot | +186 and +249 ps | +194 ps |
 | ff_cold | below +127 ps | +107 ps |
 
 The settling run returns vctrl to within 0.2 mV of the fitted lock voltage, so the offset
