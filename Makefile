@@ -37,16 +37,19 @@ test: deps
 ring divider bias pfd pump: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# the plot is drawn even when a row misses, and the target keeps the sim's status
 loop: deps
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) doc/plots/lock.py $(call SIMDIR,loop)/lock.csv doc/plots/lock.png $(CORNER) settling
+	@status=0; signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
+	$(PYTHON) doc/plots/lock.py $(call SIMDIR,loop)/lock.csv doc/plots/lock.png $(CORNER) settling \
+	  && exit $$status
 
 # whole transistor loop, 30 to 41 CPU minutes a corner, kept out of CI
 FULLDIR = build/signoff/full.sim.loop/spec/loop/$(CORNER)
 
 loop-full: deps
-	signoff sim benches/full.toml loop --corner $(CORNER)
-	$(PYTHON) doc/plots/lock.py $(FULLDIR)/lock.csv $(FULLDIR)/lock.png $(CORNER) full
+	@status=0; signoff sim benches/full.toml loop --corner $(CORNER) || status=$$?; \
+	$(PYTHON) doc/plots/lock.py $(FULLDIR)/lock.csv $(FULLDIR)/lock.png $(CORNER) full \
+	  && exit $$status
 
 plots: deps
 	$(PYTHON) doc/plots/tuning.py $(call SIMDIR,ring)/tuning.csv --output doc/plots/tuning.png

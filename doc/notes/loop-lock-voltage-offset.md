@@ -40,6 +40,8 @@ In the bench, the transistor cycles start from the settling run's filter voltage
 the difference that the transistor divider measures with the PFD held off (38 to 58 ns),
 using the fitted slope. This lines the two runs up at the start of the transistor cycles
 only, and the lock voltage that a long run reaches still depends on the floating plates.
+The whole transistor run at tt, started at the present fit's 0.8981 V, was at 0.9049 V
+after 2.0 us and still falling by 0.3 mV every 200 ns.
 The table below gives what remains of the offset at each corner, as that correction.
 
 | Corner | Band | Fitted lock voltage | Free-running frequency | Correction |
