@@ -24,7 +24,7 @@ settles to.
 
 The settling run returns vctrl to within 0.2 mV of the fitted lock voltage, so the offset
 is not a frequency error. The whole transistor run at tt (`make loop-full`) levels at +101
-to +106 ps over its last microsecond. It sits below the balance point because its vco keeps
+to +108 ps over its last microsecond. It sits below the balance point because its vco keeps
 speeding up (see loop-lock-voltage-offset.md), so the pump must keep taking charge off the
 filter. Any cycle with an error between
 50 ps and the offset is a correction of the wrong sign by the row's rule, and a loop that
