@@ -16,9 +16,10 @@ to 799.2 MHz over 105 to 115 ns. Between those two windows the bottom plates of 
 capacitors that are switched out rose by 53 to 55 mV in their cycle mean, while every
 other node of the vco, vctrl, vbp, vbn and ibias_vco moved by less than 1 mV. A plate that
 is switched out floats behind its off nfet. It follows the ring node through the
-capacitor, its drain junction clamps it near 0 V at the bottom of each swing, and it
-charges up slowly, so its junction capacitance, and with it the load on the ring node,
-falls with time. At ss_hot the first loop locked in band 7, which has all seven capacitors
+capacitor, its drain junction clamps it near 0 V at the bottom of each swing, and its mean
+creeps up. A higher plate reverse-biases the junction further and lowers its capacitance,
+which is the likely reason the load on the ring node falls with time; the junction
+capacitance itself was not printed. At ss_hot the first loop locked in band 7, which has all seven capacitors
 of each node switched out, and the ring there at 0.64 V rose from 812.0 MHz (15 to 30 ns)
 to 815.5 MHz (135 to 150 ns), 0.4% and still rising, which is consistent with the larger
 offset at that corner.
