@@ -18,11 +18,11 @@ other node of the vco, vctrl, vbp, vbn and ibias_vco moved by less than 1 mV. A 
 is switched out floats behind its off nfet. It follows the ring node through the
 capacitor, its drain junction clamps it near 0 V at the bottom of each swing, and its mean
 creeps up. A higher plate reverse-biases the junction further and lowers its capacitance,
-which is the likely reason the load on the ring node falls with time; the junction
-capacitance itself was not printed. At ss_hot the first loop locked in band 7, which has all seven capacitors
-of each node switched out, and the ring there at 0.64 V rose from 812.0 MHz (15 to 30 ns)
-to 815.5 MHz (135 to 150 ns), 0.4% and still rising, which is consistent with the larger
-offset at that corner.
+which is the likely reason the load on the ring node falls with time. The junction
+capacitance itself was not printed. At ss_hot the first loop locked in band 7, which has
+all seven capacitors of each node switched out, and the ring there at 0.64 V rose from
+812.0 MHz (15 to 30 ns) to 815.5 MHz (135 to 150 ns), 0.4% and still rising, which is
+consistent with the larger offset at that corner.
 
 Two smaller parts were found. The first fit started the ring without a kick and read it
 from 15 to 40 ns, while the present fit kicks the ring and reads 5 to 14 ns; at tt they
