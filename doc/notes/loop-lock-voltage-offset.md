@@ -25,10 +25,10 @@ all seven capacitors of each node switched out, and the ring there at 0.64 V ros
 consistent with the larger offset at that corner.
 
 Two smaller parts were found. The first fit started the ring without a kick and read it
-from 15 to 40 ns, while the present fit kicks the ring and reads 5 to 14 ns; at tt they
-gave 0.914 V and 0.898 V. The time step also moves the frequency: the same ring read
-799.1 MHz at 18 to 24 ns with 5 ps steps against about 797.8 MHz with 20 ps steps, so a fit
-and a loop run must use the same step.
+from 15 to 40 ns, while the present fit kicks the ring and reads 5 to 14 ns. At tt they
+gave 0.914 V and 0.898 V. The time step also moves the frequency: the same ring read 799.1
+MHz at 18 to 24 ns with 5 ps steps against about 797.8 MHz with 20 ps steps, so a fit and
+a loop run must use the same step.
 
 Ruled out: the filter and pump. The settling run, with transistor bias, receiver, PFD,
 pump and filter around the fitted behavioural vco, returns vctrl to within 0.1 mV of the
