@@ -7,7 +7,7 @@ CONFIG  := signoff/ludlaneclock.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/ludlaneclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all deps build test loop loop-full ring divider bias pfd pump plots signoff clean
+.PHONY: all deps build test loop loop-full ring divider bias pfd pump model logic params plots signoff clean
 
 all: build
 
@@ -22,6 +22,7 @@ build/.deps: requirements.txt
 	mkdir -p build && touch $@
 
 build: deps
+	verilator --lint-only -Wall --quiet --top-module control rtl/*.sv
 
 # ------------------------------------------------------------------------------
 # Tests of the project's own measurements
@@ -34,8 +35,21 @@ test: deps
 # Benches at one corner (CORNER=tt, ss_hot or ff_cold)
 # ------------------------------------------------------------------------------
 
-ring divider bias pfd pump: deps
+ring divider bias pfd pump model: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the logic bench has no corner of its own
+logic: deps
+	signoff sim $(CONFIG) logic --corner tt
+
+# typical model parameters that the logic bench runs on, from the model bench's fit
+PARAMS = tests/cases/params_tt.txt
+
+params: deps
+	signoff sim $(CONFIG) model --corner tt
+	{ echo "# Typical-corner model parameters, written by the model bench's fit (benches/model.py)"; \
+	  echo "# on the schematic at tt; make params writes this file again."; \
+	  cat build/signoff/ludlaneclock.sim.model/spec/model/tt/params.txt; } > $(PARAMS)
 
 # the plot is drawn even when a row misses, and the target keeps the sim's status
 loop: deps

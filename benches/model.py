@@ -883,11 +883,15 @@ def main():
     return 0
 
 
+# what a fit or a model run raises when a simulation or a measurement fails
+BENCH_ERRORS = (sim.SimulationError, waves.WaveError, MeasureError, pump.MeasureError,
+                pfd.MeasureError, pfd.waves.WaveError, pfd.sim.SimulationError,
+                bias_bench.SettleError)
+
+
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sim.SimulationError, waves.WaveError, MeasureError, pump.MeasureError,
-            pfd.MeasureError, pfd.waves.WaveError, pfd.sim.SimulationError,
-            bias_bench.SettleError) as problem:
+    except BENCH_ERRORS as problem:
         print(f"model bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -12,7 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from benches import sim, waves  # noqa: E402
+from benches import model, sim, waves  # noqa: E402
+from benches.model import MeasureError, crossover, pump_code  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -70,58 +71,6 @@ STANDIN_FILE    = ROOT / "benches" / "standin.sp"
 STANDIN_BLOCKS  = ("bias", "refbuf", "pfd", "chargepump", "loopfilter", "vco", "divider")
 STANDIN_VCENTRE = 0.85
 STANDIN_KVCO    = 400e6
-
-
-class MeasureError(ValueError):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Loop gain
-# ------------------------------------------------------------------------------
-
-def filter_impedance(frequency, values=FILTER):
-    """Transimpedance from pump current to vctrl of the third-order filter."""
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    shunt = 1 / (1 / (values["r1"] + 1 / (s * values["c1"])) + s * values["c2"])
-    branch = values["r3"] + 1 / (s * values["c3"])
-    node = 1 / (1 / shunt + 1 / branch)
-    return node * (1 / (s * values["c3"])) / branch
-
-
-def open_loop(frequency, pump_current, kvco_hz, divide, values=FILTER):
-    """Open-loop gain of the charge-pump loop, Kvco in Hz/V."""
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return (pump_current / (2 * np.pi)) * filter_impedance(frequency, values) \
-        * (2 * np.pi * kvco_hz / s) / divide
-
-
-def crossover(pump_current, kvco_hz, divide, values=FILTER):
-    """Unity-gain frequency and phase margin in degrees (PFD sampling lag excluded)."""
-    if pump_current <= 0 or kvco_hz <= 0 or divide <= 0:
-        raise MeasureError("pump current, Kvco and N must be positive")
-    grid = np.logspace(3, 9, 6001)
-    gain = np.abs(open_loop(grid, pump_current, kvco_hz, divide, values))
-    below = np.nonzero(gain < 1)[0]
-    if below.size == 0 or below[0] == 0:
-        raise MeasureError("no unity-gain crossing between 1 kHz and 1 GHz")
-    upper = below[0]
-    lower = upper - 1
-    fraction = math.log(gain[lower]) / (math.log(gain[lower]) - math.log(gain[upper]))
-    unity = grid[lower] * (grid[upper] / grid[lower]) ** fraction
-    phase = np.degrees(np.angle(open_loop(unity, pump_current, kvco_hz, divide, values)))
-    return unity, 180 + phase
-
-
-def pump_code(kvco_hz, divide, unit=PUMP_UNIT, bandwidth=BANDWIDTH, values=FILTER):
-    """Pump code whose unity-gain frequency lies nearest the target bandwidth."""
-    best = None
-    for code in range(1, CODE_MAX + 1):
-        unity, _ = crossover(code * unit, kvco_hz, divide, values)
-        distance = abs(math.log(unity / bandwidth))
-        if best is None or distance < best[0]:
-            best = (distance, code)
-    return best[1]
 
 
 # ------------------------------------------------------------------------------
@@ -266,24 +215,24 @@ def drift(errors, cycles=LOCK_CYCLES):
     return float(abs(last.mean() - before.mean()))
 
 
-def model_error_pct(model, run, start_error):
+def model_error_pct(predicted, run, start_error):
     """Largest difference of the model's and the run's phase error, share of the step.
 
     Both traces hold one error per reference edge from the first edge on; the
     shorter trace sets the number of cycles compared.
     """
-    model = np.asarray(model, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
     run = np.asarray(run, dtype=float)
-    if model.ndim != 1 or run.ndim != 1:
+    if predicted.ndim != 1 or run.ndim != 1:
         raise MeasureError("phase errors must be 1-D")
-    cycles = min(model.size, run.size)
+    cycles = min(predicted.size, run.size)
     if cycles < 2 * LOCK_CYCLES:
         raise MeasureError(f"{cycles} cycles to compare, {2 * LOCK_CYCLES} needed")
-    if not (np.all(np.isfinite(model[:cycles])) and np.all(np.isfinite(run[:cycles]))):
+    if not (np.all(np.isfinite(predicted[:cycles])) and np.all(np.isfinite(run[:cycles]))):
         raise MeasureError("a phase error is not finite")
     if not math.isfinite(start_error) or start_error == 0:
         raise MeasureError("the starting error must be finite and not zero")
-    return float(100 * np.max(np.abs(model[:cycles] - run[:cycles])) / abs(start_error))
+    return float(100 * np.max(np.abs(predicted[:cycles] - run[:cycles])) / abs(start_error))
 
 
 # ------------------------------------------------------------------------------
@@ -778,18 +727,10 @@ def transistor_cycles(vdd, fit, settled, folder):
 # Model comparison
 # ------------------------------------------------------------------------------
 
-def loop_model():
-    """The model helper when it is part of the tree, else None."""
-    if not (ROOT / "benches" / "model.py").exists():
-        return None
-    from benches import model
-    return model
-
-
-def model_figures(model, params, fit, settled, folder):
+def model_figures(params, fit, settled, folder, step_response=model.step_response):
     errors = settled["errors"]
-    trace = model.step_response(params, fit["band"], fit["code"], fit["vlock"], errors[0],
-                                errors.size, folder)
+    trace = step_response(params, fit["band"], fit["code"], fit["vlock"], errors[0],
+                          errors.size, folder)
     return {"model_error_pct": model_error_pct(trace, errors, errors[0])}
 
 
@@ -854,7 +795,7 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def lean_fit(corner, folder, model, standins=()):
+def lean_fit(corner, folder, use_model, standins=()):
     def measure(band, vctrl):
         key = (band, round(vctrl, 4))
         if key not in measure.cache:
@@ -867,15 +808,22 @@ def lean_fit(corner, folder, model, standins=()):
         return {"band": 0, "vlock": STANDIN_VCENTRE, "slope": STANDIN_KVCO, "code": code,
                 "params": None}
 
+    # The model's own calibration chooses band and code. Where the model fails or
+    # cannot lock, the bench's band search keeps the loop rows measured, and the
+    # model row fails on its missing figure.
     params, chosen = None, None
-    if model is not None:
+    if use_model:
         try:
             params = model.fit(corner, folder / "model")
             chosen = model.calibrate(params, N_LOOP, folder / "model")
-        except Exception as problem:  # the model row fails on its missing figure
+        except model.BENCH_ERRORS as problem:
             print(f"model: not run ({problem}); the bench's own band search serves",
                   file=sys.stderr)
-            params = None
+            params, chosen = None, None
+        if chosen is not None and (chosen["error"] or not chosen["locked"]):
+            print(f"model: N = {N_LOOP} did not calibrate (status {chosen['status']}); "
+                  "the bench's own band search serves", file=sys.stderr)
+            params, chosen = None, None
     if chosen is not None:
         band, code, centre = int(chosen["band"]), int(chosen["code"]), float(chosen["vlock"])
         measure(band, centre)
@@ -898,12 +846,14 @@ def print_figures(figures):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["loop", "model"])
     parser.add_argument("--full", action="store_true",
                         help="the single whole-transistor run in place of the two runs")
     parser.add_argument("--standin", default="", help="with --full, blocks run as behavioural "
                         "stand-ins, comma-separated, from: " + ", ".join(STANDIN_BLOCKS))
     arguments = parser.parse_args()
+    if arguments.bench == "model":
+        return model.main()
     standins = tuple(block for block in arguments.standin.split(",") if block)
     unknown = set(standins) - set(STANDIN_BLOCKS)
     if unknown:
@@ -914,11 +864,10 @@ def main():
     corner = sim.corner()
     folder = corner["dir"]
     vdd = corner["vdd"]
-    model = None if arguments.full else loop_model()
 
     # lean fit
     started = child_seconds()
-    fit = lean_fit(corner, folder, model, standins)
+    fit = lean_fit(corner, folder, not arguments.full, standins)
     unity, margin = crossover(fit["code"] * PUMP_UNIT, fit["slope"], N_LOOP)
     print(f"lock_band = {fit['band']}")
     print(f"lock_vctrl = {fit['vlock']:.4f}")
@@ -965,8 +914,8 @@ def main():
     # model against the settling run
     if fit.get("params") is not None:
         try:
-            print_figures(model_figures(model, fit["params"], fit, settled, folder / "model"))
-        except Exception as problem:  # the row fails on the missing figure
+            print_figures(model_figures(fit["params"], fit, settled, folder / "model"))
+        except model.BENCH_ERRORS as problem:  # the row fails on the missing figure
             print(f"model_error_pct: not measured ({problem})", file=sys.stderr)
     return 0
 
@@ -974,6 +923,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sim.SimulationError, MeasureError, waves.WaveError) as problem:
-        print(f"loop bench failed: {problem}", file=sys.stderr)
+    except model.BENCH_ERRORS as problem:
+        print(f"pll bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

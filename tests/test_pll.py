@@ -490,7 +490,7 @@ def test_model_figures_pass_the_run_start_to_the_model(tmp_path):
     run = step_trace()
     model = EchoModel(0.2e-9)
     fit = {"band": 6, "code": 11, "vlock": 0.898}
-    figures = pll.model_figures(model, None, fit, {"errors": run}, tmp_path)
+    figures = pll.model_figures(None, fit, {"errors": run}, tmp_path, model.step_response)
     assert figures["model_error_pct"] == pytest.approx(10.0)
     assert model.asked == (6, 11, 0.898, run[0], run.size)
 
