@@ -93,8 +93,8 @@ XNsnk0     srcn    ngate0  vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=4    n
 * steering switches
 XPup       out     upb     srcp    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ small drop at 94.5 uA
 XPupd      dummy   up      srcp    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
-XNdn       out     dn      srcn    vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ small drop at 94.5 uA
-XNdnd      dummy   dnb     srcn    vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+XNdn       out     dn      srcn    vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same gate as the pfet, equal driver loads
+XNdnd      dummy   dnb     srcn    vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ------------------------------------------------------------------------------
 * Replica buffer, dummy follows out

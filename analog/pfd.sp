@@ -19,13 +19,31 @@ Xboth   qup    qdn           vss vss vdd vdd   both      sky130_fd_sc_hd__and2_1
 Xrdly   both                 vss vss vdd vdd   bothd     sky130_fd_sc_hd__dlygate4sd1_1
 Xrst    bothd  en            vss vss vdd vdd   rstb      sky130_fd_sc_hd__nor2b_1
 
+* enable gates
+Xupen   qup    en            vss vss vdd vdd   upn       sky130_fd_sc_hd__nand2_1
+Xdnen   qdn    en            vss vss vdd vdd   dnn       sky130_fd_sc_hd__nand2_1
+Xupact  upn                  vss vss vdd vdd   upact     sky130_fd_sc_hd__inv_1
+Xdnact  dnn                  vss vss vdd vdd   dnact     sky130_fd_sc_hd__inv_1
+
+* overlap latches
+* Each cross-coupled pair turns the pump's main switch on before its dummy
+* switch turns off, and the dummy on before the main turns off, so srcp and
+* srcn never float. A gap there charges srcp and drains srcn, and the two
+* nodes give that charge back at different rates.
+Xupmain upn    upside        vss vss vdd vdd   upmain    sky130_fd_sc_hd__nand2_1
+Xupside upact  upmain        vss vss vdd vdd   upside    sky130_fd_sc_hd__nand2_1
+Xdnmain dnn    dnside        vss vss vdd vdd   dnmain    sky130_fd_sc_hd__nand2_1
+Xdnside dnact  dnmain        vss vss vdd vdd   dnside    sky130_fd_sc_hd__nand2_1
+
 * switch drivers
-* The complements come from nand2 cells, whose series nfets slow the falling edge
-* to match the two-stage buf_4. en on the second input turns both switches off.
-Xupd    qup                  vss vss vdd vdd   up        sky130_fd_sc_hd__buf_4
-Xupbd   qup    en            vss vss vdd vdd   upb       sky130_fd_sc_hd__nand2_1
-Xdnd    qdn                  vss vss vdd vdd   dn        sky130_fd_sc_hd__buf_4
-Xdnbd   qdn    en            vss vss vdd vdd   dnb       sky130_fd_sc_hd__nand2_1
+* The pfet pair takes one inverter and the nfet pair two, so within each pair
+* both edges pass the same stages and the up and dn pulses keep equal widths.
+Xupb    upmain               vss vss vdd vdd   upb       sky130_fd_sc_hd__inv_2
+Xup     upside               vss vss vdd vdd   up        sky130_fd_sc_hd__inv_2
+Xdnmid  dnmain               vss vss vdd vdd   dnmid     sky130_fd_sc_hd__inv_2
+Xdnbmid dnside               vss vss vdd vdd   dnbmid    sky130_fd_sc_hd__inv_2
+Xdn     dnmid                vss vss vdd vdd   dn        sky130_fd_sc_hd__inv_2
+Xdnb    dnbmid               vss vss vdd vdd   dnb       sky130_fd_sc_hd__inv_2
 
 * ------------------------------------------------------------------------------
 * Lock window
@@ -48,5 +66,11 @@ Cw_rstb   rstb   vss  2f
 Cw_both   bothd  vss  1f
 Cw_any    any3   vss  1f
 Cw_diff   diff   vss  1f
+Cw_upn    upn    vss  1f
+Cw_dnn    dnn    vss  1f
+Cw_upm    upmain vss  1f
+Cw_ups    upside vss  1f
+Cw_dnm    dnmain vss  1f
+Cw_dns    dnside vss  1f
 
 .ends pfd

@@ -24,6 +24,14 @@ STEP          = "2p"
 MAX_STEP      = "10p"
 OFFSET_TOLERANCE = 10e-12
 
+# pfd and pump offset sweep
+SWEEP_ERRORS  = [k * 50e-12 for k in range(-4, 5)]
+SWEEP_CYCLES  = 2
+SWEEP_CODES   = (15, 30)
+SWEEP_ENABLE  = 35e-9
+SWEEP_STEP    = "20p"
+LOCK_VOLTAGE  = 0.9
+
 CASES = {
     "early":   -2e-9,
     "late":     2e-9,
@@ -139,6 +147,68 @@ def average_power(time, current, vdd, start, stop):
     return -vdd * np.trapezoid(values, grid) / (stop - start)
 
 
+def cycle_charges(time, current, edges, period):
+    """Charge of a current integrated over one period centred on each edge."""
+    time, current = _wave(time, current)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise MeasureError("no reference edges to integrate around")
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    if edges.min() - period / 2 < time[0] or edges.max() + period / 2 > time[-1]:
+        raise MeasureError("an integration window lies outside the wave")
+    charges = []
+    for edge in edges:
+        start, stop = edge - period / 2, edge + period / 2
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate(([start], time[inside], [stop]))
+        charges.append(np.trapezoid(np.interp(grid, time, current), grid))
+    return np.array(charges)
+
+
+def _sweep(errors, charges):
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 2:
+        raise MeasureError("errors and charges must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("sweep holds a value that is not finite")
+    if np.any(np.diff(errors) <= 0):
+        raise MeasureError("phase errors must rise strictly")
+    return errors, charges
+
+
+def zero_charge_error(errors, charges):
+    """Phase error at which the net charge per cycle rises through zero.
+
+    The sweep must cross exactly once and upwards, since a pump whose charge
+    falls with a late divider would drive the loop away from lock.
+    """
+    errors, charges = _sweep(errors, charges)
+    positive = charges > 0
+    changes = np.nonzero(positive[:-1] != positive[1:])[0]
+    if changes.size != 1:
+        raise MeasureError(f"net charge changes sign {changes.size} times, not once")
+    k = changes[0]
+    if positive[k]:
+        raise MeasureError("net charge falls as the divider gets later")
+    return float(errors[k] - charges[k] * (errors[k + 1] - errors[k]) / (charges[k + 1] - charges[k]))
+
+
+def charge_gain(errors, charges):
+    """Least-squares slope of net charge against phase error, in amperes."""
+    errors, charges = _sweep(errors, charges)
+    return float(np.polyfit(errors, charges, 1)[0])
+
+
+def worst_offset(offsets):
+    """Offset of largest magnitude, with its sign."""
+    offsets = [float(offset) for offset in offsets]
+    if not offsets or not all(np.isfinite(offsets)):
+        raise MeasureError(f"offsets {offsets} are not all finite")
+    return max(offsets, key=abs)
+
+
 # ------------------------------------------------------------------------------
 # Bench netlist
 # ------------------------------------------------------------------------------
@@ -166,7 +236,7 @@ def divider_wave(vdd, starts):
     return " ".join(f"{time:.6g} {value:g}" for time, value in points)
 
 
-def circuit(vdd, div_starts, netlist):
+def circuit(vdd, div_starts, netlist, enable_at=ENABLE_AT, loads=True):
     return kit_cell(BUFFER, netlist) + f"""
 * supplies
 vrefbuf  vdd_ref    0  {vdd}
@@ -182,7 +252,7 @@ vdiv     divsource  0  pwl({divider_wave(vdd, div_starts)})
 xdivbuf  divsource  0 0 vdd_bench vdd_bench  divin  {BUFFER}
 
 * enable from the sequencer
-ven      en         0  pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + DIV_EDGE} {vdd})
+ven      en         0  pwl(0 0 {enable_at} 0 {enable_at + DIV_EDGE} {vdd})
 
 * devices under test
 xrefbuf  vdd_ref  0  refin  refclk  refbuf
@@ -190,11 +260,32 @@ xpfd     vdd_pfd  0  refclk  divin  en  up  upb  dn  dnb  lockwin  pfd
 
 * loads
 clogic   refclk   0  20f
-cup      up       0  10f
+cwindow  lockwin  0  5f
+""" + ("""cup      up       0  10f
 cupb     upb      0  10f
 cdn      dn       0  10f
 cdnb     dnb      0  10f
-cwindow  lockwin  0  5f
+""" if loads else "")
+
+
+def code_pins(code):
+    if not 1 <= code <= 63:
+        raise MeasureError(f"code {code} outside 1 to 63")
+    return " ".join("vdd_pump" if (code >> bit) & 1 else "0" for bit in range(5, -1, -1))
+
+
+def sweep_circuit(vdd, div_starts, code, netlist):
+    """The pfd driving the pump into the loop filter, held near the lock voltage."""
+    return circuit(vdd, div_starts, netlist, SWEEP_ENABLE, loads=False) + f"""
+* pump, bias and filter
+vpump    vdd_pump   0  {vdd}
+xbias    vdd_pump 0 ibias_cp ibias_vco vcal_lo vcal_mid vcal_hi  bias
+xpvco    ibias_vco ibias_vco vdd_pump vdd_pump  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpump    vdd_pump 0 up upb dn dnb ibias_cp {code_pins(code)} pumpout  chargepump
+vmeter   pumpout    filterin  0
+xfilter  vdd_pump 0 filterin vctrl vcal_lo vcal_mid vcal_hi 0 0 vdd_pump  loopfilter
+cvco     vctrl      0  59f
+.ic v(pumpout)={LOCK_VOLTAGE} v(filterin)={LOCK_VOLTAGE} v(vctrl)={LOCK_VOLTAGE} v(xfilter.zero)={LOCK_VOLTAGE}
 """
 
 
@@ -210,6 +301,35 @@ def simulate(name, vdd, offsets, skew, netlist):
 
 def edges(data, vector, level):
     return waves.crossings(data["scale"], data[vector], level, "rise")
+
+
+def sweep(vdd, code, skew, netlist):
+    """Applied error and net pump charge at each step of the offset sweep."""
+    held = int(np.ceil((SWEEP_ENABLE - REF_DELAY) / PERIOD))
+    offsets = [0.0] * held + [error for error in SWEEP_ERRORS for _ in range(SWEEP_CYCLES)]
+    starts = [REF_DELAY + index * PERIOD + offset - skew for index, offset in enumerate(offsets)]
+    stop = REF_DELAY + (len(offsets) - 1) * PERIOD + PERIOD / 2 + 3e-9
+    data = sim.run(f"pfd_sweep_code{code}", sweep_circuit(vdd, starts, code, netlist),
+                   f"tran {STEP} {stop:.4g} 0 {SWEEP_STEP}",
+                   ["v(refclk)", "v(divin)", "i(vmeter)"])
+
+    level = vdd / 2
+    ref_edges = edges(data, "v(refclk)", level)
+    div_edges = edges(data, "v(divin)", level)
+    enabled = ref_edges[ref_edges > SWEEP_ENABLE]
+    if enabled.size != len(SWEEP_ERRORS) * SWEEP_CYCLES:
+        raise MeasureError(f"code {code}: {enabled.size} refclk edges after enable, "
+                           f"not {len(SWEEP_ERRORS) * SWEEP_CYCLES}")
+    applied = np.array([div_edges[np.argmin(np.abs(div_edges - edge))] - edge for edge in enabled])
+    charges = cycle_charges(data["scale"], data["i(vmeter)"], enabled, PERIOD)
+
+    # The first cycle of each step is left out, because it still carries the pump
+    # nodes' recovery from the step before.
+    applied = applied.reshape(len(SWEEP_ERRORS), SWEEP_CYCLES)[:, 1:].mean(axis=1)
+    charges = charges.reshape(len(SWEEP_ERRORS), SWEEP_CYCLES)[:, 1:].mean(axis=1)
+    if np.max(np.abs(applied - np.array(SWEEP_ERRORS))) > OFFSET_TOLERANCE:
+        raise MeasureError(f"code {code}: applied errors {applied} stray from the sweep")
+    return applied, charges
 
 
 # ------------------------------------------------------------------------------
@@ -275,6 +395,17 @@ def main():
     skews = [pair_skew(time, aligned["data"][true_wave], aligned["data"][complement], level)
              for true_wave, complement in (("v(up)", "v(upb)"), ("v(dn)", "v(dnb)"))]
 
+    # pfd and pump offset
+    offsets, gains = [], []
+    with open(where["dir"] / "pfd_sweep.csv", "w") as table:
+        table.write("code,phase_error_ps,net_charge_fc\n")
+        for code in SWEEP_CODES:
+            applied, charges = sweep(vdd, code, skew, where["netlist"])
+            offsets.append(zero_charge_error(applied, charges))
+            gains.append(charge_gain(applied, charges))
+            for error, charge in zip(applied, charges):
+                table.write(f"{code},{1e12 * error:.2f},{1e15 * charge:.4f}\n")
+
     start, stop = aligned["edges"][0], aligned["edges"][-1]
     figures = {
         "late_flags":      results["late"]["flags"],
@@ -287,7 +418,11 @@ def main():
         "pair_skew_ps":    1e12 * max(skews),
         "pfd_power_mw":    1e3 * average_power(time, aligned["data"]["i(vpfd)"], vdd, start, stop),
         "refbuf_power_mw": 1e3 * average_power(time, aligned["data"]["i(vrefbuf)"], vdd, start, stop),
+        "static_offset_ps": 1e12 * worst_offset(offsets),
     }
+    for code, offset, gain in zip(SWEEP_CODES, offsets, gains):
+        figures[f"offset_code{code}_ps"] = 1e12 * offset
+        figures[f"charge_gain_code{code}_ua"] = 1e6 * gain
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
