@@ -91,9 +91,12 @@ XPsrc0     srcp    pgate0  vdd     vdd  sky130_fd_pr__pfet_01v8 w=3     l=4    n
 XNsnk0     srcn    ngate0  vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=4    nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58     $ 1 unit of one finger
 
 * steering switches
-XPup       out     upb     srcp    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ small drop at 94.5 uA
-XPupd      dummy   up      srcp    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
-XNdn       out     dn      srcn    vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same gate as the pfet, equal driver loads
+* The pfet switches are wide so that srcp, which carries every source drain,
+* settles through them as fast as srcn does through the nfets. With 4 um
+* pfets srcp took 1.3 ns and returned switching charge to dummy, not out.
+XPup       out     upb     srcp    vdd  sky130_fd_pr__pfet_01v8 w=32    l=0.15 nf=8  ad=4.64   as=5.8    pd=34.32  ps=42.9   $ eight fingers of 4 um
+XPupd      dummy   up      srcp    vdd  sky130_fd_pr__pfet_01v8 w=32    l=0.15 nf=8  ad=4.64   as=5.8    pd=34.32  ps=42.9
+XNdn       out     dn      srcn    vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ small drop at 94.5 uA
 XNdnd      dummy   dnb     srcn    vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ------------------------------------------------------------------------------

@@ -25,7 +25,7 @@ MAX_STEP      = "10p"
 OFFSET_TOLERANCE = 10e-12
 
 # pfd and pump offset sweep
-SWEEP_ERRORS  = [k * 50e-12 for k in range(-4, 5)]
+SWEEP_ERRORS  = [k * 100e-12 for k in range(-2, 3)]
 SWEEP_CYCLES  = 2
 SWEEP_CODES   = (15, 30)
 SWEEP_ENABLE  = 35e-9

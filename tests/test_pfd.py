@@ -162,3 +162,102 @@ def test_garbled_wave_raises(time, voltage):
 def test_no_reference_edges_raises():
     with pytest.raises(pfd.MeasureError):
         pfd.cycle_widths(TIME, wave([10e-9], [1e-9]), LEVEL, np.array([]), PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# Net charge and static offset
+# ------------------------------------------------------------------------------
+
+ERRORS = np.arange(-200e-12, 201e-12, 50e-12)
+PUMP   = 22.5e-6
+
+
+def current(starts, widths, amplitude, time=TIME):
+    """Square current pulses, amplitude in amperes."""
+    wave = np.zeros_like(time)
+    for start, width in zip(starts, widths):
+        wave[(time >= start) & (time < start + width)] += amplitude
+    return wave
+
+
+def test_cycle_charges_known():
+    up = current(REFS[:3], [500e-12] * 3, PUMP)
+    dn = current(REFS[:3] + 100e-12, [400e-12] * 3, -PUMP)
+    charges = pfd.cycle_charges(TIME, up + dn, REFS[:3], PERIOD)
+    assert charges == pytest.approx([PUMP * 100e-12] * 3, rel=0.02)
+
+
+def test_cycle_charges_sign_follows_current():
+    dn = current(REFS[:3], [300e-12] * 3, -2 * PUMP)
+    charges = pfd.cycle_charges(TIME, dn, REFS[:3], PERIOD)
+    assert charges == pytest.approx([-2 * PUMP * 300e-12] * 3, rel=0.02)
+
+
+def test_cycle_window_outside_wave_raises():
+    with pytest.raises(pfd.MeasureError):
+        pfd.cycle_charges(TIME, np.zeros_like(TIME), REFS + 25e-9, PERIOD)
+
+
+def test_zero_crossing_known():
+    assert pfd.zero_charge_error(ERRORS, PUMP * (ERRORS - 40e-12)) == \
+        pytest.approx(40e-12, abs=0.1e-12)
+    assert pfd.zero_charge_error(ERRORS, PUMP * (ERRORS + 140e-12)) == \
+        pytest.approx(-140e-12, abs=0.1e-12)
+
+
+def test_zero_crossing_interpolates_between_points():
+    charges = np.array([-3.0, -2.0, -1.0, 3.0, 4.0]) * 1e-15
+    assert pfd.zero_charge_error(ERRORS[:5], charges) == pytest.approx(-87.5e-12, abs=0.1e-12)
+
+
+def test_zero_crossing_ignores_the_gain():
+    single = pfd.zero_charge_error(ERRORS, PUMP * (ERRORS - 25e-12))
+    double = pfd.zero_charge_error(ERRORS, 2 * PUMP * (ERRORS - 25e-12))
+    assert single == pytest.approx(double, abs=0.1e-12)
+
+
+def test_charge_falling_with_error_raises():
+    with pytest.raises(pfd.MeasureError):
+        pfd.zero_charge_error(ERRORS, -PUMP * (ERRORS - 40e-12))
+
+
+@pytest.mark.parametrize("charges", [
+    PUMP * (ERRORS - 300e-12),
+    PUMP * (ERRORS + 300e-12),
+    PUMP * 1e-12 * np.array([-3, -1, 1, -1, -2, 1, 2, 3, 4]),
+])
+def test_no_single_crossing_raises(charges):
+    with pytest.raises(pfd.MeasureError):
+        pfd.zero_charge_error(ERRORS, charges)
+
+
+def test_charge_gain_known():
+    assert pfd.charge_gain(ERRORS, PUMP * (ERRORS - 40e-12)) == pytest.approx(PUMP, rel=1e-6)
+    assert pfd.charge_gain(ERRORS, 2 * PUMP * ERRORS) == pytest.approx(2 * PUMP, rel=1e-6)
+
+
+def test_worst_offset_in_both_orders():
+    assert pfd.worst_offset([30e-12, -40e-12]) == pytest.approx(-40e-12)
+    assert pfd.worst_offset([-40e-12, 30e-12]) == pytest.approx(-40e-12)
+    assert pfd.worst_offset([40e-12, -30e-12]) == pytest.approx(40e-12)
+    assert pfd.worst_offset([-30e-12, 40e-12]) == pytest.approx(40e-12)
+
+
+@pytest.mark.parametrize("errors, charges", [
+    (ERRORS, PUMP * ERRORS[:-1]),
+    (ERRORS[::-1], PUMP * ERRORS),
+    (ERRORS, np.where(ERRORS > 0, np.nan, -1e-15)),
+    (ERRORS[:1], PUMP * ERRORS[:1]),
+    (np.array([]), np.array([])),
+])
+def test_garbled_sweep_raises(errors, charges):
+    with pytest.raises(pfd.MeasureError):
+        pfd.zero_charge_error(errors, charges)
+    with pytest.raises(pfd.MeasureError):
+        pfd.charge_gain(errors, charges)
+
+
+@pytest.mark.parametrize("offsets", [[], [np.nan, 10e-12]])
+def test_worst_of_nothing_raises(offsets):
+    with pytest.raises(pfd.MeasureError):
+        pfd.worst_offset(offsets)
