@@ -20,7 +20,7 @@ testbench read the following offsets for the first circuit.
 | Corner | Code 15 (ps) | Code 30 (ps) |
 |---|---|---|
 | tt | 162.3 | 170.2 |
-| ss_hot | about 222, no crossing within 200 ps | not reached |
+| ss_hot | no crossing within 200 ps (about 222 by extrapolation) | not reached |
 | ff_cold | 136.7 | 142.5 |
 
 ## 3. Cause
@@ -53,6 +53,11 @@ pfd testbench's own figure, with 10 fF on each output. The table lists them in o
 | 7 | as 6, hand-built faster latches | 21 to 45 | 49 to 86 |
 | 8 | as 7 (3 um latch) with 16 um pfet switches | 25.5 | 48.7 |
 | 9 | as 7 (3 um latch) with 32 um pfet switches | 6.8 | 48.7 |
+| 10 | as 9 with longer, unskewed driver chains | 2.4 | 44.8 |
+| 11 | as 10 with skewed driver chains (final) | 4.6 | 25.0 |
+
+Attempts 1 to 5 left the 4 um pfet switches in place except where noted. Attempt 10 read
+51 and 56 ps of pair skew at ss_hot, which the skewed chains of attempt 11 remove.
 
 Attempt 6 lowered the offset to 16.4 ps at tt, 37.6 ps at ss_hot and -9.8 ps at ff_cold,
 but its latches overlap the two switches of a pair by about 90 ps, so pfd_pair_skew was
@@ -68,3 +73,17 @@ signals of a pair pass identical inverter chains, so each pair's pulse width is 
 the latch alone and up and dn keep equal widths. The pfet switches are 32 um wide. The
 inverter chains are skewed (fast rise, fast fall, fast rise on the pfet side) so that the
 latch overlap, seen at half supply, stays within the pair skew budget.
+
+The final circuit gives the figures below in the pfd testbench. Every other pfd row and
+the pump testbench's rows (mismatch, leakage, preset settling) stay met at all three
+corners.
+
+| Corner | Code 15 (ps) | Code 30 (ps) | pair_skew_ps | min_pulse_ps |
+|---|---|---|---|---|
+| tt | 2.3 | 7.8 | 23.2 | 448.5 |
+| ss_hot | 2.0 | 12.8 | 39.1 | 610.1 |
+| ff_cold | -2.6 | -8.1 | 19.5 | 355.9 |
+
+The fitted charge gain is 21.2 and 35.4 uA at tt for codes 15 and 30, against 22.5 and
+45 uA of pump current. The fit spans the whole sweep, and the net charge flattens
+beyond about 100 ps either side of zero, most at code 30.
