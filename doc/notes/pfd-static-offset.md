@@ -14,12 +14,12 @@ current (22.5 uA at code 15, 45 uA at code 30).
 ## 2. Failure
 
 The loop's settling run ended with the divider about 143 ps late at tt, and a run started
-500 ps off showed the net pump charge crossing zero near +160 ps. The first version of the
-testbench read the following offsets for the first circuit.
+500 ps off showed the net pump charge crossing zero near +160 ps. The testbench reads the
+following offsets for the first circuit.
 
 | Corner | Code 15 (ps) | Code 30 (ps) |
 |---|---|---|
-| tt | 162.3 | 170.2 |
+| tt | 173.3 | 180.2 |
 | ss_hot | no crossing within 200 ps (about 222 by extrapolation) | not reached |
 | ff_cold | 136.7 | 142.5 |
 
@@ -47,7 +47,7 @@ pfd testbench's own figure, with 10 fF on each output. The table lists them in o
 | 1 | nand2 enable gate on both sides, then an inverter and an always-on transmission gate for each pair | beyond 200 | not run |
 | 2 | inverter chains, each pair's second signal taken from its first | 82.5 | not run |
 | 3 | as 2 with 16 um pfet switches | 56.1 | 82.3 |
-| 4 | main switch first through one inverter, pfet pair only | 63.4 | 86.2 |
+| 4 | each dummy signal taken through one inverter from its main switch's signal | 63.4 | 86.2 |
 | 5 | first circuit with buf_8 and nand2_4 and 32 um switches | 111.1 | 51.7 |
 | 6 | cross-coupled nand2_1 overlap latches, inv_2 drivers | 16.4 | 96.9 |
 | 7 | as 6, hand-built faster latches | 21 to 45 | 49 to 86 |
@@ -59,8 +59,8 @@ pfd testbench's own figure, with 10 fF on each output. The table lists them in o
 Attempts 1 to 5 left the 4 um pfet switches in place except where noted. Attempt 10 read
 51 and 56 ps of pair skew at ss_hot, which the skewed chains of attempt 11 remove.
 
-Attempt 6 lowered the offset to 16.4 ps at tt, 37.6 ps at ss_hot and -9.8 ps at ff_cold,
-but its latches overlap the two switches of a pair by about 90 ps, so pfd_pair_skew was
+Attempt 6 lowered the offset to 16.4 ps at tt, and to 37.6 ps at ss_hot and -9.8 ps at
+ff_cold in runs of the same sweep outside the sign-off configuration, but its latches overlap the two switches of a pair by about 90 ps, so pfd_pair_skew was
 missed. The offset rises as the overlap is cut (attempts 7 and 8), because the slow srcp
 node still loses charge. Widening the pfet switches to 32 um (eight fingers) brings srcp's
 time constant down to that of srcn, and then a short overlap is enough.
