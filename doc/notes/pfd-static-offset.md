@@ -60,8 +60,8 @@ Attempts 1 to 5 left the 4 um pfet switches in place except where noted. Attempt
 51 and 56 ps of pair skew at ss_hot, which the skewed chains of attempt 11 remove.
 
 Attempt 6 lowered the offset to 16.4 ps at tt, and to 37.6 ps at ss_hot and -9.8 ps at
-ff_cold in runs of the same sweep outside the sign-off configuration, but its latches overlap the two switches of a pair by about 90 ps, so pfd_pair_skew was
-missed. The offset rises as the overlap is cut (attempts 7 and 8), because the slow srcp
+ff_cold in runs of the same sweep outside the sign-off configuration, but its latches
+overlap the two switches of a pair by about 90 ps, so pfd_pair_skew was missed. The offset rises as the overlap is cut (attempts 7 and 8), because the slow srcp
 node still loses charge. Widening the pfet switches to 32 um (eight fingers) brings srcp's
 time constant down to that of srcn, and then a short overlap is enough.
 
