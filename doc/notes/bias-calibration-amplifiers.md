@@ -63,3 +63,6 @@ both ends for vcal_mid. Every preset reached 1% of its step within 0.59 to 0.98 
 ss_hot and ff_cold. With a w=2 gate the vcal_hi preset took 1.4 to 1.5 us, because the
 gate's resistance near 1.1 V sets the tail of the settling, so the filter's preset switches
 need a width of about 8 um.
+
+The window now comes from three taps of one res_high_po divider across vdd, each buffered by
+a follower, so the offsets through Rk described here are gone (vco-calibration-window.md).

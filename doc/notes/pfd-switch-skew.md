@@ -27,3 +27,6 @@ The buffers were changed to buf_4. The table gives pair_skew_ps for the final ci
 | ff_cold | 12.7 |
 | ss, 1.71 V, -40 C | 23.6 |
 | ff, 1.71 V, 125 C | 20.5 |
+
+The nand2 and buf_4 drivers were later replaced by overlap latches and matched inverter chains,
+which also removed the PFD and pump's static phase offset (pfd-static-offset.md).
