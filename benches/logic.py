@@ -28,9 +28,9 @@ PARAMS       = ROOT / "tests" / "cases" / "params_tt.txt"
 BANDS        = range(8)
 
 # The typical file holds one table set twice. The drift case gets a set B
-# of set A's frequencies times 0.865, band 7's top at ss_hot over tt in the
-# ring bench (992 / 1147 MHz), taken as a bound on the drift of one part.
-DRIFT_SCALE  = 0.865
+# of set A's frequencies times 0.862, band 7's top at ss_hot over tt in the
+# ring bench (1249.9 / 1450.8 MHz), taken as a bound on the drift of one part.
+DRIFT_SCALE  = 0.862
 
 # Lint and style warnings are kept out of the bench build. The logic is
 # linted alone with -Wall, and its warning count is printed.

@@ -123,7 +123,7 @@ The table lists each finding with its failing case, its fix and its cover.
      - Size the acceptance margin and band span to hold the drift, with a model case
        that locks at one extreme and drifts to the other.
      - Logic-bench case ``drift`` at tt, locked on one table set and drifted to a set
-       at 0.865 of it and back. Tables fitted at -40 C and 125 C are not built yet,
+       at 0.862 of it and back. Tables fitted at -40 C and 125 C are not built yet,
        so the case stays listed in ``signoff/pending``.
    * - S4
      - A retry of the neighbour band adds a second pair of 128-cycle counts and takes
