@@ -2,6 +2,7 @@
 # model.py                    Model fit, model runs and loop gain
 # ==============================================================================
 
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -65,6 +66,7 @@ TUNE_SETTLE    = 1.5e-9
 TUNE_CYCLES    = 3
 TUNE_STEPS     = 40
 TUNE_EDGE      = 0.2e-9
+TUNE_WORKERS   = 4
 
 # band edges that size the hold time and step limit only
 LOWEST_HZ      = 200e6
@@ -774,8 +776,13 @@ def fit(corner, folder):
     params["pump"] = fit_pump(vdd, folder)
     params.update(fit_pfd(vdd, corner["netlist"], folder))
 
+    # The band runs are independent, so they run side by side, each in a folder
+    # of its own, to keep the bench's wall time short under a fault rerun.
     levels = tuning_points(bias)
-    table = {band: tune_band(vdd, band, levels, folder) for band in BANDS}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=TUNE_WORKERS) as pool:
+        runs = {band: pool.submit(tune_band, vdd, band, levels, folder / f"band{band}")
+                for band in BANDS}
+    table = {band: run.result() for band, run in runs.items()}
     params["tune_a"] = table
     params["tune_b"] = table
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import concurrent.futures
 import math
 import pathlib
 import resource
@@ -689,9 +690,17 @@ def transistor_cycles(vdd, fit, settled, folder):
         raise MeasureError("the divider gave no edge after the lead-in")
     anchor = anchors[0]
 
+    # The run started in lock and the run started off in phase share only their
+    # start, so they run side by side, each in a folder of its own.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        locked = pool.submit(locked_run, "cycles_lock", vdd, fit, state,
+                             anchor - settled_error, refbuf_delay, folder / "lock")
+        offset = pool.submit(locked_run, "cycles_offset", vdd, fit, state,
+                             anchor - settled_error - OFFSET_ERROR, refbuf_delay,
+                             folder / "offset")
+    locked, offset = locked.result(), offset.result()
+
     # cycles started in lock
-    locked = locked_run("cycles_lock", vdd, fit, state, anchor - settled_error,
-                        refbuf_delay, folder)
     ref_edges = locked["ref_edges"]
     time = locked["scale"]
     figures["cycles_start_ps"] = locked["errors"][0] * 1e12
@@ -703,8 +712,6 @@ def transistor_cycles(vdd, fit, settled, folder):
                                        cycles=LOCK_CYCLES) / 1e6
 
     # cycles started off in phase, judged cycle by cycle
-    offset = locked_run("cycles_offset", vdd, fit, state,
-                        anchor - settled_error - OFFSET_ERROR, refbuf_delay, folder)
     count_errors += divider_count_errors(offset["vco_edges"], offset["div_edges"],
                                          LOCK_CYCLES - 1)
     judged = offset["ref_edges"][:LOCK_CYCLES]
