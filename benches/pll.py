@@ -14,7 +14,8 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import model, sim, waves  # noqa: E402
-from benches.model import MeasureError, crossover, pump_code  # noqa: E402
+from benches.model import (F_REF, FILTER, PUMP_UNIT, T_REF, WINDOW, MeasureError,  # noqa: E402
+                           crossover, pump_code)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -22,22 +23,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # Loop constants
 # ------------------------------------------------------------------------------
 
-F_REF          = 50e6
-T_REF          = 1 / F_REF
 N_LOOP         = 16
 P_LOOP         = 8
 S_LOOP         = 0
 F_TARGET       = N_LOOP * F_REF
-PUMP_UNIT      = 1.5e-6
-CODE_MAX       = 63
-BANDWIDTH      = 2.1e6
-WINDOW         = (0.40, 1.30)
 START_ERROR    = 2e-9
 LOCK_CYCLES    = 10
 REFBUF_DELAY   = 0.3e-9
 ENABLE_LEAD    = 5e-9
-
-FILTER = {"c1": 28e-12, "r1": 22e3, "c2": 0.5e-12, "r3": 8e3, "c3": 0.25e-12}
 FILTER_C1_NODE = "zero"
 
 # lean fit of the chosen band, vco started by a kick
