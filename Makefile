@@ -7,7 +7,7 @@ CONFIG  := signoff/ludlaneclock.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/ludlaneclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all deps build gds test loop loop-full ring phases divider bias pfd pump model logic osc params plots signoff clean
+.PHONY: all deps build gds extracted test loop loop-full ring phases divider bias pfd pump model logic osc params plots signoff clean
 
 all: build
 
@@ -21,7 +21,7 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	mkdir -p build && touch $@
 
-build: deps gds
+build: deps gds extracted
 	verilator --lint-only -Wall --quiet --top-module control rtl/*.sv
 
 # drawn vco, never committed; the klayout module lives in the kit's Python
@@ -31,6 +31,14 @@ gds: build/gds/vco.gds
 
 build/gds/vco.gds: layout/vco.py
 	$(LAYOUT_PYTHON) layout/vco.py $@
+
+# the netlist that the loop's benches simulate: Magic's extraction of the drawn
+# vco with its parallel fingers merged, never committed
+extracted: build/extracted/vco_merged.spice
+
+build/extracted/vco_merged.spice: build/gds/vco.gds layout/merge_fingers.py
+	signoff extract signoff/vco.toml vco
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco.spice $@
 
 # ------------------------------------------------------------------------------
 # Tests of the project's own measurements
@@ -43,7 +51,7 @@ test: deps
 # Benches at one corner (CORNER=tt, ss_hot or ff_cold)
 # ------------------------------------------------------------------------------
 
-ring phases divider bias pfd pump model: deps gds
+ring phases divider bias pfd pump model: deps extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 osc: deps gds
@@ -56,14 +64,14 @@ logic: deps
 # typical model parameters that the logic bench runs on, from the model bench's fit
 PARAMS = tests/cases/params_tt.txt
 
-params: deps gds
+params: deps extracted
 	signoff sim $(CONFIG) model --corner tt
 	{ echo "# Typical-corner model parameters, written by the model bench's fit (benches/model.py)"; \
 	  echo "# on the schematic at tt; make params writes this file again."; \
 	  cat build/signoff/ludlaneclock.sim.model/spec/model/tt/params.txt; } > $(PARAMS)
 
 # the plot is drawn even when a row misses, and the target keeps the sim's status
-loop: deps gds
+loop: deps extracted
 	@status=0; signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
 	$(PYTHON) doc/plots/lock.py $(call SIMDIR,loop)/lock.csv doc/plots/lock.png $(CORNER) settling \
 	  && exit $$status
@@ -71,7 +79,7 @@ loop: deps gds
 # whole transistor loop, 30 to 41 CPU minutes a corner, kept out of CI
 FULLDIR = build/signoff/full.sim.loop/spec/loop/$(CORNER)
 
-loop-full: deps gds
+loop-full: deps extracted
 	@status=0; signoff sim benches/full.toml loop --corner $(CORNER) || status=$$?; \
 	$(PYTHON) doc/plots/lock.py $(FULLDIR)/lock.csv $(FULLDIR)/lock.png $(CORNER) full \
 	  && exit $$status

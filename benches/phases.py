@@ -23,11 +23,13 @@ IDEAL_DEG       = 360.0 / PHASES
 TURN_TOLERANCE  = 1.0
 PERIOD_SPREAD   = 0.1
 
-# target MHz: band and vctrl of the first search run, near the drawn vco's
-# lock points at tt
+# target MHz: band and vctrl of the first search run, in the middle of the
+# points that the 20 samples settled on at tt in the CI run of 923b930 (band 0
+# at 0.930 to 0.961 V for 400 MHz in 16 samples, band 6 at 0.881 to 0.948 V for
+# 800 MHz in all 20), so that most samples need a single run
 TARGETS = {
-    400: (1, 0.89),
-    800: (7, 0.86),
+    400: (0, 0.945),
+    800: (6, 0.905),
 }
 
 # vctrl range of the search, close to vcal_lo and vcal_hi at tt
