@@ -53,3 +53,38 @@ The extracted wire on the ring nodes moved by less than 1.5 fF (50.98 to 57.70 f
 loss of about 6% comes from the devices. Splitting the latches back into four fingers in a
 scratch copy of the extracted netlist gained only 0.9% at ss_hot, and the rest was not
 isolated.
+
+## 4. Parallel fingers merged
+
+After the redraw the whole CI run of commit 923b930 still took 295 CPU minutes and 49.8
+minutes on eight cores, against 150 and 30. The vco's benches dominated it. One band 7 deck
+of the ring bench at tt (93 ns) took 51 s on Magic's netlist, 49 s with every wiring
+capacitor removed and 26 s on the schematic of the same sizes, so the cost lies in the 385
+transistor instances and not in the 1215 capacitors.
+
+Fingers that share drain, gate, source, bulk, model and every size (junction areas and
+perimeters too) are one device with a multiplier, so layout/merge_fingers.py writes them as
+one instance with m set to the count. Outer fingers, whose junctions differ from the inner
+ones, stay apart. The netlist then holds 229 devices. The kit scales each device's mismatch
+draw by the square root of l w mult, so the merged device is given mult as well, and its one
+draw has the spread of the mean of its fingers' draws. A first try with m alone gave each
+merged device the spread of one finger, and the phases bench read 7.24 and 9.89 degrees.
+
+The merged netlist is the cell's extracted netlist in signoff/ludlaneclock.toml (key
+extracted, made by `make extracted` from Magic's netlist), and signoff still matches it
+against the schematic. signoff/vco.toml keeps Magic's own netlist. The table compares runs
+through `signoff sim` at tt on the two netlists.
+
+| Bench at tt | Magic's netlist (CI run of 923b930) | Fingers merged |
+|---|---|---|
+| ring band 7 deck alone | 51 s | 30 s, band 7 at 1188.0 MHz in both |
+| ring | 12 to 18 CPU min (runs while designing) | 4.0 CPU min, every figure the same |
+| divider | 15.8 CPU min | 7.5 CPU min, fin 239.9 and 1193.7 MHz |
+| model | 11.3 CPU min | 4.8 CPU min, every row the same |
+| phases, 20 samples | 54.3 CPU min | 8.8 CPU min |
+
+Without mismatch the figures are the same to every printed digit. The phases bench draws
+other mismatch values on the merged netlist, and its worst figures over the 20 samples were
+3.950 and 5.333 degrees, against 3.810 and 5.671 on Magic's netlist. Its search now starts
+at band 0, 0.945 V for 400 MHz and band 6, 0.905 V for 800 MHz, where the samples of the
+923b930 run settled, so 19 of 20 samples needed one run at 400 MHz and 18 at 800 MHz.
