@@ -127,10 +127,13 @@ lock voltage with the divider 2 ns late, and runs 150 reference cycles. The tran
 cycles then run every block as transistors, started from the settling run's filter voltages
 corrected by the transistor divider's own period with the PFD held off: ten cycles in lock
 give the count, spur and power, and a run started 500 ps off gives the sign of every
-correction. The whole transistor loop is kept as `make loop-full CORNER=...`. At tt it took
-29.6 CPU minutes with the first PFD and pump and the schematic vco (lock_ps 6.07, drift_ps
-4.20, spur -55.8 dBc, 3.44 mW), and it was not run again after the PFD, the pump and the vco
-changed.
+correction. The whole transistor loop, every block as transistors from the same start for
+the whole settling time, is kept as `make loop-full CORNER=...`. At tt on the drawn vco of
+commit df3e495 it locked in band 6 at pump code 8 with lock_ps 0.855, drift_ps 2.021,
+start_error_ps 1919, no window error, a spur of -53.26 dBc and 10.53 mW, in 29.0 CPU
+minutes. That run prints no cycle_errors or model_error_pct, which belong to the two runs,
+so signoff reports those rows as not measured and the target ends with an error status. It
+was not run at ss_hot or ff_cold.
 
 The lock transient of the settling run at tt is plotted in `doc/plots/lock.png`, the tuning
 curves of the eight bands at tt in `doc/plots/tuning.png` and the phase noise by source at tt
