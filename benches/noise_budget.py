@@ -56,8 +56,13 @@ ISF_HARMONICS   = 6
 LEAST_EDGES     = 8
 TRAN_WORKERS    = 2
 FLICKER_SUFFIXES = (".1overf", "_1overf")
-VCO_BIAS_DEVICES = ("xmdiode", "xmmirror", "xmbn", "xmfloor", "xmtune", "xrdeg", "xmpdiode",
-                    "xmpcopy", "xmndiode")
+
+# ring noise groups, found by connectivity because the extracted vco keeps
+# its net labels but not the schematic's instance names
+SUPPLY_NETS     = ("vdd", "vss")
+BIAS_NETS       = ("ibias", "vbn", "vbf", "vbp", "vbt")
+STARVING_GATES  = ("vbp", "vbt")
+RING_GROUPS     = ("vco_bias", "stages")
 
 
 class NoiseError(ValueError):
@@ -601,17 +606,141 @@ def ring_sensitivity(vdd, band, vctrl, probe_path, folder):
             "capacitance": capacitance, "share": share}
 
 
-def device_group(name):
-    """Ring noise group of an ngspice noise vector name."""
+def spice_lines(text):
+    """Lines of a netlist with continuations joined and comments dropped, lower case."""
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def leaf_devices(netlist, name="vco"):
+    """Kit devices of a subcircuit, flattened, as {path: (model, nets)}.
+
+    A path is the instance names below the subcircuit joined by dots, as in
+    ngspice's noise vectors, and a net inside a lower subcircuit carries the
+    path of its instance.
+    """
+    cells, current = {}, None
+    for line in spice_lines(netlist):
+        words = line.split()
+        if words[0] == ".subckt":
+            current = words[1]
+            cells[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            cells[current][1].append(words)
+    if name not in cells:
+        raise NoiseError(f"the netlist has no subcircuit {name}")
+
+    devices = {}
+
+    def flatten(cell, nets, prefix, depth):
+        if depth > 10:
+            raise NoiseError(f"subcircuit {cell} nests too deeply")
+        ports, instances = cells[cell]
+        for words in instances:
+            positional = [word for word in words[1:] if "=" not in word]
+            if len(positional) < 2:
+                raise NoiseError(f"instance {words[0]} of {cell} has no nets")
+            model, connected = positional[-1], positional[:-1]
+            mapped = [nets.get(net, prefix + net) for net in connected]
+            path = prefix + words[0]
+            if model in cells:
+                if len(mapped) != len(cells[model][0]):
+                    raise NoiseError(f"instance {path} has {len(mapped)} nets for the "
+                                     f"{len(cells[model][0])} ports of {model}")
+                flatten(model, dict(zip(cells[model][0], mapped)), path + ".", depth + 1)
+            else:
+                devices[path] = (model, mapped)
+
+    flatten(name, {port: port for port in cells[name][0]}, "", 0)
+    return devices
+
+
+def vco_groups(netlist, name="vco"):
+    """Ring noise group of every transistor and resistor of the vco, by connectivity.
+
+    vco_bias holds every device whose channel reaches a bias net through other
+    channels (floor mirror and filter, tuning branch, replica diodes).
+    stages holds the transistors gated by vbp or vbt outside that group, and
+    every transistor whose channel meets their head or tail nets.
+    """
+    transistors, resistors = {}, {}
+    for path, (model, nets) in leaf_devices(netlist, name).items():
+        if "fet" in model and len(nets) == 4:
+            transistors[path] = nets
+        elif "res" in model and len(nets) >= 2:
+            resistors[path] = nets
+    channels = {path: set(nets[0:3:2]) for path, nets in transistors.items()}
+    channels.update({path: set(nets[:2]) for path, nets in resistors.items()})
+    channels = {path: nets - set(SUPPLY_NETS) for path, nets in channels.items()}
+
+    bias_nets, bias = set(BIAS_NETS), set()
+    while True:
+        found = {path for path, nets in channels.items() if nets & bias_nets} - bias
+        if not found:
+            break
+        bias |= found
+        for path in found:
+            bias_nets |= channels[path]
+
+    starving = {path for path, nets in transistors.items()
+                if nets[1] in STARVING_GATES and path not in bias}
+    starved_nets = set().union(*(channels[path] for path in starving)) if starving else set()
+    stages = starving | {path for path in transistors
+                         if path not in bias and channels[path] & starved_nets}
+
+    groups = {path: "other" for path in channels}
+    groups.update({path: "vco_bias" for path in bias})
+    groups.update({path: "stages" for path in stages})
+    for group in RING_GROUPS:
+        if group not in groups.values():
+            raise NoiseError(f"the vco has no device of ring noise group {group}")
+    return groups
+
+
+def device_group(name, groups):
+    """Ring noise group of an ngspice noise vector name.
+
+    groups is vco_groups() of the vco, whose devices sit under instance xvco.
+    A vco device that groups does not hold raises, so that a netlist and a
+    noise run that disagree never read as a share of 0.
+    """
     instances = [word for word in name.split(".") if word.startswith("x")]
     if instances[:1] == ["xbias"]:
         return "bias"
     if instances[:1] == ["xvco"] and len(instances) > 1:
-        if instances[1] in VCO_BIAS_DEVICES:
-            return "vco_bias"
-        if re.fullmatch(r"xs\d+", instances[1]):
-            return "stages"
+        for depth in range(2, len(instances) + 1):
+            path = ".".join(instances[1:depth])
+            if path in groups:
+                return groups[path]
+        raise NoiseError(f"noise source {name} is not a device of the vco netlist")
     return "other"
+
+
+def group_shares(points, groups, index):
+    """Percent of the ring's phase-rate density at one frequency index, by group.
+
+    A group with no noise source raises instead of reading 0.
+    """
+    white, coherent = ring_spectrum(points)
+    total = float((white + coherent)[index])
+    names = set().union(*(point["flicker"].keys() for point in points))
+    shares = {}
+    for group in ("bias",) + RING_GROUPS:
+        if not any(device_group(name, groups) == group for name in names):
+            raise NoiseError(f"the ring noise run has no source of group {group}")
+        part = sum(ring_spectrum(points, lambda name, g=group: device_group(name, groups) == g))
+        shares[group] = 100 * float(part[index]) / total
+    return shares
 
 
 def budget(corner, params, band, code, vlock, folder):
@@ -627,6 +756,7 @@ def budget(corner, params, band, code, vlock, folder):
         raise NoiseError(f"cannot read the netlist: {problem}") from None
     probe_path = folder / "vco_probe.sp"
     probe_path.write_text(probe_vco(netlist))
+    groups = vco_groups(netlist)
 
     # ring sensitivity, then the ring and pump noise runs side by side
     ring = ring_sensitivity(vdd, band, vlock, probe_path, folder)
@@ -642,10 +772,7 @@ def budget(corner, params, band, code, vlock, folder):
     grid = offset_grid()
     free = free_ring_noise(grid, density_on_grid(grid, NOISE_POINTS, ring_density))
     at_1mhz = NOISE_POINTS.index(1e6)
-    shares = {}
-    for group in ("bias", "vco_bias", "stages"):
-        part = sum(ring_spectrum(points, lambda name, g=group: device_group(name) == g))
-        shares[group] = 100 * float(part[at_1mhz] / ring_density[at_1mhz])
+    shares = group_shares(points, groups, at_1mhz)
     corner_white, corner_flicker = white_and_flicker(NOISE_POINTS, ring_density)
     gains = np.array([point["gain"][0] for point in points])
 

@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -205,8 +206,9 @@ def test_ring_spectrum_splits_white_and_flicker():
     white, coherent = noise_budget.ring_spectrum([point, point])
     assert white == pytest.approx([147.0, 147.0])
     assert coherent == pytest.approx([4.0, 0.4])
+    groups = noise_budget.vco_groups((CASES / "noise_vco_schematic.sp").read_text())
     stages, _ = noise_budget.ring_spectrum(
-        [point, point], lambda name: noise_budget.device_group(name) == "stages")
+        [point, point], lambda name: noise_budget.device_group(name, groups) == "stages")
     assert stages == pytest.approx([3.0, 3.0])
 
 
@@ -255,3 +257,96 @@ def test_a_ring_without_its_nodes_raises():
         noise_budget.probe_vco(RING.replace("n7", "m7"))
     with pytest.raises(noise_budget.NoiseError):
         noise_budget.probe_vco(RING.replace(".subckt vco ", ".subckt ring "))
+
+
+# ------------------------------------------------------------------------------
+# Ring noise groups
+# ------------------------------------------------------------------------------
+
+SCHEMATIC_BIAS = {"xmdiode", "xmmirror", "xmbn", "xrf1", "xrf2", "xmfloor", "xmtune", "xrdeg1",
+                  "xmpdiode", "xmpcopy", "xmndiode"}
+SCHEMATIC_STAGES = {f"xs{stage}.{device}" for stage in (0, 1)
+                    for device in ("xmhead", "xmtail", "xmpa", "xmna", "xmla")}
+EXTRACTED_BIAS = {f"x{k}" for k in (0, 1, 2, 3, 4, 6, 7, 8, 9, 10, 11, 12)}
+EXTRACTED_STAGES = {f"x{k}" for k in range(13, 22)}
+
+
+def members(groups, group):
+    return {path for path, name in groups.items() if name == group}
+
+
+def test_schematic_groups_follow_the_bias_nets_and_the_starved_nodes():
+    groups = noise_budget.vco_groups((CASES / "noise_vco_schematic.sp").read_text())
+    assert members(groups, "vco_bias") == SCHEMATIC_BIAS
+    assert members(groups, "stages") == SCHEMATIC_STAGES
+    assert members(groups, "other") == {"xms1", "xp0.xmp1", "xp0.xmn1"}
+
+
+def test_extracted_groups_need_no_instance_names():
+    # generated filter nets, drain and source swapped, a continued line, wire capacitors
+    groups = noise_budget.vco_groups((CASES / "noise_vco_extracted.sp").read_text())
+    assert members(groups, "vco_bias") == EXTRACTED_BIAS
+    assert members(groups, "stages") == EXTRACTED_STAGES
+    assert members(groups, "other") == {"x23", "x24", "x25"}
+
+
+def test_noise_names_find_their_group():
+    groups = noise_budget.vco_groups((CASES / "noise_vco_schematic.sp").read_text())
+    group = noise_budget.device_group
+    assert group("onoise.m.xvco.xs1.xmhead.msky130_fd_pr__pfet_01v8", groups) == "stages"
+    assert group("onoise_r.xvco.xrf2.rbody", groups) == "vco_bias"
+    assert group("onoise.m.xvco.xp0.xmn1.msky130_fd_pr__nfet_01v8", groups) == "other"
+    assert group("onoise_r.xbias.xrcp.rbody", groups) == "bias"
+    extracted = noise_budget.vco_groups((CASES / "noise_vco_extracted.sp").read_text())
+    assert group("onoise_r.xvco.x8.x0.rbody", extracted) == "vco_bias"
+    assert group("onoise.m.xvco.x13.msky130_fd_pr__pfet_01v8", extracted) == "stages"
+
+
+def test_a_vco_source_outside_the_netlist_raises():
+    groups = noise_budget.vco_groups((CASES / "noise_vco_extracted.sp").read_text())
+    with pytest.raises(noise_budget.NoiseError):
+        noise_budget.device_group("onoise.m.xvco.x99.msky130_fd_pr__nfet_01v8", groups)
+
+
+@pytest.mark.parametrize("case", ["noise_vco_schematic.sp", "noise_vco_extracted.sp"])
+def test_a_vco_without_starving_devices_raises(case):
+    # the labels vbp and vbt lost, as in an extraction that drops them
+    text = re.sub(r"\bvbp\b", "net_1", (CASES / case).read_text())
+    text = re.sub(r"\bvbt\b", "net_2", text)
+    with pytest.raises(noise_budget.NoiseError, match="stages"):
+        noise_budget.vco_groups(text)
+
+
+def test_a_vco_without_bias_nets_raises():
+    text = (CASES / "noise_vco_schematic.sp").read_text()
+    for net in noise_budget.BIAS_NETS:
+        text = re.sub(rf"\b{net}\b", f"net_{net}", text)
+    with pytest.raises(noise_budget.NoiseError, match="vco_bias"):
+        noise_budget.vco_groups(text)
+
+
+def test_a_netlist_without_the_vco_raises():
+    with pytest.raises(noise_budget.NoiseError):
+        noise_budget.vco_groups(RING.replace(".subckt vco ", ".subckt ring "))
+
+
+def test_group_shares_of_a_known_run():
+    # at 1 MHz: bias block 8, vco bias 40 + 10, stages 30, buffer 12, in all 100
+    groups = noise_budget.vco_groups((CASES / "noise_vco_extracted.sp").read_text())
+    point = noise_budget.point_noise(noise_budget.read_raw(CASES / "noise_groups.txt"),
+                                     (1e5, 1e6))
+    shares = noise_budget.group_shares([point, point], groups, 1)
+    assert shares["bias"] == pytest.approx(8.0)
+    assert shares["vco_bias"] == pytest.approx(50.0)
+    assert shares["stages"] == pytest.approx(30.0)
+    low = noise_budget.group_shares([point, point], groups, 0)
+    assert low["vco_bias"] == pytest.approx(100 * 100 / 184)
+
+
+def test_a_run_without_a_group_raises_and_never_reads_zero():
+    # the case run holds a stage device and the bias block but no vco bias device
+    groups = noise_budget.vco_groups((CASES / "noise_vco_schematic.sp").read_text())
+    point = noise_budget.point_noise(noise_budget.read_raw(CASES / "noise_point.txt"),
+                                     (1e5, 1e6))
+    with pytest.raises(noise_budget.NoiseError, match="vco_bias"):
+        noise_budget.group_shares([point, point], groups, 1)
