@@ -406,7 +406,7 @@ def slice_devices(stage):
     # buffer input stages
     for out, node in (outputs[0], outputs[1], outputs[3], outputs[2]):
         middle = f"mid_{out}"
-        nmos.append(dev(w=2, l=0.15, d=middle, g=node, rail=True))
+        nmos.append(dev(w=4, l=0.15, d=middle, g=node, rail=True))
         pmos.append(dev(w=4, l=0.15, d=middle, g=node, rail=True))
 
     # inverters and latch
@@ -476,11 +476,11 @@ def bias_devices():
             dev(w=9.5, l=2, nf=10, d="vbp", g="vbf", rail=True),
             dev(w=10, l=0.3, nf=16, d="vbp", g="vctrl", s="deg"),
             resistor, resistor, resistor, resistor, resistor,
-            dev(w=10, l=0.3, nf=4, d="vbt", g="vbt", rail=True)]
+            dev(w=10, l=0.3, nf=8, d="vbt", g="vbt", rail=True)]
     pmos = [dev(w=2, l=1, d="ibias", g="ibias", rail=True),
             dev(w=2, l=1, d="vbn", g="ibias", rail=True),
             dev(w=11, l=0.3, nf=8, d="vbp", g="vbp", rail=True),
-            dev(w=11, l=0.3, nf=8, d="vbt", g="vbp", rail=True)]
+            dev(w=11, l=0.3, nf=16, d="vbt", g="vbp", rail=True)]
     nets = ["vctrl", "deg", "vbn", "vbf", "ibias", "vbp", "vbt"]
     return nmos, pmos, nets
 
@@ -489,7 +489,7 @@ def bias_devices():
 # Floor gate filter under the bias block
 # ------------------------------------------------------------------------------
 
-FILTER_BODY    = 50.0                    # res_high_po w 0.35, four in series
+FILTER_BODY    = 100.0                   # res_high_po w 0.35, four in series
 FILTER_PITCH   = 1.27                    # rpm of the four segments merges
 FILTER_CAP     = 25.0
 FILTER_RISERS  = {"vbn": 3.4, "vbf": 4.2}
