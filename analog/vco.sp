@@ -106,13 +106,22 @@ XM7n0    t7    band0 vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2
 .ends vco_decoder
 
 * ------------------------------------------------------------------------------
-* Phase and divider buffer, dummy load
+* Phase and divider buffers, dummy load
 * ------------------------------------------------------------------------------
 
-.subckt vco_buffer in out vdd vss
+.subckt vco_phase_buffer in out vdd vss
 XMp1     mid   in    vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ wide enough that its mismatch stays under the phase spacing limit
-XMn1     mid   in    vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ sets the rising phase edge, as wide as the pfet for matching
+XMn1     mid   in    vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58  $ sets the rising phase edge, wide for matching
 XMp2     out   mid   vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ fanout of four into one sampler load
+XMn2     out   mid   vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ half the pfet
+.ends vco_phase_buffer
+
+* Only the phase buffers need the matching, so the divider and dummy buffers
+* take a narrow first nfet and each ring node keeps 8 um of nfet gate.
+.subckt vco_buffer in out vdd vss
+XMp1     mid   in    vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ as the phase buffer
+XMn1     mid   in    vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ its mismatch does not reach the phases
+XMp2     out   mid   vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ as the phase buffer
 XMn2     out   mid   vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ half the pfet
 .ends vco_buffer
 
@@ -179,14 +188,14 @@ Xb6      n6    t1 t2 t3 t4 t5 t6 t7 vss vco_band
 Xb7      n7    t1 t2 t3 t4 t5 t6 t7 vss vco_band
 
 * phase buffers
-Xp0      n0    ph0   vdd   vss  vco_buffer
-Xp1      n1    ph1   vdd   vss  vco_buffer
-Xp2      n2    ph2   vdd   vss  vco_buffer
-Xp3      n3    ph3   vdd   vss  vco_buffer
-Xp4      n4    ph4   vdd   vss  vco_buffer
-Xp5      n5    ph5   vdd   vss  vco_buffer
-Xp6      n6    ph6   vdd   vss  vco_buffer
-Xp7      n7    ph7   vdd   vss  vco_buffer
+Xp0      n0    ph0   vdd   vss  vco_phase_buffer
+Xp1      n1    ph1   vdd   vss  vco_phase_buffer
+Xp2      n2    ph2   vdd   vss  vco_phase_buffer
+Xp3      n3    ph3   vdd   vss  vco_phase_buffer
+Xp4      n4    ph4   vdd   vss  vco_phase_buffer
+Xp5      n5    ph5   vdd   vss  vco_phase_buffer
+Xp6      n6    ph6   vdd   vss  vco_phase_buffer
+Xp7      n7    ph7   vdd   vss  vco_phase_buffer
 
 * divider buffer and its dummies
 Xd0      n0    clkdiv vdd  vss  vco_buffer

@@ -406,7 +406,8 @@ def slice_devices(stage):
     # buffer input stages
     for out, node in (outputs[0], outputs[1], outputs[3], outputs[2]):
         middle = f"mid_{out}"
-        nmos.append(dev(w=4, l=0.15, d=middle, g=node, rail=True))
+        width = 6 if out.startswith("ph") else 2
+        nmos.append(dev(w=width, l=0.15, d=middle, g=node, rail=True))
         pmos.append(dev(w=4, l=0.15, d=middle, g=node, rail=True))
 
     # inverters and latch
