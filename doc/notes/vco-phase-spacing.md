@@ -200,9 +200,106 @@ three at 800 MHz, for 54.3 CPU minutes in all. The worst figures were 3.810 degr
 400 MHz and 5.671 degrees at 800 MHz, both from sample 16. 2 of 20 samples miss 3 degrees at
 400 MHz and 15 of 20 at 800 MHz.
 
-## 7. Status
+## 7. Third revision
 
-Open. spacing_400 and spacing_800 are missed on the extracted vco with 3.810 and 5.671
-degrees over the 20 samples at tt (attempt 2). The next step is to isolate the starving
-devices' share on this ring, and to give switched-out band capacitors a defined bottom
-plate.
+The run of commit df3e495 (20 samples at tt on the extracted vco) read 3.95 degrees at
+400 MHz (sample 9) and 5.33 degrees at 800 MHz (sample 18), with 3 and 14 samples outside
+3 degrees. The decks of samples 9 and 18 were run again with the mismatch removed from one
+group at a time, by the method of the note on rerunning a phases deck. A group was picked in
+the merged extracted netlist by its nets: the starving devices by a gate on vbp or vbt and a
+head or tail node, the first inverter of the phase buffers by a ring node gate and a middle
+node of a phase buffer, and so on. The table gives the worst rising-edge error in degrees at
+the phase outputs, with that of the ring nodes at 800 MHz in parentheses.
+
+| Mismatch removed from | Sample 9, 400 MHz | Sample 9, 800 MHz | Sample 18, 400 MHz | Sample 18, 800 MHz |
+|---|---|---|---|---|
+| nothing | 3.95 | 5.32 (2.55) | 3.48 | 5.33 (2.29) |
+| starving devices | 3.10 | 4.13 (1.31) | 2.83 | 4.50 (1.27) |
+| first inverter of the phase buffers | 2.13 | 3.27 (2.59) | 2.68 | 4.44 (2.30) |
+| first inverter of the divider and dummy buffers | 3.97 | 5.35 (2.58) | 3.47 | 5.35 (2.33) |
+| second inverter of every buffer | 3.61 | 4.66 (2.55) | 3.19 | 4.78 (2.29) |
+| ring inverters and latches | 3.43 | 4.50 (1.91) | 3.44 | 5.15 (1.60) |
+| band switches | 3.95 | 5.32 (2.55) | 3.47 | 5.34 (2.29) |
+| replica diodes (XMpdiode, XMpcopy, XMndiode) | 3.93 | 5.32 (2.54) | 3.45 | 5.26 (2.33) |
+| every device of the vco | 1.69 | 2.88 (0.82) | 1.65 | 2.78 (0.83) |
+
+With no mismatch at all, 2.8 degrees remained at 800 MHz and 1.7 at 400 MHz. The same deck
+with nominal devices (band 6, 0.905 V) read 2.86 degrees after 7.5 ns, 2.79 after 35 ns,
+2.76 after 71 ns and 2.73 after 135 ns, while the ring rose from 809.8 to 811.4 MHz. The
+floating plates of the switched-out band capacitors therefore move the spacing by about
+0.13 degree in 135 ns, and the nominal error came from the layout, which drew the b-half
+phase buffers slower than the a half (see the note on the symmetry of the phase buffers).
+Of the mismatch, the first inverter of the phase buffers and the starving devices set most
+of the error, and the divider and dummy buffers, band switches and replica diodes almost
+none.
+
+Three changes were made:
+
+- Each slice draws its b half as the mirror of its a half, which cut the nominal error to
+  0.95 degree at 800 MHz and 0.51 degree at 400 MHz.
+- The first nfet of the phase buffers (XMn1) is 6/0.15 in a new subcircuit
+  vco_phase_buffer, and that of the divider and dummy buffers is 2/0.15, so every ring node
+  keeps 8 um of nfet gate as with two buffers of 4/0.15.
+- The vbt branch and the floor filter were changed for noise (see the note on the ring's
+  shared bias).
+
+With the first nfet of all sixteen buffers at 4/0.15 (commit 9c84215), the phases bench
+with 20 samples at tt read 2.430 degrees at 400 MHz (sample 9) and 3.122 degrees at 800 MHz
+(sample 9, the only sample outside), in 10.75 CPU minutes. In scratch runs of the three
+worst samples at 800 MHz, a 6/0.15 nfet in all sixteen buffers read 2.85, 2.66 and 2.40
+degrees against 3.12, 2.83 and 2.71, but ran the ring 3% slower. The split sizes give the
+phase buffers that nfet at the ring load of 4/0.15.
+
+The phases bench with 20 samples at tt on the extracted vco of commit 4f595d2 gave the
+figures below, in 10.3 CPU minutes. 400 MHz was reached in band 0 (16 samples) or band 1,
+and 800 MHz in band 6 (19 samples) or band 7, in one to three runs.
+
+| Sample | spacing_400_deg | fall_spacing_400_deg | spacing_800_deg | fall_spacing_800_deg |
+|---|---|---|---|---|
+| 1 | 0.777 | 1.642 | 1.075 | 2.188 |
+| 2 | 0.721 | 1.862 | 1.530 | 2.804 |
+| 3 | 1.001 | 1.455 | 1.480 | 1.784 |
+| 4 | 1.669 | 2.755 | 2.427 | 3.781 |
+| 5 | 1.010 | 0.792 | 1.722 | 1.138 |
+| 6 | 1.479 | 2.046 | 2.062 | 2.467 |
+| 7 | 0.847 | 1.231 | 1.321 | 1.765 |
+| 8 | 0.437 | 0.781 | 0.725 | 1.414 |
+| 9 | 1.090 | 3.245 | 1.754 | 4.405 |
+| 10 | 1.293 | 2.607 | 2.192 | 3.892 |
+| 11 | 1.665 | 3.445 | 2.297 | 4.725 |
+| 12 | 0.741 | 1.346 | 1.012 | 1.914 |
+| 13 | 1.052 | 1.934 | 1.469 | 2.732 |
+| 14 | 1.270 | 2.036 | 2.011 | 2.601 |
+| 15 | 1.861 | 1.505 | 2.888 | 2.198 |
+| 16 | 1.210 | 0.574 | 1.254 | 1.178 |
+| 17 | 0.563 | 1.155 | 1.183 | 1.627 |
+| 18 | 1.595 | 2.657 | 2.186 | 3.833 |
+| 19 | 1.540 | 2.076 | 2.121 | 3.164 |
+| 20 | 1.060 | 1.591 | 1.643 | 2.051 |
+
+Every sample is inside 3 degrees on rising edges. The worst figures are 1.861 degrees at
+400 MHz and 2.888 degrees at 800 MHz, both from sample 15, so spacing_800 is met with 0.11
+degree to spare. The falling edges, which no row covers, read up to 3.445 and 4.725 degrees
+(sample 11), because the pfet of the first inverter is still 4/0.15.
+
+The ring bench on the same vco met every ring row at the three corners, as given below.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| range_low (MHz) | 234.0 | 221.2 | 273.4 |
+| range_high (MHz) | 1137.3 | 966.2 | 1369.2 |
+| band_overlap (%) | 88.3 | 82.7 | 90.8 |
+| band_span_cal | 1.585 | 1.369 | 1.784 |
+| band_slope_cal | 1.171 | 1.227 | 1.183 |
+| band_top_cal (MHz) | 1023.9 | 878.2 | 1254.0 |
+| band_bottom_cal (MHz) | 279.4 | 259.3 | 331.7 |
+| CPU minutes of the bench | 4.6 | 4.5 | 5.0 |
+
+The starving devices were not made longer, and switched-out band capacitors still have
+floating bottom plates. The phases bench was run at tt only.
+
+## 8. Status
+
+Met on the extracted vco at tt with 20 samples (attempt 3): spacing_400 reads 1.861 degrees
+and spacing_800 2.888 degrees, both from sample 15. The margin at 800 MHz is small, and the
+starving devices' current mismatch is the largest share left.
