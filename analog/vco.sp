@@ -142,18 +142,14 @@ XMmirror vbn   ibias vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.5
 XMbn     vbn   vbn   vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ long for flicker
 
 * floor gate filter
-* vbn carries a static current, so a pole near 50 kHz on the XMfloor gate
+* vbn carries a static current, so a pole near 100 kHz on the XMfloor gate
 * removes the noise of the bias block, XMbn and the filter's own resistors
 * without slowing the tuning path. The floor settles with a time constant of
-* about 3.1 us, so it is within 1% about 15 us after the bias starts.
-XRf1     vbn   vbf1  vss        sky130_fd_pr__res_high_po   w=0.35 l=100                                       $ 100 kOhm each, 800 kOhm in all
+* about 1.6 us after the bias starts.
+XRf1     vbn   vbf1  vss        sky130_fd_pr__res_high_po   w=0.35 l=100                                       $ 100 kOhm each, 400 kOhm in all
 XRf2     vbf1  vbf2  vss        sky130_fd_pr__res_high_po   w=0.35 l=100
 XRf3     vbf2  vbf3  vss        sky130_fd_pr__res_high_po   w=0.35 l=100
-XRf4     vbf3  vbf4  vss        sky130_fd_pr__res_high_po   w=0.35 l=100
-XRf5     vbf4  vbf5  vss        sky130_fd_pr__res_high_po   w=0.35 l=100
-XRf6     vbf5  vbf6  vss        sky130_fd_pr__res_high_po   w=0.35 l=100
-XRf7     vbf6  vbf7  vss        sky130_fd_pr__res_high_po   w=0.35 l=100
-XRf8     vbf7  vbf   vss        sky130_fd_pr__res_high_po   w=0.35 l=100
+XRf4     vbf3  vbf   vss        sky130_fd_pr__res_high_po   w=0.35 l=100
 XCf1     vbf   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                                     $ 1.3 pF each, about 3.9 pF with the XMfloor gate
 XCf2     vbf   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 

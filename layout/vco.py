@@ -490,9 +490,8 @@ def bias_devices():
 # Floor gate filter under the bias block
 # ------------------------------------------------------------------------------
 
-FILTER_BODY    = 100.0                   # res_high_po w 0.35
-FILTER_COUNT   = 8                       # in series, serpentine
-FILTER_PITCH   = 1.27                    # rpm of the segments merges
+FILTER_BODY    = 100.0                   # res_high_po w 0.35, four in series
+FILTER_PITCH   = 1.27                    # rpm of the four segments merges
 FILTER_CAP     = 25.0
 FILTER_RISERS  = {"vbn": 3.4, "vbf": 4.2}
 
@@ -521,27 +520,27 @@ def filter_segment(draw, left, y):
 def floor_filter(draw, top, tracks):
     """Series resistor from vbn and two MIMs to vss on vbf; returns the lowest y."""
     left = FILTER_RISERS["vbf"] + 0.8
-    heights = [top - 1.0 - FILTER_PITCH * k for k in range(FILTER_COUNT)]
+    heights = [top - 1.0 - FILTER_PITCH * k for k in range(4)]
     pins = [filter_segment(draw, left, y) for y in heights]
 
-    # serpentine joins, both ends on the left
-    for k in range(FILTER_COUNT - 1):
-        x = pins[k][1 - k % 2]
+    # serpentine joins, ends on the left
+    for k, side in ((0, 1), (1, 0), (2, 1)):
+        x = pins[k][side]
         draw.box("met1", x - 0.145, heights[k + 1], x + 0.145, heights[k])
 
     # risers from the bias tracks
-    for net, y, pin in (("vbn", heights[0], pins[0][0]), ("vbf", heights[-1], pins[-1][0])):
+    for net, y in (("vbn", heights[0]), ("vbf", heights[3])):
         x = FILTER_RISERS[net]
         via3(draw, x, tracks[net])
         via3(draw, x, y)
         via2(draw, x, y)
         via1(draw, x, y)
         draw.box("met3", x - 0.25, y - 0.3, x + 0.25, y + 0.3)
-        draw.box("met1", x - 0.16, y - 0.145, pin, y + 0.145)
+        draw.box("met1", x - 0.16, y - 0.145, pins[0 if net == "vbn" else 3][0], y + 0.145)
         met4_line(draw, x, y, x, tracks[net])
 
     # capacitors, top plates on the vbf riser, bottom plates to the vss spine
-    cap_top = heights[-1] - 2.0
+    cap_top = heights[3] - 2.0
     x = left + PLATE_MARGIN
     centres = []
     for index in range(2):
@@ -555,7 +554,7 @@ def floor_filter(draw, top, tracks):
             draw.square("via3", cx + dx, cy, 0.1)
     riser = FILTER_RISERS["vbf"]
     met4_line(draw, riser, centres[0][1], centres[-1][0] + 1.0, centres[0][1])
-    met4_line(draw, riser, heights[-1], riser, centres[0][1])
+    met4_line(draw, riser, heights[3], riser, centres[0][1])
     bottom = cap_top - FILTER_CAP - 2 * PLATE_MARGIN
     strap = bottom + 0.6
     draw.box("met3", -0.5, strap - 0.4, centres[-1][0], strap + 0.4)
