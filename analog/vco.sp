@@ -9,7 +9,7 @@
 .subckt vco_stage ina inb outa outb vbp vbt vdd vss
 * starving devices, shared by both halves
 XMhead   head  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=264  l=0.3  ad=76.56 as=76.56 pd=528.58 ps=528.58 $ 79.2 um2, three times XMpdiode
-XMtail   tail  vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=120  l=0.3  ad=34.8  as=34.8  pd=240.58 ps=240.58 $ 36 um2, three quarters of XMndiode
+XMtail   tail  vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=120  l=0.3  ad=34.8  as=34.8  pd=240.58 ps=240.58 $ 36 um2, one and a half times XMndiode
 
 * inverters
 XMpa     outa  ina   head  vdd  sky130_fd_pr__pfet_01v8     w=24   l=0.15 ad=6.96  as=6.96  pd=48.58  ps=48.58  $ twice the nfet for equal edges
@@ -167,8 +167,8 @@ XRdeg3   deg   vss   vss        sky130_fd_pr__res_high_po   w=0.69 l=8
 XRdeg4   deg   vss   vss        sky130_fd_pr__res_high_po   w=0.69 l=8
 XRdeg5   deg   vss   vss        sky130_fd_pr__res_high_po   w=0.69 l=8                                         $ band 7 reaches vcal_hi's target at ss_hot despite the buffer load
 XMpdiode vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=88   l=0.3  ad=25.52 as=25.52 pd=176.58 ps=176.58 $ a third of XMhead
-XMpcopy  vbt   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=352  l=0.3  ad=102.1 as=102.1 pd=704.58 ps=704.58 $ four times XMpdiode, into a tail diode of four times the area
-XMndiode vbt   vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=160  l=0.3  ad=46.4  as=46.4  pd=320.58 ps=320.58 $ four thirds of XMtail, wide because its flicker led the ring noise
+XMpcopy  vbt   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=176  l=0.3  ad=51.04 as=51.04 pd=352.58 ps=352.58 $ twice XMpdiode, into a tail diode of twice the area
+XMndiode vbt   vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=80   l=0.3  ad=23.2  as=23.2  pd=160.58 ps=160.58 $ two thirds of XMtail, wide because its flicker led the ring noise
 
 * ring, node nk at 45k degrees
 Xs0      n3    n7    n0    n4    vbp vbt vdd vss vco_stage

@@ -477,11 +477,11 @@ def bias_devices():
             dev(w=9.5, l=2, nf=10, d="vbp", g="vbf", rail=True),
             dev(w=10, l=0.3, nf=16, d="vbp", g="vctrl", s="deg"),
             resistor, resistor, resistor, resistor, resistor,
-            dev(w=10, l=0.3, nf=16, d="vbt", g="vbt", rail=True)]
+            dev(w=10, l=0.3, nf=8, d="vbt", g="vbt", rail=True)]
     pmos = [dev(w=2, l=1, d="ibias", g="ibias", rail=True),
             dev(w=2, l=1, d="vbn", g="ibias", rail=True),
             dev(w=11, l=0.3, nf=8, d="vbp", g="vbp", rail=True),
-            dev(w=11, l=0.3, nf=32, d="vbt", g="vbp", rail=True)]
+            dev(w=11, l=0.3, nf=16, d="vbt", g="vbp", rail=True)]
     nets = ["vctrl", "deg", "vbn", "vbf", "ibias", "vbp", "vbt"]
     return nmos, pmos, nets
 
