@@ -128,9 +128,96 @@ estimates below at the three corners.
 | jitter_ref_ps | 0.499 | 0.489 | 0.514 |
 | ring_l1mhz_dbc (free ring) | -84.64 | -87.11 | -84.22 |
 
-## 5. Status
+## 5. Third revision
 
-Open. jitter is missed with 15.76 ps at tt against 12 on the extracted vco (attempt 2, from
-46.4 ps at attempt 1). The next step is a replica branch with less flicker that keeps its
-mirror ratio to the stages, for example stage and replica devices of twice the length
-together, with the tuning curves set again.
+The budget now sorts the devices of the vco into its groups by connectivity, which the
+flat extracted netlist keeps, instead of by instance name. Every device whose channel
+reaches ibias, vbn, vbf, vbp or vbt, directly or through the channels of other devices of
+the group, is counted as vco bias. That takes in the floor mirror and filter, the tuning
+branch with its degeneration and the replica diodes. The transistors gated by vbp or vbt
+outside that group are the starving devices, and together with every transistor whose
+channel meets their head or tail node they are counted as stages. A vco without a device
+of either group, a noise source of the vco that the netlist does not hold, or a noise run
+without a source of some group now stops the bench instead of reading 0. On the schematic
+the groups hold 17 bias devices and 40 stage devices, and the extraction of commit df3e495
+held the same devices as 22 and 48 merged instances.
+
+The model bench at tt on the extracted vco of commit df3e495 (5.1 CPU minutes) gave the
+shares below, with the largest single sources at 1 MHz.
+
+| Source | Share at 1 MHz | Mostly |
+|---|---|---|
+| bias block (ring_bias_pct) | 29.3% | thermal |
+| vco bias devices (ring_vco_bias_pct) | 67.5% | |
+| ring stages (ring_stages_pct) | 3.1% | |
+| XMndiode, vbt diode 40/0.3 | 32.1% | flicker |
+| XRf1 to XRf4, floor filter | 19.7% | thermal |
+| XMn1 of the bias block | 14.9% | thermal |
+| XMfloor | 4.5% | flicker |
+| XMbn | 4.3% | flicker |
+| XMpdiode | 3.2% | flicker |
+
+The vbt diode mirrors into the four tails at 1 to 12, so its flicker moves every stage's
+current together. The filter's own resistors and the bias block reach the floor gate above
+its 200 kHz pole. Scratch copies of the extracted netlist and the schematic, on the vco
+with mirrored buffers, gave the estimates below at tt. A wider vbt branch takes XMpcopy and
+XMndiode wider together, so vbt and the tail currents stay the same.
+
+| Change | jitter_ps | jitter_ring_ps |
+|---|---|---|
+| vbt branch of twice the width | 13.31 | 12.75 |
+| floor filter of twice the resistance | 12.03 | 11.40 |
+| both, with four times the resistance | 9.385 | 8.565 |
+
+The design kept has:
+
+- XMpcopy 176/0.3 and XMndiode 80/0.3, twice their former width, so the vbt branch carries
+  twice its former current and the tail mirror runs at 2 to 3,
+- XRf1 to XRf4 of 100 um each (about 400 kOhm), a pole near 100 kHz on the XMfloor gate and
+  a start-up time constant of about 1.6 us.
+
+The model bench on the extracted vco of commit 4f595d2, which is the vco kept, gave the
+figures below. Every other model row was met at the three corners.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| jitter_ps | 9.999 | 8.221 | 12.53 |
+| jitter_ring_ps | 9.249 | 7.329 | 11.92 |
+| jitter_pump_ps | 2.360 | 2.668 | 1.901 |
+| jitter_filter_ps | 2.936 | 2.543 | 3.321 |
+| jitter_ref_ps | 0.515 | 0.527 | 0.508 |
+| ring_l1mhz_dbc (free ring) | -88.96 | -91.22 | -86.50 |
+| ring_bias_pct | 16.5 | 13.8 | 20.4 |
+| ring_vco_bias_pct | 77.2 | 79.0 | 74.3 |
+| ring_stages_pct | 6.3 | 7.2 | 5.3 |
+| band and tuning slope at N = 16 | 6, 785 MHz/V | 7, 556 MHz/V | 5, 1070 MHz/V |
+| bandwidth (MHz) | 2.024 to 2.293 | 2.115 to 2.374 | 1.973 to 2.229 |
+| phase margin (degrees) | 59.9 | 56.6 | 61.5 |
+| lock time (us) | 24.1 | 24.4 | 24.1 |
+| CPU minutes of the bench | 4.9 | 4.5 | 5.5 |
+
+At ff_cold 800 MHz falls in band 5, where the tuning slope is highest, and the estimate
+misses 12 ps by 0.53 ps. XMndiode still gives about 28% of the ring's noise there, the
+filter resistors about 26% and the bias block about 20%.
+
+Two further changes were run and not kept:
+
+- Eight filter resistors of 100 um (800 kOhm) read 10.50 ps at ff_cold, but the model
+  bench's forced retry at N = 12 ended at N = 8 with an error (status 84), so lock_time was
+  not measured, although no point of the fitted tuning tables moved by more than 0.07%.
+  Its start-up time constant of 3.1 us is long as well.
+- A vbt branch of four times the former width (XMpcopy 352/0.3, XMndiode 160/0.3, commit
+  344bd02) met jitter at every corner with 9.433, 8.193 and 11.74 ps at tt, ss_hot and
+  ff_cold, and met every ring and model row. The phases bench on its extraction read
+  3.211 degrees at 800 MHz (sample 18, 1 of 20 outside), so spacing_800 was missed. Its
+  devices come out of the extraction in another order, which gives every sample another
+  draw. The same change made in a copy of the extracted netlist of 4f595d2, which keeps
+  that draw, read 1.869 and 2.943 degrees with 20 samples at tt.
+
+## 6. Status
+
+Open. jitter is met at tt (9.999 ps) and ss_hot (8.221 ps) and missed at ff_cold with
+12.53 ps against 12 on the extracted vco (attempt 3, from 14.53 ps at ff_cold at attempt 2).
+A vbt branch of four times the former width meets it at every corner, but that extraction's
+draw misses spacing_800 (see the note on phase spacing). ring_vco_bias_pct and
+ring_stages_pct now read the real shares.

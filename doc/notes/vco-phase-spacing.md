@@ -295,11 +295,23 @@ The ring bench on the same vco met every ring row at the three corners, as given
 | band_bottom_cal (MHz) | 279.4 | 259.3 | 331.7 |
 | CPU minutes of the bench | 4.6 | 4.5 | 5.0 |
 
+A later change for noise (vbt branch of four times its former width, commit 344bd02) read
+2.349 degrees at 400 MHz and 3.211 degrees at 800 MHz, both from sample 18 with 1 of 20
+samples outside at 800 MHz, on the ring rows' figures above within 0.01. That extraction
+lists its devices in another order, which gives every sample another draw. In a copy of
+the extracted netlist of 4f595d2 with only that branch widened, which keeps its draw, the
+phases bench read 1.869 and 2.943 degrees (sample 15). The change was not kept. In sample
+18 of 344bd02 the mismatch of the starving devices, of the phase buffers' first inverter
+and of their second inverter each set about a third of the error: without it the sample
+read 2.37, 2.49 and 2.58 degrees. A first nfet of 8/0.15 in the phase buffers read 3.03
+degrees in that sample and ran the ring 1.5% slower.
+
 The starving devices were not made longer, and switched-out band capacitors still have
 floating bottom plates. The phases bench was run at tt only.
 
 ## 8. Status
 
-Met on the extracted vco at tt with 20 samples (attempt 3): spacing_400 reads 1.861 degrees
-and spacing_800 2.888 degrees, both from sample 15. The margin at 800 MHz is small, and the
-starving devices' current mismatch is the largest share left.
+Met on the extracted vco of commit 4f595d2 at tt with 20 samples (attempt 3): spacing_400
+reads 1.861 degrees and spacing_800 2.888 degrees, both from sample 15. The margin at
+800 MHz is small enough that another draw of the same circuit can miss it, and the mismatch
+of the starving devices and of both buffer inverters is what is left.
