@@ -297,14 +297,14 @@ The ring bench on the same vco met every ring row at the three corners, as given
 
 A later change for noise (vbt branch of four times its former width, commit 344bd02) read
 2.349 degrees at 400 MHz and 3.211 degrees at 800 MHz, both from sample 18 with 1 of 20
-samples outside at 800 MHz, on the ring rows' figures above within 0.01. That extraction
-lists its devices in another order, which gives every sample another draw. In a copy of
-the extracted netlist of 4f595d2 with only that branch widened, which keeps its draw, the
-phases bench read 1.869 and 2.943 degrees (sample 15). The change was not kept. In sample
-18 of 344bd02 the mismatch of the starving devices, of the phase buffers' first inverter
-and of their second inverter each set about a third of the error: without it the sample
-read 2.37, 2.49 and 2.58 degrees. A first nfet of 8/0.15 in the phase buffers read 3.03
-degrees in that sample and ran the ring 1.5% slower.
+samples outside at 800 MHz, while its ring rows stayed within 0.1 MHz and 0.003 of the
+figures above. That extraction lists its devices in another order, which gives every
+sample another draw. In a copy of the extracted netlist of 4f595d2 with only that branch
+widened, which keeps its draw, the phases bench read 1.869 and 2.943 degrees (sample 15).
+The change was not kept. In sample 18 of 344bd02 the starving devices, the phase buffers'
+first inverter and their second inverter each set about a third of the error, and removing
+the mismatch of each gave 2.37, 2.49 and 2.58 degrees. A first nfet of 8/0.15 in the phase
+buffers read 3.03 degrees in that sample and ran the ring 1.5% slower.
 
 The starving devices were not made longer, and switched-out band capacitors still have
 floating bottom plates. The phases bench was run at tt only.
