@@ -406,7 +406,7 @@ def slice_devices(stage):
     # buffer input stages
     for out, node in (outputs[0], outputs[1], outputs[3], outputs[2]):
         middle = f"mid_{out}"
-        width = 6 if out.startswith("ph") else 2
+        width = 6 if out.startswith("ph") else 2      # matching where it reaches a phase
         nmos.append(dev(w=width, l=0.15, d=middle, g=node, rail=True))
         pmos.append(dev(w=4, l=0.15, d=middle, g=node, rail=True))
 
@@ -477,11 +477,11 @@ def bias_devices():
             dev(w=9.5, l=2, nf=10, d="vbp", g="vbf", rail=True),
             dev(w=10, l=0.3, nf=16, d="vbp", g="vctrl", s="deg"),
             resistor, resistor, resistor, resistor, resistor,
-            dev(w=10, l=0.3, nf=8, d="vbt", g="vbt", rail=True)]
+            dev(w=10, l=0.3, nf=8, d="vbt", g="vbt", rail=True)]             # wide for flicker
     pmos = [dev(w=2, l=1, d="ibias", g="ibias", rail=True),
             dev(w=2, l=1, d="vbn", g="ibias", rail=True),
             dev(w=11, l=0.3, nf=8, d="vbp", g="vbp", rail=True),
-            dev(w=11, l=0.3, nf=16, d="vbt", g="vbp", rail=True)]
+            dev(w=11, l=0.3, nf=16, d="vbt", g="vbp", rail=True)]            # feeds the wide vbt diode
     nets = ["vctrl", "deg", "vbn", "vbf", "ibias", "vbp", "vbt"]
     return nmos, pmos, nets
 
