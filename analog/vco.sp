@@ -9,7 +9,7 @@
 .subckt vco_stage ina inb outa outb vbp vbt vdd vss
 * starving devices, shared by both halves
 XMhead   head  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=264  l=0.3  ad=76.56 as=76.56 pd=528.58 ps=528.58 $ 79.2 um2, three times XMpdiode
-XMtail   tail  vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=120  l=0.3  ad=34.8  as=34.8  pd=240.58 ps=240.58 $ 36 um2, one and a half times XMndiode
+XMtail   tail  vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=120  l=0.3  ad=34.8  as=34.8  pd=240.58 ps=240.58 $ 36 um2, three times XMndiode
 
 * inverters
 XMpa     outa  ina   head  vdd  sky130_fd_pr__pfet_01v8     w=24   l=0.15 ad=6.96  as=6.96  pd=48.58  ps=48.58  $ twice the nfet for equal edges
@@ -106,22 +106,13 @@ XM7n0    t7    band0 vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2
 .ends vco_decoder
 
 * ------------------------------------------------------------------------------
-* Phase and divider buffers, dummy load
+* Phase and divider buffer, dummy load
 * ------------------------------------------------------------------------------
 
-.subckt vco_phase_buffer in out vdd vss
-XMp1     mid   in    vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ wide enough that its mismatch stays under the phase spacing limit
-XMn1     mid   in    vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58  $ sets the rising phase edge, wide for matching
-XMp2     out   mid   vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ fanout of four into one sampler load
-XMn2     out   mid   vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ half the pfet
-.ends vco_phase_buffer
-
-* Only the phase buffers need the matching, so the divider and dummy buffers
-* take a narrow first nfet and each ring node keeps 8 um of nfet gate.
 .subckt vco_buffer in out vdd vss
-XMp1     mid   in    vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ as the phase buffer
-XMn1     mid   in    vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ its mismatch does not reach the phases
-XMp2     out   mid   vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ as the phase buffer
+XMp1     mid   in    vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ wide enough that its mismatch stays under the phase spacing limit
+XMn1     mid   in    vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ half the pfet, sets the rising phase edge
+XMp2     out   mid   vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ fanout of four into one sampler load
 XMn2     out   mid   vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ half the pfet
 .ends vco_buffer
 
@@ -142,14 +133,12 @@ XMmirror vbn   ibias vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.5
 XMbn     vbn   vbn   vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ long for flicker
 
 * floor gate filter
-* vbn carries a static current, so a pole near 100 kHz on the XMfloor gate
-* removes the noise of the bias block, XMbn and the filter's own resistors
-* without slowing the tuning path. The floor settles with a time constant of
-* about 1.6 us after the bias starts.
-XRf1     vbn   vbf1  vss        sky130_fd_pr__res_high_po   w=0.35 l=100                                       $ 100 kOhm each, 400 kOhm in all
-XRf2     vbf1  vbf2  vss        sky130_fd_pr__res_high_po   w=0.35 l=100
-XRf3     vbf2  vbf3  vss        sky130_fd_pr__res_high_po   w=0.35 l=100
-XRf4     vbf3  vbf   vss        sky130_fd_pr__res_high_po   w=0.35 l=100
+* vbn carries a static current, so a pole near 200 kHz on the XMfloor gate
+* removes the noise of the bias block and XMbn without slowing the tuning path.
+XRf1     vbn   vbf1  vss        sky130_fd_pr__res_high_po   w=0.35 l=50                                        $ 50 kOhm each, 200 kOhm in all
+XRf2     vbf1  vbf2  vss        sky130_fd_pr__res_high_po   w=0.35 l=50
+XRf3     vbf2  vbf3  vss        sky130_fd_pr__res_high_po   w=0.35 l=50
+XRf4     vbf3  vbf   vss        sky130_fd_pr__res_high_po   w=0.35 l=50
 XCf1     vbf   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                                     $ 1.3 pF each, about 3.9 pF with the XMfloor gate
 XCf2     vbf   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
@@ -167,8 +156,8 @@ XRdeg3   deg   vss   vss        sky130_fd_pr__res_high_po   w=0.69 l=8
 XRdeg4   deg   vss   vss        sky130_fd_pr__res_high_po   w=0.69 l=8
 XRdeg5   deg   vss   vss        sky130_fd_pr__res_high_po   w=0.69 l=8                                         $ band 7 reaches vcal_hi's target at ss_hot despite the buffer load
 XMpdiode vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=88   l=0.3  ad=25.52 as=25.52 pd=176.58 ps=176.58 $ a third of XMhead
-XMpcopy  vbt   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=176  l=0.3  ad=51.04 as=51.04 pd=352.58 ps=352.58 $ twice XMpdiode, into a tail diode of twice the area
-XMndiode vbt   vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=80   l=0.3  ad=23.2  as=23.2  pd=160.58 ps=160.58 $ two thirds of XMtail, wide because its flicker led the ring noise
+XMpcopy  vbt   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=88   l=0.3  ad=25.52 as=25.52 pd=176.58 ps=176.58 $ same current into the tail diode
+XMndiode vbt   vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=0.3  ad=11.6  as=11.6  pd=80.58 ps=80.58  $ a third of XMtail
 
 * ring, node nk at 45k degrees
 Xs0      n3    n7    n0    n4    vbp vbt vdd vss vco_stage
@@ -188,14 +177,14 @@ Xb6      n6    t1 t2 t3 t4 t5 t6 t7 vss vco_band
 Xb7      n7    t1 t2 t3 t4 t5 t6 t7 vss vco_band
 
 * phase buffers
-Xp0      n0    ph0   vdd   vss  vco_phase_buffer
-Xp1      n1    ph1   vdd   vss  vco_phase_buffer
-Xp2      n2    ph2   vdd   vss  vco_phase_buffer
-Xp3      n3    ph3   vdd   vss  vco_phase_buffer
-Xp4      n4    ph4   vdd   vss  vco_phase_buffer
-Xp5      n5    ph5   vdd   vss  vco_phase_buffer
-Xp6      n6    ph6   vdd   vss  vco_phase_buffer
-Xp7      n7    ph7   vdd   vss  vco_phase_buffer
+Xp0      n0    ph0   vdd   vss  vco_buffer
+Xp1      n1    ph1   vdd   vss  vco_buffer
+Xp2      n2    ph2   vdd   vss  vco_buffer
+Xp3      n3    ph3   vdd   vss  vco_buffer
+Xp4      n4    ph4   vdd   vss  vco_buffer
+Xp5      n5    ph5   vdd   vss  vco_buffer
+Xp6      n6    ph6   vdd   vss  vco_buffer
+Xp7      n7    ph7   vdd   vss  vco_buffer
 
 * divider buffer and its dummies
 Xd0      n0    clkdiv vdd  vss  vco_buffer

@@ -367,48 +367,32 @@ def slice_devices(stage):
     head, tail = f"head{stage}", f"tail{stage}"
     outputs = ((f"ph{stage}", outa), ("clkdiv" if stage == 0 else f"dummy{stage}", outa),
                (f"ph{stage + 4}", outb), (f"dummy{stage + 4}", outb))
-    phase_a, twin_a, phase_b, twin_b = (out for out, _ in outputs)
-    nmos, pmos = [], []
-    tracks = {}
+    nmos, pmos, nets = [], [], ["vbt", tail]
 
-    # output stages and dummy loads, the b half drawn as the mirror of the a half
-    for out in (phase_a, twin_a, twin_b, phase_b):
+    # output stages and dummy loads
+    for out, node in outputs:
         middle = f"mid_{out}"
-        pairs = [(dev(w=2, l=0.15, d=out, g=middle, rail=True),
-                  dev(w=4, l=0.15, d=out, g=middle, rail=True))]
-        tracks[out] = [out]
+        nmos.append(dev(w=2, l=0.15, d=out, g=middle, rail=True))
+        pmos.append(dev(w=4, l=0.15, d=out, g=middle, rail=True))
+        nets += [out]
         if out.startswith("dummy") or out == "clkdiv":
             load = f"load_{out}"
             drawn = out != "clkdiv"
-            pairs.append((dev(w=1.2, l=0.15, d=load, g=out, rail=True, draw=drawn),
-                          dev(w=2.4, l=0.15, d=load, g=out, rail=True, draw=drawn)))
+            nmos.append(dev(w=1.2, l=0.15, d=load, g=out, rail=True, draw=drawn))
+            pmos.append(dev(w=2.4, l=0.15, d=load, g=out, rail=True, draw=drawn))
             if drawn:
-                tracks[out].append(load)
-        if out == twin_b:
-            pairs.reverse()
-        for nfet, pfet in pairs:
-            nmos.append(nfet)
-            pmos.append(pfet)
-
-    # The tracks of the b half mirror those of the a half about an empty track.
-    # A phase track or buffer middle then has its own twin on one side and an
-    # empty track on the other, never a net that swings the other way, which
-    # made ph4 to ph7 about 10 ps later than ph0 to ph3.
-    nets = ["vbt", tail, phase_a] + tracks[twin_a] + [None] \
-        + tracks[twin_b][::-1] + [phase_b, None,
-                                  f"mid_{phase_a}", f"mid_{twin_a}", None,
-                                  f"mid_{twin_b}", f"mid_{phase_b}"]
+                nets.append(load)
 
     # starving devices
     nmos.append(dev(w=12, l=0.3, nf=10, d=tail, g="vbt", rail=True))
     pmos.append(dev(w=13.2, l=0.3, nf=20, d=head, g="vbp", rail=True))
 
     # buffer input stages
-    for out, node in (outputs[0], outputs[1], outputs[3], outputs[2]):
+    for out, node in outputs:
         middle = f"mid_{out}"
-        width = 6 if out.startswith("ph") else 2      # matching where it reaches a phase
-        nmos.append(dev(w=width, l=0.15, d=middle, g=node, rail=True))
+        nmos.append(dev(w=2, l=0.15, d=middle, g=node, rail=True))
         pmos.append(dev(w=4, l=0.15, d=middle, g=node, rail=True))
+        nets.append(middle)
 
     # inverters and latch
     nmos += [dev(w=6, l=0.15, nf=2, d=outa, g=ina, s=tail, lvt=True),
@@ -477,11 +461,11 @@ def bias_devices():
             dev(w=9.5, l=2, nf=10, d="vbp", g="vbf", rail=True),
             dev(w=10, l=0.3, nf=16, d="vbp", g="vctrl", s="deg"),
             resistor, resistor, resistor, resistor, resistor,
-            dev(w=10, l=0.3, nf=8, d="vbt", g="vbt", rail=True)]             # wide for flicker
+            dev(w=10, l=0.3, nf=4, d="vbt", g="vbt", rail=True)]
     pmos = [dev(w=2, l=1, d="ibias", g="ibias", rail=True),
             dev(w=2, l=1, d="vbn", g="ibias", rail=True),
             dev(w=11, l=0.3, nf=8, d="vbp", g="vbp", rail=True),
-            dev(w=11, l=0.3, nf=16, d="vbt", g="vbp", rail=True)]            # feeds the wide vbt diode
+            dev(w=11, l=0.3, nf=8, d="vbt", g="vbp", rail=True)]
     nets = ["vctrl", "deg", "vbn", "vbf", "ibias", "vbp", "vbt"]
     return nmos, pmos, nets
 
@@ -490,7 +474,7 @@ def bias_devices():
 # Floor gate filter under the bias block
 # ------------------------------------------------------------------------------
 
-FILTER_BODY    = 100.0                   # res_high_po w 0.35, four in series
+FILTER_BODY    = 50.0                    # res_high_po w 0.35, four in series
 FILTER_PITCH   = 1.27                    # rpm of the four segments merges
 FILTER_CAP     = 25.0
 FILTER_RISERS  = {"vbn": 3.4, "vbf": 4.2}
