@@ -169,15 +169,15 @@ XMndiode wider together, so vbt and the tail currents stay the same.
 | floor filter of twice the resistance | 12.03 | 11.40 |
 | both, with four times the resistance | 9.385 | 8.565 |
 
-The design kept has:
+The candidate vco has:
 
 - XMpcopy 176/0.3 and XMndiode 80/0.3, twice their former width, so the vbt branch carries
   twice its former current and the tail mirror runs at 2 to 3,
 - XRf1 to XRf4 of 100 um each (about 400 kOhm), a pole near 100 kHz on the XMfloor gate and
   a start-up time constant of about 1.6 us.
 
-The model bench on the extracted vco of commit 4f595d2, which is the vco kept, gave the
-figures below. Every other model row was met at the three corners.
+The model bench on the extracted candidate of commit 4f595d2 (also carrying the buffer and
+layout changes of the note on phase spacing) gave the figures below. Every other model row was met at the three corners.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -214,10 +214,15 @@ Two further changes were run and not kept:
   draw. The same change made in a copy of the extracted netlist of 4f595d2, which keeps
   that draw, read 1.869 and 2.943 degrees with 20 samples at tt.
 
+The candidate was not kept, because the loop bench at tt missed lock_typical and
+model_agreement on it (see the note on phase spacing), so analog/vco.sp is that of df3e495.
+The vbt branch and the floor filter alone do not move the ring's DC operating point, but
+they were not run without the buffer and layout changes.
+
 ## 6. Status
 
-Open. jitter is met at tt (9.999 ps) and ss_hot (8.221 ps) and missed at ff_cold with
-12.53 ps against 12 on the extracted vco (attempt 3, from 14.53 ps at ff_cold at attempt 2).
-A vbt branch of four times the former width meets it at every corner, but that extraction's
-draw misses spacing_800 (see the note on phase spacing). ring_vco_bias_pct and
-ring_stages_pct now read the real shares.
+Open on the committed vco of df3e495, which reads 15.76 ps at tt, 13.54 at ss_hot and
+14.53 at ff_cold. The candidate of commit 4f595d2 met jitter at tt (9.999 ps) and ss_hot
+(8.221 ps) and missed it at ff_cold with 12.53 ps (attempt 3), and a vbt branch of four
+times the former width met it at every corner (11.74 ps at ff_cold). ring_vco_bias_pct and
+ring_stages_pct now read the real shares on the extracted vco.

@@ -21,7 +21,7 @@ buffer's middle node ran beside its own twin, which swings with it.
 
 ## 3. Fix
 
-Each slice now draws the b half as the mirror of the a half, in the order of its tracks and
+In a candidate layout each slice draws the b half as the mirror of the a half, in the order of its tracks and
 in the order of its output and input devices, with an empty track between the two halves.
 Every phase track and every buffer middle node then has its own twin on one side and an
 empty track or a static net on the other. The table gives the nominal worst rising-edge
@@ -36,3 +36,10 @@ error of the same decks on each step.
 The rest is about 0.9 degree at the ring nodes at 800 MHz, where the eight ring nodes carry
 53.1 to 60.4 fF of extracted wire. The three added tracks make each slice 2.25 um taller,
 which lowered the ring at band 6 and 0.905 V from 809.8 to 797.6 MHz.
+
+## 4. Status
+
+Not kept. The candidate that carried this layout and wider buffer nfets ran the ring
+slower, which moved the loop's lock voltage at tt from 0.895 to 0.942 V and made the loop
+bench miss lock_typical and model_agreement (see the note on phase spacing). layout/vco.py
+is that of df3e495, and its b-half buffers still lag.

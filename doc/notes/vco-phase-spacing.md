@@ -233,7 +233,7 @@ Of the mismatch, the first inverter of the phase buffers and the starving device
 of the error, and the divider and dummy buffers, band switches and replica diodes almost
 none.
 
-Three changes were made:
+Three changes were made in a candidate vco:
 
 - Each slice draws its b half as the mirror of its a half, which cut the nominal error to
   0.95 degree at 800 MHz and 0.51 degree at 400 MHz.
@@ -250,8 +250,8 @@ worst samples at 800 MHz, a 6/0.15 nfet in all sixteen buffers read 2.85, 2.66 a
 degrees against 3.12, 2.83 and 2.71, but ran the ring 3% slower. The split sizes give the
 phase buffers that nfet at the ring load of 4/0.15.
 
-The phases bench with 20 samples at tt on the extracted vco of commit 4f595d2 gave the
-figures below, in 10.3 CPU minutes. 400 MHz was reached in band 0 (16 samples) or band 1,
+The phases bench with 20 samples at tt on the extracted candidate of commit 4f595d2 gave
+the figures below, in 10.3 CPU minutes. 400 MHz was reached in band 0 (16 samples) or band 1,
 and 800 MHz in band 6 (19 samples) or band 7, in one to three runs.
 
 | Sample | spacing_400_deg | fall_spacing_400_deg | spacing_800_deg | fall_spacing_800_deg |
@@ -282,7 +282,8 @@ Every sample is inside 3 degrees on rising edges. The worst figures are 1.861 de
 degree to spare. The falling edges, which no row covers, read up to 3.445 and 4.725 degrees
 (sample 11), because the pfet of the first inverter is still 4/0.15.
 
-The ring bench on the same vco met every ring row at the three corners, as given below.
+The ring bench on the same candidate met every ring row at the three corners, as given
+below.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -309,9 +310,23 @@ buffers read 3.03 degrees in that sample and ran the ring 1.5% slower.
 The starving devices were not made longer, and switched-out band capacitors still have
 floating bottom plates. The phases bench was run at tt only.
 
+The loop bench at tt on the candidate vco (commit 485a316, the vco of 4f595d2) locked in
+band 6 at 0.9423 V, against 0.8950 V for the vco of df3e495 in the same bench, because the
+mirrored slices and the wider buffer nfets run the ring slower at a given vctrl (by 1.5% and
+about 3% in the scratch runs above). With a tuning slope of 804 against 854 MHz/V the bench
+chose pump code 9 instead of 8, and the phase error of its settling run still wandered by
+about 25 ps from one reference cycle to the next at the end. lock_ps read 25.51 ps against
+0.4974 ps (rows lock_typical and lock_corners, at most 20) and model_error_pct 20.07%
+against 15.65% (row model_agreement, at most 20). spur (-52.67 dBc), power (11.85 mW) and
+the other loop rows were met. The run took 18.0 CPU minutes, and the loop bench was not run
+at ss_hot or ff_cold. Because rows that were met are missed, the candidate was not kept,
+and analog/vco.sp and layout/vco.py are those of df3e495.
+
 ## 8. Status
 
-Met on the extracted vco of commit 4f595d2 at tt with 20 samples (attempt 3): spacing_400
-reads 1.861 degrees and spacing_800 2.888 degrees, both from sample 15. The margin at
-800 MHz is small enough that another draw of the same circuit can miss it, and the mismatch
-of the starving devices and of both buffer inverters is what is left.
+Open on the committed vco, which is that of df3e495 and reads 3.95 degrees at 400 MHz and
+5.33 degrees at 800 MHz over 20 samples at tt. The candidate of commit 4f595d2 met both rows
+(attempt 3, 1.861 and 2.888 degrees, sample 15) but moved the loop's lock voltage so far
+that the loop bench missed lock_typical and model_agreement at tt. Its ring must be brought
+back to 800 MHz near 0.895 V in band 6 at tt, or the loop's pump code choice made robust,
+before it can be kept. Another draw of the same circuit can miss 3 degrees at 800 MHz.
