@@ -36,7 +36,7 @@ build/gds/vco.gds: layout/vco.py
 # vco with its parallel fingers merged, never committed
 extracted: build/extracted/vco_merged.spice
 
-build/extracted/vco_merged.spice: build/gds/vco.gds layout/merge_fingers.py
+build/extracted/vco_merged.spice: build/gds/vco.gds analog/vco.sp layout/merge_fingers.py
 	signoff extract signoff/vco.toml vco
 	$(PYTHON) layout/merge_fingers.py build/extracted/vco.spice $@
 

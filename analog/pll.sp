@@ -17,7 +17,7 @@ xfilter     vdd vss pumpout vctrl vcal_lo vcal_mid vcal_hi preset sel1 sel0  loo
 
 * oscillator
 xvco        vdd vss vctrl ibias_vco band2 band1 band0
-+           ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv                           vco
++           ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv preset                    vco
 
 * divider
 xprescaler  vdd vss clkdiv mc prescaled                                      prescaler

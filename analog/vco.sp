@@ -126,7 +126,7 @@ XMn      out   in    vss   vss  sky130_fd_pr__nfet_01v8     w=1.2  l=0.15 ad=0.3
 * Oscillator
 * ------------------------------------------------------------------------------
 
-.subckt vco vdd vss vctrl ibias band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv
+.subckt vco vdd vss vctrl ibias band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv preset
 * floor bias from ibias
 XMdiode  ibias ibias vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 10 uA from the bias sink
 XMmirror vbn   ibias vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1:1 copy into the floor diode
@@ -135,12 +135,18 @@ XMbn     vbn   vbn   vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.1
 * floor gate filter
 * vbn carries a static current, so a pole near 200 kHz on the XMfloor gate
 * removes the noise of the bias block and XMbn without slowing the tuning path.
+* The filter alone settles with a time constant of about 0.8 us after the bias
+* starts, while the floor sets up to half of the ring current at the
+* calibration levels and the first search count starts 1.9 us after reset.
+* XMbypass shorts the filter while the loop filter is preset, through every
+* calibration, and the floor gate keeps its settled voltage when the loop closes.
 XRf1     vbn   vbf1  vss        sky130_fd_pr__res_high_po   w=0.35 l=50                                        $ 50 kOhm each, 200 kOhm in all
 XRf2     vbf1  vbf2  vss        sky130_fd_pr__res_high_po   w=0.35 l=50
 XRf3     vbf2  vbf3  vss        sky130_fd_pr__res_high_po   w=0.35 l=50
 XRf4     vbf3  vbf   vss        sky130_fd_pr__res_high_po   w=0.35 l=50
 XCf1     vbf   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                                     $ 1.3 pF each, about 3.9 pF with the XMfloor gate
 XCf2     vbf   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XMbypass vbn   preset vbf  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 50 uV step on the floor gate at release
 
 * tuning current, vctrl to vbp
 * The stages copy one degenerated branch instead of starving through vctrl

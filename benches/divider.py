@@ -153,7 +153,7 @@ Vband0  band0 0     {{{bits[2]}*vdd}}
 Vvctrl  vctrl 0     {vctrl}
 
 * oscillator and its loads
-Xvco    vdd vss vctrl ibias band2 band1 band0 {phases} clkdiv vco
+Xvco    vdd vss vctrl ibias band2 band1 band0 {phases} clkdiv vss vco
 {loads}
 
 * start-up kick, differential on ring node 0

@@ -567,7 +567,7 @@ def fit_filter(vdd, vcal, folder):
         + "xbias vdd 0 ibias_cp ibias_vco bvcal_lo bvcal_mid bvcal_hi bias\n"
         + "XMcp ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 "
           "ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-        + "xvco vdd 0 vctrl ibias_vco 0 0 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv vco\n"
+        + "xvco vdd 0 vctrl ibias_vco 0 0 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv 0 vco\n"
         + f".nodeset v(xbias.pbias)={vdd - 1.2:g} v(xbias.nbias)=0.6 "
           f"v(in)={vcal['vcal_mid']:.4f} v(vctrl)={vcal['vcal_mid']:.4f}\n")
     nodes = {"in": "v(in)", "zero": "v(xfilter.zero)", "ctrl": "v(vctrl)"}
@@ -743,7 +743,7 @@ def tune_band(vdd, band, levels, folder):
           "ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
         + f"vvctrl vctrl 0 pwl({' '.join(points)})\n"
         + f"xvco vdd 0 vctrl ibias_vco {' '.join(bits(band, 3))} "
-          "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv vco\n"
+          "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv 0 vco\n"
         + loads
         + "cclkdiv clkdiv 0 10f\n"
         + f".nodeset v(xbias.pbias)={vdd - 1.2:g} v(xbias.nbias)=0.6\n"

@@ -440,7 +440,7 @@ def ring_circuit(vdd, band, vctrl, probe_path, ac=False):
           "ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
         + f"vvctrl vctrl 0 {vctrl:.4f}{' ac 1' if ac else ''}\n"
         + f"xvco vdd 0 vctrl ibias_vco {' '.join(model.bits(band, 3))} "
-          f"ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv {' '.join(RING_NODES)} vco_probe\n"
+          f"ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv 0 {' '.join(RING_NODES)} vco_probe\n"
         + loads
         + "cclkdiv clkdiv 0 10f\n"
         + f".nodeset v(xbias.pbias)={vdd - 1.2:g} v(xbias.nbias)=0.6\n")

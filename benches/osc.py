@@ -47,7 +47,7 @@ Xbias   vbias 0 ibias_cp ibias vcal_lo vcal_mid vcal_hi bias
 XMcp    ibias_cp ibias_cp vbias vbias sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * oscillator, lane samplers and the prescaler's clock input
-Xvco    vdd vss vctrl ibias band2 band1 band0 {phases} clkdiv vco
+Xvco    vdd vss vctrl ibias band2 band1 band0 {phases} clkdiv vss vco
 {loads}
 Xpre    vdd vss clkdiv vss divided prescaler
 

@@ -381,7 +381,7 @@ def oscillator_lines(band, standins=()):
         divider = (f"xprescaler vdd 0 clkdiv mc prescaled prescaler\n"
                    f"xswallow vdd 0 prescaled {p_pins} {s_pins} mc divclk swallow\n")
     return (
-        f"xvco vdd 0 vctrl ibias_vco {band_pins} ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv {vco}\n"
+        f"xvco vdd 0 vctrl ibias_vco {band_pins} ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv 0 {vco}\n"
         f"{divider}"
         f"{loads}")
 

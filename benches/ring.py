@@ -275,7 +275,7 @@ Vvctrl  vctrl 0     {vctrl_source}
 
 {BIAS}
 * oscillator and its loads
-Xvco    vdd vss vctrl ibias band2 band1 band0 {phases} clkdiv vco
+Xvco    vdd vss vctrl ibias band2 band1 band0 {phases} clkdiv vss vco
 {loads}
 * prescaler clock input and its wire, estimate
 Cclkdiv clkdiv vss  {CLKDIV_LOAD}

@@ -8,7 +8,7 @@
 * Oscillator: phase integrator, cycles held on a 1 F capacitor
 * ------------------------------------------------------------------------------
 
-.subckt vco_standin vdd vss vctrl ibias band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv
+.subckt vco_standin vdd vss vctrl ibias band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv preset
 + fcentre=800e6 kvco=400e6 vcentre=0.85
 gphase 0 cycles cur='fcentre + kvco*(v(vctrl) - vcentre)'
 cphase cycles 0 1

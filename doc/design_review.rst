@@ -165,7 +165,8 @@ The table lists each finding with its failing case, its fix and its cover.
      - serious
      - The loop bench's two runs (settling run with a fitted behavioural vco and
        divider, then transistor cycles), and a divider bench cut to about 10 CPU
-       minutes a corner.
+       minutes a corner. Once the vco was drawn, its extracted netlist is simulated
+       with parallel fingers merged (``doc/notes/vco-layout-fingers.md``).
      - The CI wall time and the CPU time summed over every bench, corner and fault,
        recorded in the README.
    * - F5

@@ -458,6 +458,7 @@ resistor.height = 1.9
 
 def bias_devices():
     nmos = [dev(w=4, l=2, d="vbn", g="vbn", rail=True),
+            dev(w=1, l=0.15, d="vbn", g="preset", s="vbf"),
             dev(w=9.5, l=2, nf=10, d="vbp", g="vbf", rail=True),
             dev(w=10, l=0.3, nf=16, d="vbp", g="vctrl", s="deg"),
             resistor, resistor, resistor, resistor, resistor,
@@ -466,7 +467,7 @@ def bias_devices():
             dev(w=2, l=1, d="vbn", g="ibias", rail=True),
             dev(w=11, l=0.3, nf=8, d="vbp", g="vbp", rail=True),
             dev(w=11, l=0.3, nf=8, d="vbt", g="vbp", rail=True)]
-    nets = ["vctrl", "deg", "vbn", "vbf", "ibias", "vbp", "vbt"]
+    nets = ["preset", "vctrl", "deg", "vbn", "vbf", "ibias", "vbp", "vbt"]
     return nmos, pmos, nets
 
 
@@ -616,6 +617,7 @@ def main():
         straps[net].append(bias.ends[net][2])
     draw.label("met3", bias.ends["vctrl"][0] + 0.3, bias.ends["vctrl"][2], "vctrl")
     draw.label("met3", bias.ends["ibias"][0] + 0.3, bias.ends["ibias"][2], "ibias")
+    draw.label("met3", bias.ends["preset"][0] + 0.3, bias.ends["preset"][2], "preset")
     blocks = [bias]
 
     # ring stages, each with its buffers, in the order of STACK
