@@ -367,32 +367,47 @@ def slice_devices(stage):
     head, tail = f"head{stage}", f"tail{stage}"
     outputs = ((f"ph{stage}", outa), ("clkdiv" if stage == 0 else f"dummy{stage}", outa),
                (f"ph{stage + 4}", outb), (f"dummy{stage + 4}", outb))
-    nmos, pmos, nets = [], [], ["vbt", tail]
+    phase_a, twin_a, phase_b, twin_b = (out for out, _ in outputs)
+    nmos, pmos = [], []
+    tracks = {}
 
-    # output stages and dummy loads
-    for out, node in outputs:
+    # output stages and dummy loads, the b half drawn as the mirror of the a half
+    for out in (phase_a, twin_a, twin_b, phase_b):
         middle = f"mid_{out}"
-        nmos.append(dev(w=2, l=0.15, d=out, g=middle, rail=True))
-        pmos.append(dev(w=4, l=0.15, d=out, g=middle, rail=True))
-        nets += [out]
+        pairs = [(dev(w=2, l=0.15, d=out, g=middle, rail=True),
+                  dev(w=4, l=0.15, d=out, g=middle, rail=True))]
+        tracks[out] = [out]
         if out.startswith("dummy") or out == "clkdiv":
             load = f"load_{out}"
             drawn = out != "clkdiv"
-            nmos.append(dev(w=1.2, l=0.15, d=load, g=out, rail=True, draw=drawn))
-            pmos.append(dev(w=2.4, l=0.15, d=load, g=out, rail=True, draw=drawn))
+            pairs.append((dev(w=1.2, l=0.15, d=load, g=out, rail=True, draw=drawn),
+                          dev(w=2.4, l=0.15, d=load, g=out, rail=True, draw=drawn)))
             if drawn:
-                nets.append(load)
+                tracks[out].append(load)
+        if out == twin_b:
+            pairs.reverse()
+        for nfet, pfet in pairs:
+            nmos.append(nfet)
+            pmos.append(pfet)
+
+    # The tracks of the b half mirror those of the a half about an empty track.
+    # A phase track or buffer middle then has its own twin on one side and an
+    # empty track on the other, never a net that swings the other way, which
+    # made ph4 to ph7 about 10 ps later than ph0 to ph3.
+    nets = ["vbt", tail, phase_a] + tracks[twin_a] + [None] \
+        + tracks[twin_b][::-1] + [phase_b, None,
+                                  f"mid_{phase_a}", f"mid_{twin_a}", None,
+                                  f"mid_{twin_b}", f"mid_{phase_b}"]
 
     # starving devices
     nmos.append(dev(w=12, l=0.3, nf=10, d=tail, g="vbt", rail=True))
     pmos.append(dev(w=13.2, l=0.3, nf=20, d=head, g="vbp", rail=True))
 
     # buffer input stages
-    for out, node in outputs:
+    for out, node in (outputs[0], outputs[1], outputs[3], outputs[2]):
         middle = f"mid_{out}"
         nmos.append(dev(w=2, l=0.15, d=middle, g=node, rail=True))
         pmos.append(dev(w=4, l=0.15, d=middle, g=node, rail=True))
-        nets.append(middle)
 
     # inverters and latch
     nmos += [dev(w=6, l=0.15, nf=2, d=outa, g=ina, s=tail, lvt=True),
