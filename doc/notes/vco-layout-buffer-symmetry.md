@@ -39,7 +39,7 @@ which lowered the ring at band 6 and 0.905 V from 809.8 to 797.6 MHz.
 
 ## 4. Status
 
-Not kept. The candidate that carried this layout and wider buffer nfets ran the ring
-slower, which moved the loop's lock voltage at tt from 0.895 to 0.942 V and made the loop
-bench miss lock_typical and model_agreement (see the note on phase spacing). layout/vco.py
-is that of df3e495, and its b-half buffers still lag.
+Kept in commit b0dcd1d, without the candidate's wider buffer nfets, which had moved the
+loop's lock voltage. On its extracted vco the phases bench (20 samples at tt) read 2.277
+degrees at 400 MHz and 2.958 degrees at 800 MHz, and the loop bench at tt met every loop row
+(see the note on phase spacing).

@@ -324,9 +324,15 @@ and analog/vco.sp and layout/vco.py are those of df3e495.
 
 ## 8. Status
 
-Open on the committed vco, which is that of df3e495 and reads 3.95 degrees at 400 MHz and
-5.33 degrees at 800 MHz over 20 samples at tt. The candidate of commit 4f595d2 met both rows
-(attempt 3, 1.861 and 2.888 degrees, sample 15) but moved the loop's lock voltage so far
-that the loop bench missed lock_typical and model_agreement at tt. Its ring must be brought
-back to 800 MHz near 0.895 V in band 6 at tt, or the loop's pump code choice made robust,
-before it can be kept. Another draw of the same circuit can miss 3 degrees at 800 MHz.
+Met at attempt 3 by the layout alone. Commit b0dcd1d keeps the circuit of df3e495 (every
+buffer's first nfet 4/0.15, the vbt branch and floor filter unchanged) and draws each
+slice's b half as the mirror of its a half, as in the note on the symmetry of the phase
+buffers. The phases bench with 20 samples at tt on its extracted vco (`signoff sim` of
+signoff/ludlaneclock.toml, bench phases) read 2.277 degrees at 400 MHz and 2.958 degrees at
+800 MHz (sample 9), both inside 3 degrees, with 0.04 degree to spare at 800 MHz. The loop
+bench at tt on the same vco met every loop row (lock_ps 0.030 ps, pump code 9, lock at
+0.9097 V, model_error_pct 15.1), so the lock-voltage shift that stopped the candidate of
+4f595d2 came from its wider buffer nfets, not from the mirrored slices. The falling edges,
+the floating plates of switched-out band capacitors and the corners other than tt are not
+covered by a row and were not run by this bench. Another draw of the same circuit can miss
+3 degrees at 800 MHz, since the margin is small.
