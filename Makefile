@@ -87,6 +87,7 @@ loop-full: deps extracted
 plots: deps gds
 	$(PYTHON) doc/plots/tuning.py $(call SIMDIR,ring)/tuning.csv --output doc/plots/tuning.png
 	$(PYTHON) doc/plots/phase_noise.py $(call SIMDIR,model)/noise/phase_noise.csv --run "signoff sim model at $(CORNER)" --output doc/plots/phase_noise.png
+	$(PYTHON) doc/plots/loop_gain.py $(call SIMDIR,model) --run "signoff sim model at $(CORNER)" --output doc/plots/loop_gain.png
 	$(LAYOUT_PYTHON) doc/plots/layout.py build/gds/vco.gds --output doc/plots/layout.png
 
 # ------------------------------------------------------------------------------
