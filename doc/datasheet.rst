@@ -1,0 +1,605 @@
+.. ==============================================================================
+.. datasheet.rst               Datasheet of the ludlaneclock clock IP
+.. ==============================================================================
+
+1. Description
+==============
+
+Ludlaneclock is the clock IP of a four-lane serial receiver on SKY130 at 1.8 V. It is an
+integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 2P + S, with N from 8 to
+16, and gives eight phases 45 degrees apart from 400 to 800 MHz in 50 MHz channels. Each
+phase drives one lane's sampler input. The divider is a TSPC pulse-swallow counter around a
+dual-modulus 2/3 prescaler. The IP calibrates itself after reset: it searches the vco band,
+sets the pump code that holds the loop bandwidth near 2.1 MHz, and reports lock and errors
+over a two-wire register port.
+
+The blocks are a beta-multiplier bias, a reference receiver, a three-state PFD with a reset
+delay and a lock-window flip-flop, a current-steering charge pump with a 6-bit code, a
+third-order passive filter of res_high_po and cap_mim_m3_1 with a preset to the calibration
+voltages, a four-stage current-starved differential ring with seven switched band capacitors
+on each node, eight phase buffers and a divider buffer, the prescaler and the swallow
+counter. The control logic is synthesisable SystemVerilog clocked from the reference.
+
+.. code-block:: text
+
+    refin -- 50 ohm --> refbuf --> pfd -- up/dn --> chargepump --> loopfilter -- vctrl --> vco --> ph[7:0]
+                          |         ^   '-- lockwin -> control      ^ code[5:0]  ^ preset, sel    |  ^ band[2:0]
+                          |         '---- divclk <-- swallow <-- prescaler <-- clkdiv buffer ------'
+                          '-- refclk --> control: two-wire target, registers, sequencer,
+    scl, sda, rstn -----------------> band search, pump setting, lock detector
+    bias --> pump and vco currents, vcal_lo, vcal_mid, vcal_hi
+
+2. Ports
+========
+
+The ports of the IP are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.8 V supply (1.71 to 1.89 V) and ground
+   * - refin
+     - input
+     - 50 MHz reference, driven through 50 ohm
+   * - rstn
+     - input
+     - Asynchronous reset, low active; release is synchronised to the reference
+   * - scl, sda
+     - input, open drain
+     - Two-wire register port, target address 0x52, up to 400 kHz
+   * - ph0 to ph7
+     - output
+     - Eight phases, ph(k) lagging ph0 by 45 k degrees, each loaded by one sampler input
+   * - lock
+     - output
+     - High while the loop is locked
+
+3. Operation
+============
+
+3.1 Start-up
+------------
+
+After reset release, or a write of start, the sequencer holds N = 8, disables the PFD,
+presets the filter to vcal_mid and waits 96 reference cycles for the bias and the preset. It
+then searches the band in three counts at vcal_mid (64, 64 and 128 reference cycles), counts
+the other of bands b and b + 1 (128 cycles), presets the filter to the end of the window on
+the target's side and counts there (128 cycles). The target count 8 N must lie between the
+two counts with a 5% margin, or the neighbour band on that side is tried once. The pump code
+is set from the two counts, P and S are applied, the preset is released and the PFD is
+enabled. Lock is asserted after 32 clean reference cycles and dropped after 4 bad ones.
+
+A band written to BAND before start, other than its reset value 4, is counted first, and
+kept when it passes the same window test, so that a recalibration on a known band skips the
+search.
+
+The times from reset release to lock, from the model at each corner, are given below. The
+retry adds the neighbour's end count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Lock, N = 8 to 16 (us)
+     - 16.51 to 16.86
+     - 14.23 to 17.26
+     - 16.30 to 16.64
+   * - Lock after a forced neighbour retry (us)
+     - 23.98
+     - 24.22
+     - 24.04
+
+3.2 Calibration results
+-----------------------
+
+The band and pump code that the logic chose at N = 16, and the lock voltage and tuning slope
+of the loop bench's fit, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Pump code
+     - Lock vctrl (V)
+     - Kvco (MHz/V)
+   * - tt
+     - 6
+     - 9
+     - 0.9097
+     - 838.3
+   * - ss_hot
+     - 7
+     - 13
+     - 0.8634
+     - 601.2
+   * - ff_cold
+     - 4
+     - 7
+     - 0.9658
+     - 976.7
+
+4. Registers
+============
+
+The two-wire target answers at address 0x52 with a pointer byte first, which advances after
+each data byte. Registers are 8 bits wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Contents
+     - Reset
+   * - 0x00
+     - CTRL
+     - bit 0 start, bit 1 auto-recalibrate, bit 2 force band, bit 3 soft reset (start and
+       soft reset read 0)
+     - 0x00
+   * - 0x01
+     - DIVP
+     - P, 4 to 8, applied at start
+     - 0x08
+   * - 0x02
+     - DIVS
+     - S, 0 to P - 1, applied at start
+     - 0x00
+   * - 0x03
+     - BAND
+     - written: starting band, or the band for force band; read: band applied
+     - 0x04
+   * - 0x04
+     - PUMP
+     - written: code for force band; read: code applied
+     - written 0x0B
+   * - 0x05
+     - STATUS
+     - bit 0 lock, bit 1 calibration done, bit 2 error, bit 3 loss of lock (sticky, write 1
+       to clear), bits 6:4 error code, bit 7 busy
+     - 0x00
+   * - 0x06, 0x07
+     - COUNT
+     - last frequency count, low and high byte
+     - 0x0000
+   * - 0x0F
+     - ID
+     - 0xC1
+     - 0xC1
+
+The error codes are listed below. The loop is never released on a band after an error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Meaning
+   * - 1
+     - Illegal P, S or N (P 4 to 8, S below P, 2P + S at most 16)
+   * - 2
+     - Search outside every band
+   * - 3
+     - Gain out of range: the pump code rounds to 0 or above 63
+   * - 4
+     - No divclk: a count does not end within twice its window
+   * - 5
+     - Retry failed: the neighbour band fails the window test too
+
+5. Characteristics
+==================
+
+Every figure below was printed by one CI run, named in the comment above the table, on a
+clean clone with an empty HOME. The vco is the extracted netlist of its drawn layout
+(capacitance only) in every bench that holds it, and the other blocks are schematics with
+junction areas and estimated wire loads. The model rows come from the real-number model
+around the unchanged logic, fitted at the same corner. The jitter is a model estimate from
+.noise and the ring's impulse sensitivity, with the reference's floor assumed at
+-145 dBc/Hz. The loop rows come from the settling run (transistor bias, receiver, PFD, pump
+and filter around a fitted vco and divider) or from the transistor cycles (every block as
+transistors). A row marked listed is open in ``signoff/pending`` with its reason. The
+corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff,
+1.89 V, -40 C, low R and C).
+
+.. rows begin
+..
+   Written by doc/rows.py from the CI run of 7e6be57; do not edit by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Source
+     - Status
+   * - range_low (MHz)
+     - at most 400
+     - 238.2
+     - 224.6
+     - 279.4
+     - extracted vco, ring bench
+     - met
+   * - range_high (MHz)
+     - at least 800
+     - 1174.6
+     - 996.3
+     - 1419.2
+     - extracted vco, ring bench
+     - met
+   * - band_overlap (%)
+     - at least 10
+     - 88
+     - 82
+     - 90.5
+     - extracted vco, ring bench
+     - met
+   * - spacing_400 (deg)
+     - at most 3
+     - 2.277 (tt sample 9, worst of 20)
+     -
+     -
+     - extracted vco, phases bench
+     - met
+   * - spacing_800 (deg)
+     - at most 3
+     - 2.958 (tt sample 9, worst of 20)
+     -
+     -
+     - extracted vco, phases bench
+     - met
+   * - divider_count
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - extracted vco and schematic divider, divider bench
+     - met
+   * - bias_startup (us)
+     - at most 5
+     - 0.213
+     - 0.268
+     - 0.162
+     - schematic, bias bench
+     - met
+   * - bandwidth_low (MHz)
+     - at least 1.5
+     - 2.1
+     - 2.065
+     - 1.997
+     - model, model bench
+     - met
+   * - bandwidth_high (MHz)
+     - at most 3
+     - 2.372
+     - 2.335
+     - 2.243
+     - model, model bench
+     - met
+   * - phase_margin (deg)
+     - at least 55
+     - 59.32
+     - 56.95
+     - 61.46
+     - model, model bench
+     - met
+   * - lock_time (us)
+     - at most 25
+     - 23.98
+     - 24.22
+     - 24.04
+     - model, model bench
+     - met
+   * - model_assertions
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - model, model bench
+     - met
+   * - jitter (ps)
+     - at most 12
+     - 14.3
+     - 11.93
+     - 14.7
+     - model estimate, model bench
+     - open, listed
+   * - jitter_stretch (ps)
+     - at most 9
+     - 14.3
+     - 11.93
+     - 14.7
+     - model estimate, model bench
+     - stretch, missed
+   * - lock_typical (ps)
+     - at most 20
+     - 0.03018
+     -
+     -
+     - settling run with extracted-vco fit, loop bench
+     - met
+   * - lock_corners (ps)
+     - at most 20
+     - 0.03018
+     - 5.231
+     - 4.363
+     - settling run with extracted-vco fit, loop bench
+     - met
+   * - settle (ps)
+     - at most 5
+     - 0.04037
+     - 0.02109
+     - 0.01606
+     - settling run with extracted-vco fit, loop bench
+     - met
+   * - transistor_cycles
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - transistors with extracted vco, loop bench cycles
+     - met
+   * - phase_step (ps)
+     - at least 1000
+     - 1924
+     - 1844
+     - 1969
+     - settling run with extracted-vco fit, loop bench
+     - met
+   * - lock_window
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - settling run with extracted-vco fit, loop bench
+     - met
+   * - spur (dBc)
+     - at most -35
+     - -53.95
+     - -52.47
+     - -54.06
+     - transistors with extracted vco, loop bench cycles
+     - met
+   * - spur_stretch (dBc)
+     - at most -45
+     - -53.95
+     - -52.47
+     - -54.06
+     - transistors with extracted vco, loop bench cycles
+     - stretch, met
+   * - power (mW)
+     - at most 14
+     - 10.59
+     -
+     -
+     - transistors with extracted vco, loop bench cycles
+     - met
+   * - model_agreement (%)
+     - at most 20
+     - 15.1
+     - 19.74
+     - 16.4
+     - model against settling run, loop bench
+     - met
+   * - logic_failures
+     - at most 0
+     - 0
+     -
+     -
+     - model and Icarus, logic bench
+     - met
+   * - logic_cases
+     - at least 10
+     - 18
+     -
+     -
+     - model and Icarus, logic bench
+     - met
+   * - logic_reset
+     - at most 0
+     - 0
+     -
+     -
+     - model and Icarus, logic bench
+     - met
+   * - bringup
+     - at most 0
+     -
+     -
+     -
+     - model through Verilator, bringup bench
+     - not measured, listed
+   * - setup_slack (ns)
+     - at least 0
+     -
+     -
+     -
+     - routed logic, flow bench
+     - not measured, listed
+   * - hold_slack (ns)
+     - at least 0
+     -
+     -
+     -
+     - routed logic, flow bench
+     - not measured, listed
+   * - route_violations
+     - at most 0
+     -
+     -
+     -
+     - routed logic, flow bench
+     - not measured, listed
+   * - band_span_cal
+     - at least 1.31
+     - 1.579
+     - 1.367
+     - 1.769
+     - extracted vco, ring bench
+     - met
+   * - band_slope_cal
+     - at most 1.25
+     - 1.173
+     - 1.207
+     - 1.181
+     - extracted vco, ring bench
+     - met
+   * - band_top_cal (MHz)
+     - at least 842
+     - 1059.2
+     - 906.6
+     - 1301.4
+     - extracted vco, ring bench
+     - met
+   * - band_bottom_cal (MHz)
+     - at most 380
+     - 284.2
+     - 263.1
+     - 339.1
+     - extracted vco, ring bench
+     - met
+   * - pfd_late
+     - at least 5
+     - 5
+     - 5
+     - 5
+     - schematic, pfd bench
+     - met
+   * - pfd_early
+     - at least 5
+     - 5
+     - 5
+     - 5
+     - schematic, pfd bench
+     - met
+   * - pfd_locked
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - schematic, pfd bench
+     - met
+   * - pfd_disabled
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - schematic, pfd bench
+     - met
+   * - pfd_dead_zone (ps)
+     - at least 300
+     - 448.5
+     - 610.1
+     - 355.9
+     - schematic, pfd bench
+     - met
+   * - pfd_pair_skew (ps)
+     - at most 50
+     - 23.24
+     - 39.13
+     - 19.48
+     - schematic, pfd bench
+     - met
+   * - pfd_gain (%)
+     - -5 to 5
+     - -0.8088
+     - -0.9835
+     - -0.8262
+     - schematic, pfd bench
+     - met
+   * - pfd_offset (ps)
+     - -50 to 50
+     - 7.757
+     - 17.98
+     - -9.02
+     - schematic, pfd bench
+     - met
+   * - pump_mismatch (%)
+     - at most 10
+     - 1.776
+     - 1.931
+     - 3.007
+     - schematic, pump bench
+     - met
+   * - pump_leakage (nA)
+     - at most 10
+     - 0.0013
+     - 0.028
+     - 0.0021
+     - schematic, pump bench
+     - met
+   * - preset_settling (us)
+     - at most 1
+     - 0.4567
+     - 0.5786
+     - 0.3657
+     - schematic, pump bench
+     - met
+
+.. rows end
+
+6. Drawn vco
+============
+
+The vco is drawn by ``layout/vco.py`` and signed off in ``signoff/vco.toml``. The results of
+the same CI run are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - Size
+     - 120.2 by 273.8 um, 32,914 um2 by signoff's count
+   * - drc (KLayout deck and Magic full rules)
+     - 0 errors
+   * - lvs
+     - matched
+   * - pex (capacitance only)
+     - 2,109 fF of wiring
+   * - fmax_drawn, band 7 at vctrl 1.30 V (at least 800 MHz)
+     - 1175.9 (tt), 996.2 (ss_hot), 1421.9 (ff_cold) MHz
+   * - layout fault vco_layout_swapped_buffer
+     - caught by lvs
+
+7. Plots
+========
+
+The plots below come from the bench runs of the same CI run at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Contents
+     - Source
+   * - ``plots/tuning.png``
+     - Tuning curves of the eight bands
+     - extracted vco, ring bench
+   * - ``plots/lock.png``
+     - Phase error and vctrl of the settling run
+     - settling run, loop bench
+   * - ``plots/loop_gain.png``
+     - Open-loop gain at N = 8 and 16 with the chosen band and code
+     - model, model bench
+   * - ``plots/phase_noise.png``
+     - Phase noise by source, an estimate
+     - model estimate, model bench
+   * - ``plots/layout.png``
+     - Layout of the vco
+     - ``layout/vco.py``
+
+8. Limitations
+==============
+
+The rows that are not met, and the parts of the design that are known to be incomplete, are
+listed in ``signoff/pending`` with their reasons and figures.
