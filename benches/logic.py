@@ -18,6 +18,7 @@ CASES = (
     "typical", "channels", "gain_equal", "locked_write", "no_divclk", "failed_search",
     "illegal_divide", "forced_band", "band_too_fast", "search_band0", "search_band7",
     "between_bands", "gain_range", "retry", "retry_failed", "drift", "soft_reset", "bus",
+    "start_band", "start_wrong",
 )
 
 SEED         = 1

@@ -87,7 +87,7 @@ module control #(
     logic        force_band;
     logic [3:0]  p_shadow;
     logic [2:0]  s_shadow;
-    logic [2:0]  band_forced;
+    logic [2:0]  band_written;
     logic [5:0]  code_forced;
     logic        lost_sticky;
     logic        restart;
@@ -105,7 +105,7 @@ module control #(
             force_band       <= 1'b0;
             p_shadow         <= 4'd8;
             s_shadow         <= 3'd0;
-            band_forced      <= 3'd4;
+            band_written     <= 3'd4;
             code_forced      <= 6'd11;
             lost_sticky      <= 1'b0;
             restart          <= 1'b0;
@@ -121,9 +121,9 @@ module control #(
                         restart          <= write_data[0] || write_data[3];
                         if (write_data[3]) lost_sticky <= 1'b0;
                     end
-                    ADDR_DIVP:   p_shadow    <= write_data[3:0];
-                    ADDR_DIVS:   s_shadow    <= write_data[2:0];
-                    ADDR_BAND:   band_forced <= write_data[2:0];
+                    ADDR_DIVP:   p_shadow     <= write_data[3:0];
+                    ADDR_DIVS:   s_shadow     <= write_data[2:0];
+                    ADDR_BAND:   band_written <= write_data[2:0];
                     ADDR_PUMP:   if (force_band) code_forced <= write_data[5:0];
                     ADDR_STATUS: if (write_data[3]) lost_sticky <= 1'b0;
                     default: ;
@@ -164,7 +164,7 @@ module control #(
         .auto_recalibrate (auto_recalibrate),
         .p_shadow         (p_shadow),
         .s_shadow         (s_shadow),
-        .band_forced      (band_forced),
+        .band_written     (band_written),
         .code_forced      (code_forced),
         .lockwin          (lockwin),
         .count_clear      (count_clear),

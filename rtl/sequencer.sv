@@ -13,7 +13,7 @@ module sequencer #(
     input  logic        auto_recalibrate,
     input  logic [3:0]  p_shadow,
     input  logic [2:0]  s_shadow,
-    input  logic [2:0]  band_forced,
+    input  logic [2:0]  band_written,
     input  logic [5:0]  code_forced,
     input  logic        lockwin,
 
@@ -51,6 +51,7 @@ module sequencer #(
     localparam logic [6:0] PRESET_WAIT_CYCLES = 7'd56;
     localparam logic [5:0] CLEAN_CYCLES       = 6'd32;
     localparam logic [2:0] BAD_CYCLES         = 3'd4;
+    localparam logic [2:0] SEARCH_BAND        = 3'd4;
 
     localparam logic [2:0] ERROR_DIVIDE    = 3'd1;
     localparam logic [2:0] ERROR_BANDS     = 3'd2;
@@ -102,6 +103,8 @@ module sequencer #(
     logic [9:0]  mid_kept;
     logic        side_high;
     logic        retried;
+    logic        trial;
+    logic [2:0]  trial_band;
     logic [11:0] work;
     logic [10:0] divisor;
     logic [5:0]  digits;
@@ -242,6 +245,8 @@ module sequencer #(
             mid_kept       <= 10'd0;
             side_high      <= 1'b0;
             retried        <= 1'b0;
+            trial          <= 1'b0;
+            trial_band     <= SEARCH_BAND;
             work           <= 12'd0;
             divisor        <= 11'd0;
             digits         <= 6'd0;
@@ -294,6 +299,8 @@ module sequencer #(
                         error_code  <= 3'd0;
                         retried     <= 1'b0;
                         high_valid  <= 1'b0;
+                        trial       <= band_written != SEARCH_BAND;
+                        trial_band  <= band_written;
                         p_hold      <= p_shadow;
                         s_hold      <= s_shadow;
                         channel     <= n_shadow;
@@ -313,8 +320,14 @@ module sequencer #(
                             timer <= timer - 7'd1;
                         end else if (force_band) begin
                             state <= FORCED;
+                        end else if (trial) begin
+                            // written band first, counted as in step 4
+                            band        <= trial_band;
+                            count_start <= 1'b1;
+                            count_long  <= 1'b1;
+                            state       <= MID_COUNT;
                         end else begin
-                            band        <= 3'd4;
+                            band        <= SEARCH_BAND;
                             search_step <= 2'd0;
                             count_start <= 1'b1;
                             count_long  <= 1'b0;
@@ -402,9 +415,17 @@ module sequencer #(
                             state <= ACCEPT;
                         end
 
+                    // A starting band that misses its window is dropped
+                    // without an error, and the search runs from the
+                    // preset at vcal_mid as after the bias wait.
                     ACCEPT:
                         if (accept) begin
                             state <= GAIN_SETUP;
+                        end else if (trial) begin
+                            trial <= 1'b0;
+                            sel   <= VCAL_MID;
+                            timer <= PRESET_WAIT_CYCLES - 7'd1;
+                            state <= BIAS_WAIT;
                         end else if (retried) begin
                             error      <= 1'b1;
                             error_code <= ERROR_RETRY;
@@ -487,7 +508,7 @@ module sequencer #(
                     end
 
                     FORCED: begin
-                        band <= band_forced;
+                        band <= band_written;
                         code <= code_forced;
                         if (code_forced == 6'd0) begin
                             error      <= 1'b1;

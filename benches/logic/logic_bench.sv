@@ -132,6 +132,7 @@ module logic_bench;
     // end of its window, with the divider at N = 8. Records restart with
     // each calibration, including one that auto-recalibration starts.
     bit start_pending = 0;
+    int record_start_band = 4;
 
     always @(posedge dut.refclk) begin
         if (dut.ctrl.restart) begin
@@ -140,8 +141,9 @@ module logic_bench;
             start_pending = 1;
         end
         if (dut.ctrl.count_clear) begin
-            record_count = 0;
-            lock_time    = -1.0;
+            record_count      = 0;
+            record_start_band = int'(dut.ctrl.band_written);
+            lock_time         = -1.0;
             if (!start_pending) start_time = $realtime;
             start_pending = 0;
         end
@@ -237,6 +239,7 @@ module logic_bench;
     int replay_error;
     int replay_retries;
     int replay_used;
+    int replay_start;
 
     function automatic bit record_is(input int index, input int band, input bit long_window,
                                      input logic [1:0] sel);
@@ -255,89 +258,116 @@ module logic_bench;
         replay_code    = -1;
         replay_error   = 0;
         replay_retries = 0;
+        replay_start   = -1;
         index          = 0;
 
-        // step 3
-        trial = 4;
-        for (int step = 0; step < 3; step++) begin
-            if (!record_is(index, trial, step == 2, VCAL_MID)) begin
-                check(0, $sformatf("search count %0d is not band %0d at vcal_mid", step, trial));
-                replay_used = index;
-                return;
-            end
-            if (step == 0) trial = record_value[index] <= target_short ? 6 : 2;
-            else if (step == 1) trial = record_value[index] <= target_short ? trial + 1 : trial - 1;
-            index++;
-        end
-        index--;
-        b = record_value[index] <= target_long ? trial : trial - 1;
-        have_high = 0;
-        if (b == trial) begin
-            low = record_value[index];
-        end else begin
-            high = record_value[index];
-            have_high = 1;
-        end
-        index++;
-
-        // step 4
-        if (b == 7) begin
-            kept = 7;
-            mid  = low;
-        end else begin
-            if (!record_is(index, have_high ? b : b + 1, 1, VCAL_MID)) begin
-                check(0, $sformatf("step 4 does not count band %0d", have_high ? b : b + 1));
-                replay_used = index;
-                return;
-            end
-            if (have_high) low = record_value[index];
-            else high = record_value[index];
-            have_high = 1;
-            index++;
-            kept = 2 * target_long <= low + high ? b : b + 1;
-            mid  = kept == b ? low : high;
-        end
-
-        // step 5 and its one retry
+        // A band other than 4 in BAND at start is counted first, at vcal_mid
+        // and at the end towards the target, and kept if it passes step 5.
         accepted = 0;
-        while (!accepted) begin
+        if (record_start_band != 4) begin
+            kept = record_start_band;
+            if (!record_is(0, kept, 1, VCAL_MID)) begin
+                check(0, $sformatf("starting band %0d is not counted first", kept));
+                replay_used = 0;
+                return;
+            end
+            mid       = record_value[0];
             side_high = target_long > mid;
-            if (!record_is(index, kept, 1, side_high ? VCAL_HI : VCAL_LO)) begin
-                check(0, $sformatf("end count of band %0d is missing", kept));
-                replay_used = index;
+            if (!record_is(1, kept, 1, side_high ? VCAL_HI : VCAL_LO)) begin
+                check(0, $sformatf("end count of starting band %0d is missing", kept));
+                replay_used = 1;
                 return;
             end
-            end_count = record_value[index];
-            index++;
-            accepted = side_high ? 20 * target_long <= 19 * end_count
-                                 : 20 * target_long >= 21 * end_count;
-            if (accepted) break;
-            if (replay_retries == 1) begin
-                replay_error = ERROR_RETRY;
-                replay_used  = index;
-                return;
-            end
-            if ((side_high && kept == 7) || (!side_high && kept == 0)) begin
-                replay_error = ERROR_BANDS;
-                replay_used  = index;
-                return;
-            end
-            replay_retries = 1;
-            neighbour = side_high ? kept + 1 : kept - 1;
-            if (neighbour == b) begin
-                mid = low;
-            end else if (neighbour == b + 1 && have_high) begin
-                mid = high;
-            end else begin
-                if (!record_is(index, neighbour, 1, VCAL_MID)) begin
-                    check(0, $sformatf("retry band %0d has no vcal_mid count", neighbour));
+            end_count    = record_value[1];
+            index        = 2;
+            accepted     = side_high ? 20 * target_long <= 19 * end_count
+                                     : 20 * target_long >= 21 * end_count;
+            replay_start = accepted;
+        end
+
+        if (!accepted) begin
+            // step 3
+            trial = 4;
+            for (int step = 0; step < 3; step++) begin
+                if (!record_is(index, trial, step == 2, VCAL_MID)) begin
+                    check(0, $sformatf("search count %0d is not band %0d at vcal_mid", step, trial));
                     replay_used = index;
                     return;
                 end
-                mid = record_value[index];
+                if (step == 0) trial = record_value[index] <= target_short ? 6 : 2;
+                else if (step == 1) trial = record_value[index] <= target_short ? trial + 1 : trial - 1;
                 index++;
             end
-            kept = neighbour;
+            index--;
+            b = record_value[index] <= target_long ? trial : trial - 1;
+            have_high = 0;
+            if (b == trial) begin
+                low = record_value[index];
+            end else begin
+                high = record_value[index];
+                have_high = 1;
+            end
+            index++;
+
+            // step 4
+            if (b == 7) begin
+                kept = 7;
+                mid  = low;
+            end else begin
+                if (!record_is(index, have_high ? b : b + 1, 1, VCAL_MID)) begin
+                    check(0, $sformatf("step 4 does not count band %0d", have_high ? b : b + 1));
+                    replay_used = index;
+                    return;
+                end
+                if (have_high) low = record_value[index];
+                else high = record_value[index];
+                have_high = 1;
+                index++;
+                kept = 2 * target_long <= low + high ? b : b + 1;
+                mid  = kept == b ? low : high;
+            end
+
+            // step 5 and its one retry
+            accepted = 0;
+            while (!accepted) begin
+                side_high = target_long > mid;
+                if (!record_is(index, kept, 1, side_high ? VCAL_HI : VCAL_LO)) begin
+                    check(0, $sformatf("end count of band %0d is missing", kept));
+                    replay_used = index;
+                    return;
+                end
+                end_count = record_value[index];
+                index++;
+                accepted = side_high ? 20 * target_long <= 19 * end_count
+                                     : 20 * target_long >= 21 * end_count;
+                if (accepted) break;
+                if (replay_retries == 1) begin
+                    replay_error = ERROR_RETRY;
+                    replay_used  = index;
+                    return;
+                end
+                if ((side_high && kept == 7) || (!side_high && kept == 0)) begin
+                    replay_error = ERROR_BANDS;
+                    replay_used  = index;
+                    return;
+                end
+                replay_retries = 1;
+                neighbour = side_high ? kept + 1 : kept - 1;
+                if (neighbour == b) begin
+                    mid = low;
+                end else if (neighbour == b + 1 && have_high) begin
+                    mid = high;
+                end else begin
+                    if (!record_is(index, neighbour, 1, VCAL_MID)) begin
+                        check(0, $sformatf("retry band %0d has no vcal_mid count", neighbour));
+                        replay_used = index;
+                        return;
+                    end
+                    mid = record_value[index];
+                    index++;
+                end
+                kept = neighbour;
+            end
         end
 
         // step 6
@@ -609,6 +639,62 @@ module logic_bench;
         settle(16, 0, 1);
     endtask
 
+    // The band that the search chose, written to BAND, is kept after its
+    // own two counts. BAND written back to 4 runs the search again.
+    task automatic case_start_band();
+        int  band_search;
+        real lock_search, release_search;
+        reset_release();
+        settle(16, 0, 1);
+        write_register(REG_CTRL, CTRL_START);
+        settle(16, 0, 1);
+        band_search    = int'(dut.ctrl.band);
+        lock_search    = lock_us();
+        release_search = (release_time - start_time) * UNIT / REF_PERIOD;
+
+        write_register(REG_BAND, 8'(band_search));
+        write_register(REG_CTRL, CTRL_START);
+        settle(16, 0, 1);
+        figure("band", dut.ctrl.band);
+        figure("lock_us", lock_us());
+        figure("search_lock_us", lock_search);
+        check(replay_start == 1 && record_count == 2, "starting band not kept after its two counts");
+        check(int'(dut.ctrl.band) == band_search,
+              $sformatf("band %0d where the search chose %0d", dut.ctrl.band, band_search));
+        check(lock_us() < lock_search - 4.0,
+              $sformatf("lock after %.2f us against %.2f us with the search", lock_us(), lock_search));
+
+        write_register(REG_BAND, 8'd4);
+        write_register(REG_CTRL, CTRL_START);
+        settle(16, 0, 1);
+        figure("release_cycles", (release_time - start_time) * UNIT / REF_PERIOD);
+        figure("search_release_cycles", release_search);
+        check(replay_start == -1, "BAND at 4 did not run the search");
+    endtask
+
+    // A starting band four below the search's band at N = 16, and four above
+    // it at N = 8, is dropped after its end count, and the search runs.
+    task automatic case_start_wrong();
+        reset_release();
+        settle(16, 0, 1);
+        for (int n = 16; n >= 8; n -= 8) begin
+            int band_search, band_wrong;
+            calibrate(n, 8'h00, 0);
+            band_search = int'(dut.ctrl.band);
+            band_wrong  = n == 16 ? band_search - 4 : band_search + 4;
+            check(band_wrong >= 0 && band_wrong <= 7,
+                  $sformatf("no band four from band %0d at N = %0d", band_search, n));
+            write_register(REG_BAND, 8'(band_wrong));
+            write_register(REG_CTRL, CTRL_START);
+            settle(n, 0, 1);
+            figure($sformatf("band_%0d", n), dut.ctrl.band);
+            figure($sformatf("lock_us_%0d", n), lock_us());
+            check(replay_start == 0, $sformatf("starting band %0d kept at N = %0d", band_wrong, n));
+            check(int'(dut.ctrl.band) == band_search,
+                  $sformatf("band %0d where the search chose %0d", dut.ctrl.band, band_search));
+        end
+    endtask
+
     // A band one step too fast: lockwin must flag, lock must drop, and
     // auto-recalibration must find the band below.
     task automatic case_band_too_fast();
@@ -834,7 +920,7 @@ module logic_bench;
                 scl = 1'b0;
                 quarter();
                 bus_stop();
-                check(dut.ctrl.band_forced == value[2:0] && acked,
+                check(dut.ctrl.band_written == value[2:0] && acked,
                       $sformatf("write with a %0d ns scl spike at phase %0d ns", spike == 0 ? 30 : 50,
                                 5 * phase));
             end
@@ -867,6 +953,8 @@ module logic_bench;
             "drift":          case_drift();
             "soft_reset":     case_soft_reset();
             "bus":            case_bus();
+            "start_band":     case_start_band();
+            "start_wrong":    case_start_wrong();
             default:          $fatal(1, "unknown case %s", case_name);
         endcase
 
