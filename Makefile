@@ -7,7 +7,7 @@ CONFIG  := signoff/ludlaneclock.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/ludlaneclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all deps build gds extracted test loop loop-full ring phases divider bias pfd pump model logic osc params plots signoff clean
+.PHONY: all deps build gds extracted test loop loop-full ring phases divider bias pfd pump model logic bringup osc params plots signoff clean
 
 all: build
 
@@ -57,9 +57,9 @@ ring phases divider bias pfd pump model: deps extracted
 osc: deps gds
 	signoff sim signoff/vco.toml osc --corner $(CORNER)
 
-# the logic bench has no corner of its own
-logic: deps
-	signoff sim $(CONFIG) logic --corner tt
+# the logic and bring-up benches have no corner of their own
+logic bringup: deps
+	signoff sim $(CONFIG) $@ --corner tt
 
 # typical model parameters that the logic bench runs on, from the model bench's fit
 PARAMS = tests/cases/params_tt.txt

@@ -76,15 +76,17 @@ The table lists each finding with its failing case, its fix and its cover.
      - Writing DIVP before DIVS moved N through 20 with lock high.
      - moderate
      - Shadow P and S, applied only at start after lock is cleared.
-     - Logic-bench case ``locked_write``, and the model's assertion that band, code, P
-       and S never change while lock is high (row ``model_assertions``).
+     - Logic-bench case ``locked_write``, the model's assertion that band, code, P
+       and S never change while lock is high (row ``model_assertions``), and the
+       bring-up case ``locked_write`` (row ``bringup``).
    * - R8
      - A count with no divclk never ended.
      - moderate
      - Refclk-side timeout with its own error code, both domains reset together,
        bounded polls in the bring-up code.
-     - Logic-bench case ``no_divclk`` (error code 4). The bring-up code's bounded
-       polls are not built yet.
+     - Logic-bench case ``no_divclk`` (error code 4), and the bring-up case
+       ``no_divclk`` (row ``bringup``), where the code reads error code 4, and with
+       divclk lost after release its polls end by their count.
    * - R9
      - The transistor loop run sat on the 30-minute line.
      - moderate

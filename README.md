@@ -64,7 +64,7 @@ The table below gives the rows of the specification.
 | logic_failures | 0 | 0 |  |  | model, logic | met |
 | logic_cases | at least 10 | 18 |  |  | model, logic | met |
 | logic_reset | 0 | 0 |  |  | Icarus, logic | met |
-| bringup | 0 |  |  |  | not built | open, listed |
+| bringup | 0 | 0 |  |  | model, bringup | met |
 | setup_slack (ns) | at least 0 |  |  |  | not built | open, listed |
 | hold_slack (ns) | at least 0 |  |  |  | not built | open, listed |
 | route_violations | 0 |  |  |  | not built | open, listed |
@@ -137,8 +137,10 @@ was not run at ss_hot or ff_cold.
 
 The lock transient of the settling run at tt is plotted in `doc/plots/lock.png`, the tuning
 curves of the eight bands at tt in `doc/plots/tuning.png` and the phase noise by source at tt
-in `doc/plots/phase_noise.png`, all from the bench runs of that CI run. The bring-up code and
-the logic's flow are not built yet, and are listed in `signoff/pending`.
+in `doc/plots/phase_noise.png`, all from the bench runs of that CI run. The bringup row is
+not from that run: it was printed by `make bringup` on a later commit, whose cases and figures
+are in `doc/notes/bringup.md`. The logic's flow is not built yet, and is listed in
+`signoff/pending`.
 
 ### 1.1 The drawn vco
 
@@ -179,7 +181,7 @@ Its registers are listed below.
 | 0x00 | CTRL | bit 0 start, bit 1 auto-recalibrate, bit 2 force band, bit 3 soft reset (start and soft reset read 0) | 0x00 |
 | 0x01 | DIVP | P, 4 to 8, applied at start | 0x08 |
 | 0x02 | DIVS | S, 0 to P - 1, applied at start | 0x00 |
-| 0x03 | BAND | written: band for force band; read: band applied | 0x04 |
+| 0x03 | BAND | written: starting band of the search, or band for force band; read: band applied | 0x04 |
 | 0x04 | PUMP | written: code for force band; read: code applied | written 0x0B, reads 0x01 |
 | 0x05 | STATUS | bit 0 lock, bit 1 calibration done, bit 2 error, bit 3 loss of lock (sticky, write 1 to clear), bits 6:4 error code, bit 7 busy | 0x00 |
 | 0x06, 0x07 | COUNT | last frequency count, low and high byte | 0x0000 |
@@ -205,6 +207,16 @@ reference cycles and lock asserted 824.5 cycles (16.5 us) after reset release, a
 channel from N = 8 to 16 locks 16.3 to 16.8 us after its start. A forced neighbour retry
 locked at 21.5 us.
 
+A band other than 4 written to BAND is the starting band of the next calibrations. It is
+counted at vcal_mid and at the end of its window towards the target, and kept without the
+search when it passes the 5% test of step 5. A band that fails the test is dropped without an
+error, and the search runs after the preset has returned to vcal_mid. BAND at 4, its reset
+value, runs the search alone, so the sequence after reset release is unchanged. In the logic
+bench at N = 16 a kept starting band locked 11.0 us after its start, and a band four away
+from the search's band 24.1 us after it. The bring-up code, its cases and its figures are
+described in `doc/notes/bringup.md`. The logic bench holds two cases for the starting band
+(`start_band` and `start_wrong`), so it now runs 20 cases.
+
 ## 3. Set-up
 
 The project needs the sign-off command `signoff`, ngspice, Verilator, Icarus Verilog and the
@@ -226,7 +238,8 @@ make test
 `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does
 (`.ci/run`). `make gds` draws the vco. Single benches run at one corner with
 `make ring CORNER=ss_hot` (also `phases`, `divider`, `bias`, `pfd`, `pump`, `model`, and
-`osc` for the drawn vco alone), the logic bench with `make logic`, and the whole
+`osc` for the drawn vco alone), the logic bench with `make logic`, the bring-up code against
+the model with `make bringup`, and the whole
 transistor loop with `make loop-full CORNER=tt`. `make params` writes the typical model
 parameters that the logic bench uses (`tests/cases/params_tt.txt`) from the model bench's fit.
 
@@ -240,6 +253,7 @@ The table below lists where each part is kept.
 | `layout/` | The klayout.db script that draws the vco |
 | `rtl/` | Control logic: two-wire target, registers, sequencer and frequency counter |
 | `model/` | Real-number block models around the unchanged logic, and the model bench's testbench |
+| `bringup/` | C bring-up code, and the Verilator harness that runs it against the model |
 | `benches/` | Command benches run by `signoff`, the logic bench, the lane sampler load and the behavioural stand-ins |
 | `signoff/` | The loop's and the drawn vco's configurations, the locked limits and the list of open items |
 | `tests/` | Tests of the benches' measurements, test inputs and the planted faults |
@@ -272,6 +286,11 @@ configuration. The time-outs of the benches that hold the vco were raised for it
 netlist (ring and divider 60 minutes, model 45, loop 90, phases 15 a sample). The whole
 transistor loop, kept out of CI, took 29.6 CPU minutes at tt on the schematic vco and was not
 run on the drawn one.
+
+The bring-up bench was added after that run. Alone on one core it took 1.56 CPU minutes with
+its Verilator build. The logic bench's two cases for the starting band raised that bench
+from 3.6 CPU minutes (the bench alone, on the logic before the change) to 4.7 (through
+`signoff sim`, after it).
 
 After that run the Makefile's bench targets (`make loop` among them) were made to draw the
 vco first, so that a fresh clone can run them without `make build`, and the README, the
