@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # Bench settings
 # ------------------------------------------------------------------------------
 
-CASES = tuple(f"channel_{n}" for n in range(8, 17)) + (
+CASES = ("edge_count",) + tuple(f"channel_{n}" for n in range(8, 17)) + (
     "failed_calibration", "no_divclk", "locked_write", "start_band",
 )
 

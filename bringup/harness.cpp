@@ -7,12 +7,16 @@
 
 #include "bringup.h"
 
+#include <cmath>
 #include <cstdarg>
 #include <cstdint>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <memory>
+#include <sstream>
 #include <string>
+#include <vector>
 
 namespace {
 
@@ -28,6 +32,7 @@ constexpr int      COUNT_CYCLES   = 100;
 constexpr int      COUNT_SLACK    = 1;
 constexpr double   LOCK_LIMIT_US  = 25.0;
 constexpr double   REFERENCE_MHZ  = 50.0;
+constexpr double   REF_SECONDS    = 20e-9;
 constexpr double   SLOW_SCALE     = 0.3;
 constexpr double   FAST_SCALE     = 4.0;
 constexpr double   STALL_SCALE    = 1e-4;
@@ -357,6 +362,35 @@ std::string text(const char *format, ...)
     return buffer;
 }
 
+// Frequency of one band at vcal_mid from the parameter file, interpolated
+// on table set A as the model does, or -1 when the file lacks it.
+double table_frequency(const std::string &file, int band)
+{
+    std::ifstream input(file);
+    std::string line, key;
+    std::vector<double> volts, hertz;
+    double vcal_mid = -1.0;
+    unsigned k = 0;
+
+    while (std::getline(input, line)) {
+        std::istringstream words(line);
+        if (!(words >> key)) continue;
+        if (key == "vcal_mid") {
+            words >> vcal_mid;
+        } else if (key == "tune_a") {
+            int row_band;
+            double vctrl, hz;
+            if (words >> row_band >> vctrl >> hz && row_band == band) {
+                volts.push_back(vctrl);
+                hertz.push_back(hz);
+            }
+        }
+    }
+    if (!(vcal_mid > 0.0) || volts.size() < 2) return -1.0;
+    while (k < volts.size() - 2 && vcal_mid > volts[k + 1]) k++;
+    return hertz[k] + (hertz[k + 1] - hertz[k]) * (vcal_mid - volts[k]) / (volts[k + 1] - volts[k]);
+}
+
 // ------------------------------------------------------------------------------
 // Checks shared by the cases
 // ------------------------------------------------------------------------------
@@ -430,6 +464,29 @@ void case_channel(Bench &bench, unsigned n)
     bench.figure("lock_us", bench.lock_us());
     bench.figure("band", report.band);
     bench.figure("code", report.code);
+}
+
+// Held in reset, the logic keeps band 4 and presets vctrl to vcal_mid, so
+// the vco runs at the parameter file's band 4 frequency at vcal_mid. The
+// edge count must read that, and half of it with the vco scaled by 0.5.
+void case_edge_count(Bench &bench, const std::string &params)
+{
+    double hz = table_frequency(params, 4);
+
+    bench.check(hz > 0.0, "no band 4 rows or vcal_mid in the parameter file");
+    bench.run_us(5.0);
+    for (double scale : {1.0, 0.5}) {
+        double expected = hz * scale * COUNT_CYCLES * REF_SECONDS;
+        long   edges;
+        bench.top()->tune_scale = scale;
+        bench.run_us(1.0);
+        edges = bench.count_edges();
+        bench.check(std::fabs(edges - expected) <= COUNT_SLACK,
+                    text("%ld vco edges in %d reference cycles against %.1f at scale %.1f",
+                         edges, COUNT_CYCLES, expected, scale));
+        bench.figure(scale == 1.0 ? "full_mhz" : "half_mhz", edges * REFERENCE_MHZ / COUNT_CYCLES);
+    }
+    bench.figure("table_mhz", hz / 1e6);
 }
 
 // A vco far too slow for N = 16, then far too fast for N = 8: the search
@@ -578,7 +635,7 @@ void case_start_band(Bench &bench)
 int main(int argc, char **argv)
 {
     std::unique_ptr<VerilatedContext> context{new VerilatedContext};
-    std::string name;
+    std::string name, params;
     const char *argument;
 
     context->commandArgs(argc, argv);
@@ -588,6 +645,12 @@ int main(int argc, char **argv)
         return 2;
     }
     name = std::string(argument).substr(6);
+    params = context->commandArgsPlusMatch("params=");
+    if (params.size() <= 8) {
+        std::fprintf(stderr, "no +params=FILE\n");
+        return 2;
+    }
+    params = params.substr(8);
 
     Bench bench(context.get(), name);
     std::printf("case %s\n", name.c_str());
@@ -599,6 +662,8 @@ int main(int argc, char **argv)
             return 2;
         }
         case_channel(bench, n);
+    } else if (name == "edge_count") {
+        case_edge_count(bench, params);
     } else if (name == "failed_calibration") {
         case_failed_calibration(bench);
     } else if (name == "no_divclk") {

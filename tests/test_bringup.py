@@ -36,11 +36,14 @@ def block(name, checks=3, failures=0, lines=None, asserts=0, extra=()):
 def test_passing_log():
     results = bringup.parse_log(read("bringup_passed.log"))
     assert list(results) == list(bringup.CASES)
-    assert bringup.summarize(results) == (0, 13, [])
+    assert bringup.summarize(results) == (0, 14, [])
     for n in range(8, 17):
         figures = results[f"channel_{n}"]["figures"]
         assert figures[f"channel_{n}_locked_mhz"] == pytest.approx(50.0 * n)
         assert 0.0 < figures[f"channel_{n}_lock_us"] <= 25.0
+    edge = results["edge_count"]["figures"]
+    assert edge["edge_count_full_mhz"] == pytest.approx(edge["edge_count_table_mhz"], abs=0.5)
+    assert edge["edge_count_half_mhz"] == pytest.approx(edge["edge_count_table_mhz"] / 2, abs=0.5)
     start = results["start_band"]["figures"]
     assert start["start_band_kept_lock_us"] < start["start_band_search_lock_us"]
     assert start["start_band_search_lock_us"] < start["start_band_dropped_lock_us"]
@@ -51,7 +54,7 @@ def test_passing_log():
 def test_failing_log():
     results = bringup.parse_log(read("bringup_failed.log"))
     failures, cases, failed = bringup.summarize(results)
-    assert cases == 13
+    assert cases == 14
     assert failed == ["failed_calibration", "no_divclk"]
     assert failures == sum(len(results[name]["lines"]) for name in failed)
     assert failures > 0
@@ -228,7 +231,7 @@ def stand_in(tmp_path, monkeypatch):
 def test_bench_totals(stand_in, capsys):
     bringup.main()
     out = capsys.readouterr().out.splitlines()
-    assert out[-2:] == ["cases = 13", "failures = 0"]
+    assert out[-2:] == ["cases = 14", "failures = 0"]
     assert "channel_8_lock_us = 16.5" in out
 
 

@@ -287,7 +287,7 @@ netlist (ring and divider 60 minutes, model 45, loop 90, phases 15 a sample). Th
 transistor loop, kept out of CI, took 29.6 CPU minutes at tt on the schematic vco and was not
 run on the drawn one.
 
-The bring-up bench was added after that run. Alone on one core it took 1.56 CPU minutes with
+The bring-up bench was added after that run. Alone on one core it took 1.60 CPU minutes with
 its Verilator build. The logic bench's two cases for the starting band raised that bench
 from 3.6 CPU minutes (the bench alone, on the logic before the change) to 4.7 (through
 `signoff sim`, after it).

@@ -81,7 +81,7 @@ controller with 625 ns quarters, in the same sequence as `model/twowire_host.svh
 the code its three hooks, each of which advances the simulation. The lock time runs from the
 falling scl edge of the start byte's last bit to the rise of lock, as in the model bench. The
 frequency is read from the vco edges over 100 reference cycles, which must be 100 N within one
-edge. A change of the vco's scale or a stopped divclk is applied only after the start has
+edge. The edge count is first held against the parameter file itself, in case `edge_count`. A change of the vco's scale or a stopped divclk is applied only after the start has
 cleared lock, so the model never sees a step with lock high.
 
 ## 5. Cases
@@ -90,6 +90,7 @@ The cases of the bench are listed below. Every case also fails on a model assert
 
 | Case | Stimulus | Passes when |
 |---|---|---|
+| `edge_count` | logic held in reset (band 4, vctrl preset to vcal_mid), vco scaled by 1 and 0.5 | vco edges over 100 reference cycles within one edge of the parameter file's band 4 frequency at vcal_mid, and of half of it |
 | `channel_8` to `channel_16` | channel N from reset | locked, P, S, band and code read back as the logic holds them, lock within 25 us and held, vco at N times 50 MHz |
 | `failed_calibration` | vco scaled by 0.3 at N = 16, then by 4 at N = 8 | error code 2 read from STATUS, no lock, loop not released |
 | `no_divclk` | divclk stopped at start, then stopped at the loop's release | error code 4 read; then no error due, polls end by their count of 10 with STATUS reading calibration done only |
@@ -100,8 +101,10 @@ The cases of the bench are listed below. Every case also fails on a model assert
 
 The figures below come from the model at the typical parameters of
 `tests/cases/params_tt.txt`, in the run of `make bringup` (`signoff sim
-signoff/ludlaneclock.toml bringup --corner tt`) on the commit that brought the bench in. It
-ran 13 cases with 0 failures in 1.56 CPU minutes, the Verilator build included.
+signoff/ludlaneclock.toml bringup --corner tt`) on the commit that brought the edge count
+case in. It ran 14 cases with 0 failures in 1.60 CPU minutes, the Verilator build included.
+In reset the vco gave 1304 edges in 100 reference cycles (652.0 MHz) against 651.98 MHz
+from the parameter file, and 652 edges at half scale.
 
 The locked channels read as follows.
 
