@@ -81,8 +81,15 @@ controller with 625 ns quarters, in the same sequence as `model/twowire_host.svh
 the code its three hooks, each of which advances the simulation. The lock time runs from the
 falling scl edge of the start byte's last bit to the rise of lock, as in the model bench. The
 frequency is read from the vco edges over 100 reference cycles, which must be 100 N within one
-edge. The edge count is first held against the parameter file itself, in case `edge_count`. A change of the vco's scale or a stopped divclk is applied only after the start has
-cleared lock, so the model never sees a step with lock high.
+edge. The edge count is first held against the parameter file itself, in case `edge_count`.
+A change of the vco's scale or a stopped divclk is applied only after the start has cleared
+lock, so the model never sees a step with lock high.
+
+The bench `benches/bringup.py` builds the code with g++, then the harness with Verilator, and
+runs each case in its own process. Every line of the log must belong to a case and be read,
+and every case must be there with its totals. A build error, a crash, a line not understood
+or a case missing ends the bench with an error and no figure. It prints `cases` and
+`failures`, which the row `bringup` holds at 0, and its own CPU minutes.
 
 ## 5. Cases
 
@@ -101,10 +108,10 @@ The cases of the bench are listed below. Every case also fails on a model assert
 
 The figures below come from the model at the typical parameters of
 `tests/cases/params_tt.txt`, in the run of `make bringup` (`signoff sim
-signoff/ludlaneclock.toml bringup --corner tt`) on the commit that brought the edge count
-case in. It ran 14 cases with 0 failures in 1.60 CPU minutes, the Verilator build included.
-In reset the vco gave 1304 edges in 100 reference cycles (652.0 MHz) against 651.98 MHz
-from the parameter file, and 652 edges at half scale.
+signoff/ludlaneclock.toml bringup --corner tt`) on commit 705387b. It ran 14 cases with 0
+failures in 1.60 CPU minutes, the Verilator build included. In reset the vco gave 1304
+edges in 100 reference cycles (652.0 MHz) against 651.98 MHz from the parameter file, and
+652 edges at half scale.
 
 The locked channels read as follows.
 
