@@ -67,7 +67,7 @@ PARAMS = tests/cases/params_tt.txt
 params: deps extracted
 	signoff sim $(CONFIG) model --corner tt
 	{ echo "# Typical-corner model parameters, written by the model bench's fit (benches/model.py)"; \
-	  echo "# on the schematic at tt; make params writes this file again."; \
+	  echo "# on the extracted vco at tt; make params writes this file again."; \
 	  cat build/signoff/ludlaneclock.sim.model/spec/model/tt/params.txt; } > $(PARAMS)
 
 # the plot is drawn even when a row misses, and the target keeps the sim's status

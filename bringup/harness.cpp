@@ -587,8 +587,8 @@ void case_locked_write(Bench &bench)
     check_locked(bench, changed, report, "second");
 }
 
-// The band that the search chose is written as the starting band, then a
-// band four away from it.
+// The band that the search chose is written as the starting band, then the
+// end band on the far side of it, which cannot reach the target.
 void case_start_band(Bench &bench)
 {
     bringup_host     host = host_of(bench);
@@ -616,7 +616,7 @@ void case_start_band(Bench &bench)
                      search_us));
     bench.figure("kept_lock_us", bench.lock_us());
 
-    settings.start_band = band >= 4 ? band - 4 : band + 4;
+    settings.start_band = band >= 4 ? 0 : 7;
     bringup_run(&host, &settings, &report);
     bench.report(report);
     check_locked(bench, settings, report, "dropped");

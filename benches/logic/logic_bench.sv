@@ -672,18 +672,22 @@ module logic_bench;
         check(replay_start == -1, "BAND at 4 did not run the search");
     endtask
 
-    // A starting band four below the search's band at N = 16, and four above
-    // it at N = 8, is dropped after its end count, and the search runs.
+    // Band 0 as the starting band at N = 16, and band 7 at N = 8, cannot reach
+    // the target, so each is dropped after its end count and the search runs.
     task automatic case_start_wrong();
         reset_release();
         settle(16, 0, 1);
         for (int n = 16; n >= 8; n -= 8) begin
             int band_search, band_wrong;
+
+            // The band written for N = 16 would be the starting band at N = 8,
+            // so BAND goes back to 4 before the search that sets the reference.
+            write_register(REG_BAND, 8'd4);
             calibrate(n, 8'h00, 0);
             band_search = int'(dut.ctrl.band);
-            band_wrong  = n == 16 ? band_search - 4 : band_search + 4;
-            check(band_wrong >= 0 && band_wrong <= 7,
-                  $sformatf("no band four from band %0d at N = %0d", band_search, n));
+            band_wrong  = n == 16 ? 0 : 7;
+            check(band_wrong != band_search,
+                  $sformatf("the search chose band %0d at N = %0d", band_search, n));
             write_register(REG_BAND, 8'(band_wrong));
             write_register(REG_CTRL, CTRL_START);
             settle(n, 0, 1);

@@ -212,8 +212,8 @@ counted at vcal_mid and at the end of its window towards the target, and kept wi
 search when it passes the 5% test of step 5. A band that fails the test is dropped without an
 error, and the search runs after the preset has returned to vcal_mid. BAND at 4, its reset
 value, runs the search alone, so the sequence after reset release is unchanged. In the logic
-bench at N = 16 a kept starting band locked 11.0 us after its start, and a band four away
-from the search's band 24.1 us after it. The bring-up code, its cases and its figures are
+bench at N = 16 a kept starting band locked 11.0 us after its start, and band 0 as a
+wrong starting band 24.2 us after it. The bring-up code, its cases and its figures are
 described in `doc/notes/bringup.md`. The logic bench holds two cases for the starting band
 (`start_band` and `start_wrong`), so it now runs 20 cases.
 

@@ -102,39 +102,51 @@ The cases of the bench are listed below. Every case also fails on a model assert
 | `failed_calibration` | vco scaled by 0.3 at N = 16, then by 4 at N = 8 | error code 2 read from STATUS, no lock, loop not released |
 | `no_divclk` | divclk stopped at start, then stopped at the loop's release | error code 4 read; then no error due, polls end by their count of 10 with STATUS reading calibration done only |
 | `locked_write` | locked at P 6, S 4, then P 4, S 0 written | P, S, band and code held and the vco still at 800 MHz 5 us after the write, DIVP and DIVS read 4 and 0; then locked at 400 MHz after start |
-| `start_band` | search at N = 16, then its band written as starting band, then a band four away | kept band held and locked over 4 us sooner; band four away dropped and the search's band locked |
+| `start_band` | search at N = 16, then its band written as starting band, then the end band on the far side of it (band 0 above band 3, else band 7) | kept band held and locked over 4 us sooner; the end band dropped and the search's band locked |
 
 ## 6. Figures
 
 The figures below come from the model at the typical parameters of
-`tests/cases/params_tt.txt`, in the run of `make bringup` (`signoff sim
-signoff/ludlaneclock.toml bringup --corner tt`) on commit 705387b. It ran 14 cases with 0
-failures in 1.60 CPU minutes, the Verilator build included. In reset the vco gave 1304
-edges in 100 reference cycles (652.0 MHz) against 651.98 MHz from the parameter file, and
-652 edges at half scale.
+`tests/cases/params_tt.txt`, fitted on the extracted vco at tt, in the run of `signoff sim
+signoff/ludlaneclock.toml bringup --corner tt` on the merge of this code into the main line.
+It ran 14 cases with 0 failures in 1.55 CPU minutes, the Verilator build included. In reset
+the vco gave 1256 edges in 100 reference cycles (628 MHz) against 627.75 MHz from the
+parameter file, and 628 edges at half scale.
 
 The locked channels read as follows.
 
 | N | Band | Code | Lock (us) | Vco (MHz) |
 |---|---|---|---|---|
-| 8  | 1 | 7 | 17.02 | 400 |
-| 9  | 2 | 7 | 16.94 | 450 |
-| 10 | 2 | 8 | 16.74 | 500 |
-| 11 | 3 | 7 | 16.94 | 550 |
-| 12 | 3 | 8 | 16.62 | 600 |
-| 13 | 4 | 7 | 16.90 | 650 |
-| 14 | 4 | 8 | 16.54 | 700 |
-| 15 | 5 | 7 | 16.86 | 750 |
-| 16 | 5 | 8 | 16.72 | 800 |
+| 8  | 0 | 9 | 16.70 | 400 |
+| 9  | 1 | 8 | 16.70 | 450 |
+| 10 | 2 | 9 | 16.78 | 500 |
+| 11 | 3 | 8 | 16.88 | 550 |
+| 12 | 4 | 8 | 16.76 | 600 |
+| 13 | 4 | 9 | 16.62 | 650 |
+| 14 | 5 | 8 | 16.86 | 700 |
+| 15 | 6 | 8 | 16.72 | 750 |
+| 16 | 6 | 9 | 16.70 | 800 |
 
-At N = 16 the search locked after 16.72 us, band 5 written as the starting band locked after
-11.19 us, and band 1 written as the starting band was dropped and band 5 locked after
-24.32 us. Every lock was seen at the first poll. With divclk lost at the loop's release the
-code polled 10 times and reported no lock.
+At N = 16 the search locked after 16.70 us, band 6 written as the starting band locked after
+11.27 us, and band 0 written as the starting band was dropped and band 6 locked after
+24.36 us. With divclk stopped at start the code read error code 4 at its first poll, and with
+divclk lost at the loop's release it polled 10 times and reported no lock.
+
+The code was first run on a parameter file fitted on the schematic vco (commit 705387b, the
+same 14 cases, 0 failures). Its end-band case then wrote the band four away from the
+search's band. Where the search chooses band 0, four away is band 4, BAND's reset value,
+which runs the search alone and tests nothing, so the case writes the end band on the far
+side instead.
 
 In the logic bench (`make logic` on commit c41606f, model at tt) the cases `start_band` and
 `start_wrong` gave 11.00 us for a kept band against 16.52 us for the search at N = 16, and
-24.12 us (N = 16) and 24.38 us (N = 8) for a band four away, timed from the start strobe.
+24.12 us (N = 16) and 24.38 us (N = 8) for a band four away, timed from the start strobe, on
+the schematic-fitted parameters. On the parameters fitted on the extracted vco the search
+chose band 2 at N = 8 after the N = 16 part had left band 2 in BAND, which was then kept as a
+starting band, so the case failed against a reference that was not a search. The case now
+writes BAND back to 4 before each reference search, and writes band 0 at N = 16 and band 7
+at N = 8, which cannot reach the target. It then read 24.16 us (N = 16) and 24.22 us (N = 8)
+(`signoff sim signoff/ludlaneclock.toml logic --corner tt`).
 The other 18 cases printed the same logs, line for line, as the bench on the logic of commit
 2cb10bb before the change (apart from Verilator's closing line, which names a source line of
 the bench), so the sequence with BAND at 4 and every figure taken from it are unchanged.
