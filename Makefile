@@ -7,7 +7,7 @@ CONFIG  := signoff/ludlaneclock.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/ludlaneclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all deps build gds extracted test loop loop-full ring phases divider bias pfd pump model logic osc params plots signoff clean
+.PHONY: all deps build gds extracted test loop loop-full ring phases divider bias pfd pump model logic flow osc params plots signoff clean
 
 all: build
 
@@ -60,6 +60,10 @@ osc: deps gds
 # the logic bench has no corner of its own
 logic: deps
 	signoff sim $(CONFIG) logic --corner tt
+
+# stock OpenROAD flow of the logic, timed at the slow and fast corners, into build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 # typical model parameters that the logic bench runs on, from the model bench's fit
 PARAMS = tests/cases/params_tt.txt
