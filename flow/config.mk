@@ -41,8 +41,8 @@ export SETUP_SLACK_MARGIN = 0.1
 # The router's pin access costs 0.2 to 65 s of CPU a kit cell on this machine,
 # and dominates the bench's CPU time. These cells took over 2.5 s for two
 # instances when each was accessed alone, and a cheaper cell of the same
-# function is always left. dfrtp_1 (18.9 s) stays as the only reset flip-flop,
-# so set flip-flops become dfrtp_1 between inverters.
+# function is always left. Of the flip-flops only dfrtp_1 (18.9 s) and dfxtp_1
+# (4.8 s) are left, so set flip-flops become dfrtp_1 between inverters.
 SLOW_ACCESS = \
     a2111o_4  a2111oi_4 a211o_4   a211oi_4  a21bo_2   a221o_4   a221oi_2  a221oi_4  \
     a222oi_1  a22o_4    a2bb2o_1  a2bb2o_2  a2bb2o_4  a2bb2oi_4 a311o_1   a311o_2   \
@@ -62,12 +62,13 @@ export DONT_USE_CELLS += $(addprefix sky130_fd_sc_hd__,$(SLOW_ACCESS))
 # Floorplan and placement
 # ------------------------------------------------------------------------------
 
-# A free site either side of every cell halves the pin access time and lets
-# the detailed router converge in four passes.
+# Two free sites either side of every cell halve the pin access time against
+# abutted cells, and the router's first pass leaves about 700 violations
+# instead of over 1200.
 export CORE_UTILIZATION                   = 30
 export PLACE_DENSITY                      = 0.60
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 
 # ------------------------------------------------------------------------------
 # Clock tree and repair

@@ -20,21 +20,20 @@ FLOW_DIR = ROOT / "flow"
 
 CORES   = 2
 CORNERS = ("slow", "fast")
-DESIGN  = "control"
 
 # the flow's own folders, in a work folder of their own that every run empties
 STAGES  = ("logs", "objects", "reports", "results")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-WORST_SLACK = re.compile(rf"^worst slack (?:(max|min) )?({NUMBER}|\S+)\s*$", re.MULTILINE)
+WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
 SECTION = re.compile(r"^==== (.+)$", re.MULTILINE)
 UNANNOTATED = re.compile(r"^unannotated drivers on nets: (\d+)\s*$", re.MULTILINE)
 ROUTE_VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 ANTENNA_PINS = re.compile(r"\[INFO ANT-0001\] Found (\d+) pin violations\.")
 MARKER = re.compile(r"^\s*violation type:", re.MULTILINE)
-SUMMARY = re.compile(rf"^(cells|cell_area_um2|die_width_um|die_height_um|utilisation_pct) = ({NUMBER})\s*$",
-                     re.MULTILINE)
+SUMMARY_NAMES = ("cells", "cell_area_um2", "die_width_um", "die_height_um", "utilisation_pct")
+SUMMARY = re.compile(rf"^({'|'.join(SUMMARY_NAMES)}) = ({NUMBER})\s*$", re.MULTILINE)
 PRINTED = re.compile(r"^(\w+): (.*)$", re.MULTILINE)
 
 
@@ -71,7 +70,6 @@ def parse_timing(text):
     tail = text[text.index("==== worst slack"):]
     found = {}
     for side, value in WORST_SLACK.findall(tail):
-        side = side or "max"
         if side in found:
             raise FlowError(f"worst {side} slack printed twice")
         try:
@@ -123,7 +121,7 @@ def parse_summary(text):
         if name in found:
             raise FlowError(f"{name} printed twice")
         found[name] = float(value)
-    for name in ("cells", "cell_area_um2", "die_width_um", "die_height_um", "utilisation_pct"):
+    for name in SUMMARY_NAMES:
         if name not in found:
             raise FlowError(f"the summary has no {name}")
     return found
@@ -149,8 +147,11 @@ def child_seconds():
 
 def run(command, folder, log, env=None):
     with open(folder / log, "w") as out:
-        result = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                text=True, env=env)
+        try:
+            result = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                    text=True, env=env)
+        except OSError as error:
+            raise FlowError(f"{command[0]} could not be started: {error}") from None
     return result.returncode
 
 
@@ -177,8 +178,8 @@ def settings(folder, work):
     return found
 
 
-def place_and_route(folder, work, log_dir):
-    target = str(pathlib.Path(log_dir) / "6_report.log")
+def place_and_route(folder, work, logs):
+    target = str(logs / "6_report.log")
     if run(flow_make(work) + [target], folder, "flow.log") != 0:
         raise FlowError("the OpenROAD flow failed, see flow.log")
 
@@ -224,13 +225,14 @@ def main():
     started = child_seconds()
 
     found = settings(folder, work)
-    place_and_route(folder, work, found["LOG_DIR"][0])
-    results = pathlib.Path(found["RESULTS_DIR"][0])
+    logs, reports, results = (pathlib.Path(found[name][0])
+                              for name in ("LOG_DIR", "REPORTS_DIR", "RESULTS_DIR"))
+    place_and_route(folder, work, logs)
 
     # The router leaves its marker list empty when it ends clean, so the count
     # comes from its log and the list must agree with it.
-    markers, antennas = parse_route_log(read_report(pathlib.Path(found["LOG_DIR"][0]) / "5_2_route.log"))
-    drc = pathlib.Path(found["REPORTS_DIR"][0]) / "5_route_drc.rpt"
+    markers, antennas = parse_route_log(read_report(logs / "5_2_route.log"))
+    drc = reports / "5_route_drc.rpt"
     if not drc.is_file():
         raise FlowError(f"{drc} is missing")
     listed = count_markers(drc.read_text(errors="replace"))

@@ -166,3 +166,8 @@ def test_unset_setting_fails():
     with pytest.raises(flow.FlowError):
         flow.parse_printed("SLOW_LIB_FILES: /kit/a.lib\nFAST_LIB_FILES: \n",
                            ["SLOW_LIB_FILES", "FAST_LIB_FILES"])
+
+
+def test_missing_tool_fails(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.run(["nosuchtool"], tmp_path, "tool.log")
