@@ -7,7 +7,9 @@ read_verilog $::env(TIMING_NETLIST)
 link_design control
 
 # The SDC's loads are set after the parasitics are read, and OpenSTA times a
-# later load wrongly until the SPEF is read again, so it is read twice.
+# later load wrongly until the SPEF is read again, so it is read twice. The
+# SPEF's antenna diodes are not in the netlist, which holds no physical cells,
+# so OpenSTA warns about their pins each time.
 read_spef $::env(TIMING_SPEF)
 set ::clock_tree_built 1
 source $::env(TIMING_SDC)

@@ -11,8 +11,8 @@ from flow import flow
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 # worst slacks of the slow corner's report, read from its last lines
-SLOW_SETUP = 0.5664
-SLOW_HOLD  = 0.2716
+SLOW_SETUP = 0.6253
+SLOW_HOLD  = 0.2940
 
 
 # ------------------------------------------------------------------------------

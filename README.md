@@ -20,8 +20,9 @@ is SystemVerilog under `rtl/`.
 
 ## 1. Results
 
-Every figure below was printed by the sign-off run of CI (`signoff run` on each
-configuration in `signoff/`, in `.ci/run`) on a clean clone of commit 923b930, with a copy of
+Every figure below but the three rows of the logic's flow was printed by the sign-off run
+of CI (`signoff run` on each configuration in `signoff/`, in `.ci/run`) on a clean clone of
+commit 923b930, with a copy of
 the shared limits beside it and an empty HOME. The vco is the extracted netlist of its drawn
 layout (capacitance only) in every bench that holds it. signoff labels every row of the
 loop's configuration "on the schematic", because that configuration is of kind models, but
@@ -65,9 +66,9 @@ The table below gives the rows of the specification.
 | logic_cases | at least 10 | 18 |  |  | model, logic | met |
 | logic_reset | 0 | 0 |  |  | Icarus, logic | met |
 | bringup | 0 |  |  |  | not built | open, listed |
-| setup_slack (ns) | at least 0 |  |  |  | not built | open, listed |
-| hold_slack (ns) | at least 0 |  |  |  | not built | open, listed |
-| route_violations | 0 |  |  |  | not built | open, listed |
+| setup_slack (ns) | at least 0 | 0.6253 |  |  | routed logic, flow (section 2.1) | met |
+| hold_slack (ns) | at least 0 | 0.1287 |  |  | routed logic, flow (section 2.1) | met |
+| route_violations | 0 | 0 |  |  | routed logic, flow (section 2.1) | met |
 
 The spacing rows hold at the typical corner over 20 mismatch samples with the kit's fixed
 seeds. At 400 MHz 2 of 20 samples miss 3 degrees, and at 800 MHz 15 of 20
@@ -137,8 +138,10 @@ was not run at ss_hot or ff_cold.
 
 The lock transient of the settling run at tt is plotted in `doc/plots/lock.png`, the tuning
 curves of the eight bands at tt in `doc/plots/tuning.png` and the phase noise by source at tt
-in `doc/plots/phase_noise.png`, all from the bench runs of that CI run. The bring-up code and
-the logic's flow are not built yet, and are listed in `signoff/pending`.
+in `doc/plots/phase_noise.png`, all from the bench runs of that CI run. The bring-up code is
+not built yet, and is listed in `signoff/pending`. The three rows of the logic's flow were
+added after that run. Their figures come from the flow bench alone (section 2.1), and signoff
+lists them at tt because the bench times its own slow and fast corners and prints the worse.
 
 ### 1.1 The drawn vco
 
@@ -205,10 +208,53 @@ reference cycles and lock asserted 824.5 cycles (16.5 us) after reset release, a
 channel from N = 8 to 16 locks 16.3 to 16.8 us after its start. A forced neighbour retry
 locked at 21.5 us.
 
+### 2.1 Routed logic
+
+The logic goes through the kit's stock OpenROAD flow (sky130hd platform) by one script,
+`flow/flow.py`, with its settings in `flow/config.mk` and its constraints in
+`flow/control.sdc`. The flow reads every file under `rtl/`, repairs timing at the slow and
+fast corners together with a 5% derate, and routes. The script then times the routed design
+with OpenSTA once for each corner, one Liberty at a time, on the parasitics that OpenRCX
+extracted from the routed design, with the same SDC and derate. The kit's Liberty has no
+view at 1.71 V or 125 C, so the slow view (ss, 100 C, 1.60 V) and the fast view (ff, -40 C,
+1.95 V) are used, which lie outside the supply range on either side.
+
+The constraints are listed below. The port budgets count from the mean clock arrival at
+the registers.
+
+| Constraint | Value | Reason |
+|---|---|---|
+| refclk | 20 ns | 50 MHz reference |
+| divclk | 5.55 ns | up to 180 MHz during calibration |
+| uncertainty | 0.25 ns setup, 0.05 ns hold | both clocks |
+| derate | 0.95 early, 1.05 late | cells and nets |
+| inputs rstn, scl, sda_in, lockwin | 6 ns max, 0 min, on refclk | asynchronous, each into a two-flop synchroniser (rstn on release) |
+| outputs | 6 ns max, 0 min, on refclk, 20 fF | band, code, p, s, preset, sel, pfd_en, lock, sda_low |
+| asynchronous inputs | max delay 20 ns, no hold check | one refclk period, so the first stage keeps its settling time |
+| divclk to refclk | max delay 20 ns, datapath only, no hold check | the count is read two refclk cycles after its toggle has crossed |
+| refclk to divclk | max delay 5.55 ns, datapath only, no hold check | count gate and the domain's reset, each into a two-flop synchroniser |
+
+The flow bench (`signoff sim signoff/ludlaneclock.toml flow --corner tt`) on commit f9bdd86
+gave the figures below, on the extracted routed design.
+
+| Corner | Setup slack (ns) | Hold slack (ns) | Worst path |
+|---|---|---|---|
+| slow | 0.6253 | 0.2940 | setup: divclk count bit 15 |
+| fast | 3.9083 | 0.1287 | hold: removal of the divclk count at its reset synchroniser |
+
+The router ended with no DRC marker and no antenna violation. The routed logic holds 1964
+cells (fill and well taps aside) of 17,150 um2 on a die of 231.56 by 231.56 um, 33.2% of the
+core. The flow's core utilisation is set to 30% with two free sites either side of every
+cell, and the kit's slowest cells for pin access are kept out, because routing dominates the
+bench's CPU time (`doc/notes/flow-cpu-time.md`). Yosys maps the logic to 1848 cells in the
+flow, more than the 1474 of the logic's own count, because the kit's adder cells and set
+flip-flops are not used (`doc/notes/flow-counter-setup.md`).
+
 ## 3. Set-up
 
-The project needs the sign-off command `signoff`, ngspice, Verilator, Icarus Verilog and the
-SKY130 PDK under `$PDK_ROOT`, which this machine has. `signoff` is the project's sign-off: its
+The project needs the sign-off command `signoff`, ngspice, Verilator, Icarus Verilog, the
+SKY130 PDK under `$PDK_ROOT` and the OpenROAD flow scripts under `$FLOW_HOME` (with Yosys,
+OpenROAD and OpenSTA), which this machine has. `signoff` is the project's sign-off: its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`. Python packages (numpy, pytest,
 matplotlib) are installed by the Makefile from `requirements.txt`.
@@ -226,9 +272,10 @@ make test
 `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does
 (`.ci/run`). `make gds` draws the vco. Single benches run at one corner with
 `make ring CORNER=ss_hot` (also `phases`, `divider`, `bias`, `pfd`, `pump`, `model`, and
-`osc` for the drawn vco alone), the logic bench with `make logic`, and the whole
-transistor loop with `make loop-full CORNER=tt`. `make params` writes the typical model
-parameters that the logic bench uses (`tests/cases/params_tt.txt`) from the model bench's fit.
+`osc` for the drawn vco alone), the logic bench with `make logic`, the logic's flow with
+`make flow` (into `build/flow`), and the whole transistor loop with
+`make loop-full CORNER=tt`. `make params` writes the typical model parameters that the logic
+bench uses (`tests/cases/params_tt.txt`) from the model bench's fit.
 
 ## 4. Contents
 
@@ -238,6 +285,7 @@ The table below lists where each part is kept.
 |---|---|
 | `analog/` | One subcircuit a block: bias, refbuf, pfd, chargepump, loopfilter, vco, prescaler, swallow, and the top pll.sp |
 | `layout/` | The klayout.db script that draws the vco |
+| `flow/` | The logic's OpenROAD flow script, its settings and constraints, and its OpenSTA and summary scripts |
 | `rtl/` | Control logic: two-wire target, registers, sequencer and frequency counter |
 | `model/` | Real-number block models around the unchanged logic, and the model bench's testbench |
 | `benches/` | Command benches run by `signoff`, the logic bench, the lane sampler load and the behavioural stand-ins |
@@ -278,3 +326,9 @@ vco first, so that a fresh clone can run them without `make build`, and the READ
 design notes, the review table, the plots and the reasons in `signoff/pending` were
 brought up to its figures. CI itself runs `make build`, which draws the vco, so the run above
 is unchanged by this.
+
+The logic's flow bench was added after that run and is not in its times. Alone, on commit
+f9bdd86, it took 7.9 CPU minutes and 5.2 minutes of wall time on two threads, half of it in
+detailed routing, against the 5 CPU minutes aimed at for it. The same flow took 9.8 CPU
+minutes on a more loaded machine (`doc/notes/flow-cpu-time.md`). This is
+counted in the item `cpu_budget` of `signoff/pending`.

@@ -21,4 +21,4 @@ against the reference period like the rest of the logic. The count then met setu
 0.991 ns to spare after the floorplan's repair. The mapped logic grew from 1600 to 1848
 cells, partly because the set flip-flops became reset flip-flops between inverters (see the
 note on the flow's CPU time). Without the adder cells the router's pin access also fell by
-about 53 s of CPU, the cost of fa_1 alone.
+about 52 s of CPU, the cost of fa_1 alone.

@@ -28,3 +28,10 @@ sequencer when it is mapped alone. That is still about three times the estimate.
 the subtractor's operand selection to two sources on one side saved nothing when tried, so
 most of what remains is the next-state and load selection of 18 states over 127
 flip-flops. A serial comparator would cut it further at the cost of a longer calibration.
+
+## 4. In the flow
+
+The logic's flow maps the same logic to 1848 cells, because it leaves out the kit's adder
+cells and set flip-flops (see the notes on the flow's counter setup and CPU time). In the
+flow bench on commit f9bdd86 the routed logic held 1964 cells of 17,150 um2, buffers and
+the clock tree included, on a die of 231.56 by 231.56 um at 33.2% of the core.
