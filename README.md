@@ -22,8 +22,7 @@ is SystemVerilog under `rtl/`.
 
 Every figure below but the three rows of the logic's flow was printed by the sign-off run
 of CI (`signoff run` on each configuration in `signoff/`, in `.ci/run`) on a clean clone of
-commit 923b930, with a copy of
-the shared limits beside it and an empty HOME. The vco is the extracted netlist of its drawn
+commit 923b930, with a copy of the shared limits beside it and an empty HOME. The vco is the extracted netlist of its drawn
 layout (capacitance only) in every bench that holds it. signoff labels every row of the
 loop's configuration "on the schematic", because that configuration is of kind models, but
 its vco is taken through the layout key: the run's netlists hold the extracted vco with its
