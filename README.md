@@ -20,20 +20,21 @@ is SystemVerilog under `rtl/`.
 
 ## 1. Results
 
-Every figure below but the three rows of the logic's flow was printed by the sign-off run
-of CI (`signoff run` on each configuration in `signoff/`, in `.ci/run`) on a clean clone of
-commit 923b930, with a copy of the shared limits beside it and an empty HOME. The vco is the extracted netlist of its drawn
-layout (capacitance only) in every bench that holds it. signoff labels every row of the
-loop's configuration "on the schematic", because that configuration is of kind models, but
-its vco is taken through the layout key: the run's netlists hold the extracted vco with its
-1215 wiring capacitors, read in `build/signoff/ludlaneclock/spec/ring/tt/cells.spice`. The
-other blocks are schematics with junction areas and estimated wire loads. The model rows come
-from the real-number model around the unchanged logic, fitted by the model bench to block
-simulations at the same corner, and the jitter is a model estimate from .noise and the
-ring's impulse sensitivity. The loop rows name their run: the settling run (transistor bias,
-receiver, PFD, pump and filter around a fitted behavioural vco and divider) or the
-transistor cycles (every block as transistors). A row marked open is listed with its reason
-in `signoff/pending`, and the run ended in SIGNOFF OPEN.
+Every figure below but the three rows of the logic's flow was printed by the sign-off run of
+CI (`signoff run` on each configuration in `signoff/`, in `.ci/run`) on a clean clone of
+commit 923b930, with a copy of the shared limits beside it and an empty HOME. The vco is the
+extracted netlist of its drawn layout (capacitance only) in every bench that holds it.
+signoff labels every row of the loop's configuration "on the schematic", because that
+configuration is of kind models, but its vco is taken through the layout key: the run's
+netlists hold the extracted vco with its 1215 wiring capacitors, read in
+`build/signoff/ludlaneclock/spec/ring/tt/cells.spice`. The other blocks are schematics with
+junction areas and estimated wire loads. The model rows come from the real-number model
+around the unchanged logic, fitted by the model bench to block simulations at the same
+corner, and the jitter is a model estimate from .noise and the ring's impulse sensitivity.
+The loop rows name their run: the settling run (transistor bias, receiver, PFD, pump and
+filter around a fitted behavioural vco and divider) or the transistor cycles (every block as
+transistors). A row marked open is listed with its reason in `signoff/pending`, and the run
+ended in SIGNOFF OPEN.
 
 The table below gives the rows of the specification.
 
