@@ -20,105 +20,59 @@ is SystemVerilog under `rtl/`.
 
 ## 1. Results
 
-Every figure below but the three rows of the logic's flow was printed by the sign-off run of
-CI (`signoff run` on each configuration in `signoff/`, in `.ci/run`) on a clean clone of
-commit 923b930, with a copy of the shared limits beside it and an empty HOME. The vco is the
-extracted netlist of its drawn layout (capacitance only) in every bench that holds it.
-signoff labels every row of the loop's configuration "on the schematic", because that
-configuration is of kind models, but its vco is taken through the layout key: the run's
-netlists hold the extracted vco with its 1215 wiring capacitors, read in
+Every figure in this section was printed by the sign-off run of CI (`signoff run` on each
+configuration in `signoff/`, in `.ci/run`) on a clean clone of commit @RUN@, with a copy of the
+shared limits beside it and an empty HOME. The datasheet, `doc/datasheet.rst`, lists every
+row of that run with its limit, its figure at each corner, its source and its status, in a
+table written by `doc/rows.py` from the run's report. The run ended in SIGNOFF OPEN for the
+loop's configuration and in SIGNOFF PASS for the drawn vco's.
+
+The vco is the extracted netlist of its drawn layout (capacitance only) in every bench that
+holds it. signoff labels every row of the loop's configuration "on the schematic", because
+that configuration is of kind models, but its vco is taken through the layout key: the
+run's netlists hold the extracted vco with its wiring capacitors, read in
 `build/signoff/ludlaneclock/spec/ring/tt/cells.spice`. The other blocks are schematics with
 junction areas and estimated wire loads. The model rows come from the real-number model
 around the unchanged logic, fitted by the model bench to block simulations at the same
 corner, and the jitter is a model estimate from .noise and the ring's impulse sensitivity.
 The loop rows name their run: the settling run (transistor bias, receiver, PFD, pump and
 filter around a fitted behavioural vco and divider) or the transistor cycles (every block as
-transistors). A row marked open is listed with its reason in `signoff/pending`, and the run
-ended in SIGNOFF OPEN.
+transistors).
 
-The table below gives the rows of the specification.
+The rows of the specification read as follows in that run, worst corner first.
 
-| Row | Limit | tt | ss_hot | ff_cold | Source, bench | Status |
-|---|---|---|---|---|---|---|
-| range_low (MHz) | at most 400 | 240.1 | 226.1 | 282.0 | extracted vco, ring | met |
-| range_high (MHz) | at least 800 | 1193.0 | 1011.2 | 1442.6 | extracted vco, ring | met |
-| band_overlap (%) | at least 10 | 87.8 | 81.6 | 90.4 | extracted vco, ring | met |
-| spacing_400 (deg) | at most 3 | 3.810 |  |  | extracted vco, phases (20 samples) | open, listed |
-| spacing_800 (deg) | at most 3 | 5.671 |  |  | extracted vco, phases (20 samples) | open, listed |
-| divider_count | 0 | 0 | 0 | 0 | extracted vco and schematic divider, divider | met |
-| bias_startup (us) | at most 5 | 0.213 | 0.268 | 0.162 | schematic, bias | met |
-| bandwidth_low (MHz) | at least 1.5 | 2.077 | 1.973 | 1.987 | model, model | met |
-| bandwidth_high (MHz) | at most 3 | 2.347 | 2.277 | 2.234 | model, model | met |
-| phase_margin (deg) | at least 55 | 59.51 | 57.50 | 61.50 | model, model | met |
-| lock_time (us) | at most 25 | 23.94 | 23.40 | 24.08 | model, model | met |
-| model_assertions | 0 | 0 | 0 | 0 | model, model | met |
-| jitter (ps) | at most 12 (stretch 9) | 15.76 | 13.54 | 14.53 | model estimate, model | open, listed |
-| lock_typical (ps) | at most 20, tt | 0.4974 |  |  | extracted vco, loop settling run | met |
-| lock_corners (ps) | at most 20 | 0.4974 | 2.831 | 5.702 | extracted vco, loop settling run | met |
-| settle (ps) | at most 5 | 0.2788 | 0.5253 | 1.329 | extracted vco, loop settling run | met |
-| transistor_cycles | 0 | 0 | 0 | 0 | extracted vco, loop transistor cycles | met |
-| phase_step (ps) | at least 1000 | 1925 | 1844 | 1970 | extracted vco, loop settling run | met |
-| lock_window | 0 | 0 | 0 | 0 | extracted vco, loop settling run | met |
-| spur (dBc) | at most -35 (stretch -45) | -53.81 | -52.99 | -55.04 | extracted vco, loop transistor cycles | met |
-| power (mW) | at most 14, tt | 10.52 |  |  | extracted vco, loop transistor cycles | met |
-| model_agreement (%) | at most 20 | 15.65 | 19.22 | 15.33 | model against settling run, loop | met |
-| logic_failures | 0 | 0 |  |  | model, logic | met |
-| logic_cases | at least 10 | 18 |  |  | model, logic | met |
-| logic_reset | 0 | 0 |  |  | Icarus, logic | met |
-| bringup | 0 | 0 |  |  | model, bringup | met |
-| setup_slack (ns) | at least 0 | 0.6253 |  |  | routed logic, flow (section 2.1) | met |
-| hold_slack (ns) | at least 0 | 0.1287 |  |  | routed logic, flow (section 2.1) | met |
-| route_violations | 0 | 0 |  |  | routed logic, flow (section 2.1) | met |
-
-The spacing rows hold at the typical corner over 20 mismatch samples with the kit's fixed
-seeds. At 400 MHz 2 of 20 samples miss 3 degrees, and at 800 MHz 15 of 20
-(`doc/notes/vco-phase-spacing.md`). The jitter is an estimate, with the ring's part from its
-device noise and impulse sensitivity, the pump's and filter's from .noise, and the
-reference's floor assumed at -145 dBc/Hz. At tt the ring gives 15.25 ps, the filter 3.19, the
-pump 2.36 and the reference 0.50, and the free ring reads -84.6 dBc/Hz at 1 MHz
-(`doc/notes/noise-ring-bias.md`, plot in `doc/plots/phase_noise.png`).
-
-The project's own block rows are listed in the next table.
-
-| Row | Limit | tt | ss_hot | ff_cold | Source, bench | Status |
-|---|---|---|---|---|---|---|
-| band_span_cal | at least 1.31 | 1.578 | 1.361 | 1.767 | extracted vco, ring | met |
-| band_slope_cal | at most 1.25 | 1.174 | 1.220 | 1.185 | extracted vco, ring | met |
-| band_top_cal (MHz) | at least 842 | 1076.4 | 920.7 | 1323.4 | extracted vco, ring | met |
-| band_bottom_cal (MHz) | at most 380 | 286.4 | 264.9 | 342.1 | extracted vco, ring | met |
-| pfd_late | at least 5 | 5 | 5 | 5 | schematic, pfd | met |
-| pfd_early | at least 5 | 5 | 5 | 5 | schematic, pfd | met |
-| pfd_locked | 0 | 0 | 0 | 0 | schematic, pfd | met |
-| pfd_disabled | 0 | 0 | 0 | 0 | schematic, pfd | met |
-| pfd_dead_zone (ps) | at least 300 | 448.5 | 610.1 | 355.9 | schematic, pfd | met |
-| pfd_pair_skew (ps) | at most 50 | 23.24 | 39.13 | 19.48 | schematic, pfd | met |
-| pfd_gain (%) | -5 to 5 | -0.8088 | -0.9835 | -0.8262 | schematic, pfd | met |
-| pfd_offset (ps) | -50 to 50 | 7.757 | 17.98 | -9.02 | schematic, pfd | met |
-| pump_mismatch (%) | at most 10 | 1.776 | 1.931 | 3.007 | schematic, pump | met |
-| pump_leakage (nA) | at most 10 | 0.0013 | 0.028 | 0.0021 | schematic, pump | met |
-| preset_settling (us) | at most 1 | 0.4567 | 0.5786 | 0.3657 | schematic, pump | met |
-
-The drawn vco's own configuration, `signoff/vco.toml`, gave the results below in the same CI
-run.
-
-| Check | tt | ss_hot | ff_cold | Status |
+| Row | Limit | Worst | Source | Status |
 |---|---|---|---|---|
-| drc (KLayout deck and Magic full rules) | 0 errors |  |  | passed |
-| lvs | matched |  |  | passed |
-| pex (capacitance only) | 2084 fF of wiring |  |  | passed |
-| fmax_drawn (MHz, at least 800) | 1194.5 | 1011.2 | 1445.2 | met |
-| layout fault vco_layout_swapped_buffer | caught by lvs |  |  | passed |
+| range_low, range_high | 400 to 800 MHz covered | 279.4 (ff_cold), 996.3 MHz (ss_hot) | extracted vco, ring | met |
+| band_overlap | at least 10% | 82.0% (ss_hot) | extracted vco, ring | met |
+| spacing_400, spacing_800 | at most 3 deg | 2.277, 2.958 deg (tt, sample 9 of 20) | extracted vco, phases | met |
+| bandwidth | 1.5 to 3 MHz | 1.997 to 2.372 MHz | model | met |
+| phase_margin | at least 55 deg | 56.95 deg (ss_hot) | model | met |
+| lock_time | at most 25 us | 24.22 us (ss_hot, forced retry) | model | met |
+| jitter | at most 12 ps (stretch 9) | 14.7 ps (ff_cold), 14.3 (tt), 11.93 (ss_hot) | model estimate | open, listed |
+| spur | at most -35 dBc (stretch -45) | -52.47 dBc (ss_hot) | transistor cycles | met |
+| power | at most 14 mW at tt | 10.59 mW | transistor cycles | met |
+| lock_typical, lock_corners | at most 20 ps | 0.030 (tt), 5.231 ps (ss_hot) | settling run | met |
+| model_agreement | at most 20% | 19.74% (ss_hot) | model against settling run | met |
+| logic, bringup | no failure | 0 of 20 cases, 0 of 14 cases | model | met |
+| setup_slack, hold_slack | at least 0 ns | @SETUP@, @HOLD@ ns | routed logic | met |
+| route_violations | 0 | @VIOL@ | routed logic | met |
 
-That run ended in SIGNOFF PASS for the drawn vco (area 31,201 um2 by signoff's count).
+Only jitter is missed. It is an estimate, with the ring's part from its device noise and
+impulse sensitivity, the pump's and filter's from .noise, and the reference's floor assumed
+at -145 dBc/Hz. At tt the ring gives 13.77 ps, the filter 2.97, the pump 2.37 and the
+reference 0.52, and the free ring reads -84.9 dBc/Hz at 1 MHz (`doc/notes/noise-ring-bias.md`,
+plot in `doc/plots/phase_noise.png`). Three attempts are recorded in that note and in
+`signoff/pending`.
 
 The band and pump code that the logic chose in the model at N = 16, and the lock voltage and
 local gain of the loop bench's fit, are given below.
 
 | Corner | Band | Pump code | Lock vctrl (V) | Kvco (MHz/V) |
 |---|---|---|---|---|
-| tt | 6 | 8 | 0.8950 | 854 |
-| ss_hot | 7 | 11 | 0.8417 | 615 |
-| ff_cold | 4 | 7 | 0.9549 | 993 |
+| tt | 6 | 9 | 0.9097 | 838.3 |
+| ss_hot | 7 | 13 | 0.8634 | 601.2 |
+| ff_cold | 4 | 7 | 0.9658 | 976.7 |
 
 The loop bench uses the specification's two runs. The settling run keeps the bias, receiver,
 PFD, pump and filter as transistors and replaces the vco and divider by a phase integrator
@@ -134,42 +88,46 @@ commit df3e495 it locked in band 6 at pump code 8 with lock_ps 0.855, drift_ps 2
 start_error_ps 1919, no window error, a spur of -53.26 dBc and 10.53 mW, in 29.0 CPU
 minutes. That run prints no cycle_errors or model_error_pct, which belong to the two runs,
 so signoff reports those rows as not measured and the target ends with an error status. It
-was not run at ss_hot or ff_cold.
+was not run on the present vco or at ss_hot or ff_cold.
 
-The lock transient of the settling run at tt is plotted in `doc/plots/lock.png`, the tuning
-curves of the eight bands at tt in `doc/plots/tuning.png` and the phase noise by source at tt
-in `doc/plots/phase_noise.png`, all from the bench runs of that CI run. The bringup row and
-the three rows of the logic's flow were added after that run. The bringup figures were
-printed by `make bringup` on a later commit (`doc/notes/bringup.md`), and the flow's by the
-flow bench alone (section 2.1); signoff lists the flow rows at tt because the bench times
-its own slow and fast corners and prints the worse.
+The plots under `doc/plots/` come from the bench runs of that CI run at tt: the lock
+transient of the settling run (`lock.png`), the tuning curves of the eight bands
+(`tuning.png`), the model's open-loop gain at N = 8 and 16 (`loop_gain.png`) and the phase
+noise by source (`phase_noise.png`). The layout plot (`layout.png`) is drawn from the vco's
+GDS.
 
 ### 1.1 The drawn vco
 
 The vco is drawn by `layout/vco.py`, a klayout.db script that `make build` runs into
-`build/gds/vco.gds`, and signed off in its own configuration, `signoff/vco.toml`: zero DRC
-errors in the kit's KLayout deck and Magic's full rules, an LVS match, and extraction with
-capacitance only. The cell is 118.2 by 264.0 um and its extracted netlist holds 385
-transistors. Through the vco's layout key in `signoff/ludlaneclock.toml`, every bench of the
-loop (ring, phases, divider, model and loop) simulates that extracted netlist, and the
-vco's wire estimates are gone from `analog/vco.sp`. The layout is plotted in
-`doc/plots/layout.png`.
+`build/gds/vco.gds`, and signed off in its own configuration, `signoff/vco.toml`. In the CI
+run above it gave zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS
+match, 2,109 fF of extracted wiring (capacitance only), fmax_drawn of 1175.9, 996.2 and
+1421.9 MHz at tt, ss_hot and ff_cold against 800, and the layout fault
+`vco_layout_swapped_buffer` caught by lvs. The cell is 120.2 by 273.8 um (32,914 um2 by
+signoff's count). Magic's netlist holds 386 transistor fingers, which `layout/merge_fingers.py`
+merges into 230 devices with their mismatch scaled as one device, and that merged netlist is
+what every bench of the loop (ring, phases, divider, model and loop) simulates through the
+vco's layout key in `signoff/ludlaneclock.toml`. The vco's wire estimates are gone from
+`analog/vco.sp`. The layout is plotted in `doc/plots/layout.png`.
 
 The first drawing at the schematic's sizes ran at 0.37 of its schematic, because each ring
 node carried 36 to 45 fF of wire, mostly coupling to its neighbours, against 5 fF estimated
 and about 30 fF of devices (`doc/notes/vco-layout-wire-load.md`). The stages, band
 capacitors, switches and replica branch were therefore made four times stronger, and the
-devices were then drawn in fingers of at most 13.2 um to keep the simulation time down
-(`doc/notes/vco-layout-fingers.md`). The ratio of the drawn vco's frequency to that of its
-own schematic, band 7 at vctrl 1.30 V with the eight sampler loads and the prescaler on
-clkdiv (osc bench, `signoff sim signoff/vco.toml osc` with and without `--schematic` on the
-committed design), is given below.
+devices were drawn in fingers of at most 13.2 um (`doc/notes/vco-layout-fingers.md`). Each
+slice draws the buffers of its b half as the mirror of its a half, so that ph4 to ph7 do not
+lag ph0 to ph3 (`doc/notes/vco-layout-buffer-symmetry.md`), and a switch shorts the floor
+bias filter while the loop filter is preset (`doc/notes/vco-floor-startup.md`). The ratio of
+the drawn vco's frequency to that of its own schematic, band 7 at vctrl 1.30 V with the eight
+sampler loads and the prescaler on clkdiv, is given below. The extracted figures are those of
+the CI run, and the schematic ones come from `signoff sim signoff/vco.toml osc --schematic`
+at each corner on the same vco sources.
 
 | Corner | Schematic (MHz) | Extracted (MHz) | Ratio |
 |---|---|---|---|
-| tt | 1898.6 | 1194.5 | 0.629 |
-| ss_hot | 1561.8 | 1011.2 | 0.647 |
-| ff_cold | 2356.0 | 1445.2 | 0.613 |
+| tt | 1898.6 | 1175.9 | 0.619 |
+| ss_hot | 1561.8 | 996.2 | 0.638 |
+| ff_cold | 2356.0 | 1421.9 | 0.604 |
 
 ## 2. Control logic
 
