@@ -7,7 +7,7 @@ CONFIG  := signoff/ludlaneclock.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/ludlaneclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all deps build gds extracted test loop loop-full ring phases divider bias pfd pump model logic osc params plots signoff clean
+.PHONY: all deps build gds extracted test loop loop-full ring phases divider bias pfd pump model logic osc params plots signoff crossings crossing-params clean
 
 all: build
 
@@ -88,6 +88,45 @@ plots: deps gds
 	$(PYTHON) doc/plots/tuning.py $(call SIMDIR,ring)/tuning.csv --output doc/plots/tuning.png
 	$(PYTHON) doc/plots/phase_noise.py $(call SIMDIR,model)/noise/phase_noise.csv --run "signoff sim model at $(CORNER)" --output doc/plots/phase_noise.png
 	$(LAYOUT_PYTHON) doc/plots/layout.py build/gds/vco.gds --output doc/plots/layout.png
+
+# ------------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ------------------------------------------------------------------------------
+
+CROSSINGS        := ss_cold ff_hot ss_lowrc ff_highrc
+CROSSING_DIR     := build/crossings
+CROSSING_SINGLE  := $(foreach bench,ring osc pfd pump bias,$(foreach corner,$(CROSSINGS),$(CROSSING_DIR)/$(bench).$(corner).log))
+CROSSING_DIVIDER := $(foreach corner,$(CROSSINGS),$(CROSSING_DIR)/divider.$(corner).log)
+
+# The divider bench runs its two settings side by side, so it goes two at a time
+# to keep four simulations running at once.
+crossings: deps extracted
+	@status=0; \
+	$(MAKE) --no-print-directory -k -j4 $(CROSSING_SINGLE) || status=1; \
+	$(MAKE) --no-print-directory -k -j2 $(CROSSING_DIVIDER) || status=1; \
+	grep -h -e "^row " -e "^cpu_minutes " $(CROSSING_SINGLE) $(CROSSING_DIVIDER); \
+	exit $$status
+
+# one run folder a bench and corner; the osc bench belongs to the drawn vco's configuration
+$(CROSSING_DIR)/%.log: deps extracted
+	@mkdir -p $(@D)
+	@bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
+	config=crossings/ludlaneclock.toml; [ $$bench = osc ] && config=crossings/vco.toml; \
+	/usr/bin/time -o $@.time -f "%U %S" signoff sim $$config $$bench --corner $$corner \
+	  --out $(CROSSING_DIR)/$* -j 1 > $@ 2>&1; status=$$?; \
+	tail -n 1 $@.time | awk -v run="$*" '{ printf "cpu_minutes %s = %.1f\n", run, ($$1 + $$2) / 60 }' >> $@; \
+	rm -f $@.time; echo "$* ended with status $$status"; exit $$status
+
+# Model tables at tt and 1.80 V at both ends of the temperature range, for the
+# logic bench's drift case
+crossing-params: deps extracted
+	@for corner in tt_cold tt_hot; do \
+	  signoff sim crossings/ludlaneclock.toml model --corner $$corner \
+	    --out $(CROSSING_DIR)/model.$$corner -j 1 || exit 1; \
+	  { echo "# Model parameters at $$corner, written by the model bench's fit (benches/model.py)"; \
+	    echo "# on crossings/ludlaneclock.toml at commit $$(git rev-parse --short HEAD); make crossing-params writes this file again."; \
+	    cat $(CROSSING_DIR)/model.$$corner/spec/model/$$corner/params.txt; } > tests/cases/params_$$corner.txt; \
+	done
 
 # ------------------------------------------------------------------------------
 # Sign-off, every configuration
