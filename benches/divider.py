@@ -39,6 +39,10 @@ XTRTOL          = 3
 PROBE_TIME      = 30e-9
 PROBE_SETTLE    = 10e-9
 PROBE_STEP      = 20e-12
+
+# A probe that shows too few edges is run once more this many times longer, since
+# band 0 at 0.40 V runs near 140 MHz at ss and -40 C.
+PROBE_STRETCH   = 3
 STARTUP_CYCLES  = 60
 DIVCLK_LOAD     = "5f"
 BIT_EDGE        = 100e-12
@@ -189,16 +193,25 @@ Abits   [dp3 dp2 dp1 dp0 ds2 ds1 ds0 ddone] [p3 p2 p1 p0 s2 s1 s0 done] bits
 """
 
 
-def probe(name, where):
+def probe(name, where, stretch=1):
     """Input frequency of one setting, from the oscillator and bias alone."""
     band, vctrl, _, _ = SETTINGS[name]
     folder = where["dir"] / name
     values = sim.run(f"divider_{name}_probe", oscillator(band, vctrl),
                      "option method=trap klu\n"
-                     f"tran {PROBE_STEP:.3e} {PROBE_TIME:.3e} 0 {PROBE_STEP:.3e}",
+                     f"tran {PROBE_STEP:.3e} {stretch * PROBE_TIME:.3e} 0 {PROBE_STEP:.3e}",
                      ["v(clkdiv)"], folder=folder)
     return waves.frequency(values["scale"], values["v(clkdiv)"], where["vdd"] / 2,
                            start=PROBE_SETTLE)
+
+
+def input_frequency(name, where):
+    try:
+        return probe(name, where)
+    except waves.WaveError as error:
+        print(f"divider: {name} probe again, {PROBE_STRETCH} times longer ({error})",
+              file=sys.stderr)
+        return probe(name, where, PROBE_STRETCH)
 
 
 def run_setting(name, expected, where):
@@ -207,7 +220,7 @@ def run_setting(name, expected, where):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sequence.txt").write_text(sequence_table(expected))
 
-    step = 1.0 / (steps_per_cycle * probe(name, where))
+    step = 1.0 / (steps_per_cycle * input_frequency(name, where))
 
     # The run ends on done, so stop only bounds a divider that stops counting.
     cycles = STARTUP_CYCLES + sum(16 if n is None else n for n in expected)
