@@ -118,15 +118,20 @@ $(CROSSING_DIR)/%.log: deps extracted
 	rm -f $@.time; echo "$* ended with status $$status"; exit $$status
 
 # Model tables at tt and 1.80 V at both ends of the temperature range, for the
-# logic bench's drift case
+# logic bench's drift case; the tables are written even when a model row misses,
+# and the target keeps the sim's status
+CROSSING_PARAMS ?= tt_cold tt_hot
+
 crossing-params: deps extracted
-	@for corner in tt_cold tt_hot; do \
+	@status=0; for corner in $(CROSSING_PARAMS); do \
 	  signoff sim crossings/ludlaneclock.toml model --corner $$corner \
-	    --out $(CROSSING_DIR)/model.$$corner -j 1 || exit 1; \
+	    --out $(CROSSING_DIR)/model.$$corner -j 1 || status=1; \
+	  fit=$(CROSSING_DIR)/model.$$corner/spec/model/$$corner/params.txt; \
+	  [ -f $$fit ] || exit 1; \
 	  { echo "# Model parameters at $$corner, written by the model bench's fit (benches/model.py)"; \
 	    echo "# on crossings/ludlaneclock.toml at commit $$(git rev-parse --short HEAD); make crossing-params writes this file again."; \
-	    cat $(CROSSING_DIR)/model.$$corner/spec/model/$$corner/params.txt; } > tests/cases/params_$$corner.txt; \
-	done
+	    cat $$fit; } > tests/cases/params_$$corner.txt; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Sign-off, every configuration

@@ -27,10 +27,10 @@ BENCH_DIR    = ROOT / "benches" / "logic"
 PARAMS       = ROOT / "tests" / "cases" / "params_tt.txt"
 BANDS        = range(8)
 
-# The typical file holds one table set twice. The drift case gets a set B
-# of set A's frequencies times 0.862, band 7's top at ss_hot over tt in the
-# ring bench (1249.9 / 1450.8 MHz), taken as a bound on the drift of one part.
-DRIFT_SCALE  = 0.862
+# The typical file holds one table set twice. The drift case runs on the
+# tables fitted at tt and 1.80 V at -40 C, with those fitted at 125 C as set B.
+DRIFT_FROM   = ROOT / "tests" / "cases" / "params_tt_cold.txt"
+DRIFT_TO     = ROOT / "tests" / "cases" / "params_tt_hot.txt"
 
 # Lint and style warnings are kept out of the bench build. The logic is
 # linted alone with -Wall, and its warning count is printed.
@@ -91,31 +91,36 @@ def parse_reset(text):
     return int(unknowns)
 
 
-def drift_params(text, scale=DRIFT_SCALE):
-    """The parameter file with set B replaced by set A's frequencies times scale."""
-    kept = []
+def tune_rows(text, name="tune_a"):
+    """Rows of one tuning set as (band, vctrl, Hz), the same count for every band."""
     rows = {band: [] for band in BANDS}
     for line in text.splitlines():
         words = line.split()
-        if words and words[0] == "tune_b":
+        if not words or words[0] != name:
             continue
-        kept.append(line)
-        if words and words[0] == "tune_a":
-            try:
-                if len(words) != 4:
-                    raise ValueError
-                band, vctrl, hz = int(words[1]), float(words[2]), float(words[3])
-            except ValueError:
-                raise LogicError(f"garbled tuning row: {line}") from None
-            if band not in rows or not hz > 0:
-                raise LogicError(f"tuning row out of range: {line}")
-            rows[band].append((vctrl, hz))
+        try:
+            if len(words) != 4:
+                raise ValueError
+            band, vctrl, hz = int(words[1]), float(words[2]), float(words[3])
+        except ValueError:
+            raise LogicError(f"garbled tuning row: {line}") from None
+        if band not in rows or not hz > 0:
+            raise LogicError(f"tuning row out of range: {line}")
+        rows[band].append((vctrl, hz))
     counts = {len(points) for points in rows.values()}
     if len(counts) != 1 or counts == {0}:
-        raise LogicError("set A does not hold the same number of points for every band")
-    for band, points in rows.items():
-        for vctrl, hz in points:
-            kept.append(f"tune_b {band} {vctrl:.4f} {hz * scale:.6e}")
+        raise LogicError(f"{name} does not hold the same number of points for every band")
+    return [(band, vctrl, hz) for band in BANDS for vctrl, hz in rows[band]]
+
+
+def drift_params(start, end):
+    """The start file with its set B replaced by the end file's set A."""
+    kept = [line for line in start.splitlines() if line.split()[:1] != ["tune_b"]]
+    ours = tune_rows(start)
+    theirs = tune_rows(end)
+    if len(ours) != len(theirs):
+        raise LogicError(f"{len(ours)} tuning rows at the start and {len(theirs)} at the end")
+    kept += [f"tune_b {band} {vctrl:.4f} {hz:.6e}" for band, vctrl, hz in theirs]
     return "\n".join(kept) + "\n"
 
 
@@ -200,10 +205,13 @@ def build(folder, model_dir):
     return binary
 
 
-def case_params(folder, params):
-    """Parameter file of each case: the typical one, or its drifted copy."""
+def case_params(folder, params, start=DRIFT_FROM, end=DRIFT_TO):
+    """Parameter file of each case: the typical one, or the drift case's pair of tables."""
+    for table in (start, end):
+        if not pathlib.Path(table).is_file():
+            raise LogicError(f"drift tables {table} are missing")
     drifted = folder / "params_drift.txt"
-    drifted.write_text(drift_params(params.read_text()))
+    drifted.write_text(drift_params(pathlib.Path(start).read_text(), pathlib.Path(end).read_text()))
     return {name: drifted if name == "drift" else params for name in CASES}
 
 

@@ -138,12 +138,13 @@ def test_no_cases_fails():
 # Drifted parameter file
 # ------------------------------------------------------------------------------
 
-def table_text(points=2, extra=""):
+def table_text(points=2, scale=1.0, extra=""):
     lines = ["corner tt", "vdd 1.8"]
     for name in ("tune_a", "tune_b"):
         for band in range(8):
             for index in range(points):
-                lines.append(f"{name} {band} {0.4 + 0.9 * index:.4f} {100e6 * (band + 1) * (index + 1):.6e}")
+                hz = 100e6 * (band + 1) * (index + 1) * scale
+                lines.append(f"{name} {band} {0.4 + 0.9 * index:.4f} {hz:.6e}")
     return "\n".join(lines) + "\n" + extra
 
 
@@ -151,8 +152,8 @@ def rows(text, name):
     return [line.split()[1:] for line in text.splitlines() if line.startswith(name + " ")]
 
 
-def test_drift_scales_set_b_only():
-    text = logic.drift_params(table_text(), scale=0.5)
+def test_drift_takes_set_b_from_the_end_file():
+    text = logic.drift_params(table_text(), table_text(scale=0.5).replace("vdd 1.8", "vdd 1.7"))
     set_a = rows(text, "tune_a")
     set_b = rows(text, "tune_b")
     assert len(set_a) == len(set_b) == 16
@@ -161,23 +162,49 @@ def test_drift_scales_set_b_only():
     assert (int(band), float(vctrl)) == (1, pytest.approx(1.3))
     assert float(hz) == pytest.approx(200e6)
     assert "vdd 1.8" in text.splitlines()
+    assert "vdd 1.7" not in text.splitlines()
 
 
-def test_drift_default_slows_set_b():
-    text = logic.drift_params(table_text())
-    assert float(rows(text, "tune_b")[0][2]) == pytest.approx(100e6 * logic.DRIFT_SCALE)
+def test_drift_in_the_other_order():
+    text = logic.drift_params(table_text(scale=0.5), table_text())
+    assert float(rows(text, "tune_a")[0][2]) == pytest.approx(50e6)
+    assert float(rows(text, "tune_b")[0][2]) == pytest.approx(100e6)
+
+
+def test_drift_tables_from_the_model_runs():
+    start = (CASES / "params_tt_cold.txt").read_text()
+    end = (CASES / "params_tt_hot.txt").read_text()
+    text = logic.drift_params(start, end)
+    assert rows(text, "tune_a") == rows(start, "tune_a")
+    assert rows(text, "tune_b") == rows(end, "tune_a")
 
 
 @pytest.mark.parametrize("extra", ["tune_a 3 0.4\n", "tune_a 9 0.4 1e8\n",
                                    "tune_a 2 0.4 -1e8\n", "tune_a 2 low 1e8\n"])
 def test_drift_garbled_table_fails(extra):
     with pytest.raises(logic.LogicError):
-        logic.drift_params(table_text(extra=extra))
+        logic.drift_params(table_text(extra=extra), table_text())
+    with pytest.raises(logic.LogicError):
+        logic.drift_params(table_text(), table_text(extra=extra))
 
 
 def test_drift_without_set_a_fails():
     with pytest.raises(logic.LogicError):
-        logic.drift_params("corner tt\nvdd 1.8\n")
+        logic.drift_params("corner tt\nvdd 1.8\n", table_text())
+    with pytest.raises(logic.LogicError):
+        logic.drift_params(table_text(), "corner tt\nvdd 1.8\n")
+
+
+def test_drift_with_unequal_points_fails():
+    with pytest.raises(logic.LogicError):
+        logic.drift_params(table_text(points=2), table_text(points=3))
+
+
+def test_drift_missing_file_fails(tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text(table_text())
+    with pytest.raises(logic.LogicError):
+        logic.case_params(tmp_path, params, start=params, end=tmp_path / "absent.txt")
 
 
 # ------------------------------------------------------------------------------

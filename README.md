@@ -230,6 +230,13 @@ make test
 transistor loop with `make loop-full CORNER=tt`. `make params` writes the typical model
 parameters that the logic bench uses (`tests/cases/params_tt.txt`) from the model bench's fit.
 
+The crossings of the specification's ranges are run outside CI from `crossings/`, whose two
+configurations add four corners to the sign-off's own. `make crossings` runs the ring, osc,
+pfd, pump, bias and divider benches at each crossing, four simulations at a time, and
+`make crossing-params` writes the model's tables at tt and 1.80 V at -40 C and 125 C
+(`tests/cases/params_tt_cold.txt` and `params_tt_hot.txt`) for the logic bench's drift case.
+The figures are kept in `doc/notes/corner-crossings.md`.
+
 ## 4. Contents
 
 The table below lists where each part is kept.
