@@ -122,9 +122,10 @@ The table lists each finding with its failing case, its fix and its cover.
      - moderate
      - Size the acceptance margin and band span to hold the drift, with a model case
        that locks at one extreme and drifts to the other.
-     - Logic-bench case ``drift`` at tt, locked on one table set and drifted to a set
-       at 0.862 of it and back. Tables fitted at -40 C and 125 C are not built yet,
-       so the case stays listed in ``signoff/pending``.
+     - Logic-bench case ``drift`` at tt, locked on the model's tables fitted at tt and
+       1.80 V at -40 C and drifted to those at 125 C and back. It fails: band 7, kept
+       at -40 C, misses 800 MHz within its window at 125 C, so the case stays listed
+       in ``signoff/pending`` (doc/notes/logic-drift-tables.md).
    * - S4
      - A retry of the neighbour band adds a second pair of 128-cycle counts and takes
        lock to 25.1 us.
@@ -264,8 +265,9 @@ extracted vco.
      - 1323.4
      - 342.1
 
-At the crossings, run outside CI on bands 0 and 7 of the schematic vco before it was drawn,
-the window is missed at ss, -40 C,
-1.71 V with high R and C (slope ratio 1.50, band 7 at vcal_hi 865 MHz) and at ff, 125 C,
-1.71 V with low R and C (band 0 at vcal_lo 445 MHz). These are listed in
-``signoff/pending`` (doc/notes/vco-calibration-window.md).
+At the crossings, run outside CI by ``make crossings`` on every band of the extracted vco,
+the window is missed at ss, -40 C, 1.71 V with high R and C (slope ratio 1.570, band 7 at
+vcal_hi 717.0 MHz), at ff, 125 C, 1.71 V with low R and C (band 0 at vcal_lo 469.3 MHz,
+span 1.307) and at ss, 125 C, 1.71 V with low R and C (band 0 at vcal_lo 391.1 MHz, span
+1.279, slope ratio 1.288). These are listed in ``signoff/pending``
+(doc/notes/corner-crossings.md).

@@ -3,8 +3,8 @@
 ## 1. Failure
 
 The pump bench was run outside CI at ss, 1.71 V, -40 C, through the bias cell, with a model
-header written in the sign-off's form. The down current came out at about 2.3 times the up
-current at every code, as the table shows.
+header written by hand in the sign-off's form. The down current came out at about 2.3 times
+the up current at every code, as the table shows.
 
 | Bias | Resistors and capacitors | mismatch_pct | Iup at code 29 (uA) | Idn at code 29 (uA) |
 |---|---|---|---|---|
@@ -12,15 +12,20 @@ current at every code, as the table shows.
 | divider window, pump unit from the taps | typical | 78.5 | 41.0 | not read |
 | Ibias Rk window of the first loop | high | 85.5 | 31.3 | not read |
 
-The preset settled in 0.914 us (high) and 0.776 us (typical) with the divider window.
-
 ## 2. Cause
 
-Not confirmed. Both bias cells give the same fault, so it lies in the pump and not in the
-pin current. At this crossing nref sits at 0.889 V. Each sink gate line reaches nref through
-an nfet with 0.82 V of gate drive and a pfet with 0.89 V, both close to their thresholds at
-ss and -40 C, so the gate lines of the sinks may not follow nref.
+The hand-written header, not the pump. The pump bench was run again at the same crossing
+(corner ss_cold of `crossings/ludlaneclock.toml`, high resistors and capacitors) through
+`signoff sim`, which writes the header from the kit's own corner files. On the circuit of
+commit e38ecf3, the one that gave the figures above, it read the figures below. The header
+of the first runs was not kept, so the line that it got wrong is not known.
+
+| Circuit | mismatch_pct | Iup at code 29 (uA) | leak_na | preset_settle_us |
+|---|---|---|---|---|
+| commit e38ecf3 | 1.922 | 35.94 | 0.0009 | 0.9138 |
+| commit 4f931f3 (`make crossings`) | 1.773 | 36.00 | 0.001 | 0.9113 |
 
 ## 3. Status
 
-Open. The pump's code switches were not changed. The three CI corners read 1.8 to 3.0%.
+Closed with no change to the pump. The crossing ss_cold stays in `make crossings`, and
+`doc/notes/corner-crossings.md` holds its figures with those of the other crossings.

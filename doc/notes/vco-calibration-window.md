@@ -87,3 +87,8 @@ crossing. Band 0 at vcal_lo there fell to 319.8 MHz, but band 7 at vcal_hi at ss
 1.25 at the ff crossing, so it was not kept. The band plan needs band 7 at vcal_hi in the
 slowest case to run at least 2.77 times band 0 at vcal_lo in the fastest (1053 over 380
 MHz), and the floor moves both ends together.
+
+On the extracted vco, every band was swept at four crossings by `make crossings`, whose
+figures are kept in `corner-crossings.md`. The window is still missed at ss, -40 C with high
+R and C (band 7 at vcal_hi 717.0 MHz, slope ratio 1.570) and at 125 C with low R and C,
+where band 0 at vcal_lo reads 469.3 MHz in the ff process and 391.1 MHz in the ss process.
