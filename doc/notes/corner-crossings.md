@@ -28,7 +28,8 @@ passives of the other end.
 ## 2. Results
 
 Every figure in this section was printed by `make crossings` at commit 4f931f3, whose
-circuits, layout and benches are those of commit 2cb10bb. A figure that misses its row is
+circuits, layout and benches are those of commit 2cb10bb, unless its subsection names
+another run. A figure that misses its row is
 marked "missed".
 
 ### 2.1 Oscillator
