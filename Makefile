@@ -107,7 +107,7 @@ crossings: deps extracted
 	grep -h -e "^row " -e "^cpu_minutes " $(CROSSING_SINGLE) $(CROSSING_DIVIDER); \
 	exit $$status
 
-# one run folder a bench and corner; the osc bench belongs to the drawn vco's configuration
+# one run folder a bench and corner, the osc bench from the drawn vco's configuration
 $(CROSSING_DIR)/%.log: deps extracted
 	@mkdir -p $(@D)
 	@bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
@@ -118,8 +118,8 @@ $(CROSSING_DIR)/%.log: deps extracted
 	rm -f $@.time; echo "$* ended with status $$status"; exit $$status
 
 # Model tables at tt and 1.80 V at both ends of the temperature range, for the
-# logic bench's drift case; the tables are written even when a model row misses,
-# and the target keeps the sim's status
+# logic bench's drift case. The tables are written even when a model row misses,
+# and the target keeps the sim's status.
 CROSSING_PARAMS ?= tt_cold tt_hot
 
 crossing-params: deps extracted

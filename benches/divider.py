@@ -43,6 +43,7 @@ PROBE_STEP      = 20e-12
 # A probe that shows too few edges is run once more this many times longer, since
 # band 0 at 0.40 V runs near 140 MHz at ss and -40 C.
 PROBE_STRETCH   = 3
+
 STARTUP_CYCLES  = 60
 DIVCLK_LOAD     = "5f"
 BIT_EDGE        = 100e-12
