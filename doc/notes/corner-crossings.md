@@ -29,8 +29,7 @@ passives of the other end.
 
 Every figure in this section was printed by `make crossings` at commit 4f931f3, whose
 circuits, layout and benches are those of commit 2cb10bb, unless its subsection names
-another run. A figure that misses its row is
-marked "missed".
+another run. A figure that misses its row is marked "missed".
 
 ### 2.1 Oscillator
 
