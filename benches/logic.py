@@ -18,8 +18,19 @@ CASES = (
     "typical", "channels", "gain_equal", "locked_write", "no_divclk", "failed_search",
     "illegal_divide", "forced_band", "band_too_fast", "search_band0", "search_band7",
     "between_bands", "gain_range", "retry", "retry_failed", "drift", "soft_reset", "bus",
-    "start_band", "start_wrong",
+    "start_band", "start_wrong", "drift_fitted",
 )
+
+# a case that runs another case's task on other parameters
+CASE_TASK = {"drift_fitted": "drift"}
+
+# Known misses still run and print their failed checks, but stay out of the
+# failure count. A listed case that passes ends the bench, so the list cannot
+# go stale.
+LISTED_MISSES = {
+    "drift_fitted": "band 7 kept at -40 C misses its window at 125 C "
+                    "(doc/notes/logic-drift-tables.md)",
+}
 
 SEED         = 1
 BUILD_JOBS   = 2
@@ -31,7 +42,11 @@ BANDS        = range(8)
 # The typical file holds one table set twice. The drift case gets a set B
 # of set A's frequencies times 0.862, band 7's top at ss_hot over tt in the
 # ring bench (1249.9 / 1450.8 MHz), taken as a bound on the drift of one part.
+# The fitted drift case runs on the tables fitted at tt and 1.80 V at -40 C,
+# with those fitted at 125 C as set B.
 DRIFT_SCALE  = 0.862
+DRIFT_FROM   = ROOT / "tests" / "cases" / "params_tt_cold.txt"
+DRIFT_TO     = ROOT / "tests" / "cases" / "params_tt_hot.txt"
 
 # Lint and style warnings are kept out of the bench build. The logic is
 # linted alone with -Wall, and its warning count is printed.
@@ -92,32 +107,44 @@ def parse_reset(text):
     return int(unknowns)
 
 
-def drift_params(text, scale=DRIFT_SCALE):
-    """The parameter file with set B replaced by set A's frequencies times scale."""
-    kept = []
+def tune_rows(text, name="tune_a"):
+    """Rows of one tuning set as (band, vctrl, Hz), the same count for every band."""
     rows = {band: [] for band in BANDS}
     for line in text.splitlines():
         words = line.split()
-        if words and words[0] == "tune_b":
+        if not words or words[0] != name:
             continue
-        kept.append(line)
-        if words and words[0] == "tune_a":
-            try:
-                if len(words) != 4:
-                    raise ValueError
-                band, vctrl, hz = int(words[1]), float(words[2]), float(words[3])
-            except ValueError:
-                raise LogicError(f"garbled tuning row: {line}") from None
-            if band not in rows or not hz > 0:
-                raise LogicError(f"tuning row out of range: {line}")
-            rows[band].append((vctrl, hz))
+        try:
+            if len(words) != 4:
+                raise ValueError
+            band, vctrl, hz = int(words[1]), float(words[2]), float(words[3])
+        except ValueError:
+            raise LogicError(f"garbled tuning row: {line}") from None
+        if band not in rows or not hz > 0:
+            raise LogicError(f"tuning row out of range: {line}")
+        rows[band].append((vctrl, hz))
     counts = {len(points) for points in rows.values()}
     if len(counts) != 1 or counts == {0}:
-        raise LogicError("set A does not hold the same number of points for every band")
-    for band, points in rows.items():
-        for vctrl, hz in points:
-            kept.append(f"tune_b {band} {vctrl:.4f} {hz * scale:.6e}")
+        raise LogicError(f"{name} does not hold the same number of points for every band")
+    return [(band, vctrl, hz) for band in BANDS for vctrl, hz in rows[band]]
+
+
+def drift_params(start, end):
+    """The start file with its set B replaced by the end file's set A."""
+    kept = [line for line in start.splitlines() if line.split()[:1] != ["tune_b"]]
+    ours = tune_rows(start)
+    theirs = tune_rows(end)
+    if len(ours) != len(theirs):
+        raise LogicError(f"{len(ours)} tuning rows at the start and {len(theirs)} at the end")
+    kept += [f"tune_b {band} {vctrl:.4f} {hz:.6e}" for band, vctrl, hz in theirs]
     return "\n".join(kept) + "\n"
+
+
+def scaled_params(text, scale=DRIFT_SCALE):
+    """The parameter file with set B replaced by set A's frequencies times scale."""
+    end = "\n".join(f"tune_a {band} {vctrl:.4f} {hz * scale:.6e}"
+                    for band, vctrl, hz in tune_rows(text))
+    return drift_params(text, end)
 
 
 def count_warnings(text):
@@ -125,24 +152,30 @@ def count_warnings(text):
     return len(WARNING.findall(text))
 
 
-def summarize(results):
+def summarize(results, listed=LISTED_MISSES):
     """Failed checks over every case, with a crashed case as one failure.
 
     results maps a case name to its parse_case dict, or to None when the
-    run crashed or printed garbage.
+    run crashed or printed garbage. A listed case's failed checks are
+    returned apart, and a listed case that passes raises.
     """
     if not results:
         raise LogicError("no cases ran")
     failures = 0
     failed = []
+    missed = []
     for name, result in results.items():
         if result is None:
             failures += 1
             failed.append(name)
+        elif name in listed:
+            if result["failures"] == 0:
+                raise LogicError(f"listed miss {name} passed, so it must leave the list")
+            missed.append(name)
         elif result["failures"] > 0:
             failures += result["failures"]
             failed.append(name)
-    return failures, len(results), failed
+    return failures, len(results), failed, missed
 
 
 # ------------------------------------------------------------------------------
@@ -201,15 +234,22 @@ def build(folder, model_dir):
     return binary
 
 
-def case_params(folder, params):
-    """Parameter file of each case: the typical one, or its drifted copy."""
-    drifted = folder / "params_drift.txt"
-    drifted.write_text(drift_params(params.read_text()))
-    return {name: drifted if name == "drift" else params for name in CASES}
+def case_params(folder, params, start=DRIFT_FROM, end=DRIFT_TO):
+    """Parameter file of each case: the typical one, or a drift case's pair of tables."""
+    for table in (start, end):
+        if not pathlib.Path(table).is_file():
+            raise LogicError(f"drift tables {table} are missing")
+    scaled = folder / "params_drift.txt"
+    scaled.write_text(scaled_params(pathlib.Path(params).read_text()))
+    fitted = folder / "params_drift_fitted.txt"
+    fitted.write_text(drift_params(pathlib.Path(start).read_text(), pathlib.Path(end).read_text()))
+    files = {name: params for name in CASES}
+    files.update(drift=scaled, drift_fitted=fitted)
+    return files
 
 
 def run_case(binary, folder, name, params):
-    code, text = run([str(binary), f"+case={name}", f"+params={params}",
+    code, text = run([str(binary), f"+case={CASE_TASK.get(name, name)}", f"+params={params}",
                       f"+verilator+seed+{SEED}"], folder, f"case_{name}.log")
     if code != 0:
         print(f"logic case {name} exited with {code}, see case_{name}.log", file=sys.stderr)
@@ -234,17 +274,24 @@ def main():
     binary = build(folder, model_dir)
     files = case_params(folder, params)
     results = {name: run_case(binary, folder, name, files[name]) for name in CASES}
-    failures, cases, failed = summarize(results)
+    failures, cases, failed, missed = summarize(results)
 
     for name, result in results.items():
         if result is None:
             continue
         for line in result["lines"]:
             print(f"failed check {line}", file=sys.stderr)
+        task = CASE_TASK.get(name, name)
         for figure, value in result["figures"].items():
+            if figure.startswith(task + "_"):
+                figure = name + figure[len(task):]
             print(f"{figure} = {value:.6g}")
     if failed:
         print("failed cases: " + " ".join(failed), file=sys.stderr)
+    for name in missed:
+        print(f"listed miss {name}: {results[name]['failures']} failed checks, "
+              f"{LISTED_MISSES[name]}", file=sys.stderr)
+    print(f"listed_misses = {len(missed)}")
     print(f"lint_warnings = {warnings}")
     print(f"reset_unknowns = {unknowns}")
     print(f"cases = {cases}")
