@@ -74,9 +74,14 @@ two counts with a 5% margin, or the neighbour band on that side is tried once. T
 is set from the two counts, P and S are applied, the preset is released and the PFD is
 enabled. Lock is asserted after 32 clean reference cycles and dropped after 4 bad ones.
 
-A band written to BAND before start, other than its reset value 4, is counted first, and
-kept when it passes the same window test, so that a recalibration on a known band skips the
-search.
+A band written to BAND before start, other than its reset value 4, is counted first at
+vcal_mid and at the end of its window towards the target, and kept when it passes the same
+5% test, so that a recalibration on a known band skips the search. A band that fails the
+test is dropped without an error, and the search runs as from reset. With the model at the
+typical parameters and N = 16, the bring-up code locked 11.27 us after start from a kept
+starting band, 16.70 us after a search, and 24.36 us after a dropped one (band 0), in the
+bringup bench of the CI run of commit 4613af7, which also gave every figure of sections 3
+and 5 to 8.
 
 The times from reset release to lock, from the model at each corner, are given below. The
 retry adds the neighbour's end count.
@@ -196,8 +201,8 @@ The error codes are listed below. The loop is never released on a band after an 
 5. Characteristics
 ==================
 
-Every figure below was printed by one CI run, named in the comment above the table, on a
-clean clone with an empty HOME. The vco is the extracted netlist of its drawn layout
+Every figure below was printed by the CI run of commit 4613af7 (``.ci/run``, ``signoff run``
+on each configuration in ``signoff/``) on a clean clone with an empty HOME. The vco is the extracted netlist of its drawn layout
 (capacitance only) in every bench that holds it, and the other blocks are schematics with
 junction areas and estimated wire loads. The model rows come from the real-number model
 around the unchanged logic, fitted at the same corner. The jitter is a model estimate from
@@ -210,7 +215,7 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
 
 .. rows begin
 ..
-   Written by doc/rows.py from the CI run of 7e6be57; do not edit by hand.
+   Written by doc/rows.py from the CI run of 4613af7; do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -399,7 +404,7 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - logic_cases
      - at least 10
-     - 18
+     - 21
      -
      -
      - model and Icarus, logic bench
@@ -413,32 +418,32 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - bringup
      - at most 0
-     -
+     - 0
      -
      -
      - model through Verilator, bringup bench
-     - not measured, listed
+     - met
    * - setup_slack (ns)
      - at least 0
-     -
+     - 0.6472
      -
      -
      - routed logic, flow bench
-     - not measured, listed
+     - met
    * - hold_slack (ns)
      - at least 0
-     -
+     - 0.1192
      -
      -
      - routed logic, flow bench
-     - not measured, listed
+     - met
    * - route_violations
      - at most 0
-     -
+     - 0
      -
      -
      - routed logic, flow bench
-     - not measured, listed
+     - met
    * - band_span_cal
      - at least 1.31
      - 1.579
@@ -547,7 +552,33 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
 
 .. rows end
 
-6. Drawn vco
+6. Routed logic
+===============
+
+The control logic is routed through the kit's stock OpenROAD flow (sky130hd) by
+``flow/flow.py`` and timed with OpenSTA at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty views, one at a time, on the extracted parasitics with a 5% derate. The kit
+has no standard-cell view at 1.71 V or 125 C, so these two views, outside the supply range
+on either side, stand for the corners. The results of the flow bench in the CI run are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - Setup slack, worst of slow and fast
+     - 0.6472 ns (slow corner)
+   * - Hold slack, worst of slow and fast
+     - 0.1192 ns (fast corner)
+   * - Router DRC markers and antenna violations
+     - 0
+   * - Cells (fill and well taps aside), cell area
+     - 1961 cells, 17,043 um2
+   * - Die
+     - 230.06 by 230.06 um, 33.2% of the core in cells
+
+7. Drawn vco
 ============
 
 The vco is drawn by ``layout/vco.py`` and signed off in ``signoff/vco.toml``. The results of
@@ -571,7 +602,7 @@ the same CI run are listed below.
    * - layout fault vco_layout_swapped_buffer
      - caught by lvs
 
-7. Plots
+8. Plots
 ========
 
 The plots below come from the bench runs of the same CI run at tt.
@@ -598,8 +629,18 @@ The plots below come from the bench runs of the same CI run at tt.
      - Layout of the vco
      - ``layout/vco.py``
 
-8. Limitations
+9. Limitations
 ==============
 
-The rows that are not met, and the parts of the design that are known to be incomplete, are
-listed in ``signoff/pending`` with their reasons and figures.
+The rows that are not met and the parts not finished are listed in ``signoff/pending`` with
+their figures and reasons. In brief:
+
+- The jitter estimate misses 12 ps at tt and ff_cold (section 5), led by the flicker noise of
+  the vco's bias replica and the floor filter's resistors.
+- At the crossings outside CI (``make crossings``, ``doc/notes/corner-crossings.md``) the
+  ring's calibration window misses at 125 C with low R and C and at ss, -40 C, and the PFD
+  and pump offset cannot be measured at ff, 125 C, 1.71 V.
+- A band calibrated at -40 C can leave its calibration window when the part warms to 125 C
+  with lock high (logic-bench case ``drift_fitted``, a listed miss).
+- The switched-out band capacitors' bottom plates are defined only by leakage.
+- The CI run takes longer than the 30 minutes aimed at, and more than 150 CPU minutes.

@@ -173,7 +173,9 @@ The table lists each finding with its failing case, its fix and its cover.
        minutes a corner. Once the vco was drawn, its extracted netlist is simulated
        with parallel fingers merged (``doc/notes/vco-layout-fingers.md``).
      - The CI wall time and the CPU time summed over every bench, corner and fault,
-       recorded in the README.
+       recorded in the README. On the drawn vco both are missed (58.3 minutes and 329.5
+       CPU minutes in the run of 4613af7), which is listed as ``cpu_budget`` in
+       ``signoff/pending`` (doc/notes/ci-run-time.md).
    * - F5
      - The extracted ring may not reach 800 MHz at the slow corners.
      - moderate

@@ -21,7 +21,7 @@ is SystemVerilog under `rtl/`.
 ## 1. Results
 
 Every figure in this section was printed by the sign-off run of CI (`signoff run` on each
-configuration in `signoff/`, in `.ci/run`) on a clean clone of commit @RUN@, with a copy of the
+configuration in `signoff/`, in `.ci/run`) on a clean clone of commit 4613af7, with a copy of the
 shared limits beside it and an empty HOME. The datasheet, `doc/datasheet.rst`, lists every
 row of that run with its limit, its figure at each corner, its source and its status, in a
 table written by `doc/rows.py` from the run's report. The run ended in SIGNOFF OPEN for the
@@ -54,9 +54,9 @@ The rows of the specification read as follows in that run, worst corner first.
 | power | at most 14 mW at tt | 10.59 mW | transistor cycles | met |
 | lock_typical, lock_corners | at most 20 ps | 0.030 (tt), 5.231 ps (ss_hot) | settling run | met |
 | model_agreement | at most 20% | 19.74% (ss_hot) | model against settling run | met |
-| logic, bringup | no failure | 0 of 20 cases, 0 of 14 cases | model | met |
-| setup_slack, hold_slack | at least 0 ns | @SETUP@, @HOLD@ ns | routed logic | met |
-| route_violations | 0 | @VIOL@ | routed logic | met |
+| logic, bringup | no failure | 0 in 21 cases, 0 in 14 cases | model | met |
+| setup_slack, hold_slack | at least 0 ns | 0.6472, 0.1192 ns | routed logic | met |
+| route_violations | 0 | 0 | routed logic | met |
 
 Only jitter is missed. It is an estimate, with the ring's part from its device noise and
 impulse sensitivity, the pump's and filter's from .noise, and the reference's floor assumed
@@ -162,20 +162,22 @@ the band in three counts at vcal_mid (64, 64 and 128 cycles), counts the other o
 (128 cycles), presets the filter to the end of the window on the target's side and counts
 there (128 cycles), sets code = round(30 N / |count_end - count_mid|), applies P and S, and
 enables the PFD. Lock is asserted after 32 clean reference cycles and dropped after 4 bad
-ones. In the logic bench (model at tt, typical parameters, N = 16) the PFD is enabled 708.5
-reference cycles and lock asserted 824.5 cycles (16.5 us) after reset release, and every
-channel from N = 8 to 16 locks 16.3 to 16.8 us after its start. A forced neighbour retry
-locked at 21.5 us.
+ones. In the logic bench of the CI run (model at tt, typical parameters fitted on the
+extracted vco, N = 16) the PFD is enabled 708.5 reference cycles and lock asserted 825.5
+cycles (16.5 us) after reset release, and every channel from N = 8 to 16 locks 16.48 to
+16.66 us after its start. A forced neighbour retry locked at 21.32 us.
 
 A band other than 4 written to BAND is the starting band of the next calibrations. It is
 counted at vcal_mid and at the end of its window towards the target, and kept without the
 search when it passes the 5% test of step 5. A band that fails the test is dropped without an
 error, and the search runs after the preset has returned to vcal_mid. BAND at 4, its reset
 value, runs the search alone, so the sequence after reset release is unchanged. In the logic
-bench at N = 16 a kept starting band locked 11.0 us after its start, and band 0 as a
-wrong starting band 24.2 us after it. The bring-up code, its cases and its figures are
+bench at N = 16 a kept starting band locked 11.08 us after its start, and band 0 as a
+wrong starting band 24.16 us after it. The bring-up code, its cases and its figures are
 described in `doc/notes/bringup.md`. The logic bench holds two cases for the starting band
-(`start_band` and `start_wrong`), so it now runs 20 cases.
+(`start_band` and `start_wrong`) and the drift case on the tables fitted at -40 C and
+125 C (`drift_fitted`), which fails and is a listed miss of the bench
+(`doc/notes/logic-drift-tables.md`), so it runs 21 cases.
 
 ### 2.1 Routed logic
 
@@ -203,21 +205,24 @@ the registers.
 | divclk to refclk | max delay 20 ns, datapath only, no hold check | the count is read two refclk cycles after its toggle has crossed |
 | refclk to divclk | max delay 5.55 ns, datapath only, no hold check | count gate and the domain's reset, each into a two-flop synchroniser |
 
-The flow bench (`signoff sim signoff/ludlaneclock.toml flow --corner tt`) on commit f9bdd86
-gave the figures below, on the extracted routed design.
+The flow bench in the CI run of section 1 gave the figures below, on the extracted routed
+design.
 
-| Corner | Setup slack (ns) | Hold slack (ns) | Worst path |
-|---|---|---|---|
-| slow | 0.6253 | 0.2940 | setup: divclk count bit 15 |
-| fast | 3.9083 | 0.1287 | hold: removal of the divclk count at its reset synchroniser |
+| Corner | Setup slack (ns) | Hold slack (ns) |
+|---|---|---|
+| slow | 0.6472 | 0.2716 |
+| fast | 3.9062 | 0.1192 |
 
-The router ended with no DRC marker and no antenna violation. The routed logic holds 1964
-cells (fill and well taps aside) of 17,150 um2 on a die of 231.56 by 231.56 um, 33.2% of the
-core. The flow's core utilisation is set to 30% with two free sites either side of every
-cell, and the kit's slowest cells for pin access are kept out, because routing dominates the
-bench's CPU time (`doc/notes/flow-cpu-time.md`). Yosys maps the logic to 1848 cells in the
-flow, more than the 1474 of the logic's own count, because the kit's adder cells and set
-flip-flops are not used (`doc/notes/flow-counter-setup.md`).
+The router ended with no DRC marker and no antenna violation. The routed logic holds 1961
+cells (fill and well taps aside) of 17,043 um2 on a die of 230.06 by 230.06 um, 33.2% of the
+core, and the bench used 8.8 CPU minutes. In the flow bench run on commit f9bdd86, before the
+starting band was added to the logic, the worst setup path ended on bit 15 of the divclk count
+at the slow corner, and the worst hold check was the removal of the divclk count at its reset
+synchroniser at the fast corner. The flow's core utilisation is set to 30% with two free
+sites either side of every cell, and the kit's slowest cells for pin access are kept out,
+because routing dominates the bench's CPU time (`doc/notes/flow-cpu-time.md`). Yosys maps
+the logic to more cells in the flow than the 1474 of the logic's own count, because the
+kit's adder cells and set flip-flops are not used (`doc/notes/flow-counter-setup.md`).
 
 ## 3. Set-up
 
@@ -272,45 +277,36 @@ The table below lists where each part is kept.
 
 ## 5. Run time
 
-The CI run of commit 923b930 on a clean clone took 49.8 minutes on eight cores: 39.7 for the
-spec check of the loop's configuration, 9.1 for its three faults and about a minute for the
-drawn vco's configuration. Its children used 295.1 CPU minutes (291.0 user and 4.1 system,
-from the `times` line that `.ci/run` prints after the sign-off), about twice the 150 minutes
-that keep a two-core machine inside CI's 120, and the run missed the 30-minute aim. This is
-listed in `signoff/pending` (item `cpu_budget`). The cause is the drawn vco: its ring nodes
-carry 50 to 56 fF of wire, so the ring was made four times stronger, and its extracted
-netlist holds 385 transistors and 1215 wiring capacitors where the schematic held 12 wire
-estimates. The benches that time themselves printed the CPU minutes
-below in that run, with up to eight benches sharing the cores.
+The CI run of commit 4613af7 on a clean clone took 58.3 minutes on eight cores: 44.6 for the
+spec check of the loop's configuration, 11.9 for its three faults and under two minutes for
+the drawn vco's configuration. Its children used 329.5 CPU minutes (325.8 user and 3.7
+system, from the `times` line that `.ci/run` prints after the sign-off). That is more than
+twice the 150 minutes that keep a two-core machine inside CI's 120, and the run missed the
+30-minute aim, so the item `cpu_budget` stays in `signoff/pending`. The benches that time
+themselves printed the CPU minutes below in that run, with up to eight benches sharing the
+cores.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| phases (20 samples, tt only) | 54.3 |  |  |
-| divider | 15.8 | 14.1 | 17.4 |
-| model (fit, then model runs and noise budget) | 11.3 | 10.3 | 12.6 |
-| loop (model fit and lean fit, settling run, transistor cycles) | 23.7 | 22.0 | 29.1 |
+| loop (fit, settling run, transistor cycles) | 28.0 | 24.8 | 35.3 |
+| divider | 18.5 | 16.3 | 21.0 |
+| model (fit, model runs, noise budget) | 17.4 | 16.4 | 17.3 |
+| phases (20 samples, tt only) | 22.8 |  |  |
+| flow (tt only) | 8.8 |  |  |
+| bringup (tt only) | 1.5 |  |  |
 
-These add up to 210.6 CPU minutes. The rest went to the ring bench (12 to 18 CPU minutes a
-corner in the runs made while the vco was redrawn, not timed by the bench itself), the bias,
-pfd, pump and logic benches, the reruns of the three faults and the drawn vco's
-configuration. The time-outs of the benches that hold the vco were raised for its extracted
-netlist (ring and divider 60 minutes, model 45, loop 90, phases 15 a sample). The whole
-transistor loop, kept out of CI, took 29.6 CPU minutes at tt on the schematic vco and was not
-run on the drawn one.
+These add up to 228.1 CPU minutes. The rest went to the ring bench (nine decks a corner, not
+timed by the bench itself), the bias, pfd, pump and logic benches, the reruns of the three
+faults (the loop filter fault reruns the model bench at every corner) and the drawn vco's
+configuration. signoff starts the benches in the order of the rows that use them, so the
+three loop corners started 15 to 20 minutes into the run and end it. The runs of CI since
+the vco was drawn, and what was tried against their time, are recorded in
+`doc/notes/ci-run-time.md`. The time-outs of the benches that hold the vco were raised for
+its extracted netlist (ring and divider 60 minutes, model 45, loop 90, phases 15 a sample,
+flow 20).
 
-The bring-up bench was added after that run. Alone on one core it took 1.60 CPU minutes with
-its Verilator build. The logic bench's two cases for the starting band raised that bench
-from 3.6 CPU minutes (the bench alone, on the logic before the change) to 4.7 (through
-`signoff sim`, after it).
-
-After that run the Makefile's bench targets (`make loop` among them) were made to draw the
-vco first, so that a fresh clone can run them without `make build`, and the README, the
-design notes, the review table, the plots and the reasons in `signoff/pending` were
-brought up to its figures. CI itself runs `make build`, which draws the vco, so the run above
-is unchanged by this.
-
-The logic's flow bench was added after that run and is not in its times. Alone, on commit
-f9bdd86, it took 7.9 CPU minutes and 5.2 minutes of wall time on two threads, half of it in
-detailed routing, against the 5 CPU minutes aimed at for it. The same flow took 9.8 CPU
-minutes on a more loaded machine (`doc/notes/flow-cpu-time.md`). This is
-counted in the item `cpu_budget` of `signoff/pending`.
+On a fresh clone with an empty HOME, `make loop` ran the loop bench at tt in 18.7 minutes of
+wall time and 28.9 CPU minutes (commit 0a49584), with the same figures as the CI run, and
+`make test` then passed every test. The whole transistor loop, kept out of CI, took 29.0 CPU
+minutes at tt on the drawn vco of commit df3e495. The crossings (`make crossings`, outside
+CI) took 172 CPU minutes (`doc/notes/corner-crossings.md`).

@@ -221,8 +221,10 @@ they were not run without the buffer and layout changes.
 
 ## 6. Status
 
-Open on the committed vco of df3e495, which reads 15.76 ps at tt, 13.54 at ss_hot and
-14.53 at ff_cold. The candidate of commit 4f595d2 met jitter at tt (9.999 ps) and ss_hot
+Open. The committed vco (the circuit of df3e495 with the floor bypass and the mirrored
+slices of b0dcd1d) reads 14.3 ps at tt, 11.93 at ss_hot and 14.7 at ff_cold in the CI run of
+commit 4613af7, where the ring gives 13.77 ps at tt. The vco of df3e495 alone read 15.76 ps
+at tt, 13.54 at ss_hot and 14.53 at ff_cold. The candidate of commit 4f595d2 met jitter at tt (9.999 ps) and ss_hot
 (8.221 ps) and missed it at ff_cold with 12.53 ps (attempt 3), and a vbt branch of four
 times the former width met it at every corner (11.74 ps at ff_cold). ring_vco_bias_pct and
 ring_stages_pct now read the real shares on the extracted vco.

@@ -329,7 +329,8 @@ buffer's first nfet 4/0.15, the vbt branch and floor filter unchanged) and draws
 slice's b half as the mirror of its a half, as in the note on the symmetry of the phase
 buffers. The phases bench with 20 samples at tt on its extracted vco (`signoff sim` of
 signoff/ludlaneclock.toml, bench phases) read 2.277 degrees at 400 MHz and 2.958 degrees at
-800 MHz (sample 9), both inside 3 degrees, with 0.04 degree to spare at 800 MHz. The loop
+800 MHz (sample 9), both inside 3 degrees, with 0.04 degree to spare at 800 MHz. The CI
+run of commit 4613af7 read the same figures. The loop
 bench at tt on the same vco met every loop row (lock_ps 0.030 ps, pump code 9, lock at
 0.9097 V, model_error_pct 15.1), so the lock-voltage shift that stopped the candidate of
 4f595d2 came from its wider buffer nfets, not from the mirrored slices. The falling edges,
