@@ -272,8 +272,9 @@ The table below lists where each part is kept.
 | `bringup/` | C bring-up code, and the Verilator harness that runs it against the model |
 | `benches/` | Command benches run by `signoff`, the logic bench, the lane sampler load and the behavioural stand-ins |
 | `signoff/` | The loop's and the drawn vco's configurations, the locked limits and the list of open items |
+| `crossings/` | Configurations that add the corner crossings, run outside CI by `make crossings` |
 | `tests/` | Tests of the benches' measurements, test inputs and the planted faults |
-| `doc/` | Design review table, design notes and plots |
+| `doc/` | Datasheet and the script that writes its rows table, design review table, design notes and plots |
 
 ## 5. Run time
 
