@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from benches import divider  # noqa: E402
+from benches import divider, waves  # noqa: E402
 
 DELAY = 0.37e-9
 PERIOD = 1.25e-9
@@ -201,3 +201,186 @@ def test_every_counted_period_follows_a_change():
 def test_bad_lead_pair_raises(lead):
     with pytest.raises(divider.CountError):
         divider.sequence_table(divider.schedule(), lead=lead)
+
+
+# ------------------------------------------------------------------------------
+# Edge of a periodic wave
+# ------------------------------------------------------------------------------
+
+STEP = 1e-12
+
+
+def trapezoid(rise, fall, duty, period, low=0.1, high=1.7, cycles=8, delay=0.3e-9):
+    """Linear edges, duty and period between the 50% points."""
+    time = np.arange(0.0, cycles * period, STEP)
+    x = np.mod(time - delay, period)
+    width = duty * period - (rise + fall) / 2
+    shape = np.clip(np.minimum(x / rise, (rise + width + fall - x) / fall), 0.0, 1.0)
+    return time, low + (high - low) * shape
+
+
+def test_edge_of_a_trapezoid():
+    time, voltage = trapezoid(300e-12, 120e-12, 0.4, 1.25e-9)
+    found = divider.edge(time, voltage)
+    assert found["low"] == pytest.approx(0.1, abs=1e-6)
+    assert found["high"] == pytest.approx(1.7, abs=1e-6)
+    assert found["rise"] == pytest.approx(0.8 * 300e-12, rel=0.01)
+    assert found["fall"] == pytest.approx(0.8 * 120e-12, rel=0.01)
+    assert found["frequency"] == pytest.approx(800e6, rel=1e-3)
+    assert found["duty"] == pytest.approx(0.4, abs=0.002)
+
+
+def test_inverted_wave_swaps_the_edges():
+    time, voltage = trapezoid(300e-12, 120e-12, 0.4, 1.25e-9)
+    found = divider.edge(time, 1.8 - voltage)
+    assert found["rise"] == pytest.approx(0.8 * 120e-12, rel=0.01)
+    assert found["fall"] == pytest.approx(0.8 * 300e-12, rel=0.01)
+    assert found["duty"] == pytest.approx(0.6, abs=0.002)
+
+
+def test_edge_skips_the_start():
+    time, voltage = trapezoid(200e-12, 200e-12, 0.5, 1e-9)
+    voltage = np.where(time < 2e-9, 0.9 + 0.3 * (voltage - 0.9), voltage)
+    with pytest.raises(waves.WaveError):
+        divider.edge(time, voltage)
+    assert divider.edge(time, voltage, start=2.1e-9)["rise"] == pytest.approx(160e-12, rel=0.01)
+
+
+def test_source_reproduces_the_measured_edge():
+    measured = {"low": -0.01, "high": 1.81, "rise": 199e-12, "fall": 163e-12,
+                "frequency": 1.17e9, "duty": 0.477}
+    expression = divider.source(measured).split("v = ", 1)[1]
+    time = np.arange(0.0, 8e-9, STEP)
+    voltage = eval(expression, {"time": time, "pi": np.pi, "cos": np.cos, "floor": np.floor,
+                                "u": lambda x: np.heaviside(x, 0.5)})
+    found = divider.edge(time, voltage)
+    for name, value in measured.items():
+        assert found[name] == pytest.approx(value, rel=0.01, abs=2e-3), name
+
+
+def test_source_refuses_edges_longer_than_the_period():
+    measured = {"low": 0.0, "high": 1.8, "rise": 1.1e-9, "fall": 1.0e-9,
+                "frequency": 500e6, "duty": 0.5}
+    with pytest.raises(waves.WaveError):
+        divider.source(measured)
+
+
+@pytest.mark.parametrize("garble", ["nan", "flat", "short", "glitch", "runt", "shape"])
+def test_garbled_wave_raises(garble):
+    time, voltage = trapezoid(200e-12, 150e-12, 0.5, 1e-9)
+    if garble == "nan":
+        voltage[len(voltage) // 2] = np.nan
+    elif garble == "flat":
+        voltage = np.full_like(voltage, 0.9)
+    elif garble == "short":
+        time, voltage = time[:3000], voltage[:3000]
+    elif garble == "glitch":
+        voltage[(time > 4.6e-9) & (time < 4.62e-9)] = 0.1
+    elif garble == "runt":
+        voltage[(time > 3.3e-9) & (time < 3.9e-9)] = 1.0
+    elif garble == "shape":
+        voltage = voltage[:-1]
+    with pytest.raises(waves.WaveError):
+        divider.edge(time, voltage)
+
+
+# ------------------------------------------------------------------------------
+# Copy of the divider buffer and its wiring
+# ------------------------------------------------------------------------------
+
+VCO = (divider.ROOT / "analog" / "vco.sp").read_text()
+
+
+def test_buffer_copy_matches_the_vco_device_for_device():
+    ports, copy = divider.buffer_copy(VCO)
+    assert ports == ["in", "out", "vdd", "vss", "mid"]
+    lines = copy.splitlines()
+    assert lines[0] == ".subckt divider_buffer in out vdd vss mid"
+    assert lines[-1] == ".ends divider_buffer"
+    _, original = divider.subcircuit(VCO, "vco_buffer")
+    assert lines[1:-1] == original
+    assert len(original) == 4
+
+
+def test_buffer_copy_of_a_missing_or_odd_subcircuit_raises():
+    with pytest.raises(divider.sim.SimulationError):
+        divider.buffer_copy(VCO, name="vco_buffr")
+    odd = ".subckt vco_buffer in out vdd vss\nXMp out in vdd vdd pfet w=1\nRx out vss 1k\n.ends\n"
+    with pytest.raises(divider.sim.SimulationError):
+        divider.buffer_copy(odd)
+
+
+EXTRACTED = """
+.subckt vco vdd vss n0 clkdiv
+X1 clkdiv xd0_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+X2 clkdiv xd0_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X3 xd0_mid n0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+Cw1 clkdiv xd0_mid 1.5e-15
+Cw2 clkdiv n4 2f
+Cw3 vdd clkdiv 0.25e-15
+Cw4 n0 xd0_mid 3e-15
+Cw5 n0 n1 4e-15
+Cw6 xd0_mid vss 1e-15
+.ends vco
+.subckt other a b
+C9 clkdiv vss 9f
+.ends other
+"""
+
+
+def test_wiring_keeps_copied_nets_and_lumps_the_rest():
+    found = divider.wiring(EXTRACTED, ["n0"], ["clkdiv", "xd0_mid"])
+    assert found == [
+        ("Cw1", "clkdiv", "xd0_mid", pytest.approx(1.5e-15)),
+        ("Cw2", "clkdiv", "vss", pytest.approx(2e-15)),
+        ("Cw3", "vdd", "clkdiv", pytest.approx(0.25e-15)),
+        ("Cw4", "n0", "xd0_mid", pytest.approx(3e-15)),
+        ("Cw6", "xd0_mid", "vss", pytest.approx(1e-15)),
+    ]
+
+
+def test_wiring_of_a_net_with_no_device_raises():
+    with pytest.raises(divider.sim.SimulationError):
+        divider.wiring(EXTRACTED, ["n0"], ["clkdiv", "xp0_mid"])
+
+
+def test_wiring_of_a_missing_cell_raises():
+    with pytest.raises(divider.sim.SimulationError):
+        divider.wiring(EXTRACTED.replace("subckt vco ", "subckt vcx "), ["n0"], ["clkdiv"])
+
+
+@pytest.mark.parametrize("value, farads", [("1.5f", 1.5e-15), ("3.89e-18", 3.89e-18),
+                                           ("2fF", 2e-15), ("0.1p", 1e-13)])
+def test_capacitor_values(value, farads):
+    assert divider.farads(value) == pytest.approx(farads)
+
+
+@pytest.mark.parametrize("value", ["abc", "1.5x", "", "-2f"])
+def test_garbled_capacitor_value_raises(value):
+    with pytest.raises(divider.sim.SimulationError):
+        divider.farads(value)
+
+
+# ------------------------------------------------------------------------------
+# Stand-in against the probe
+# ------------------------------------------------------------------------------
+
+PROBED = {"low": -0.013, "high": 1.816, "rise": 199e-12, "fall": 163e-12,
+          "frequency": 1.1718e9, "duty": 0.477}
+
+
+def test_close_stand_in_fits():
+    counted = dict(PROBED, rise=205e-12, fall=168e-12, high=1.815, duty=0.475)
+    assert divider.misfits(PROBED, counted) == []
+
+
+@pytest.mark.parametrize("changes, wrong", [
+    ({"rise": 2 * 199e-12}, ["rise"]),
+    ({"rise": 163e-12, "fall": 199e-12}, ["rise", "fall"]),
+    ({"frequency": 1.1718e9 / 2}, ["frequency"]),
+    ({"high": 1.70}, ["high"]),
+    ({"low": 0.2, "duty": 0.523}, ["low", "duty"]),
+    ({"fall": float("nan")}, ["fall"]),
+])
+def test_stand_in_misfits_are_named(changes, wrong):
+    assert divider.misfits(PROBED, dict(PROBED, **changes)) == wrong

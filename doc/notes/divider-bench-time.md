@@ -124,3 +124,9 @@ ff_cold (40 ns) whose iteration counts stayed within 3% of the default.
 The bench stays above 5 CPU minutes a corner because of the band 0 setting. None of the
 options above that keeps divclk's delay within a quarter of its margin cut its count of
 iterations by more than 6%.
+
+## Later change
+
+The counting run no longer holds the whole vco. It clocks the prescaler from a copy of the
+vco's divider buffer driven by the ring node's measured edge, as described in
+`doc/notes/divider-cpu-time.md`, and takes about 3 CPU minutes a corner.
