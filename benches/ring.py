@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -29,13 +30,19 @@ STEP_EDGE       = 0.2e-9
 CYCLES          = 4
 STEPS_PER_CYCLE = 50
 CLKDIV_LOAD     = "10f"
+SOLVER          = "option klu"
 
-# Typical band edges size the windows and the step limit only. The step limit
-# keeps 50 steps a cycle up to 10% above the typical top of each band.
+# Typical band edges size the holds and the top probe's step only.
 LOWEST_TT_HZ    = 170e6
 HIGHEST_TT_HZ   = 1400e6
 BAND_STEP       = 1.16
 FAST_MARGIN     = 1.1
+
+# The step limit keeps 50 steps a cycle at the top of each band. Band 0's top
+# comes from a probe deck, and each band above is taken to top out at most
+# BAND_STEP times the band below. A band that runs faster than its limit allows
+# is run again at its own measured top.
+TOP_MARGIN      = 1.02
 
 # Levels above the tuning knee are held for fewer nanoseconds. The hold takes
 # a band to run 1 + 1.2 (vctrl - 0.5 V) times its slowest estimate, and a level
@@ -50,7 +57,7 @@ RETRY_STRETCH   = 2.5
 CAP_STEP        = 0.15
 CAP_RAMP        = 10e-9
 CAP_HOLD        = 5e-9
-POWER_CYCLES    = 20
+POWER_CYCLES    = 10
 VCAL_RUN        = 3e-6
 VCAL_AGREE      = 2e-3
 WINDOW_VECTORS  = ("v(vcal_lo)", "v(vcal_mid)", "v(vcal_hi)")
@@ -224,6 +231,21 @@ def check_window(reference, measured, tolerance=VCAL_AGREE):
         raise TuningError(f"the sweep's bias moved vcal by {worst * 1e3:.1f} mV")
 
 
+def next_top(rows):
+    """Highest frequency in Hz that the band above the rows' band is taken to reach."""
+    mhz = np.asarray([row[2] for row in rows], dtype=float)
+    if mhz.size == 0 or not np.all(np.isfinite(mhz)) or np.any(mhz <= 0):
+        raise TuningError("the band below has no positive frequencies")
+    return BAND_STEP * 1e6 * float(mhz.max())
+
+
+def step_limit(top_hz):
+    """Largest time step for STEPS_PER_CYCLE steps a cycle at top_hz."""
+    if not np.isfinite(top_hz) or top_hz <= 0:
+        raise TuningError(f"band top {top_hz} Hz is not a positive frequency")
+    return 1.0 / (STEPS_PER_CYCLE * top_hz)
+
+
 def frequency_at(rows, band, vctrl, bands=BANDS):
     """MHz of one band at one vctrl, which must be a sampled level."""
     table = table_array(rows, bands)
@@ -286,7 +308,7 @@ Cclkdiv clkdiv vss  {CLKDIV_LOAD}
 
 
 def band_timing(band, level=WINDOW_ENDS[0], stretch=1.0):
-    """Hold time of one vctrl level and the step limit for one band."""
+    """Hold of one vctrl level from the slowest estimate, and the typical step limit."""
     slowest = LOWEST_TT_HZ * BAND_STEP ** band / stretch
     fastest = HIGHEST_TT_HZ * BAND_STEP ** (band - 7) * FAST_MARGIN
     speedup = max(1.0, 1.0 + LEVEL_SPEEDUP * (level - LEVEL_KNEE))
@@ -294,9 +316,21 @@ def band_timing(band, level=WINDOW_ENDS[0], stretch=1.0):
     return hold, 1.0 / (STEPS_PER_CYCLE * fastest)
 
 
-def sweep_band(band, levels, folder, stretch=1.0):
+def band_top(band, folder):
+    """Frequency of one band held at the top of the window, from its own deck."""
+    level = WINDOW_ENDS[1]
+    hold, max_step = band_timing(band, level)
+    stop = START + hold
+    values = sim.run(f"ring_top{band}", circuit(f"{level}", band),
+                     f"{SOLVER}\ntran 10p {stop:.4e} 0 {max_step:.3e}\nrusage all",
+                     ["v(ph0)"], folder=folder)
+    time, ph0 = values["scale"], values["v(ph0)"]
+    inside = time >= START + SETTLE
+    return waves.frequency(time[inside], ph0[inside], 0.5 * sim.corner()["vdd"])
+
+
+def sweep_band(band, levels, folder, top_hz, stretch=1.0):
     """MHz at every vctrl level of one band, from ph0's rising crossings."""
-    _, max_step = band_timing(band)
     points, starts, holds = [], [], []
     now = START
     points.append(f"0 {levels[0]}")
@@ -311,7 +345,7 @@ def sweep_band(band, levels, folder, stretch=1.0):
         now += hold
     source = "pwl(" + " ".join(points) + ")"
     waves_out = sim.run(f"ring_band{band}", circuit(source, band),
-                        f"tran 10p {now:.4e} 0 {max_step:.3e}",
+                        f"{SOLVER}\ntran 10p {now:.4e} 0 {step_limit(top_hz):.3e}\nrusage all",
                         ["v(ph0)", *WINDOW_VECTORS], folder=folder)
     time, ph0 = waves_out["scale"], waves_out["v(ph0)"]
     threshold = 0.5 * sim.corner()["vdd"]
@@ -323,9 +357,26 @@ def sweep_band(band, levels, folder, stretch=1.0):
     return rows, tuple(float(waves_out[vector][-1]) for vector in WINDOW_VECTORS)
 
 
-def cap_and_power(band, vctrl, folder):
+def measure_band(band, levels, folder, top_hz):
+    """Sweep one band, again with longer holds on too few edges and again at its
+    own top when it runs faster than top_hz."""
+    stretch = 1.0
+    try:
+        rows, window = sweep_band(band, levels, folder, top_hz)
+    except waves.WaveError as error:
+        print(f"ring: band {band} again with longer holds ({error})", file=sys.stderr)
+        stretch = RETRY_STRETCH
+        rows, window = sweep_band(band, levels, folder, top_hz, stretch)
+    fastest = 1e6 * max(row[2] for row in rows)
+    if fastest > top_hz:
+        print(f"ring: band {band} again at its top of {fastest / 1e6:.1f} MHz", file=sys.stderr)
+        rows, window = sweep_band(band, levels, folder, TOP_MARGIN * fastest, stretch)
+    return rows, window
+
+
+def cap_and_power(band, vctrl, folder, top_hz):
     """vctrl input capacitance from a slow ramp, and supply power at vctrl."""
-    _, max_step = band_timing(band)
+    max_step = step_limit(top_hz)
     period = 1.0 / (TARGET_MHZ * 1e6)
     power_stop = START + SETTLE + POWER_CYCLES * period
     low, high = vctrl - CAP_STEP / 2, vctrl + CAP_STEP / 2
@@ -335,7 +386,7 @@ def cap_and_power(band, vctrl, folder):
     source = (f"pwl(0 {vctrl} {power_stop:.4e} {vctrl} {power_stop + STEP_EDGE:.4e} {low} "
               f"{ramp_start:.4e} {low} {ramp_stop:.4e} {high})")
     result = sim.run(f"ring_cap{band}", circuit(source, band),
-                     f"tran 10p {stop:.4e} 0 {max_step:.3e}",
+                     f"{SOLVER}\ntran 10p {stop:.4e} 0 {max_step:.3e}\nrusage all",
                      ["v(ph0)", "i(vvctrl)", "i(vdd)"], folder=folder)
     time = result["scale"]
     vdd = sim.corner()["vdd"]
@@ -375,19 +426,25 @@ def period_mean(time, values, edges):
 # Main
 # ------------------------------------------------------------------------------
 
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     where = sim.corner()
+    started = child_seconds()
     vcal_lo, vcal_mid, vcal_hi = calibration_voltages(where["dir"])
     levels = window_levels(vcal_lo, vcal_mid, vcal_hi)
+
+    # bands in rising order, each step limit from the band below
     rows = []
+    top_hz = TOP_MARGIN * band_top(BANDS[0], where["dir"])
     for band in BANDS:
-        try:
-            measured, window = sweep_band(band, levels, where["dir"])
-        except waves.WaveError as error:
-            print(f"ring: band {band} again with longer holds ({error})", file=sys.stderr)
-            measured, window = sweep_band(band, levels, where["dir"], RETRY_STRETCH)
+        measured, window = measure_band(band, levels, where["dir"], top_hz)
         check_window((vcal_lo, vcal_mid, vcal_hi), window)
         rows.extend(measured)
+        top_hz = next_top(measured)
     table = table_array(rows)
     with open(where["dir"] / "tuning.csv", "w") as out:
         out.write("band,vctrl,mhz\n")
@@ -395,7 +452,8 @@ def main():
             out.write(f"{int(band)},{vctrl:.4f},{mhz:.2f}\n")
 
     slope, band, vctrl = kvco_near(table, middle=vcal_mid)
-    cap_ff, power_mw, measured_mhz = cap_and_power(band, vctrl, where["dir"])
+    top_mhz = band_curve(table, band)[1].max()
+    cap_ff, power_mw, measured_mhz = cap_and_power(band, vctrl, where["dir"], 1e6 * top_mhz)
 
     print(f"fmin_mhz = {fmin_mhz(table):.1f}")
     print(f"fmax_mhz = {fmax_mhz(table):.1f}")
@@ -413,6 +471,7 @@ def main():
     print(f"vctrl_cap_ff = {cap_ff:.1f}")
     print(f"power_800_mw = {power_mw:.2f}")
     print(f"f_power_mhz = {measured_mhz:.1f}")
+    print(f"ring_cpu_minutes = {(child_seconds() - started) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from benches import ring
+from benches import ring, waves
 
 VCTRL = (0.40, 0.85, 1.30)
 
@@ -349,3 +349,88 @@ def test_swapped_window_raises():
 def test_garbled_window_raises(measured):
     with pytest.raises(ring.TuningError):
         ring.check_window((LO, MID, HI), measured)
+
+
+# ------------------------------------------------------------------------------
+# Step limit and runs of one band again
+# ------------------------------------------------------------------------------
+
+def test_step_limit_keeps_50_steps_a_cycle():
+    assert ring.step_limit(1e9) == pytest.approx(20e-12)
+    assert ring.step_limit(500e6) == pytest.approx(40e-12)
+
+
+@pytest.mark.parametrize("top", [0.0, -1e9, math.nan, math.inf])
+def test_step_limit_of_a_bad_top_raises(top):
+    with pytest.raises(ring.TuningError):
+        ring.step_limit(top)
+
+
+@pytest.mark.parametrize("mhz", [(300.0, 400.0, 500.0), (500.0, 400.0, 300.0)])
+def test_next_top_is_a_band_step_above_the_fastest_row(mhz):
+    rows = [(0, level, f) for level, f in zip((0.40, 0.85, 1.30), mhz)]
+    assert ring.next_top(rows) == pytest.approx(ring.BAND_STEP * 500e6)
+
+
+@pytest.mark.parametrize("rows", [[], [(0, 0.40, math.nan)], [(0, 0.40, 0.0), (0, 1.30, 500.0)]])
+def test_next_top_of_a_bad_band_raises(rows):
+    with pytest.raises(ring.TuningError):
+        ring.next_top(rows)
+
+
+LEVELS = (0.40, 0.85, 1.30)
+
+
+class FakeSweep:
+    """Stands in for sweep_band, failing or returning chosen MHz call by call."""
+
+    def __init__(self, results):
+        self.results = list(results)
+        self.calls = []
+
+    def __call__(self, band, levels, folder, top_hz, stretch=1.0):
+        self.calls.append((top_hz, stretch))
+        result = self.results.pop(0)
+        if isinstance(result, Exception):
+            raise result
+        return [(band, level, mhz) for level, mhz in zip(levels, result)], (LO, MID, HI)
+
+
+def test_band_inside_its_top_runs_once(monkeypatch):
+    fake = FakeSweep([(300.0, 400.0, 500.0)])
+    monkeypatch.setattr(ring, "sweep_band", fake)
+    rows, _ = ring.measure_band(1, LEVELS, None, 510e6)
+    assert [row[2] for row in rows] == [300.0, 400.0, 500.0]
+    assert fake.calls == [(510e6, 1.0)]
+
+
+@pytest.mark.parametrize("mhz", [(300.0, 400.0, 520.0), (520.0, 400.0, 300.0)])
+def test_band_above_its_top_runs_again_at_its_own_top(monkeypatch, mhz):
+    fake = FakeSweep([mhz, (300.0, 400.0, 521.0)])
+    monkeypatch.setattr(ring, "sweep_band", fake)
+    rows, _ = ring.measure_band(1, LEVELS, None, 510e6)
+    assert len(fake.calls) == 2
+    assert fake.calls[1][0] == pytest.approx(ring.TOP_MARGIN * 520e6)
+    assert rows[-1][2] == 521.0
+
+
+def test_band_with_too_few_edges_runs_again_with_longer_holds(monkeypatch):
+    fake = FakeSweep([waves.WaveError("only 3 rising edges"), (300.0, 400.0, 500.0)])
+    monkeypatch.setattr(ring, "sweep_band", fake)
+    ring.measure_band(1, LEVELS, None, 510e6)
+    assert fake.calls == [(510e6, 1.0), (510e6, ring.RETRY_STRETCH)]
+
+
+def test_longer_holds_are_kept_when_the_top_is_run_again(monkeypatch):
+    fake = FakeSweep([waves.WaveError("only 3 rising edges"), (300.0, 400.0, 520.0),
+                      (300.0, 400.0, 520.0)])
+    monkeypatch.setattr(ring, "sweep_band", fake)
+    ring.measure_band(1, LEVELS, None, 510e6)
+    assert fake.calls[2] == (pytest.approx(ring.TOP_MARGIN * 520e6), ring.RETRY_STRETCH)
+
+
+def test_band_failing_twice_raises(monkeypatch):
+    fake = FakeSweep([waves.WaveError("only 3 rising edges"), waves.WaveError("only 2")])
+    monkeypatch.setattr(ring, "sweep_band", fake)
+    with pytest.raises(waves.WaveError):
+        ring.measure_band(1, LEVELS, None, 510e6)

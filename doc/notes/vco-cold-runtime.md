@@ -19,3 +19,8 @@ sampler_load) at -40 C, not from the vco.
 Not fixed. The bench keeps the sampler load unchanged, since it is the lanes' own load, and
 no solver option that was run (gmin 1e-10, rshunt 1e10) helped. The ff_cold run stays over
 budget until the sampler load converges faster at -40 C.
+
+## Later change
+
+On the drawn vco the ring bench takes 5.5 to 8.5 CPU minutes a corner, with the step limit
+set from each band's own top (`doc/notes/ring-cpu-time.md`).
