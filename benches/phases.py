@@ -42,16 +42,30 @@ BANDS           = ring.BANDS
 # The search takes this slope until two runs of one band give their own.
 RELATIVE_SLOPE  = 1.2
 
-# Each ngspice start costs about 3.4 s of model loading at tt, as much as the
-# stepping of a whole 800 MHz run, so the search runs the measurement deck
+# Each ngspice start costs about 3 s of netlist loading and operating point at
+# tt, a quarter of a whole 800 MHz run, so the search runs the measurement deck
 # itself and stops at the first run that lands within REACHED_LIMIT.
 SEARCH_RUNS     = 5
 REACHED_LIMIT   = 0.03
 FREQUENCY_START = 3e-9
 
-WARM_CYCLES     = 6
-MEASURED_CYCLES = 4
-STEPS_PER_CYCLE = 200
+# target MHz: periods from the kick to the first measured edge
+# Band 6 at 800 MHz moves a spacing by up to 0.08 degree a period until the
+# fifth and about 0.01 after it, while band 0 at 400 MHz has settled within
+# 0.02 degree by the third. Against periods 7 to 10, a spacing moves by up to
+# 0.03 degree.
+WARM_CYCLES     = {400: 3, 800: 5}
+MEASURED_CYCLES = 2
+
+# The record runs this many periods past the measured ones, which still holds
+# the following phase's last edge for a ring 3% slower than the target.
+TAIL_CYCLES     = 1.5
+
+# At 100 steps a period the cubic crossings read every spacing within 0.02
+# degree of 200 steps with straight-line crossings over the same periods. The
+# simulated ring reads 0.05% slower than at 200 steps, so a run that lands that
+# close to REACHED_LIMIT can send the search another way.
+STEPS_PER_CYCLE = 100
 
 
 class PhaseError(ValueError):
@@ -76,11 +90,61 @@ def edge_array(edges, phase):
     return edges
 
 
+def refined_crossings(time, voltage, level, edge="rise"):
+    """Crossing times through level, each on a cubic through four samples.
+
+    The cubic passes through the two samples on either side of the crossing.
+    A crossing next to either end of the record, or beside a repeated time
+    point, keeps its straight-line time.
+    """
+    linear = waves.crossings(time, voltage, level, edge)
+    time = np.asarray(time, dtype=float)
+    offset = np.asarray(voltage, dtype=float) - level
+    above = offset >= 0
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    if index.size != linear.size:
+        raise PhaseError(f"{index.size} crossings found against {linear.size} on the {edge} edge")
+
+    inner = index[(index >= 1) & (index + 2 < time.size)]
+    points = inner[:, None] + np.arange(-1, 3)
+    distinct = np.all(np.diff(time[points], axis=1) > 0, axis=1)
+    inner, points = inner[distinct], points[distinct]
+    span = time[inner + 1] - time[inner]
+    nodes = (time[points] - time[inner][:, None]) / span[:, None]
+    values = offset[points]
+
+    # Bisection on the sample interval, where the cubic changes sign
+    def cubic(x):
+        total = np.zeros_like(x)
+        for k in range(4):
+            term = values[:, k].copy()
+            for j in range(4):
+                if j != k:
+                    term *= (x - nodes[:, j]) / (nodes[:, k] - nodes[:, j])
+            total += term
+        return total
+
+    low, high = np.zeros(inner.size), np.ones(inner.size)
+    start_side = values[:, 1] >= 0
+    for _ in range(48):
+        middle = 0.5 * (low + high)
+        same = (cubic(middle) >= 0) == start_side
+        low = np.where(same, middle, low)
+        high = np.where(same, high, middle)
+
+    refined = linear.copy()
+    refined[np.searchsorted(index, inner)] = time[inner] + 0.5 * (low + high) * span
+    return refined
+
+
 def phase_edges(time, voltages, level, edge="rise"):
     """Crossing times of ph0 to ph7 through level on one edge."""
     if len(voltages) != PHASES:
         raise PhaseError(f"{len(voltages)} phase waves given, not {PHASES}")
-    return [waves.crossings(time, voltage, level, edge) for voltage in voltages]
+    return [refined_crossings(time, voltage, level, edge) for voltage in voltages]
 
 
 def spacings_deg(edges, start, cycles):
@@ -190,13 +254,21 @@ def next_point(runs, target_mhz, bands=BANDS):
 # Testbench
 # ------------------------------------------------------------------------------
 
+def record_length(target_mhz):
+    """Stop time of a run, from the kick to the end of its tail."""
+    cycles = WARM_CYCLES[target_mhz] + MEASURED_CYCLES + TAIL_CYCLES
+    return cycles / (target_mhz * 1e6)
+
+
 def ring_run(band, vctrl, target_mhz, folder, name, steps=STEPS_PER_CYCLE):
     """Phase waves of the loaded ring at one band and vctrl, and its frequency."""
     period = 1.0 / (target_mhz * 1e6)
-    stop = (WARM_CYCLES + MEASURED_CYCLES + 2) * period
+    stop = record_length(target_mhz)
     vectors = [f"v(ph{phase})" for phase in range(PHASES)]
+    # KLU gives the same spacings as the default solver for about 10% less CPU.
     values = sim.run(name, ring.circuit(f"{vctrl:.4f}", band),
-                     f"tran 10p {stop:.4e} 0 {period / steps:.3e}", vectors, folder=folder)
+                     f"option klu\ntran 10p {stop:.4e} 0 {period / steps:.3e}", vectors,
+                     folder=folder)
     level = 0.5 * sim.corner()["vdd"]
     mhz = waves.frequency(values["scale"], values["v(ph0)"], level,
                           start=FREQUENCY_START, least_cycles=2) / 1e6
@@ -212,7 +284,7 @@ def run_target(target_mhz, where, steps=STEPS_PER_CYCLE):
     folder = where["dir"] / f"f{target_mhz}"
     folder.mkdir(parents=True, exist_ok=True)
     level = 0.5 * where["vdd"]
-    start = WARM_CYCLES / (target_mhz * 1e6)
+    start = WARM_CYCLES[target_mhz] / (target_mhz * 1e6)
     band, vctrl = TARGETS[target_mhz]
     runs = []
     for attempt in range(SEARCH_RUNS):

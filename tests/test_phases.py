@@ -253,3 +253,123 @@ def test_search_uses_the_secant_of_one_band():
 def test_search_out_of_every_band_raises():
     with pytest.raises(phases.PhaseError):
         phases.next_point([(7, 1.0, 100.0)], 800.0)
+
+
+# ------------------------------------------------------------------------------
+# Crossings on a cubic
+# ------------------------------------------------------------------------------
+
+def smooth_waves(delays, period=PERIOD, cycles=8, steps=100, highs=None, tau=30e-12):
+    """Waves of 0 to 1.8 V with curved edges, sampled off the edges' grid."""
+    step = period / steps
+    time = (np.arange(int(cycles * steps)) + 0.37) * step
+    highs = highs or [0.5 * period] * len(delays)
+
+    def edge(x):
+        return (1.0 / (1.0 + np.exp(-np.clip(x / tau, -60.0, 60.0)))) ** 2
+
+    voltages = []
+    for delay, high in zip(delays, highs):
+        phase = np.mod(time - delay + period / 4, period) - period / 4
+        voltages.append(1.8 * edge(phase) * edge(high - phase))
+    return time, voltages
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_cubic_wave_gives_its_own_crossing(edge):
+    # a cubic in time on an uneven grid, through 0.9 V at 1.0567 ns, where the
+    # straight line between the nearest samples is 2.2 ps early
+    time = 1e-9 + 12.5e-12 * np.array([0, 1, 1.9, 3.2, 4.0, 5.1, 6.0, 7.3, 8.1, 9.0, 10.2, 11.0])
+    offset = time - 1.0567e-9
+    voltage = 0.9 + 1.0e10 * offset + 5.0e20 * offset ** 2 + 1.0e31 * offset ** 3
+    if edge == "fall":
+        voltage = 1.8 - voltage
+    linear = waves.crossings(time, voltage, 0.9, edge)
+    refined = phases.refined_crossings(time, voltage, 0.9, edge)
+    assert refined == pytest.approx([1.0567e-9], abs=1e-19)
+    assert linear[0] - 1.0567e-9 == pytest.approx(-2.233e-12, abs=1e-15)
+
+
+def test_smooth_edges_at_100_steps_read_a_late_phase():
+    # ph3 3 ps late at 800 MHz, as in test_one_late_phase_at_800_mhz
+    delays = even_delays()
+    delays[3] += 3e-12
+    time, voltages = smooth_waves(delays)
+    spacings, worst, _ = phases.measure(time, voltages, 0.9, 2 * PERIOD, 2)
+    assert spacings[2] == pytest.approx(45.864, abs=3e-3)
+    assert spacings[3] == pytest.approx(44.136, abs=3e-3)
+    assert worst == pytest.approx(0.864, abs=3e-3)
+    others = np.delete(spacings, [2, 3])
+    assert others == pytest.approx([45.0] * 6, abs=3e-3)
+
+
+def test_smooth_falling_edges_at_100_steps():
+    highs = [0.5 * PERIOD] * 8
+    highs[5] += 2e-12
+    time, voltages = smooth_waves(even_delays(), highs=highs)
+    fall, fall_worst, _ = phases.measure(time, voltages, 0.9, 2 * PERIOD, 2, "fall")
+    _, rise_worst, _ = phases.measure(time, voltages, 0.9, 2 * PERIOD, 2, "rise")
+    assert fall[4] == pytest.approx(45.576, abs=5e-3)
+    assert fall[5] == pytest.approx(44.424, abs=5e-3)
+    assert fall_worst == pytest.approx(0.576, abs=5e-3)
+    assert rise_worst == pytest.approx(0.0, abs=3e-3)
+
+
+def test_crossings_at_the_record_ends_keep_the_straight_line():
+    time = np.arange(6) * 10e-12
+    voltage = np.array([0.0, 1.8, 1.8, 1.8, 1.8, 0.0])
+    for edge in ("rise", "fall"):
+        refined = phases.refined_crossings(time, voltage, 0.9, edge)
+        assert refined == pytest.approx(waves.crossings(time, voltage, 0.9, edge), abs=1e-20)
+    assert phases.refined_crossings(time, voltage, 0.9, "rise") == pytest.approx([5e-12])
+    assert phases.refined_crossings(time, voltage, 0.9, "fall") == pytest.approx([45e-12])
+
+
+def test_repeated_time_point_keeps_the_straight_line():
+    time = np.array([0.0, 10e-12, 10e-12, 20e-12, 30e-12, 40e-12])
+    voltage = np.array([0.0, 0.2, 0.2, 1.4, 1.7, 1.8])
+    refined = phases.refined_crossings(time, voltage, 0.9, "rise")
+    assert refined == pytest.approx(waves.crossings(time, voltage, 0.9, "rise"), abs=1e-20)
+    assert refined == pytest.approx([10e-12 + 0.7 / 1.2 * 10e-12])
+
+
+def test_garbled_wave_fails_the_crossings():
+    time, voltages = smooth_waves(even_delays())
+    with pytest.raises(waves.WaveError):
+        phases.refined_crossings(time[:-1], voltages[0], 0.9)
+    with pytest.raises(waves.WaveError):
+        phases.refined_crossings(time, voltages[0], 0.9, "both")
+
+
+# ------------------------------------------------------------------------------
+# Record length
+# ------------------------------------------------------------------------------
+
+def test_record_lengths():
+    assert phases.record_length(400) == pytest.approx(16.25e-9)
+    assert phases.record_length(800) == pytest.approx(10.625e-9)
+
+
+@pytest.mark.parametrize("target", [400, 800])
+def test_record_holds_the_measured_edges_of_a_slow_ring(target):
+    # a ring 3% below the target, with ph0 starting anywhere in its period
+    period = 1.03e-6 / target
+    start = phases.WARM_CYCLES[target] / (target * 1e6)
+    for shift in np.linspace(0.0, 1.0, 9):
+        delays = [(k / 8 + shift) * period for k in range(8)]
+        time, voltages = smooth_waves(delays, period=period, cycles=12)
+        keep = time <= phases.record_length(target)
+        _, worst, measured = phases.measure(time[keep], [v[keep] for v in voltages],
+                                            0.9, start, phases.MEASURED_CYCLES)
+        assert worst == pytest.approx(0.0, abs=0.01)
+        assert measured == pytest.approx(period, rel=1e-6)
+
+
+def test_record_one_period_short_fails():
+    period = 1.03 * PERIOD
+    delays = [(k / 8 + 0.9) * period for k in range(8)]
+    time, voltages = smooth_waves(delays, period=period, cycles=12)
+    keep = time <= phases.record_length(800) - PERIOD
+    with pytest.raises(phases.PhaseError):
+        phases.measure(time[keep], [v[keep] for v in voltages], 0.9,
+                       phases.WARM_CYCLES[800] * PERIOD, phases.MEASURED_CYCLES)

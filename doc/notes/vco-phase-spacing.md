@@ -337,3 +337,10 @@ bench at tt on the same vco met every loop row (lock_ps 0.030 ps, pump code 9, l
 the floating plates of switched-out band capacitors and the corners other than tt are not
 covered by a row and were not run by this bench. Another draw of the same circuit can miss
 3 degrees at 800 MHz, since the margin is small.
+
+## Later change
+
+The runs are now shorter (3 and 5 warm-up periods at 400 and 800 MHz, 2 measured periods) at
+100 steps a period, with each crossing placed on a cubic through the samples around it
+(`doc/notes/phases-cpu-time.md`). The spacing per sample stayed within 0.03 degree of the
+runs above, except sample 3 at 400 MHz, whose search took a second run.
