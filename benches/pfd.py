@@ -20,16 +20,24 @@ DIV_EDGE      = 100e-12
 ENABLE_AT     = 8e-9
 CYCLES        = 5
 SETTING_ERROR = 2e-9
-STEP          = "2p"
-MAX_STEP      = "10p"
 OFFSET_TOLERANCE = 10e-12
+
+# step control
+# Breakpoints 40 ps apart read the pulse width 6.5 ps wide at ff_cold and the
+# sweep's offset 5 ps high at tt, both against a uniform 10 ps step, so they are
+# 25 ps apart, which gives steps of 13.3 ps at most at the edges.
+STEP          = "2p"
+QUIET_STEP    = "1n"
+EDGE_SPACING  = 25e-12
+EDGE_AFTER    = 2.3e-9
+EDGE_LIMIT    = 25e-12
+EDGE_MARGIN   = 0.2e-9
 
 # pfd and pump offset sweep
 SWEEP_ERRORS  = [k * 100e-12 for k in range(-2, 3)]
 SWEEP_CYCLES  = 2
 SWEEP_CODES   = (15, 30)
 SWEEP_ENABLE  = 35e-9
-SWEEP_STEP    = "20p"
 LOCK_VOLTAGE  = 0.9
 
 CASES = {
@@ -210,6 +218,131 @@ def worst_offset(offsets):
 
 
 # ------------------------------------------------------------------------------
+# Step control
+# ------------------------------------------------------------------------------
+
+def edge_windows(ref_starts, div_starts, lag=0.0, after=EDGE_AFTER):
+    """Span of each cycle from its first source edge to after past its last one.
+
+    lag is how much later than the divider buffer the receiver passes an edge,
+    so a reference edge counts at its start plus lag.
+    """
+    ref_starts = np.asarray(ref_starts, dtype=float)
+    div_starts = np.asarray(div_starts, dtype=float)
+    if ref_starts.ndim != 1 or ref_starts.size == 0 or ref_starts.shape != div_starts.shape:
+        raise MeasureError("reference and divider edges must be equal 1-D arrays")
+    if not (np.all(np.isfinite(ref_starts)) and np.all(np.isfinite(div_starts))):
+        raise MeasureError("an edge time is not finite")
+    if not (after > 0 and np.isfinite(lag)):
+        raise MeasureError("window must reach past the edges")
+    starts = np.minimum(ref_starts, div_starts)
+    stops = np.maximum(ref_starts + lag, div_starts) + after
+    order = np.argsort(starts)
+    windows = []
+    for start, stop in zip(starts[order], stops[order]):
+        if windows and start <= windows[-1][1]:
+            windows[-1][1] = max(windows[-1][1], stop)
+        else:
+            windows.append([start, stop])
+    return [(float(start), float(stop)) for start, stop in windows]
+
+
+def grid_times(windows, stop, spacing=EDGE_SPACING):
+    """Breakpoint times every spacing through each window, from 0 up to stop."""
+    if not spacing > 0:
+        raise MeasureError("breakpoint spacing must be positive")
+    if not windows:
+        raise MeasureError("no windows to place breakpoints in")
+    times = [0.0]
+    for start, end in windows:
+        if not (np.isfinite(start) and np.isfinite(end) and start < end):
+            raise MeasureError(f"window {start!r} to {end!r} is empty or not finite")
+        count = int(np.ceil((end - start) / spacing - 1e-6))
+        times.extend(start + spacing * np.arange(count + 1))
+    times = np.unique(np.round(np.array(times), 15))
+    return times[(times >= 0.0) & (times < stop)]
+
+
+def grid_source(times):
+    """Lines of a source whose corners are breakpoints, on a node of its own.
+
+    ngspice has one step limit for a whole run, so the run takes a coarse
+    limit and this source's corners hold the steps around the judged edges
+    to about half their spacing. It connects to nothing of the bench.
+    """
+    points = " ".join(f"{time:.12g} 0" for time in times)
+    return f"""
+* breakpoints around the edges
+vgrid    grid       0  pwl({points})
+rgrid    grid       0  1meg
+"""
+
+
+def largest_step(time, windows, tolerance=0.1e-12):
+    """Longest time step of a run that reaches into any of the windows.
+
+    A step that only meets a window at its end or start, within tolerance, is
+    outside it, since the data file rounds the breakpoint it ends on.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)):
+        raise MeasureError("time must be a finite 1-D array of two or more points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    if not windows:
+        raise MeasureError("no windows to check")
+    steps = np.diff(time)
+    worst = 0.0
+    for start, stop in windows:
+        if start < time[0] or stop > time[-1]:
+            raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+        touching = (time[1:] > start + tolerance) & (time[:-1] < stop - tolerance)
+        if not touching.any():
+            raise MeasureError(f"no step of the run reaches into {start:g} to {stop:g} s")
+        worst = max(worst, float(steps[touching].max()))
+    return worst
+
+
+def uncovered(times, windows, margin=EDGE_MARGIN):
+    """Times that do not lie in a window at least margin before its end."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or not np.all(np.isfinite(times)):
+        raise MeasureError("edge times must be a finite 1-D array")
+    if not windows:
+        raise MeasureError("no windows to check")
+    covered = np.zeros(times.size, dtype=bool)
+    for start, stop in windows:
+        covered |= (times >= start) & (times <= stop - margin)
+    return times[~covered]
+
+
+def checked_run(name, deck, stop, windows, vectors, level, pulses=True):
+    """One run with breakpoints through the windows, its steps and pulses there checked.
+
+    KLU gives the same figures as the default solver for about 10% less CPU.
+    """
+    extra = [vector for vector in ("v(up)", "v(dn)") if pulses and vector not in vectors]
+    data = sim.run(name, deck + grid_source(grid_times(windows, stop)),
+                   f"option klu\ntran {STEP} {stop:.4g} 0 {QUIET_STEP}", list(vectors) + extra)
+    time = data["scale"]
+    inside = [(start, min(end, time[-1])) for start, end in windows]
+    step = largest_step(time, inside)
+    if step > EDGE_LIMIT:
+        raise MeasureError(f"{name}: {1e12 * step:.1f} ps step at an edge, over "
+                           f"{1e12 * EDGE_LIMIT:.0f} ps")
+
+    # Every pump pulse must end well inside a window, or its charge and width
+    # would be read from coarse steps.
+    for vector in ("v(up)", "v(dn)") if pulses else ():
+        ends = waves.crossings(time, data[vector], level, "fall")
+        late = uncovered(ends, windows)
+        if late.size:
+            raise MeasureError(f"{name}: {vector} pulse ends at {late[0]:g} s, outside the "
+                               f"fine-step windows")
+    return data
+
+
+# ------------------------------------------------------------------------------
 # Bench netlist
 # ------------------------------------------------------------------------------
 
@@ -289,14 +422,30 @@ cvco     vctrl      0  59f
 """
 
 
-def simulate(name, vdd, offsets, skew, netlist):
-    """One run whose divider edge k follows reference edge k by offsets[k]."""
+def reference_starts(count):
+    return REF_DELAY + PERIOD * np.arange(count)
+
+
+def simulate(name, vdd, offsets, skew, netlist, power=False, pulses=True):
+    """One run whose divider edge k follows reference edge k by offsets[k].
+
+    A run that gives the supply power also steps finely through the falling
+    reference edges, where the receiver draws a good part of its current.
+    The skew run reads only the input edges, so its pulses are not checked.
+    """
     starts = [REF_DELAY + index * PERIOD + offset - skew for index, offset in enumerate(offsets)]
     if min(starts) < DIV_EDGE:
         raise MeasureError(f"{name}: divider edge at {min(starts):g} s, before the run starts")
     stop = REF_DELAY + (len(offsets) - 1) * PERIOD + PERIOD / 2 + 3e-9
-    return sim.run(name, circuit(vdd, starts, netlist),
-                   f"tran {STEP} {stop:.4g} 0 {MAX_STEP}", VECTORS)
+    references = reference_starts(len(offsets))
+    if power:
+        falls = references + PERIOD / 2
+        windows = edge_windows(np.concatenate((references, falls)),
+                               np.concatenate((starts, falls)), -skew)
+    else:
+        windows = edge_windows(references, starts, -skew)
+    return checked_run(name, circuit(vdd, starts, netlist), stop, windows, VECTORS, vdd / 2,
+                       pulses=pulses)
 
 
 def edges(data, vector, level):
@@ -309,9 +458,9 @@ def sweep(vdd, code, skew, netlist):
     offsets = [0.0] * held + [error for error in SWEEP_ERRORS for _ in range(SWEEP_CYCLES)]
     starts = [REF_DELAY + index * PERIOD + offset - skew for index, offset in enumerate(offsets)]
     stop = REF_DELAY + (len(offsets) - 1) * PERIOD + PERIOD / 2 + 3e-9
-    data = sim.run(f"pfd_sweep_code{code}", sweep_circuit(vdd, starts, code, netlist),
-                   f"tran {STEP} {stop:.4g} 0 {SWEEP_STEP}",
-                   ["v(refclk)", "v(divin)", "i(vmeter)"])
+    windows = edge_windows(reference_starts(len(offsets))[held:], starts[held:], -skew)
+    data = checked_run(f"pfd_sweep_code{code}", sweep_circuit(vdd, starts, code, netlist),
+                       stop, windows, ["v(refclk)", "v(divin)", "i(vmeter)"], vdd / 2)
 
     level = vdd / 2
     ref_edges = edges(data, "v(refclk)", level)
@@ -342,7 +491,8 @@ def main():
     level = vdd / 2
 
     # refbuf and buffer delays
-    calibration = simulate("pfd_calibration", vdd, [0.0, 0.0, 0.0], 0.0, where["netlist"])
+    calibration = simulate("pfd_calibration", vdd, [0.0, 0.0, 0.0], 0.0, where["netlist"],
+                           pulses=False)
     ref_edges = edges(calibration, "v(refclk)", level)
     div_edges = edges(calibration, "v(divin)", level)
     if ref_edges.size != 3 or div_edges.size != 3:
@@ -355,7 +505,7 @@ def main():
     for case, offset in CASES.items():
         setting = 0.0 if abs(offset) > 1e-9 else SETTING_ERROR
         data = simulate(f"pfd_{case}", vdd, [0.0, setting] + [offset] * CYCLES, skew,
-                        where["netlist"])
+                        where["netlist"], power=case == "aligned")
         time = data["scale"]
         ref_edges = edges(data, "v(refclk)", level)
         div_edges = edges(data, "v(divin)", level)

@@ -26,7 +26,7 @@ SETTLE_BAND    = 5e-3
 PRESET_RISE    = 100e-9
 PRESET_EDGE    = 1e-9
 PRESET_RUN     = 3e-6
-PRESET_STEP    = 2e-9
+PRESET_STEP    = 10e-9
 STATES         = ("up", "dn", "off")
 
 

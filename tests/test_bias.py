@@ -144,3 +144,19 @@ def test_unit_is_three_twentieths_of_the_pin():
 def test_dead_or_garbled_pin_raises(pin):
     with pytest.raises(ValueError):
         bias.unit_current(pin)
+
+
+# Run lengths
+
+def test_every_run_outlasts_the_limit_twice():
+    for name, _, analysis, _ in bias.runs(1.8):
+        stop = float(analysis.split()[2])
+        ramp = {"bias_fast": bias.FAST_RAMP, "bias_slow": bias.SLOW_RAMP}.get(name, 0.0)
+        assert stop - ramp >= 2 * bias.LIMIT_US * 1e-6, name
+
+
+def test_quick_runs_keep_the_fine_step():
+    # a 20 ns limit let the trapezoidal rule ring by about 2% on the pin current
+    steps = {name: float(analysis.split()[4]) for name, _, analysis, _ in bias.runs(1.8)}
+    assert steps["bias_fast"] <= 5e-9
+    assert steps["bias_zero"] <= 5e-9

@@ -256,3 +256,122 @@ def test_garbled_sweep_raises(errors, charges):
 def test_worst_of_nothing_raises(offsets):
     with pytest.raises(pfd.MeasureError):
         pfd.worst_offset(offsets)
+
+
+# ------------------------------------------------------------------------------
+# Step control
+# ------------------------------------------------------------------------------
+
+def test_windows_span_both_edges_of_a_cycle():
+    refs = np.array([1e-9, 21e-9])
+    divs = np.array([3e-9, 19e-9])
+    windows = np.array(pfd.edge_windows(refs, divs, after=3e-9))
+    assert windows.ravel() == pytest.approx([1e-9, 6e-9, 19e-9, 24e-9], abs=1e-15)
+
+
+def test_overlapping_windows_merge():
+    refs = np.array([1e-9, 5e-9])
+    divs = np.array([1e-9, 5e-9])
+    windows = np.array(pfd.edge_windows(refs, divs, after=6e-9))
+    assert windows.ravel() == pytest.approx([1e-9, 11e-9], abs=1e-15)
+
+
+@pytest.mark.parametrize("refs, divs", [
+    (np.array([]), np.array([])),
+    (np.array([1e-9, 21e-9]), np.array([1e-9])),
+    (np.array([1e-9, np.nan]), np.array([1e-9, 21e-9])),
+])
+def test_garbled_edges_raise(refs, divs):
+    with pytest.raises(pfd.MeasureError):
+        pfd.edge_windows(refs, divs)
+
+
+def test_grid_is_spaced_through_each_window_only():
+    times = pfd.grid_times([(1e-9, 1.2e-9), (5e-9, 5.1e-9)], 10e-9, spacing=50e-12)
+    assert times == pytest.approx([0.0, 1e-9, 1.05e-9, 1.1e-9, 1.15e-9, 1.2e-9,
+                                   5e-9, 5.05e-9, 5.1e-9], abs=1e-15)
+    halved = pfd.grid_times([(1e-9, 1.2e-9)], 10e-9, spacing=100e-12)
+    assert halved == pytest.approx([0.0, 1e-9, 1.1e-9, 1.2e-9], abs=1e-15)
+
+
+def test_grid_stops_before_the_run_ends():
+    times = pfd.grid_times([(1e-9, 3e-9)], 2e-9, spacing=0.5e-9)
+    assert times == pytest.approx([0.0, 1e-9, 1.5e-9], abs=1e-15)
+
+
+@pytest.mark.parametrize("windows, spacing", [
+    ([], 50e-12),
+    ([(2e-9, 1e-9)], 50e-12),
+    ([(1e-9, np.inf)], 50e-12),
+    ([(1e-9, 2e-9)], 0.0),
+])
+def test_bad_grid_raises(windows, spacing):
+    with pytest.raises(pfd.MeasureError):
+        pfd.grid_times(windows, 10e-9, spacing=spacing)
+
+
+def test_grid_source_lists_every_corner():
+    text = pfd.grid_source([0.0, 1e-9, 1.05e-9])
+    assert "pwl(0 0 1e-09 0 1.05e-09 0)" in text
+
+
+def test_largest_step_inside_windows_only():
+    time = np.concatenate((np.arange(0.0, 1e-9, 250e-12), np.arange(1e-9, 2e-9, 20e-12),
+                           np.arange(2e-9, 4e-9, 250e-12)))
+    assert pfd.largest_step(time, [(1.1e-9, 1.8e-9)]) == pytest.approx(20e-12, abs=1e-15)
+    assert pfd.largest_step(time, [(0.5e-9, 1.5e-9)]) == pytest.approx(250e-12, abs=1e-15)
+    assert pfd.largest_step(time, [(1.1e-9, 1.8e-9), (2.5e-9, 3e-9)]) == \
+        pytest.approx(250e-12, abs=1e-15)
+    assert pfd.largest_step(time, [(2.5e-9, 3e-9), (1.1e-9, 1.8e-9)]) == \
+        pytest.approx(250e-12, abs=1e-15)
+
+
+
+def test_step_that_meets_a_window_is_outside_it():
+    time = np.array([0.0, 1e-9 + 0.05e-12, 1.02e-9, 1.04e-9, 3e-9])
+    assert pfd.largest_step(time, [(1e-9, 1.04e-9)]) == pytest.approx(20e-12, abs=0.1e-12)
+    assert pfd.largest_step(time, [(0.99e-9, 1.04e-9)]) == pytest.approx(1e-9, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("time, windows", [
+    (np.arange(0.0, 4e-9, 20e-12), [(3e-9, 5e-9)]),
+    (np.arange(0.0, 4e-9, 20e-12), []),
+    (np.array([0.0, 1e-9, 1e-9, 2e-9]), [(0.5e-9, 1.5e-9)]),
+    (np.array([0.0]), [(0.0, 0.0)]),
+    (np.array([0.0, 1e-9, 2e-9]), [(1e-9, 1e-9)]),
+])
+def test_largest_step_of_garbled_run_raises(time, windows):
+    with pytest.raises(pfd.MeasureError):
+        pfd.largest_step(time, windows)
+
+
+def test_uncovered_lists_edges_late_in_or_outside_windows():
+    windows = [(1e-9, 4e-9), (21e-9, 24e-9)]
+    times = np.array([2e-9, 3.8e-9, 10e-9, 22e-9])
+    assert pfd.uncovered(times, windows, margin=0.3e-9) == pytest.approx([3.8e-9, 10e-9])
+    assert pfd.uncovered(times, windows, margin=0.1e-9) == pytest.approx([10e-9])
+    assert pfd.uncovered(times[::-1], windows, margin=0.3e-9) == pytest.approx([10e-9, 3.8e-9])
+
+
+@pytest.mark.parametrize("times, windows", [
+    (np.array([1e-9, np.nan]), [(0.0, 5e-9)]),
+    (np.array([1e-9]), []),
+])
+def test_uncovered_with_garbled_input_raises(times, windows):
+    with pytest.raises(pfd.MeasureError):
+        pfd.uncovered(times, windows)
+
+
+def test_window_follows_the_slower_receiver():
+    refs = np.array([1e-9, 21e-9])
+    divs = np.array([1.5e-9, 20e-9])
+    windows = np.array(pfd.edge_windows(refs, divs, lag=0.8e-9, after=2e-9))
+    assert windows.ravel() == pytest.approx([1e-9, 3.8e-9, 20e-9, 23.8e-9], abs=1e-15)
+    windows = np.array(pfd.edge_windows(refs, divs, lag=-0.8e-9, after=2e-9))
+    assert windows.ravel() == pytest.approx([1e-9, 3.5e-9, 20e-9, 22.2e-9], abs=1e-15)
+
+
+def test_grid_corners_keep_the_window_edges():
+    # corners rounded to six digits moved a window's first breakpoint by 0.13 ps at 120 ns
+    text = pfd.grid_source([0.0, 1.1972587e-07])
+    assert "1.1972587e-07 0" in text
