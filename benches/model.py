@@ -1,5 +1,5 @@
 # ==============================================================================
-# model.py                    Model fit, model runs and loop gain
+# model.py                    Model fit, model runs and channel figures
 # ==============================================================================
 
 import concurrent.futures
@@ -15,30 +15,27 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from benches import bias as bias_bench, pfd, pump, sim, waves  # noqa: E402
+from benches import bias as bias_bench, noise_budget, pfd, pump, sim, waves  # noqa: E402
+# loop algebra, also importable from here for the loop bench and the plots
+from benches.loop_math import (BANDS, BANDWIDTH, CODE_MAX, F_REF, FILTER,  # noqa: E402,F401
+                               PUMP_UNIT, T_REF, WINDOW, MeasureError, bias_lines, bits,
+                               channel_loop, crossover, filter_impedance, filter_values,
+                               frequency, local_slope, open_loop, pump_code, sampled_margin,
+                               unit_current)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = pathlib.Path(os.environ.get("LUDLANECLOCK_RTL", ROOT / "rtl"))
 MODEL = ROOT / "model"
 
 # ------------------------------------------------------------------------------
-# Loop constants
+# Model runs
 # ------------------------------------------------------------------------------
 
-F_REF        = 50e6
-T_REF        = 1 / F_REF
-PUMP_UNIT    = 1.5e-6
-CODE_MAX     = 63
-BANDWIDTH    = 2.1e6
-WINDOW       = (0.40, 1.30)
 CHANNELS     = tuple(range(8, 17))
-BANDS        = tuple(range(8))
 RETRY_DIVIDE = 12
 FAIL_SCALE   = 0.5
 RUN_US       = 40.0
 HOLD_US      = 4.0
-
-FILTER = {"c1": 28e-12, "r1": 22e3, "c2": 0.5e-12, "r3": 8e3, "c3": 0.25e-12}
 
 # ------------------------------------------------------------------------------
 # Fit settings
@@ -60,13 +57,25 @@ WINDOW_ERRORS  = tuple(round(0.5e-9 + 0.1e-9 * k, 13) for k in range(9))
 PFD_STEP       = "2p"
 PFD_MAX_STEP   = "20p"
 
+# The window sweep runs the reference and divider at twice the reference
+# frequency. The receiver and pfd are static and settle within 3 ns of an edge,
+# and every edge restarts the step from a breakpoint, so the run reads the same
+# pulse and flags in half the steps.
+PFD_PERIOD     = 10e-9
+
+# The sparse solver gives the band and pfd runs of the default one in about two
+# thirds of the CPU time, to 1e-11 at tt and within 0.03% of a table point at
+# ff_cold, where a few steps fall differently. It breaks .noise, so it is used
+# for transients only.
+SOLVER         = "option klu"
+
 # 40 steps a cycle read band 6 at tt within 0.15% of 60 steps, and keep the fit
 # inside its CPU budget at ff_cold, where the sampler loads converge slowly.
 TUNE_SETTLE    = 1.5e-9
 TUNE_CYCLES    = 3
 TUNE_STEPS     = 40
 TUNE_EDGE      = 0.2e-9
-TUNE_WORKERS   = 4
+TUNE_WORKERS   = 2
 
 # band edges that size the hold time and step limit only; the drawn ring's
 # band 0 runs down to about 190 MHz at 0.40 V at ss_hot
@@ -76,63 +85,6 @@ BAND_STEP      = 1.16
 
 SCALARS = ("vdd", "bias_start", "vcal_lo", "vcal_mid", "vcal_hi", "c1", "r1", "c2", "r3", "c3",
            "preset_ohm", "reset_pulse", "window_late", "window_early")
-
-
-class MeasureError(ValueError):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Loop gain
-# ------------------------------------------------------------------------------
-
-def filter_impedance(frequency, values=FILTER):
-    """Transimpedance from pump current to vctrl of the third-order filter."""
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    shunt = 1 / (1 / (values["r1"] + 1 / (s * values["c1"])) + s * values["c2"])
-    branch = values["r3"] + 1 / (s * values["c3"])
-    node = 1 / (1 / shunt + 1 / branch)
-    return node * (1 / (s * values["c3"])) / branch
-
-
-def open_loop(frequency, pump_current, kvco_hz, divide, values=FILTER):
-    """Open-loop gain of the charge-pump loop, Kvco in Hz/V."""
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return (pump_current / (2 * np.pi)) * filter_impedance(frequency, values) \
-        * (2 * np.pi * kvco_hz / s) / divide
-
-
-def crossover(pump_current, kvco_hz, divide, values=FILTER):
-    """Unity-gain frequency and phase margin in degrees (PFD sampling lag excluded)."""
-    if pump_current <= 0 or kvco_hz <= 0 or divide <= 0:
-        raise MeasureError("pump current, Kvco and N must be positive")
-    grid = np.logspace(3, 9, 6001)
-    gain = np.abs(open_loop(grid, pump_current, kvco_hz, divide, values))
-    below = np.nonzero(gain < 1)[0]
-    if below.size == 0 or below[0] == 0:
-        raise MeasureError("no unity-gain crossing between 1 kHz and 1 GHz")
-    upper = below[0]
-    lower = upper - 1
-    fraction = math.log(gain[lower]) / (math.log(gain[lower]) - math.log(gain[upper]))
-    unity = grid[lower] * (grid[upper] / grid[lower]) ** fraction
-    phase = np.degrees(np.angle(open_loop(unity, pump_current, kvco_hz, divide, values)))
-    return unity, 180 + phase
-
-
-def sampled_margin(unity, margin):
-    """Phase margin less the PFD's sampling lag of half a reference period."""
-    return margin - 360.0 * unity * T_REF / 2
-
-
-def pump_code(kvco_hz, divide, unit=PUMP_UNIT, bandwidth=BANDWIDTH, values=FILTER):
-    """Pump code whose unity-gain frequency lies nearest the target bandwidth."""
-    best = None
-    for code in range(1, CODE_MAX + 1):
-        unity, _ = crossover(code * unit, kvco_hz, divide, values)
-        distance = abs(math.log(unity / bandwidth))
-        if best is None or distance < best[0]:
-            best = (distance, code)
-    return best[1]
 
 
 # ------------------------------------------------------------------------------
@@ -286,43 +238,8 @@ def read_params(path):
 
 
 # ------------------------------------------------------------------------------
-# Tuning tables
+# Channel figures
 # ------------------------------------------------------------------------------
-
-def frequency(params, band, vctrl, table="tune_a"):
-    """Vco frequency of a band at vctrl, the end segments extended as in the model."""
-    rows = np.asarray(params[table][band], dtype=float)
-    v, f = rows[:, 0], rows[:, 1]
-    k = int(np.clip(np.searchsorted(v, vctrl) - 1, 0, len(v) - 2))
-    return float(f[k] + (f[k + 1] - f[k]) * (vctrl - v[k]) / (v[k + 1] - v[k]))
-
-
-def local_slope(params, band, vctrl, table="tune_a", span=0.02):
-    """Tuning slope in Hz/V at vctrl, averaged over vctrl +- span."""
-    return (frequency(params, band, vctrl + span, table)
-            - frequency(params, band, vctrl - span, table)) / (2 * span)
-
-
-def unit_current(params, vctrl):
-    """Mean of the up and down unit currents at the pump output voltage."""
-    rows = np.asarray(params["pump"], dtype=float)
-    up = np.interp(vctrl, rows[:, 0], rows[:, 1])
-    dn = np.interp(vctrl, rows[:, 0], rows[:, 2])
-    return float((up + dn) / 2)
-
-
-def filter_values(params):
-    return {key: params[key] for key in ("c1", "r1", "c2", "r3", "c3")}
-
-
-def channel_loop(params, divide, band, code, vlock):
-    """Bandwidth and margin of one channel with the local slope at its lock voltage."""
-    kvco = local_slope(params, band, vlock)
-    current = code * unit_current(params, vlock)
-    unity, margin = crossover(current, kvco, divide, filter_values(params))
-    return {"bw_mhz": unity / 1e6, "pm_deg": sampled_margin(unity, margin),
-            "kvco_mhz_per_v": kvco / 1e6, "icp_ua": current * 1e6}
-
 
 def worst_of(channels, name, pick):
     """The least (pick=min) or greatest (pick=max) figure over channels."""
@@ -430,9 +347,11 @@ def build(folder):
     logic = sorted(str(path) for path in RTL.glob("*.sv"))
     sources = [str(MODEL / "loop_math.sv")] + logic \
         + [str(MODEL / "pll_model.sv"), str(MODEL / "model_bench.sv")]
+    # The run-time library is compiled without optimization. It is a third of the
+    # build, and the runs print the same figures in about 0.3 s more each.
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--top-module", "model_bench", "-Mdir", str(folder / "model_build"), f"-I{MODEL}",
-               "-o", "model_bench", "-j", "1"] + sources
+               "-o", "model_bench", "-j", "1", "-MAKEFLAGS", "OPT_GLOBAL=-O0"] + sources
     result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
     (folder / "model_build.log").write_text(result.stdout)
@@ -501,17 +420,6 @@ def step_response(params, band, code, vstart, start_error, cycles, folder):
 # Fit decks
 # ------------------------------------------------------------------------------
 
-def bits(value, width):
-    return ["vdd" if (value >> bit) & 1 else "0" for bit in reversed(range(width))]
-
-
-def bias_lines():
-    return (
-        "xbias vdd 0 ibias_cp ibias_vco vcal_lo vcal_mid vcal_hi bias\n"
-        "Cw_cp ibias_cp 0 20f\n"
-        "Cw_vco ibias_vco 0 20f\n")
-
-
 def fit_bias_and_preset(vdd, folder):
     """Bias start, vcal voltages and the preset's settling, from one supply ramp."""
     deck = (
@@ -524,7 +432,8 @@ def fit_bias_and_preset(vdd, folder):
         + "xfilter vdd 0 in vctrl vcal_lo vcal_mid vcal_hi preset 0 vdd loopfilter\n"
         + "Cvco vctrl 0 60f\n"
         + f".ic v(in)={PRESET_START} v(vctrl)={PRESET_START} v(xfilter.zero)={PRESET_START}\n")
-    values = sim.run("model_bias", deck, f"tran 1n {PRESET_RUN:g} 0 {PRESET_STEP:g}",
+    values = sim.run("model_bias", deck,
+                     f"{SOLVER}\ntran 1n {PRESET_RUN:g} 0 {PRESET_STEP:g}",
                      ["v(vcal_lo)", "v(vcal_mid)", "v(vcal_hi)", "v(vctrl)", "v(xfilter.zero)"],
                      folder=folder)
     time = values["scale"]
@@ -650,16 +559,37 @@ def pump_units(voltage, up_branch, dn_branch, off_branch, code=PUMP_CODE):
             for v, u, d, l in zip(voltage, up, dn, off_branch)]
 
 
-def fit_pfd(vdd, netlist, folder):
+def pfd_circuit(vdd, starts, netlist, period=PFD_PERIOD):
+    """The pfd bench's circuit with its reference and divider sources at period."""
+    points = [(0.0, 0.0)]
+    for start in starts:
+        points += [(start, 0.0), (start + pfd.DIV_EDGE, vdd),
+                   (start + period / 2, vdd), (start + period / 2 + pfd.DIV_EDGE, 0.0)]
+    sources = {
+        "vref": f"vref     source     0  pulse(0 {vdd} {pfd.REF_DELAY} {pfd.REF_EDGE} "
+                f"{pfd.REF_EDGE} {period / 2 - pfd.REF_EDGE} {period})",
+        "vdiv": "vdiv     divsource  0  pwl("
+                + " ".join(f"{time:.6g} {value:g}" for time, value in points) + ")"}
+    lines = pfd.circuit(vdd, starts, netlist).splitlines()
+    for name, line in sources.items():
+        found = [index for index, old in enumerate(lines) if old.split()[:1] == [name]]
+        if len(found) != 1:
+            raise MeasureError(f"the pfd bench's circuit holds {len(found)} sources {name}")
+        lines[found[0]] = line
+    return "\n".join(lines) + "\n"
+
+
+def fit_pfd(vdd, netlist, folder, period=PFD_PERIOD):
     """Reset pulse width and lock-window threshold of the pfd.
 
     A short run first finds the skew of the divider buffer against the
     reference receiver, so the sweep lands on the intended errors at the pfd.
     """
     level = vdd / 2
-    calibration = sim.run("model_pfd_skew", pfd.circuit(vdd, [pfd.REF_DELAY + k * pfd.PERIOD
-                                                              for k in range(2)], netlist),
-                          f"tran {PFD_STEP} {pfd.REF_DELAY + 1.5 * pfd.PERIOD:.4g} 0 "
+    calibration = sim.run("model_pfd_skew",
+                          pfd_circuit(vdd, [pfd.REF_DELAY + k * period for k in range(2)],
+                                      netlist, period),
+                          f"{SOLVER}\ntran {PFD_STEP} {pfd.REF_DELAY + 1.5 * period:.4g} 0 "
                           f"{PFD_MAX_STEP}", ["v(refclk)", "v(divin)"], folder=folder)
     ref_edges = waves.crossings(calibration["scale"], calibration["v(refclk)"], level)
     div_edges = waves.crossings(calibration["scale"], calibration["v(divin)"], level)
@@ -668,11 +598,11 @@ def fit_pfd(vdd, netlist, folder):
     skew = float(np.mean(div_edges - ref_edges))
 
     offsets = [0.0, 0.0, 0.0] + list(WINDOW_ERRORS) + [-e for e in WINDOW_ERRORS]
-    starts = [pfd.REF_DELAY + index * pfd.PERIOD + offset - skew
+    starts = [pfd.REF_DELAY + index * period + offset - skew
               for index, offset in enumerate(offsets)]
-    stop = pfd.REF_DELAY + (len(offsets) - 1) * pfd.PERIOD + pfd.PERIOD / 2 + 3e-9
-    data = sim.run("model_pfd", pfd.circuit(vdd, starts, netlist),
-                   f"tran {PFD_STEP} {stop:.4g} 0 {PFD_MAX_STEP}",
+    stop = pfd.REF_DELAY + (len(offsets) - 1) * period + period / 2 + 3e-9
+    data = sim.run("model_pfd", pfd_circuit(vdd, starts, netlist, period),
+                   f"{SOLVER}\ntran {PFD_STEP} {stop:.4g} 0 {PFD_MAX_STEP}",
                    ["v(refclk)", "v(divin)", "v(up)", "v(lockwin)"], folder=folder)
     time = data["scale"]
     ref_edges = waves.crossings(time, data["v(refclk)"], level)
@@ -681,8 +611,8 @@ def fit_pfd(vdd, netlist, folder):
     if enabled.size != len(offsets) - 1:
         raise MeasureError(f"{enabled.size} enabled reference edges, not {len(offsets) - 1}")
     applied = np.array([div_edges[np.argmin(np.abs(div_edges - e))] - e for e in enabled])
-    flags = np.interp(enabled + pfd.PERIOD / 2, time, data["v(lockwin)"]) > level
-    widths = pfd.cycle_widths(time, data["v(up)"], level, enabled[:2], pfd.PERIOD)
+    flags = np.interp(enabled + period / 2, time, data["v(lockwin)"]) > level
+    widths = pfd.cycle_widths(time, data["v(up)"], level, enabled[:2], period)
     sweep = len(WINDOW_ERRORS)
     late = window_threshold(applied[2:2 + sweep], flags[2:2 + sweep])
     early = window_threshold(-applied[2 + sweep:], flags[2 + sweep:])
@@ -748,8 +678,9 @@ def tune_band(vdd, band, levels, folder):
         + "cclkdiv clkdiv 0 10f\n"
         + f".nodeset v(xbias.pbias)={vdd - 1.2:g} v(xbias.nbias)=0.6\n"
         + f".ic v(xvco.n0)=0 v(xvco.n4)={vdd:g}\n")
-    values = sim.run(f"model_band{band}", deck, f"tran 10p {now:.4e} 0 {max_step:.3e}",
-                     ["v(ph0)"], folder=folder)
+    values = sim.run(f"model_band{band}", deck,
+                     f"{SOLVER}\ntran 10p {now:.4e} 0 {max_step:.3e}", ["v(ph0)"],
+                     folder=folder)
     time, wave = values["scale"], values["v(ph0)"]
     rows = []
     for start, level in zip(starts, levels):
@@ -908,8 +839,6 @@ def main():
 
 # what a fit, a model run or the noise budget raises when a simulation or a
 # measurement fails
-from benches import noise_budget  # noqa: E402
-
 BENCH_ERRORS = (sim.SimulationError, waves.WaveError, MeasureError, pump.MeasureError,
                 pfd.MeasureError, pfd.waves.WaveError, pfd.sim.SimulationError,
                 bias_bench.SettleError, noise_budget.NoiseError)

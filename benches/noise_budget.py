@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from benches import pump, sim, waves  # noqa: E402
+from benches import loop_math, pump, sim, waves  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -56,6 +56,9 @@ ISF_HARMONICS   = 6
 LEAST_EDGES     = 8
 TRAN_WORKERS    = 2
 FLICKER_SUFFIXES = (".1overf", "_1overf")
+
+# sparse solver for the transients only, because it breaks .noise
+SOLVER          = "option klu"
 
 # ring noise groups, found by connectivity because the extracted vco keeps
 # its net labels but not the schematic's instance names
@@ -152,9 +155,8 @@ def white_and_flicker(frequency, density):
 # Synthesizer for Channelized Receivers", section V
 
 def loop_gain(frequency, loop):
-    # The model bench imports this module, so the model is imported late.
-    from benches import model
-    return model.open_loop(frequency, loop["icp"], loop["kvco"], loop["divide"], loop["filter"])
+    return loop_math.open_loop(frequency, loop["icp"], loop["kvco"], loop["divide"],
+                               loop["filter"])
 
 
 def vco_shaping(frequency, loop):
@@ -176,8 +178,7 @@ def vctrl_shaping(frequency, loop):
 
 def pump_shaping(frequency, loop):
     """|phi_out / i_pump|^2 in rad^2/A^2, low-pass through the filter."""
-    from benches import model
-    impedance = model.filter_impedance(frequency, loop["filter"])
+    impedance = loop_math.filter_impedance(frequency, loop["filter"])
     return np.abs(impedance) ** 2 * vctrl_shaping(frequency, loop)
 
 
@@ -428,18 +429,17 @@ def probe_vco(netlist, nodes=RING_NODES, name="vco", probe="vco_probe"):
 
 
 def ring_circuit(vdd, band, vctrl, probe_path, ac=False):
-    from benches import model
     loads = "".join(f"xload{k} ph{k} vload 0 sampler_load\n" for k in range(8))
     return (
         f".include {probe_path}\n"
         f".include {ROOT / 'benches' / 'sampler_load.sp'}\n"
         f"vsupply vdd 0 {vdd}\n"
         f"vload vload 0 {vdd}\n"
-        + model.bias_lines()
+        + loop_math.bias_lines()
         + "XMcp ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 "
           "ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
         + f"vvctrl vctrl 0 {vctrl:.4f}{' ac 1' if ac else ''}\n"
-        + f"xvco vdd 0 vctrl ibias_vco {' '.join(model.bits(band, 3))} "
+        + f"xvco vdd 0 vctrl ibias_vco {' '.join(loop_math.bits(band, 3))} "
           f"ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv 0 {' '.join(RING_NODES)} vco_probe\n"
         + loads
         + "cclkdiv clkdiv 0 10f\n"
@@ -463,7 +463,7 @@ def kick_source(times, charge=KICK_CHARGE, width=KICK_WIDTH):
 def ring_transient(name, vdd, band, vctrl, probe_path, stop, period, folder, kicks=None):
     circuit = ring_circuit(vdd, band, vctrl, probe_path) \
         + f".ic v(n0)=0 v(n4)={vdd:g}\n" + (kick_source(kicks) if kicks is not None else "")
-    analysis = f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.4e} 0 " \
+    analysis = f"{SOLVER}\ntran {period / STEPS_PER_CYCLE:.4e} {stop:.4e} 0 " \
                f"{period / STEPS_PER_CYCLE:.4e}"
     return sim.run(name, circuit, analysis, [f"v({node})" for node in RING_NODES],
                    folder=folder)
@@ -745,7 +745,6 @@ def group_shares(points, groups, index):
 
 def budget(corner, params, band, code, vlock, folder):
     """Figures and the phase-noise table of the loop at N = 16, as an estimate."""
-    from benches import model
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     started = child_seconds()
@@ -779,14 +778,14 @@ def budget(corner, params, band, code, vlock, folder):
     # Switched white noise keeps the on-time share of its power, while flicker,
     # slow against the reference, is averaged in amplitude over each period.
     on, off = (white_and_flicker(PUMP_POINTS, pump_states[s]) for s in ("on", "off"))
-    on_share = params["reset_pulse"] / model.T_REF
+    on_share = params["reset_pulse"] / loop_math.T_REF
     pump_density = on_share * on[0] + on_share ** 2 * on[1] / grid \
         + (1 - on_share) * off[0] + (1 - on_share) ** 2 * off[1] / grid
 
     # closed loop at the corner's fitted filter, pump current and local slope
-    loop = {"icp": code * model.unit_current(params, vlock),
-            "kvco": model.local_slope(params, band, vlock), "divide": DIVIDE,
-            "filter": model.filter_values(params)}
+    loop = {"icp": code * loop_math.unit_current(params, vlock),
+            "kvco": loop_math.local_slope(params, band, vlock), "divide": DIVIDE,
+            "filter": loop_math.filter_values(params)}
     kelvin = corner["temp"] + 273.15
     sources = {
         "ring":   free * vco_shaping(grid, loop),

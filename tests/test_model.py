@@ -4,13 +4,16 @@
 
 import math
 import pathlib
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
-from benches import model
+from benches import loop_math, model
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 # R1 alone at the crossover: C1 huge, C2 and C3 negligible, R3 negligible
 RESISTIVE = {"c1": 1.0, "r1": 10e3, "c2": 1e-18, "r3": 1e-3, "c3": 1e-18}
@@ -22,35 +25,62 @@ RESISTIVE = {"c1": 1.0, "r1": 10e3, "c2": 1e-18, "r3": 1e-3, "c3": 1e-18}
 
 def test_single_pole_crossover():
     # |G| = Icp R1 Kvco / (2 pi f N) = 1 at f = 10 uA 10 kOhm 500 MHz/V / (2 pi 16)
-    unity, margin = model.crossover(10e-6, 500e6, 16, RESISTIVE)
+    unity, margin = loop_math.crossover(10e-6, 500e6, 16, RESISTIVE)
     assert unity == pytest.approx(10e-6 * 10e3 * 500e6 / (2 * math.pi * 16), rel=1e-3)
     assert margin == pytest.approx(90.0, abs=0.1)
 
 
 def test_twice_the_pump_current_twice_the_crossover():
-    single, _ = model.crossover(10e-6, 500e6, 16, RESISTIVE)
-    double, _ = model.crossover(20e-6, 500e6, 16, RESISTIVE)
+    single, _ = loop_math.crossover(10e-6, 500e6, 16, RESISTIVE)
+    double, _ = loop_math.crossover(20e-6, 500e6, 16, RESISTIVE)
     assert double / single == pytest.approx(2.0, rel=1e-3)
 
 
 def test_crossover_follows_n_inversely():
-    low, _ = model.crossover(10e-6, 500e6, 8, RESISTIVE)
-    high, _ = model.crossover(10e-6, 500e6, 16, RESISTIVE)
+    low, _ = loop_math.crossover(10e-6, 500e6, 8, RESISTIVE)
+    high, _ = loop_math.crossover(10e-6, 500e6, 16, RESISTIVE)
     assert low / high == pytest.approx(2.0, rel=1e-3)
 
 
 def test_design_filter_margin():
     # first-cut filter at 2.1 MHz: 69 degrees, 62 after the sampling lag
-    code = model.pump_code(230e6, 16)
-    unity, margin = model.crossover(code * model.PUMP_UNIT, 230e6, 16)
+    code = loop_math.pump_code(230e6, 16)
+    unity, margin = loop_math.crossover(code * loop_math.PUMP_UNIT, 230e6, 16)
     assert unity == pytest.approx(2.1e6, rel=0.1)
     assert margin == pytest.approx(69.0, abs=2.0)
-    assert model.sampled_margin(unity, margin) == pytest.approx(margin - 360 * unity * 10e-9)
+    assert loop_math.sampled_margin(unity, margin) == pytest.approx(margin - 360 * unity * 10e-9)
 
 
 def test_crossover_rejects_a_negative_current():
-    with pytest.raises(model.MeasureError):
-        model.crossover(-10e-6, 500e6, 16)
+    with pytest.raises(loop_math.MeasureError):
+        loop_math.crossover(-10e-6, 500e6, 16)
+
+
+def imported_benches(module):
+    # a fresh interpreter, so that no earlier import in the test run hides a circle
+    code = (f"import sys; from benches import {module}; "
+            "print(' '.join(sorted(m for m in sys.modules if m.startswith('benches.'))))")
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, text=True, check=True)
+    return set(result.stdout.split())
+
+
+def test_loop_math_imports_no_bench():
+    assert imported_benches("loop_math") == {"benches.loop_math"}
+
+
+def test_noise_budget_does_not_import_the_model_bench():
+    found = imported_benches("noise_budget")
+    assert "benches.loop_math" in found
+    assert "benches.model" not in found
+
+
+@pytest.mark.parametrize("name", ["F_REF", "T_REF", "PUMP_UNIT", "WINDOW", "FILTER", "BANDS",
+                                  "MeasureError", "crossover", "pump_code", "open_loop",
+                                  "channel_loop", "filter_values", "local_slope",
+                                  "unit_current", "bias_lines", "bits"])
+def test_model_bench_still_offers_the_shared_names(name):
+    assert getattr(model, name) is getattr(loop_math, name)
 
 
 # ------------------------------------------------------------------------------
@@ -146,6 +176,45 @@ def test_window_threshold_not_monotonic_fails():
         model.window_threshold([0.5e-9, 0.6e-9, 0.7e-9], [True, False, True])
 
 
+def pfd_netlist(tmp_path):
+    # holds the kit buffer, so the pfd bench takes none from the kit
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n")
+    return path
+
+
+def source_line(text, name):
+    return next(line for line in text.splitlines() if line.split()[:1] == [name])
+
+
+def test_pfd_sources_run_at_the_sweep_period(tmp_path):
+    starts = [1e-9, 11.2e-9]
+    text = model.pfd_circuit(1.8, starts, pfd_netlist(tmp_path), 10e-9)
+    pulse = source_line(text, "vref").split("pulse(")[1].rstrip(")").split()
+    assert float(pulse[-1]) == pytest.approx(10e-9)
+    assert float(pulse[-2]) == pytest.approx(5e-9 - model.pfd.REF_EDGE)
+    points = [float(word) for word in source_line(text, "vdiv").split("pwl(")[1]
+              .rstrip(")").split()]
+    times = points[0::2]
+    assert np.all(np.diff(times) >= 0)
+    assert times[1:5] == pytest.approx([1e-9, 1e-9 + model.pfd.DIV_EDGE, 6e-9,
+                                        6e-9 + model.pfd.DIV_EDGE])
+    assert times[5] == pytest.approx(11.2e-9)
+    assert "xpfd" in text and text.count("pulse(") == 1
+
+
+def test_pfd_circuit_without_its_reference_fails(tmp_path, monkeypatch):
+    original = model.pfd.circuit
+
+    def stripped(*arguments, **keywords):
+        text = original(*arguments, **keywords)
+        return "\n".join(line for line in text.splitlines() if not line.startswith("vref"))
+
+    monkeypatch.setattr(model.pfd, "circuit", stripped)
+    with pytest.raises(model.MeasureError):
+        model.pfd_circuit(1.8, [1e-9], pfd_netlist(tmp_path))
+
+
 # ------------------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------------------
@@ -211,8 +280,8 @@ def test_tuning_points_merge_a_close_vcal_lo():
 
 def test_local_slope_of_a_linear_table():
     params = linear_params()
-    assert model.local_slope(params, 2, 0.85) == pytest.approx(500e6)
-    assert model.frequency(params, 2, 1.4) == pytest.approx(1000e6)
+    assert loop_math.local_slope(params, 2, 0.85) == pytest.approx(500e6)
+    assert loop_math.frequency(params, 2, 1.4) == pytest.approx(1000e6)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -9,11 +9,11 @@ import re
 import numpy as np
 import pytest
 
-from benches import model, noise_budget
+from benches import loop_math, noise_budget
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
-LOOP = {"icp": 8 * 1.5e-6, "kvco": 870e6, "divide": 16, "filter": model.FILTER}
+LOOP = {"icp": 8 * 1.5e-6, "kvco": 870e6, "divide": 16, "filter": loop_math.FILTER}
 PERIOD = 1.25e-9
 NODES = noise_budget.RING_NODES
 
@@ -350,3 +350,32 @@ def test_a_run_without_a_group_raises_and_never_reads_zero():
                                      (1e5, 1e6))
     with pytest.raises(noise_budget.NoiseError, match="vco_bias"):
         noise_budget.group_shares([point, point], groups, 1)
+
+
+# ------------------------------------------------------------------------------
+# Solver
+# ------------------------------------------------------------------------------
+
+def test_only_the_transients_use_the_sparse_solver(monkeypatch, tmp_path):
+    # the sparse solver breaks .noise, so a noise deck must never ask for it
+    decks = {}
+
+    def run(name, circuit, analysis, vectors, folder=None):
+        decks[name] = analysis
+        return {}
+
+    def run_deck(name, circuit, control, folder):
+        decks[name] = control
+        return ""
+
+    monkeypatch.setattr(noise_budget.sim, "run", run)
+    monkeypatch.setattr(noise_budget.sim, "run_deck", run_deck)
+    noise_budget.ring_transient("ring_free", 1.8, 6, 0.9, tmp_path / "probe.sp", 10e-9,
+                                PERIOD, tmp_path)
+    voltages = [[0.9] * 8, [0.8] * 8]
+    with pytest.raises(noise_budget.NoiseError):
+        noise_budget.ring_noise_points(1.8, 6, 0.9, tmp_path / "probe.sp", voltages,
+                                       [[1.0] * 8] * 2, tmp_path)
+    assert noise_budget.SOLVER in decks["ring_free"]
+    assert "noise v(wsum)" in decks["ring_noise"]
+    assert "klu" not in decks["ring_noise"].lower()

@@ -1,0 +1,132 @@
+# ==============================================================================
+# loop_math.py                Loop constants, loop gain and bias deck lines
+# ==============================================================================
+
+import math
+
+import numpy as np
+
+# ------------------------------------------------------------------------------
+# Loop constants
+# ------------------------------------------------------------------------------
+
+F_REF        = 50e6
+T_REF        = 1 / F_REF
+PUMP_UNIT    = 1.5e-6
+CODE_MAX     = 63
+BANDWIDTH    = 2.1e6
+WINDOW       = (0.40, 1.30)
+BANDS        = tuple(range(8))
+
+FILTER = {"c1": 28e-12, "r1": 22e3, "c2": 0.5e-12, "r3": 8e3, "c3": 0.25e-12}
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+def filter_impedance(frequency, values=FILTER):
+    """Transimpedance from pump current to vctrl of the third-order filter."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    shunt = 1 / (1 / (values["r1"] + 1 / (s * values["c1"])) + s * values["c2"])
+    branch = values["r3"] + 1 / (s * values["c3"])
+    node = 1 / (1 / shunt + 1 / branch)
+    return node * (1 / (s * values["c3"])) / branch
+
+
+def open_loop(frequency, pump_current, kvco_hz, divide, values=FILTER):
+    """Open-loop gain of the charge-pump loop, Kvco in Hz/V."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return (pump_current / (2 * np.pi)) * filter_impedance(frequency, values) \
+        * (2 * np.pi * kvco_hz / s) / divide
+
+
+def crossover(pump_current, kvco_hz, divide, values=FILTER):
+    """Unity-gain frequency and phase margin in degrees (PFD sampling lag excluded)."""
+    if pump_current <= 0 or kvco_hz <= 0 or divide <= 0:
+        raise MeasureError("pump current, Kvco and N must be positive")
+    grid = np.logspace(3, 9, 6001)
+    gain = np.abs(open_loop(grid, pump_current, kvco_hz, divide, values))
+    below = np.nonzero(gain < 1)[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError("no unity-gain crossing between 1 kHz and 1 GHz")
+    upper = below[0]
+    lower = upper - 1
+    fraction = math.log(gain[lower]) / (math.log(gain[lower]) - math.log(gain[upper]))
+    unity = grid[lower] * (grid[upper] / grid[lower]) ** fraction
+    phase = np.degrees(np.angle(open_loop(unity, pump_current, kvco_hz, divide, values)))
+    return unity, 180 + phase
+
+
+def sampled_margin(unity, margin):
+    """Phase margin less the PFD's sampling lag of half a reference period."""
+    return margin - 360.0 * unity * T_REF / 2
+
+
+def pump_code(kvco_hz, divide, unit=PUMP_UNIT, bandwidth=BANDWIDTH, values=FILTER):
+    """Pump code whose unity-gain frequency lies nearest the target bandwidth."""
+    best = None
+    for code in range(1, CODE_MAX + 1):
+        unity, _ = crossover(code * unit, kvco_hz, divide, values)
+        distance = abs(math.log(unity / bandwidth))
+        if best is None or distance < best[0]:
+            best = (distance, code)
+    return best[1]
+
+
+# ------------------------------------------------------------------------------
+# Fitted tables
+# ------------------------------------------------------------------------------
+
+def frequency(params, band, vctrl, table="tune_a"):
+    """Vco frequency of a band at vctrl, the end segments extended as in the model."""
+    rows = np.asarray(params[table][band], dtype=float)
+    v, f = rows[:, 0], rows[:, 1]
+    k = int(np.clip(np.searchsorted(v, vctrl) - 1, 0, len(v) - 2))
+    return float(f[k] + (f[k + 1] - f[k]) * (vctrl - v[k]) / (v[k + 1] - v[k]))
+
+
+def local_slope(params, band, vctrl, table="tune_a", span=0.02):
+    """Tuning slope in Hz/V at vctrl, averaged over vctrl +- span."""
+    return (frequency(params, band, vctrl + span, table)
+            - frequency(params, band, vctrl - span, table)) / (2 * span)
+
+
+def unit_current(params, vctrl):
+    """Mean of the up and down unit currents at the pump output voltage."""
+    rows = np.asarray(params["pump"], dtype=float)
+    up = np.interp(vctrl, rows[:, 0], rows[:, 1])
+    dn = np.interp(vctrl, rows[:, 0], rows[:, 2])
+    return float((up + dn) / 2)
+
+
+def filter_values(params):
+    return {key: params[key] for key in ("c1", "r1", "c2", "r3", "c3")}
+
+
+def channel_loop(params, divide, band, code, vlock):
+    """Bandwidth and margin of one channel with the local slope at its lock voltage."""
+    kvco = local_slope(params, band, vlock)
+    current = code * unit_current(params, vlock)
+    unity, margin = crossover(current, kvco, divide, filter_values(params))
+    return {"bw_mhz": unity / 1e6, "pm_deg": sampled_margin(unity, margin),
+            "kvco_mhz_per_v": kvco / 1e6, "icp_ua": current * 1e6}
+
+
+# ------------------------------------------------------------------------------
+# Deck lines
+# ------------------------------------------------------------------------------
+
+def bits(value, width):
+    return ["vdd" if (value >> bit) & 1 else "0" for bit in reversed(range(width))]
+
+
+def bias_lines():
+    return (
+        "xbias vdd 0 ibias_cp ibias_vco vcal_lo vcal_mid vcal_hi bias\n"
+        "Cw_cp ibias_cp 0 20f\n"
+        "Cw_vco ibias_vco 0 20f\n")

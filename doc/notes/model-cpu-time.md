@@ -1,0 +1,115 @@
+# Model bench CPU time
+
+## 1. Design
+
+The model bench fits the real-number model to block simulations at the corner, runs the
+model around the RTL and estimates the jitter of the N = 16 channel. The fit holds a bias and
+preset ramp, the filter's AC response, the pump's DC sweeps, the pfd skew run and window
+sweep, and one tuning run of the extracted vco for each of the eight bands. The model is
+built once in Verilator and run eleven times (nine channels, a forced retry and a
+calibration that cannot succeed). The noise budget runs a kick-free and a kicked ring
+transient, .noise at 20 bias points of the cycle and the pump's .noise. The loop bench runs
+the same fit and one calibration, and the fault loopfilter_short_r1 reruns the whole bench
+at every corner. CI's budget gives the bench 6 CPU minutes a corner.
+
+## 2. Where the time goes
+
+The unchanged bench was run at tt with
+`signoff sim signoff/ludlaneclock.toml model --corner tt --out build/work/model/before_tt -j 1`
+on a loaded machine, before the extracted vco was written again with its small wiring
+capacitors lumped. It used 15.66 CPU minutes. Its own split is given below. Note that the
+printed model_cpu_minutes holds the noise budget as well as the model runs.
+
+| Part | CPU minutes |
+|---|---|
+| fit (fit_cpu_minutes) | 9.98 |
+| model build and eleven runs | 1.33 |
+| noise budget (noise_cpu_minutes) | 4.10 |
+
+The parts were then timed on their own through the bench's functions at tt with the same
+corner files, one run at a time. The Verilator build took 58 s and each calibration 0.3 to
+1.4 s. The band 7 run took 46.5 s, and ngspice's `rusage all` gave 2,936 time points,
+12,201 Newton iterations and 34 of its 48 s in loading the devices. The window sweep of the
+pfd took 115 s, mostly at its 20 ps step limit between the edges. The two ring transients of
+the noise budget took about 85 s each and the 20 .noise points 23 s.
+
+## 3. Changes
+
+Every transient of the fit and the two ring transients of the noise budget use ngspice's
+KLU solver. The band 7 run then took 36.8 s and the pfd sweep 75 s, and at tt both gave the
+same waves within 1e-11. KLU breaks .noise, so the .noise decks keep the default solver,
+which a test checks.
+
+The pfd skew run and window sweep run the reference and divider at a 10 ns period in place
+of 20 ns. The receiver and pfd are static and settle within 3 ns of an edge, and every source
+edge is a breakpoint that restarts the step, so each edge sees the same steps. The sweep then
+took 44.7 s. At tt it read the reset pulse 452.99 ps (452.99 before), window_late 849.81 ps
+(849.78) and window_early 750.19 ps (750.13).
+
+The Verilator build compiles the run-time library without optimization. The build then
+took 35 s against 44 to 58 s, and the eleven runs printed the same lines in about 0.3 s more
+each.
+
+The band runs go two at a time instead of four, which costs no CPU and keeps the fit on two
+cores. The loop algebra, filter impedance, deck lines for the bias and band pins and the loop
+constants moved to `benches/loop_math.py`, which imports no bench, so the model bench and the
+noise budget no longer import each other. Every name that the loop bench and the plots take
+from `benches/model.py` is still there.
+
+## 4. Results
+
+The changed bench was run at each corner with
+`signoff sim signoff/ludlaneclock.toml model --corner CORNER --out build/work/model/final2_CORNER -j 1`.
+The unchanged bench was run once more at each corner on the present extracted vco, from a
+copy of commit 0d000be with its band runs one at a time. The CPU minutes of the whole runs
+and the bench's own split are listed below. Other runs shared the machine, and the same deck
+took up to about 20% more or less CPU time from one run to the next.
+
+| Corner | Unchanged bench | Changed bench | Fit | Model runs | Noise budget |
+|---|---|---|---|---|---|
+| tt | 7.35 | 6.20 | 4.34 to 3.57 | 0.73 to 0.77 | 2.14 to 1.72 |
+| ss_hot | 7.66 | 5.13 | 4.52 to 2.63 | 0.81 to 0.66 | 2.18 to 1.70 |
+| ff_cold | 8.30 | 7.26 | 5.33 to 4.36 | 0.69 to 0.72 | 2.14 to 2.04 |
+
+The rows and the fitted pfd figures of the unchanged and the changed bench are given below,
+in that order at each corner. The bands and codes of every channel came out the same. At tt
+and ss_hot every table point was the same. At ff_cold KLU moved the top points of bands 0 to 2
+by up to 0.03%, which moved the bandwidth at N = 11 from 2.308 to 2.311 MHz.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bw_min_mhz | at least 1.5 | 2.102, 2.102 | 1.918, 1.918 | 2.030, 2.030 |
+| bw_max_mhz | at most 3 | 2.373, 2.373 | 2.363, 2.363 | 2.308, 2.311 |
+| pm_min_deg | at least 55 | 59.31, 59.31 | 56.69, 56.69 | 61.13, 61.12 |
+| lock_us | at most 25 | 23.96, 23.96 | 24.26, 24.26 | 24.20, 24.20 |
+| assert_failures | at most 0 | 0, 0 | 0, 0 | 0, 0 |
+| jitter_ps | at most 12 | 14.29, 14.29 | 11.29, 11.29 | 14.67, 14.67 |
+| reset_pulse_ps | | 453.0, 453.0 | 612.0, 612.1 | 359.6, 359.5 |
+| window_late_ps | | 849.8, 849.8 | 750.3, 749.7 | 649.4, 649.3 |
+| window_early_ps | | 750.1, 750.2 | 649.7, 649.8 | 550.1, 550.2 |
+
+With the filter fault applied to a copy, the changed bench at tt gave bw_min_mhz = 1.188, so
+bandwidth_low fails as it must.
+
+## 5. Options not used
+
+The band runs were also sized from the band below, whose measured frequency at each level
+is a floor for the band above, with holds of 1.5 ns and three cycles and a step limit from
+the measured top times 1.16. The fit took 3.44 CPU minutes at tt against 3.79 with the band
+runs kept, but the table points moved by up to 0.57%, and by up to 0.55% with the first
+cycle after the settle left out. The code at N = 16 at ss_hot then went from 14 to 13, its
+bandwidth from 2.363 to 2.204 MHz and jitter_ps from 11.29 to 12.39, over the 12 ps row. The
+codes come from counts of a whole number of divider cycles, so a change of a few 0.01% in a
+table point can move a code, and the band runs therefore keep their holds and step limits.
+
+The options below were tried at tt and left out.
+
+| Option | Effect |
+|---|---|
+| noise transients at 50 steps a cycle | the 4 ps kicks are not resolved and the bench stops |
+| Verilator build at -O1 or with unrolling off | build within 2 s of the default 44 s, runs up to twice as long |
+| eight band runs in two ngspice runs with altered sources | 3 s of model reading saved a band, table points moved by up to 5e-5 |
+
+The noise budget's transients are at the floor of its method, with 20 kicks four cycles
+apart at 80 steps a cycle, and take about 1.5 CPU minutes of its 2. The bench therefore
+stays above 6 CPU minutes at tt and ff_cold.
