@@ -36,7 +36,7 @@ FILTER_C1_NODE = "zero"
 # lean fit of the chosen band, vco started by a kick
 FIT_STOP       = 14e-9
 FIT_FROM       = 5e-9
-FIT_STEP       = 20e-12
+FIT_STEP       = 20e-12             # 25 ps reads the band 0.08% slow
 TABLE_SPREAD   = (-0.10, 0.10)
 CAP_STEP       = 0.10
 CAP_HOLD       = 4e-9
@@ -45,15 +45,24 @@ CAP_RAMP       = 8e-9
 # settling run, behavioural oscillator and divider
 SETTLE_CYCLES  = 150
 SETTLE_FIRST   = 20e-9
-SETTLE_STEP    = 0.1e-9
+SETTLE_STEP    = 0.5e-9             # step limit between edge windows
+EDGE_CORNER    = 45e-12             # breakpoint spacing at the rising edges
+EDGE_STEP      = 25e-12             # longest step allowed at a rising edge
+FALL_CORNER    = 0.2e-9             # breakpoint spacing at the falling edges
+FALL_STEP      = 0.125e-9           # longest step allowed at a falling edge
+EDGE_SPAN      = 0.15e-9            # either side of each refclk and divclk crossing
+WINDOW_EARLY   = 0.55e-9            # window before each reference edge
+WINDOW_LATE    = 0.9e-9             # window after each reference edge, past the PFD reset
+PULL_IN_CYCLES = 12                 # cycles whose window also covers the 2 ns step
 DIVIDER_GAIN   = 70                 # tanh gain, about a 100 ps divclk edge
 
-# transistor cycles
+# transistor cycles, 50 steps a vco cycle
 CYCLE_STEP     = 25e-12
-FREE_RUN       = 90e-9
+FREE_RUN       = 70e-9              # the divider's second edge comes near 58 ns
 FREE_FROM      = 15e-9
 LEAD_IN        = 25e-9
 OFFSET_ERROR   = 0.5e-9
+SIGN_CYCLES    = 6
 SIGN_THRESHOLD = 50e-12
 
 # whole transistor run, make target only
@@ -227,6 +236,24 @@ def model_error_pct(predicted, run, start_error):
     if not math.isfinite(start_error) or start_error == 0:
         raise MeasureError("the starting error must be finite and not zero")
     return float(100 * np.max(np.abs(predicted[:cycles] - run[:cycles])) / abs(start_error))
+
+
+def edge_step(time, edges, span=EDGE_SPAN):
+    """Longest time step of a run that reaches within span of any of the edges."""
+    time = np.asarray(time, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)):
+        raise MeasureError("the time points must be a finite 1-D array")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the time points do not rise")
+    if edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise MeasureError("no edge to judge the step at")
+    if edges.min() - span < time[0] or edges.max() + span > time[-1]:
+        raise MeasureError("an edge lies within the span of an end of the run")
+    steps = np.diff(time)
+    first = np.searchsorted(time, edges - span, side="right") - 1
+    last = np.searchsorted(time, edges + span, side="left")
+    return float(max(steps[start:stop].max() for start, stop in zip(first, last)))
 
 
 # ------------------------------------------------------------------------------
@@ -434,7 +461,52 @@ def capacitance_deck(vdd, band, vctrl):
         + f".ic v(xvco.n0)=0 v(xvco.n4)={vdd}\n")
 
 
-def settling_deck(vdd, code, table, vctrl_cap, state, start_phase, ref_delay, enable_time):
+def edge_windows(first, cycles, period=T_REF, step_error=START_ERROR):
+    """Windows (start, stop, corner spacing) around the clock edges of the settling run.
+
+    Each reference edge gets a fine window that holds the divider edge and the
+    PFD reset, and the falling edges half a period later a coarser one. The
+    first cycles' windows also reach over the starting phase error.
+    """
+    windows = []
+    for cycle in range(cycles):
+        edge = first + cycle * period
+        late = WINDOW_LATE + (step_error if cycle < PULL_IN_CYCLES else 0.0)
+        windows.append((edge - WINDOW_EARLY, edge + late, EDGE_CORNER))
+        windows.append((edge + period / 2 - WINDOW_EARLY, edge + period / 2 + late,
+                        FALL_CORNER))
+    return windows
+
+
+def breakpoint_lines(windows, node="corners"):
+    """A dummy PWL source with corners at the given spacing across each window.
+
+    ngspice puts a time point on every corner of a PWL source and cuts the next
+    step to a tenth of the corner spacing, so the step inside a window stays
+    near half the spacing or below. A step limit alone would hold the whole run
+    at that step.
+    """
+    if not windows:
+        raise MeasureError("no edge window")
+    corners = []
+    for start, stop, spacing in windows:
+        if not 0 < start < stop or spacing <= 0:
+            raise MeasureError(f"edge window {start:g} to {stop:g} s is not a window")
+        count = int(math.ceil((stop - start) / spacing - 1e-6))
+        corners.extend(start + spacing * np.arange(count + 1))
+    corners = np.asarray(corners)
+    if np.any(np.diff(corners) <= 0):
+        raise MeasureError("edge windows overlap")
+    pairs = [f"{time:.9e} {1e-3 * (index % 2):g}" for index, time in enumerate(corners)]
+    rows = [" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)]
+    return (f"vcorners {node} 0 pwl(0 0\n"
+            + "".join(f"+ {row}\n" for row in rows)
+            + "+ )\n"
+            + f"rcorners {node} 0 1meg\n")
+
+
+def settling_deck(vdd, code, table, vctrl_cap, state, start_phase, ref_delay, enable_time,
+                  windows):
     """Transistor bias, receiver, PFD, pump and filter around a behavioural vco.
 
     The node phase holds the vco phase, in cycles, less that of a steady
@@ -461,6 +533,8 @@ def settling_deck(vdd, code, table, vctrl_cap, state, start_phase, ref_delay, en
         + "* vco's bias diode on ibias_vco\n"
         + "xvcobias ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 "
           "ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+        + "\n* time points around the reference and divider edges\n"
+        + breakpoint_lines(windows)
         + f".ic v(vctrl)={state['vctrl']:.5f} v(pumpout)={state['pumpout']:.5f} "
           f"v(xfilter.{FILTER_C1_NODE})={state['zero']:.5f} v(phase)={start_phase:.6f}\n")
 
@@ -594,8 +668,9 @@ def settling_run(vdd, fit, folder):
     stop = first + (SETTLE_CYCLES + 0.5) * T_REF
     state = {"vctrl": fit["vlock"], "pumpout": fit["vlock"], "zero": fit["vlock"]}
     deck = settling_deck(vdd, fit["code"], fit["table"], fit["vctrl_cap"], state,
-                         divider_start_phase(first), ref_delay, first - ENABLE_LEAD)
-    values = sim.run("settling", deck, f"tran {SETTLE_STEP:.3g} {stop:.4e} 0 {SETTLE_STEP:.3g}",
+                         divider_start_phase(first), ref_delay, first - ENABLE_LEAD,
+                         edge_windows(first, SETTLE_CYCLES + 1))
+    values = sim.run("settling", deck, f"tran {EDGE_STEP:.3g} {stop:.4e} 0 {SETTLE_STEP:.3g}",
                      ["v(refclk)", "v(divclk)", "v(lockwin)", "v(vctrl)", "v(pumpout)",
                       f"v(xfilter.{FILTER_C1_NODE})"], folder=folder)
     time = values["scale"]
@@ -605,12 +680,26 @@ def settling_run(vdd, fit, folder):
         raise MeasureError("the settling run has no reference edge")
     ref_edges = ref_edges[ref_edges < time[-1] - T_REF / 2]
     errors = phase_errors(ref_edges, div_edges)
+
+    # Every edge that the PFD can see must have been crossed in short steps. A
+    # falling clock edge crossed in one 0.5 ns step has set a flip-flop of the
+    # PFD, so the falling edges are judged too, against a longer step.
+    inside = (div_edges > ref_edges[0] - T_REF / 2) & (div_edges < ref_edges[-1])
+    longest = edge_step(time, np.concatenate((ref_edges, div_edges[inside])))
+    falling = np.concatenate([waves.crossings(time, values[name], vdd / 2, "fall")
+                              for name in ("v(refclk)", "v(divclk)")])
+    falling = falling[(falling > ref_edges[0]) & (falling < ref_edges[-1])]
+    for step, limit, which in ((longest, EDGE_STEP, "a rising"),
+                               (edge_step(time, falling), FALL_STEP, "a falling")):
+        if step > limit * (1 + 1e-6):
+            raise MeasureError(f"the settling run stepped {step * 1e12:.1f} ps at {which} "
+                               f"edge, above {limit * 1e12:.0f} ps")
     write_lock_table(folder / "lock.csv", ref_edges, errors, sample(time, values["v(vctrl)"],
                                                                     ref_edges))
     final = {"vctrl": values["v(vctrl)"][-1], "pumpout": values["v(pumpout)"][-1],
              "zero": values[f"v(xfilter.{FILTER_C1_NODE})"][-1]}
     return {"time": time, "errors": errors, "ref_edges": ref_edges,
-            "lockwin": values["v(lockwin)"], "final": final}
+            "lockwin": values["v(lockwin)"], "final": final, "edge_step": longest}
 
 
 def write_lock_table(path, ref_edges, errors, vctrl):
@@ -643,9 +732,9 @@ def free_run(vdd, fit, state, folder):
     return div_edges, divider_frequency(div_edges, FREE_FROM), ref_edges[0] - ref_delay - 0.5e-9
 
 
-def locked_run(name, vdd, fit, state, first_ref, refbuf_delay, folder):
-    """Ten reference cycles on transistors from first_ref, PFD released just before."""
-    stop = first_ref + LOCK_CYCLES * T_REF + 1e-9
+def locked_run(name, vdd, fit, state, first_ref, refbuf_delay, folder, cycles=LOCK_CYCLES):
+    """Reference cycles on transistors from first_ref, PFD released just before."""
+    stop = first_ref + cycles * T_REF + 1e-9
     values = sim.run(name, cycles_deck(vdd, fit["band"], fit["code"], state,
                                        first_ref - refbuf_delay - 0.5e-9,
                                        first_ref - ENABLE_LEAD),
@@ -653,9 +742,9 @@ def locked_run(name, vdd, fit, state, first_ref, refbuf_delay, folder):
                      folder=folder)
     time = values["scale"]
     ref_edges = waves.crossings(time, values["v(refclk)"], vdd / 2)
-    ref_edges = ref_edges[ref_edges > first_ref - T_REF / 2][:LOCK_CYCLES + 1]
-    if ref_edges.size < LOCK_CYCLES + 1:
-        raise MeasureError(f"{name}: {ref_edges.size} reference edges, {LOCK_CYCLES + 1} needed")
+    ref_edges = ref_edges[ref_edges > first_ref - T_REF / 2][:cycles + 1]
+    if ref_edges.size < cycles + 1:
+        raise MeasureError(f"{name}: {ref_edges.size} reference edges, {cycles + 1} needed")
     div_edges = waves.crossings(time, values["v(divclk)"], vdd / 2)
     div_edges = div_edges[div_edges > ref_edges[0] - T_REF / 2]
     values["ref_edges"] = ref_edges
@@ -690,7 +779,7 @@ def transistor_cycles(vdd, fit, settled, folder):
                              anchor - settled_error, refbuf_delay, folder / "lock")
         offset = pool.submit(locked_run, "cycles_offset", vdd, fit, state,
                              anchor - settled_error - OFFSET_ERROR, refbuf_delay,
-                             folder / "offset")
+                             folder / "offset", SIGN_CYCLES)
     locked, offset = locked.result(), offset.result()
 
     # cycles started in lock
@@ -704,11 +793,13 @@ def transistor_cycles(vdd, fit, settled, folder):
     figures["output_mhz"] = carrier_hz(time, locked["v(ph0)"], ref_edges[-1],
                                        cycles=LOCK_CYCLES) / 1e6
 
-    # cycles started off in phase, judged cycle by cycle
+    # Cycles started off in phase, judged cycle by cycle. Six cycles bring the
+    # 500 ps start inside the 50 ps threshold at every corner, and the overshoot
+    # that follows is not judged.
     count_errors += divider_count_errors(offset["vco_edges"], offset["div_edges"],
-                                         LOCK_CYCLES - 1)
-    judged = offset["ref_edges"][:LOCK_CYCLES]
-    errors = offset["errors"][:LOCK_CYCLES]
+                                         SIGN_CYCLES - 1)
+    judged = offset["ref_edges"][:SIGN_CYCLES]
+    errors = offset["errors"][:SIGN_CYCLES]
     charges = filter_charges(offset["scale"], offset[f"v(xpll.xfilter.{FILTER_C1_NODE})"],
                              offset["v(xpll.pumpout)"], offset["v(xpll.vctrl)"], judged)
     wrong_sign = sign_errors(errors, charges)
@@ -903,7 +994,8 @@ def main():
         "window_errors": window_errors(settled["time"], settled["lockwin"],
                                        settled["ref_edges"], vdd),
         "settled_error_ps": float(np.mean(errors[-LOCK_CYCLES:])) * 1e12,
-        "settled_vctrl": settled["final"]["vctrl"]})
+        "settled_vctrl": settled["final"]["vctrl"],
+        "edge_step_ps": settled["edge_step"] * 1e12})
     print(f"settling_cpu_minutes = {(child_seconds() - started) / 60:.2f}")
 
     # transistor cycles

@@ -238,6 +238,87 @@ def test_drift_short_or_garbled_raises():
 
 
 # ------------------------------------------------------------------------------
+# Time step at the edges of the settling run
+# ------------------------------------------------------------------------------
+
+def stepped(fine_from, fine_to, fine=10e-12, coarse=0.5e-9, stop=60e-9):
+    """Time points at the coarse step, and at the fine step from fine_from to fine_to."""
+    return np.unique(np.concatenate((np.arange(0.0, stop, coarse),
+                                     np.arange(fine_from, fine_to, fine), [stop])))
+
+
+def test_edge_step_inside_a_fine_window():
+    time = stepped(19e-9, 22e-9)
+    assert pll.edge_step(time, [20e-9, 21e-9]) == pytest.approx(10e-12)
+
+
+def test_edge_step_reads_the_coarse_step_at_an_edge_outside():
+    time = stepped(19e-9, 22e-9)
+    assert pll.edge_step(time, [20e-9, 40.2e-9]) == pytest.approx(0.5e-9)
+    assert pll.edge_step(time, [40.2e-9, 20e-9]) == pytest.approx(0.5e-9)
+
+
+def test_edge_step_span_reaches_past_the_window():
+    # an edge 100 ps inside the window end sees the coarse step within 150 ps
+    time = stepped(19e-9, 22e-9)
+    assert pll.edge_step(time, [21.9e-9], span=0.05e-9) == pytest.approx(10e-12)
+    assert pll.edge_step(time, [21.9e-9], span=0.15e-9) > 0.1e-9
+
+
+def test_edge_step_garbled_raises():
+    time = stepped(19e-9, 22e-9)
+    with pytest.raises(pll.MeasureError):
+        pll.edge_step(time, [])
+    with pytest.raises(pll.MeasureError):
+        pll.edge_step(time, [np.nan])
+    with pytest.raises(pll.MeasureError):
+        pll.edge_step(time[::-1], [20e-9])
+    with pytest.raises(pll.MeasureError):
+        pll.edge_step(time, [59.95e-9])
+
+
+def test_windows_cover_the_step_in_the_first_cycles_only():
+    windows = pll.edge_windows(20e-9, 20)
+    rising = [window for window in windows if window[2] == pll.EDGE_CORNER]
+    falling = [window for window in windows if window[2] == pll.FALL_CORNER]
+    assert len(rising) == len(falling) == 20
+    first, late = rising[0], rising[pll.PULL_IN_CYCLES]
+    assert first[0] == pytest.approx(20e-9 - pll.WINDOW_EARLY)
+    assert first[1] == pytest.approx(20e-9 + pll.START_ERROR + pll.WINDOW_LATE)
+    assert late[0] == pytest.approx(20e-9 + pll.PULL_IN_CYCLES * T - pll.WINDOW_EARLY)
+    assert late[1] == pytest.approx(20e-9 + pll.PULL_IN_CYCLES * T + pll.WINDOW_LATE)
+    assert falling[0][0] == pytest.approx(first[0] + T / 2)
+    assert falling[-1][1] == pytest.approx(rising[-1][1] + T / 2)
+
+
+def corner_times(text):
+    body = text.split("pwl(", 1)[1].split(")", 1)[0].replace("+", " ").split()
+    return np.array([float(word) for word in body[0::2]])
+
+
+def test_breakpoints_fill_each_window_at_its_spacing():
+    text = pll.breakpoint_lines([(10e-9, 11e-9, 50e-12), (30e-9, 30.5e-9, 0.1e-9)])
+    times = corner_times(text)[1:]
+    assert times.min() == pytest.approx(10e-9) and times.max() == pytest.approx(30.5e-9)
+    assert np.count_nonzero(times < 20e-9) == 21
+    assert np.count_nonzero(times > 20e-9) == 6
+    assert np.diff(times[:21]) == pytest.approx(np.full(20, 50e-12), rel=1e-6)
+    assert np.diff(times[21:]) == pytest.approx(np.full(5, 0.1e-9), rel=1e-6)
+    assert text.startswith("vcorners ") and "rcorners " in text
+
+
+def test_breakpoints_garbled_windows_raise():
+    with pytest.raises(pll.MeasureError):
+        pll.breakpoint_lines([])
+    with pytest.raises(pll.MeasureError):
+        pll.breakpoint_lines([(11e-9, 10e-9, 50e-12)])
+    with pytest.raises(pll.MeasureError):
+        pll.breakpoint_lines([(10e-9, 12e-9, 0.0)])
+    with pytest.raises(pll.MeasureError):
+        pll.breakpoint_lines([(10e-9, 12e-9, 50e-12), (11e-9, 13e-9, 50e-12)])
+
+
+# ------------------------------------------------------------------------------
 # Divider count of the transistor cycles
 # ------------------------------------------------------------------------------
 
@@ -353,6 +434,19 @@ def test_sign_check_judges_each_cycle_not_the_start():
 def test_sign_check_skips_small_errors():
     assert pll.sign_errors([40e-12, -49e-12, 51e-12], [-1, 1, -1]) == 1
     assert pll.sign_errors([40e-12, -49e-12, 51e-12], [-1, 1, 0]) == 1
+
+
+def test_sign_run_of_the_offset_start_judges_the_pull_in():
+    # errors and charges of the offset run at tt, cut to the sign run's cycles
+    errors = 1e-12 * np.array([437.1, 368.7, 268.0, 159.8, 60.2, -9.2])[:pll.SIGN_CYCLES]
+    charges = 1e-15 * np.array([5.27, 4.81, 4.47, 3.38, 1.16, -0.03])[:pll.SIGN_CYCLES]
+    assert pll.sign_errors(errors, charges) == 0
+    reversed_pump = charges.copy()
+    reversed_pump[3] = -reversed_pump[3]
+    assert pll.sign_errors(errors, reversed_pump) == 1
+    assert pll.sign_errors(-errors, -charges) == 0
+    with pytest.raises(pll.MeasureError):
+        pll.sign_errors(errors, charges[:-1])
 
 
 def test_charge_and_sign_garbled_raise():

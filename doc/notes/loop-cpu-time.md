@@ -1,0 +1,88 @@
+# CPU time of the loop bench
+
+## 1. Design
+
+The loop bench runs in three parts and prints the CPU minutes of each. Its budget is
+20 CPU minutes a corner, split as given below.
+
+| Part | Runs | Budget (CPU min) |
+|---|---|---|
+| fit | model.fit and model.calibrate at N = 16, three 14 ns ring runs of the chosen band, one vctrl load run | 2 |
+| settling run | transistor bias, receiver, PFD, pump and filter around the behavioural vco and divider, 150 reference cycles | 6 |
+| transistor cycles | a free run with the PFD held off, then the lock run and the sign run side by side | 12 |
+
+## 2. Failure
+
+In the CI run of 4613af7 the bench took 28.0, 24.8 and 35.3 CPU minutes at tt, ss_hot and
+ff_cold, with the fit at 10 to 13, the settling run at 6 to 10 and the transistor cycles at
+15 to 19 a corner. The same bench at tt on the present sources, before the changes below,
+printed a fit of 12.85, a settling run of 6.83 and transistor cycles of 14.86 CPU minutes.
+
+## 3. Cause
+
+The settling run stepped at a 100 ps limit over its whole 3 us, 34,049 time points at tt,
+although the PFD and pump switch only near the clock edges. The transistor cycles cost
+about 44 ms a time point at 25 ps, and they simulated 568 ns: a free run of 90 ns and two
+runs of 239 ns, each of which needs 38 ns before the divider's first edge. The sign run kept
+ten cycles, although the error from its 500 ps start falls inside the 50 ps threshold
+within six.
+
+## 4. Fix
+
+The settling run steps at 25 ps or finer only in windows around the clock edges and at
+0.5 ns between them (`loop-settling-step.md`).
+
+The free run ends at 70 ns. At tt the divider's first two edges came at 38.25 and 58.24 ns,
+and the frequency needs only the edges after 15 ns.
+
+The sign run holds six reference cycles. The errors of its cycles at each corner are given
+below, and every cycle above the 50 ps threshold on the way in is judged. The overshoot
+that follows (-53 to -107 ps over cycles 6 to 9 at tt in the run before the change) is no
+longer judged.
+
+| Corner | Cycle 0 (ps) | Cycle 1 | Cycle 2 | Cycle 3 | Cycle 4 | Cycle 5 |
+|---|---|---|---|---|---|---|
+| tt | 482 | 409 | 295 | 177 | 68 | -13 |
+| ss_hot | 481 | 417 | 306 | 178 | 54 | -45 |
+| ff_cold | 475 | 396 | 295 | 188 | 83 | 7 |
+
+The fit's own ring runs are unchanged. A 25 ps step in place of 20 ps saved about 10 s at
+tt but read the band 0.08% slower, which moved the lock voltage by 0.8 mV and
+model_error_pct at tt to 17.46%, against 14.56% with the 20 ps step. The rest of the fit is
+model.fit and model.calibrate, with the Verilator build of the model.
+
+## 5. Figures
+
+The printed parts after the changes are given below, each from
+`signoff sim signoff/ludlaneclock.toml loop --corner CORNER`, with the bench's whole CPU
+time from `/usr/bin/time` around it and, in the last column, the whole bench in the CI run
+of 4613af7. The fit includes model.fit as the model bench's sources stood during these
+runs.
+
+| Corner | fit | settling | cycles | whole bench | before (CI run) |
+|---|---|---|---|---|---|
+| tt | 4.94 | 3.55 | 7.28 | 15.9 | 28.0 |
+| ss_hot | 4.79 | 4.93 | 7.56 | 17.4 | 24.8 |
+| ff_cold | 7.37 | 5.30 | 9.89 | 22.7 | 35.3 |
+
+The settling run and the transistor cycles are inside their shares at every corner. The
+fit is not, and its excess is model.fit and the model's build, which are shared with the
+model bench.
+
+The rows' figures of the same runs are given below, with those of the CI run in brackets.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| lock_ps | at most 20 | 0.4357 (0.03018) | 21.25 (5.231) | 0.03996 (4.363) |
+| drift_ps | at most 5 | 0.3219 (0.04037) | 4.33 (0.02109) | 0.4508 (0.01606) |
+| cycle_errors | 0 | 0 (0) | 0 (0) | 0 (0) |
+| start_error_ps | at least 1000 | 1918 (1924) | 1855 (1844) | 1967 (1969) |
+| window_errors | 0 | 0 (0) | 0 (0) | 0 (0) |
+| spur_dbc | at most -35 | -53.21 (-53.95) | -51.8 (-52.47) | -54.14 (-54.06) |
+| power_mw | at most 14 at tt | 10.59 (10.59) | 9.448 | 12.6 |
+| model_error_pct | at most 20 | 14.56 (15.1) | 22.48 (19.74) | 15.23 (16.4) |
+
+Two rows fail at ss_hot. lock_corners fails because the step-independent settling run
+hunts there (`loop-settling-step.md`, section 5). model_agreement fails with the logic's
+choice of pump code 14 at ss_hot, against 13 in the CI run. The settling deck of the same
+fit at the old 100 ps step reads 22.11%, so the step change is not its cause.
