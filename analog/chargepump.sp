@@ -91,36 +91,82 @@ XPsrc0     srcp    pgate0  vdd     vdd  sky130_fd_pr__pfet_01v8 w=3     l=4    n
 XNsnk0     srcn    ngate0  vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=4    nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58     $ 1 unit of one finger
 
 * steering switches
-* The pfet switches are wide so that srcp, which carries every source drain,
-* settles through them as fast as srcn does through the nfets. With 4 um
-* pfets srcp took 1.3 ns and returned switching charge to dummy, not out.
-XPup       out     upb     srcp    vdd  sky130_fd_pr__pfet_01v8 w=32    l=0.15 nf=8  ad=4.64   as=5.8    pd=34.32  ps=42.9   $ eight fingers of 4 um
-XPupd      dummy   up      srcp    vdd  sky130_fd_pr__pfet_01v8 w=32    l=0.15 nf=8  ad=4.64   as=5.8    pd=34.32  ps=42.9
-XNdn       out     dn      srcn    vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ small drop at 94.5 uA
-XNdnd      dummy   dnb     srcn    vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+* The switches are kept narrow (8 um pfets, 2 um nfets) because the channel
+* charge that a switch dumps into out as it turns off sets the zero-charge
+* error. With 32 um pfets and 4 um nfets it read -152 ps at ss_hot, code 14.
+* At 4 um the pfets left srcp 1.3 ns to settle.
+XPup       out     upb     srcp    vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16   $ two fingers of 4 um
+XPupd      dummyp  up      srcp    vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+XNdn       out     dn      srcn    vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+XNdnd      dummyn  dnb     srcn    vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ------------------------------------------------------------------------------
-* Replica buffer, dummy follows out
+* Replica buffer, replica follows out
 * ------------------------------------------------------------------------------
 
-* Two complementary five-transistor halves drive dummy together, so it follows
-* out over 0.4 to 1.3 V at every corner. Each half can source or sink its tail.
-* The pfet loads are wide and short to keep their Vsg under 1 V. A long pfet
-* needs about 1.35 V here and drives the nfet input into triode at 1.3 V.
+* Two complementary five-transistor halves drive replica together, so it follows
+* out over 0.4 to 1.3 V at every corner. The pfet loads are wide and short to
+* keep their Vsg under 1 V. A long pfet needs about 1.35 V here and drives the
+* nfet input into triode at 1.3 V. Only the gates of the dummy followers load
+* replica, so out carries no more than these two small input pairs.
 
 * nfet input half, top of the window
 XNtail     tailn   nref    vss     vss  sky130_fd_pr__nfet_01v8 w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58   $ about 12 uA, eight sink fingers
 XNin       mirp    out     tailn   vss  sky130_fd_pr__nfet_01v8 w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58   $ low Vgs at 1.3 V in
-XNfb       dummy   dummy   tailn   vss  sky130_fd_pr__nfet_01v8 w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XNfb       replica replica tailn   vss  sky130_fd_pr__nfet_01v8 w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58
 XPld       mirp    mirp    vdd     vdd  sky130_fd_pr__pfet_01v8 w=10    l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58   $ wide, Vsg under 1 V
-XPout      dummy   mirp    vdd     vdd  sky130_fd_pr__pfet_01v8 w=10    l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
+XPout      replica mirp    vdd     vdd  sky130_fd_pr__pfet_01v8 w=10    l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * pfet input half, bottom of the window
 XPtail     tailp   ibias   vdd     vdd  sky130_fd_pr__pfet_01v8 w=32    l=4    ad=9.28   as=9.28   pd=64.58  ps=64.58   $ about 16 uA, 32 source fingers
 XPin       mirn    out     tailp   vdd  sky130_fd_pr__pfet_01v8 w=16    l=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58   $ low Vsg at 0.4 V in
-XPfb       dummy   dummy   tailp   vdd  sky130_fd_pr__pfet_01v8 w=16    l=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58
+XPfb       replica replica tailp   vdd  sky130_fd_pr__pfet_01v8 w=16    l=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58
 XNld       mirn    mirn    vss     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XNout      dummy   mirn    vss     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XNout      replica mirn    vss     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+* ------------------------------------------------------------------------------
+* Dummy followers, one for each pair
+* ------------------------------------------------------------------------------
+
+* Each steering pair has its own dummy node and follower, so the kick of one
+* dummy switch cannot reach the other pair. An idle pair passes its whole
+* current through its dummy node (up to 94.5 uA at code 63, into dummyp and
+* out of dummyn), so both halves of each follower carry tails of 120 uA. Near
+* either end of the window one half is starved and the other must take the
+* whole current. The follower devices run at the current density of the
+* replica halves, so the headroom at 0.4 and 1.3 V is unchanged.
+
+* follower tail bias
+* The tails have diodes of their own, so their gate load and the kicks on their
+* drains stay off ibias and nref, which set the pump current.
+XPnbuf     nbuf    ibias   vdd     vdd  sky130_fd_pr__pfet_01v8 w=24    l=4    nf=24  ad=6.96   as=6.96   pd=61.92  ps=61.92    $ 12 uA
+XNnbuf     nbuf    nbuf    vss     vss  sky130_fd_pr__nfet_01v8 w=8     l=4    nf=8   ad=2.32   as=2.32   pd=20.64  ps=20.64
+XNpbuf     pbuf    nbuf    vss     vss  sky130_fd_pr__nfet_01v8 w=8     l=4    nf=8   ad=2.32   as=2.32   pd=20.64  ps=20.64    $ 12 uA
+XPpbuf     pbuf    pbuf    vdd     vdd  sky130_fd_pr__pfet_01v8 w=24    l=4    nf=24  ad=6.96   as=6.96   pd=61.92  ps=61.92
+
+* up pair dummy, sinks the idle source current
+XNtailu    tailnu  nbuf    vss     vss  sky130_fd_pr__nfet_01v8 w=80    l=4    nf=80  ad=23.2   as=23.2   pd=206.4  ps=206.4    $ 120 uA, 1.27 times code 63
+XNinu      mirpu   replica tailnu  vss  sky130_fd_pr__nfet_01v8 w=80    l=0.5  nf=20  ad=23.2   as=23.2   pd=171.6  ps=171.6
+XNfbu      dummyp  dummyp  tailnu  vss  sky130_fd_pr__nfet_01v8 w=80    l=0.5  nf=20  ad=23.2   as=23.2   pd=171.6  ps=171.6
+XPldu      mirpu   mirpu   vdd     vdd  sky130_fd_pr__pfet_01v8 w=100   l=0.5  nf=25  ad=29     as=29     pd=214.5  ps=214.5
+XPoutu     dummyp  mirpu   vdd     vdd  sky130_fd_pr__pfet_01v8 w=100   l=0.5  nf=25  ad=29     as=29     pd=214.5  ps=214.5
+XPtailu    tailpu  pbuf    vdd     vdd  sky130_fd_pr__pfet_01v8 w=240   l=4    nf=240 ad=69.6   as=69.6   pd=619.2  ps=619.2    $ 120 uA
+XPinu      mirnu   replica tailpu  vdd  sky130_fd_pr__pfet_01v8 w=120   l=0.5  nf=30  ad=34.8   as=34.8   pd=257.4  ps=257.4
+XPfbu      dummyp  dummyp  tailpu  vdd  sky130_fd_pr__pfet_01v8 w=120   l=0.5  nf=30  ad=34.8   as=34.8   pd=257.4  ps=257.4
+XNldu      mirnu   mirnu   vss     vss  sky130_fd_pr__nfet_01v8 w=30    l=0.5  nf=6   ad=8.7    as=8.7    pd=63.48  ps=63.48
+XNoutu     dummyp  mirnu   vss     vss  sky130_fd_pr__nfet_01v8 w=30    l=0.5  nf=6   ad=8.7    as=8.7    pd=63.48  ps=63.48    $ whole tail at 0.4 V
+
+* dn pair dummy, sources the idle sink current
+XNtaild    tailnd  nbuf    vss     vss  sky130_fd_pr__nfet_01v8 w=80    l=4    nf=80  ad=23.2   as=23.2   pd=206.4  ps=206.4    $ 120 uA
+XNind      mirpd   replica tailnd  vss  sky130_fd_pr__nfet_01v8 w=80    l=0.5  nf=20  ad=23.2   as=23.2   pd=171.6  ps=171.6
+XNfbd      dummyn  dummyn  tailnd  vss  sky130_fd_pr__nfet_01v8 w=80    l=0.5  nf=20  ad=23.2   as=23.2   pd=171.6  ps=171.6
+XPldd      mirpd   mirpd   vdd     vdd  sky130_fd_pr__pfet_01v8 w=100   l=0.5  nf=25  ad=29     as=29     pd=214.5  ps=214.5
+XPoutd     dummyn  mirpd   vdd     vdd  sky130_fd_pr__pfet_01v8 w=100   l=0.5  nf=25  ad=29     as=29     pd=214.5  ps=214.5    $ whole tail at 1.3 V
+XPtaild    tailpd  pbuf    vdd     vdd  sky130_fd_pr__pfet_01v8 w=240   l=4    nf=240 ad=69.6   as=69.6   pd=619.2  ps=619.2
+XPind      mirnd   replica tailpd  vdd  sky130_fd_pr__pfet_01v8 w=120   l=0.5  nf=30  ad=34.8   as=34.8   pd=257.4  ps=257.4
+XPfbd      dummyn  dummyn  tailpd  vdd  sky130_fd_pr__pfet_01v8 w=120   l=0.5  nf=30  ad=34.8   as=34.8   pd=257.4  ps=257.4
+XNldd      mirnd   mirnd   vss     vss  sky130_fd_pr__nfet_01v8 w=30    l=0.5  nf=6   ad=8.7    as=8.7    pd=63.48  ps=63.48
+XNoutd     dummyn  mirnd   vss     vss  sky130_fd_pr__nfet_01v8 w=30    l=0.5  nf=6   ad=8.7    as=8.7    pd=63.48  ps=63.48
 
 * ------------------------------------------------------------------------------
 * Wire estimates
@@ -130,7 +176,11 @@ Cw_ibias  ibias   vss  20f
 Cw_nref   nref    vss  10f
 Cw_srcp   srcp    vss  40f
 Cw_srcn   srcn    vss  40f
-Cw_dummy  dummy   vss  10f
+Cw_replica replica vss  10f
+Cw_dummyp dummyp  vss  10f
+Cw_dummyn dummyn  vss  10f
+Cw_nbuf   nbuf    vss  5f
+Cw_pbuf   pbuf    vss  5f
 Cw_tailn  tailn   vss  2f
 Cw_tailp  tailp   vss  2f
 Cw_mirp   mirp    vss  2f

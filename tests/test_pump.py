@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import math
+import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -146,6 +148,13 @@ def test_exponential_settles_at_known_time():
     assert pump.settle_time(time, wave, 0.85, 1e-7) == pytest.approx(expected, rel=2e-3)
 
 
+def test_bench_step_resolves_the_settling_time():
+    # a filter that settles in about 0.46 us, sampled at the bench's own step limit
+    time, wave = charge(100e-9, step=pump.PRESET_STEP)
+    expected = 100e-9 * math.log(0.45 / 5e-3)
+    assert pump.settle_time(time, wave, 0.85, 1e-7) == pytest.approx(expected, abs=2e-9)
+
+
 def test_time_counts_from_the_preset_edge():
     time, wave = charge(100e-9, start=5e-7)
     expected = 100e-9 * math.log(0.45 / 5e-3)
@@ -225,3 +234,69 @@ def test_each_state_drives_its_own_switches():
         assert [drive[f"vc{bit}"] > 0 for bit in range(5, -1, -1)] == [bool(b) for b in pump.code_bits(code)]
         assert (drive["vup"] > 0, drive["vupb"] > 0) == ((True, False) if state == "up" else (False, True))
         assert (drive["vdn"] > 0, drive["vdnb"] > 0) == ((True, False) if state == "dn" else (False, True))
+
+
+# ------------------------------------------------------------------------------
+# Dummy nodes
+# ------------------------------------------------------------------------------
+
+NETLIST = pathlib.Path(__file__).resolve().parent.parent / "analog" / "chargepump.sp"
+
+
+def devices(text):
+    """Drain, gate, source and model of every transistor in the pump, by name."""
+    body = re.search(r"^\.subckt chargepump .*?^\.ends chargepump", text, re.S | re.M)
+    if not body:
+        raise ValueError("no chargepump subcircuit")
+    found = {}
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and len(words) >= 6 and "fet" in words[5]:
+            found[words[0]] = {"drain": words[1], "gate": words[2], "source": words[3],
+                               "model": words[5]}
+    return found
+
+
+def dummy_node(found, switch):
+    if switch not in found:
+        raise ValueError(f"{switch} missing")
+    return found[switch]["drain"]
+
+
+def followers(found, node):
+    """Models of the diode-connected devices whose drain is the node."""
+    return sorted(device["model"] for device in found.values()
+                  if device["drain"] == node and device["gate"] == node)
+
+
+def test_each_pair_has_a_dummy_node_of_its_own():
+    found = devices(NETLIST.read_text())
+    up_dummy = dummy_node(found, "XPupd")
+    dn_dummy = dummy_node(found, "XNdnd")
+    assert up_dummy != dn_dummy
+    assert "out" not in (up_dummy, dn_dummy)
+    for node, pair in ((up_dummy, ("XNdn", "XNdnd")), (dn_dummy, ("XPup", "XPupd"))):
+        assert all(node not in (found[name]["drain"], found[name]["source"]) for name in pair)
+
+
+def test_each_dummy_node_has_a_complementary_follower():
+    found = devices(NETLIST.read_text())
+    for switch in ("XPupd", "XNdnd"):
+        assert followers(found, dummy_node(found, switch)) == [
+            "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"]
+
+
+def test_shared_dummy_node_is_caught():
+    shared = NETLIST.read_text().replace("dummyn", "dummyp")
+    found = devices(shared)
+    assert dummy_node(found, "XPupd") == dummy_node(found, "XNdnd")
+
+
+def test_pump_without_its_subcircuit_or_switch_raises():
+    with pytest.raises(ValueError):
+        devices("* no pump here\n")
+    found = devices(NETLIST.read_text())
+    del found["XNdnd"]
+    with pytest.raises(ValueError):
+        dummy_node(found, "XNdnd")
+
