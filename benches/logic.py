@@ -60,6 +60,9 @@ RESET = re.compile(rf"^reset_unknowns = ({NUMBER})\s*$", re.MULTILINE)
 WARNING = re.compile(r"^%Warning-", re.MULTILINE)
 PACKAGE = re.compile(r"^\s*package\s+\w+\s*;", re.MULTILINE)
 FAILED_CHECK = re.compile(r"^FAIL (.*)$", re.MULTILINE)
+CASE_LIST = re.compile(r"^\s*case \(case_name\)\n((?:\s*\"\w+\"[,:]\n)+)", re.MULTILINE)
+CASE_PROCESS = re.compile(r'^\s*initial begin #1; if \(case_name == "(\w+)"\)\s+begin case_(\w+)\(\);',
+                          re.MULTILINE)
 
 
 class LogicError(RuntimeError):
@@ -209,6 +212,40 @@ def lint(folder):
     return count_warnings(text)
 
 
+def bench_cases(text):
+    """Case names that the bench's dispatch accepts, and those that a process runs.
+
+    The dispatch waits for the case's own process, so a name in one list and
+    not the other would hang the run or end it unknown.
+    """
+    lists = CASE_LIST.findall(text)
+    if len(lists) != 1:
+        raise LogicError(f"{len(lists)} case lists in the bench, not 1")
+    listed = re.findall(r'"(\w+)"', lists[0])
+    started = []
+    for name, task in CASE_PROCESS.findall(text):
+        if task != name:
+            raise LogicError(f"the process of case {name} runs case_{task}")
+        started.append(name)
+    for names, what in ((listed, "listed"), (started, "started")):
+        repeated = sorted({name for name in names if names.count(name) > 1})
+        if repeated:
+            raise LogicError(f"cases {what} twice: " + " ".join(repeated))
+    return set(listed), set(started)
+
+
+def check_dispatch(text, cases=CASES, tasks=CASE_TASK):
+    """Every case the bench runs is dispatched and has its process, and no other."""
+    wanted = {tasks.get(name, name) for name in cases}
+    listed, started = bench_cases(text)
+    for names, what in ((listed, "in the dispatch"), (started, "with a process")):
+        if names != wanted:
+            missing = " ".join(sorted(wanted - names)) or "none"
+            extra = " ".join(sorted(names - wanted)) or "none"
+            raise LogicError(f"cases {what} differ from the bench's list "
+                             f"(missing {missing}, extra {extra})")
+
+
 def model_sources(model_dir):
     """Every model file but its testbenches, packages first, ahead of their users."""
     files = sorted(f for f in model_dir.glob("*.sv") if "bench" not in f.name)
@@ -271,6 +308,7 @@ def main():
 
     warnings = lint(folder)
     unknowns = reset_test(folder)
+    check_dispatch((BENCH_DIR / "logic_bench.sv").read_text())
     binary = build(folder, model_dir)
     files = case_params(folder, params)
     results = {name: run_case(binary, folder, name, files[name]) for name in CASES}

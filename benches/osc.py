@@ -15,10 +15,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # Bench settings
 # ------------------------------------------------------------------------------
 
+# The ring settles within 0.05% by 3 ns and then creeps up about 0.1% in
+# 20 ns, so the count from 5 to 17 ns reads 0.04 to 0.11% below one from 10
+# to 30 ns, on the safe side of a minimum. The step keeps 50 points a cycle
+# at ff_cold.
 VCTRL      = 1.30
 BAND       = 7
-STOP       = 30e-9
-COUNT_FROM = 10e-9
+STOP       = 17e-9
+COUNT_FROM = 5e-9
 MAX_STEP   = 12e-12
 LEAST      = 8
 

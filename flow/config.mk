@@ -63,8 +63,8 @@ export DONT_USE_CELLS += $(addprefix sky130_fd_sc_hd__,$(SLOW_ACCESS))
 # ------------------------------------------------------------------------------
 
 # Two free sites either side of every cell halve the pin access time against
-# abutted cells, and the router's first pass leaves about 700 violations
-# instead of over 1200.
+# abutted cells, and the router's first pass left 672 violations instead of
+# 1266 before met1 was taken from global routing.
 export CORE_UTILIZATION                   = 30
 export PLACE_DENSITY                      = 0.60
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
@@ -85,8 +85,10 @@ export CONTROL_SDC            = $(SDC_FILE)
 # ------------------------------------------------------------------------------
 
 # The detailed router reuses the pin access of global routing instead of
-# computing it a second time.
-export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1
+# computing it a second time. Global routing leaves met1 to the pins
+# (global_route.tcl).
+export DETAILED_ROUTE_ARGS  = -no_pin_access -droute_end_iter 64 -verbose 1
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/global_route.tcl
 
 # ------------------------------------------------------------------------------
 # Reports

@@ -18,7 +18,9 @@ FLOW_DIR = ROOT / "flow"
 # Settings
 # ------------------------------------------------------------------------------
 
-CORES   = 2
+# CPU time is counted over every thread, and the router spent about 55% more
+# of it on two threads than on one.
+CORES   = 1
 CORNERS = ("slow", "fast")
 
 # the flow's own folders, in a work folder of their own that every run empties

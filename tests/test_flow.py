@@ -171,3 +171,16 @@ def test_unset_setting_fails():
 def test_missing_tool_fails(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.run(["nosuchtool"], tmp_path, "tool.log")
+
+
+# ------------------------------------------------------------------------------
+# Flow settings
+# ------------------------------------------------------------------------------
+
+def test_global_route_script_is_set_and_present():
+    config = (flow.FLOW_DIR / "config.mk").read_text()
+    lines = [line.split("=", 1)[1].strip() for line in config.splitlines()
+             if line.startswith("export PRE_GLOBAL_ROUTE_TCL")]
+    assert lines == ["$(FLOW_DIR)/global_route.tcl"]
+    script = (flow.FLOW_DIR / "global_route.tcl").read_text()
+    assert "set_global_routing_layer_adjustment met1 0.9" in script

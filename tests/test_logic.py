@@ -281,3 +281,72 @@ def test_model_without_top_fails(tmp_path):
     (tmp_path / "loop_math.sv").write_text("package loop_math;\nendpackage\n")
     with pytest.raises(logic.LogicError):
         logic.model_sources(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Case dispatch
+# ------------------------------------------------------------------------------
+
+BENCH = pathlib.Path(logic.BENCH_DIR) / "logic_bench.sv"
+
+DISPATCH = """    initial begin
+        #1;
+        case (case_name)
+            "typical",
+            "bus":
+                wait (case_done);
+            default:
+                $fatal(1, "unknown case %s", case_name);
+        endcase
+    end
+
+    initial begin #1; if (case_name == "typical") begin case_typical(); case_done = 1; end end
+    initial begin #1; if (case_name == "bus")     begin case_bus();     case_done = 1; end end
+"""
+
+
+def test_dispatch_of_the_bench():
+    text = BENCH.read_text()
+    listed, started = logic.bench_cases(text)
+    assert listed == started
+    assert len(listed) == len(logic.CASES) - len(logic.CASE_TASK)
+    logic.check_dispatch(text)
+
+
+def test_dispatch_of_two_cases():
+    assert logic.bench_cases(DISPATCH) == ({"typical", "bus"}, {"typical", "bus"})
+    logic.check_dispatch(DISPATCH, cases=("typical", "bus"), tasks={})
+
+
+def test_listed_case_without_a_process_fails():
+    text = "".join(line + "\n" for line in DISPATCH.splitlines() if "case_bus()" not in line)
+    with pytest.raises(logic.LogicError):
+        logic.check_dispatch(text, cases=("typical", "bus"), tasks={})
+
+
+def test_process_without_a_listed_case_fails():
+    text = DISPATCH.replace('            "typical",\n', "")
+    with pytest.raises(logic.LogicError):
+        logic.check_dispatch(text, cases=("typical", "bus"), tasks={})
+
+
+def test_process_running_another_case_fails():
+    text = DISPATCH.replace("begin case_bus();", "begin case_typical();")
+    with pytest.raises(logic.LogicError):
+        logic.bench_cases(text)
+
+
+def test_case_started_twice_fails():
+    line = [line for line in DISPATCH.splitlines() if "case_bus()" in line][0]
+    with pytest.raises(logic.LogicError):
+        logic.bench_cases(DISPATCH + line + "\n")
+
+
+def test_dispatch_of_a_case_the_bench_does_not_run_fails():
+    with pytest.raises(logic.LogicError):
+        logic.check_dispatch(DISPATCH, cases=("typical",), tasks={})
+
+
+def test_bench_without_a_case_list_fails():
+    with pytest.raises(logic.LogicError):
+        logic.bench_cases(DISPATCH.replace("case (case_name)", "if (case_name)"))

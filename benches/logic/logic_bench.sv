@@ -107,6 +107,63 @@ module logic_bench;
 
     `include "twowire_host.svh"
 
+    // Tasks are inlined at every call, and the register access alone made
+    // about 50 copies in the cases. One process therefore runs every
+    // register access for its caller.
+    localparam int BUS_WRITE = 0;
+    localparam int BUS_PAIR  = 1;
+    localparam int BUS_READ  = 2;
+
+    int         bus_kind;
+    logic [7:0] bus_address;
+    logic [7:0] bus_first;
+    logic [7:0] bus_second;
+    int         bus_count;
+    logic [7:0] bus_values [4];
+    event       bus_request;
+    event       bus_done;
+
+    task automatic bus_transfer(input int kind, input logic [7:0] address, input logic [7:0] first,
+                                input logic [7:0] second, input int count);
+        bus_kind    = kind;
+        bus_address = address;
+        bus_first   = first;
+        bus_second  = second;
+        bus_count   = count;
+        -> bus_request;
+        @(bus_done);
+    endtask
+
+    task automatic host_write(input logic [7:0] address, input logic [7:0] value);
+        bus_transfer(BUS_WRITE, address, value, 8'd0, 0);
+    endtask
+
+    task automatic host_write_pair(input logic [7:0] address, input logic [7:0] first,
+                                   input logic [7:0] second);
+        bus_transfer(BUS_PAIR, address, first, second, 0);
+    endtask
+
+    task automatic host_read_many(input logic [7:0] address, input int count,
+                                  output logic [7:0] values [4]);
+        bus_transfer(BUS_READ, address, 8'd0, 8'd0, count);
+        values = bus_values;
+    endtask
+
+    task automatic host_read(input logic [7:0] address, output logic [7:0] value);
+        bus_transfer(BUS_READ, address, 8'd0, 8'd0, 1);
+        value = bus_values[0];
+    endtask
+
+    initial forever begin
+        @(bus_request);
+        case (bus_kind)
+            BUS_WRITE: write_register(bus_address, bus_first);
+            BUS_PAIR:  write_pair(bus_address, bus_first, bus_second);
+            default:   read_registers(bus_address, bus_count, bus_values);
+        endcase
+        -> bus_done;
+    end
+
     // --------------------------------------------------------------------------
     // Count records
     // --------------------------------------------------------------------------
@@ -394,12 +451,12 @@ module logic_bench;
     endtask
 
     task automatic set_channel(input int n);
-        write_pair(REG_DIVP, 8'(n / 2), 8'(n % 2));
+        host_write_pair(REG_DIVP, 8'(n / 2), 8'(n % 2));
     endtask
 
     // Waits for the sequencer to finish and then for lock, and holds the
     // outcome against the replay of its own counts.
-    task automatic settle(input int n, input int expect_error, input bit expect_lock);
+    task automatic settle_run(input int n, input int expect_error, input bit expect_lock);
         int bound;
         bound = 0;
         while (!dut.ctrl.busy && bound < 10) begin
@@ -454,9 +511,31 @@ module logic_bench;
         end
     endtask
 
+    // settle with its replay made 45 copies in one coroutine that took g++
+    // minutes to build, so one process runs settle_run for every caller.
+    int   settle_n;
+    int   settle_error;
+    bit   settle_lock;
+    event settle_request;
+    event settle_done;
+
+    task automatic settle(input int n, input int expect_error, input bit expect_lock);
+        settle_n     = n;
+        settle_error = expect_error;
+        settle_lock  = expect_lock;
+        -> settle_request;
+        @(settle_done);
+    endtask
+
+    initial forever begin
+        @(settle_request);
+        settle_run(settle_n, settle_error, settle_lock);
+        -> settle_done;
+    end
+
     task automatic calibrate(input int n, input logic [7:0] mode, input int expect_error);
         set_channel(n);
-        write_register(REG_CTRL, mode | CTRL_START);
+        host_write(REG_CTRL, mode | CTRL_START);
         settle(n, expect_error, expect_error == 0);
     endtask
 
@@ -465,7 +544,7 @@ module logic_bench;
     task automatic calibrate_scaled(input int n, input real scale, input int expect_error);
         set_channel(n);
         fork
-            write_register(REG_CTRL, CTRL_START);
+            host_write(REG_CTRL, CTRL_START);
             begin
                 @(posedge dut.refclk iff dut.ctrl.restart);
                 cycles(2);
@@ -494,15 +573,15 @@ module logic_bench;
         figure("band", dut.ctrl.band);
         figure("code", dut.ctrl.code);
         microseconds(2.0);
-        read_register(REG_STATUS, status);
+        host_read(REG_STATUS, status);
         check(status == 8'h03, $sformatf("STATUS reads %02h locked", status));
-        read_registers(REG_BAND, 2, values);
+        host_read_many(REG_BAND, 2, values);
         check(values[0] == {5'd0, dut.ctrl.band}, "BAND does not read the chosen band");
         check(values[1] == {2'd0, dut.ctrl.code}, "PUMP does not read the pump code");
-        read_registers(REG_COUNT0, 2, values);
+        host_read_many(REG_COUNT0, 2, values);
         check({values[1], values[0]} == 16'(record_value[record_count - 1]),
               "COUNT does not read the last count");
-        read_register(REG_ID, value);
+        host_read(REG_ID, value);
         check(value == IDENTIFIER, "ID");
     endtask
 
@@ -541,21 +620,21 @@ module logic_bench;
         logic [15:0] settings_held;
         reset_release();
         settle(16, 0, 1);
-        write_pair(REG_DIVP, 8'd6, 8'd4);
-        write_register(REG_CTRL, CTRL_START);
+        host_write_pair(REG_DIVP, 8'd6, 8'd4);
+        host_write(REG_CTRL, CTRL_START);
         settle(16, 0, 1);
         settings_held = {dut.ctrl.band, dut.ctrl.code, dut.ctrl.p, dut.ctrl.s};
-        write_register(REG_DIVP, 8'd8);
+        host_write(REG_DIVP, 8'd8);
         microseconds(5.0);
         check({dut.ctrl.band, dut.ctrl.code, dut.ctrl.p, dut.ctrl.s} == settings_held,
               "a DIVP write moved the divider while locked");
         check(lock, "lock lost on a DIVP write");
-        write_register(REG_DIVS, 8'd0);
+        host_write(REG_DIVS, 8'd0);
         microseconds(5.0);
         check({dut.ctrl.band, dut.ctrl.code, dut.ctrl.p, dut.ctrl.s} == settings_held,
               "a DIVS write moved the divider while locked");
         check(lock, "lock lost on a DIVS write");
-        write_register(REG_CTRL, CTRL_START);
+        host_write(REG_CTRL, CTRL_START);
         settle(16, 0, 1);
         check(dut.ctrl.p == 4'd8 && dut.ctrl.s == 3'd0, "new P and S not applied at start");
     endtask
@@ -569,7 +648,7 @@ module logic_bench;
         figure("error_cycles", waited);
         check(waited < 96 + 2 * 64 + 40, $sformatf("no-divclk error after %.0f cycles", waited));
         divclk_stop = 1'b0;
-        write_register(REG_CTRL, CTRL_START);
+        host_write(REG_CTRL, CTRL_START);
         settle(16, 0, 1);
 
         // divider lost in the end count
@@ -579,7 +658,7 @@ module logic_bench;
                 divclk_stop = 1'b1;
             end
             begin
-                write_register(REG_CTRL, CTRL_START);
+                host_write(REG_CTRL, CTRL_START);
                 settle(16, ERROR_NO_DIVCLK, 0);
             end
         join
@@ -596,7 +675,7 @@ module logic_bench;
         slow = 16.0 / REF_PERIOD / (1.1 * dut.vco_frequency(7, dut.vcal_hi));
         fast = 16.0 / REF_PERIOD / (0.9 * dut.vco_frequency(0, dut.vcal_lo));
         calibrate_scaled(16, slow, ERROR_BANDS);
-        read_register(REG_STATUS, status);
+        host_read(REG_STATUS, status);
         check(status == {1'b0, 3'(ERROR_BANDS), 4'b0100},
               $sformatf("STATUS reads %02h after a slow vco", status));
         calibrate_scaled(16, fast, ERROR_BANDS);
@@ -609,9 +688,9 @@ module logic_bench;
         reset_release();
         settle(16, 0, 1);
         for (int i = 0; i < 4; i++) begin
-            write_register(REG_DIVP, 8'(p_values[i]));
-            write_register(REG_DIVS, 8'(s_values[i]));
-            write_register(REG_CTRL, CTRL_START);
+            host_write(REG_DIVP, 8'(p_values[i]));
+            host_write(REG_DIVS, 8'(s_values[i]));
+            host_write(REG_CTRL, CTRL_START);
             cycles(20);
             check(dut.ctrl.error && dut.ctrl.error_code == 3'(ERROR_DIVIDE),
                   $sformatf("P %0d S %0d not refused", p_values[i], s_values[i]));
@@ -623,19 +702,19 @@ module logic_bench;
     task automatic case_forced_band();
         reset_release();
         settle(16, 0, 1);
-        write_register(REG_CTRL, CTRL_FORCE);
-        write_register(REG_BAND, 8'(dut.ctrl.band));
-        write_register(REG_PUMP, 8'd20);
-        write_register(REG_CTRL, CTRL_FORCE | CTRL_START);
+        host_write(REG_CTRL, CTRL_FORCE);
+        host_write(REG_BAND, 8'(dut.ctrl.band));
+        host_write(REG_PUMP, 8'd20);
+        host_write(REG_CTRL, CTRL_FORCE | CTRL_START);
         cycles(200);
         check(dut.ctrl.code == 6'd20 && dut.ctrl.pfd_en, "forced band and code not applied");
         check(record_count == 0, "counts taken with force band");
-        write_register(REG_PUMP, 8'd0);
-        write_register(REG_CTRL, CTRL_FORCE | CTRL_START);
+        host_write(REG_PUMP, 8'd0);
+        host_write(REG_CTRL, CTRL_FORCE | CTRL_START);
         cycles(200);
         check(dut.ctrl.error && dut.ctrl.error_code == 3'(ERROR_GAIN) && !dut.ctrl.pfd_en,
               "pump code 0 not refused");
-        write_register(REG_CTRL, CTRL_START);
+        host_write(REG_CTRL, CTRL_START);
         settle(16, 0, 1);
     endtask
 
@@ -646,14 +725,14 @@ module logic_bench;
         real lock_search, release_search;
         reset_release();
         settle(16, 0, 1);
-        write_register(REG_CTRL, CTRL_START);
+        host_write(REG_CTRL, CTRL_START);
         settle(16, 0, 1);
         band_search    = int'(dut.ctrl.band);
         lock_search    = lock_us();
         release_search = (release_time - start_time) * UNIT / REF_PERIOD;
 
-        write_register(REG_BAND, 8'(band_search));
-        write_register(REG_CTRL, CTRL_START);
+        host_write(REG_BAND, 8'(band_search));
+        host_write(REG_CTRL, CTRL_START);
         settle(16, 0, 1);
         figure("band", dut.ctrl.band);
         figure("lock_us", lock_us());
@@ -664,8 +743,8 @@ module logic_bench;
         check(lock_us() < lock_search - 4.0,
               $sformatf("lock after %.2f us against %.2f us with the search", lock_us(), lock_search));
 
-        write_register(REG_BAND, 8'd4);
-        write_register(REG_CTRL, CTRL_START);
+        host_write(REG_BAND, 8'd4);
+        host_write(REG_CTRL, CTRL_START);
         settle(16, 0, 1);
         figure("release_cycles", (release_time - start_time) * UNIT / REF_PERIOD);
         figure("search_release_cycles", release_search);
@@ -682,14 +761,14 @@ module logic_bench;
 
             // The band written for N = 16 would be the starting band at N = 8,
             // so BAND goes back to 4 before the search that sets the reference.
-            write_register(REG_BAND, 8'd4);
+            host_write(REG_BAND, 8'd4);
             calibrate(n, 8'h00, 0);
             band_search = int'(dut.ctrl.band);
             band_wrong  = n == 16 ? 0 : 7;
             check(band_wrong != band_search,
                   $sformatf("the search chose band %0d at N = %0d", band_search, n));
-            write_register(REG_BAND, 8'(band_wrong));
-            write_register(REG_CTRL, CTRL_START);
+            host_write(REG_BAND, 8'(band_wrong));
+            host_write(REG_CTRL, CTRL_START);
             settle(n, 0, 1);
             figure($sformatf("band_%0d", n), dut.ctrl.band);
             figure($sformatf("lock_us_%0d", n), lock_us());
@@ -706,7 +785,7 @@ module logic_bench;
         logic [7:0] status;
         reset_release();
         settle(16, 0, 1);
-        write_register(REG_CTRL, CTRL_AUTO | CTRL_START);
+        host_write(REG_CTRL, CTRL_AUTO | CTRL_START);
         settle(16, 0, 1);
         microseconds(2.0);
         band_before    = int'(dut.ctrl.band);
@@ -726,10 +805,10 @@ module logic_bench;
         settle(16, 0, 1);
         figure("band_after", dut.ctrl.band);
         check(int'(dut.ctrl.band) < band_before, "auto-recalibration kept the fast band");
-        read_register(REG_STATUS, status);
+        host_read(REG_STATUS, status);
         check(status[3], "sticky loss of lock not set");
-        write_register(REG_STATUS, 8'h08);
-        read_register(REG_STATUS, status);
+        host_write(REG_STATUS, 8'h08);
+        host_read(REG_STATUS, status);
         check(!status[3], "sticky loss of lock not cleared");
         // the step itself is a glitch with lock high, flagged once by the model
         check(dut.assert_failures - asserts_before <= 1, "model assertions after the step");
@@ -803,7 +882,7 @@ module logic_bench;
         settle(16, 0, 1);
         retry_pushes = 1;
         retry_seen   = 0;
-        write_register(REG_CTRL, CTRL_START);
+        host_write(REG_CTRL, CTRL_START);
         settle(16, 0, 1);
         retry_pushes = 0;
         check(retry_seen == 1, "no end count to push");
@@ -816,7 +895,7 @@ module logic_bench;
         settle(16, 0, 1);
         retry_pushes = 2;
         retry_seen   = 0;
-        write_register(REG_CTRL, CTRL_START);
+        host_write(REG_CTRL, CTRL_START);
         settle(16, ERROR_RETRY, 0);
         retry_pushes = 0;
         check(retry_seen == 2, "retry end count not pushed");
@@ -836,7 +915,7 @@ module logic_bench;
                 settle(16, 0, 1);
             end else begin
                 fork
-                    write_register(REG_CTRL, CTRL_START);
+                    host_write(REG_CTRL, CTRL_START);
                     begin
                         @(posedge dut.refclk iff dut.ctrl.restart);
                         cycles(2);
@@ -866,9 +945,9 @@ module logic_bench;
         logic [7:0] status;
         reset_release();
         settle(16, 0, 1);
-        write_register(REG_CTRL, CTRL_SOFT);
+        host_write(REG_CTRL, CTRL_SOFT);
         settle(16, 0, 1);
-        read_register(REG_STATUS, status);
+        host_read(REG_STATUS, status);
         check(status == 8'h03, $sformatf("STATUS reads %02h after soft reset", status));
         check(restarts == 1, "soft reset did not restart the sequencer");
     endtask
@@ -877,11 +956,11 @@ module logic_bench;
         logic [7:0] values [4];
         bit acked;
         reset_release();
-        read_register(REG_ID, values[0]);
+        host_read(REG_ID, values[0]);
         check(values[0] == IDENTIFIER, "ID");
-        write_register(REG_DIVP, 8'd7);
-        write_register(REG_DIVS, 8'd2);
-        read_registers(REG_DIVP, 2, values);
+        host_write(REG_DIVP, 8'd7);
+        host_write(REG_DIVS, 8'd2);
+        host_read_many(REG_DIVP, 2, values);
         check(values[0] == 8'd7 && values[1] == 8'd2, "DIVP and DIVS read back");
 
         // wrong address left unanswered
@@ -935,31 +1014,37 @@ module logic_bench;
     // Run
     // --------------------------------------------------------------------------
 
+    // Each case runs in a process of its own, so that g++ builds twenty
+    // coroutines of moderate size instead of one of them all.
+    bit case_done = 0;
+
     initial begin
         if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case=NAME");
         #1;
         case (case_name)
-            "typical":        case_typical();
-            "channels":       case_channels();
-            "gain_equal":     case_gain_equal();
-            "locked_write":   case_locked_write();
-            "no_divclk":      case_no_divclk();
-            "failed_search":  case_failed_search();
-            "illegal_divide": case_illegal_divide();
-            "forced_band":    case_forced_band();
-            "band_too_fast":  case_band_too_fast();
-            "search_band0":   case_search_band0();
-            "search_band7":   case_search_band7();
-            "between_bands":  case_between_bands();
-            "gain_range":     case_gain_range();
-            "retry":          case_retry();
-            "retry_failed":   case_retry_failed();
-            "drift":          case_drift();
-            "soft_reset":     case_soft_reset();
-            "bus":            case_bus();
-            "start_band":     case_start_band();
-            "start_wrong":    case_start_wrong();
-            default:          $fatal(1, "unknown case %s", case_name);
+            "typical",
+            "channels",
+            "gain_equal",
+            "locked_write",
+            "no_divclk",
+            "failed_search",
+            "illegal_divide",
+            "forced_band",
+            "band_too_fast",
+            "search_band0",
+            "search_band7",
+            "between_bands",
+            "gain_range",
+            "retry",
+            "retry_failed",
+            "drift",
+            "soft_reset",
+            "bus",
+            "start_band",
+            "start_wrong":
+                wait (case_done);
+            default:
+                $fatal(1, "unknown case %s", case_name);
         endcase
 
         check(count_misses == 0, $sformatf("%0d counts off the model's frequency", count_misses));
@@ -974,5 +1059,26 @@ module logic_bench;
         $display("failures = %0d", failures);
         $finish;
     end
+
+    initial begin #1; if (case_name == "typical")        begin case_typical();        case_done = 1; end end
+    initial begin #1; if (case_name == "channels")       begin case_channels();       case_done = 1; end end
+    initial begin #1; if (case_name == "gain_equal")     begin case_gain_equal();     case_done = 1; end end
+    initial begin #1; if (case_name == "locked_write")   begin case_locked_write();   case_done = 1; end end
+    initial begin #1; if (case_name == "no_divclk")      begin case_no_divclk();      case_done = 1; end end
+    initial begin #1; if (case_name == "failed_search")  begin case_failed_search();  case_done = 1; end end
+    initial begin #1; if (case_name == "illegal_divide") begin case_illegal_divide(); case_done = 1; end end
+    initial begin #1; if (case_name == "forced_band")    begin case_forced_band();    case_done = 1; end end
+    initial begin #1; if (case_name == "band_too_fast")  begin case_band_too_fast();  case_done = 1; end end
+    initial begin #1; if (case_name == "search_band0")   begin case_search_band0();   case_done = 1; end end
+    initial begin #1; if (case_name == "search_band7")   begin case_search_band7();   case_done = 1; end end
+    initial begin #1; if (case_name == "between_bands")  begin case_between_bands();  case_done = 1; end end
+    initial begin #1; if (case_name == "gain_range")     begin case_gain_range();     case_done = 1; end end
+    initial begin #1; if (case_name == "retry")          begin case_retry();          case_done = 1; end end
+    initial begin #1; if (case_name == "retry_failed")   begin case_retry_failed();   case_done = 1; end end
+    initial begin #1; if (case_name == "drift")          begin case_drift();          case_done = 1; end end
+    initial begin #1; if (case_name == "soft_reset")     begin case_soft_reset();     case_done = 1; end end
+    initial begin #1; if (case_name == "bus")            begin case_bus();            case_done = 1; end end
+    initial begin #1; if (case_name == "start_band")     begin case_start_band();     case_done = 1; end end
+    initial begin #1; if (case_name == "start_wrong")    begin case_start_wrong();    case_done = 1; end end
 
 endmodule

@@ -60,3 +60,8 @@ router passes were the same as those of the kept run above, so the 31% less deta
 routing time is the load of the machine, which varies the CPU time of a run this much.
 The bench stays above the 5 minutes aimed at, with detailed routing half of it and pin
 access a fifth. Its time is counted in the item cpu_budget of `signoff/pending`.
+
+## Later change
+
+The flow now runs on one thread, and global routing leaves a tenth of met1 free, which
+brought the bench to about 4.5 CPU minutes (`doc/notes/logic-flow-cpu-time.md`).
