@@ -10,8 +10,10 @@ requirements and the plan, and who worked concrete cases through it. A second
 set of cases, found by reading the plan, was added later (S1 to S4). Every
 finding below was fixed in the plan or in the circuits, and each is covered by
 the row, bench or run named in the last column, or is marked plainly as not
-built yet. The review of the first closed loop added F1 to F6 and G1 to G5. Rows named here are rows of ``signoff/ludlaneclock.toml`` and its
-locked limits. The severity is that of the failing case.
+built yet. The review of the first closed loop added F1 to F6 and G1 to G5, and the review
+of the drawn loop added H1 to H9 and K1 to K5, of which H1, H2 and H6 are built and listed
+here. Rows named here are rows of ``signoff/ludlaneclock.toml`` and its locked limits. The
+severity is that of the failing case.
 
 1.1 Findings
 ------------
@@ -233,6 +235,40 @@ The table lists each finding with its failing case, its fix and its cover.
        exceeds 50 ps, in a run separate from the cycles that give the spur.
      - Row ``transistor_cycles`` and its tests in ``tests/test_pll.py`` (a known trace
        with an overshoot reads 0).
+   * - H1
+     - The pump's two steering pairs shared one dummy node, which the 32 um pfet dummy
+       switch kicked 45 to 90 mV as it turned off, so the charge gain was 13 uA with the
+       divider leading and 29 uA within 100 ps of lagging (tt, code 9). With the settling
+       run stepped finely at every edge the loop hunted at ss_hot (lock_ps 21.25 ps).
+     - serious
+     - A dummy node and follower for each pair, fed from the replica buffer, and steering
+       switches of 8 um (pfet) and 2 um (nfet).
+     - Loop rows ``lock_corners``, ``settle`` and ``model_agreement`` at ss_hot, and the
+       pfd bench's ``pfd_offset``. The charge gain and offset targets of the second
+       revision are not yet rows (``doc/notes/pump-dummy-nodes.md``).
+   * - H2
+     - The settling run stepped at a 100 ps limit, so its phase reading and the pump's
+       charge a cycle followed the step (zero-charge error -56 to -88 ps at 100 ps, +36 ps
+       at 20 ps, tt, code 9).
+     - serious
+     - Breakpoints every 45 ps through a window around each rising edge and every 0.2 ns
+       around each falling edge, 0.5 ns between them, and a check of the longest step
+       within 150 ps of every refclk and divclk edge.
+     - Loop rows ``lock_typical``, ``lock_corners``, ``settle`` and ``model_agreement``
+       from that run, the printed ``edge_step_ps``, and a run at half the step at tt
+       (``doc/notes/loop-settling-step.md``).
+   * - H6
+     - CI used 329.5 CPU minutes and 58.3 minutes on eight cores, about 165 minutes on
+       two cores against CI's 120.
+     - serious
+     - Every bench cut toward the CPU budget of the second revision: the divider clocked
+       from a copy of the vco's divider buffer, shorter holds and runs with step limits
+       of each band or period, edge windows in place of fine steps everywhere, a shorter
+       sign run, the flow on one thread, and small wiring capacitors of the extracted vco
+       lumped.
+     - The ``times`` sum that ``.ci/run`` prints, recorded in the README with each
+       bench's CPU minutes, and ``cpu_budget`` in ``signoff/pending`` while it is over
+       150.
 
 1.2 Calibration window of the ring
 ----------------------------------
