@@ -14,8 +14,8 @@ sets the pump code that holds the loop bandwidth near 2.1 MHz, and reports lock 
 over a two-wire register port.
 
 The blocks are a beta-multiplier bias, a reference receiver, a three-state PFD with a reset
-delay and a lock-window flip-flop, a current-steering charge pump with a 6-bit code, a
-third-order passive filter of res_high_po and cap_mim_m3_1 with a preset to the calibration
+delay and a lock-window flip-flop, a current-steering charge pump with a 6-bit code and a
+dummy node with its own follower for each steering pair, a third-order passive filter of res_high_po and cap_mim_m3_1 with a preset to the calibration
 voltages, a four-stage current-starved differential ring with seven switched band capacitors
 on each node, eight phase buffers and a divider buffer, the prescaler and the swallow
 counter. The control logic is synthesisable SystemVerilog clocked from the reference.
@@ -80,7 +80,7 @@ vcal_mid and at the end of its window towards the target, and kept when it passe
 test is dropped without an error, and the search runs as from reset. With the model at the
 typical parameters and N = 16, the bring-up code locked 11.27 us after start from a kept
 starting band, 16.70 us after a search, and 24.36 us after a dropped one (band 0), in the
-bringup bench of the CI run of commit 4613af7, which also gave every figure of sections 3
+bringup bench of the CI run of commit a2e975d, which also gave every figure of sections 3
 and 5 to 8.
 
 The times from reset release to lock, from the model at each corner, are given below. The
@@ -94,13 +94,13 @@ retry adds the neighbour's end count.
      - ss_hot
      - ff_cold
    * - Lock, N = 8 to 16 (us)
-     - 16.51 to 16.86
-     - 14.23 to 17.26
-     - 16.30 to 16.64
+     - 16.49 to 16.88
+     - 14.15 to 17.40
+     - 16.27 to 16.54
    * - Lock after a forced neighbour retry (us)
-     - 23.98
-     - 24.22
-     - 24.04
+     - 23.96
+     - 24.26
+     - 24.20
 
 3.2 Calibration results
 -----------------------
@@ -119,18 +119,18 @@ of the loop bench's fit, are listed below.
    * - tt
      - 6
      - 9
-     - 0.9097
-     - 838.3
+     - 0.9094
+     - 838.6
    * - ss_hot
      - 7
-     - 13
-     - 0.8634
-     - 601.2
+     - 14
+     - 0.8623
+     - 601.9
    * - ff_cold
      - 4
      - 7
-     - 0.9658
-     - 976.7
+     - 0.9657
+     - 976.9
 
 4. Registers
 ============
@@ -201,7 +201,7 @@ The error codes are listed below. The loop is never released on a band after an 
 5. Characteristics
 ==================
 
-Every figure below was printed by the CI run of commit 4613af7 (``.ci/run``, ``signoff run``
+Every figure below was printed by the CI run of commit a2e975d (``.ci/run``, ``signoff run``
 on each configuration in ``signoff/``) on a clean clone with an empty HOME. The vco is the extracted netlist of its drawn layout
 (capacitance only) in every bench that holds it, and the other blocks are schematics with
 junction areas and estimated wire loads. The model rows come from the real-number model
@@ -215,7 +215,7 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
 
 .. rows begin
 ..
-   Written by doc/rows.py from the CI run of 4613af7; do not edit by hand.
+   Written by doc/rows.py from the CI run of a2e975d; do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -230,34 +230,34 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
    * - range_low (MHz)
      - at most 400
      - 238.2
-     - 224.6
-     - 279.4
+     - 224.5
+     - 279.5
      - extracted vco, ring bench
      - met
    * - range_high (MHz)
      - at least 800
-     - 1174.6
-     - 996.3
-     - 1419.2
+     - 1174.4
+     - 995.7
+     - 1420
      - extracted vco, ring bench
      - met
    * - band_overlap (%)
      - at least 10
      - 88
-     - 82
-     - 90.5
+     - 81.8
+     - 90.6
      - extracted vco, ring bench
      - met
    * - spacing_400 (deg)
      - at most 3
-     - 2.277 (tt sample 9, worst of 20)
+     - 2.278 (tt sample 9, worst of 20)
      -
      -
      - extracted vco, phases bench
      - met
    * - spacing_800 (deg)
      - at most 3
-     - 2.958 (tt sample 9, worst of 20)
+     - 2.975 (tt sample 9, worst of 20)
      -
      -
      - extracted vco, phases bench
@@ -278,30 +278,30 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - bandwidth_low (MHz)
      - at least 1.5
-     - 2.1
-     - 2.065
-     - 1.997
+     - 2.099
+     - 1.916
+     - 2.029
      - model, model bench
      - met
    * - bandwidth_high (MHz)
      - at most 3
-     - 2.372
-     - 2.335
-     - 2.243
+     - 2.37
+     - 2.36
+     - 2.309
      - model, model bench
      - met
    * - phase_margin (deg)
      - at least 55
-     - 59.32
-     - 56.95
-     - 61.46
+     - 59.33
+     - 56.71
+     - 61.13
      - model, model bench
      - met
    * - lock_time (us)
      - at most 25
-     - 23.98
-     - 24.22
-     - 24.04
+     - 23.96
+     - 24.26
+     - 24.2
      - model, model bench
      - met
    * - model_assertions
@@ -313,37 +313,37 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - jitter (ps)
      - at most 12
-     - 14.3
-     - 11.93
-     - 14.7
+     - 14.29
+     - 11.28
+     - 14.68
      - model estimate, model bench
      - open, listed
    * - jitter_stretch (ps)
      - at most 9
-     - 14.3
-     - 11.93
-     - 14.7
+     - 14.29
+     - 11.28
+     - 14.68
      - model estimate, model bench
      - stretch, missed
    * - lock_typical (ps)
      - at most 20
-     - 0.03018
+     - 0.1972
      -
      -
      - settling run with extracted-vco fit, loop bench
      - met
    * - lock_corners (ps)
      - at most 20
-     - 0.03018
-     - 5.231
-     - 4.363
+     - 0.1972
+     - 5.521
+     - 2.119
      - settling run with extracted-vco fit, loop bench
      - met
    * - settle (ps)
      - at most 5
-     - 0.04037
-     - 0.02109
-     - 0.01606
+     - 0.2734
+     - 0.1034
+     - 0.2831
      - settling run with extracted-vco fit, loop bench
      - met
    * - transistor_cycles
@@ -355,9 +355,9 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - phase_step (ps)
      - at least 1000
-     - 1924
-     - 1844
-     - 1969
+     - 1915
+     - 1854
+     - 1962
      - settling run with extracted-vco fit, loop bench
      - met
    * - lock_window
@@ -369,30 +369,30 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - spur (dBc)
      - at most -35
-     - -53.95
-     - -52.47
-     - -54.06
+     - -55.16
+     - -53.8
+     - -62.28
      - transistors with extracted vco, loop bench cycles
      - met
    * - spur_stretch (dBc)
      - at most -45
-     - -53.95
-     - -52.47
-     - -54.06
+     - -55.16
+     - -53.8
+     - -62.28
      - transistors with extracted vco, loop bench cycles
      - stretch, met
    * - power (mW)
      - at most 14
-     - 10.59
+     - 11.08
      -
      -
      - transistors with extracted vco, loop bench cycles
      - met
    * - model_agreement (%)
      - at most 20
-     - 15.1
-     - 19.74
-     - 16.4
+     - 6.321
+     - 6.153
+     - 10.79
      - model against settling run, loop bench
      - met
    * - logic_failures
@@ -425,14 +425,14 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - setup_slack (ns)
      - at least 0
-     - 0.6472
+     - 0.6335
      -
      -
      - routed logic, flow bench
      - met
    * - hold_slack (ns)
      - at least 0
-     - 0.1192
+     - 0.1224
      -
      -
      - routed logic, flow bench
@@ -446,30 +446,30 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - band_span_cal
      - at least 1.31
-     - 1.579
-     - 1.367
+     - 1.578
+     - 1.366
      - 1.769
      - extracted vco, ring bench
      - met
    * - band_slope_cal
      - at most 1.25
      - 1.173
-     - 1.207
+     - 1.204
      - 1.181
      - extracted vco, ring bench
      - met
    * - band_top_cal (MHz)
      - at least 842
-     - 1059.2
-     - 906.6
-     - 1301.4
+     - 1059.1
+     - 906.2
+     - 1302.2
      - extracted vco, ring bench
      - met
    * - band_bottom_cal (MHz)
      - at most 380
      - 284.2
-     - 263.1
-     - 339.1
+     - 263
+     - 339.2
      - extracted vco, ring bench
      - met
    * - pfd_late
@@ -502,50 +502,50 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - pfd_dead_zone (ps)
      - at least 300
-     - 448.5
-     - 610.1
-     - 355.9
+     - 448
+     - 610.5
+     - 356.6
      - schematic, pfd bench
      - met
    * - pfd_pair_skew (ps)
      - at most 50
-     - 23.24
-     - 39.13
-     - 19.48
+     - 23.23
+     - 39.24
+     - 19.17
      - schematic, pfd bench
      - met
    * - pfd_gain (%)
      - -5 to 5
-     - -0.8088
-     - -0.9835
-     - -0.8262
+     - -0.8258
+     - -0.9788
+     - -0.81
      - schematic, pfd bench
      - met
    * - pfd_offset (ps)
      - -50 to 50
-     - 7.757
-     - 17.98
-     - -9.02
+     - 31.1
+     - -31.97
+     - 44.7
      - schematic, pfd bench
      - met
    * - pump_mismatch (%)
      - at most 10
-     - 1.776
-     - 1.931
-     - 3.007
+     - 1.858
+     - 1.854
+     - 3.045
      - schematic, pump bench
      - met
    * - pump_leakage (nA)
      - at most 10
+     - 0.0011
+     - 0.0202
      - 0.0013
-     - 0.028
-     - 0.0021
      - schematic, pump bench
      - met
    * - preset_settling (us)
      - at most 1
-     - 0.4567
-     - 0.5786
+     - 0.4565
+     - 0.5784
      - 0.3657
      - schematic, pump bench
      - met
@@ -568,13 +568,13 @@ below.
    * - Figure
      - Result
    * - Setup slack, worst of slow and fast
-     - 0.6472 ns (slow corner)
+     - 0.6335 ns (slow corner)
    * - Hold slack, worst of slow and fast
-     - 0.1192 ns (fast corner)
+     - 0.1224 ns (fast corner)
    * - Router DRC markers and antenna violations
      - 0
    * - Cells (fill and well taps aside), cell area
-     - 1961 cells, 17,043 um2
+     - 1958 cells, 17,033 um2
    * - Die
      - 230.06 by 230.06 um, 33.2% of the core in cells
 
@@ -598,7 +598,7 @@ the same CI run are listed below.
    * - pex (capacitance only)
      - 2,109 fF of wiring
    * - fmax_drawn, band 7 at vctrl 1.30 V (at least 800 MHz)
-     - 1175.9 (tt), 996.2 (ss_hot), 1421.9 (ff_cold) MHz
+     - 1175.2 (tt), 995.1 (ss_hot), 1421.4 (ff_cold) MHz
    * - layout fault vco_layout_swapped_buffer
      - caught by lvs
 
@@ -643,4 +643,5 @@ their figures and reasons. In brief:
 - A band calibrated at -40 C can leave its calibration window when the part warms to 125 C
   with lock high (logic-bench case ``drift_fitted``, a listed miss).
 - The switched-out band capacitors' bottom plates are defined only by leakage.
-- The CI run takes longer than the 30 minutes aimed at, and more than 150 CPU minutes.
+- The CI run takes longer than the 30 minutes aimed at (33.5 minutes on eight cores), and
+  158.3 CPU minutes against 150.

@@ -21,7 +21,7 @@ is SystemVerilog under `rtl/`.
 ## 1. Results
 
 Every figure in this section was printed by the sign-off run of CI (`signoff run` on each
-configuration in `signoff/`, in `.ci/run`) on a clean clone of commit 4613af7, with a copy of the
+configuration in `signoff/`, in `.ci/run`) on a clean clone of commit a2e975d, with a copy of the
 shared limits beside it and an empty HOME. The datasheet, `doc/datasheet.rst`, lists every
 row of that run with its limit, its figure at each corner, its source and its status, in a
 table written by `doc/rows.py` from the run's report. The run ended in SIGNOFF OPEN for the
@@ -43,52 +43,67 @@ The rows of the specification read as follows in that run, worst corner first.
 
 | Row | Limit | Worst | Source | Status |
 |---|---|---|---|---|
-| range_low, range_high | 400 to 800 MHz covered | 279.4 (ff_cold), 996.3 MHz (ss_hot) | extracted vco, ring | met |
-| band_overlap | at least 10% | 82.0% (ss_hot) | extracted vco, ring | met |
-| spacing_400, spacing_800 | at most 3 deg | 2.277, 2.958 deg (tt, sample 9 of 20) | extracted vco, phases | met |
-| bandwidth | 1.5 to 3 MHz | 1.997 to 2.372 MHz | model | met |
-| phase_margin | at least 55 deg | 56.95 deg (ss_hot) | model | met |
-| lock_time | at most 25 us | 24.22 us (ss_hot, forced retry) | model | met |
-| jitter | at most 12 ps (stretch 9) | 14.7 ps (ff_cold), 14.3 (tt), 11.93 (ss_hot) | model estimate | open, listed |
-| spur | at most -35 dBc (stretch -45) | -52.47 dBc (ss_hot) | transistor cycles | met |
-| power | at most 14 mW at tt | 10.59 mW | transistor cycles | met |
-| lock_typical, lock_corners | at most 20 ps | 0.030 (tt), 5.231 ps (ss_hot) | settling run | met |
-| model_agreement | at most 20% | 19.74% (ss_hot) | model against settling run | met |
+| range_low, range_high | 400 to 800 MHz covered | 279.5 (ff_cold), 995.7 MHz (ss_hot) | extracted vco, ring | met |
+| band_overlap | at least 10% | 81.8% (ss_hot) | extracted vco, ring | met |
+| spacing_400, spacing_800 | at most 3 deg | 2.278, 2.975 deg (tt, sample 9 of 20) | extracted vco, phases | met |
+| bandwidth | 1.5 to 3 MHz | 1.916 to 2.370 MHz | model | met |
+| phase_margin | at least 55 deg | 56.71 deg (ss_hot) | model | met |
+| lock_time | at most 25 us | 24.26 us (ss_hot, forced retry) | model | met |
+| jitter | at most 12 ps (stretch 9) | 14.68 ps (ff_cold), 14.29 (tt), 11.28 (ss_hot) | model estimate | open, listed |
+| spur | at most -35 dBc (stretch -45) | -53.80 dBc (ss_hot) | transistor cycles | met |
+| power | at most 14 mW at tt | 11.08 mW | transistor cycles | met |
+| lock_typical, lock_corners | at most 20 ps | 0.197 (tt), 5.521 ps (ss_hot) | settling run | met |
+| model_agreement | at most 20% | 10.79% (ff_cold) | model against settling run | met |
 | logic, bringup | no failure | 0 in 21 cases, 0 in 14 cases | model | met |
-| setup_slack, hold_slack | at least 0 ns | 0.6472, 0.1192 ns | routed logic | met |
+| setup_slack, hold_slack | at least 0 ns | 0.6335, 0.1224 ns | routed logic | met |
 | route_violations | 0 | 0 | routed logic | met |
 
 Only jitter is missed. It is an estimate, with the ring's part from its device noise and
 impulse sensitivity, the pump's and filter's from .noise, and the reference's floor assumed
-at -145 dBc/Hz. At tt the ring gives 13.77 ps, the filter 2.97, the pump 2.37 and the
+at -145 dBc/Hz. At tt the ring gives 13.78 ps, the filter 2.97, the pump 2.30 and the
 reference 0.52, and the free ring reads -84.9 dBc/Hz at 1 MHz (`doc/notes/noise-ring-bias.md`,
 plot in `doc/plots/phase_noise.png`). Three attempts are recorded in that note and in
 `signoff/pending`.
+
+The pump steers each of its two current cells between out and a dummy node of its own, held
+at out by a follower of its own, so that the kick of one pair's dummy switch cannot reach the
+other pair. With one shared dummy node the charge gain was 13 uA with the divider leading
+and 29 uA within 100 ps of lagging (tt, code 9), and the settling run, once stepped finely at
+every edge, hunted at ss_hot (lock_ps 21.25 ps). With a node for each pair it stays within
+about 10% of the pump current on either side at tt and ss_hot, and 16.5% at ff_cold, but the
+zero-charge offset reads 31.1, -32.0 and 44.7 ps at the three corners against the pfd_offset
+row's 50 ps (`doc/notes/pump-dummy-nodes.md`). The followers raise the power at tt from
+10.59 to 11.08 mW.
 
 The band and pump code that the logic chose in the model at N = 16, and the lock voltage and
 local gain of the loop bench's fit, are given below.
 
 | Corner | Band | Pump code | Lock vctrl (V) | Kvco (MHz/V) |
 |---|---|---|---|---|
-| tt | 6 | 9 | 0.9097 | 838.3 |
-| ss_hot | 7 | 13 | 0.8634 | 601.2 |
-| ff_cold | 4 | 7 | 0.9658 | 976.7 |
+| tt | 6 | 9 | 0.9094 | 838.6 |
+| ss_hot | 7 | 14 | 0.8623 | 601.9 |
+| ff_cold | 4 | 7 | 0.9657 | 976.9 |
 
 The loop bench uses the specification's two runs. The settling run keeps the bias, receiver,
 PFD, pump and filter as transistors and replaces the vco and divider by a phase integrator
 driven by the band's tuning curve, fitted at the corner, which puts out divclk edges. It
 starts in the band and at the pump code that the logic chose in the model, at the fitted
-lock voltage with the divider 2 ns late, and runs 150 reference cycles. The transistor
-cycles then run every block as transistors, started from the settling run's filter voltages
-corrected by the transistor divider's own period with the PFD held off: ten cycles in lock
-give the count, spur and power, and a run started 500 ps off gives the sign of every
-correction. The whole transistor loop, every block as transistors from the same start for
+lock voltage with the divider 2 ns late, and runs 150 reference cycles. It steps at 0.5 ns
+between the clock edges, and breakpoints hold its step at 25 ps or less through a window
+around every rising edge of refclk and divclk (125 ps around the falling ones), so that its
+phase reading and the pump's charge a cycle do not follow the step. The bench fails where a
+step near an edge is longer, and prints the longest as edge_step_ps (23.5 to 23.7 ps). The
+settled error reads 18.2 (tt), -27.8 (ss_hot) and 33.7 ps (ff_cold). The transistor cycles
+then run every block as transistors, started from the settling run's filter voltages
+corrected by the transistor divider's own period measured over 70 ns with the PFD held off:
+ten cycles in lock give the count, spur and power, and six cycles started 500 ps off give
+the sign of every correction. The whole transistor loop, every block as transistors from the same start for
 the whole settling time, is kept as `make loop-full CORNER=...`. At tt on the drawn vco of
 commit df3e495 it locked in band 6 at pump code 8 with lock_ps 0.855, drift_ps 2.021,
 start_error_ps 1919, no window error, a spur of -53.26 dBc and 10.53 mW, in 29.0 CPU
 minutes. That run prints no cycle_errors or model_error_pct, which belong to the two runs,
 so signoff reports those rows as not measured and the target ends with an error status. It
-was not run on the present vco or at ss_hot or ff_cold.
+was not run on the present vco and pump, or at ss_hot or ff_cold.
 
 The plots under `doc/plots/` come from the bench runs of that CI run at tt: the lock
 transient of the settling run (`lock.png`), the tuning curves of the eight bands
@@ -101,13 +116,16 @@ GDS.
 The vco is drawn by `layout/vco.py`, a klayout.db script that `make build` runs into
 `build/gds/vco.gds`, and signed off in its own configuration, `signoff/vco.toml`. In the CI
 run above it gave zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS
-match, 2,109 fF of extracted wiring (capacitance only), fmax_drawn of 1175.9, 996.2 and
-1421.9 MHz at tt, ss_hot and ff_cold against 800, and the layout fault
+match, 2,109 fF of extracted wiring (capacitance only), fmax_drawn of 1175.2, 995.1 and
+1421.4 MHz at tt, ss_hot and ff_cold against 800, and the layout fault
 `vco_layout_swapped_buffer` caught by lvs. The cell is 120.2 by 273.8 um (32,914 um2 by
 signoff's count). Magic's netlist holds 386 transistor fingers, which `layout/merge_fingers.py`
-merges into 230 devices with their mismatch scaled as one device, and that merged netlist is
-what every bench of the loop (ring, phases, divider, model and loop) simulates through the
-vco's layout key in `signoff/ludlaneclock.toml`. The vco's wire estimates are gone from
+merges into 230 devices with their mismatch scaled as one device. The same script lumps the
+456 wiring capacitors of under 0.1 fF between two nets (12 fF in all) to vss on both of their
+nets, which steps the ring about 7% faster and moves its frequency by 0.07% and its phase
+spacing by at most 0.034 degree at tt (a test in `tests/test_merge_fingers.py` holds them to
+0.2% and 0.05 degree). That netlist is what every bench of the loop (ring, phases, divider,
+model and loop) simulates through the vco's layout key in `signoff/ludlaneclock.toml`. The vco's wire estimates are gone from
 `analog/vco.sp`. The layout is plotted in `doc/plots/layout.png`.
 
 The first drawing at the schematic's sizes ran at 0.37 of its schematic, because each ring
@@ -119,9 +137,11 @@ slice draws the buffers of its b half as the mirror of its a half, so that ph4 t
 lag ph0 to ph3 (`doc/notes/vco-layout-buffer-symmetry.md`), and a switch shorts the floor
 bias filter while the loop filter is preset (`doc/notes/vco-floor-startup.md`). The ratio of
 the drawn vco's frequency to that of its own schematic, band 7 at vctrl 1.30 V with the eight
-sampler loads and the prescaler on clkdiv, is given below. The extracted figures are those of
-the CI run, and the schematic ones come from `signoff sim signoff/vco.toml osc --schematic`
-at each corner on the same vco sources.
+sampler loads and the prescaler on clkdiv, is given below from the CI run of 4613af7, whose
+osc bench counted from 10 to 30 ns. The schematic figures come from `signoff sim
+signoff/vco.toml osc --schematic` at each corner on the same vco sources. The osc bench now
+counts from 5 to 17 ns and reads 0.04 to 0.11% lower, and its schematic runs were not
+repeated.
 
 | Corner | Schematic (MHz) | Extracted (MHz) | Ratio |
 |---|---|---|---|
@@ -210,17 +230,19 @@ design.
 
 | Corner | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|
-| slow | 0.6472 | 0.2716 |
-| fast | 3.9062 | 0.1192 |
+| slow | 0.6335 | 0.2852 |
+| fast | 3.8997 | 0.1224 |
 
-The router ended with no DRC marker and no antenna violation. The routed logic holds 1961
-cells (fill and well taps aside) of 17,043 um2 on a die of 230.06 by 230.06 um, 33.2% of the
-core, and the bench used 8.8 CPU minutes. In the flow bench run on commit f9bdd86, before the
+The router ended with no DRC marker and no antenna violation. The routed logic holds 1958
+cells (fill and well taps aside) of 17,033 um2 on a die of 230.06 by 230.06 um, 33.2% of the
+core, and the bench used 4.67 CPU minutes on one thread. In the flow bench run on commit f9bdd86, before the
 starting band was added to the logic, the worst setup path ended on bit 15 of the divclk count
 at the slow corner, and the worst hold check was the removal of the divclk count at its reset
 synchroniser at the fast corner. The flow's core utilisation is set to 30% with two free
 sites either side of every cell, and the kit's slowest cells for pin access are kept out,
-because routing dominates the bench's CPU time (`doc/notes/flow-cpu-time.md`). Yosys maps
+because routing dominates the bench's CPU time (`doc/notes/flow-cpu-time.md`). Global
+routing leaves a tenth of met1 free, which halves the detailed router's first-pass
+violations and its time (`doc/notes/logic-flow-cpu-time.md`). Yosys maps
 the logic to more cells in the flow than the 1474 of the logic's own count, because the
 kit's adder cells and set flip-flops are not used (`doc/notes/flow-counter-setup.md`).
 
@@ -278,36 +300,45 @@ The table below lists where each part is kept.
 
 ## 5. Run time
 
-The CI run of commit 4613af7 on a clean clone took 58.3 minutes on eight cores: 44.6 for the
-spec check of the loop's configuration, 11.9 for its three faults and under two minutes for
-the drawn vco's configuration. Its children used 329.5 CPU minutes (325.8 user and 3.7
-system, from the `times` line that `.ci/run` prints after the sign-off). That is more than
-twice the 150 minutes that keep a two-core machine inside CI's 120, and the run missed the
-30-minute aim, so the item `cpu_budget` stays in `signoff/pending`. The benches that time
-themselves printed the CPU minutes below in that run, with up to eight benches sharing the
-cores.
+The CI run of commit a2e975d on a clean clone took 33.5 minutes on eight cores: 25.3 for the
+spec check of the loop's configuration, 7.2 for its three faults, under a minute for the
+drawn vco's configuration, and the rest for the packages, the build and the tests. Its
+children used 158.3 CPU minutes (156.3 user and 2.0 system, from the `times` line that
+`.ci/run` prints after the sign-off), against 329.5 in the run of 4613af7. That is still 8.3
+over the 150 minutes that keep a two-core machine inside CI's 120, and the run missed the
+30-minute aim by 3.5 minutes, so the item `cpu_budget` stays in `signoff/pending`. The
+benches that time themselves printed the CPU minutes below in that run, with up to eight
+benches sharing the cores.
 
-| Bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| loop (fit, settling run, transistor cycles) | 28.0 | 24.8 | 35.3 |
-| divider | 18.5 | 16.3 | 21.0 |
-| model (fit, model runs, noise budget) | 17.4 | 16.4 | 17.3 |
-| phases (20 samples, tt only) | 22.8 |  |  |
-| flow (tt only) | 8.8 |  |  |
-| bringup (tt only) | 1.5 |  |  |
+| Bench | tt | ss_hot | ff_cold | Budget a corner |
+|---|---|---|---|---|
+| loop (fit, settling run, transistor cycles) | 20.2 | 18.8 | 22.6 | 20 |
+| model (fit, model runs, noise budget) | 7.1 | 6.8 | 8.2 | 6 |
+| model under the loop filter fault | 6.0 | 5.5 | 5.3 | 6 |
+| ring | 6.6 | 5.6 | 8.4 | 3 |
+| divider | 3.5 | 3.1 | 3.8 | 3 |
+| phases (20 samples, tt only) | 6.2 |  |  | 12 in all |
+| flow (tt only) | 4.7 |  |  |  |
+| bringup (tt only) | 1.0 |  |  |  |
 
-These add up to 228.1 CPU minutes. The rest went to the ring bench (nine decks a corner, not
-timed by the bench itself), the bias, pfd, pump and logic benches, the reruns of the three
-faults (the loop filter fault reruns the model bench at every corner) and the drawn vco's
-configuration. signoff starts the benches in the order of the rows that use them, so the
-three loop corners started 15 to 20 minutes into the run and end it. The runs of CI since
+These add up to 143.2 CPU minutes. The other 15.1 went to the pfd, pump and bias benches
+(about 3.5 a corner together when each was run alone), the logic bench and its fault's rerun
+(about 1.3 each), the osc bench (about 0.5 a corner), the bias fault's reruns and the
+build. The loop and the model benches are inside about 10% of their budgets, and the ring
+bench takes twice its budget: with 50 steps a cycle at each band's own top over eleven
+levels of a settle and four cycles, a band needs 11,000 to 14,000 solver iterations on the
+drawn ring, whose stages are four times their schematic size (`doc/notes/ring-cpu-time.md`).
+signoff starts the benches in the order of the rows that use them, so the three loop
+corners started 4 to 8 minutes into the spec check and end it. The runs of CI since
 the vco was drawn, and what was tried against their time, are recorded in
-`doc/notes/ci-run-time.md`. The time-outs of the benches that hold the vco were raised for
-its extracted netlist (ring and divider 60 minutes, model 45, loop 90, phases 15 a sample,
-flow 20).
+`doc/notes/ci-run-time.md`, and each bench's own cuts in the notes named there. The
+time-outs of the benches that hold the vco were raised for its extracted netlist (ring and
+divider 60 minutes, model 45, loop 90, phases 15 a sample, flow 20).
 
 On a fresh clone with an empty HOME, `make loop` ran the loop bench at tt in 18.7 minutes of
-wall time and 28.9 CPU minutes (commit 0a49584), with the same figures as the CI run, and
-`make test` then passed every test. The whole transistor loop, kept out of CI, took 29.0 CPU
-minutes at tt on the drawn vco of commit df3e495. The crossings (`make crossings`, outside
-CI) took 172 CPU minutes (`doc/notes/corner-crossings.md`).
+wall time and 28.9 CPU minutes (commit 0a49584, before the loop bench was shortened), and
+`make test` then passed every test; this was not repeated on the present commit, whose loop
+bench took 20.2 CPU minutes at tt in the CI run. The whole transistor loop, kept out of CI,
+took 29.0 CPU minutes at tt on the drawn vco of commit df3e495. The crossings (`make
+crossings`, outside CI) took 172 CPU minutes (`doc/notes/corner-crossings.md`) and were not
+rerun.

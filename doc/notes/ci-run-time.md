@@ -39,3 +39,41 @@ not start it sooner, and the three loop corners started 15 to 20 minutes into th
 Not made. A compact floorplan that cuts the wire on the ring nodes would let the stages
 shrink back toward their schematic sizes and shorten every bench that holds the vco. The
 item stays in `signoff/pending` as `cpu_budget`.
+
+## 4. Second revision
+
+Each bench was then cut toward the budget table of the architecture's second revision, and
+the cuts and their figures are recorded in the notes of the benches
+(`doc/notes/divider-cpu-time.md`, `ring-cpu-time.md`, `phases-cpu-time.md`,
+`pfd-pump-bias-cpu-time.md`, `model-cpu-time.md`, `loop-cpu-time.md`,
+`logic-flow-cpu-time.md`). The main ones are listed below.
+
+| Bench | Change |
+|---|---|
+| divider | prescaler clocked from a copy of the vco's divider buffer, driven by the ring node's measured edge |
+| ring | step limit from each band's own top, KLU |
+| phases | shorter runs at 100 steps a period with cubic crossings, KLU |
+| pfd | fine steps only through windows around the edges, KLU |
+| model | PFD fit at a 10 ns period, KLU in every transient, run-time library built without optimization |
+| loop | settling run with breakpoints at the edges and 0.5 ns between them, 70 ns free run, six-cycle sign run |
+| flow | one thread, a tenth of met1 left free in global routing |
+| logic | one process a case, so the bench's build shrinks |
+| extracted vco | coupling capacitors under 0.1 fF lumped to vss |
+
+Two runs of CI on a clean clone followed, listed below. The first ran on the working tree
+before the pump's dummy nodes were split, with other simulations sharing the machine, and
+failed lock_corners and model_agreement at ss_hot, where the settling run, no longer held
+by its step, showed the loop hunting (`doc/notes/loop-settling-step.md`). The second ran on
+commit a2e975d with the pump of `doc/notes/pump-dummy-nodes.md` and nothing else on the
+machine.
+
+| Run | Wall (min) | CPU (min) | Rows |
+|---|---|---|---|
+| working tree, shared dummy node | 41.1 | 163.4 | lock_corners and model_agreement missed at ss_hot |
+| a2e975d | 33.5 | 158.3 | every row met but jitter, which is listed |
+
+The run of a2e975d is 8.3 CPU minutes over 150 and 3.5 minutes over the 30-minute aim. The
+ring bench takes twice its budget, and the model bench runs six times in all (three corners
+and the loop filter fault's three), so it costs about 39 CPU minutes. The item stays in
+`signoff/pending` as `cpu_budget`. The compact floorplan, which lets the ring's stages
+shrink back toward their schematic sizes, would shorten every bench that holds the vco.
