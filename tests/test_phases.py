@@ -65,15 +65,25 @@ def test_even_waves_read_45_degrees():
     assert worst == pytest.approx(0.0, abs=1e-3)
 
 
-def test_one_late_phase_at_800_mhz():
-    # ph3 3 ps late: ph2-ph3 gains and ph3-ph4 loses 0.864 deg
+def late_phase_figures(waves_of, cycles):
+    """Spacings and worst error of 800 MHz waves whose ph3 is 3 ps late."""
     delays = even_delays()
     delays[3] += 3e-12
-    time, voltages = trapezoids(delays)
-    spacings, worst, _ = phases.measure(time, voltages, 0.9, 2 * PERIOD, 4)
-    assert spacings[2] == pytest.approx(45.864, abs=2e-3)
-    assert spacings[3] == pytest.approx(44.136, abs=2e-3)
-    assert worst == pytest.approx(0.864, abs=2e-3)
+    time, voltages = waves_of(delays)
+    spacings, worst, _ = phases.measure(time, voltages, 0.9, 2 * PERIOD, cycles)
+    return spacings, worst
+
+
+def assert_late_ph3(spacings, worst, tolerance):
+    # ph2-ph3 gains and ph3-ph4 loses 0.864 deg
+    assert spacings[2] == pytest.approx(45.864, abs=tolerance)
+    assert spacings[3] == pytest.approx(44.136, abs=tolerance)
+    assert worst == pytest.approx(0.864, abs=tolerance)
+
+
+def test_one_late_phase_at_800_mhz():
+    spacings, worst = late_phase_figures(trapezoids, 4)
+    assert_late_ph3(spacings, worst, 2e-3)
 
 
 def test_one_late_phase_at_400_mhz():
@@ -86,17 +96,20 @@ def test_one_late_phase_at_400_mhz():
     assert worst == pytest.approx(0.432, abs=2e-3)
 
 
-def test_falling_edges_are_measured_apart_from_rising():
+@pytest.mark.parametrize("waves_of, cycles, rise_tolerance, fall_tolerance",
+                         [("trapezoids", 4, 2e-3, 2e-3), ("smooth_waves", 2, 3e-3, 5e-3)])
+def test_falling_edges_are_measured_apart_from_rising(waves_of, cycles, rise_tolerance,
+                                                      fall_tolerance):
     # ph5 stays high 2 ps longer, so only its falling edge is late
     highs = [0.5 * PERIOD] * 8
     highs[5] += 2e-12
-    time, voltages = trapezoids(even_delays(), highs=highs)
-    _, rise_worst, _ = phases.measure(time, voltages, 0.9, 2 * PERIOD, 4, "rise")
-    fall, fall_worst, _ = phases.measure(time, voltages, 0.9, 2 * PERIOD, 4, "fall")
-    assert rise_worst == pytest.approx(0.0, abs=2e-3)
-    assert fall_worst == pytest.approx(0.576, abs=2e-3)
-    assert fall[4] == pytest.approx(45.576, abs=2e-3)
-    assert fall[5] == pytest.approx(44.424, abs=2e-3)
+    time, voltages = globals()[waves_of](even_delays(), highs=highs)
+    _, rise_worst, _ = phases.measure(time, voltages, 0.9, 2 * PERIOD, cycles, "rise")
+    fall, fall_worst, _ = phases.measure(time, voltages, 0.9, 2 * PERIOD, cycles, "fall")
+    assert rise_worst == pytest.approx(0.0, abs=rise_tolerance)
+    assert fall_worst == pytest.approx(0.576, abs=fall_tolerance)
+    assert fall[4] == pytest.approx(45.576, abs=fall_tolerance)
+    assert fall[5] == pytest.approx(44.424, abs=fall_tolerance)
 
 
 # ------------------------------------------------------------------------------
@@ -291,28 +304,10 @@ def test_cubic_wave_gives_its_own_crossing(edge):
 
 
 def test_smooth_edges_at_100_steps_read_a_late_phase():
-    # ph3 3 ps late at 800 MHz, as in test_one_late_phase_at_800_mhz
-    delays = even_delays()
-    delays[3] += 3e-12
-    time, voltages = smooth_waves(delays)
-    spacings, worst, _ = phases.measure(time, voltages, 0.9, 2 * PERIOD, 2)
-    assert spacings[2] == pytest.approx(45.864, abs=3e-3)
-    assert spacings[3] == pytest.approx(44.136, abs=3e-3)
-    assert worst == pytest.approx(0.864, abs=3e-3)
+    spacings, worst = late_phase_figures(smooth_waves, 2)
+    assert_late_ph3(spacings, worst, 3e-3)
     others = np.delete(spacings, [2, 3])
     assert others == pytest.approx([45.0] * 6, abs=3e-3)
-
-
-def test_smooth_falling_edges_at_100_steps():
-    highs = [0.5 * PERIOD] * 8
-    highs[5] += 2e-12
-    time, voltages = smooth_waves(even_delays(), highs=highs)
-    fall, fall_worst, _ = phases.measure(time, voltages, 0.9, 2 * PERIOD, 2, "fall")
-    _, rise_worst, _ = phases.measure(time, voltages, 0.9, 2 * PERIOD, 2, "rise")
-    assert fall[4] == pytest.approx(45.576, abs=5e-3)
-    assert fall[5] == pytest.approx(44.424, abs=5e-3)
-    assert fall_worst == pytest.approx(0.576, abs=5e-3)
-    assert rise_worst == pytest.approx(0.0, abs=3e-3)
 
 
 def test_crossings_at_the_record_ends_keep_the_straight_line():
