@@ -12,7 +12,7 @@ finding below was fixed in the plan or in the circuits, and each is covered by
 the row, bench or run named in the last column, or is marked plainly as not
 built yet. The review of the first closed loop added F1 to F6 and G1 to G5, and the review
 of the drawn loop added H1 to H9 and K1 to K5, of which H1, H2 and H6 are built and listed
-here. Rows named here are rows of ``signoff/ludlaneclock.toml`` and its locked limits. The
+here. H3 to H5, H7 to H9 and K1 to K5 are not built yet and have no cover. Rows named here are rows of ``signoff/ludlaneclock.toml`` and its locked limits. The
 severity is that of the failing case.
 
 1.1 Findings

@@ -68,11 +68,13 @@ plot in `doc/plots/phase_noise.png`). Three attempts are recorded in that note a
 The pump steers each of its two current cells between out and a dummy node of its own, held
 at out by a follower of its own, so that the kick of one pair's dummy switch cannot reach the
 other pair. With one shared dummy node the charge gain was 13 uA with the divider leading
-and 29 uA within 100 ps of lagging (tt, code 9), and the settling run, once stepped finely at
-every edge, hunted at ss_hot (lock_ps 21.25 ps). With a node for each pair it stays within
-about 10% of the pump current on either side at tt and ss_hot, and 16.5% at ff_cold, but the
-zero-charge offset reads 31.1, -32.0 and 44.7 ps at the three corners against the pfd_offset
-row's 50 ps (`doc/notes/pump-dummy-nodes.md`). The followers raise the power at tt from
+and 29 uA within 100 ps of lagging (tt, code 9, schematic pump, from the review of the drawn
+loop), and the settling run, once stepped finely at every edge, hunted at ss_hot (lock_ps
+21.25 ps in a loop bench run before this change). With a node for each pair the charge gain
+stays within about 10% of the pump current on either side at tt and ss_hot, and within 16.5%
+at ff_cold, in hand decks of the pfd bench's sweep on the schematic pump
+(`doc/notes/pump-dummy-nodes.md`). The zero-charge offset reads 31.1, -32.0 and 44.7 ps at the
+three corners in the pfd bench of the CI run (schematic), against the pfd_offset row's 50 ps. The followers raise the power at tt from
 10.59 to 11.08 mW.
 
 The band and pump code that the logic chose in the model at N = 16, and the lock voltage and
@@ -122,9 +124,9 @@ match, 2,109 fF of extracted wiring (capacitance only), fmax_drawn of 1175.2, 99
 signoff's count). Magic's netlist holds 386 transistor fingers, which `layout/merge_fingers.py`
 merges into 230 devices with their mismatch scaled as one device. The same script lumps the
 456 wiring capacitors of under 0.1 fF between two nets (12 fF in all) to vss on both of their
-nets, which steps the ring about 7% faster and moves its frequency by 0.07% and its phase
-spacing by at most 0.034 degree at tt (a test in `tests/test_merge_fingers.py` holds them to
-0.2% and 0.05 degree). That netlist is what every bench of the loop (ring, phases, divider,
+nets. In ngspice runs of the extracted ring alone at tt, band 7 and 0.85 V, this stepped about
+7% faster and moved the frequency by 0.07% and each phase spacing by at most 0.034 degree,
+and a test in `tests/test_merge_fingers.py` holds them to 0.2% and 0.05 degree. That netlist is what every bench of the loop (ring, phases, divider,
 model and loop) simulates through the vco's layout key in `signoff/ludlaneclock.toml`. The vco's wire estimates are gone from
 `analog/vco.sp`. The layout is plotted in `doc/plots/layout.png`.
 

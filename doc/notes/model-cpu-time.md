@@ -113,3 +113,9 @@ The options below were tried at tt and left out.
 The noise budget's transients are at the floor of its method, with 20 kicks four cycles
 apart at 80 steps a cycle, and take about 1.5 CPU minutes of its 2. The bench therefore
 stays above 6 CPU minutes at tt and ff_cold.
+
+The pfd bench's breakpoint windows were also tried in the model's PFD fit at its 10 ns
+period (hand runs of `fit_pfd` on the corner files of a CI run at tt, ss_hot and ff_cold). They
+saved no CPU, because the windows cover most of a 10 ns cycle, and at tt window_early moved
+from 750.2 to 850.1 ps, one step of the sweep's 100 ps grid, so the fit keeps its 20 ps step
+limit.
