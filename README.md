@@ -308,7 +308,10 @@ drawn vco's configuration, and the rest for the packages, the build and the test
 children used 158.3 CPU minutes (156.3 user and 2.0 system, from the `times` line that
 `.ci/run` prints after the sign-off), against 329.5 in the run of 4613af7. That is still 8.3
 over the 150 minutes that keep a two-core machine inside CI's 120, and the run missed the
-30-minute aim by 3.5 minutes, so the item `cpu_budget` stays in `signoff/pending`. The
+30-minute aim by 3.5 minutes, so the item `cpu_budget` stays in `signoff/pending`. A second
+run on a clean clone of commit 5ea9e1c, whose benches and circuits are those of a2e975d, took
+33.9 minutes and 168.1 CPU minutes (165.9 user and 2.2 system) with the same figures, so the
+CPU sum moves by about 6% from run to run on this machine. The
 benches that time themselves printed the CPU minutes below in that run, with up to eight
 benches sharing the cores.
 

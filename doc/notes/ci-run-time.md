@@ -71,8 +71,9 @@ machine.
 |---|---|---|---|
 | working tree, shared dummy node | 41.1 | 163.4 | lock_corners and model_agreement missed at ss_hot |
 | a2e975d | 33.5 | 158.3 | every row met but jitter, which is listed |
+| 5ea9e1c, the code of a2e975d | 33.9 | 168.1 | as a2e975d |
 
-The run of a2e975d is 8.3 CPU minutes over 150 and 3.5 minutes over the 30-minute aim. The
+The run of a2e975d is 8.3 CPU minutes over 150, and the same code read 168.1 in the next run, and 3.5 minutes over the 30-minute aim. The
 ring bench takes twice its budget, and the model bench runs six times in all (three corners
 and the loop filter fault's three), so it costs about 39 CPU minutes. The item stays in
 `signoff/pending` as `cpu_budget`. The compact floorplan, which lets the ring's stages
