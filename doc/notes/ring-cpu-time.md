@@ -164,7 +164,93 @@ ff_cold.
 | power_800_mw |  | 9.80 | 9.80 | 8.68 | 8.68 | 11.76 | 11.75 |
 | f_power_mhz |  | 801.1 | 800.8 | 799.9 | 799.3 | 802.0 | 801.9 |
 
-## 6. Open
+## 6. Step limit of each level
+
+A step limit taken from each level's own frequency was tried next and not kept. The ngspice
+program holds one step limit for a whole run, so each band deck was run in the ngspice
+library (libngspice, the same ngspice-45 build with KLU) in a child process. A callback
+before every step lowered the step to 50 steps a cycle at 1.16 times the same level of the
+band below, from the moment vctrl started to move to the level. Band 0 kept the limit of its
+probed top. Given one constant limit, the library run of the band 7 deck at tt gave the same
+time points and waves as the program, value for value (`build/work/ring2/proto`).
+
+The changed and unchanged benches were run side by side with `signoff sim` at tt and ff_cold
+(`build/work/ring2/after_tt` beside `before_tt`, `after_ff_cold` beside `before_ff_cold`).
+Their Newton iterations and rejected time points are listed below for each band deck.
+
+| Band | tt iterations before, after | tt rejected points after | ff_cold iterations before, after | ff_cold rejected points after |
+|---|---|---|---|---|
+| 0 | 26,831, 26,809 | 213 | 37,308, 37,337 | 560 |
+| 1 | 25,710, 24,517 | 901 | 34,375, 34,797 | 1,173 |
+| 2 | 25,523, 22,653 | 619 | 33,498, 32,227 | 953 |
+| 3 | 25,281, 21,411 | 440 | 32,236, 29,620 | 709 |
+| 4 | 25,010, 20,123 | 224 | 31,539, 27,371 | 458 |
+| 5 | 24,514, 19,415 | 115 | 30,483, 25,733 | 305 |
+| 6 | 24,223, 18,825 | 52 | 29,655, 24,128 | 157 |
+| 7 | 23,853, 18,408 | 8 | 28,786, 23,073 | 103 |
+| all bands | 200,945, 172,161 | | 257,880, 234,286 | |
+
+The band decks took 14% fewer iterations at tt and 9% fewer at ff_cold, but the bench's
+ring_cpu_minutes fell only from 6.66 to 6.38 at tt and from 9.11 to 8.69 at ff_cold. Two
+causes were found.
+
+- At steps of about 45 ps and more the truncation error, not the limit, sets the step. In
+  band 1 at tt only 46% of the steps reached their limit, and 901 points were rejected and
+  solved again, so the low bands gained little or nothing. In bands 5 to 7, whose steps
+  mostly reach their limits, the iterations fell by 20 to 23% at tt.
+- The library executes more instructions than the program for the same run. Under
+  callgrind, an 8 ns run of the band 0 probe deck counted 9.30 G instructions in the program
+  and 10.37 G in the library (Python's start-up included), with 15% more in each of the two
+  heaviest functions (`build/work/ring2/proto`).
+
+Stepping every level at exactly 50 steps a cycle also moves the lowest levels. The present
+decks run them at about 100 steps a cycle, where the error of the trapezoidal steps is about
+a fifth of that at 50. The frequency of band 7 held at 0.40 V (tt, steady cycles after
+20 ns, `build/work/ring2/proto`) is given below for four step limits.
+
+| Steps a cycle | Frequency (MHz) | Change from 200 steps |
+|---|---|---|
+| 35 | 567.14 | -0.36% |
+| 50 | 567.80 | -0.25% |
+| 100 | 568.90 | -0.05% |
+| 200 | 569.20 | reference |
+
+In the tried bench the levels of the tuning table moved by up to -0.19% at tt and -0.15% at
+ff_cold, at 0.40 V in bands 6 and 7. The printed figures are listed below. kvco_800_mhz_per_v
+and power_800_mw moved by 0.2% and f_power_mhz by 0.1%, and the others by at most 0.06% or
+0.003.
+
+| Figure | tt before | tt after | ff_cold before | ff_cold after |
+|---|---|---|---|---|
+| fmin_mhz | 238.2 | 238.2 | 279.5 | 279.5 |
+| fmax_mhz | 1174.4 | 1174.5 | 1420.0 | 1420.0 |
+| overlap_pct | 88.0 | 88.0 | 90.6 | 90.6 |
+| cal_span_min | 1.578 | 1.580 | 1.769 | 1.770 |
+| slope_ratio_max | 1.173 | 1.173 | 1.181 | 1.178 |
+| cal_top_mhz | 1059.1 | 1058.5 | 1302.2 | 1301.7 |
+| cal_bottom_mhz | 284.2 | 284.2 | 339.2 | 339.2 |
+| kvco_800_mhz_per_v | 809.1 | 811.0 | 948.3 | 950.3 |
+| vctrl_800_v | 0.910 | 0.911 | 0.967 | 0.968 |
+| vctrl_cap_ff | 169.7 | 169.6 | 170.7 | 170.6 |
+| power_800_mw | 9.80 | 9.82 | 11.75 | 11.77 |
+| f_power_mhz | 800.8 | 801.7 | 801.9 | 802.7 |
+| ring_cpu_minutes | 6.66 | 6.38 | 9.11 | 8.69 |
+
+The other ways to a limit for each level were costed from the program's own runs
+(`build/work/ring2/proto`). Every deck costs about 2.3 CPU seconds before its analysis
+(reading the kit's models and the first operating point), and each further analysis in the
+same run about 0.85 s. Splitting each band deck into three decks of neighbouring levels would
+save at most the 14% above less two start-ups of 2.3 s (about 11% of a band deck), and the
+levels after each split would start from a new operating point, so it was not run. Saving
+only the measured vectors in place of every node cut the instructions of a 14 ns run by
+0.26%.
+
+The bench was left as in section 3. Every deck it runs feeds a figure or the band 0 step
+limit, and the probe for that limit takes 1.3% of the iterations. A limit for each level
+can save at most about 14% of the iterations at tt, so the bench cannot reach 4 CPU minutes
+a corner, nor its budget of 3, by its step limits. The remaining ways are those of section 7.
+
+## 7. Open
 
 The bench stays over its 3 minute budget at every corner. Each band deck still takes about
 25,000 iterations at tt, because every level needs its settle and four cycles and the step
