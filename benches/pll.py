@@ -41,6 +41,7 @@ TABLE_SPREAD   = (-0.10, 0.10)
 CAP_STEP       = 0.10
 CAP_HOLD       = 4e-9
 CAP_RAMP       = 8e-9
+FIT_WORKERS    = 2
 
 # settling run, behavioural oscillator and divider
 SETTLE_CYCLES  = 150
@@ -644,10 +645,13 @@ def vctrl_capacitance(corner, band, vctrl, folder):
     return ramp_capacitance(time, charge, edges, CAP_HOLD, CAP_HOLD + CAP_RAMP, CAP_STEP)
 
 
-def band_table(measure, band, centre):
+def band_table(measure, band, centre, with_centre=False, workers=FIT_WORKERS):
     """Measured points of the band around centre, with those the search took."""
-    for offset in TABLE_SPREAD:
-        measure(band, min(max(centre + offset, WINDOW[0]), WINDOW[1]))
+    voltages = [min(max(centre + offset, WINDOW[0]), WINDOW[1]) for offset in TABLE_SPREAD]
+    if with_centre:
+        voltages.insert(0, centre)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        list(pool.map(lambda vctrl: measure(band, vctrl), voltages))
     return sorted((vctrl, hertz) for (which, vctrl), hertz in measure.cache.items()
                   if which == band)
 
@@ -717,8 +721,13 @@ CYCLE_VECTORS = ["v(refclk)", "v(divclk)", "v(ph0)", "v(xpll.vctrl)", "v(xpll.pu
                  f"v(xpll.xfilter.{FILTER_C1_NODE})", "i(vsupply)"]
 
 
-def free_run(vdd, fit, state, folder):
-    """Divider edges, vco frequency and receiver delay with the PFD held off."""
+def free_run(vdd, fit, folder):
+    """Divider edges, vco frequency and receiver delay with the PFD held off.
+
+    The filter starts at the fitted lock voltage, so the run needs nothing of
+    the settling run and runs beside it.
+    """
+    state = {"vctrl": fit["vlock"], "pumpout": fit["vlock"], "zero": fit["vlock"]}
     ref_delay = 10e-9
     values = sim.run("cycles_free", cycles_deck(vdd, fit["band"], fit["code"], state,
                                                 ref_delay, 1.0),
@@ -729,7 +738,8 @@ def free_run(vdd, fit, state, folder):
     ref_edges = ref_edges[ref_edges > ref_delay]
     if ref_edges.size == 0:
         raise MeasureError("the receiver gave no edge in the free run")
-    return div_edges, divider_frequency(div_edges, FREE_FROM), ref_edges[0] - ref_delay - 0.5e-9
+    return {"div_edges": div_edges, "hertz": divider_frequency(div_edges, FREE_FROM),
+            "refbuf_delay": ref_edges[0] - ref_delay - 0.5e-9, "vctrl": state["vctrl"]}
 
 
 def locked_run(name, vdd, fit, state, first_ref, refbuf_delay, folder, cycles=LOCK_CYCLES):
@@ -754,14 +764,14 @@ def locked_run(name, vdd, fit, state, first_ref, refbuf_delay, folder, cycles=LO
     return values
 
 
-def transistor_cycles(vdd, fit, settled, folder):
+def transistor_cycles(vdd, fit, settled, free, folder):
     figures = {}
     settled_error = float(np.mean(settled["errors"][-LOCK_CYCLES:]))
     state = dict(settled["final"])
 
-    # frequency error of the settled state on transistors
-    div_edges, measured, refbuf_delay = free_run(vdd, fit, state, folder)
-    correction = (F_TARGET - measured) / fit["slope"]
+    # settled state moved to the transistor loop's lock voltage
+    div_edges, measured, refbuf_delay = free["div_edges"], free["hertz"], free["refbuf_delay"]
+    correction = free["vctrl"] + (F_TARGET - measured) / fit["slope"] - state["vctrl"]
     figures["free_mhz"] = measured / 1e6
     figures["refbuf_delay_ps"] = refbuf_delay * 1e12
     figures["start_correction_mv"] = correction * 1e3
@@ -890,7 +900,8 @@ def lean_fit(corner, folder, use_model, standins=()):
     def measure(band, vctrl):
         key = (band, round(vctrl, 4))
         if key not in measure.cache:
-            measure.cache[key] = ring_frequency(corner, band, vctrl, folder)
+            measure.cache[key] = ring_frequency(corner, band, vctrl,
+                                                folder / "fit" / f"b{band}_{key[1]:.4f}")
         return measure.cache[key]
     measure.cache = {}
 
@@ -905,7 +916,11 @@ def lean_fit(corner, folder, use_model, standins=()):
     params, chosen = None, None
     if use_model:
         try:
-            params = model.fit(corner, folder / "model")
+            # the model's build needs no simulation, so it runs beside the fit
+            with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+                built = pool.submit(model.build, folder / "model")
+                params = model.fit(corner, folder / "model")
+                built.result()
             chosen = model.calibrate(params, N_LOOP, folder / "model")
         except model.BENCH_ERRORS as problem:
             print(f"model: not run ({problem}); the bench's own band search serves",
@@ -917,12 +932,11 @@ def lean_fit(corner, folder, use_model, standins=()):
             params, chosen = None, None
     if chosen is not None:
         band, code, centre = int(chosen["band"]), int(chosen["code"]), float(chosen["vlock"])
-        measure(band, centre)
     else:
         band = choose_band(measure)
         centre, _ = lock_voltage(measure, band)
         code = None
-    table = band_table(measure, band, centre)
+    table = band_table(measure, band, centre, with_centre=chosen is not None)
     vlock, slope = lock_from_table(table)
     if code is None:
         code = pump_code(slope, N_LOOP)
@@ -983,9 +997,12 @@ def main():
             return 1
         return 0
 
-    # settling run
+    # settling run, with the transistor free run beside it
     started = child_seconds()
-    settled = settling_run(vdd, fit, folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        free = pool.submit(free_run, vdd, fit, folder / "free")
+        settled = settling_run(vdd, fit, folder)
+        free = free.result()
     errors = settled["errors"]
     print_figures({
         "start_error_ps": start_error(errors) * 1e12,
@@ -996,11 +1013,11 @@ def main():
         "settled_error_ps": float(np.mean(errors[-LOCK_CYCLES:])) * 1e12,
         "settled_vctrl": settled["final"]["vctrl"],
         "edge_step_ps": settled["edge_step"] * 1e12})
-    print(f"settling_cpu_minutes = {(child_seconds() - started) / 60:.2f}")
+    print(f"settling_free_cpu_minutes = {(child_seconds() - started) / 60:.2f}")
 
     # transistor cycles
     started = child_seconds()
-    print_figures(transistor_cycles(vdd, fit, settled, folder))
+    print_figures(transistor_cycles(vdd, fit, settled, free, folder))
     print(f"cycles_cpu_minutes = {(child_seconds() - started) / 60:.2f}")
 
     # model against the settling run

@@ -86,3 +86,29 @@ Two rows fail at ss_hot. lock_corners fails because the step-independent settlin
 hunts there (`loop-settling-step.md`, section 5). model_agreement fails with the logic's
 choice of pump code 14 at ss_hot, against 13 in the CI run. The settling deck of the same
 fit at the old 100 ps step reads 22.11%, so the step change is not its cause.
+
+## 6. Wall time
+
+In CI the three loop corners are the last benches of the spec check to end, so their wall
+time sets the spec check's. Three changes shorten it without changing any run's deck or step.
+
+- The fit's ring runs of the chosen band go two at a time, each in a folder of its own.
+- The model's Verilator build runs beside model.fit, since it needs no simulation.
+- The transistor free run starts from the fitted lock voltage instead of the settled state
+  and runs beside the settling run. The lock and sign runs then start from the settled state
+  moved to the transistor loop's lock voltage, vlock plus the free run's frequency error over
+  the fitted slope, which is the settled state plus start_correction_mv as before. The bench
+  now prints settling_free_cpu_minutes for the two runs together.
+
+The bench at tt took 17.3 minutes of wall time and 22.7 CPU minutes before the changes
+(`build/work/prof/loop`) and 13.0 and 20.6 after (`build/work/free_tt`, from a copy of the
+sources with the model bench of d28be82), both with other simulations sharing the machine.
+Every figure printed the same but the three that depend on the start of the transistor runs,
+given below.
+
+| Figure | before | after |
+|---|---|---|
+| start_correction_mv | -0.2814 | -0.2513 |
+| cycles_start_ps | 19.03 | 19.26 |
+| spur_dbc | -55.16 | -54.90 |
+| offset_start_ps | 518.5 | 518.7 |
