@@ -29,17 +29,15 @@ WARMUP          = 1
 PERIODS         = 1
 
 # name: band, vctrl, slowest plausible input, step limit in steps a cycle,
-#       probe length, probe step
-# At band 7 the step limit sets almost every step. 40 steps a cycle moved divclk
-# by at most 2.4 ps from 50, and fewer took more iterations at ff_cold. In the
-# counting run 20 steps a cycle took as many iterations as 40, and 25 a cycle at
-# band 0 moved divclk by up to 30 ps from a 10 ps limit at trtol 1.
+#       xtrtol, breakpoints at the clkdiv edges, probe length, probe step
+# At band 7 the step limit sets almost every step, and 20 steps a cycle took as
+# many iterations as 40. At band 0 a breakpoint where the source passes half its
+# swing, just ahead of each clkdiv edge, restarts the step small there, so the
+# limit can be looser. xtrtol 4 at band 0 moved divclk by 43 ps at ss_hot.
 SETTINGS = {
-    "low":  (0, 0.40, 0.12e9, 50, 26e-9, 40e-12),
-    "high": (7, 1.30, 0.60e9, 40, 10e-9, 10e-12),
+    "low":  (0, 0.40, 0.12e9, 25, 3, True,  26e-9, 40e-12),
+    "high": (7, 1.30, 0.60e9, 40, 4, False, 10e-9, 10e-12),
 }
-
-XTRTOL          = 3
 
 # The ring settles within two cycles of its kick, and the probe then needs four
 # rising edges, which band 0 at 0.40 V gives in 26 ns down to 180 MHz. The probe
@@ -226,6 +224,17 @@ def edge(time, voltage, start=0.0, least_cycles=3):
 COSINE_SPAN = (np.arccos(-0.8) - np.arccos(0.8)) / np.pi
 
 
+def cycle(measured):
+    """Period and the ends of the cosine edges, from the start of a cycle."""
+    rise = measured["rise"] / COSINE_SPAN
+    fall = measured["fall"] / COSINE_SPAN
+    period = 1.0 / measured["frequency"]
+    width = measured["duty"] * period - (rise + fall) / 2
+    if not (rise > 0 and fall > 0 and width > 0 and rise + fall + width < period):
+        raise waves.WaveError("the measured edges do not fit in one period")
+    return period, rise, rise + width, rise + width + fall
+
+
 def source(measured):
     """B source with the measured levels, 10-90% edges, period and duty.
 
@@ -233,14 +242,8 @@ def source(measured):
     source took 15 to 20% more iterations, in the short steps that follow each
     of its four corners a cycle.
     """
-    rise = measured["rise"] / COSINE_SPAN
-    fall = measured["fall"] / COSINE_SPAN
-    period = 1.0 / measured["frequency"]
-    width = measured["duty"] * period - (rise + fall) / 2
-    if not (rise > 0 and fall > 0 and width > 0 and rise + fall + width < period):
-        raise waves.WaveError("the measured edges do not fit in one period")
-    top = rise + width
-    end = top + fall
+    period, rise, top, end = cycle(measured)
+    fall = end - top
 
     # x is the time since the start of the cycle, and exactly one piece is on
     x = f"(time-{period:.6e}*floor(time/{period:.6e}))"
@@ -250,6 +253,16 @@ def source(measured):
              f" + (1-{holding})*{falling}*(0.5+0.5*cos(pi*({x}-{top:.6e})/{fall:.6e}))")
     low, swing = measured["low"], measured["high"] - measured["low"]
     return f"Bring   ring  vss   v = {low:.4f} + {swing:.4f}*({shape})"
+
+
+def marks(measured):
+    """Breakpoints where the source passes half its swing, on both edges."""
+    period, rise, top, end = cycle(measured)
+    first, second = rise / 2, (top + end) / 2
+
+    # The PWL source stays at 0 V. ngspice takes its corners as breakpoints.
+    return (f"Vmarks  marks vss   PWL({first:.6e} 0 {second:.6e} 0 {first + period:.6e} 0)"
+            f" r={first:.6e}")
 
 
 # counting run's n0 against the probe's: levels as a share of the swing, edges and
@@ -405,7 +418,7 @@ Xpre    vdd vss clkdiv vss pout prescaler
 """
 
 
-def ring_node(source, netlist):
+def ring_node(source, netlist, breakpoints=""):
     """n0's edge through the ring's drive into copies of the two buffers on n0."""
     ports, copy = buffer_copy((ROOT / "analog" / "vco.sp").read_text())
     inner = ports[4:]
@@ -424,6 +437,7 @@ def ring_node(source, netlist):
 * ring node 0, as measured in the whole vco
 {source}
 Rring   ring  {RING_NODE}    {RING_DRIVE}
+{breakpoints}
 
 * the buffers on n0, copied from the vco, and ph0's lane
 {copy}
@@ -435,8 +449,8 @@ Xload0  ph0   vdd   vss   sampler_load
 """
 
 
-def circuit(source, netlist, vdd):
-    return ring_node(source, netlist) + f"""
+def circuit(source, netlist, vdd, breakpoints=""):
+    return ring_node(source, netlist, breakpoints) + f"""
 * divider
 Xpre    vdd vss clkdiv mc pout prescaler
 Xsw     vdd vss pout p3 p2 p1 p0 s2 s1 s0 mc divclk swallow
@@ -465,8 +479,10 @@ Abits   [dp3 dp2 dp1 dp0 ds2 ds1 ds0 ddone] [p3 p2 p1 p0 s2 s1 s0 done] bits
 
 def probe(name, where, stretch=1):
     """Edges of n0 and clkdiv in the whole vco with its bias and loads."""
-    band, vctrl, _, _, length, step = SETTINGS[name]
+    band, vctrl, _, _, _, _, length, step = SETTINGS[name]
     folder = where["dir"] / name
+
+    # No device bypass here, because it raised the ring's frequency by up to 0.25%.
     values = sim.run(f"divider_{name}_probe", oscillator(band, vctrl),
                      "option method=trap klu\n"
                      f"save v(xvco.{RING_NODE}) v(clkdiv)\n"
@@ -486,7 +502,7 @@ def probe_edges(name, where):
 
 
 def run_setting(name, expected, where):
-    _, _, slowest, steps_per_cycle, _, _ = SETTINGS[name]
+    _, _, slowest, steps_per_cycle, xtrtol, edge_marks, _, _ = SETTINGS[name]
     folder = where["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sequence.txt").write_text(sequence_table(expected))
@@ -498,19 +514,19 @@ def run_setting(name, expected, where):
     cycles = STARTUP_CYCLES + sum(16 if n is None else n for n in expected)
     stop = cycles / slowest
 
-    # The XSPICE sequencer makes ngspice cut trtol to 1 for the whole deck. xtrtol 3
-    # takes about 40% fewer iterations and moved divclk by at most 15 ps from the
-    # trtol 1 runs. Device bypass and a looser reltol lost the discharge of
-    # precharged TSPC nodes on the slow band 0 edges and gave false miscounts.
-    # xtrtol 5 moved divclk by up to 41 ps at band 0 in the counting run.
-    analysis = ("option method=trap klu\n"
-                f"set xtrtol={XTRTOL}\n"
+    # The XSPICE sequencer makes ngspice cut trtol to 1 for the whole deck, and
+    # xtrtol restores a looser one. Device bypass at band 0 without the breakpoints
+    # doubled divclk's delay error at ss_hot to 32 ps, and with reltol 3e-3 it gave
+    # false miscounts.
+    analysis = ("option method=trap klu bypass=1\n"
+                f"set xtrtol={xtrtol}\n"
                 f"save v({RING_NODE}) v(clkdiv) v(divclk) v(done)\n"
                 "stop when v(done) > 0.5\n"
                 f"tran {step:.3e} {stop:.3e}\n"
                 "rusage all")
     netlist = pathlib.Path(where["netlist"]).read_text()
-    values = sim.run(f"divider_{name}", circuit(source(ring), netlist, where["vdd"]), analysis,
+    deck = circuit(source(ring), netlist, where["vdd"], marks(ring) if edge_marks else "")
+    values = sim.run(f"divider_{name}", deck, analysis,
                      [f"v({RING_NODE})", "v(clkdiv)", "v(divclk)"], folder=folder)
     level = where["vdd"] / 2
     clk = waves.crossings(values["scale"], values["v(clkdiv)"], level)

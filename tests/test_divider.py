@@ -258,6 +258,63 @@ def test_source_reproduces_the_measured_edge():
         assert found[name] == pytest.approx(value, rel=0.01, abs=2e-3), name
 
 
+def source_wave(measured, time):
+    expression = divider.source(measured).split("v = ", 1)[1]
+    return eval(expression, {"time": time, "pi": np.pi, "cos": np.cos, "floor": np.floor,
+                             "u": lambda x: np.heaviside(x, 0.5)})
+
+
+def mark_times(measured):
+    line = divider.marks(measured)
+    corners = [float(word) for word in line.split("PWL(")[1].split(")")[0].split()]
+    assert corners[1::2] == [0.0, 0.0, 0.0]
+    assert line.split()[-1] == f"r={corners[0]:.6e}"
+    return corners[0::2]
+
+
+@pytest.mark.parametrize("measured", [
+    {"low": -0.002, "high": 1.805, "rise": 1072e-12, "fall": 965e-12,
+     "frequency": 238.2e6, "duty": 0.486},
+    {"low": -0.014, "high": 1.817, "rise": 199e-12, "fall": 161e-12,
+     "frequency": 1176e6, "duty": 0.477},
+    {"low": 0.0, "high": 1.8, "rise": 150e-12, "fall": 400e-12,
+     "frequency": 700e6, "duty": 0.55},
+])
+def test_marks_sit_on_the_source_half_swing(measured):
+    first, second, repeat = mark_times(measured)
+    assert repeat - first == pytest.approx(1 / measured["frequency"], rel=1e-6)
+    half = (measured["low"] + measured["high"]) / 2
+    nudge = 1e-12
+    for time, way in ((first, 1), (second, -1)):
+        before, at, after = source_wave(measured, np.array([time - nudge, time, time + nudge]))
+        assert at == pytest.approx(half, abs=1e-3)
+        assert way * (after - before) > 0
+
+
+def test_marks_follow_unequal_edges_in_either_order():
+    slow_rise = dict(PROBED, rise=300e-12, fall=100e-12)
+    slow_fall = dict(PROBED, rise=100e-12, fall=300e-12)
+    assert mark_times(slow_rise)[0] > mark_times(slow_fall)[0]
+    for measured in (slow_rise, slow_fall):
+        first, second, _ = mark_times(measured)
+        assert second - first == pytest.approx(
+            measured["duty"] / measured["frequency"], rel=1e-6)
+
+
+@pytest.mark.parametrize("changes", [{"frequency": float("nan")}, {"rise": 0.0},
+                                     {"duty": 0.98}, {"fall": -1e-12}])
+def test_marks_of_a_garbled_edge_raise(changes):
+    with pytest.raises(waves.WaveError):
+        divider.marks(dict(PROBED, **changes))
+
+
+def test_marks_of_a_missing_figure_raise():
+    measured = dict(PROBED)
+    del measured["duty"]
+    with pytest.raises(KeyError):
+        divider.marks(measured)
+
+
 def test_source_refuses_edges_longer_than_the_period():
     measured = {"low": 0.0, "high": 1.8, "rise": 1.1e-9, "fall": 1.0e-9,
                 "frequency": 500e6, "duty": 0.5}

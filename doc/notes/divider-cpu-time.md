@@ -138,3 +138,101 @@ probe reads it after 4 ns. The probe step sets the ring's own frequency. At band
 step read 0.36% below a 5 ps step and the 10 ps step in use read 0.07% below, and at band 0
 the 40 ps step in use read 0.05% below. At every corner the n0 edges of the probes in use
 agree with those of the 5 ps probes within 0.2%, and their frequencies within 0.1%.
+
+## 6. Breakpoints at the clkdiv edges and device bypass
+
+CI gave the bench 3.5, 3.1 and 3.8 CPU minutes at tt, ss_hot and ff_cold, against 3 a
+corner in the architecture's budget. The CPU of each deck of the bench at tt is given below
+(run build/work/divider2/base_tt, the probes run again alone from its decks).
+
+| Deck | CPU (s) | Iterations |
+|---|---|---|
+| band 0 probe | 11.3 | 2,988 |
+| band 7 probe | 13.9 | 4,020 |
+| band 0 counting run | 124.1 | 76,943 |
+| band 7 counting run | 79.5 | 46,964 |
+
+Device evaluation took 76% of each counting run and the KLU factor and solve 14%. At
+band 0, 58% of the accepted points were held at the step limit, about 50 of the 64 points
+in each cycle, and the rest gathered in the 1 ns after the rising clkdiv edge and the 0.5 ns
+around the falling one. The limit is needed because a step that has grown through the
+slow part of the n0 edge otherwise runs into the onset of the next clkdiv edge.
+
+Three changes were made to the counting runs. The probes are unchanged.
+
+1. At band 0 the deck holds a PWL source at 0 V whose corners fall where the n0 source
+   passes half its swing on each edge. ngspice takes them as breakpoints, so the step
+   restarts small just ahead of each clkdiv edge, and the limit is 25 steps a cycle in
+   place of 50.
+2. Both counting runs use device bypass at the default reltol. ngspice evaluates every
+   device on the first iteration of a step, and bypass skips a later evaluation only when
+   the device moved within the Newton tolerances. At band 0 it must go with the
+   breakpoints, because without them it doubled divclk's delay error at ss_hot (see the
+   options not kept below).
+3. Band 7 runs at xtrtol 4. Band 0 stays at xtrtol 3.
+
+divclk's delay after the clkdiv edge that clocks it was compared period by period with a
+reference at trtol 1 and a step limit of 10 ps (band 0, first 400 ns) or 5 ps (band 7,
+first 120 ns), on the bench's own decks cut short (decks in build/work/divider2/exp). The
+results are given below.
+
+| Corner, setting | Iterations before | Iterations after | Largest change before (ps) | Largest change after (ps) |
+|---|---|---|---|---|
+| tt, band 0 | 30,813 | 29,340 | 21.1 | 9.3 |
+| ss_hot, band 0 | 27,382 | 26,459 | 20.2 | 15.8 |
+| ff_cold, band 0 | 39,776 | 37,880 | 18.4 | 12.9 |
+| tt, band 7 | 27,606 | 25,631 | 4.2 | 5.4 |
+| ss_hot, band 7 | 20,854 | 20,694 | 4.9 | 5.4 |
+| ff_cold, band 7 | 36,623 | 32,665 | 4.4 | 4.6 |
+
+Every period after the lead counted as in the reference. The iterations fall by 1 to 11%,
+and bypass cuts the device evaluation time of each iteration by 4% (ff_cold, band 7) to
+31% (tt, band 0), measured on pairs of decks run at the same time.
+
+The whole bench was run at each CI corner through `signoff sim`, the changed bench and the
+bench of commit d28be82 back to back, one at a time. The figures are given below.
+
+| Corner | Bench | count_errors | fin_low_mhz | fin_high_mhz | divider_cpu_minutes | Iterations, band 0 and band 7 | Run |
+|---|---|---|---|---|---|---|---|
+| tt | before | 0 | 238.2 | 1176.0 | 2.1 | 76,943 and 46,964 | base2_tt |
+| tt | after | 0 | 238.2 | 1176.0 | 1.6 | 72,746 and 43,605 | new2_tt |
+| ss_hot | before | 0 | 224.6 | 995.3 | 2.8 | 72,436 and 41,952 | base2_ss_hot |
+| ss_hot | after | 0 | 224.6 | 995.3 | 1.8 | 69,768 and 41,508 | new2_ss_hot |
+| ff_cold | before | 0 | 279.4 | 1422.9 | 2.7 | 84,240 and 51,552 | base2_ff_cold |
+| ff_cold | after | 0 | 279.4 | 1422.9 | 2.4 | 81,269 and 46,233 | new2_ff_cold |
+
+The runs are in build/work/divider2. The load average of the machine rose from 4 to 9
+over these runs, and the ss_hot pair ran at the highest load. The total CPU of the signoff
+process tree was 103 against 131 s at tt, 116 against 171 s at ss_hot and 146 against
+168 s at ff_cold, so the change saves 13 to 32% by corner. At ff_cold the band 0 run gains
+least, because its iterations a point rise with the step and bypass gains less there. If
+CI loads the machine as before, ff_cold will stay above 2.5 CPU minutes. CI was not run.
+
+In several runs at ff_cold, band 0, the settings in use among them, the lead period took 10
+input cycles where the reference took 9, and at ff_cold, band 7, the reference itself took
+10. The `.ic` sets the program counter but not the swallow counter, whose power-up state
+decides how many divide-by-3 cycles fall into that period. The lead period is not counted,
+and every later period matched.
+
+The options below were run and not kept. The band 0 runs cover 400 ns and the band 7 runs
+120 ns, against the same references.
+
+| Option | Corner, setting | Iterations | Largest delay change (ps) | Reason |
+|---|---|---|---|---|
+| breakpoints, 15 steps a cycle, xtrtol 4 (runs new_tt, new_ss_hot, new_ff_cold) | ff_cold, band 0 | 37,745 | 28.7 | over the change before |
+| breakpoints, 25 steps a cycle, xtrtol 4 | ss_hot, band 0 | 23,868 | 43.3 | over a third of the margin |
+| bypass without breakpoints, 50 steps a cycle | ss_hot, band 0 | 27,427 | 32.1 | over the change before |
+| breakpoints, 15 steps a cycle, xtrtol 3 | ss_hot, band 0 | 24,672 | 24.3 | over the change before |
+| breakpoints, 20 steps a cycle, xtrtol 3 | ss_hot, band 0 | 25,215 | 23.3 | over the change before |
+| breakpoints, 15 steps a cycle, xtrtol 5, no bypass | tt, band 0 | 23,001 | 43.6 | over a third of the margin |
+| gear integration, breakpoints, 25 steps a cycle | ff_cold, band 0 | 44,715 | 5.6 | more iterations |
+| 30 steps a cycle, xtrtol 4 | tt, band 7 | 23,143 | 10.7 | over twice the change before |
+| breakpoints, 20 steps a cycle, no bypass | tt, band 7 | 30,817 | 5.6 | more iterations |
+
+The three full runs of the first row counted every period and printed 2.5, 2.7 and 2.9
+CPU minutes at tt, ss_hot and ff_cold, against 3.3, 2.9 and 3.5 for the bench before
+(base_tt2, base_ss_hot, base_ff_cold). On the band 0 deck at tt, xmu 0.45 took 2% more
+iterations and the default solver in place of KLU 1% more. At band 7, abstol 1e-10 and
+vntol 1e-5 changed neither the iterations nor divclk. Bypass in the probes saved 13 to
+21% of their CPU but raised the ring's frequency by 0.16% at band 0 and 0.25% at band 7,
+which would move fin_low_mhz and fin_high_mhz, so the probes run without it.
