@@ -57,11 +57,12 @@ WINDOW_ERRORS  = tuple(round(0.5e-9 + 0.1e-9 * k, 13) for k in range(9))
 PFD_STEP       = "2p"
 PFD_MAX_STEP   = "20p"
 
-# The window sweep runs the reference and divider at twice the reference
+# The window sweep runs the reference and divider at 2.5 times the reference
 # frequency. The receiver and pfd are static and settle within 3 ns of an edge,
 # and every edge restarts the step from a breakpoint, so the run reads the same
-# pulse and flags in half the steps.
-PFD_PERIOD     = 10e-9
+# pulse and flags in 40% of the steps of the pfd bench's 20 ns period. A
+# shorter period puts the second reference edge on the enable's own rise at 8 ns.
+PFD_PERIOD     = 8e-9
 
 # The sparse solver gives the band and pfd runs of the default one in about two
 # thirds of the CPU time, to 1e-11 at tt and within 0.03% of a table point at
@@ -110,8 +111,8 @@ def expm(matrix):
     return total
 
 
-def filter_step(state, dt, current, values, preset_conductance=0.0, vcal=0.0):
-    """Exact filter state (v_zero, v_in, v_ctrl) after dt with constant inputs."""
+def filter_transition(dt, current, values, preset_conductance=0.0, vcal=0.0):
+    """Augmented state matrix of the filter over dt with constant inputs."""
     c1, r1, c2, r3, c3 = (values[k] for k in ("c1", "r1", "c2", "r3", "c3"))
     g1, g3, gp = 1 / r1, 1 / r3, preset_conductance
     matrix = np.array([
@@ -119,17 +120,27 @@ def filter_step(state, dt, current, values, preset_conductance=0.0, vcal=0.0):
         [g1 / c2, -(g1 + g3) / c2, g3 / c2, current / c2],
         [0.0, g3 / c3, -(g3 + gp) / c3, gp * vcal / c3],
         [0.0, 0.0, 0.0, 0.0]]) * dt
-    step = expm(matrix)
+    return expm(matrix)
+
+
+def apply_transition(step, state):
     return step[:3, :3] @ np.asarray(state, dtype=float) + step[:3, 3]
+
+
+def filter_step(state, dt, current, values, preset_conductance=0.0, vcal=0.0):
+    """Exact filter state (v_zero, v_in, v_ctrl) after dt with constant inputs."""
+    return apply_transition(filter_transition(dt, current, values, preset_conductance, vcal),
+                            state)
 
 
 def preset_settle(values, preset_ohm, start, target, band=PRESET_BAND, step=2e-9, limit=20e-6):
     """Time for the model's vctrl to enter target +- band under preset from start."""
+    transition = filter_transition(step, 0.0, values, 1 / preset_ohm, target)
     state = np.array([start, start, start], dtype=float)
     time = 0.0
     inside_since = None
     while time < limit:
-        state = filter_step(state, step, 0.0, values, 1 / preset_ohm, target)
+        state = apply_transition(transition, state)
         time += step
         if abs(state[2] - target) <= band and abs(state[0] - target) <= band:
             if inside_since is None:
@@ -348,10 +359,14 @@ def build(folder):
     sources = [str(MODEL / "loop_math.sv")] + logic \
         + [str(MODEL / "pll_model.sv"), str(MODEL / "model_bench.sv")]
     # The run-time library is compiled without optimization. It is a third of the
-    # build, and the runs print the same figures in about 0.3 s more each.
+    # build, and the runs print the same figures in about 0.3 s more each. The
+    # model is emitted and compiled as one file, which saves the compiler's start
+    # and header parsing for each of the split files.
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--top-module", "model_bench", "-Mdir", str(folder / "model_build"), f"-I{MODEL}",
-               "-o", "model_bench", "-j", "1", "-MAKEFLAGS", "OPT_GLOBAL=-O0"] + sources
+               "-o", "model_bench", "-j", "1", "--output-split", "0",
+               "--output-split-cfuncs", "0",
+               "-MAKEFLAGS", "OPT_GLOBAL=-O0 VM_PARALLEL_BUILDS=0"] + sources
     result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
     (folder / "model_build.log").write_text(result.stdout)

@@ -100,6 +100,18 @@ def test_filter_step_presets_to_vcal():
     assert state == pytest.approx([0.85, 0.85, 0.85], abs=1e-6)
 
 
+def test_preset_settle_matches_single_steps():
+    # the cached transition must settle exactly as repeated filter steps do
+    state, time, inside = [0.40, 0.40, 0.40], 0.0, None
+    while inside is None or time - inside <= 20 * 2e-9:
+        state = model.filter_step(state, 2e-9, 0.0, model.FILTER, 1 / 8e3, 0.85)
+        time += 2e-9
+        near = max(abs(state[2] - 0.85), abs(state[0] - 0.85)) <= model.PRESET_BAND
+        inside = (inside or time) if near else None
+    assert model.preset_settle(model.FILTER, 8e3, 0.40, 0.85) == pytest.approx(inside, rel=1e-12)
+    assert model.preset_settle(model.FILTER, 16e3, 0.40, 0.85) > 1.5 * inside
+
+
 def test_preset_resistance_round_trip():
     settle = model.preset_settle(model.FILTER, 8e3, 0.40, 0.85)
     assert model.preset_resistance(model.FILTER, settle, 0.40, 0.85) == pytest.approx(8e3, rel=0.02)
@@ -201,6 +213,13 @@ def test_pfd_sources_run_at_the_sweep_period(tmp_path):
                                         6e-9 + model.pfd.DIV_EDGE])
     assert times[5] == pytest.approx(11.2e-9)
     assert "xpfd" in text and text.count("pulse(") == 1
+
+
+def test_sweep_period_leaves_one_edge_before_the_enable():
+    # the sweep counts every reference edge after the enable but the first
+    first, second = model.pfd.REF_DELAY, model.pfd.REF_DELAY + model.PFD_PERIOD
+    assert first + model.pfd.REF_EDGE < model.pfd.ENABLE_AT
+    assert second - (model.pfd.ENABLE_AT + model.pfd.DIV_EDGE) >= 0.5e-9
 
 
 def test_pfd_circuit_without_its_reference_fails(tmp_path, monkeypatch):

@@ -119,3 +119,75 @@ period (hand runs of `fit_pfd` on the corner files of a CI run at tt, ss_hot and
 saved no CPU, because the windows cover most of a 10 ns cycle, and at tt window_early moved
 from 750.2 to 850.1 ps, one step of the sweep's 100 ps grid, so the fit keeps its 20 ps step
 limit.
+
+## 6. Second round
+
+CI runs the model bench six times (three corners, and again under the fault
+loopfilter_short_r1) and its fit three more times inside the loop bench, so a CPU second of
+the fit is paid nine times and one of the noise budget six times. Three changes were kept,
+and none of them changes what a figure means.
+
+The preset's switch resistance is found by bisection, and each try stepped the model's filter
+up to 10,000 times with the matrix exponential taken afresh at every step. The exponential is
+now taken once a try. The resistance comes out the same to the last digit, and the search
+takes 0.1 s of Python in place of 2 s.
+
+The Verilator build emits the model as one C++ file and compiles it in one pass
+(`--output-split 0`, `--output-split-cfuncs 0` and VM_PARALLEL_BUILDS=0). Two builds started
+together on the same two cores took 27.3 CPU seconds against 32.8, and the eleven model runs
+of the tt fit printed the same lines with either binary, apart from Verilator's own timing
+line.
+
+The pfd's window sweep runs at an 8 ns period in place of 10 ns. Its second reference edge
+then comes 0.9 ns after the enable has risen, whereas a 7 ns period would put it on the
+enable's rise. The sweep's deck took 21.3 CPU seconds against 25.9 when both were run together
+at tt. The fitted pfd figures of the two periods are listed below in ps. The tt and ss_hot pairs
+come from hand runs of `fit_pfd` (`build/work/model2/exp5`, `build/work/model2/exp9_ss_hot`)
+and the ff_cold pair from the bench runs below.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| reset_pulse | 452.99, 452.99 | 612.05, 612.07 | 359.51, 359.60 |
+| window_late | 849.81, 849.79 | 749.70, 749.77 | 649.33, 649.31 |
+| window_early | 750.19, 750.22 | 649.79, 649.82 | 550.16, 550.17 |
+
+The unchanged bench, from a copy of commit d28be82, and the changed one were then run at the
+same time at tt and ff_cold, all four runs sharing the same two cores, with
+`signoff sim signoff/ludlaneclock.toml model --corner CORNER --out build/work/model2/new2_CORNER -j 1`
+and the unchanged runs in `build/work/model2/base3_CORNER`. Their CPU minutes are given below.
+The savings, about 12 s a run, are smaller than the spread between runs of the same deck, so
+noise_cpu_minutes read 1.678 and 1.778 for the same noise budget at tt.
+
+| Corner | Whole run | fit_cpu_minutes | Model build and runs | noise_cpu_minutes |
+|---|---|---|---|---|
+| tt | 6.12 to 6.11 | 3.55 to 3.55 | 0.75 to 0.67 | 1.68 to 1.78 |
+| ff_cold | 7.14 to 7.04 | 4.44 to 4.42 | 0.75 to 0.66 | 1.82 to 1.84 |
+
+At tt every printed figure other than the CPU lines came out the same. At ff_cold only
+reset_pulse_ps moved, from 359.5 to 359.6, and every table point, code, band, bandwidth,
+margin, lock time and jitter figure was the same.
+
+The tries below were measured and not kept, because they moved the tables by more than 0.1%,
+the jitter estimate by more than 2% or a printed lock time, or because they saved nothing.
+
+| Try | Saving | Effect | Runs |
+|---|---|---|---|
+| each level's hold shortened by the ring bench's level speedup | 20 to 24% of each band run's time points | table points by up to 0.21% (band 5 at 0.7861 V, tt) | `exp3`, `exp6` |
+| step limit from a top 1.33 times lower | 24% of band 7's time points | band 7 points by -0.06 to -0.22% (tt) | `exp3/s133_b7` |
+| four bands in each ngspice run, the band pins driven by sources altered between transients | one circuit setup a band | points by up to 0.048% (ff_cold), lock_us 24.20 to 24.04 us at ff_cold | `new1_tt`, `new1_ff_cold`, `attrib/ff_cold` |
+| kicked run alone, its edges before the first kick extended by their period as the reference | the kick-free run | kick delays -4.7 to -12.4 ps against -2.2 to +1.6 ps, isf_rms 9.2e-3 against 9.6e-4 rad/fC | waves of `base_tt` |
+| kicks two cycles apart, read from one cycle after each kick | noise_cpu_minutes 2.78 to 1.91 (tt), 2.67 to 1.97 (ff_cold) | jitter_ps 14.29 to 14.09 (tt) and 14.68 to 14.14 (ff_cold), ring_node_ff 226.4 to 214.9 (ff_cold) | `new1_tt`, `new1_ff_cold` |
+| kicks three cycles apart, read from two cycles after each kick | about a fifth of each transient | jitter_ps 14.29 to 13.49 (tt) | `exp8/s3r2` |
+| Verilator at -O0 throughout | hand builds of 27.7 s against 38.3 s | the eleven runs took 346 s against 11 s | `vl/e` |
+| `save v(ph0)` in a band run | none, 33.5 s against 33.9 s | nothing | `exp1` |
+
+The per-level holds fail on the first cycle after a vctrl step, which runs up to 2.1% slow at
+tt (band 3 at vcal_lo). The present windows hold three to eight cycles and dilute it, and a
+shorter window weighs it more. The kick-free run cannot be dropped because the ring is still
+drifting, from 1246.2 ps in its fifth cycle to 1243.4 ps in its ninetieth at tt, and only the
+edge-for-edge comparison with a run of the same drift cancels it. Delays read one cycle after
+a kick agree within 35 fs with those read three cycles after it at the present spacing, so
+the moves in the kick tries come from the spacing, which changes where the kicks fall in the
+cycle and how far the ring has drifted by each kick. Every run named above is under
+`build/work/model2/`. The bench therefore stays above the 4.5 CPU minutes aimed at, and at tt
+and ff_cold above its budget of 6 a corner on a loaded machine.
