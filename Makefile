@@ -7,7 +7,7 @@ CONFIG  := signoff/ludlaneclock.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/ludlaneclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all deps build gds extracted test loop loop-full ring phases divider bias pfd pump model logic bringup flow osc params plots signoff crossings crossing-params clean
+.PHONY: all deps build gds extracted model-binary test loop loop-full ring phases divider bias pfd pump model logic bringup flow osc params plots signoff crossings crossing-params clean
 
 all: build
 
@@ -21,8 +21,14 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	mkdir -p build && touch $@
 
-build: deps gds extracted
+build: deps gds extracted model-binary
 	verilator --lint-only -Wall --quiet --top-module control rtl/*.sv
+
+# the model around the RTL, which the model and loop benches run, never committed
+model-binary: build/model/model_bench
+
+build/model/model_bench: rtl/*.sv model/*.sv model/*.svh benches/model.py
+	$(PYTHON) benches/model.py build build/model
 
 # drawn vco, never committed; the klayout module lives in the kit's Python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -51,7 +57,10 @@ test: deps
 # Benches at one corner (CORNER=tt, ss_hot or ff_cold)
 # ------------------------------------------------------------------------------
 
-ring phases divider bias pfd pump model: deps extracted
+ring phases divider bias pfd pump: deps extracted
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+model: deps extracted model-binary
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 osc: deps gds
@@ -68,14 +77,14 @@ flow:
 # typical model parameters that the logic bench runs on, from the model bench's fit
 PARAMS = tests/cases/params_tt.txt
 
-params: deps extracted
+params: deps extracted model-binary
 	signoff sim $(CONFIG) model --corner tt
 	{ echo "# Typical-corner model parameters, written by the model bench's fit (benches/model.py)"; \
 	  echo "# on the extracted vco at tt; make params writes this file again."; \
 	  cat build/signoff/ludlaneclock.sim.model/spec/model/tt/params.txt; } > $(PARAMS)
 
 # the plot is drawn even when a row misses, and the target keeps the sim's status
-loop: deps extracted
+loop: deps extracted model-binary
 	@status=0; signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
 	$(PYTHON) doc/plots/lock.py $(call SIMDIR,loop)/lock.csv doc/plots/lock.png $(CORNER) settling \
 	  && exit $$status
@@ -105,7 +114,7 @@ CROSSING_DIVIDER := $(foreach corner,$(CROSSINGS),$(CROSSING_DIR)/divider.$(corn
 
 # The divider bench runs its two settings side by side, so it goes two at a time
 # to keep four simulations running at once.
-crossings: deps extracted
+crossings: deps extracted model-binary
 	@status=0; \
 	$(MAKE) --no-print-directory -k -j4 $(CROSSING_SINGLE) || status=1; \
 	$(MAKE) --no-print-directory -k -j2 $(CROSSING_DIVIDER) || status=1; \
@@ -127,7 +136,7 @@ $(CROSSING_DIR)/%.log: deps extracted
 # and the target keeps the sim's status.
 CROSSING_PARAMS ?= tt_cold tt_hot
 
-crossing-params: deps extracted
+crossing-params: deps extracted model-binary
 	@status=0; for corner in $(CROSSING_PARAMS); do \
 	  signoff sim crossings/ludlaneclock.toml model --corner $$corner \
 	    --out $(CROSSING_DIR)/model.$$corner -j 1 || status=1; \

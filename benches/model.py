@@ -3,11 +3,13 @@
 # ==============================================================================
 
 import concurrent.futures
+import hashlib
 import math
 import os
 import pathlib
 import re
 import resource
+import shutil
 import subprocess
 import sys
 
@@ -26,6 +28,7 @@ from benches.loop_math import (BANDS, BANDWIDTH, CODE_MAX, F_REF, FILTER,  # noq
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = pathlib.Path(os.environ.get("LUDLANECLOCK_RTL", ROOT / "rtl"))
 MODEL = ROOT / "model"
+MODEL_BUILD = ROOT / "build" / "model"
 
 # ------------------------------------------------------------------------------
 # Model runs
@@ -86,6 +89,14 @@ BAND_STEP      = 1.16
 
 SCALARS = ("vdd", "bias_start", "vcal_lo", "vcal_mid", "vcal_hi", "c1", "r1", "c2", "r3", "c3",
            "preset_ohm", "reset_pulse", "window_late", "window_early")
+
+
+class MissingBand(MeasureError):
+    """A model run stopped on a band that has no tuning table."""
+
+    def __init__(self, band):
+        super().__init__(f"the model needs band {band}, which has no tuning table")
+        self.band = band
 
 
 # ------------------------------------------------------------------------------
@@ -187,12 +198,19 @@ def write_params(params, path):
     for vout, up, dn, leak in pumps:
         lines.append(f"pump           {vout:.4f} {up:.6e} {dn:.6e} {leak:.6e}")
 
-    points = {len(params[name][band]) for name in ("tune_a", "tune_b") for band in BANDS}
-    if len(points) != 1:
+    # A table set may leave bands out (tune_mask), and the model stops on the
+    # first use of one.
+    measured = [band for band in BANDS if params["tune_a"].get(band)]
+    if [band for band in BANDS if params["tune_b"].get(band)] != measured:
+        raise MeasureError("both table sets must hold the same bands")
+    points = {len(params[name][band]) for name in ("tune_a", "tune_b") for band in measured}
+    if len(points) > 1:
         raise MeasureError("every band of both table sets must have the same points")
-    lines.append(f"tune_points    {points.pop()}")
+    lines.append(f"tune_points    {points.pop() if points else len(tuning_points(params))}")
+    if len(measured) < len(BANDS):
+        lines.append(f"tune_mask      {sum(1 << band for band in measured)}")
     for name in ("tune_a", "tune_b"):
-        for band in BANDS:
+        for band in measured:
             for vctrl, hz in params[name][band]:
                 lines.append(f"{name:<14} {band} {vctrl:.4f} {hz:.6e}")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
@@ -220,7 +238,7 @@ def read_params(path):
                 params[key] = float(words[1])
                 if not (math.isfinite(params[key]) and params[key] > 0):
                     raise ValueError("not positive")
-            elif key in ("pump_points", "tune_points") and len(words) == 2:
+            elif key in ("pump_points", "tune_points", "tune_mask") and len(words) == 2:
                 counts[key] = int(words[1])
             elif key == "pump" and len(words) == 5:
                 params["pump"].append(tuple(float(w) for w in words[1:]))
@@ -238,9 +256,17 @@ def read_params(path):
         raise MeasureError(f"{path}: missing " + ", ".join(missing))
     if counts.get("pump_points") != len(params["pump"]) or len(params["pump"]) < 2:
         raise MeasureError(f"{path}: pump rows do not match pump_points")
+    mask = counts.get("tune_mask", (1 << len(BANDS)) - 1)
+    if not 0 <= mask < 1 << len(BANDS):
+        raise MeasureError(f"{path}: tune_mask {mask} is out of range")
     for name in ("tune_a", "tune_b"):
         for band in BANDS:
             rows = params[name][band]
+            if not mask >> band & 1:
+                if rows:
+                    raise MeasureError(f"{path}: {name} band {band} is outside tune_mask")
+                del params[name][band]
+                continue
             if counts.get("tune_points") != len(rows) or len(rows) < 2:
                 raise MeasureError(f"{path}: {name} band {band} rows do not match tune_points")
             if any(b[0] <= a[0] for a, b in zip(rows, rows[1:])) or any(r[1] <= 0 for r in rows):
@@ -348,43 +374,93 @@ def control_source():
     return source
 
 
-def build(folder):
-    """Verilate the model testbench around the RTL into folder/model_build."""
-    folder = pathlib.Path(folder)
-    target = folder / "model_build" / "model_bench"
-    if target.exists():
-        return target
+def model_sources():
+    """The files that the model binary is built from, in build order."""
     control_source()
-    logic = sorted(str(path) for path in RTL.glob("*.sv"))
-    sources = [str(MODEL / "loop_math.sv")] + logic \
-        + [str(MODEL / "pll_model.sv"), str(MODEL / "model_bench.sv")]
-    # The run-time library is compiled without optimization. It is a third of the
-    # build, and the runs print the same figures in about 0.3 s more each. The
-    # model is emitted and compiled as one file, which saves the compiler's start
-    # and header parsing for each of the split files.
-    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "--top-module", "model_bench", "-Mdir", str(folder / "model_build"), f"-I{MODEL}",
-               "-o", "model_bench", "-j", "1", "--output-split", "0",
-               "--output-split-cfuncs", "0",
-               "-MAKEFLAGS", "OPT_GLOBAL=-O0 VM_PARALLEL_BUILDS=0"] + sources
+    logic = sorted(RTL.glob("*.sv"))
+    return [MODEL / "loop_math.sv"] + logic + [MODEL / "pll_model.sv", MODEL / "model_bench.sv"]
+
+
+def digested(sources):
+    """The sources with the headers that the model includes."""
+    return list(sources) + sorted(MODEL.glob("*.svh"))
+
+
+def source_digest(paths, command=()):
+    """SHA-256 over the files' names and contents and the build command."""
+    digest = hashlib.sha256(" ".join(command).encode())
+    for path in sorted(pathlib.Path(p) for p in paths):
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+# The run-time library is compiled without optimization. It is a third of the
+# build, and the runs print the same figures in about 0.3 s more each. The model
+# is emitted and compiled as one file, which saves the compiler's start and
+# header parsing for each of the split files.
+BUILD_FLAGS = ["--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--top-module", "model_bench", "-o", "model_bench", "-j", "1",
+               "--output-split", "0", "--output-split-cfuncs", "0",
+               "-MAKEFLAGS", "OPT_GLOBAL=-O0 VM_PARALLEL_BUILDS=0"]
+
+
+def build(folder=MODEL_BUILD):
+    """Verilate the model testbench around the RTL into folder (make build).
+
+    The binary and a digest of its sources go side by side, and the benches
+    refuse a binary whose digest no longer matches.
+    """
+    folder = pathlib.Path(folder).resolve()
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    sources = model_sources()
+    command = (["verilator"] + BUILD_FLAGS + ["-Mdir", str(folder), f"-I{MODEL}"]
+               + [str(source) for source in sources])
     result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
-    (folder / "model_build.log").write_text(result.stdout)
+    (folder / "build.log").write_text(result.stdout)
+    target = folder / "model_bench"
     if result.returncode != 0 or not target.exists():
-        raise MeasureError(f"model build failed, see {folder / 'model_build.log'}")
+        raise MeasureError(f"model build failed, see {folder / 'build.log'}")
+    (folder / "sources.sha256").write_text(source_digest(digested(sources), BUILD_FLAGS) + "\n")
     return target
+
+
+def built_model(folder=MODEL_BUILD):
+    """The model binary of make build, if it was built from the present sources."""
+    folder = pathlib.Path(folder)
+    target, stamp = folder / "model_bench", folder / "sources.sha256"
+    if not target.exists() or not stamp.exists():
+        raise MeasureError(f"no model binary in {folder}; run make build")
+    wanted = source_digest(digested(model_sources()), BUILD_FLAGS)
+    if stamp.read_text().strip() != wanted:
+        raise MeasureError(f"the model binary in {folder} is older than its sources; "
+                           "run make build")
+    return target
+
+
+def missing_band(text):
+    """The band that a stopped model run had no table for, or None."""
+    found = re.search(r"^MISSING BAND (\d+)$", text, re.MULTILINE)
+    if not found or int(found.group(1)) not in BANDS:
+        return None
+    return int(found.group(1))
 
 
 def run_model(folder, params, name, arguments, required):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    binary = build(folder)
+    binary = built_model()
     params_file = folder / f"{name}_params.txt"
     write_params(params, params_file)
     result = subprocess.run([str(binary), f"+params={params_file}"] + arguments, cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / f"{name}.log").write_text(result.stdout)
     if result.returncode != 0:
+        band = missing_band(result.stdout)
+        if band is not None:
+            raise MissingBand(band)
         raise MeasureError(f"model run {name} failed, see {folder / (name + '.log')}")
     return result.stdout, parse_figures(result.stdout, required)
 
@@ -419,6 +495,19 @@ def calibrate(params, divide, folder, tune_scale=1.0, retry=False, name=None):
         raise MeasureError(f"model run {name} locked at N = {figures['divide']}, not {divide}")
     figures["divide"] = divide
     return figures
+
+
+def calibrate_measuring(params, divide, folder):
+    """calibrate, with each band that the model stops on measured and added."""
+    for _ in range(len(BANDS) + 1):
+        try:
+            return calibrate(params, divide, folder)
+        except MissingBand as missing:
+            if missing.band in params["tune_a"]:
+                raise MeasureError(f"the model stopped on band {missing.band}, "
+                                   "which has a table") from None
+            tune_bands(params, (missing.band,), folder)
+    raise MeasureError("the model asked for more bands than there are")
 
 
 def step_response(params, band, code, vstart, start_error, cycles, folder):
@@ -705,8 +794,12 @@ def tune_band(vdd, band, levels, folder):
     return rows
 
 
-def fit(corner, folder):
-    """Block measurements at the corner, returned as model parameters; writes params.txt."""
+def fit(corner, folder, bands=BANDS):
+    """Block measurements at the corner, returned as model parameters; writes params.txt.
+
+    Only the bands given get a tuning table. calibrate_measuring adds the others
+    as the model asks for them.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]
@@ -727,16 +820,23 @@ def fit(corner, folder):
 
     # The band runs are independent, so they run side by side, each in a folder
     # of its own, to keep the bench's wall time short under a fault rerun.
-    levels = tuning_points(bias)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=TUNE_WORKERS) as pool:
-        runs = {band: pool.submit(tune_band, vdd, band, levels, folder / f"band{band}")
-                for band in BANDS}
-    table = {band: run.result() for band, run in runs.items()}
-    params["tune_a"] = table
-    params["tune_b"] = table
+    params["tune_a"] = params["tune_b"] = {}
+    tune_bands(params, bands, folder)
 
     write_params(params, folder / "params.txt")
     return params
+
+
+def tune_bands(params, bands, folder):
+    """Add the tuning tables of bands to params, both sets alike."""
+    folder = pathlib.Path(folder)
+    levels = tuning_points(params)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=TUNE_WORKERS) as pool:
+        runs = {band: pool.submit(tune_band, params["vdd"], band, levels, folder / f"band{band}")
+                for band in bands}
+    table = dict(params["tune_a"])
+    table.update({band: run.result() for band, run in runs.items()})
+    params["tune_a"] = params["tune_b"] = {band: table[band] for band in sorted(table)}
 
 
 # ------------------------------------------------------------------------------
@@ -861,6 +961,9 @@ BENCH_ERRORS = (sim.SimulationError, waves.WaveError, MeasureError, pump.Measure
 
 if __name__ == "__main__":
     try:
+        if sys.argv[1:2] == ["build"] and len(sys.argv) == 3:
+            build(sys.argv[2])
+            sys.exit(0)
         sys.exit(main())
     except BENCH_ERRORS as problem:
         print(f"model bench failed: {problem}", file=sys.stderr)

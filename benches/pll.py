@@ -59,9 +59,9 @@ DIVIDER_GAIN   = 70                 # tanh gain, about a 100 ps divclk edge
 
 # transistor cycles, 50 steps a vco cycle
 CYCLE_STEP     = 25e-12
-FREE_RUN       = 70e-9              # the divider's second edge comes near 58 ns
+FREE_RUN       = 48e-9              # the divider's third edge comes near 41 ns
 FREE_FROM      = 15e-9
-LEAD_IN        = 25e-9
+LEAD_IN        = 15e-9
 OFFSET_ERROR   = 0.5e-9
 SIGN_CYCLES    = 6
 SIGN_THRESHOLD = 50e-12
@@ -554,7 +554,19 @@ def cycles_deck(vdd, band, code, state, ref_delay, enable_time):
         + loads
         + f".ic v(xpll.vctrl)={state['vctrl']:.5f} v(xpll.pumpout)={state['pumpout']:.5f} "
           f"v(xpll.xfilter.{FILTER_C1_NODE})={state['zero']:.5f} "
-          f"v(xpll.xvco.n0)=0 v(xpll.xvco.n4)={vdd}\n")
+          f"v(xpll.xvco.n0)=0 v(xpll.xvco.n4)={vdd}\n"
+        + counter_start("xpll.xswallow", vdd))
+
+
+def counter_start(path, vdd):
+    """The program counter at its terminal count with divclk low.
+
+    The first prescaler edge then raises divclk and loads P and S, so the
+    divider runs its own period from its second edge, near 20 ns. From its
+    power-up state the counter falls through for about 30 input cycles first.
+    """
+    return (f".ic v({path}.qb0)=0 v({path}.qb1)={vdd} v({path}.qb2)={vdd} "
+            f"v({path}.qb3)={vdd} v({path}.lastqb)={vdd}\n")
 
 
 def loop_deck(vdd, band, code, vlock, ref_delay, enable_time, standins=()):
@@ -910,18 +922,16 @@ def lean_fit(corner, folder, use_model, standins=()):
         return {"band": 0, "vlock": STANDIN_VCENTRE, "slope": STANDIN_KVCO, "code": code,
                 "params": None}
 
-    # The model's own calibration chooses band and code. Where the model fails or
-    # cannot lock, the bench's band search keeps the loop rows measured, and the
-    # model row fails on its missing figure.
+    # The model's own calibration chooses band and code. It starts with no
+    # tuning table and each band is measured when the search first visits it.
+    # Where the model fails or cannot lock, the bench's band search keeps the
+    # loop rows measured, and the model row fails on its missing figure.
     params, chosen = None, None
     if use_model:
         try:
-            # the model's build needs no simulation, so it runs beside the fit
-            with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-                built = pool.submit(model.build, folder / "model")
-                params = model.fit(corner, folder / "model")
-                built.result()
-            chosen = model.calibrate(params, N_LOOP, folder / "model")
+            params = model.fit(corner, folder / "model", bands=())
+            chosen = model.calibrate_measuring(params, N_LOOP, folder / "model")
+            print(f"model_bands = {len(params['tune_a'])}")
         except model.BENCH_ERRORS as problem:
             print(f"model: not run ({problem}); the bench's own band search serves",
                   file=sys.stderr)

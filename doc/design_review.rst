@@ -265,7 +265,9 @@ The table lists each finding with its failing case, its fix and its cover.
        from a copy of the vco's divider buffer, shorter holds and runs with step limits
        of each band or period, edge windows in place of fine steps everywhere, a shorter
        sign run, the flow on one thread, and small wiring capacitors of the extracted vco
-       lumped.
+       lumped. The loop bench fits only the bands that its calibration visits, the model
+       binary is built once by ``make build``, and the transistor runs start the divider's
+       counter at its terminal count.
      - The ``times`` sum that ``.ci/run`` prints, recorded in the README with each
        bench's CPU minutes, and ``cpu_budget`` in ``signoff/pending`` while it is over
        150.

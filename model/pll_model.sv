@@ -33,6 +33,7 @@ module pll_model (
   real pump_vout [16], pump_up [16], pump_dn [16], pump_leak [16];
   real tune_vctrl [2][BANDS][16], tune_hz [2][BANDS][16];
   int  tune_count [2][BANDS];
+  int  tune_mask;
 
   task automatic fail_params(input string why);
     $display("PARAMS ERROR %s", why);
@@ -49,6 +50,7 @@ module pll_model (
     seen  = 0;
     pump_points = 0;
     tune_points = 0;
+    tune_mask   = (1 << BANDS) - 1;
     for (int set = 0; set < 2; set++)
       for (int k = 0; k < BANDS; k++) tune_count[set][k] = 0;
     while (!$feof(fd)) begin
@@ -89,6 +91,11 @@ module pll_model (
           if (key == "pump_points") pump_points = band;
           else tune_points = band;
         end
+        "tune_mask": begin
+          got = $sscanf(line, "%s %d", key, band);
+          if (got != 2 || band < 0 || band >= (1 << BANDS)) fail_params("bad tune_mask");
+          tune_mask = band;
+        end
         "pump": begin
           got = $sscanf(line, "%s %f %f %f %f", key, a, b, c, d);
           if (got != 5 || pumps >= 16) fail_params("bad pump row");
@@ -117,8 +124,8 @@ module pll_model (
     if (pump_points == 0 || pumps != pump_points) fail_params("pump rows do not match pump_points");
     for (int set = 0; set < 2; set++)
       for (int k = 0; k < BANDS; k++)
-        if (tune_points == 0 || tune_count[set][k] != tune_points)
-          fail_params("tune rows do not match tune_points");
+        if (tune_points == 0 || tune_count[set][k] != (tune_mask[k] ? tune_points : 0))
+          fail_params("tune rows do not match tune_points and tune_mask");
   endtask
 
   // ---------------------------------------------------------------------------
@@ -252,8 +259,14 @@ module pll_model (
   // Vco
   // ---------------------------------------------------------------------------
 
+  // A band left out of tune_mask ends the run, and the bench measures it and
+  // runs again.
   function automatic real band_frequency(input int set, input int k, input real v);
     real xs [16], ys [16];
+    if (!tune_mask[k]) begin
+      $display("MISSING BAND %0d", k);
+      $fatal(1, "band without a tuning table");
+    end
     for (int i = 0; i < 16; i++) begin
       xs[i] = tune_vctrl[set][k][i];
       ys[i] = tune_hz[set][k][i];

@@ -275,6 +275,110 @@ def test_missing_parameter_file_fails(tmp_path):
         model.read_params(tmp_path / "none.txt")
 
 
+def partial_params(bands):
+    params = model.read_params(CASES / "params_tt.txt")
+    params["tune_a"] = params["tune_b"] = {band: params["tune_a"][band] for band in bands}
+    return params
+
+
+def test_partial_tables_round_trip(tmp_path):
+    model.write_params(partial_params((6, 4)), tmp_path / "params.txt")
+    text = (tmp_path / "params.txt").read_text()
+    assert "tune_mask      80\n" in text
+    again = model.read_params(tmp_path / "params.txt")
+    assert sorted(again["tune_a"]) == [4, 6]
+    assert sorted(again["tune_b"]) == [4, 6]
+
+
+def test_no_tables_still_write_their_points(tmp_path):
+    model.write_params(partial_params(()), tmp_path / "params.txt")
+    text = (tmp_path / "params.txt").read_text()
+    assert "tune_mask      0\n" in text and "tune_points    6\n" in text
+    assert model.read_params(tmp_path / "params.txt")["tune_a"] == {}
+
+
+def test_full_tables_write_no_mask(tmp_path):
+    model.write_params(partial_params(model.BANDS), tmp_path / "params.txt")
+    assert "tune_mask" not in (tmp_path / "params.txt").read_text()
+
+
+@pytest.mark.parametrize("mask", ["16", "256", "-1", "x"])
+def test_rows_outside_the_mask_fail(tmp_path, mask):
+    text = (CASES / "params_tt.txt").read_text()
+    (tmp_path / "params.txt").write_text(text + f"tune_mask {mask}\n")
+    with pytest.raises(model.MeasureError):
+        model.read_params(tmp_path / "params.txt")
+
+
+def test_unequal_table_sets_fail(tmp_path):
+    params = partial_params((3, 4))
+    params["tune_b"] = {3: params["tune_a"][3]}
+    with pytest.raises(model.MeasureError):
+        model.write_params(params, tmp_path / "params.txt")
+
+
+@pytest.mark.parametrize("text, band", [
+    ("locked = 0\nMISSING BAND 5\n", 5),
+    ("MISSING BAND 0\n", 0),
+    ("MISSING BAND 9\n", None),
+    ("MISSING BAND x\n", None),
+    ("- MISSING BAND 3 later\n", None),
+    ("", None),
+])
+def test_missing_band_from_a_stopped_run(text, band):
+    assert model.missing_band(text) == band
+
+
+def test_calibration_measures_the_bands_it_visits(tmp_path, monkeypatch):
+    params = partial_params(())
+    visits = iter([4, 6, 7])
+    measured = []
+
+    def calibrate(params, divide, folder):
+        for band in (4, 6, 7):
+            if band not in params["tune_a"]:
+                raise model.MissingBand(next(visits))
+        return {"band": 6, "divide": divide}
+
+    def tune_bands(params, bands, folder):
+        measured.extend(bands)
+        table = dict(params["tune_a"])
+        table.update({band: [(0.4, 5e8), (1.2, 9e8)] for band in bands})
+        params["tune_a"] = params["tune_b"] = table
+
+    monkeypatch.setattr(model, "calibrate", calibrate)
+    monkeypatch.setattr(model, "tune_bands", tune_bands)
+    assert model.calibrate_measuring(params, 16, tmp_path)["band"] == 6
+    assert measured == [4, 6, 7]
+
+
+def test_calibration_that_repeats_a_band_fails(tmp_path, monkeypatch):
+    params = partial_params((4,))
+
+    def calibrate(params, divide, folder):
+        raise model.MissingBand(4)
+
+    monkeypatch.setattr(model, "calibrate", calibrate)
+    with pytest.raises(model.MeasureError):
+        model.calibrate_measuring(params, 16, tmp_path)
+
+
+def test_calibration_without_end_fails(tmp_path, monkeypatch):
+    params = partial_params(())
+    bands = iter(range(100))
+
+    def calibrate(params, divide, folder):
+        raise model.MissingBand(next(bands) % 8)
+
+    def tune_bands(params, bands, folder):
+        pass
+
+    monkeypatch.setattr(model, "calibrate", calibrate)
+    monkeypatch.setattr(model, "tune_bands", tune_bands)
+    with pytest.raises(model.MeasureError):
+        model.calibrate_measuring(params, 16, tmp_path)
+
+
 # ------------------------------------------------------------------------------
 # Tuning tables and channel figures
 # ------------------------------------------------------------------------------
@@ -366,3 +470,51 @@ def test_edges_of_a_step_run():
 def test_bad_step_run_fails(text):
     with pytest.raises(model.MeasureError):
         model.parse_edges(text, 2)
+
+
+# ------------------------------------------------------------------------------
+# Model binary of make build
+# ------------------------------------------------------------------------------
+
+def test_digest_follows_contents_not_order(tmp_path):
+    first, second = tmp_path / "a.sv", tmp_path / "b.sv"
+    first.write_text("module a; endmodule\n")
+    second.write_text("module b; endmodule\n")
+    digest = model.source_digest([first, second], ["-O0"])
+    assert model.source_digest([second, first], ["-O0"]) == digest
+    assert model.source_digest([first, second], ["-O2"]) != digest
+    second.write_text("module b; wire w; endmodule\n")
+    assert model.source_digest([first, second], ["-O0"]) != digest
+
+
+def test_digest_of_a_missing_source_fails(tmp_path):
+    with pytest.raises(OSError):
+        model.source_digest([tmp_path / "none.sv"])
+
+
+def stamped_binary(folder, digest):
+    folder.mkdir()
+    (folder / "model_bench").write_text("")
+    (folder / "sources.sha256").write_text(digest + "\n")
+
+
+def test_binary_of_the_present_sources_serves(tmp_path):
+    digest = model.source_digest(model.digested(model.model_sources()), model.BUILD_FLAGS)
+    stamped_binary(tmp_path / "model", digest)
+    assert model.built_model(tmp_path / "model") == tmp_path / "model" / "model_bench"
+
+
+def test_binary_of_other_sources_fails(tmp_path):
+    stamped_binary(tmp_path / "model", "0" * 64)
+    with pytest.raises(model.MeasureError, match="older than its sources"):
+        model.built_model(tmp_path / "model")
+
+
+def test_missing_binary_fails(tmp_path):
+    with pytest.raises(model.MeasureError, match="no model binary"):
+        model.built_model(tmp_path / "model")
+
+
+def test_digest_holds_the_included_header():
+    names = [path.name for path in model.digested(model.model_sources())]
+    assert "twowire_host.svh" in names and "pll_model.sv" in names and "control.sv" in names

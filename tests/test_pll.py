@@ -588,3 +588,17 @@ def test_model_figures_pass_the_run_start_to_the_model(tmp_path):
     assert figures["model_error_pct"] == pytest.approx(10.0)
     assert model.asked == (6, 11, 0.898, run[0], run.size)
 
+
+
+def test_counter_starts_at_its_terminal_count():
+    line = pll.counter_start("xpll.xswallow", 1.62)
+    assert line.startswith(".ic ")
+    assert "v(xpll.xswallow.qb0)=0 " in line
+    for node in ("qb1", "qb2", "qb3", "lastqb"):
+        assert f"v(xpll.xswallow.{node})=1.62" in line
+
+
+def test_cycles_deck_starts_the_counter():
+    state = {"vctrl": 0.9, "pumpout": 0.9, "zero": 0.9}
+    deck = pll.cycles_deck(1.8, 6, 9, state, 10e-9, 5e-9)
+    assert pll.counter_start("xpll.xswallow", 1.8) in deck

@@ -268,7 +268,9 @@ make test
 ```
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does
-(`.ci/run`). `make gds` draws the vco. Single benches run at one corner with
+(`.ci/run`). `make build` draws and extracts the vco and builds the model around the RTL
+(`build/model`), which the model and loop benches run and refuse once its sources have
+changed. `make gds` draws the vco. Single benches run at one corner with
 `make ring CORNER=ss_hot` (also `phases`, `divider`, `bias`, `pfd`, `pump`, `model`, and
 `osc` for the drawn vco alone), the logic bench with `make logic`, the bring-up code against
 the model with `make bringup`, the logic's flow with `make flow` (into `build/flow`), and the

@@ -93,7 +93,8 @@ In CI the three loop corners are the last benches of the spec check to end, so t
 time sets the spec check's. Three changes shorten it without changing any run's deck or step.
 
 - The fit's ring runs of the chosen band go two at a time, each in a folder of its own.
-- The model's Verilator build runs beside model.fit, since it needs no simulation.
+- The model's Verilator build ran beside model.fit, since it needs no simulation. Section 7
+  moved the build to `make build`.
 - The transistor free run starts from the fitted lock voltage instead of the settled state
   and runs beside the settling run. The lock and sign runs then start from the settled state
   moved to the transistor loop's lock voltage, vlock plus the free run's frequency error over
@@ -112,3 +113,42 @@ given below.
 | cycles_start_ps | 19.03 | 19.26 |
 | spur_dbc | -55.16 | -54.90 |
 | offset_start_ps | 518.5 | 518.7 |
+
+## 7. Fit and lead-in
+
+Three changes then cut the bench's CPU time without moving a row's figure.
+
+The model starts the fit with no tuning table. Each band is measured when the model's
+calibration first asks for it, and the calibration then runs again from reset
+(model.calibrate_measuring). The band search at N = 16 visits three bands at every CI corner
+(4, 6 and 7 at tt and ss_hot, 4, 6 and 5 at ff_cold), so five of the eight band runs are left
+out, about 25 s of CPU each. The chosen band, code and lock voltage are those of the full
+table, since the calibration never reads a band it did not visit (the N = 16 calibration of
+the tt fit printed the same lines with all eight tables and with the three that it asked for).
+
+The model binary is built once by `make build` (build/model) beside a SHA-256 of its sources
+and build flags, and the model and loop benches refuse a binary whose digest does not match
+the sources. Each bench run no longer spends about 30 CPU seconds on its own build.
+
+The transistor runs start the program counter at its terminal count with divclk low, as the
+divider bench does, so divclk rises on the first prescaler edge and its first whole period
+ends near 21 ns. From its power-up state the counter fell through for about 30 input cycles
+and its first edge came near 38 ns, so every run carried about 17 ns more lead-in. The free
+run now ends at 48 ns and the lock and sign runs take their anchor from the first divider
+edge after 15 ns. At tt the free run's divider edges came at 0.63, 20.75, 40.75 and 60.75 ns.
+
+The bench at ss_hot and ff_cold (`build/work/loop/final_CORNER`) and at tt
+(`build/work/loop/counter_tt`, with the model build still inside the bench) printed the
+figures below. In brackets are the same bench's figures before the counter start, from
+`build/work/loop/lazy_CORNER` (ss_hot, ff_cold) and `build/work/loop/par_tt` (tt). Every other
+row figure was the same. The CPU minutes of these runs were taken with up to nine
+simulations sharing the machine, so the CI run of the changes gives the comparable figures
+(README, section 5).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| model bands measured | 3 (8 in par_tt) | 3 (3) | 3 (3) |
+| cycles_start_ps | 18.86 (19.03) | -30.52 (-37.56) | 34.13 (35.91) |
+| spur_dbc | -54.08 (-55.16) | -49.72 (-51.43) | -65.43 (-64.5) |
+| power_mw | 11.09 (11.08) | 9.939 (9.936) | 13.2 (13.2) |
+| lock_ps, settled_error_ps, model_error_pct | 0.1972, 18.23, 6.321 (same) | 5.521, -27.78, 6.153 (same) | 2.119, 33.67, 10.79 (same) |

@@ -191,3 +191,17 @@ the moves in the kick tries come from the spacing, which changes where the kicks
 cycle and how far the ring has drifted by each kick. Every run named above is under
 `build/work/model2/`. The bench therefore stays above the 4.5 CPU minutes aimed at, and at tt
 and ff_cold above its budget of 6 a corner on a loaded machine.
+
+## 7. Binary from the build
+
+The model binary is now built once by `make build` into build/model, with a SHA-256 of its
+sources (the model's files and the RTL) and build flags beside it. The model and loop benches
+run that binary and fail if the digest does not match the present sources, so neither spends
+about 30 CPU seconds on a build of its own. A planted fault that patches the RTL and reruns a
+model row must name `make model-binary` as its build. The fault loopfilter_short_r1 patches
+the loop filter's netlist only, so the binary built from the unpatched sources serves it.
+
+A parameter file may now leave bands without a table. The line `tune_mask` then gives the
+bands that have one as a bit mask, and the model stops with `MISSING BAND n` at the first use
+of another. The model bench always fits all eight bands. The loop bench starts with none and
+adds each band that its N = 16 calibration asks for (`loop-cpu-time.md`, section 7).
