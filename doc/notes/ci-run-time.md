@@ -78,3 +78,40 @@ ring bench takes twice its budget, and the model bench runs six times in all (th
 and the loop filter fault's three), so it costs about 39 CPU minutes. The item stays in
 `signoff/pending` as `cpu_budget`. The compact floorplan, which lets the ring's stages
 shrink back toward their schematic sizes, would shorten every bench that holds the vco.
+
+## 5. Third round and the machine's share
+
+The loop bench then fitted only the bands that its calibration visits, the model binary was
+built once by `make build`, the transistor runs started the divider's counter at its terminal
+count, the divider bench stepped its band 0 run from breakpoints at the clkdiv edges, and the
+model bench built its binary as one file and ran its pfd sweep at an 8 ns period
+(`loop-cpu-time.md` sections 6 and 7, `model-cpu-time.md` sections 6 and 7,
+`divider-cpu-time.md` section 6). Run alone beside the unchanged benches, each of these took
+less CPU than before, and the loop bench's rows kept their figures. CI was then run once more
+on a clean clone.
+
+| Run | Wall (min) | CPU (min) | Rows |
+|---|---|---|---|
+| 647855c | 36.3 | 186.1 | every row met but jitter, which is listed |
+
+The sum rose, although the changed parts took less time than before and the benches that
+were not changed rose with them (flow 4.7 to 6.8, bringup 1.0 to 1.7, phases 6.2 to 7.4 and
+ring 20.6 to 28.2 CPU minutes). The cause is the machine's share of work among its cores.
+After the run, on the idle machine, the first 0.2 us of the tt settling deck was run alone and
+then as four, six and eight copies at once.
+
+| Copies at once | CPU seconds of each copy |
+|---|---|
+| 1 | 26.3 |
+| 4 | 32.2 to 40.5 |
+| 6 | 38.6 to 49.2 |
+| 8 | 35.6 to 48.5 |
+
+A CPU second of this machine therefore holds 1.35 to 1.85 times fewer steps of a deck when
+eight simulations share it, as they do through most of CI's spec check, and the factor moves
+from run to run with the load of the host. The same code read 158.3 and 168.1 CPU minutes in
+two runs, and the smaller solver work of 647855c read 186.1. Against the 150-minute budget
+the benches' work must then fall to about 80 to 110 CPU minutes of runs made alone, against
+about 100 to 115 now. The wall time also rose, because the ring benches hold three slots for
+10 to 15 minutes at the start and the ff_cold loop bench had to wait 8.3 minutes for a slot.
+The item stays in `signoff/pending` as `cpu_budget`.
