@@ -18,9 +18,9 @@ when the bench runs, device for device. The wiring capacitors of clkdiv, ph0 and
 buffers' inner nodes are read from the corner's extracted vco netlist. A capacitor to n0, to
 another of these nets or to vdd is kept where it is, and one to any other net is placed to
 vss. The bench therefore needs the extracted vco, and it stops on a schematic vco, whose
-netlist has no such inner nets. The prescaler, swallow counter, pair sequence, schedule,
-count and step limits are those of the whole-vco bench (see the note on the divider
-testbench run time).
+netlist has no such inner nets. The prescaler, swallow counter, pair sequence, schedule and
+count are those of the whole-vco bench (see the note on the divider testbench run time), and
+the step limits were first those of that bench too (section 6 gives the present ones).
 
 The bench stops with an error when the counting run's n0 misses the probe's by more than 2%
 of the swing in either level, 10% in rise or fall time, 0.1% in frequency or 0.02 in duty.
