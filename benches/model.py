@@ -818,8 +818,6 @@ def fit(corner, folder, bands=BANDS):
     params["pump"] = fit_pump(vdd, folder)
     params.update(fit_pfd(vdd, corner["netlist"], folder))
 
-    # The band runs are independent, so they run side by side, each in a folder
-    # of its own, to keep the bench's wall time short under a fault rerun.
     params["tune_a"] = params["tune_b"] = {}
     tune_bands(params, bands, folder)
 
@@ -831,6 +829,9 @@ def tune_bands(params, bands, folder):
     """Add the tuning tables of bands to params, both sets alike."""
     folder = pathlib.Path(folder)
     levels = tuning_points(params)
+
+    # The band runs are independent, so they run side by side, each in a folder
+    # of its own, to keep the bench's wall time short under a fault rerun.
     with concurrent.futures.ThreadPoolExecutor(max_workers=TUNE_WORKERS) as pool:
         runs = {band: pool.submit(tune_band, params["vdd"], band, levels, folder / f"band{band}")
                 for band in bands}
