@@ -152,3 +152,16 @@ simulations sharing the machine, so the CI run of the changes gives the comparab
 | spur_dbc | -54.08 (-55.16) | -49.72 (-51.43) | -65.43 (-64.5) |
 | power_mw | 11.09 (11.08) | 9.939 (9.936) | 13.2 (13.2) |
 | lock_ps, settled_error_ps, model_error_pct | 0.1972, 18.23, 6.321 (same) | 5.521, -27.78, 6.153 (same) | 2.119, 33.67, 10.79 (same) |
+
+Three tries on the settling run were measured at tt with the fit of `build/work/prof/loop`
+(hand runs of settling_run with signoff's .spiceinit) and not kept.
+
+| Try | Effect |
+|---|---|
+| device bypass (`bypass=1`) | 25% less CPU over the first 0.4 us, but lock_ps 5.43 ps against 0.197 and settled_error_ps 17.02 against 18.23 over the whole run |
+| 1 ns step limit between the edge windows | 40,752 time points against 42,600, lock_ps 0.1937 and settled_error_ps 18.24 |
+| breakpoints every 60 ps in the rising windows | the run stopped on a 31.9 ps step at a rising edge, above 25 ps |
+
+Inside a rising window ngspice restarts the step at about a tenth of the last one after each
+breakpoint and doubles it, so the 45 ps corners give steps of 2 to 23 ps, 9.6 ps on average.
+A wider spacing lets the doubled step pass 25 ps.
