@@ -80,7 +80,7 @@ vcal_mid and at the end of its window towards the target, and kept when it passe
 test is dropped without an error, and the search runs as from reset. With the model at the
 typical parameters and N = 16, the bring-up code locked 11.27 us after start from a kept
 starting band, 16.70 us after a search, and 24.36 us after a dropped one (band 0), in the
-bringup bench of the CI run of commit 647855c, which also gave every figure of sections 3
+bringup bench of the CI run of commit f7ecccc, which also gave every figure of sections 3
 and 5 to 8.
 
 The times from reset release to lock, from the model at each corner, are given below. The
@@ -201,7 +201,7 @@ The error codes are listed below. The loop is never released on a band after an 
 5. Characteristics
 ==================
 
-Every figure below was printed by the CI run of commit 647855c (``.ci/run``, ``signoff run``
+Every figure below was printed by the CI run of commit f7ecccc (``.ci/run``, ``signoff run``
 on each configuration in ``signoff/``) on a clean clone with an empty HOME. The vco is the extracted netlist of its drawn layout
 (capacitance only) in every bench that holds it, and the other blocks are schematics with
 junction areas and estimated wire loads. The model rows come from the real-number model
@@ -215,7 +215,7 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
 
 .. rows begin
 ..
-   Written by doc/rows.py from the CI run of 647855c; do not edit by hand.
+   Written by doc/rows.py from the CI run of f7ecccc; do not edit by hand.
 
 .. list-table::
    :header-rows: 1

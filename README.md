@@ -21,7 +21,7 @@ is SystemVerilog under `rtl/`.
 ## 1. Results
 
 Every figure in this section was printed by the sign-off run of CI (`signoff run` on each
-configuration in `signoff/`, in `.ci/run`) on a clean clone of commit 647855c, with a copy of the
+configuration in `signoff/`, in `.ci/run`) on a clean clone of commit f7ecccc, with a copy of the
 shared limits beside it and an empty HOME. The datasheet, `doc/datasheet.rst`, lists every
 row of that run with its limit, its figure at each corner, its source and its status, in a
 table written by `doc/rows.py` from the run's report. The run ended in SIGNOFF OPEN for the
@@ -304,45 +304,47 @@ The table below lists where each part is kept.
 
 ## 5. Run time
 
-The CI run of commit 647855c on a clean clone took 36.3 minutes on eight cores: 26.8 for the
-spec check of the loop's configuration, 7.4 for its three faults, under a minute for the
+The CI run of commit f7ecccc on a clean clone took 33.3 minutes on eight cores: 24.1 for the
+spec check of the loop's configuration, 7.6 for its three faults, under a minute for the
 drawn vco's configuration, and the rest for the packages, the build and the tests. Its
-children used 186.1 CPU minutes (183.9 user and 2.2 system, from the `times` line that
-`.ci/run` prints after the sign-off). That is 36.1 over the 150 minutes that keep a two-core
-machine inside CI's 120, and 6.3 minutes over the 30-minute aim, so the item `cpu_budget`
-stays in `signoff/pending`. The benches that time themselves printed the CPU minutes below,
-with the run of a2e975d (158.3 CPU minutes and 33.5 minutes in all) in brackets.
+children used 171.3 CPU minutes (169.3 user and 2.1 system, from the `times` line that
+`.ci/run` prints after the sign-off). That is 21.3 over the 150 minutes that keep a two-core
+machine inside CI's 120, and 3.3 minutes over the 30-minute aim, so the item `cpu_budget`
+stays in `signoff/pending`. The run of 647855c, whose benches are the same, took 36.3 minutes
+and 186.1 CPU minutes. The benches that time themselves printed the CPU minutes below in the
+run of f7ecccc, with the run of a2e975d (158.3 CPU minutes and 33.5 minutes in all) in
+brackets.
 
 | Bench | tt | ss_hot | ff_cold | Budget a corner |
 |---|---|---|---|---|
-| loop (fit, settling and free runs, transistor cycles) | 21.7 (20.2) | 20.0 (18.8) | 22.8 (22.6) | 20 |
-| model (fit, model runs, noise budget) | 8.5 (7.1) | 7.9 (6.8) | 10.7 (8.2) | 6 |
-| model under the loop filter fault | 6.0 (6.0) | 5.6 (5.5) | 6.6 (5.3) | 6 |
-| ring | 9.1 (6.6) | 7.4 (5.6) | 11.7 (8.4) | 3 |
-| divider | 3.2 (3.5) | 3.1 (3.1) | 3.6 (3.8) | 3 |
-| phases (20 samples, tt only) | 7.4 (6.2) |  |  | 12 in all |
-| flow (tt only) | 6.8 (4.7) |  |  |  |
-| bringup (tt only) | 1.7 (1.0) |  |  |  |
+| loop (fit, settling and free runs, transistor cycles) | 19.1 (20.2) | 18.2 (18.8) | 19.9 (22.6) | 20 |
+| model (fit, model runs, noise budget) | 8.2 (7.1) | 7.8 (6.8) | 8.7 (8.2) | 6 |
+| model under the loop filter fault | 6.6 (6.0) | 6.1 (5.5) | 6.2 (5.3) | 6 |
+| ring | 8.3 (6.6) | 7.0 (5.6) | 10.2 (8.4) | 3 |
+| divider | 3.5 (3.5) | 3.4 (3.1) | 3.9 (3.8) | 3 |
+| phases (20 samples, tt only) | 8.2 (6.2) |  |  | 12 in all |
+| flow (tt only) | 5.7 (4.7) |  |  |  |
+| bringup (tt only) | 1.1 (1.0) |  |  |  |
 
-These add up to 163.7 CPU minutes, and the other 22.4 went to the pfd, pump and bias
+These add up to 152.1 CPU minutes, and the other 19.2 went to the pfd, pump and bias
 benches, the logic bench and its fault's rerun, the osc bench, the bias fault's reruns and
 the build. The loop bench's own parts fell where they were changed: its fit measures three
-bands in place of eight and no longer builds the model (3.6 to 5.4 CPU minutes against 5.4
-to 6.8), and its transistor cycles start the divider's counter at its terminal count (7.5 to
-8.3 against 8.6 to 9.9, with the free run now counted with the settling run). The benches
-that did not change rose by 20 to 70% at the same time (flow 4.7 to 6.8, bringup 1.0 to
-1.7, ring 20.6 to 28.2 over its corners), so the machine gave fewer instructions to a CPU
-second in this run.
+bands in place of eight and no longer builds the model (3.7 to 4.1 CPU minutes against 5.4
+to 6.8), and its transistor cycles start the divider's counter at its terminal count (7.6 to
+7.8 against 8.6 to 9.9, with the free run now counted with the settling run). The benches
+that did not change rose at the same time (flow 4.7 to 5.7, phases 6.2 to 8.2, ring 20.6 to
+25.5 over its corners, and 28.2 in the run of 647855c), so the machine gave fewer
+instructions to a CPU second in these runs.
 
 CPU seconds on this machine depend on how many simulations share it. On the idle machine
 after the run, the first 0.2 us of the tt settling deck took 26.3 CPU seconds alone, 32 to
 40 s each with four copies at once, 39 to 49 s with six and 36 to 49 s with eight. CI keeps
 eight benches running through most of its spec check, so its `times` sum counts the benches'
 work about 1.35 to 1.85 times, and that factor moves from run to run (158.3 and 168.1 CPU
-minutes for the same code at a2e975d and 5ea9e1c, and 186.1 here). signoff starts the
+minutes for the same code at a2e975d and 5ea9e1c, and 186.1 and 171.3 for that of 647855c). signoff starts the
 benches in the order of the rows that use them, and the ring benches hold three of the eight
-slots for 10 to 15 minutes, so the ff_cold loop bench started 8.3 minutes into the spec check
-and ended it at 26.7. The runs of CI since the vco was drawn, and what was tried against
+slots for 10 to 15 minutes, so in the run of 647855c the ff_cold loop bench started 8.3
+minutes into the spec check and ended it at 26.7. The runs of CI since the vco was drawn, and what was tried against
 their time, are recorded in `doc/notes/ci-run-time.md`, and each bench's own cuts in the
 notes named there. The time-outs of the benches that hold the vco were raised for its
 extracted netlist (ring and divider 60 minutes, model 45, loop 90, phases 15 a sample, flow
@@ -351,7 +353,7 @@ extracted netlist (ring and divider 60 minutes, model 45, loop 90, phases 15 a s
 On a fresh clone with an empty HOME, `make loop` ran the loop bench at tt in 18.7 minutes of
 wall time and 28.9 CPU minutes (commit 0a49584, before the loop bench was shortened), and
 `make test` then passed every test; this was not repeated on the present commit, whose loop
-bench took 21.7 CPU minutes at tt in the CI run. The whole transistor loop, kept out of CI,
+bench took 19.1 CPU minutes at tt in the CI run. The whole transistor loop, kept out of CI,
 took 29.0 CPU minutes at tt on the drawn vco of commit df3e495. The crossings (`make
 crossings`, outside CI) took 172 CPU minutes (`doc/notes/corner-crossings.md`) and were not
 rerun.

@@ -93,6 +93,7 @@ on a clean clone.
 | Run | Wall (min) | CPU (min) | Rows |
 |---|---|---|---|
 | 647855c | 36.3 | 186.1 | every row met but jitter, which is listed |
+| f7ecccc, the benches of 647855c | 33.3 | 171.3 | as 647855c |
 
 The sum rose, although the changed parts took less time than before and the benches that
 were not changed rose with them (flow 4.7 to 6.8, bringup 1.0 to 1.7, phases 6.2 to 7.4 and
@@ -110,7 +111,7 @@ then as four, six and eight copies at once.
 A CPU second of this machine therefore holds 1.35 to 1.85 times fewer steps of a deck when
 eight simulations share it, as they do through most of CI's spec check, and the factor moves
 from run to run with the load of the host. The same code read 158.3 and 168.1 CPU minutes in
-two runs, and the smaller solver work of 647855c read 186.1. Against the 150-minute budget
+two runs, and the smaller solver work of 647855c read 186.1 and, at f7ecccc, 171.3. Against the 150-minute budget
 the benches' work must then fall to about 80 to 110 CPU minutes of runs made alone, against
 about 100 to 115 now. The wall time also rose, because the ring benches hold three slots for
 10 to 15 minutes at the start and the ff_cold loop bench had to wait 8.3 minutes for a slot.
