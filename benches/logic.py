@@ -63,6 +63,12 @@ FAILED_CHECK = re.compile(r"^FAIL (.*)$", re.MULTILINE)
 CASE_LIST = re.compile(r"^\s*case \(case_name\)\n((?:\s*\"\w+\"[,:]\n)+)", re.MULTILINE)
 CASE_PROCESS = re.compile(r'^\s*initial begin #1; if \(case_name == "(\w+)"\)\s+begin case_(\w+)\(\);',
                           re.MULTILINE)
+CONSTANT = re.compile(r"^\s*localparam\s+(?:int|logic\s*\[\d+:0\])\s+(\w+)\s*=\s*(\S+?)\s*;",
+                      re.MULTILINE)
+SIZED = re.compile(r"^(?:\d+'d)?(\d+)$")
+
+# the bench's own copies of the logic's windows and first wait
+SHARED_CONSTANTS = ("BIAS_WAIT_CYCLES", "SHORT_WINDOW", "LONG_WINDOW")
 
 
 class LogicError(RuntimeError):
@@ -234,6 +240,37 @@ def bench_cases(text):
     return set(listed), set(started)
 
 
+def constants(text):
+    """Decimal localparams of one source file, by name."""
+    found = {}
+    for name, value in CONSTANT.findall(text):
+        number = SIZED.match(value)
+        if number is None:
+            continue
+        if name in found:
+            raise LogicError(f"{name} defined twice")
+        found[name] = int(number.group(1))
+    return found
+
+
+def check_constants(bench, sources, names=SHARED_CONSTANTS):
+    """The windows and wait that the bench replays, equal to the logic's own."""
+    logic = {}
+    for text in sources:
+        for name, value in constants(text).items():
+            if logic.get(name, value) != value:
+                raise LogicError(f"{name} defined as {logic[name]} and {value} in the logic")
+            logic[name] = value
+    ours = constants(bench)
+    for name in names:
+        for found, where in ((ours, "the bench"), (logic, "the logic")):
+            if name not in found:
+                raise LogicError(f"no decimal {name} in {where}")
+        if ours[name] != logic[name]:
+            raise LogicError(f"{name} is {ours[name]} in the bench and {logic[name]} in the logic")
+    return {name: ours[name] for name in names}
+
+
 def check_dispatch(text, cases=CASES, tasks=CASE_TASK):
     """Every case the bench runs is dispatched and has its process, and no other."""
     wanted = {tasks.get(name, name) for name in cases}
@@ -308,7 +345,9 @@ def main():
 
     warnings = lint(folder)
     unknowns = reset_test(folder)
-    check_dispatch((BENCH_DIR / "logic_bench.sv").read_text())
+    bench = (BENCH_DIR / "logic_bench.sv").read_text()
+    check_dispatch(bench)
+    check_constants(bench, [(ROOT / "rtl" / f).read_text() for f in RTL_FILES])
     binary = build(folder, model_dir)
     files = case_params(folder, params)
     results = {name: run_case(binary, folder, name, files[name]) for name in CASES}

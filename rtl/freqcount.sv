@@ -14,7 +14,7 @@ module freqcount (
     output logic [15:0] value
 );
 
-    localparam int SHORT_WINDOW = 64;
+    localparam int SHORT_WINDOW = 32;
     localparam int LONG_WINDOW  = 128;
 
     // --------------------------------------------------------------------------

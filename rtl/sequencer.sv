@@ -47,8 +47,8 @@ module sequencer #(
     localparam logic [1:0] VCAL_MID = 2'b01;
     localparam logic [1:0] VCAL_HI  = 2'b10;
 
-    localparam logic [6:0] BIAS_WAIT_CYCLES   = 7'd96;
-    localparam logic [6:0] PRESET_WAIT_CYCLES = 7'd56;
+    localparam logic [6:0] BIAS_WAIT_CYCLES   = 7'd64;
+    localparam logic [6:0] PRESET_WAIT_CYCLES = 7'd32;
     localparam logic [5:0] CLEAN_CYCLES       = 6'd32;
     localparam logic [2:0] BAD_CYCLES         = 3'd4;
     localparam logic [2:0] SEARCH_BAND        = 3'd4;
@@ -111,6 +111,7 @@ module sequencer #(
     logic [2:0]  divide_step;
     logic [1:0]  lockwin_sync;
     logic [1:0]  bad;
+    logic        bias_ready;
 
     // --------------------------------------------------------------------------
     // Counts and targets
@@ -131,7 +132,7 @@ module sequencer #(
 
     // counts above 1023 saturate
     assign count        = |count_value[15:10] ? 10'h3FF : count_value[9:0];
-    assign target_short = {2'b00, channel, 3'b000};
+    assign target_short = {3'b000, channel, 2'b00};
     assign target_long  = {1'b0, channel, 4'b0000};
 
     assign pair_low  = neighbour_high ? mid_low : count;
@@ -252,6 +253,7 @@ module sequencer #(
             digits         <= 6'd0;
             divide_step    <= 3'd0;
             bad            <= 2'd0;
+            bias_ready     <= 1'b0;
             count_clear    <= 1'b0;
             count_start    <= 1'b0;
             count_long     <= 1'b0;
@@ -304,9 +306,16 @@ module sequencer #(
                         p_hold      <= p_shadow;
                         s_hold      <= s_shadow;
                         channel     <= n_shadow;
-                        timer       <= BIAS_WAIT_CYCLES - 7'd1;
+
+                        // Only the first calibration after reset release waits
+                        // for the bias. A later start finds it running and
+                        // waits for the preset alone.
+                        timer       <= bias_ready ? PRESET_WAIT_CYCLES - 7'd1
+                                                  : BIAS_WAIT_CYCLES - 7'd1;
+
                         if (legal) begin
-                            state <= BIAS_WAIT;
+                            bias_ready <= 1'b1;
+                            state      <= BIAS_WAIT;
                         end else begin
                             error      <= 1'b1;
                             error_code <= ERROR_DIVIDE;
@@ -451,7 +460,7 @@ module sequencer #(
 
                     // A neighbour outside b and b + 1 has no 128-cycle count
                     // at vcal_mid, so it is counted there first. This needs a
-                    // count on or next to the target, where 64-cycle and
+                    // count on or next to the target, where 32-cycle and
                     // 128-cycle counts can disagree.
                     MID_SETTLE:
                         if (timer != 7'd0) begin
@@ -469,11 +478,14 @@ module sequencer #(
                         end
 
                     // step 6, code = round(G N / d) = floor((2 G N + d) / 2d)
-                    GAIN_SETUP:
+                    // The preset heads back to vcal_mid during the division, so
+                    // the loop starts near the lock point rather than at the
+                    // end of the window.
+                    GAIN_SETUP: begin
+                        sel <= VCAL_MID;
                         if (margin == 10'd0) begin
                             error      <= 1'b1;
                             error_code <= ERROR_GAIN;
-                            sel        <= VCAL_MID;
                             state      <= HALT;
                         end else begin
                             work        <= {4'd0, numerator[13:6]};
@@ -482,6 +494,7 @@ module sequencer #(
                             divide_step <= 3'd0;
                             state       <= DIVIDE;
                         end
+                    end
 
                     // Restoring division, one quotient bit a cycle. The first
                     // step only checks that the quotient stays below 64.
@@ -492,13 +505,11 @@ module sequencer #(
                         if (divide_step == 3'd0 && !below) begin
                             error      <= 1'b1;
                             error_code <= ERROR_GAIN;
-                            sel        <= VCAL_MID;
                             state      <= HALT;
                         end else if (divide_step == 3'd6) begin
                             if ({digits[4:0], !below} == 6'd0) begin
                                 error      <= 1'b1;
                                 error_code <= ERROR_GAIN;
-                                sel        <= VCAL_MID;
                                 state      <= HALT;
                             end else begin
                                 code  <= {digits[4:0], !below};

@@ -350,3 +350,60 @@ def test_dispatch_of_a_case_the_bench_does_not_run_fails():
 def test_bench_without_a_case_list_fails():
     with pytest.raises(logic.LogicError):
         logic.bench_cases(DISPATCH.replace("case (case_name)", "if (case_name)"))
+
+
+# ------------------------------------------------------------------------------
+# Windows shared with the logic
+# ------------------------------------------------------------------------------
+
+RTL = pathlib.Path(logic.ROOT) / "rtl"
+
+SEQUENCER = "    localparam logic [6:0] BIAS_WAIT_CYCLES   = 7'd64;\n"
+COUNTER = "    localparam int SHORT_WINDOW = 32;\n    localparam int LONG_WINDOW  = 128;\n"
+COPIES = ("    localparam int  BIAS_WAIT_CYCLES    = 64;\n"
+          "    localparam int  SHORT_WINDOW        = 32;\n"
+          "    localparam int  LONG_WINDOW         = 128;\n")
+
+
+def test_constants_of_the_bench_and_logic():
+    sources = [(RTL / name).read_text() for name in logic.RTL_FILES]
+    found = logic.check_constants(BENCH.read_text(), sources)
+    assert found == {"BIAS_WAIT_CYCLES": 64, "SHORT_WINDOW": 32, "LONG_WINDOW": 128}
+
+
+def test_sized_and_plain_constants_read_alike():
+    assert logic.check_constants(COPIES, [SEQUENCER, COUNTER])["BIAS_WAIT_CYCLES"] == 64
+    assert logic.constants("localparam logic [1:0] VCAL_HI = 2'b10;\n") == {}
+
+
+@pytest.mark.parametrize("short, long", [(128, 32), (64, 128), (32, 64)])
+def test_bench_window_off_the_logic_fails(short, long):
+    copies = COPIES.replace("= 32;", f"= {short};").replace("= 128;", f"= {long};")
+    with pytest.raises(logic.LogicError):
+        logic.check_constants(copies, [SEQUENCER, COUNTER])
+
+
+def test_logic_window_off_the_bench_fails():
+    with pytest.raises(logic.LogicError):
+        logic.check_constants(COPIES, [SEQUENCER, COUNTER.replace("= 32;", "= 64;")])
+
+
+@pytest.mark.parametrize("name", logic.SHARED_CONSTANTS)
+def test_missing_constant_fails(name):
+    copies = "".join(line + "\n" for line in COPIES.splitlines() if name not in line)
+    with pytest.raises(logic.LogicError):
+        logic.check_constants(copies, [SEQUENCER, COUNTER])
+    with pytest.raises(logic.LogicError):
+        logic.check_constants(COPIES, [text.replace(name, "OTHER") for text in (SEQUENCER, COUNTER)])
+
+
+def test_garbled_constant_fails():
+    with pytest.raises(logic.LogicError):
+        logic.check_constants(COPIES.replace("= 32;", "= 3two;"), [SEQUENCER, COUNTER])
+
+
+def test_constant_defined_twice_fails():
+    with pytest.raises(logic.LogicError):
+        logic.check_constants(COPIES, [SEQUENCER, COUNTER, COUNTER.replace("= 32;", "= 16;")])
+    with pytest.raises(logic.LogicError):
+        logic.constants(COPIES + COPIES)

@@ -46,6 +46,9 @@ module logic_bench;
     localparam real RUNAWAY_ERROR       = 2e-9;
     localparam int  RUNAWAY_CYCLES      = 12;
     localparam int  COUNT_TOLERANCE     = 2;
+    localparam int  BIAS_WAIT_CYCLES    = 64;
+    localparam int  SHORT_WINDOW        = 32;
+    localparam int  LONG_WINDOW         = 128;
     localparam int  DROP_CYCLES         = 20;
     localparam int  RECORDS             = 64;
 
@@ -207,7 +210,7 @@ module logic_bench;
         if (dut.ctrl.count_done && record_count < RECORDS) begin
             real expected;
             int  window;
-            window   = dut.ctrl.counter.long_held ? 128 : 64;
+            window   = dut.ctrl.counter.long_held ? LONG_WINDOW : SHORT_WINDOW;
             expected = dut.vco_frequency(int'(dut.ctrl.band), dut.vctrl) / 8.0 * window * REF_PERIOD;
             record_band[record_count]  = int'(dut.ctrl.band);
             record_sel[record_count]   = dut.ctrl.sel;
@@ -309,8 +312,8 @@ module logic_bench;
         bit  have_high, side_high, accepted;
         int  target_short, target_long;
 
-        target_short   = 8 * n;
-        target_long    = 16 * n;
+        target_short   = SHORT_WINDOW / 8 * n;
+        target_long    = LONG_WINDOW / 8 * n;
         replay_band    = -1;
         replay_code    = -1;
         replay_error   = 0;
@@ -646,7 +649,8 @@ module logic_bench;
         settle(16, ERROR_NO_DIVCLK, 0);
         waited = ($realtime - start_time) * UNIT / REF_PERIOD;
         figure("error_cycles", waited);
-        check(waited < 96 + 2 * 64 + 40, $sformatf("no-divclk error after %.0f cycles", waited));
+        check(waited < BIAS_WAIT_CYCLES + 2 * SHORT_WINDOW + 40,
+              $sformatf("no-divclk error after %.0f cycles", waited));
         divclk_stop = 1'b0;
         host_write(REG_CTRL, CTRL_START);
         settle(16, 0, 1);
@@ -722,7 +726,7 @@ module logic_bench;
     // own two counts. BAND written back to 4 runs the search again.
     task automatic case_start_band();
         int  band_search;
-        real lock_search, release_search;
+        real lock_search, release_search, release_kept;
         reset_release();
         settle(16, 0, 1);
         host_write(REG_CTRL, CTRL_START);
@@ -734,13 +738,22 @@ module logic_bench;
         host_write(REG_BAND, 8'(band_search));
         host_write(REG_CTRL, CTRL_START);
         settle(16, 0, 1);
+        release_kept = (release_time - start_time) * UNIT / REF_PERIOD;
         figure("band", dut.ctrl.band);
         figure("lock_us", lock_us());
         figure("search_lock_us", lock_search);
+        figure("kept_release_cycles", release_kept);
         check(replay_start == 1 && record_count == 2, "starting band not kept after its two counts");
         check(int'(dut.ctrl.band) == band_search,
               $sformatf("band %0d where the search chose %0d", dut.ctrl.band, band_search));
-        check(lock_us() < lock_search - 4.0,
+
+        // The kept band's vcal_mid count stands in for the search's three
+        // counts and step 4, so the loop is released at least the three
+        // search windows sooner.
+        check(release_search - release_kept >= 2 * SHORT_WINDOW + LONG_WINDOW,
+              $sformatf("released after %.0f cycles against %.0f with the search",
+                        release_kept, release_search));
+        check(lock_us() < lock_search,
               $sformatf("lock after %.2f us against %.2f us with the search", lock_us(), lock_search));
 
         host_write(REG_BAND, 8'd4);
