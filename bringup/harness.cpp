@@ -84,6 +84,7 @@ public:
     void reset()
     {
         started_   = false;
+        starting_  = false;
         top_->rstn = 0;
         run_until(now() + RESET_TIME);
         top_->rstn = 1;
@@ -124,9 +125,10 @@ public:
         nacks += !send_byte(BRINGUP_ADDRESS << 1);
         nacks += !send_byte(address);
         for (unsigned i = 0; i < count; i++) {
+            bool start = address + i == BRINGUP_REG_CTRL && (data[i] & BRINGUP_CTRL_START);
+            if (start) starting_ = true;
             nacks += !send_byte(data[i]);
-            if (address + i == BRINGUP_REG_CTRL && (data[i] & BRINGUP_CTRL_START))
-                mark_start();
+            if (start) mark_start();
         }
         bus_stop();
         return nacks;
@@ -273,8 +275,11 @@ private:
 
     void watch()
     {
+        // The logic restarts as the start byte is taken in, before its
+        // acknowledge, so held settings are released from the byte's first
+        // bit on, as soon as lock is low.
         bool lock = top_->lock;
-        if (started_ && !lock) {
+        if (starting_ && !lock) {
             if (pending_scale_ > 0.0) {
                 top_->tune_scale = pending_scale_;
                 pending_scale_   = 0.0;
@@ -312,6 +317,7 @@ private:
     uint64_t                       start_time_    = 0;
     uint64_t                       lock_time_     = 0;
     bool                           started_       = false;
+    bool                           starting_      = false;
     bool                           lock_seen_     = false;
     bool                           lock_last_     = false;
     bool                           pfd_last_      = false;
