@@ -65,26 +65,60 @@ The ports of the IP are listed below.
 3.1 Start-up
 ------------
 
-After reset release, or a write of start, the sequencer holds N = 8, disables the PFD,
-presets the filter to vcal_mid and waits 96 reference cycles for the bias and the preset. It
-then searches the band in three counts at vcal_mid (64, 64 and 128 reference cycles), counts
-the other of bands b and b + 1 (128 cycles), presets the filter to the end of the window on
-the target's side and counts there (128 cycles). The target count 8 N must lie between the
-two counts with a 5% margin, or the neighbour band on that side is tried once. The pump code
-is set from the two counts, P and S are applied, the preset is released and the PFD is
-enabled. Lock is asserted after 32 clean reference cycles and dropped after 4 bad ones.
+After reset release the sequencer holds N = 8, disables the PFD, presets the filter to
+vcal_mid and waits 64 reference cycles for the bias and the preset. After a write of start,
+a soft reset or an auto-recalibration the bias is already running, so the wait is 32
+cycles. The sequencer then searches the band in three counts at vcal_mid (32, 32 and 128
+reference cycles), counts the other of bands b and b + 1 (128 cycles), presets the filter
+to the end of the window on the target's side, waits 32 cycles and counts there (128
+cycles). The target count 16 N must lie between the two 128-cycle counts with a 5% margin,
+or the neighbour band on that side is tried once. The pump code is set from the two counts
+while the preset moves back towards vcal_mid, then P and S are applied, the preset is
+released and the PFD is enabled. Lock is asserted after 32 clean reference cycles and
+dropped after 4 bad ones.
+
+The steps and their lengths are listed below. Each count takes about six reference cycles
+beyond its window to start and to cross between the clock domains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Reference cycles
+     - Time (us)
+   * - Wait after reset release
+     - 64
+     - 1.28
+   * - Wait after a start
+     - 32
+     - 0.64
+   * - Search counts at vcal_mid
+     - 32, 32 and 128
+     - 4.20
+   * - Count of the other of b and b + 1
+     - 128
+     - 2.68
+   * - Preset to the window's end and end count
+     - 32 + 128
+     - 3.36
+   * - Pump code
+     - 8
+     - 0.16
+   * - Neighbour retry
+     - 32 + 128
+     - 3.36
 
 A band written to BAND before start, other than its reset value 4, is counted first at
 vcal_mid and at the end of its window towards the target, and kept when it passes the same
 5% test, so that a recalibration on a known band skips the search. A band that fails the
 test is dropped without an error, and the search runs as from reset. With the model at the
-typical parameters and N = 16, the bring-up code locked 11.27 us after start from a kept
-starting band, 16.70 us after a search, and 24.36 us after a dropped one (band 0), in the
-bringup bench of the CI run of commit f7ecccc, which also gave every figure of sections 3
-and 5 to 8.
+typical parameters and N = 16, the bring-up code locked 7.97 us after start from a kept
+starting band, 12.18 us after a search, and 18.88 us after a dropped one (band 0).
 
-The times from reset release to lock, from the model at each corner, are given below. The
-retry adds the neighbour's end count.
+The times to lock from the model at each corner are given below. N = 16 is timed from reset
+release and the other channels from the start write. The retry adds the neighbour's end
+count and settles more slowly, because the model bench forces it by stepping the vco after
+the search.
 
 .. list-table::
    :header-rows: 1
@@ -94,13 +128,19 @@ retry adds the neighbour's end count.
      - ss_hot
      - ff_cold
    * - Lock, N = 8 to 16 (us)
-     - 16.49 to 16.88
-     - 14.15 to 17.40
-     - 16.27 to 16.54
+     - 12.30 to 13.06
+     - 10.45 to 13.42
+     - 12.14 to 13.25
    * - Lock after a forced neighbour retry (us)
-     - 23.96
-     - 24.26
-     - 24.20
+     - 18.58
+     - 18.86
+     - 18.46
+
+The figures of this section come from the model and bring-up benches run on this sequence
+with ``signoff sim`` (``doc/notes/logic-lock-time.md``). Section 3.2 and sections 5 to 8
+come from the CI run of commit f7ecccc, which ran the earlier sequence (96-cycle wait,
+64-cycle search steps, 56-cycle preset waits), so the lock_time row of section 5 reads its
+24.26 us.
 
 3.2 Calibration results
 -----------------------
