@@ -73,10 +73,9 @@ the one count of quantization in the reasons of band_span_cal, band_top_cal and
 band_bottom_cal is unchanged.
 
 Releasing the filter near vcal_mid took the forced retry's settling from 6.08 to 4.22 us at
-ss_hot, and the plain channels' from about 2.8 to 1.4 to 2.0 us. With a 16-cycle wait
-at vcal_mid before the release instead, the retry read 19.32 us at ss_hot against 18.86.
-A retry that recounts the neighbour at vcal_mid would give the right code, but costs a
-preset wait and a 128-cycle count, about what it saves in settling. It also judges band 4
+ss_hot, and the plain channels' from about 2.8 to 1.4 to 2.0 us. A retry that recounts the
+neighbour at vcal_mid would give the right code, but costs a preset wait and a 128-cycle
+count, about what it saves in settling. It also judges band 4
 at ss_hot with the target 4% inside its scaled window, so the retry would fail with
 error 5.
 
