@@ -89,11 +89,16 @@ loop: deps extracted model-binary
 	$(PYTHON) doc/plots/lock.py $(call SIMDIR,loop)/lock.csv doc/plots/lock.png $(CORNER) settling \
 	  && exit $$status
 
-# whole transistor loop, 30 to 41 CPU minutes a corner, kept out of CI
-FULLDIR = build/signoff/full.sim.loop/spec/loop/$(CORNER)
+# whole transistor loop, kept out of CI, from a 2 ns step (START=step) or near
+# lock (START=lock, first error START_ERROR in ps), CYCLES reference cycles long
+FULLDIR     = build/signoff/full.sim.loop/spec/loop/$(CORNER)
+START       ?= step
+CYCLES      ?= 105
+START_ERROR ?= 0
 
 loop-full: deps extracted
-	@status=0; signoff sim benches/full.toml loop --corner $(CORNER) || status=$$?; \
+	@status=0; signoff sim benches/full.toml loop --corner $(CORNER) -D start=$(START) \
+	  -D cycles=$(CYCLES) -D start_error=$(START_ERROR) || status=$$?; \
 	$(PYTHON) doc/plots/lock.py $(FULLDIR)/lock.csv $(FULLDIR)/lock.png $(CORNER) full \
 	  && exit $$status
 

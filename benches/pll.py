@@ -67,9 +67,10 @@ SIGN_CYCLES    = 6
 SIGN_THRESHOLD = 50e-12
 
 # whole transistor run, make target only
-RUN_TIME       = 2.2e-6
+FULL_CYCLES    = 105                # reference cycles after the first judged edge
 MAX_STEP       = 25e-12
 SPUR_CYCLES    = 20
+QUIET_CYCLES   = 20
 
 STANDIN_FILE    = ROOT / "benches" / "standin.sp"
 STANDIN_BLOCKS  = ("bias", "refbuf", "pfd", "chargepump", "loopfilter", "vco", "divider")
@@ -217,6 +218,33 @@ def drift(errors, cycles=LOCK_CYCLES):
     if not (np.all(np.isfinite(last)) and np.all(np.isfinite(before))):
         raise MeasureError("a reference edge of the last windows has no divider edge")
     return float(abs(last.mean() - before.mean()))
+
+
+def cycle_moves(errors, cycles=QUIET_CYCLES):
+    """Change of the phase error into each of the last cycles, from the cycle before."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < cycles + 1:
+        raise MeasureError(f"{errors.size} reference edges, {cycles + 1} needed")
+    last = errors[-(cycles + 1):]
+    if not np.all(np.isfinite(last)):
+        raise MeasureError("a reference edge of the last cycles has no divider edge")
+    return np.diff(last)
+
+
+def largest_move(errors, cycles=QUIET_CYCLES):
+    """Largest change of the phase error from one cycle to the next, over the last cycles."""
+    return float(np.max(np.abs(cycle_moves(errors, cycles))))
+
+
+def mean_error(errors, cycles=QUIET_CYCLES):
+    """Mean phase error over the last cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < cycles:
+        raise MeasureError(f"{errors.size} reference edges, {cycles} needed")
+    last = errors[-cycles:]
+    if not np.all(np.isfinite(last)):
+        raise MeasureError("a reference edge of the last cycles has no divider edge")
+    return float(last.mean())
 
 
 def model_error_pct(predicted, run, start_error):
@@ -851,26 +879,70 @@ def model_figures(params, fit, settled, folder, step_response=model.step_respons
 # Whole transistor run (make loop-full)
 # ------------------------------------------------------------------------------
 
-def full_figures(values, vdd, folder):
+def mean_cycle_charge(time, zero, node_in, vctrl, ref_edges, cycles=QUIET_CYCLES,
+                      values=FILTER):
+    """Mean net charge into the filter's capacitors a reference cycle, over the last cycles.
+
+    A loop whose vco drifts at a fixed vctrl must keep this charge flowing, and
+    the pump gives it only at a phase error away from its zero-charge error.
+    """
+    time = np.asarray(time, dtype=float)
+    nodes = [np.asarray(wave, dtype=float) for wave in (zero, node_in, vctrl)]
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if time.ndim != 1 or time.size < 2 or any(wave.shape != time.shape for wave in nodes):
+        raise MeasureError("time and node voltages must be equal arrays")
+    if ref_edges.ndim != 1 or ref_edges.size < cycles + 1:
+        raise MeasureError(f"{ref_edges.size} reference edges, {cycles + 1} needed")
+    if not all(np.all(np.isfinite(wave)) for wave in nodes + [time, ref_edges]):
+        raise MeasureError("a node voltage or edge time is not finite")
+    stored = values["c1"] * nodes[0] + values["c2"] * nodes[1] + values["c3"] * nodes[2]
+    ends = sample(time, stored, ref_edges[[-(cycles + 1), -1]])
+    return float((ends[1] - ends[0]) / cycles)
+
+
+def write_charge_table(path, time, values, ref_edges, errors):
+    """Phase error and net filter charge of every cycle that lies whole inside the run."""
+    whole = (ref_edges - T_REF / 2 >= time[0]) & (ref_edges + T_REF / 2 <= time[-1])
+    charges = filter_charges(time, values["v(zero)"], values["v(pumpout)"], values["v(vctrl)"],
+                             ref_edges[whole])
+    with open(path, "w") as table:
+        table.write("cycle,phase_error_ps,charge_fc\n")
+        for cycle, error, charge in zip(np.flatnonzero(whole), errors[whole], charges):
+            table.write(f"{cycle},{error * 1e12:.3f},{charge * 1e15:.4f}\n")
+
+
+def full_figures(values, vdd, folder, start="step", first_ref=0.0):
+    """Figures of the whole run. A run started in lock has no step to judge."""
     time = values["scale"]
     ref_edges = waves.crossings(time, values["v(refclk)"], vdd / 2)
     div_edges = waves.crossings(time, values["v(divclk)"], vdd / 2)
-    ref_edges = ref_edges[ref_edges < time[-1] - T_REF / 2]
+    ref_edges = ref_edges[(ref_edges > first_ref - T_REF / 2) & (ref_edges < time[-1] - T_REF / 2)]
     errors = phase_errors(ref_edges, div_edges)
     write_lock_table(folder / "lock.csv", ref_edges, errors,
                      sample(time, values["v(vctrl)"], ref_edges))
+    write_charge_table(folder / "charge.csv", time, values, ref_edges, errors)
 
     stop = ref_edges[-1]
-    start = stop - SPUR_CYCLES * T_REF
+    window = stop - SPUR_CYCLES * T_REF
+    measures = {
+        "lock_ps": lambda: lock_peak_to_peak(errors) * 1e12,
+        "drift_ps": lambda: drift(errors) * 1e12,
+        "quiet_move_ps": lambda: largest_move(errors) * 1e12,
+        "quiet_mean_ps": lambda: mean_error(errors) * 1e12,
+        "quiet_charge_fc": lambda: mean_cycle_charge(time, values["v(zero)"],
+                                                     values["v(pumpout)"], values["v(vctrl)"],
+                                                     ref_edges) * 1e15,
+        "spur_dbc": lambda: spur_dbc(time, values["v(ph0)"], stop),
+        "output_mhz": lambda: carrier_hz(time, values["v(ph0)"], stop) / 1e6,
+        "power_mw": lambda: supply_power(time, values["i(vsupply)"], vdd, window, stop) * 1e3}
+    if start == "step":
+        measures["start_error_ps"] = lambda: start_error(errors) * 1e12
+        measures["window_errors"] = lambda: window_errors(time, values["v(lockwin)"],
+                                                          ref_edges, vdd)
+    else:
+        measures["first_error_ps"] = lambda: mean_error(errors[:1], 1) * 1e12
     figures = {}
-    for name, measure in (
-            ("start_error_ps", lambda: start_error(errors) * 1e12),
-            ("lock_ps", lambda: lock_peak_to_peak(errors) * 1e12),
-            ("drift_ps", lambda: drift(errors) * 1e12),
-            ("window_errors", lambda: window_errors(time, values["v(lockwin)"], ref_edges, vdd)),
-            ("spur_dbc", lambda: spur_dbc(time, values["v(ph0)"], stop)),
-            ("output_mhz", lambda: carrier_hz(time, values["v(ph0)"], stop) / 1e6),
-            ("power_mw", lambda: supply_power(time, values["i(vsupply)"], vdd, start, stop) * 1e3)):
+    for name, measure in measures.items():
         try:
             figures[name] = measure()
         except (MeasureError, waves.WaveError) as problem:
@@ -878,8 +950,21 @@ def full_figures(values, vdd, folder):
     return figures
 
 
-def full_run(vdd, fit, standins, folder):
-    """The single run: every block on transistors, 2.2 us from a 2 ns phase step."""
+def full_vectors(prefix):
+    return ["v(refclk)", "v(divclk)", "v(lockwin)", "v(ph0)", "i(vsupply)"] + [
+        f"v({prefix}{node})" for node in ("vctrl", "pumpout", f"xfilter.{FILTER_C1_NODE}")]
+
+
+def plain_names(values, prefix):
+    """Filter nodes under their bare names, zero for the C1 node."""
+    for node, plain in (("vctrl", "vctrl"), ("pumpout", "pumpout"),
+                        (f"xfilter.{FILTER_C1_NODE}", "zero")):
+        values[f"v({plain})"] = values.pop(f"v({prefix}{node})")
+    return values
+
+
+def step_run(vdd, fit, standins, cycles, folder):
+    """Every block on transistors from the fitted lock voltage and a 2 ns phase step."""
     band, code, vlock = fit["band"], fit["code"], fit["vlock"]
     preview = sim.run("loop_start", loop_deck(vdd, band, code, vlock, 1.0, 1.0, standins),
                       f"tran {MAX_STEP:.3g} 70n 0 {MAX_STEP:.3g}", ["v(divclk)"], folder=folder)
@@ -888,15 +973,40 @@ def full_run(vdd, fit, standins, folder):
     if div_edges.size == 0:
         raise MeasureError("the divider gave no edge in the timed start")
     first_ref = div_edges[0] - START_ERROR
-    vectors = ["v(refclk)", "v(divclk)", "v(lockwin)", "v(ph0)",
-               "v(vctrl)" if standins else "v(xpll.vctrl)", "i(vsupply)"]
+    stop = first_ref + cycles * T_REF + 1e-9
+    prefix = "" if standins else "xpll."
     values = sim.run("loop", loop_deck(vdd, band, code, vlock, first_ref - REFBUF_DELAY - 0.5e-9,
                                        first_ref - ENABLE_LEAD, standins),
-                     f"tran {MAX_STEP:.3g} {RUN_TIME:.2e} 0 {MAX_STEP:.3g}", vectors,
+                     f"tran {MAX_STEP:.3g} {stop:.4e} 0 {MAX_STEP:.3g}", full_vectors(prefix),
                      folder=folder)
-    if not standins:
-        values["v(vctrl)"] = values.pop("v(xpll.vctrl)")
-    return full_figures(values, vdd, folder)
+    return full_figures(plain_names(values, prefix), vdd, folder, "step", first_ref)
+
+
+def lock_run(vdd, fit, start_error_s, cycles, folder):
+    """Every block on transistors, started near lock.
+
+    The free run gives the transistor loop's own lock voltage and divider
+    timing, as for the transistor cycles. Every filter node starts at that
+    voltage, the counter at its terminal count, and the first judged reference
+    edge start_error_s ahead of the divider edge.
+    """
+    free = free_run(vdd, fit, folder / "free")
+    vstart = free["vctrl"] + (F_TARGET - free["hertz"]) / fit["slope"]
+    state = {"vctrl": vstart, "pumpout": vstart, "zero": vstart}
+    retimed = retimed_edges(free["div_edges"], free["hertz"])
+    anchors = retimed[retimed >= LEAD_IN]
+    if anchors.size == 0:
+        raise MeasureError("the divider gave no edge after the lead-in")
+    first_ref = anchors[0] - start_error_s
+    stop = first_ref + cycles * T_REF + 1e-9
+    values = sim.run("loop", cycles_deck(vdd, fit["band"], fit["code"], state,
+                                         first_ref - free["refbuf_delay"] - 0.5e-9,
+                                         first_ref - ENABLE_LEAD),
+                     f"tran {MAX_STEP:.3g} {stop:.4e} 0 {MAX_STEP:.3g}",
+                     full_vectors("xpll."), folder=folder)
+    figures = {"free_mhz": free["hertz"] / 1e6, "start_vctrl": vstart}
+    figures.update(full_figures(plain_names(values, "xpll."), vdd, folder, "lock", first_ref))
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -966,6 +1076,12 @@ def main():
                         help="the single whole-transistor run in place of the two runs")
     parser.add_argument("--standin", default="", help="with --full, blocks run as behavioural "
                         "stand-ins, comma-separated, from: " + ", ".join(STANDIN_BLOCKS))
+    parser.add_argument("--start", choices=["step", "lock"], default="step",
+                        help="with --full, a 2 ns phase step or a start near lock")
+    parser.add_argument("--cycles", type=int, default=FULL_CYCLES,
+                        help="with --full, reference cycles after the first judged edge")
+    parser.add_argument("--start-error", type=float, default=0.0,
+                        help="with --full --start lock, the first phase error in ps")
     arguments = parser.parse_args()
     if arguments.bench == "model":
         return model.main()
@@ -975,6 +1091,10 @@ def main():
         parser.error("no stand-in for " + ", ".join(sorted(unknown)))
     if standins and not arguments.full:
         parser.error("stand-ins serve the whole run only (--full)")
+    if standins and arguments.start == "lock":
+        parser.error("the start near lock runs on transistors only")
+    if arguments.cycles < 2 * LOCK_CYCLES + 1 or arguments.cycles < QUIET_CYCLES + 1:
+        parser.error(f"--cycles must be {max(2 * LOCK_CYCLES, QUIET_CYCLES) + 1} or more")
 
     corner = sim.corner()
     folder = corner["dir"]
@@ -996,11 +1116,16 @@ def main():
 
     if arguments.full:
         started = child_seconds()
-        figures = full_run(vdd, fit, standins, folder)
+        if arguments.start == "lock":
+            figures = lock_run(vdd, fit, arguments.start_error * 1e-12, arguments.cycles, folder)
+            needed = set()
+        else:
+            figures = step_run(vdd, fit, standins, arguments.cycles, folder)
+            needed = {"start_error_ps", "window_errors"}
         print_figures(figures)
         print(f"full_cpu_minutes = {(child_seconds() - started) / 60:.1f}")
-        needed = {"start_error_ps", "lock_ps", "drift_ps", "window_errors", "spur_dbc",
-                  "power_mw"}
+        needed |= {"lock_ps", "drift_ps", "quiet_move_ps", "quiet_mean_ps", "spur_dbc",
+                   "power_mw"}
         missing = needed - set(figures)
         if missing:
             print("not measured: " + ", ".join(sorted(missing)), file=sys.stderr)

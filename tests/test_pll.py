@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -10,6 +11,7 @@ import pytest
 from benches import pll
 
 T = pll.T_REF
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 def edges(count, start=20e-9):
@@ -602,3 +604,162 @@ def test_cycles_deck_starts_the_counter():
     state = {"vctrl": 0.9, "pumpout": 0.9, "zero": 0.9}
     deck = pll.cycles_deck(1.8, 6, 9, state, 10e-9, 5e-9)
     assert pll.counter_start("xpll.xswallow", 1.8) in deck
+
+
+# ------------------------------------------------------------------------------
+# Whole transistor run: last cycles
+# ------------------------------------------------------------------------------
+
+def quiet_trace(moves, settled=-77e-12, lead=12):
+    """A trace that settles to settled, then takes the given moves in its last cycles."""
+    before = list(np.linspace(-300e-12, settled, lead))
+    return np.array(before + list(settled + np.cumsum(moves)))
+
+
+def test_largest_move_of_a_known_trace():
+    moves = [0.1e-12] * 20
+    moves[7] = 2.5e-12
+    assert pll.largest_move(quiet_trace(moves)) == pytest.approx(2.5e-12)
+
+
+def test_largest_move_is_a_magnitude_in_either_order():
+    moves = [0.1e-12] * 20
+    moves[4], moves[15] = 3e-12, -4e-12
+    assert pll.largest_move(quiet_trace(moves)) == pytest.approx(4e-12)
+    moves[4], moves[15] = -4e-12, 3e-12
+    assert pll.largest_move(quiet_trace(moves)) == pytest.approx(4e-12)
+
+
+def test_largest_move_counts_the_step_into_the_first_cycle_only():
+    # a 25 ps step into the first of the last 20 cycles counts, one cycle earlier it does not
+    errors = np.concatenate(([0.0] * 10, [25e-12] * 20))
+    assert pll.largest_move(errors) == pytest.approx(25e-12)
+    errors = np.concatenate(([0.0] * 9, [25e-12] * 21))
+    assert pll.largest_move(errors) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_cycle_moves_are_the_last_cycles_changes():
+    errors = np.arange(30) * 1e-12
+    moves = pll.cycle_moves(errors, 20)
+    assert moves.size == 20
+    assert moves == pytest.approx(np.full(20, 1e-12))
+
+
+def test_mean_error_of_the_last_cycles_only():
+    errors = np.concatenate(([2e-9] * 15, [-70e-12, -84e-12] * 10))
+    assert pll.mean_error(errors) == pytest.approx(-77e-12)
+    errors = np.concatenate(([-2e-9] * 15, [-84e-12, -70e-12] * 10))
+    assert pll.mean_error(errors) == pytest.approx(-77e-12)
+
+
+def test_last_cycles_short_or_garbled_raise():
+    with pytest.raises(pll.MeasureError):
+        pll.largest_move([0.0] * 20)
+    with pytest.raises(pll.MeasureError):
+        pll.mean_error([0.0] * 19)
+    with pytest.raises(pll.MeasureError):
+        pll.largest_move([0.0] * 25 + [np.nan] + [0.0] * 4)
+    with pytest.raises(pll.MeasureError):
+        pll.mean_error([0.0] * 25 + [np.nan] + [0.0] * 4)
+    assert pll.mean_error([np.nan] + [1e-12] * 20) == pytest.approx(1e-12)
+
+
+def test_cycle_charge_of_a_known_ramp():
+    # every node falling 1 mV/us on 28.75 pF needs -0.575 fC a 20 ns cycle
+    time = np.linspace(0, 1.2e-6, 2401)
+    ramp = 0.9 - 1e3 * time
+    ref = edges(50, start=50e-9)
+    charge = pll.mean_cycle_charge(time, ramp, ramp, ramp, ref)
+    assert charge == pytest.approx(-0.575e-15)
+
+
+def test_cycle_charge_weights_c1_most():
+    time = np.linspace(0, 1.2e-6, 2401)
+    still = np.full(time.size, 0.9)
+    ramp = 0.9 + 1e3 * time
+    ref = edges(50, start=50e-9)
+    on_c1 = pll.mean_cycle_charge(time, ramp, still, still, ref)
+    on_c2 = pll.mean_cycle_charge(time, still, ramp, still, ref)
+    assert on_c1 == pytest.approx(28e-12 * 1e3 * T)
+    assert on_c2 == pytest.approx(0.5e-12 * 1e3 * T)
+
+
+def test_cycle_charge_garbled_raises():
+    time = np.linspace(0, 1.2e-6, 2401)
+    ramp = 0.9 - 1e3 * time
+    with pytest.raises(pll.MeasureError):
+        pll.mean_cycle_charge(time, ramp, ramp, ramp, edges(20, start=50e-9))
+    with pytest.raises(pll.MeasureError):
+        pll.mean_cycle_charge(time, ramp, ramp[:-1], ramp, edges(50, start=50e-9))
+    with pytest.raises(pll.MeasureError):
+        pll.mean_cycle_charge(time, ramp, ramp, ramp, edges(50, start=1.0e-6))
+    broken = ramp.copy()
+    broken[100] = np.nan
+    with pytest.raises(pll.MeasureError):
+        pll.mean_cycle_charge(time, broken, ramp, ramp, edges(50, start=50e-9))
+
+
+def full_waves(lag, cycles=45, vdd=1.8, first=30e-9):
+    """Clean clocks with divclk lag behind refclk, and vctrl falling 1 mV/us."""
+    time = np.arange(0, first + cycles * T + 2e-9, 5e-12)
+    ramp = 0.9 - 1e3 * time
+    return {
+        "scale": time,
+        "v(refclk)": np.where(np.mod(time - first, T) < T / 2, vdd, 0.0),
+        "v(divclk)": np.where(np.mod(time - first - lag, T) < 2.5e-9, vdd, 0.0),
+        "v(lockwin)": np.zeros(time.size),
+        "v(ph0)": np.where(np.mod(time, 1.25e-9) < 0.625e-9, vdd, 0.0),
+        "i(vsupply)": np.full(time.size, -5e-3),
+        "v(vctrl)": ramp, "v(pumpout)": ramp, "v(zero)": ramp}
+
+
+@pytest.mark.parametrize("lag", [-75e-12, 60e-12])
+def test_full_figures_of_a_lock_start(tmp_path, lag):
+    figures = pll.full_figures(full_waves(lag), 1.8, tmp_path, "lock", 30e-9)
+    assert "start_error_ps" not in figures and "window_errors" not in figures
+    assert figures["first_error_ps"] == pytest.approx(lag * 1e12, abs=5.1)
+    assert figures["quiet_mean_ps"] == pytest.approx(lag * 1e12, abs=5.1)
+    assert figures["quiet_move_ps"] < 5.1
+    assert figures["quiet_charge_fc"] == pytest.approx(-0.575)
+    assert figures["power_mw"] == pytest.approx(9.0)
+    assert (tmp_path / "lock.csv").read_text().startswith("cycle,time_ns,phase_error_ps")
+    rows = np.loadtxt(tmp_path / "charge.csv", delimiter=",", skiprows=1)
+    assert rows.shape == (45, 3) and rows[0, 0] == 0
+    assert rows[:, 1] == pytest.approx(np.full(45, lag * 1e12), abs=5.1)
+    assert rows[:, 2] == pytest.approx(np.full(45, -0.575), rel=1e-3)
+
+
+def test_full_figures_of_a_step_start_judge_the_step(tmp_path):
+    figures = pll.full_figures(full_waves(-75e-12), 1.8, tmp_path, "step", 0.0)
+    assert figures["start_error_ps"] == pytest.approx(75, abs=5.1)
+    assert figures["window_errors"] == 1
+
+
+def test_full_figures_garbled_filter_node_raises(tmp_path):
+    values = full_waves(-75e-12)
+    values["v(zero)"][5000] = np.nan
+    with pytest.raises(pll.MeasureError):
+        pll.full_figures(values, 1.8, tmp_path, "lock", 30e-9)
+
+
+def case_errors(name):
+    table = np.genfromtxt(CASES / name, delimiter=",", names=True, skip_header=1)
+    return table["phase_error_ps"] * 1e-12
+
+
+def test_trial_run_is_quiet_in_its_last_cycles_only():
+    # cycle 53 to 54 moves 5.301 ps; cycles 63 to 69 move 0.49 ps or less
+    errors = case_errors("loop_full_lock_tt.csv")
+    assert pll.largest_move(errors) == pytest.approx(5.301e-12, abs=1e-15)
+    assert pll.mean_error(errors) == pytest.approx(3.3656e-12, abs=1e-16)
+    assert pll.largest_move(errors, 6) == pytest.approx(0.491e-12, abs=1e-15)
+    assert pll.mean_error(errors, 6) == pytest.approx(17.660e-12, abs=1e-15)
+
+
+def test_trial_run_with_a_missing_error_fails():
+    errors = case_errors("loop_full_lock_garbled.csv")
+    assert np.isnan(errors[60])
+    with pytest.raises(pll.MeasureError):
+        pll.largest_move(errors)
+    with pytest.raises(pll.MeasureError):
+        pll.mean_error(errors)
