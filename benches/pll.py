@@ -69,6 +69,8 @@ SIGN_THRESHOLD = 50e-12
 # whole transistor run, make target only
 FULL_CYCLES    = 105                # reference cycles after the first judged edge
 MAX_STEP       = 25e-12
+FULL_CORNER    = 10e-12             # breakpoint spacing at the PFD edges of a start near lock
+FULL_REACH     = 0.3e-9             # largest starting error that the edge windows hold
 SPUR_CYCLES    = 20
 QUIET_CYCLES   = 20
 
@@ -982,6 +984,27 @@ def step_run(vdd, fit, standins, cycles, folder):
     return full_figures(plain_names(values, prefix), vdd, folder, "step", first_ref)
 
 
+def lock_windows(first_ref, cycles):
+    """Breakpoint windows around every judged reference edge of a start near lock.
+
+    At code 7 a 25 ps step limit alone misplaced the pump's charge by up to
+    0.2 fC a cycle, and breakpoints 25 ps apart by up to 0.07 fC, which reads
+    as 7 to 20 ps of phase error and changes as the edges slide past the time
+    points. Breakpoints 10 ps apart gave a smooth charge curve. Each window
+    holds a divider edge within FULL_REACH of its reference edge, the PFD
+    reset and the end of both pump pulses.
+    """
+    return [(edge - WINDOW_EARLY, edge + WINDOW_LATE, FULL_CORNER)
+            for edge in first_ref + T_REF * np.arange(cycles + 1)]
+
+
+def lock_deck(vdd, fit, state, first_ref, refbuf_delay, cycles):
+    """The transistor cycles' deck with breakpoints at every judged reference edge."""
+    return (cycles_deck(vdd, fit["band"], fit["code"], state,
+                        first_ref - refbuf_delay - 0.5e-9, first_ref - ENABLE_LEAD)
+            + breakpoint_lines(lock_windows(first_ref, cycles)))
+
+
 def lock_run(vdd, fit, start_error_s, cycles, folder):
     """Every block on transistors, started near lock.
 
@@ -999,12 +1022,18 @@ def lock_run(vdd, fit, start_error_s, cycles, folder):
         raise MeasureError("the divider gave no edge after the lead-in")
     first_ref = anchors[0] - start_error_s
     stop = first_ref + cycles * T_REF + 1e-9
-    values = sim.run("loop", cycles_deck(vdd, fit["band"], fit["code"], state,
-                                         first_ref - free["refbuf_delay"] - 0.5e-9,
-                                         first_ref - ENABLE_LEAD),
-                     f"tran {MAX_STEP:.3g} {stop:.4e} 0 {MAX_STEP:.3g}",
+    deck = lock_deck(vdd, fit, state, first_ref, free["refbuf_delay"], cycles)
+    values = sim.run("loop", deck, f"tran {MAX_STEP:.3g} {stop:.4e} 0 {MAX_STEP:.3g}",
                      full_vectors("xpll."), folder=folder)
     figures = {"free_mhz": free["hertz"] / 1e6, "start_vctrl": vstart}
+
+    # longest step at any rising clock edge that the PFD judged
+    time = values["scale"]
+    edges = np.concatenate([waves.crossings(time, values[name], vdd / 2)
+                            for name in ("v(refclk)", "v(divclk)")])
+    edges = edges[(edges > first_ref - T_REF / 2) & (edges < time[-1] - EDGE_SPAN)]
+    figures["edge_step_ps"] = edge_step(time, edges) * 1e12
+
     figures.update(full_figures(plain_names(values, "xpll."), vdd, folder, "lock", first_ref))
     return figures
 
@@ -1093,6 +1122,8 @@ def main():
         parser.error("stand-ins serve the whole run only (--full)")
     if standins and arguments.start == "lock":
         parser.error("the start near lock runs on transistors only")
+    if abs(arguments.start_error) * 1e-12 > FULL_REACH:
+        parser.error(f"--start-error must lie within {FULL_REACH * 1e12:.0f} ps of zero")
     if arguments.cycles < 2 * LOCK_CYCLES + 1 or arguments.cycles < QUIET_CYCLES + 1:
         parser.error(f"--cycles must be {max(2 * LOCK_CYCLES, QUIET_CYCLES) + 1} or more")
 

@@ -763,3 +763,25 @@ def test_trial_run_with_a_missing_error_fails():
         pll.largest_move(errors)
     with pytest.raises(pll.MeasureError):
         pll.mean_error(errors)
+
+
+def test_lock_windows_hold_every_judged_edge():
+    first = 35e-9
+    windows = pll.lock_windows(first, 30)
+    assert len(windows) == 31
+    for cycle, (start, stop, spacing) in enumerate(windows):
+        edge = first + cycle * T
+        assert spacing == pytest.approx(10e-12)
+        assert start < edge - pll.FULL_REACH - pll.EDGE_SPAN
+        # a divider as late as the reach, then the PFD reset of about 0.47 ns
+        assert stop > edge + pll.FULL_REACH + 0.5e-9
+
+
+def test_lock_deck_places_the_breakpoints():
+    state = {"vctrl": 0.81, "pumpout": 0.81, "zero": 0.81}
+    fit = {"band": 7, "code": 7}
+    deck = pll.lock_deck(1.8, fit, state, 35e-9, 0.87e-9, 30)
+    assert pll.counter_start("xpll.xswallow", 1.8) in deck
+    assert "vcorners corners 0 pwl(" in deck
+    corners = deck.split("vcorners")[1].split("rcorners")[0]
+    assert corners.count("e-") > 31 * 140
