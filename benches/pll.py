@@ -988,8 +988,8 @@ def lock_windows(first_ref, cycles):
     """Breakpoint windows around every judged reference edge of a start near lock.
 
     At code 7 a 25 ps step limit alone misplaced the pump's charge by up to
-    0.2 fC a cycle, and breakpoints 25 ps apart by up to 0.07 fC, which reads
-    as 7 to 20 ps of phase error and changes as the edges slide past the time
+    0.18 fC a cycle, and breakpoints 25 ps apart by up to 0.08 fC, which reads
+    as 8 to 17 ps of phase error and changes as the edges slide past the time
     points. Breakpoints 10 ps apart gave a smooth charge curve. Each window
     holds a divider edge within FULL_REACH of its reference edge, the PFD
     reset and the end of both pump pulses.

@@ -19,7 +19,7 @@ its ripple. CYCLES sets the number of reference cycles after the first judged ed
 default), and START_ERROR must lie within 300 ps of zero. The start near lock places
 breakpoints 10 ps apart from 0.55 ns before to 0.9 ns after every judged reference edge and
 prints the longest step at a rising clock edge as edge_step_ps, because a 25 ps step misplaces
-the pump's charge enough to move the phase by 10 to 20 ps (note "Static phase offset of the
+the pump's charge enough to move the phase by 8 to 17 ps (note "Static phase offset of the
 loop", section 4.3). The start from a step keeps the 25 ps step limit alone.
 
 Neither start prints cycle_errors or model_error_pct, which belong to the loop bench's two

@@ -50,7 +50,7 @@ transistor loop", section 2). Band 7 switches out every plate, so the loop at tt
 largest creep there.
 
 The steps of about 25 ps are most likely an artefact of the run's step. With a 25 ps step
-limit and no breakpoints, the charge of a cycle at code 7 was misplaced by up to 0.2 fC, and
+limit and no breakpoints, the charge of a cycle at code 7 was misplaced by up to 0.18 fC, and
 the charge curve against phase error showed a stretch of negative slope. With breakpoints
 25 ps apart a smaller staircase remained, and with breakpoints 10 ps apart the curve was
 smooth at 9.7 to 10.5 uA (section 4.3). A loop that follows a slow creep through such a
@@ -173,7 +173,9 @@ under three kinds of step control.
 
 With 10 ps the charge rises steadily at 9.7 to 10.5 uA, close to the 10.5 uA of pump current
 at code 7. With a 25 ps step limit alone it falls by 0.094 fC between +14.9 and +25.0 ps, and
-with breakpoints 25 ps apart by 0.039 fC between -27.6 and -17.9 ps. The kit buffer's input
+at +25.0 ps it lies 0.18 fC below the 10 ps curve. With breakpoints 25 ps apart it falls by
+0.039 fC between -27.6 and -17.9 ps, and at -17.9 ps it lies 0.08 fC below that curve. At
+10.3 uA these are 17 and 8 ps of phase. The kit buffer's input
 shows the same staircase at 25 ps (deck fine_buf_c7_v081). The pfd bench places its
 breakpoints 25 ps apart, and its figure at code 15 agrees with the 10 ps deck within 0.2 ps.
 Its gain there is twice as steep, so a misplaced charge costs half the phase.
