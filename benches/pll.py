@@ -1032,7 +1032,10 @@ def lock_run(vdd, fit, start_error_s, cycles, folder):
     edges = np.concatenate([waves.crossings(time, values[name], vdd / 2)
                             for name in ("v(refclk)", "v(divclk)")])
     edges = edges[(edges > first_ref - T_REF / 2) & (edges < time[-1] - EDGE_SPAN)]
-    figures["edge_step_ps"] = edge_step(time, edges) * 1e12
+    try:
+        figures["edge_step_ps"] = edge_step(time, edges) * 1e12
+    except MeasureError as problem:
+        print(f"edge_step_ps: not measured ({problem})", file=sys.stderr)
 
     figures.update(full_figures(plain_names(values, "xpll."), vdd, folder, "lock", first_ref))
     return figures
