@@ -146,8 +146,10 @@ other runs.
 | old_div_c7 | shared node | swallow counter | 7 | 0.9 | 25 | -112.6 to +37.2 | -19.8 | 8.7 to 12.9 | 5.66 |
 | old_div_c7_v081 | shared node | swallow counter | 7 | 0.812 | 25 | -62.5 to -12.7 | -20.0 | 7.4 to 7.6 | 5.52 |
 | old10_div_c7_v081 | shared node | swallow counter | 7 | 0.812 | 10 | -113.4 to -13.5 | -20.2 | 9.4 to 9.5 | 7.24 |
+| s45_buf_c9 | own nodes | kit buffer | 9 | 0.898 | 45 | +12.0 to +61.9 | +41.0 | 4.6 to 32.3 | 2.40 |
+| s10_buf_c9 | own nodes | kit buffer | 9 | 0.898 | 10 | +12.0 to +62.0 | +41.7 | 13.1 to 14.0 | 4.01 |
 
-The decks used 83.7 CPU minutes in all. In the deck with the ring, the extracted vco of the
+The decks used 90.1 CPU minutes in all. In the deck with the ring, the extracted vco of the
 build was added on vctrl in band 7 with its eight sampler loads and a prescaler on clkdiv, in
 place of the 170 fF, running free near 800 MHz while the divider input kept its ideal clock.
 Its charge at the same error was 0.011 and 0.018 fC a cycle lower than without the ring.
@@ -179,6 +181,12 @@ at +25.0 ps it lies 0.18 fC below the 10 ps curve. With breakpoints 25 ps apart 
 shows the same staircase at 25 ps (deck fine_buf_c7_v081). The pfd bench places its
 breakpoints 25 ps apart, and its figure at code 15 agrees with the 10 ps deck within 0.2 ps.
 Its gain there is twice as steep, so a misplaced charge costs half the phase.
+
+The settling run of the loop bench places its breakpoints 45 ps apart at the rising edges.
+At code 9 and 0.898 V, the settling run's code and lock voltage at tt, breakpoints 45 ps
+apart put the charge at +32.3 ps 0.16 fC below the 10 ps curve and at +52.1 ps 0.16 fC above
+it (decks s45_buf_c9 and s10_buf_c9), which at 13.5 uA is 12 ps of phase either way. The
+zero-charge errors of the two decks still agree within 0.7 ps.
 
 ## 5. Remedies
 
