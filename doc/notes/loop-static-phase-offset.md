@@ -49,12 +49,16 @@ plates float and charge up over microseconds (note "Lock voltage of the fit agai
 transistor loop", section 2). Band 7 switches out every plate, so the loop at tt meets the
 largest creep there.
 
-The steps of about 25 ps are most likely an artefact of the run's step. With a 25 ps step
+The steps of about 25 ps have two likely causes. The shared dummy node of the pump of
+0d000be made its charge gain depend on the sign of the error, and the settling run hunted in
+the same way with that pump even with its windows' steps halved (note "Step of the settling
+run", section 5). The run's own step adds a staircase to the charge curve. With a 25 ps step
 limit and no breakpoints, the charge of a cycle at code 7 was misplaced by up to 0.18 fC, and
-the charge curve against phase error showed a stretch of negative slope. With breakpoints
-25 ps apart a smaller staircase remained, and with breakpoints 10 ps apart the curve was
-smooth at 9.7 to 10.5 uA (section 4.3). A loop that follows a slow creep through such a
-staircase rests on its steep parts and crosses its flat parts in a few cycles.
+the curve against phase error showed a stretch of negative slope. With breakpoints 25 ps
+apart a smaller staircase remained, and with breakpoints 10 ps apart the curve was smooth at
+9.7 to 10.5 uA (section 4.3). A loop that follows a slow creep along such a curve rests on
+its steep parts and crosses its flat parts in a few cycles. The trial run, with the present
+pump and without the shared node, crossed 39 ps in 12 cycles, which fits that picture.
 
 ### 3.1 Budget at 0d000be
 
