@@ -150,21 +150,32 @@ other runs.
 | old_div_c7 | shared node | swallow counter | 7 | 0.9 | 25 | -112.6 to +37.2 | -19.8 | 8.7 to 12.9 | 5.66 |
 | old_div_c7_v081 | shared node | swallow counter | 7 | 0.812 | 25 | -62.5 to -12.7 | -20.0 | 7.4 to 7.6 | 5.52 |
 | old10_div_c7_v081 | shared node | swallow counter | 7 | 0.812 | 10 | -113.4 to -13.5 | -20.2 | 9.4 to 9.5 | 7.24 |
+| t10_tanh_c7_v081 | own nodes | settling run's behavioural divclk | 7 | 0.81 | 10 | +44.5 to +64.5 | +51.6 | 9.7 to 10.1 | 1.68 |
 | s45_buf_c9 | own nodes | kit buffer | 9 | 0.898 | 45 | +12.0 to +61.9 | +41.0 | 4.6 to 32.3 | 2.40 |
 | s10_buf_c9 | own nodes | kit buffer | 9 | 0.898 | 10 | +12.0 to +62.0 | +41.7 | 13.1 to 14.0 | 4.01 |
 
-The decks used 90.1 CPU minutes in all. In the deck with the ring, the extracted vco of the
+The decks used 91.8 CPU minutes in all. In the deck with the ring, the extracted vco of the
 build was added on vctrl in band 7 with its eight sampler loads and a prescaler on clkdiv, in
 place of the 170 fF, running free near 800 MHz while the divider input kept its ideal clock.
 Its charge at the same error was 0.011 and 0.018 fC a cycle lower than without the ring.
 
 ### 4.2 Edges at the PFD inputs
 
-The 10 to 90% rise of refclk is 109 ps in every deck. That of the divider input is 26 ps
-from the kit buf_2 and 49 ps from the swallow counter's output inverter, which drives the
-PFD's flip-flop and 2 fF of wire. The flip-flops answer at their own thresholds, so inputs of
-different slopes compared at 0.9 V carry an offset of a few picoseconds, which is the likely
-source of the divider's part. It was not separated further.
+The reference path (1 ns edges through 50 ohm into refbuf, 20 fF on refclk) is the same in
+the pfd bench, the decks and the loop, so it adds nothing to the difference between them. The
+table below gives the 10 to 90% rise of each input and the zero-charge error that it gives at
+code 7 and 0.81 V, with breakpoints 10 ps apart. The divider input of the swallow counter is
+its output inverter, which drives the PFD's flip-flop and 2 fF of wire.
+
+| Divider input | refclk rise (ps) | Divider input rise (ps) | Zero-charge error (ps) |
+|---|---|---|---|
+| kit buf_2 from an ideal 100 ps edge (pfd bench) | 109 | 26.5 | +66.4 |
+| swallow counter (loop) | 109 | 47.5 | +61.6 |
+| behavioural divclk, tanh of gain 70 (settling run) | 109 | 100 | +51.6 |
+
+The zero-charge error falls as the divider input's rise lengthens. The flip-flops answer at
+their own thresholds rather than at 0.9 V, which is the likely reason. The settling run's
+divclk alone therefore puts its rest error about 10 ps earlier than the whole loop's.
 
 ### 4.3 Step control
 
