@@ -94,8 +94,8 @@ pair). The figures from breakpoints 10 ps apart are given where they were run, w
 | vctrl 0.81 V in place of 0.9 V | +66.4 (+67.0) | +18.5 | deck z10_buf_c7_v081 (buf_c7_v081) |
 | Divider's own output stage in place of the kit buffer | +61.6 (+55.3) | -4.8 | decks z10_div_c7_v081 and z10b_div_c7_v081 (div_c7_v081) |
 | Ring's ripple on vctrl | about +62.7 | +0.8 to +1.4 | deck vco_div_c7_v081 against div_c7_v081, 25 ps only |
-| Creep, -0.51 fC a cycle over the run's last 7 cycles | +13.4 | -49.3 | deck fine10_div_c7_v081 (+12.3 without the ring) |
-| Whole transistor run, last 7 cycles, 25 ps step | +17.6 to +17.9 | +4.3 left over | trial run |
+| Creep, -0.51 fC a cycle over the run's last 6 cycles | +13.4 | -49.3 | deck fine10_div_c7_v081 (+12.3 without the ring) |
+| Whole transistor run, last 6 cycles, 25 ps step | +17.6 to +17.9 | +4.3 left over | trial run |
 
 The part left over lies within what the run's 25 ps step misplaces (section 4.3). The loop's
 rest error therefore follows the creep of the vco. In the trial run the filter lost 1.25 fC a
@@ -114,16 +114,17 @@ that ran it) and run with ngspice at tt with `set ngbehavior=hsa` and one thread
 holds the schematic bias, refbuf, pfd, chargepump and loopfilter, with 170 fF on vctrl in
 place of the vco, the reference as in the loop (1 ns edges through 50 ohm into refbuf, 20 fF
 on refclk), and one ideal 1.8 V source for every block. Every filter node starts at the
-stated vctrl. The divider input is either the pfd bench's (an ideal pulse with 100 ps edges
-through a kit buf_2) or the real prescaler and swallow counter at N = 16 (P = 8, S = 0),
-started at the terminal count and clocked by an ideal 800 MHz clkdiv with 50 ps edges, whose
-divclk reaches the PFD directly, as in `analog/pll.sp`. Each phase error is a deck of its own
-that enables the PFD 5 ns before the first of three judged reference edges. The charge of a
-cycle is the pump's output current integrated over one period centred on the reference edge,
-and the figure is the mean of the second and third cycles. The applied error is read from
-the deck's own crossings. Breakpoints are placed 25 ps (or 10 ps) apart from 0.3 ns before
-the earlier edge to 2.3 ns after the later one, with a 100 ps step limit elsewhere. The pump
-of 0d000be was taken from that commit into the deck without changing `analog/`.
+stated vctrl. The divider input is the pfd bench's (an ideal pulse with 100 ps edges through
+a kit buf_2), the settling run's behavioural divclk, or the real prescaler and swallow
+counter at N = 16 (P = 8, S = 0), started at the terminal count and clocked by an ideal 800
+MHz clkdiv with 50 ps edges, whose divclk reaches the PFD directly, as in `analog/pll.sp`.
+Each phase error is a deck of its own that enables the PFD 5 ns before the first of three
+judged reference edges. The charge of a cycle is the pump's output current integrated over
+one period centred on the reference edge, and the figure is the mean of the second and third
+cycles. The applied error is read from the deck's own crossings. Breakpoints are placed 25
+ps (or 10 ps) apart from 0.3 ns before the earlier edge to 2.3 ns after the later one, with
+a 100 ps step limit elsewhere. The pump of 0d000be was taken from that commit into the deck
+without changing `analog/`.
 
 The decks measured the figures below. The zero-charge error is interpolated between the two
 points either side of zero, or extrapolated by the local gain where the sweep ends short of
@@ -189,13 +190,13 @@ under three kinds of step control.
 | Breakpoints 10 ps apart | -28.4: -0.917, -18.7: -0.823, -8.2: -0.718, +10.8: -0.525, +45.9: -0.164, +55.8: -0.060, +66.6: +0.051 |
 
 With 10 ps the charge rises steadily at 9.7 to 10.5 uA, close to the 10.5 uA of pump current
-at code 7. With a 25 ps step limit alone it falls by 0.094 fC between +14.9 and +25.0 ps, and
-at +25.0 ps it lies 0.18 fC below the 10 ps curve. With breakpoints 25 ps apart it falls by
-0.039 fC between -27.6 and -17.9 ps, and at -17.9 ps it lies 0.08 fC below that curve. At
-10.3 uA these are 17 and 8 ps of phase. The kit buffer's input
-shows the same staircase at 25 ps (deck fine_buf_c7_v081). The pfd bench places its
-breakpoints 25 ps apart, and its figure at code 15 agrees with the 10 ps deck within 0.2 ps.
-Its gain there is twice as steep, so a misplaced charge costs half the phase.
+at code 7. With a 25 ps step limit alone it falls by 0.094 fC between +14.9 and +25.0 ps,
+and at +25.0 ps it lies 0.18 fC below the 10 ps curve. With breakpoints 25 ps apart it falls
+by 0.039 fC between -27.6 and -17.9 ps, and at -17.9 ps it lies 0.08 fC below that curve. At
+10.3 uA these are 17 and 8 ps of phase. The kit buffer's input shows the same staircase at
+25 ps (deck fine_buf_c7_v081). The pfd bench places its breakpoints 25 ps apart, and its
+figure at code 15 agrees with the 10 ps deck within 0.2 ps. Its gain there is twice as
+steep, so a misplaced charge costs half the phase.
 
 The settling run of the loop bench places its breakpoints 45 ps apart at the rising edges.
 At code 9 and 0.898 V, the settling run's code and lock voltage at tt, breakpoints 45 ps
@@ -213,6 +214,6 @@ The parts of the offset sit in three blocks, none of which is changed here.
 | Pump's zero-charge error at code 7 and 0.81 V, +66 ps | chargepump | Centre the switch charge at the loop's low codes and lock voltages, and sweep the pfd bench at the loop's own code and voltage |
 | Divider's edge, -5 to -12 ps | swallow | Small. Equal rise times at both PFD inputs would remove the part that the flip-flops' thresholds give, which was not simulated |
 
-The whole transistor run reads its charge with a 25 ps step in the step start, so it must be
-read with breakpoints 10 ps apart around every PFD edge, as its start near lock now places
-them (note "Whole transistor loop run").
+The whole transistor run from a step keeps a 25 ps step limit alone, so its rest error
+carries up to 17 ps of step error. Its start near lock places breakpoints 10 ps apart around
+every judged reference edge (note "Whole transistor loop run").
