@@ -9,11 +9,12 @@
 * ------------------------------------------------------------------------------
 
 * zero resistor and integrating capacitor, in to zero to vss
-XR1      in      zero    vss     sky130_fd_pr__res_high_po  w=0.69  l=45.60   $ 22 kOhm
+XR1      in      zero    vss     sky130_fd_pr__res_high_po  w=0.69  l=28.61   $ 14 kOhm, pole with C2 and C3 near 15 MHz
 XC1a     zero    vss             sky130_fd_pr__cap_mim_m3_1 w=59.01 l=59.01   $ 7 pF plate
 XC1b     zero    vss             sky130_fd_pr__cap_mim_m3_1 w=59.01 l=59.01   $ 7 pF plate
 XC1c     zero    vss             sky130_fd_pr__cap_mim_m3_1 w=59.01 l=59.01   $ 7 pF plate
 XC1d     zero    vss             sky130_fd_pr__cap_mim_m3_1 w=59.01 l=59.01   $ 7 pF plate
+XC1e     zero    vss             sky130_fd_pr__cap_mim_m3_1 w=59.01 l=59.01   $ 7 pF plate, zero near 325 kHz
 
 * ripple capacitor
 XC2      in      vss             sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66   $ 0.5 pF

@@ -18,7 +18,7 @@ BANDWIDTH    = 2.1e6
 WINDOW       = (0.40, 1.30)
 BANDS        = tuple(range(8))
 
-FILTER = {"c1": 28e-12, "r1": 22e3, "c2": 0.5e-12, "r3": 8e3, "c3": 0.25e-12}
+FILTER = {"c1": 35e-12, "r1": 14e3, "c2": 0.5e-12, "r3": 8e3, "c3": 0.25e-12}
 
 
 class MeasureError(ValueError):

@@ -172,6 +172,75 @@ of the loop bench's fit, are listed below.
      - 0.9657
      - 976.9
 
+3.3 Loop filter
+---------------
+
+The loop filter is a third-order passive network of res_high_po and cap_mim_m3_1. R1 and C1
+in series from the pump output to vss set the zero, C2 on the pump output takes the ripple,
+and R3 with C3 forms the third pole, whose capacitance includes the vco's vctrl input of
+about 0.19 pF. The pump code is set by the logic as round(G N / d) with G = 44, where d is
+the count difference across the calibration window, so that the bandwidth stays near 2.1 MHz
+over the channels and corners. The elements are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Drawn size (um)
+   * - R1
+     - 14 kOhm
+     - w 0.69, l 28.61
+   * - C1
+     - 35 pF
+     - five plates of 59.01 x 59.01
+   * - C2
+     - 0.5 pF
+     - 15.66 x 15.66
+   * - R3
+     - 8 kOhm
+     - w 0.69, l 15.87
+   * - C3
+     - 0.08 pF drawn, about 0.27 pF with the vco input
+     - 6.20 x 6.20
+
+At tt the zero lies near 325 kHz, the pole of R1 with C2 and C3 near 14.8 MHz and the R3 C3
+pole near 72 MHz. The MIM plates cover 17,695 um2 and the resistors 30.7 um2, against
+14,212 and 42.4 um2 for the former filter (R1 22 kOhm, C1 28 pF), which gave 56.71 degrees
+of margin at ss_hot in the CI run of f7ecccc.
+
+The model bench's figures for the present filter and G are given below. They come from
+``signoff sim`` runs of the model bench at each corner, not from a CI run, and the margin
+includes the PFD's sampling lag of half a reference period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Bandwidth, N = 8 to 16 (MHz)
+     - 1.959 to 2.245
+     - 1.882 to 2.232
+     - 2.030 to 2.185
+   * - Least phase margin (deg)
+     - 63.29 (N = 10)
+     - 62.57 (N = 16)
+     - 63.05 (N = 13)
+   * - Pump codes, N = 8 to 16
+     - 11 to 13
+     - 15 to 20
+     - 8 to 11
+   * - Jitter estimate at N = 16 (ps)
+     - 14.16
+     - 11.15
+     - 13.56
+   * - Preset settling, pump bench (us)
+     - 0.575
+     - 0.731
+     - 0.459
+
 4. Registers
 ============
 

@@ -3,8 +3,8 @@
 // ==============================================================================
 
 module control #(
-    // 28 centres the model's loop bandwidths at 2.1 MHz (27.5 at tt, 28.5 at ff_cold)
-    parameter int         GAIN    = 30,
+    // 44 centres the model's loop bandwidths near 2.1 MHz (43.5 at tt, 45.2 at ff_cold)
+    parameter int         GAIN    = 44,
     parameter logic [6:0] ADDRESS = 7'h52
 ) (
     input  logic       refclk,

@@ -43,12 +43,41 @@ def test_crossover_follows_n_inversely():
 
 
 def test_design_filter_margin():
-    # first-cut filter at 2.1 MHz: 69 degrees, 62 after the sampling lag
-    code = loop_math.pump_code(230e6, 16)
-    unity, margin = loop_math.crossover(code * loop_math.PUMP_UNIT, 230e6, 16)
-    assert unity == pytest.approx(2.1e6, rel=0.1)
-    assert margin == pytest.approx(69.0, abs=2.0)
+    # drawn filter at 2.1 MHz and 800 MHz/V: 72 degrees, 64 after the sampling lag
+    code = loop_math.pump_code(800e6, 16)
+    unity, margin = loop_math.crossover(code * loop_math.PUMP_UNIT, 800e6, 16)
+    assert code == 13
+    assert unity == pytest.approx(2.1e6, rel=0.05)
+    assert margin == pytest.approx(72.0, abs=0.5)
     assert loop_math.sampled_margin(unity, margin) == pytest.approx(margin - 360 * unity * 10e-9)
+
+
+def test_zero_sets_the_margin():
+    # C1 with R1 alone, pump current set for the crossover at twice the zero:
+    # |G| = Icp |R1 + 1 / (s C1)| Kvco / (2 pi f N), margin atan(f / fz)
+    zero = 1e6
+    values = dict(RESISTIVE, c1=1 / (2 * math.pi * 10e3 * zero))
+    current = 2 * math.pi * 2 * zero * 16 / (10e3 * math.sqrt(1.25) * 500e6)
+    unity, margin = loop_math.crossover(current, 500e6, 16, values)
+    assert unity == pytest.approx(2 * zero, rel=1e-3)
+    assert margin == pytest.approx(math.degrees(math.atan(2.0)), abs=0.05)
+
+
+def test_ripple_pole_takes_its_phase():
+    # C1 shorts, R1 with C2 makes a pole at 1 MHz; crossover at twice the pole:
+    # margin 90 - atan(f / fp)
+    pole = 1e6
+    values = dict(RESISTIVE, c2=1 / (2 * math.pi * 10e3 * pole))
+    current = 2 * math.pi * 2 * pole * 16 * math.sqrt(5) / (10e3 * 500e6)
+    unity, margin = loop_math.crossover(current, 500e6, 16, values)
+    assert unity == pytest.approx(2 * pole, rel=1e-3)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(2.0)), abs=0.05)
+
+
+def test_sampling_lag_is_half_a_reference_period():
+    # 2.5 MHz against 50 MHz: 360 x 2.5 / 50 / 2 = 9 degrees
+    assert loop_math.sampled_margin(2.5e6, 60.0) == pytest.approx(51.0, abs=1e-9)
+    assert loop_math.sampled_margin(1.25e6, 60.0) == pytest.approx(55.5, abs=1e-9)
 
 
 def test_crossover_rejects_a_negative_current():
