@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from benches import sim, waves  # noqa: E402
+from benches import pump, sim, waves  # noqa: E402
 
 PERIOD        = 20e-9
 REF_DELAY     = 1e-9
@@ -32,13 +32,25 @@ EDGE_SPACING  = 25e-12
 EDGE_AFTER    = 2.3e-9
 EDGE_LIMIT    = 25e-12
 EDGE_MARGIN   = 0.2e-9
+CORNER_GAP    = 5e-12
 
 # pfd and pump offset sweep
-SWEEP_ERRORS  = [k * 100e-12 for k in range(-2, 3)]
+SWEEP_ERRORS  = [1e-12 * error for error in (-200, -100, -50, -20, 0, 20, 50, 100, 200)]
 SWEEP_CYCLES  = 2
-SWEEP_CODES   = (15, 30)
 SWEEP_ENABLE  = 35e-9
 LOCK_VOLTAGE  = 0.9
+FALL_AFTER    = 0.8e-9
+GAIN_SPAN     = (20e-12, 200e-12)
+SPAN_SLACK    = 5e-12
+CURRENT_SPAN  = 0.05
+
+# pump code that the logic chose in the model at N = 16, CI run of f7ecccc
+LOOP_CODES = {
+    "tt":      9,
+    "ss_hot":  14,
+    "ff_cold": 7,
+}
+TOP_CODE      = 30
 
 CASES = {
     "early":   -2e-9,
@@ -174,16 +186,16 @@ def cycle_charges(time, current, edges, period):
     return np.array(charges)
 
 
-def _sweep(errors, charges):
-    errors = np.asarray(errors, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 2:
-        raise MeasureError("errors and charges must be equal 1-D arrays of two or more points")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+def _sweep(points, values):
+    points = np.asarray(points, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if points.ndim != 1 or points.shape != values.shape or points.size < 2:
+        raise MeasureError("sweep points and values must be equal 1-D arrays of two or more")
+    if not (np.all(np.isfinite(points)) and np.all(np.isfinite(values))):
         raise MeasureError("sweep holds a value that is not finite")
-    if np.any(np.diff(errors) <= 0):
-        raise MeasureError("phase errors must rise strictly")
-    return errors, charges
+    if np.any(np.diff(points) <= 0):
+        raise MeasureError("sweep points must rise strictly")
+    return points, values
 
 
 def zero_charge_error(errors, charges):
@@ -203,18 +215,48 @@ def zero_charge_error(errors, charges):
     return float(errors[k] - charges[k] * (errors[k + 1] - errors[k]) / (charges[k + 1] - charges[k]))
 
 
-def charge_gain(errors, charges):
-    """Least-squares slope of net charge against phase error, in amperes."""
+def side_gain_error(errors, charges, current, side):
+    """Worst deviation in percent of the charge gain on one side of zero error.
+
+    The gain at each error is its charge less the charge at the point nearest
+    zero, over the error between them, so the zero-charge offset drops out.
+    The lag side (divider late, positive error) is judged against the up
+    current and the lead side against the dn current.
+    """
     errors, charges = _sweep(errors, charges)
-    return float(np.polyfit(errors, charges, 1)[0])
+    if side not in ("lead", "lag"):
+        raise MeasureError(f"side must be lead or lag, not {side!r}")
+    if not (np.isfinite(current) and current > 0):
+        raise MeasureError(f"pump current {current!r} is not a positive magnitude")
+    zero = int(np.argmin(np.abs(errors)))
+    if abs(errors[zero]) > SPAN_SLACK:
+        raise MeasureError(f"no sweep point within {1e12 * SPAN_SLACK:g} ps of zero error")
+    distance = errors if side == "lag" else -errors
+    low, high = GAIN_SPAN[0] - SPAN_SLACK, GAIN_SPAN[1] + SPAN_SLACK
+    inside = (distance >= low) & (distance <= high)
+    if not inside.any():
+        raise MeasureError(f"no sweep point on the {side} side within the gain span")
+    gains = (charges[inside] - charges[zero]) / (errors[inside] - errors[zero])
+    return worst_signed(100.0 * (gains / current - 1.0))
 
 
-def worst_offset(offsets):
-    """Offset of largest magnitude, with its sign."""
-    offsets = [float(offset) for offset in offsets]
-    if not offsets or not all(np.isfinite(offsets)):
-        raise MeasureError(f"offsets {offsets} are not all finite")
-    return max(offsets, key=abs)
+def pump_current(voltage, current, sign, point=LOCK_VOLTAGE):
+    """Magnitude of a pump current at one output voltage, with its sign checked."""
+    voltage, current = _sweep(voltage, current)
+    if not voltage[0] <= point <= voltage[-1]:
+        raise MeasureError(f"{point:g} V lies outside the sweep")
+    value = sign * float(np.interp(point, voltage, current))
+    if not value > 0:
+        raise MeasureError(f"pump current {value:g} A runs the wrong way at {point:g} V")
+    return value
+
+
+def worst_signed(values):
+    """Value of largest magnitude, with its sign."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise MeasureError(f"values {values} are not all finite")
+    return max(values, key=abs)
 
 
 # ------------------------------------------------------------------------------
@@ -247,12 +289,21 @@ def edge_windows(ref_starts, div_starts, lag=0.0, after=EDGE_AFTER):
     return [(float(start), float(stop)) for start, stop in windows]
 
 
-def grid_times(windows, stop, spacing=EDGE_SPACING):
-    """Breakpoint times every spacing through each window, from 0 up to stop."""
+def grid_times(windows, stop, spacing=EDGE_SPACING, corners=()):
+    """Breakpoint times every spacing through each window, from 0 up to stop.
+
+    A time within CORNER_GAP of a source corner is left out, since the corner
+    is a breakpoint itself. A breakpoint 1 ps from a corner stopped a run at
+    ss_hot on a time step too small, and one on the corner wrote the same
+    time several times over.
+    """
     if not spacing > 0:
         raise MeasureError("breakpoint spacing must be positive")
     if not windows:
         raise MeasureError("no windows to place breakpoints in")
+    corners = np.sort(np.asarray(corners, dtype=float).ravel())
+    if not np.all(np.isfinite(corners)):
+        raise MeasureError("a source corner is not finite")
     times = [0.0]
     for start, end in windows:
         if not (np.isfinite(start) and np.isfinite(end) and start < end):
@@ -260,7 +311,13 @@ def grid_times(windows, stop, spacing=EDGE_SPACING):
         count = int(np.ceil((end - start) / spacing - 1e-6))
         times.extend(start + spacing * np.arange(count + 1))
     times = np.unique(np.round(np.array(times), 15))
-    return times[(times >= 0.0) & (times < stop)]
+    times = times[(times >= 0.0) & (times < stop)]
+    if corners.size:
+        index = np.clip(np.searchsorted(corners, times), 1, corners.size) - 1
+        nearest = np.minimum(np.abs(times - corners[index]),
+                             np.abs(times - corners[np.minimum(index + 1, corners.size - 1)]))
+        times = times[(nearest >= CORNER_GAP) | (times == 0.0)]
+    return times
 
 
 def grid_source(times):
@@ -316,13 +373,22 @@ def uncovered(times, windows, margin=EDGE_MARGIN):
     return times[~covered]
 
 
-def checked_run(name, deck, stop, windows, vectors, level, pulses=True):
+def source_corners(div_starts, count):
+    """Corner times of the reference pulse and the divider wave."""
+    references = reference_starts(count)
+    div_starts = np.asarray(div_starts, dtype=float)
+    return np.concatenate([times + shift
+                           for times, edge in ((references, REF_EDGE), (div_starts, DIV_EDGE))
+                           for shift in (0.0, edge, PERIOD / 2, PERIOD / 2 + edge)])
+
+
+def checked_run(name, deck, stop, windows, vectors, level, pulses=True, corners=()):
     """One run with breakpoints through the windows, its steps and pulses there checked.
 
     KLU gives the same figures as the default solver for about 10% less CPU.
     """
     extra = [vector for vector in ("v(up)", "v(dn)") if pulses and vector not in vectors]
-    data = sim.run(name, deck + grid_source(grid_times(windows, stop)),
+    data = sim.run(name, deck + grid_source(grid_times(windows, stop, corners=corners)),
                    f"option klu\ntran {STEP} {stop:.4g} 0 {QUIET_STEP}", list(vectors) + extra)
     time = data["scale"]
     inside = [(start, min(end, time[-1])) for start, end in windows]
@@ -361,12 +427,16 @@ def kit_cell(name, netlist):
 
 
 def divider_wave(vdd, starts):
-    """PWL points of a divider output whose rising edges start at the given times."""
+    """PWL points of a divider output whose rising edges start at the given times.
+
+    The corners are written with twelve digits, like the breakpoints, so that
+    grid_times can keep its breakpoints clear of them.
+    """
     points = [(0.0, 0.0)]
     for start in starts:
         points += [(start, 0.0), (start + DIV_EDGE, vdd),
                    (start + PERIOD / 2, vdd), (start + PERIOD / 2 + DIV_EDGE, 0.0)]
-    return " ".join(f"{time:.6g} {value:g}" for time, value in points)
+    return " ".join(f"{time:.12g} {value:g}" for time, value in points)
 
 
 def circuit(vdd, div_starts, netlist, enable_at=ENABLE_AT, loads=True):
@@ -445,11 +515,29 @@ def simulate(name, vdd, offsets, skew, netlist, power=False, pulses=True):
     else:
         windows = edge_windows(references, starts, -skew)
     return checked_run(name, circuit(vdd, starts, netlist), stop, windows, VECTORS, vdd / 2,
-                       pulses=pulses)
+                       pulses=pulses, corners=source_corners(starts, len(offsets)))
 
 
 def edges(data, vector, level):
     return waves.crossings(data["scale"], data[vector], level, "rise")
+
+
+def sweep_windows(ref_starts, div_starts, lag):
+    """Fine-step windows on the rising and the falling source edges of the sweep.
+
+    The falling edges of refclk and divin meet within a few ps at some errors,
+    and a coarse step across them made the PFD fire a spurious pulse, so they
+    get windows of their own, shorter than the rising ones.
+    """
+    ref_starts = np.asarray(ref_starts, dtype=float)
+    div_starts = np.asarray(div_starts, dtype=float)
+    rising = edge_windows(ref_starts, div_starts, lag)
+    falling = edge_windows(ref_starts + PERIOD / 2, div_starts + PERIOD / 2, lag, FALL_AFTER)
+    windows = sorted(rising + falling)
+    for (_, stop), (start, _) in zip(windows, windows[1:]):
+        if start <= stop:
+            raise MeasureError("a falling-edge window runs into a rising one")
+    return windows
 
 
 def sweep(vdd, code, skew, netlist):
@@ -458,11 +546,19 @@ def sweep(vdd, code, skew, netlist):
     offsets = [0.0] * held + [error for error in SWEEP_ERRORS for _ in range(SWEEP_CYCLES)]
     starts = [REF_DELAY + index * PERIOD + offset - skew for index, offset in enumerate(offsets)]
     stop = REF_DELAY + (len(offsets) - 1) * PERIOD + PERIOD / 2 + 3e-9
-    windows = edge_windows(reference_starts(len(offsets))[held:], starts[held:], -skew)
+    windows = sweep_windows(reference_starts(len(offsets))[held:], starts[held:], -skew)
     data = checked_run(f"pfd_sweep_code{code}", sweep_circuit(vdd, starts, code, netlist),
-                       stop, windows, ["v(refclk)", "v(divin)", "i(vmeter)"], vdd / 2)
+                       stop, windows, ["v(refclk)", "v(divin)", "i(vmeter)"], vdd / 2,
+                       corners=source_corners(starts, len(offsets)))
 
     level = vdd / 2
+    for vector in ("v(refclk)", "v(divin)"):
+        falls = waves.crossings(data["scale"], data[vector], level, "fall")
+        late = uncovered(falls[falls > SWEEP_ENABLE], windows)
+        if late.size:
+            raise MeasureError(f"code {code}: {vector} falls at {late[0]:g} s, outside the "
+                               f"fine-step windows")
+
     ref_edges = edges(data, "v(refclk)", level)
     div_edges = edges(data, "v(divin)", level)
     enabled = ref_edges[ref_edges > SWEEP_ENABLE]
@@ -481,14 +577,49 @@ def sweep(vdd, code, skew, netlist):
     return applied, charges
 
 
+def pump_currents(vdd, codes):
+    """Up and dn current of the pump at each code, at the sweep's lock voltage.
+
+    The pump is the sweep's own, on the same bias, held by a source at out and
+    swept a little either side of the lock voltage.
+    """
+    drive = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}
+    lines, names = [], []
+    for code in codes:
+        for source, bit in zip(("vc5", "vc4", "vc3", "vc2", "vc1", "vc0"), pump.code_bits(code)):
+            lines.append(f"alter {source} dc = {vdd * bit:g}")
+        for state, levels in drive.items():
+            for source, level in zip(("vup", "vupb", "vdn", "vdnb"), levels):
+                lines.append(f"alter {source} dc = {level:g}")
+            lines.append(f"dc Vout {LOCK_VOLTAGE - CURRENT_SPAN:g} {LOCK_VOLTAGE + CURRENT_SPAN:g} "
+                         f"{CURRENT_SPAN:g}")
+            names.append((code, state, f"dc{len(names) + 1}"))
+    vectors = []
+    for code, state, plot in names:
+        lines.append(f"let {state}{code} = {plot}.vout#branch")
+        vectors.append(f"{state}{code}")
+    data = sim.run("pfd_pump_current", pump.pump_circuit(vdd), "\n".join(lines), vectors)
+    return {code: (pump_current(data["scale"], data[f"up{code}"], 1.0),
+                   pump_current(data["scale"], data[f"dn{code}"], -1.0))
+            for code in codes}
+
+
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
+
+def loop_code(corner):
+    if corner not in LOOP_CODES:
+        raise MeasureError(f"no loop pump code for corner {corner!r}: LOOP_CODES holds "
+                           f"{', '.join(LOOP_CODES)}")
+    return LOOP_CODES[corner]
+
 
 def main():
     where = sim.corner()
     vdd = where["vdd"]
     level = vdd / 2
+    sweep_codes = [("loop", loop_code(where["name"])), (f"code{TOP_CODE}", TOP_CODE)]
 
     # refbuf and buffer delays
     calibration = simulate("pfd_calibration", vdd, [0.0, 0.0, 0.0], 0.0, where["netlist"],
@@ -545,14 +676,21 @@ def main():
     skews = [pair_skew(time, aligned["data"][true_wave], aligned["data"][complement], level)
              for true_wave, complement in (("v(up)", "v(upb)"), ("v(dn)", "v(dnb)"))]
 
-    # pfd and pump offset
-    offsets, gains = [], []
+    # pfd and pump offset and charge gain
+    currents = pump_currents(vdd, [code for _, code in sweep_codes])
+    swept = {}
     with open(where["dir"] / "pfd_sweep.csv", "w") as table:
         table.write("code,phase_error_ps,net_charge_fc\n")
-        for code in SWEEP_CODES:
+        for label, code in sweep_codes:
             applied, charges = sweep(vdd, code, skew, where["netlist"])
-            offsets.append(zero_charge_error(applied, charges))
-            gains.append(charge_gain(applied, charges))
+            up_current, dn_current = currents[code]
+            swept[label] = {
+                "offset": zero_charge_error(applied, charges),
+                "lead":   side_gain_error(applied, charges, dn_current, "lead"),
+                "lag":    side_gain_error(applied, charges, up_current, "lag"),
+                "up":     up_current,
+                "dn":     dn_current,
+            }
             for error, charge in zip(applied, charges):
                 table.write(f"{code},{1e12 * error:.2f},{1e15 * charge:.4f}\n")
 
@@ -568,11 +706,17 @@ def main():
         "pair_skew_ps":    1e12 * max(skews),
         "pfd_power_mw":    1e3 * average_power(time, aligned["data"]["i(vpfd)"], vdd, start, stop),
         "refbuf_power_mw": 1e3 * average_power(time, aligned["data"]["i(vrefbuf)"], vdd, start, stop),
-        "static_offset_ps": 1e12 * worst_offset(offsets),
+        "static_offset_ps": 1e12 * worst_signed(result["offset"] for result in swept.values()),
+        "gain_lead_pct":    worst_signed(result["lead"] for result in swept.values()),
+        "gain_lag_pct":     worst_signed(result["lag"] for result in swept.values()),
+        "loop_code":        sweep_codes[0][1],
     }
-    for code, offset, gain in zip(SWEEP_CODES, offsets, gains):
-        figures[f"offset_code{code}_ps"] = 1e12 * offset
-        figures[f"charge_gain_code{code}_ua"] = 1e6 * gain
+    for label, result in swept.items():
+        figures[f"offset_{label}_ps"] = 1e12 * result["offset"]
+        figures[f"gain_lead_{label}_pct"] = result["lead"]
+        figures[f"gain_lag_{label}_pct"] = result["lag"]
+        figures[f"iup_{label}_ua"] = 1e6 * result["up"]
+        figures[f"idn_{label}_ua"] = 1e6 * result["dn"]
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
@@ -580,6 +724,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimulationError, waves.WaveError, MeasureError) as error:
+    except (sim.SimulationError, waves.WaveError, MeasureError, pump.MeasureError) as error:
         print(f"pfd bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -226,16 +226,11 @@ def test_no_single_crossing_raises(charges):
         pfd.zero_charge_error(ERRORS, charges)
 
 
-def test_charge_gain_known():
-    assert pfd.charge_gain(ERRORS, PUMP * (ERRORS - 40e-12)) == pytest.approx(PUMP, rel=1e-6)
-    assert pfd.charge_gain(ERRORS, 2 * PUMP * ERRORS) == pytest.approx(2 * PUMP, rel=1e-6)
-
-
-def test_worst_offset_in_both_orders():
-    assert pfd.worst_offset([30e-12, -40e-12]) == pytest.approx(-40e-12)
-    assert pfd.worst_offset([-40e-12, 30e-12]) == pytest.approx(-40e-12)
-    assert pfd.worst_offset([40e-12, -30e-12]) == pytest.approx(40e-12)
-    assert pfd.worst_offset([-30e-12, 40e-12]) == pytest.approx(40e-12)
+def test_worst_signed_in_both_orders():
+    assert pfd.worst_signed([30e-12, -40e-12]) == pytest.approx(-40e-12)
+    assert pfd.worst_signed([-40e-12, 30e-12]) == pytest.approx(-40e-12)
+    assert pfd.worst_signed([40e-12, -30e-12]) == pytest.approx(40e-12)
+    assert pfd.worst_signed([-30e-12, 40e-12]) == pytest.approx(40e-12)
 
 
 @pytest.mark.parametrize("errors, charges", [
@@ -249,13 +244,127 @@ def test_garbled_sweep_raises(errors, charges):
     with pytest.raises(pfd.MeasureError):
         pfd.zero_charge_error(errors, charges)
     with pytest.raises(pfd.MeasureError):
-        pfd.charge_gain(errors, charges)
+        pfd.side_gain_error(errors, charges, PUMP, "lag")
 
 
-@pytest.mark.parametrize("offsets", [[], [np.nan, 10e-12]])
-def test_worst_of_nothing_raises(offsets):
+@pytest.mark.parametrize("values", [[], [np.nan, 10e-12]])
+def test_worst_of_nothing_raises(values):
     with pytest.raises(pfd.MeasureError):
-        pfd.worst_offset(offsets)
+        pfd.worst_signed(values)
+
+
+# ------------------------------------------------------------------------------
+# Charge gain on each side
+# ------------------------------------------------------------------------------
+
+SIDES = 1e-12 * np.array([-200.0, -100.0, -50.0, -20.0, 0.0, 20.0, 50.0, 100.0, 200.0])
+
+
+def two_sided(lead_current, lag_current, offset_charge=0.0):
+    """Net charge a cycle with one current on each side of zero error."""
+    return np.where(SIDES > 0, lag_current, lead_current) * SIDES + offset_charge
+
+
+def test_side_gain_known():
+    charges = two_sided(1.05 * PUMP, 0.9 * PUMP, -0.5e-15)
+    assert pfd.side_gain_error(SIDES, charges, PUMP, "lead") == pytest.approx(5.0, abs=0.01)
+    assert pfd.side_gain_error(SIDES, charges, PUMP, "lag") == pytest.approx(-10.0, abs=0.01)
+
+
+def test_side_gain_uses_the_current_of_its_own_side():
+    charges = two_sided(0.5 * PUMP, 2 * PUMP)
+    assert pfd.side_gain_error(SIDES, charges, 0.5 * PUMP, "lead") == pytest.approx(0.0, abs=0.01)
+    assert pfd.side_gain_error(SIDES, charges, 2 * PUMP, "lag") == pytest.approx(0.0, abs=0.01)
+    assert pfd.side_gain_error(SIDES, charges, PUMP, "lag") == pytest.approx(100.0, abs=0.01)
+
+
+def test_swapped_up_and_dn_shows_in_the_sign():
+    charges = -two_sided(PUMP, PUMP)
+    assert pfd.side_gain_error(SIDES, charges, PUMP, "lead") == pytest.approx(-200.0, abs=0.01)
+    assert pfd.side_gain_error(SIDES, charges, PUMP, "lag") == pytest.approx(-200.0, abs=0.01)
+
+
+def test_side_gain_ignores_points_outside_the_span():
+    errors = 1e-12 * np.array([-400.0, -100.0, 0.0, 10.0, 100.0, 400.0])
+    charges = PUMP * errors
+    charges[0] *= 3.0
+    charges[3] *= 3.0
+    charges[5] *= 0.1
+    assert pfd.side_gain_error(errors, charges, PUMP, "lead") == pytest.approx(0.0, abs=0.01)
+    assert pfd.side_gain_error(errors, charges, PUMP, "lag") == pytest.approx(0.0, abs=0.01)
+
+
+def test_side_gain_takes_the_worst_point_in_both_orders():
+    low_first = two_sided(PUMP, PUMP)
+    low_first[5] = 0.88 * PUMP * SIDES[5]
+    low_first[8] = 1.08 * PUMP * SIDES[8]
+    high_first = two_sided(PUMP, PUMP)
+    high_first[5] = 1.08 * PUMP * SIDES[5]
+    high_first[8] = 0.88 * PUMP * SIDES[8]
+    assert pfd.side_gain_error(SIDES, low_first, PUMP, "lag") == pytest.approx(-12.0, abs=0.05)
+    assert pfd.side_gain_error(SIDES, high_first, PUMP, "lag") == pytest.approx(-12.0, abs=0.05)
+    low_first[3] = 1.15 * PUMP * SIDES[3]
+    high_first[0] = 1.15 * PUMP * SIDES[0]
+    assert pfd.side_gain_error(SIDES, low_first, PUMP, "lead") == pytest.approx(15.0, abs=0.05)
+    assert pfd.side_gain_error(SIDES, high_first, PUMP, "lead") == pytest.approx(15.0, abs=0.05)
+
+
+@pytest.mark.parametrize("errors, side", [
+    (1e-12 * np.array([-200.0, -100.0, 30.0, 100.0, 200.0]), "lag"),
+    (1e-12 * np.array([-200.0, -100.0, 0.0]), "lag"),
+    (1e-12 * np.array([0.0, 100.0, 200.0]), "lead"),
+])
+def test_side_gain_without_its_points_raises(errors, side):
+    with pytest.raises(pfd.MeasureError):
+        pfd.side_gain_error(errors, PUMP * errors, PUMP, side)
+
+
+@pytest.mark.parametrize("current, side", [
+    (0.0, "lag"), (-PUMP, "lag"), (np.nan, "lead"), (PUMP, "up"),
+])
+def test_side_gain_with_unusable_current_or_side_raises(current, side):
+    with pytest.raises(pfd.MeasureError):
+        pfd.side_gain_error(SIDES, two_sided(PUMP, PUMP), current, side)
+
+
+VOLTS = np.array([0.85, 0.9, 0.95])
+
+
+def test_pump_current_known_on_both_sides():
+    assert pfd.pump_current(VOLTS, np.array([13.6e-6, 13.5e-6, 13.4e-6]), 1.0) == \
+        pytest.approx(13.5e-6, rel=1e-9)
+    assert pfd.pump_current(VOLTS, np.array([-13.0e-6, -13.2e-6, -13.4e-6]), -1.0, 0.875) == \
+        pytest.approx(13.1e-6, rel=1e-9)
+
+
+def test_pump_current_the_wrong_way_raises():
+    with pytest.raises(pfd.MeasureError):
+        pfd.pump_current(VOLTS, np.array([-13.6e-6, -13.5e-6, -13.4e-6]), 1.0)
+    with pytest.raises(pfd.MeasureError):
+        pfd.pump_current(VOLTS, np.array([13.6e-6, 13.5e-6, 13.4e-6]), -1.0)
+
+
+@pytest.mark.parametrize("voltage, current, point", [
+    (VOLTS, np.array([1e-6, 1e-6, 1e-6]), 1.0),
+    (VOLTS, np.array([1e-6, np.nan, 1e-6]), 0.9),
+    (VOLTS, np.array([1e-6, 1e-6]), 0.9),
+    (VOLTS[::-1], np.array([1e-6, 1e-6, 1e-6]), 0.9),
+])
+def test_garbled_pump_current_raises(voltage, current, point):
+    with pytest.raises(pfd.MeasureError):
+        pfd.pump_current(voltage, current, 1.0, point)
+
+
+def test_loop_code_of_each_corner():
+    assert pfd.loop_code("tt") == 9
+    assert pfd.loop_code("ss_hot") == 14
+    assert pfd.loop_code("ff_cold") == 7
+
+
+@pytest.mark.parametrize("corner", ["ss_cold", "", "TT"])
+def test_corner_without_loop_code_raises(corner):
+    with pytest.raises(pfd.MeasureError, match="no loop pump code"):
+        pfd.loop_code(corner)
 
 
 # ------------------------------------------------------------------------------
@@ -292,6 +401,36 @@ def test_grid_is_spaced_through_each_window_only():
                                    5e-9, 5.05e-9, 5.1e-9], abs=1e-15)
     halved = pfd.grid_times([(1e-9, 1.2e-9)], 10e-9, spacing=100e-12)
     assert halved == pytest.approx([0.0, 1e-9, 1.1e-9, 1.2e-9], abs=1e-15)
+
+
+def test_grid_keeps_clear_of_source_corners():
+    corners = [1.1e-9 + 2e-12, 5.05e-9 - 3e-12, 9e-9]
+    times = pfd.grid_times([(1e-9, 1.2e-9), (5e-9, 5.1e-9)], 10e-9, spacing=50e-12,
+                           corners=corners)
+    assert times == pytest.approx([0.0, 1e-9, 1.05e-9, 1.15e-9, 1.2e-9,
+                                   5e-9, 5.1e-9], abs=1e-15)
+    unsorted = pfd.grid_times([(1e-9, 1.2e-9), (5e-9, 5.1e-9)], 10e-9, spacing=50e-12,
+                              corners=corners[::-1])
+    assert unsorted == pytest.approx(times, abs=1e-15)
+
+
+def test_grid_keeps_a_time_just_outside_the_gap():
+    corner = 1.1e-9 + 1.2 * pfd.CORNER_GAP
+    times = pfd.grid_times([(1e-9, 1.2e-9)], 10e-9, spacing=50e-12, corners=[corner])
+    assert times == pytest.approx([0.0, 1e-9, 1.05e-9, 1.1e-9, 1.15e-9, 1.2e-9], abs=1e-15)
+
+
+def test_grid_with_garbled_corner_raises():
+    with pytest.raises(pfd.MeasureError):
+        pfd.grid_times([(1e-9, 1.2e-9)], 10e-9, corners=[np.nan])
+
+
+def test_source_corners_of_one_cycle():
+    corners = np.sort(pfd.source_corners([1.5e-9], 1))
+    expected = [pfd.REF_DELAY, 1.5e-9, 1.5e-9 + pfd.DIV_EDGE, pfd.REF_DELAY + pfd.REF_EDGE,
+                pfd.REF_DELAY + pfd.PERIOD / 2, pfd.REF_DELAY + pfd.PERIOD / 2 + pfd.REF_EDGE,
+                1.5e-9 + pfd.PERIOD / 2, 1.5e-9 + pfd.PERIOD / 2 + pfd.DIV_EDGE]
+    assert corners == pytest.approx(np.sort(expected), abs=1e-18)
 
 
 def test_grid_stops_before_the_run_ends():
@@ -371,7 +510,29 @@ def test_window_follows_the_slower_receiver():
     assert windows.ravel() == pytest.approx([1e-9, 3.5e-9, 20e-9, 22.2e-9], abs=1e-15)
 
 
+def test_sweep_windows_cover_the_falling_edges():
+    refs = np.array([1e-9, 21e-9])
+    windows = np.array(pfd.sweep_windows(refs, refs + 50e-12, 0.3e-9))
+    rise_stop = 1.3e-9 + pfd.EDGE_AFTER
+    fall_stop = 11.3e-9 + pfd.FALL_AFTER
+    assert windows.ravel() == pytest.approx([1e-9, rise_stop, 11e-9, fall_stop,
+                                             21e-9, rise_stop + 20e-9, 31e-9, fall_stop + 20e-9],
+                                            abs=1e-15)
+
+
+def test_sweep_windows_that_meet_raise():
+    refs = np.array([1e-9, 21e-9])
+    with pytest.raises(pfd.MeasureError):
+        pfd.sweep_windows(refs, refs + 8e-9, 0.0)
+
+
 def test_grid_corners_keep_the_window_edges():
     # corners rounded to six digits moved a window's first breakpoint by 0.13 ps at 120 ns
     text = pfd.grid_source([0.0, 1.1972587e-07])
     assert "1.1972587e-07 0" in text
+
+
+def test_divider_corners_keep_twelve_digits():
+    # six digits put a falling corner 1 ps from a breakpoint at ss_hot, and the run stopped
+    text = pfd.divider_wave(1.71, [1.4174861303088367e-07])
+    assert "1.41748613031e-07 0 1.41848613031e-07 1.71 1.51748613031e-07 1.71" in text
