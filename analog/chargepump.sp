@@ -90,6 +90,25 @@ XNsnk1     srcn    ngate1  vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=4    n
 XPsrc0     srcp    pgate0  vdd     vdd  sky130_fd_pr__pfet_01v8 w=3     l=4    nf=3   ad=0.87   as=0.87   pd=7.74   ps=7.74     $ 1 unit of three fingers, 1.5 uA
 XNsnk0     srcn    ngate0  vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=4    nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58     $ 1 unit of one finger
 
+* cancel banks
+* Each dummy node also carries a copy of the other side's cell current, so an
+* idle pair's current is returned at its own dummy node and the follower there
+* carries only the up and dn mismatch. Loaded by the idle current, the followers
+* sat 6 mV above and 15 mV below out at tt, code 9, and each main switch turn-on
+* moved srcp or srcn by that much through out (+39.6 ps zero-charge error).
+XNcanp5    dummyp  ngate5  vss     vss  sky130_fd_pr__nfet_01v8 w=32    l=4    nf=32  ad=9.28   as=9.28   pd=82.56  ps=82.56    $ copies XNsnk5
+XNcanp4    dummyp  ngate4  vss     vss  sky130_fd_pr__nfet_01v8 w=16    l=4    nf=16  ad=4.64   as=4.64   pd=41.28  ps=41.28
+XNcanp3    dummyp  ngate3  vss     vss  sky130_fd_pr__nfet_01v8 w=8     l=4    nf=8   ad=2.32   as=2.32   pd=20.64  ps=20.64
+XNcanp2    dummyp  ngate2  vss     vss  sky130_fd_pr__nfet_01v8 w=4     l=4    nf=4   ad=1.16   as=1.16   pd=10.32  ps=10.32
+XNcanp1    dummyp  ngate1  vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=4    nf=2   ad=0.58   as=0.58   pd=5.16   ps=5.16
+XNcanp0    dummyp  ngate0  vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=4    nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPcann5    dummyn  pgate5  vdd     vdd  sky130_fd_pr__pfet_01v8 w=96    l=4    nf=96  ad=27.84  as=27.84  pd=247.7  ps=247.7    $ copies XPsrc5
+XPcann4    dummyn  pgate4  vdd     vdd  sky130_fd_pr__pfet_01v8 w=48    l=4    nf=48  ad=13.92  as=13.92  pd=123.8  ps=123.8
+XPcann3    dummyn  pgate3  vdd     vdd  sky130_fd_pr__pfet_01v8 w=24    l=4    nf=24  ad=6.96   as=6.96   pd=61.92  ps=61.92
+XPcann2    dummyn  pgate2  vdd     vdd  sky130_fd_pr__pfet_01v8 w=12    l=4    nf=12  ad=3.48   as=3.48   pd=30.96  ps=30.96
+XPcann1    dummyn  pgate1  vdd     vdd  sky130_fd_pr__pfet_01v8 w=6     l=4    nf=6   ad=1.74   as=1.74   pd=15.48  ps=15.48
+XPcann0    dummyn  pgate0  vdd     vdd  sky130_fd_pr__pfet_01v8 w=3     l=4    nf=3   ad=0.87   as=0.87   pd=7.74   ps=7.74
+
 * steering switches
 * The switches are kept narrow (8 um pfets, 2 um nfets) because the channel
 * charge that a switch dumps into out as it turns off sets the zero-charge
@@ -105,7 +124,11 @@ XNdnd      dummyn  dnb     srcn    vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 a
 * ------------------------------------------------------------------------------
 
 * Two complementary five-transistor halves drive replica together, so it follows
-* out over 0.4 to 1.3 V at every corner. The pfet loads are wide and short to
+* out over 0.4 to 1.3 V at every corner. Each half and each follower below runs
+* about 1.5% short of unity gain, from the unequal drain voltages of its pair and
+* mirror, so replica and the dummy nodes would sit 4.3 mV under out at 0.9 V.
+* The feedback devices are trimmed 10% against the inputs, which puts the dummy
+* nodes within 3 mV of out at 0.9 V at every corner. The pfet loads are wide and short to
 * keep their Vsg under 1 V. A long pfet needs about 1.35 V here and drives the
 * nfet input into triode at 1.3 V. Only the gates of the dummy followers load
 * replica, so out carries no more than these two small input pairs.
@@ -113,14 +136,14 @@ XNdnd      dummyn  dnb     srcn    vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 a
 * nfet input half, top of the window
 XNtail     tailn   nref    vss     vss  sky130_fd_pr__nfet_01v8 w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58   $ about 12 uA, eight sink fingers
 XNin       mirp    out     tailn   vss  sky130_fd_pr__nfet_01v8 w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58   $ low Vgs at 1.3 V in
-XNfb       replica replica tailn   vss  sky130_fd_pr__nfet_01v8 w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XNfb       replica replica tailn   vss  sky130_fd_pr__nfet_01v8 w=7.2   l=0.5  ad=2.088  as=2.088  pd=15.98  ps=15.98   $ trim, 0.9 of XNin
 XPld       mirp    mirp    vdd     vdd  sky130_fd_pr__pfet_01v8 w=10    l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58   $ wide, Vsg under 1 V
 XPout      replica mirp    vdd     vdd  sky130_fd_pr__pfet_01v8 w=10    l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * pfet input half, bottom of the window
 XPtail     tailp   ibias   vdd     vdd  sky130_fd_pr__pfet_01v8 w=32    l=4    ad=9.28   as=9.28   pd=64.58  ps=64.58   $ about 16 uA, 32 source fingers
 XPin       mirn    out     tailp   vdd  sky130_fd_pr__pfet_01v8 w=16    l=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58   $ low Vsg at 0.4 V in
-XPfb       replica replica tailp   vdd  sky130_fd_pr__pfet_01v8 w=16    l=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58
+XPfb       replica replica tailp   vdd  sky130_fd_pr__pfet_01v8 w=17.8  l=0.5  ad=5.162  as=5.162  pd=36.18  ps=36.18   $ trim, XPin over 0.9
 XNld       mirn    mirn    vss     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XNout      replica mirn    vss     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
@@ -129,12 +152,12 @@ XNout      replica mirn    vss     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.5  a
 * ------------------------------------------------------------------------------
 
 * Each steering pair has its own dummy node and follower, so the kick of one
-* dummy switch cannot reach the other pair. An idle pair passes its whole
-* current through its dummy node (up to 94.5 uA at code 63, into dummyp and
-* out of dummyn), so both halves of each follower carry tails of 120 uA. Near
-* either end of the window one half is starved and the other must take the
-* whole current. The follower devices run at the current density of the
-* replica halves, so the headroom at 0.4 and 1.3 V is unchanged.
+* dummy switch cannot reach the other pair. While a pair steers to out, its
+* follower carries the whole cancel current (up to 94.5 uA at code 63, out of
+* dummyp and into dummyn), so both halves of each follower carry tails of
+* 120 uA. Near either end of the window one half is starved and the other must
+* take the whole current. The follower devices run at the current density of
+* the replica halves, so the headroom at 0.4 and 1.3 V is unchanged.
 
 * follower tail bias
 * The tails have diodes of their own, so their gate load and the kicks on their

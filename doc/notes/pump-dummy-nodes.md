@@ -79,6 +79,12 @@ misses its 20 ps target at every corner. The corners spread it over about 90 ps 
 loop's codes, and the switch widths move all three corners together, so they can only centre
 it.
 
+The spread over the corners did not come from the switches. The followers sat several mV
+off out, by the idle current they carried and by their own gain error, and each main switch
+turn-on passed that step of srcp or srcn through out. Cancel banks on the dummy nodes and a
+trim of the replica buffer brought the error within 13 ps at every corner
+(`pump-zero-charge-error.md`).
+
 ### 4.2 Benches
 
 The figures below come from `signoff sim signoff/ludlaneclock.toml BENCH --corner C
