@@ -388,11 +388,11 @@ C9 clkdiv vss 9f
 def test_wiring_keeps_copied_nets_and_lumps_the_rest():
     found = divider.wiring(EXTRACTED, ["n0"], ["clkdiv", "xd0_mid"])
     assert found == [
-        ("Cw1", "clkdiv", "xd0_mid", pytest.approx(1.5e-15)),
-        ("Cw2", "clkdiv", "vss", pytest.approx(2e-15)),
-        ("Cw3", "vdd", "clkdiv", pytest.approx(0.25e-15)),
-        ("Cw4", "n0", "xd0_mid", pytest.approx(3e-15)),
-        ("Cw6", "xd0_mid", "vss", pytest.approx(1e-15)),
+        ("Cw1", "clkdiv", "xd0_mid", pytest.approx(1.5e-15, rel=1e-6, abs=0)),
+        ("Cw2", "clkdiv", "vss", pytest.approx(2e-15, rel=1e-6, abs=0)),
+        ("Cw3", "vdd", "clkdiv", pytest.approx(0.25e-15, rel=1e-6, abs=0)),
+        ("Cw4", "n0", "xd0_mid", pytest.approx(3e-15, rel=1e-6, abs=0)),
+        ("Cw6", "xd0_mid", "vss", pytest.approx(1e-15, rel=1e-6, abs=0)),
     ]
 
 
@@ -409,7 +409,7 @@ def test_wiring_of_a_missing_cell_raises():
 @pytest.mark.parametrize("value, farads", [("1.5f", 1.5e-15), ("3.89e-18", 3.89e-18),
                                            ("2fF", 2e-15), ("0.1p", 1e-13)])
 def test_capacitor_values(value, farads):
-    assert divider.farads(value) == pytest.approx(farads)
+    assert divider.farads(value) == pytest.approx(farads, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("value", ["abc", "1.5x", "", "-2f"])

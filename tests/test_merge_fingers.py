@@ -149,7 +149,7 @@ def test_lumped_values_add_up_on_each_net():
         HEAD + "C1 a b 0.04e-15\nC2 b vdd 0.02e-15\nC3 vdd a 0.09e-15\n" + FOOT)
     assert count == 3
     lumped = {line.split()[1]: float(line.split()[3]) for line in capacitors(text)}
-    assert lumped == pytest.approx({"a": 0.13e-15, "b": 0.06e-15, "vdd": 0.11e-15})
+    assert lumped == pytest.approx({"a": 0.13e-15, "b": 0.06e-15, "vdd": 0.11e-15}, rel=1e-6, abs=0)
 
 
 def test_large_coupling_and_ground_capacitors_stay():

@@ -120,7 +120,7 @@ def test_filter_step_keeps_the_pump_charge():
     # 1 uA for 1 us puts 1 pC on C1 + C2 + C3
     state = model.filter_step([0.0, 0.0, 0.0], 1e-6, 1e-6, model.FILTER)
     charge = sum(model.FILTER[c] * v for c, v in zip(("c1", "c2", "c3"), state))
-    assert charge == pytest.approx(1e-12, rel=1e-9)
+    assert charge == pytest.approx(1e-12, rel=1e-9, abs=0)
     assert state[1] > state[2] > 0 and state[1] > state[0] > 0
 
 
@@ -164,7 +164,7 @@ def test_filter_elements_from_ac():
     frequency = np.logspace(5, 8, 31)
     fitted = model.filter_from_ac(frequency, *filter_response(values, frequency))
     for key, value in values.items():
-        assert fitted[key] == pytest.approx(value, rel=1e-3), key
+        assert fitted[key] == pytest.approx(value, rel=1e-3, abs=0), key
 
 
 def test_filter_elements_swapped_nodes_fail():
@@ -269,7 +269,7 @@ def test_pfd_circuit_without_its_reference_fails(tmp_path, monkeypatch):
 
 def test_typical_parameter_file_reads():
     params = model.read_params(CASES / "params_tt.txt")
-    assert params["c1"] == pytest.approx(28e-12, rel=0.05)
+    assert params["c1"] == pytest.approx(35e-12, rel=0.05, abs=0)
     assert len(params["tune_a"][7]) == len(params["tune_b"][0])
 
 
@@ -278,7 +278,7 @@ def test_parameter_file_round_trip(tmp_path):
     model.write_params(params, tmp_path / "params.txt")
     again = model.read_params(tmp_path / "params.txt")
     for key in model.SCALARS:
-        assert again[key] == pytest.approx(params[key], rel=1e-6)
+        assert again[key] == pytest.approx(params[key], rel=1e-6, abs=0)
     assert np.ravel(again["tune_a"][3]) == pytest.approx(np.ravel(params["tune_a"][3]), rel=1e-6)
 
 

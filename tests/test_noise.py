@@ -27,8 +27,8 @@ def test_flat_phase_noise_integrates_to_its_jitter():
     grid = noise_budget.offset_grid()
     jitter = noise_budget.integrated_jitter(grid, np.full(grid.size, 1e-12))
     expected = math.sqrt(2 * 1e-12 * (25e6 - 10e3)) / (2 * math.pi * 800e6)
-    assert jitter == pytest.approx(expected, rel=1e-6)
-    assert jitter == pytest.approx(1.4066e-12, rel=1e-3)
+    assert jitter == pytest.approx(expected, rel=1e-6, abs=0)
+    assert jitter == pytest.approx(1.4066e-12, rel=1e-3, abs=0)
 
 
 def test_white_ring_noise_integrates_to_its_jitter():
@@ -70,8 +70,8 @@ def test_density_is_interpolated_in_log_log():
 def test_white_and_flicker_fit():
     frequency = np.array([1e4, 1e5, 1e6, 1e7])
     white, flicker = noise_budget.white_and_flicker(frequency, 2e-24 + 3e-18 / frequency)
-    assert white == pytest.approx(2e-24, rel=1e-6)
-    assert flicker == pytest.approx(3e-18, rel=1e-6)
+    assert white == pytest.approx(2e-24, rel=1e-6, abs=0)
+    assert flicker == pytest.approx(3e-18, rel=1e-6, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -100,7 +100,7 @@ def test_filter_resistor_noise_divides_by_the_capacitors():
     values = {"c1": 1e-12, "r1": 1e3, "c2": 0.5e-12, "r3": 1.0, "c3": 0.5e-12}
     density = noise_budget.filter_resistor_noise([1e3], values, 300.0)
     thermal = 4 * noise_budget.BOLTZMANN * 300.0
-    assert density[0] == pytest.approx(thermal * (1e3 * 0.25 + 1.0 * 0.5625), rel=1e-4)
+    assert density[0] == pytest.approx(thermal * (1e3 * 0.25 + 1.0 * 0.5625), rel=1e-4, abs=0)
 
 
 # ------------------------------------------------------------------------------

@@ -179,13 +179,13 @@ def test_cycle_charges_known():
     up = current(REFS[:3], [500e-12] * 3, PUMP)
     dn = current(REFS[:3] + 100e-12, [400e-12] * 3, -PUMP)
     charges = pfd.cycle_charges(TIME, up + dn, REFS[:3], PERIOD)
-    assert charges == pytest.approx([PUMP * 100e-12] * 3, rel=0.02)
+    assert charges == pytest.approx([PUMP * 100e-12] * 3, rel=0.02, abs=0)
 
 
 def test_cycle_charges_sign_follows_current():
     dn = current(REFS[:3], [300e-12] * 3, -2 * PUMP)
     charges = pfd.cycle_charges(TIME, dn, REFS[:3], PERIOD)
-    assert charges == pytest.approx([-2 * PUMP * 300e-12] * 3, rel=0.02)
+    assert charges == pytest.approx([-2 * PUMP * 300e-12] * 3, rel=0.02, abs=0)
 
 
 def test_cycle_window_outside_wave_raises():
@@ -227,10 +227,10 @@ def test_no_single_crossing_raises(charges):
 
 
 def test_worst_signed_in_both_orders():
-    assert pfd.worst_signed([30e-12, -40e-12]) == pytest.approx(-40e-12)
-    assert pfd.worst_signed([-40e-12, 30e-12]) == pytest.approx(-40e-12)
-    assert pfd.worst_signed([40e-12, -30e-12]) == pytest.approx(40e-12)
-    assert pfd.worst_signed([-30e-12, 40e-12]) == pytest.approx(40e-12)
+    assert pfd.worst_signed([30e-12, -40e-12]) == pytest.approx(-40e-12, rel=1e-6, abs=0)
+    assert pfd.worst_signed([-40e-12, 30e-12]) == pytest.approx(-40e-12, rel=1e-6, abs=0)
+    assert pfd.worst_signed([40e-12, -30e-12]) == pytest.approx(40e-12, rel=1e-6, abs=0)
+    assert pfd.worst_signed([-30e-12, 40e-12]) == pytest.approx(40e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("errors, charges", [

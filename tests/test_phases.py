@@ -316,8 +316,8 @@ def test_crossings_at_the_record_ends_keep_the_straight_line():
     for edge in ("rise", "fall"):
         refined = phases.refined_crossings(time, voltage, 0.9, edge)
         assert refined == pytest.approx(waves.crossings(time, voltage, 0.9, edge), abs=1e-20)
-    assert phases.refined_crossings(time, voltage, 0.9, "rise") == pytest.approx([5e-12])
-    assert phases.refined_crossings(time, voltage, 0.9, "fall") == pytest.approx([45e-12])
+    assert phases.refined_crossings(time, voltage, 0.9, "rise") == pytest.approx([5e-12], rel=1e-6, abs=0)
+    assert phases.refined_crossings(time, voltage, 0.9, "fall") == pytest.approx([45e-12], rel=1e-6, abs=0)
 
 
 def test_repeated_time_point_keeps_the_straight_line():
@@ -325,7 +325,7 @@ def test_repeated_time_point_keeps_the_straight_line():
     voltage = np.array([0.0, 0.2, 0.2, 1.4, 1.7, 1.8])
     refined = phases.refined_crossings(time, voltage, 0.9, "rise")
     assert refined == pytest.approx(waves.crossings(time, voltage, 0.9, "rise"), abs=1e-20)
-    assert refined == pytest.approx([10e-12 + 0.7 / 1.2 * 10e-12])
+    assert refined == pytest.approx([10e-12 + 0.7 / 1.2 * 10e-12], rel=1e-6, abs=0)
 
 
 def test_garbled_wave_fails_the_crossings():

@@ -51,8 +51,8 @@ def test_start_error_is_the_first_edge():
 def test_peak_to_peak_over_the_last_cycles_only():
     settling = list(np.linspace(2e-9, 0, 20))
     last = [3e-12, -5e-12, 4e-12, 0, 1e-12, -2e-12, 6e-12, 0, -1e-12, 2e-12]
-    assert pll.lock_peak_to_peak(settling + last) == pytest.approx(11e-12)
-    assert pll.lock_peak_to_peak(settling + last[::-1]) == pytest.approx(11e-12)
+    assert pll.lock_peak_to_peak(settling + last) == pytest.approx(11e-12, rel=1e-6, abs=0)
+    assert pll.lock_peak_to_peak(settling + last[::-1]) == pytest.approx(11e-12, rel=1e-6, abs=0)
 
 
 def test_peak_to_peak_needs_every_last_edge():
@@ -161,16 +161,17 @@ def test_crossover_of_a_resistor_filter():
 
 
 def test_first_cut_filter_margin():
-    unity, margin = pll.crossover(44e-6, 230e6, 16)
+    # code 45 (67.5 uA) at 230 MHz/V and N = 16: 2.12 MHz and 72 degrees before sampling
+    unity, margin = pll.crossover(67.5e-6, 230e6, 16)
     assert 1.8e6 < unity < 2.5e6
-    assert 60 < margin < 75
+    assert 65 < margin < 75
 
 
 def test_pump_code_follows_n_over_kvco():
     low = pll.pump_code(460e6, 16)
     high = pll.pump_code(230e6, 16)
     assert high == pytest.approx(2 * low, abs=1)
-    assert 24 <= high <= 34
+    assert 40 <= high <= 50
 
 
 def test_crossover_rejects_bad_input():
@@ -211,14 +212,14 @@ def test_falling_band_raises():
 
 def test_drift_of_a_known_shift():
     errors = [2e-9] * 5 + [10e-12] * 10 + [4e-12] * 10
-    assert pll.drift(errors) == pytest.approx(6e-12)
+    assert pll.drift(errors) == pytest.approx(6e-12, rel=1e-6, abs=0)
 
 
 def test_drift_is_a_magnitude_either_way():
     rising = [0.0] * 10 + [1e-12] * 10 + [7e-12] * 10
     falling = [0.0] * 10 + [7e-12] * 10 + [1e-12] * 10
-    assert pll.drift(rising) == pytest.approx(6e-12)
-    assert pll.drift(falling) == pytest.approx(6e-12)
+    assert pll.drift(rising) == pytest.approx(6e-12, rel=1e-6, abs=0)
+    assert pll.drift(falling) == pytest.approx(6e-12, rel=1e-6, abs=0)
 
 
 def test_drift_ignores_ripple_inside_a_window():
@@ -229,7 +230,7 @@ def test_drift_ignores_ripple_inside_a_window():
 def test_drift_of_the_slow_tail_reads_the_window_change():
     # a tail decaying 2 ps a cycle changes its mean by 20 ps between windows, not 2 ps
     tail = list(100e-12 - 2e-12 * np.arange(40))
-    assert pll.drift(tail) == pytest.approx(20e-12)
+    assert pll.drift(tail) == pytest.approx(20e-12, rel=1e-6, abs=0)
 
 
 def test_drift_short_or_garbled_raises():
@@ -251,7 +252,7 @@ def stepped(fine_from, fine_to, fine=10e-12, coarse=0.5e-9, stop=60e-9):
 
 def test_edge_step_inside_a_fine_window():
     time = stepped(19e-9, 22e-9)
-    assert pll.edge_step(time, [20e-9, 21e-9]) == pytest.approx(10e-12)
+    assert pll.edge_step(time, [20e-9, 21e-9]) == pytest.approx(10e-12, rel=1e-6, abs=0)
 
 
 def test_edge_step_reads_the_coarse_step_at_an_edge_outside():
@@ -263,7 +264,7 @@ def test_edge_step_reads_the_coarse_step_at_an_edge_outside():
 def test_edge_step_span_reaches_past_the_window():
     # an edge 100 ps inside the window end sees the coarse step within 150 ps
     time = stepped(19e-9, 22e-9)
-    assert pll.edge_step(time, [21.9e-9], span=0.05e-9) == pytest.approx(10e-12)
+    assert pll.edge_step(time, [21.9e-9], span=0.05e-9) == pytest.approx(10e-12, rel=1e-6, abs=0)
     assert pll.edge_step(time, [21.9e-9], span=0.15e-9) > 0.1e-9
 
 
@@ -390,14 +391,14 @@ def test_filter_charge_of_known_pulses():
     errors = np.array([500e-12, -300e-12, 80e-12])
     time, voltage, ref = pumped_filter(errors)
     charges = pll.filter_charges(time, voltage, voltage, voltage, ref)
-    assert charges == pytest.approx(1e-3 * errors, rel=1e-6)
+    assert charges == pytest.approx(1e-3 * errors, rel=1e-6, abs=0)
 
 
 def test_early_divider_charge_falls_in_its_own_cycle():
     errors = np.array([-2e-9, 0.0, 0.0])
     time, voltage, ref = pumped_filter(errors)
     charges = pll.filter_charges(time, voltage, voltage, voltage, ref)
-    assert charges[0] == pytest.approx(-2e-12, rel=1e-6)
+    assert charges[0] == pytest.approx(-2e-12, rel=1e-6, abs=0)
     assert charges[1:] == pytest.approx([0.0, 0.0], abs=1e-18)
 
 
@@ -407,8 +408,8 @@ def test_filter_charge_weights_c1_most():
     flat = np.zeros_like(time)
     on_c1 = pll.filter_charges(time, step, flat, flat, [30e-9])[0]
     on_c3 = pll.filter_charges(time, flat, flat, step, [30e-9])[0]
-    assert on_c1 == pytest.approx(0.01 * pll.FILTER["c1"])
-    assert on_c3 == pytest.approx(0.01 * pll.FILTER["c3"])
+    assert on_c1 == pytest.approx(0.01 * pll.FILTER["c1"], rel=1e-6, abs=0)
+    assert on_c3 == pytest.approx(0.01 * pll.FILTER["c3"], rel=1e-6, abs=0)
 
 
 def test_overshoot_trace_has_no_wrong_sign():
@@ -565,7 +566,7 @@ def test_ramp_capacitance_of_a_known_load():
     charge = 60e-15 * voltage + kick
     vco = 0.3e-9 + np.arange(0, 20e-9, 1.25e-9)
     assert pll.ramp_capacitance(time, charge, vco, 4e-9, 12e-9, 0.1) == pytest.approx(
-        60e-15, rel=1e-3)
+        60e-15, rel=1e-3, abs=0)
     with pytest.raises(pll.MeasureError):
         pll.ramp_capacitance(time, charge, vco[vco > 5e-9], 4e-9, 12e-9, 0.1)
 
@@ -619,21 +620,21 @@ def quiet_trace(moves, settled=-77e-12, lead=12):
 def test_largest_move_of_a_known_trace():
     moves = [0.1e-12] * 20
     moves[7] = 2.5e-12
-    assert pll.largest_move(quiet_trace(moves)) == pytest.approx(2.5e-12)
+    assert pll.largest_move(quiet_trace(moves)) == pytest.approx(2.5e-12, rel=1e-6, abs=0)
 
 
 def test_largest_move_is_a_magnitude_in_either_order():
     moves = [0.1e-12] * 20
     moves[4], moves[15] = 3e-12, -4e-12
-    assert pll.largest_move(quiet_trace(moves)) == pytest.approx(4e-12)
+    assert pll.largest_move(quiet_trace(moves)) == pytest.approx(4e-12, rel=1e-6, abs=0)
     moves[4], moves[15] = -4e-12, 3e-12
-    assert pll.largest_move(quiet_trace(moves)) == pytest.approx(4e-12)
+    assert pll.largest_move(quiet_trace(moves)) == pytest.approx(4e-12, rel=1e-6, abs=0)
 
 
 def test_largest_move_counts_the_step_into_the_first_cycle_only():
     # a 25 ps step into the first of the last 20 cycles counts, one cycle earlier it does not
     errors = np.concatenate(([0.0] * 10, [25e-12] * 20))
-    assert pll.largest_move(errors) == pytest.approx(25e-12)
+    assert pll.largest_move(errors) == pytest.approx(25e-12, rel=1e-6, abs=0)
     errors = np.concatenate(([0.0] * 9, [25e-12] * 21))
     assert pll.largest_move(errors) == pytest.approx(0.0, abs=1e-18)
 
@@ -642,7 +643,7 @@ def test_cycle_moves_are_the_last_cycles_changes():
     errors = np.arange(30) * 1e-12
     moves = pll.cycle_moves(errors, 20)
     assert moves.size == 20
-    assert moves == pytest.approx(np.full(20, 1e-12))
+    assert moves == pytest.approx(np.full(20, 1e-12), rel=1e-6, abs=0)
 
 
 def test_mean_error_of_the_last_cycles_only():
@@ -661,16 +662,16 @@ def test_last_cycles_short_or_garbled_raise():
         pll.largest_move([0.0] * 25 + [np.nan] + [0.0] * 4)
     with pytest.raises(pll.MeasureError):
         pll.mean_error([0.0] * 25 + [np.nan] + [0.0] * 4)
-    assert pll.mean_error([np.nan] + [1e-12] * 20) == pytest.approx(1e-12)
+    assert pll.mean_error([np.nan] + [1e-12] * 20) == pytest.approx(1e-12, rel=1e-6, abs=0)
 
 
 def test_cycle_charge_of_a_known_ramp():
-    # every node falling 1 mV/us on 28.75 pF needs -0.575 fC a 20 ns cycle
+    # every node falling 1 mV/us on 35.75 pF needs -0.715 fC a 20 ns cycle
     time = np.linspace(0, 1.2e-6, 2401)
     ramp = 0.9 - 1e3 * time
     ref = edges(50, start=50e-9)
     charge = pll.mean_cycle_charge(time, ramp, ramp, ramp, ref)
-    assert charge == pytest.approx(-0.575e-15)
+    assert charge == pytest.approx(-0.715e-15, rel=1e-6, abs=0)
 
 
 def test_cycle_charge_weights_c1_most():
@@ -680,8 +681,8 @@ def test_cycle_charge_weights_c1_most():
     ref = edges(50, start=50e-9)
     on_c1 = pll.mean_cycle_charge(time, ramp, still, still, ref)
     on_c2 = pll.mean_cycle_charge(time, still, ramp, still, ref)
-    assert on_c1 == pytest.approx(28e-12 * 1e3 * T)
-    assert on_c2 == pytest.approx(0.5e-12 * 1e3 * T)
+    assert on_c1 == pytest.approx(35e-12 * 1e3 * T, rel=1e-6, abs=0)
+    assert on_c2 == pytest.approx(0.5e-12 * 1e3 * T, rel=1e-6, abs=0)
 
 
 def test_cycle_charge_garbled_raises():
@@ -720,13 +721,13 @@ def test_full_figures_of_a_lock_start(tmp_path, lag):
     assert figures["first_error_ps"] == pytest.approx(lag * 1e12, abs=5.1)
     assert figures["quiet_mean_ps"] == pytest.approx(lag * 1e12, abs=5.1)
     assert figures["quiet_move_ps"] < 5.1
-    assert figures["quiet_charge_fc"] == pytest.approx(-0.575)
+    assert figures["quiet_charge_fc"] == pytest.approx(-0.715)
     assert figures["power_mw"] == pytest.approx(9.0)
     assert (tmp_path / "lock.csv").read_text().startswith("cycle,time_ns,phase_error_ps")
     rows = np.loadtxt(tmp_path / "charge.csv", delimiter=",", skiprows=1)
     assert rows.shape == (45, 3) and rows[0, 0] == 0
     assert rows[:, 1] == pytest.approx(np.full(45, lag * 1e12), abs=5.1)
-    assert rows[:, 2] == pytest.approx(np.full(45, -0.575), rel=1e-3)
+    assert rows[:, 2] == pytest.approx(np.full(45, -0.715), rel=1e-3)
 
 
 def test_full_figures_of_a_step_start_judge_the_step(tmp_path):
@@ -771,7 +772,7 @@ def test_lock_windows_hold_every_judged_edge():
     assert len(windows) == 31
     for cycle, (start, stop, spacing) in enumerate(windows):
         edge = first + cycle * T
-        assert spacing == pytest.approx(10e-12)
+        assert spacing == pytest.approx(10e-12, rel=1e-6, abs=0)
         assert start < edge - pll.FULL_REACH - pll.EDGE_SPAN
         # a divider as late as the reach, then the PFD reset of about 0.47 ns
         assert stop > edge + pll.FULL_REACH + 0.5e-9

@@ -356,8 +356,8 @@ def test_garbled_window_raises(measured):
 # ------------------------------------------------------------------------------
 
 def test_step_limit_keeps_50_steps_a_cycle():
-    assert ring.step_limit(1e9) == pytest.approx(20e-12)
-    assert ring.step_limit(500e6) == pytest.approx(40e-12)
+    assert ring.step_limit(1e9) == pytest.approx(20e-12, rel=1e-6, abs=0)
+    assert ring.step_limit(500e6) == pytest.approx(40e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("top", [0.0, -1e9, math.nan, math.inf])
