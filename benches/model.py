@@ -901,6 +901,7 @@ def main():
     target = [channel for channel in channels if channel["divide"] == noise_budget.DIVIDE]
     if target:
         chosen = target[0]
+        print(f"loop_code_offset = {chosen['code'] - pfd.loop_code(corner['name'])}")
         print("noise budget: the jitter figures are estimates from device .noise and the "
               "ring's impulse sensitivity, not from a transient")
         for name, value in noise_budget.budget(corner, params, chosen["band"], chosen["code"],
