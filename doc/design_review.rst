@@ -11,8 +11,8 @@ set of cases, found by reading the plan, was added later (S1 to S4). Every
 finding below was fixed in the plan or in the circuits, and each is covered by
 the row, bench or run named in the last column, or is marked plainly as not
 built yet. The review of the first closed loop added F1 to F6 and G1 to G5, and the review
-of the drawn loop added H1 to H9 and K1 to K5, of which H1, H2 and H6 are built and listed
-here. H3 to H5, H7 to H9 and K1 to K5 are not built yet and have no cover. Rows named here are rows of ``signoff/ludlaneclock.toml`` and its locked limits. The
+of the drawn loop added H1 to H9 and K1 to K5, of which H1 to H4, H6, H9 and K5 are built
+and listed here. H5, H7, H8 and K1 to K4 are not built yet and have no cover. Rows named here are rows of ``signoff/ludlaneclock.toml`` and its locked limits. The
 severity is that of the failing case.
 
 1.1 Findings
@@ -241,11 +241,14 @@ The table lists each finding with its failing case, its fix and its cover.
        divider leading and 29 uA within 100 ps of lagging (tt, code 9). With the settling
        run stepped finely at every edge the loop hunted at ss_hot (lock_ps 21.25 ps).
      - serious
-     - A dummy node and follower for each pair, fed from the replica buffer, and steering
-       switches of 8 um (pfet) and 2 um (nfet).
-     - Loop rows ``lock_corners``, ``settle`` and ``model_agreement`` at ss_hot, and the
-       pfd bench's ``pfd_offset``. The charge gain and offset targets of the second
-       revision are not yet rows (``doc/notes/pump-dummy-nodes.md``).
+     - A dummy node and follower for each pair, fed from the replica buffer, with cancel
+       banks on each dummy node and the replica buffer trimmed, and steering switches of
+       8 um (pfet) and 2 um (nfet).
+     - Rows ``pump_gain_lead`` and ``pump_gain_lag`` (each side's charge gain within 10% of
+       the pump current from 20 to 200 ps) and ``pfd_offset`` (20 ps), at the loop's code at
+       each corner and code 30 (pfd bench), the row ``loop_code_match`` that holds the
+       bench's codes to the model's, and the loop rows ``lock_corners``, ``settle`` and
+       ``model_agreement``.
    * - H2
      - The settling run stepped at a 100 ps limit, so its phase reading and the pump's
        charge a cycle followed the step (zero-charge error -56 to -88 ps at 100 ps, +36 ps
@@ -257,6 +260,25 @@ The table lists each finding with its failing case, its fix and its cover.
      - Loop rows ``lock_typical``, ``lock_corners``, ``settle`` and ``model_agreement``
        from that run, the printed ``edge_step_ps``, and a run at half the step at tt
        (``doc/notes/loop-settling-step.md``).
+   * - H3
+     - The forced neighbour retry locked in 24.26 us at ss_hot against lock_time's 25 us,
+       with 96- and 56-cycle waits, 64-cycle first search steps and a code from a stale
+       count that released the loop at the window's end with a third of its gain.
+     - moderate
+     - Waits of 64 cycles after reset release and 32 after a start or before an end count,
+       32-cycle first search steps with a target of 4 N, and the preset moving back to
+       vcal_mid while the code is divided.
+     - Row ``lock_time`` (model bench, every N and the forced retry, target 20 us), every
+       case of the logic and bring-up benches (``doc/notes/logic-lock-time.md``).
+   * - H4
+     - phase_margin read 56.95 degrees at ss_hot against 55, with no room for the pump's
+       and the vco's poles.
+     - moderate
+     - R1 14 kOhm, C1 35 pF (five plates) and GAIN 44, so the zero lies lower against a
+       slightly higher bandwidth.
+     - Rows ``phase_margin`` (target 60 degrees), ``bandwidth_low`` and ``bandwidth_high``
+       at every corner and N (model bench), and the filter's drawn area in the datasheet
+       (``doc/notes/loop-phase-margin.md``).
    * - H6
      - CI used 329.5 CPU minutes and 58.3 minutes on eight cores, about 165 minutes on
        two cores against CI's 120.
@@ -271,6 +293,25 @@ The table lists each finding with its failing case, its fix and its cover.
      - The ``times`` sum that ``.ci/run`` prints, recorded in the README with each
        bench's CPU minutes, and ``cpu_budget`` in ``signoff/pending`` while it is over
        150.
+   * - H9
+     - The whole transistor loop settled near -77 ps against the pfd bench's +7.9 ps and
+       was still moving 0.4 to 3.6 ps a cycle over its last five cycles.
+     - moderate
+     - The offset traced in hand decks to the vco's creep on floating band plates, then the
+       pump's own zero-charge error at the loop's code and voltage, and only -5 to -12 ps
+       from the divider's real edge. The whole run can start near lock and breaks every
+       10 ps around the judged edges.
+     - A long run of ``make loop-full`` at tt from near lock with its figures and CPU time
+       in ``doc/notes/loop-full-run.md``, and the printed ``quiet_move_ps``,
+       ``quiet_mean_ps`` and ``quiet_charge_fc`` (``doc/notes/loop-static-phase-offset.md``).
+       The floating band plates stay in ``signoff/pending`` as ``vco_band_plates``.
+   * - K5
+     - A few pF on the shared dummy node cuts the kick only 15 to 30 times against the 57
+       needed at 20 ps and code 9.
+     - moderate
+     - One dummy node and follower for each pair, as in H1.
+     - The pfd bench's sweep at 0, 20, 50, 100 and 200 ps either side at the loop's code
+       of each corner, and rows ``pump_gain_lead`` and ``pump_gain_lag``.
 
 1.2 Calibration window of the ring
 ----------------------------------

@@ -179,23 +179,26 @@ The error codes are given below. The loop is never released on a band after an e
 | 4 | No divclk: a count's end does not return within twice its window |
 | 5 | Retry failed: the neighbour's end test fails too |
 
-After reset release or start, the sequencer holds N = 8, waits 96 reference cycles, searches
-the band in three counts at vcal_mid (64, 64 and 128 cycles), counts the other of b and b + 1
-(128 cycles), presets the filter to the end of the window on the target's side and counts
-there (128 cycles), sets code = round(30 N / |count_end - count_mid|), applies P and S, and
-enables the PFD. Lock is asserted after 32 clean reference cycles and dropped after 4 bad
-ones. In the logic bench of the CI run (model at tt, typical parameters fitted on the
-extracted vco, N = 16) the PFD is enabled 708.5 reference cycles and lock asserted 825.5
-cycles (16.5 us) after reset release, and every channel from N = 8 to 16 locks 16.48 to
-16.66 us after its start. A forced neighbour retry locked at 21.32 us.
+After reset release, the sequencer holds N = 8 and waits 64 reference cycles for the bias and
+the preset (32 after a start, a soft reset or an auto-recalibration, when the bias is
+already running). It then searches the band in three counts at vcal_mid (32, 32 and 128
+cycles, targets 4 N, 4 N and 16 N), counts the other of b and b + 1 (128 cycles), presets
+the filter to the end of the window on the target's side and counts there (32 cycles of
+wait and 128 of count), sets code = round(44 N / |count_end - count_mid|) while the preset
+returns towards vcal_mid, applies P and S, and enables the PFD. Lock is asserted after 32
+clean reference cycles and dropped after 4 bad ones. In the logic bench run on this
+sequence (`doc/notes/logic-lock-time.md`, model at tt, N = 16) the PFD is enabled 587.5
+reference cycles and lock asserted 632.5 cycles (12.65 us) after reset release, and a
+forced neighbour retry locked at 16.84 us.
 
 A band other than 4 written to BAND is the starting band of the next calibrations. It is
 counted at vcal_mid and at the end of its window towards the target, and kept without the
 search when it passes the 5% test of step 5. A band that fails the test is dropped without an
 error, and the search runs after the preset has returned to vcal_mid. BAND at 4, its reset
 value, runs the search alone, so the sequence after reset release is unchanged. In the logic
-bench at N = 16 a kept starting band locked 11.08 us after its start, and band 0 as a
-wrong starting band 24.16 us after it. The bring-up code, its cases and its figures are
+bench run above a kept starting band locked 7.78 us after its start, against 11.98 us with
+the search. Band 0 as a wrong starting band locked 24.16 us after its start in the CI run of
+f7ecccc, on the earlier sequence, and that figure was not read again. The bring-up code, its cases and its figures are
 described in `doc/notes/bringup.md`. The logic bench holds two cases for the starting band
 (`start_band` and `start_wrong`) and the drift case on the tables fitted at -40 C and
 125 C (`drift_fitted`), which fails and is a listed miss of the bench

@@ -59,16 +59,17 @@ other than 4 in BAND at start is counted first, at vcal_mid for 128 cycles as in
 the search, and then at the end of its window towards the target for 128 cycles as in step 5.
 When the target passes the 5% test of step 5, that band is kept, the gain is set from these
 two counts and the binary search is skipped. Otherwise the band is dropped without an error,
-the preset returns to vcal_mid for 56 cycles, and the search runs as it does from reset. A
+the preset returns to vcal_mid for 32 cycles, and the search runs as it does from reset. A
 band is released only after the test of step 5 has accepted it. BAND at 4, its reset value,
 runs the search with no starting band, so the sequence after reset release is unchanged. The
 register is read at every start and keeps its value, so a restart by auto-recalibration
 starts from it too (read from the logic, not run in a bench). No CTRL bit was added.
 
-A kept band saves the search's three counts and the count of its neighbour, about 5.5 us. A
-dropped band costs its two counts and two preset waits, about 7.6 us, on top of the search.
-A neighbour retry adds about 5 us (README, section 2), so a dropped band followed by a retry
-would lock about 29 us after start. That combination was not run. The 25 us row is counted
+A kept band saves the search's three counts and the count of its neighbour less its own
+count at vcal_mid, about 4.2 us with the step times of `logic-lock-time.md` (section 1). A
+dropped band costs its two counts and two preset waits, about 6.6 us, on top of the search.
+A neighbour retry adds about 5 us, so a dropped band followed by a retry would lock about
+24 us after start. That combination was not run. The 25 us row is counted
 from reset release, where BAND holds 4.
 
 ## 4. Harness

@@ -109,22 +109,22 @@ show because it sweeps codes 15 and 30 at 0.9 V.
 ### 4.1 Hand decks
 
 Each figure of this section comes from a hand deck of the PFD and pump into the loop filter,
-written by a script kept outside the project (`build/work/offset/decks.py` in the worktree
-that ran it) and run with ngspice at tt with `set ngbehavior=hsa` and one thread. The deck
-holds the schematic bias, refbuf, pfd, chargepump and loopfilter, with 170 fF on vctrl in
-place of the vco, the reference as in the loop (1 ns edges through 50 ohm into refbuf, 20 fF
-on refclk), and one ideal 1.8 V source for every block. Every filter node starts at the
-stated vctrl. The divider input is the pfd bench's (an ideal pulse with 100 ps edges through
-a kit buf_2), the settling run's behavioural divclk, or the real prescaler and swallow
-counter at N = 16 (P = 8, S = 0), started at the terminal count and clocked by an ideal 800
-MHz clkdiv with 50 ps edges, whose divclk reaches the PFD directly, as in `analog/pll.sp`.
-Each phase error is a deck of its own that enables the PFD 5 ns before the first of three
-judged reference edges. The charge of a cycle is the pump's output current integrated over
-one period centred on the reference edge, and the figure is the mean of the second and third
-cycles. The applied error is read from the deck's own crossings. Breakpoints are placed 25
-ps (or 10 ps) apart from 0.3 ns before the earlier edge to 2.3 ns after the later one, with
-a 100 ps step limit elsewhere. The pump of 0d000be was taken from that commit into the deck
-without changing `analog/`.
+written by a script that was never committed and is lost with the work tree that ran it, so
+the deck is described here in full to be built again. Each deck was run with ngspice at tt
+with `set ngbehavior=hsa` and one thread. The deck holds the schematic bias, refbuf, pfd,
+chargepump and loopfilter, with 170 fF on vctrl in place of the vco, the reference as in the
+loop (1 ns edges through 50 ohm into refbuf, 20 fF on refclk), and one ideal 1.8 V source
+for every block. Every filter node starts at the stated vctrl. The divider input is the pfd
+bench's (an ideal pulse with 100 ps edges through a kit buf_2), the settling run's
+behavioural divclk, or the real prescaler and swallow counter at N = 16 (P = 8, S = 0),
+started at the terminal count and clocked by an ideal 800 MHz clkdiv with 50 ps edges, whose
+divclk reaches the PFD directly, as in `analog/pll.sp`. Each phase error is a deck of its
+own that enables the PFD 5 ns before the first of three judged reference edges. The charge
+of a cycle is the pump's output current integrated over one period centred on the reference
+edge, and the figure is the mean of the second and third cycles. The applied error is read
+from the deck's own crossings. Breakpoints are placed 25 ps (or 10 ps) apart from 0.3 ns
+before the earlier edge to 2.3 ns after the later one, with a 100 ps step limit elsewhere.
+The pump of 0d000be was taken from that commit into the deck without changing `analog/`.
 
 The decks measured the figures below. The zero-charge error is interpolated between the two
 points either side of zero, or extrapolated by the local gain where the sweep ends short of
