@@ -85,22 +85,54 @@ cycle. The last 20 cycles therefore hold the crossing and do not meet the 1 ps c
 while the last six do. Where the loop rests and why is set out in the note "Static phase
 offset of the loop".
 
-## 3. A final run
+## 3. Long run near lock
 
-A final run is made on the pump that lands next, at tt first, with the command below. The
-starting error is the rest error that the offset budget gives for that pump, which is its
-zero-charge error at code 7 and 0.81 V less about 50 ps of creep (+13 ps for the present
-pump). The run is quiet when quiet_move_ps is below 1 and edge_step_ps stays near 5 ps.
+The long run at tt was made on the pump with its own dummy nodes, cancel banks and trimmed
+replica buffer, the filter of C1 35 pF and R1 14 kOhm, and the breakpoints of section 1
+(the circuits of commit 6597da7), with the command below.
 
 ```
-make loop-full CORNER=tt START=lock CYCLES=120 START_ERROR=<rest error in ps>
+make loop-full CORNER=tt START=lock CYCLES=120
 ```
 
-The trial's first 60 cycles were spent following a creep whose charge fell from 1.26 to
-0.51 fC a cycle, and the 3.6 us run on 0d000be still crept by 0.05 to 0.15 ps a cycle between
-its steps. With the steps gone, 120 cycles are expected to leave 40 or more quiet cycles at
-the end. From the trial's 30.5 CPU minutes for its free run and 70 cycles, with an unmeasured
-rise for the breakpoints, the run needs about 60 to 75 CPU minutes with its fit, so it is made
-once the pump has changed. Once the vco holds its switched-out band plates the creep goes,
-the starting error is the pump's zero-charge error, and about 60 cycles should be enough. The
-other corners need their own fit, and their creep was not measured.
+The bench's own fit chose band 7 and code 11 (16.5 uA), where the trial had code 7 with the
+earlier filter. It printed the figures below.
+
+| Figure | Value |
+|---|---|
+| lock_band, pump_code | 7, 11 |
+| lock_vctrl, kvco_mhz_per_v | 0.8121 V, 926.3 MHz/V |
+| design_bw_mhz, design_pm_deg | 2.087 MHz, 72 deg (before the PFD's sampling lag) |
+| free_mhz, start_vctrl | 800.1 MHz, 0.812 V |
+| first_error_ps, edge_step_ps | -9.351, 5.328 |
+| lock_ps, drift_ps | 8.799, 3.417 |
+| quiet_move_ps | 4.23 |
+| quiet_mean_ps | -22.5 |
+| quiet_charge_fc | -0.2552 |
+| spur_dbc | -48.11 |
+| output_mhz, power_mw | 800, 10.44 |
+| fit_cpu_minutes, full_cpu_minutes | 1.45, 34.8 |
+
+The run is not quiet. Over its last 20 cycles the error changes by 1.6 ps a cycle on
+average and by 4.23 ps at most, and it still rises, from -26.9 ps at cycle 100 to -23.7 ps
+at cycle 119. The table below gives the mean error and net filter charge of stretches of
+the run from `charge.csv`, with the charge over the pump current of code 11.
+
+| Cycles | Mean error (ps) | Net charge a cycle (fC) | Charge over 16.5 uA (ps) | Difference (ps) |
+|---|---|---|---|---|
+| 0 to 9 | -73.6 | -0.942 | -57.1 | -16.5 |
+| 10 to 29 | -142.2 | -2.002 | -121.4 | -20.8 |
+| 30 to 59 | -84.4 | -1.154 | -69.9 | -14.5 |
+| 60 to 89 | -47.9 | -0.545 | -33.0 | -14.9 |
+| 90 to 119 | -26.8 | -0.302 | -18.3 | -8.5 |
+
+The motion comes from the vco's creep. The ring's frequency keeps rising at a fixed vctrl
+while its switched-out band plates float (`vco_band_plates` in `signoff/pending`), so the
+filter must lose charge every cycle to hold the frequency, and vctrl falls by about 0.8 mV a
+microsecond after cycle 30. The pump gives that charge only at a phase error of the charge
+over its current, so the error follows the creep. It fell to -151.8 ps at cycle 16 where the
+creep took 2 fC a cycle, and rises as the creep slows, resting about 15 ps below the charge
+over the current throughout. That difference is the pump's own zero-charge error at code 11
+and 0.81 V in the loop, with the divider's real edge, and it lies within pfd_offset's 20 ps.
+A run long enough to be quiet needs the creep to end, which the held band plates of the
+ring's next revision bring. The run was not repeated at ss_hot or ff_cold.
