@@ -132,7 +132,8 @@ filter must lose charge every cycle to hold the frequency, and vctrl falls by ab
 microsecond after cycle 30. The pump gives that charge only at a phase error of the charge
 over its current, so the error follows the creep. It fell to -151.8 ps at cycle 16 where the
 creep took 2 fC a cycle, and rises as the creep slows, resting about 15 ps below the charge
-over the current throughout. That difference is the pump's own zero-charge error at code 11
-and 0.81 V in the loop, with the divider's real edge, and it lies within pfd_offset's 20 ps.
+over the current throughout. Read from these figures, and not from a sweep of its own, that
+difference is the zero-charge error of the pump at code 11 and 0.81 V with the divider's
+real edge, and it lies within pfd_offset's 20 ps.
 A run long enough to be quiet needs the creep to end, which the held band plates of the
 ring's next revision bring. The run was not repeated at ss_hot or ff_cold.
