@@ -34,6 +34,22 @@ EDGE_LIMIT    = 25e-12
 EDGE_MARGIN   = 0.2e-9
 CORNER_GAP    = 5e-12
 
+# sweep steps
+# Each counted cycle is stepped through breakpoints 12.5 ps apart, from
+# FINE_BEFORE ahead of its first input crossing to FINE_AFTER past the last pump
+# switch turning off, as the calibration run times it. The PFD's own edges must
+# lie in the fine window too, or their timing moves with the grid. At 25 ps the
+# charge of one cycle was off by up to 0.13 fC against a 5 ps grid, a third of
+# the charge that a 20 ps error adds at code 11. The falling windows take a
+# coarser grid to pay for it. A breakpoint left out at a source corner lets a
+# fine step reach 13.3 ps, hence the fine limit.
+FINE_SPACING  = 12.5e-12
+FINE_LIMIT    = 17.5e-12
+FINE_BEFORE   = 100e-12
+FINE_AFTER    = 350e-12
+FALL_SPACING  = 50e-12
+FALL_LIMIT    = 50e-12
+
 # pfd and pump offset sweep
 SWEEP_ERRORS  = [1e-12 * error for error in (-200, -100, -50, -20, 0, 20, 50, 100, 200)]
 SWEEP_CYCLES  = 2
@@ -321,6 +337,68 @@ def grid_times(windows, stop, spacing=EDGE_SPACING, corners=()):
     return times
 
 
+def layered_grid(layers, stop, corners=()):
+    """Breakpoint times of several (windows, spacing) layers, from 0 up to stop.
+
+    Each layer's times replace those of the layers before it inside its own
+    windows, so a fine window within a coarse one is not crowded by both grids.
+    """
+    if not layers:
+        raise MeasureError("no breakpoint layers")
+    times = np.array([0.0])
+    for windows, spacing in layers:
+        inside = np.zeros(times.size, dtype=bool)
+        for start, end in windows:
+            inside |= (times > start) & (times < end)
+        times = np.union1d(times[~inside], grid_times(windows, stop, spacing, corners))
+    return times
+
+
+def pulse_end(time, upb, dn, ref_edges, div_edges, level, period=PERIOD):
+    """Latest time from the later of each pair of input edges to a main switch turning off.
+
+    The up main switch is on while upb is low, after a reference edge, and the
+    dn main switch while dn is high, after a divider edge. Every pair of edges
+    must have one pulse of each.
+    """
+    time, upb = _wave(time, upb)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if (ref_edges.ndim != 1 or ref_edges.size == 0 or ref_edges.shape != div_edges.shape
+            or not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(div_edges)))):
+        raise MeasureError("reference and divider edges must be equal, finite 1-D arrays")
+    up_starts, up_widths = pulses(time, -upb, -level)
+    dn_starts, dn_widths = pulses(time, dn, level)
+    offs = []
+    for ref_edge, div_edge in zip(ref_edges, div_edges):
+        for starts, widths, edge in ((up_starts, up_widths, ref_edge),
+                                     (dn_starts, dn_widths, div_edge)):
+            near = np.nonzero(np.abs(starts - edge) < period / 2)[0]
+            if near.size != 1:
+                raise MeasureError(f"{near.size} pump pulses within half a period of {edge:g} s")
+            offs.append(starts[near[0]] + widths[near[0]] - max(ref_edge, div_edge))
+    return float(max(offs))
+
+
+def counted_windows(ref_crossings, errors, end, before=FINE_BEFORE, after=FINE_AFTER):
+    """Fine-step window from the input crossings to past the pump pulses of each counted cycle.
+
+    The divider crosses error after the reference, since the sweep's sources
+    are placed against the calibrated buffer skew, and the last switch turns
+    off end after the later crossing (pulse_end).
+    """
+    ref_crossings = np.asarray(ref_crossings, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if ref_crossings.ndim != 1 or ref_crossings.size == 0 or ref_crossings.shape != errors.shape:
+        raise MeasureError("crossings and errors must be equal 1-D arrays")
+    if not (np.all(np.isfinite(ref_crossings)) and np.all(np.isfinite(errors))):
+        raise MeasureError("a crossing or error is not finite")
+    if not (np.isfinite(end) and end > 0 and before >= 0 and after > 0):
+        raise MeasureError(f"pulse end {end!r} must be a finite time after the crossings")
+    return [(float(cross + min(0.0, error) - before), float(cross + max(0.0, error) + end + after))
+            for cross, error in zip(ref_crossings, errors)]
+
+
 def grid_source(times):
     """Lines of a source whose corners are breakpoints, on a node of its own.
 
@@ -383,20 +461,25 @@ def source_corners(div_starts, count):
                            for shift in (0.0, edge, PERIOD / 2, PERIOD / 2 + edge)])
 
 
-def checked_run(name, deck, stop, windows, vectors, level, pulses=True, corners=()):
+def checked_run(name, deck, stop, windows, vectors, level, pulses=True, corners=(), layers=None):
     """One run with breakpoints through the windows, its steps and pulses there checked.
 
-    KLU gives the same figures as the default solver for about 10% less CPU.
+    layers, when given, replaces the single grid by (windows, spacing, limit)
+    layers, and each layer's steps are held to its own limit. KLU gives the
+    same figures as the default solver for about 10% less CPU.
     """
+    if layers is None:
+        layers = [(windows, EDGE_SPACING, EDGE_LIMIT)]
     extra = [vector for vector in ("v(up)", "v(dn)") if pulses and vector not in vectors]
-    data = sim.run(name, deck + grid_source(grid_times(windows, stop, corners=corners)),
+    grid = layered_grid([(spans, spacing) for spans, spacing, _ in layers], stop, corners)
+    data = sim.run(name, deck + grid_source(grid),
                    f"option klu\ntran {STEP} {stop:.4g} 0 {QUIET_STEP}", list(vectors) + extra)
     time = data["scale"]
-    inside = [(start, min(end, time[-1])) for start, end in windows]
-    step = largest_step(time, inside)
-    if step > EDGE_LIMIT:
-        raise MeasureError(f"{name}: {1e12 * step:.1f} ps step at an edge, over "
-                           f"{1e12 * EDGE_LIMIT:.0f} ps")
+    for spans, _, limit in layers:
+        step = largest_step(time, [(start, min(end, time[-1])) for start, end in spans])
+        if step > limit:
+            raise MeasureError(f"{name}: {1e12 * step:.1f} ps step at an edge, over "
+                               f"{1e12 * limit:.1f} ps")
 
     # Every pump pulse must end well inside a window, or its charge and width
     # would be read from coarse steps.
@@ -523,12 +606,13 @@ def edges(data, vector, level):
     return waves.crossings(data["scale"], data[vector], level, "rise")
 
 
-def sweep_windows(ref_starts, div_starts, lag):
+def sweep_windows(ref_starts, div_starts, lag, split=False):
     """Fine-step windows on the rising and the falling source edges of the sweep.
 
     The falling edges of refclk and divin meet within a few ps at some errors,
     and a coarse step across them made the PFD fire a spurious pulse, so they
-    get windows of their own, shorter than the rising ones.
+    get windows of their own, shorter than the rising ones. With split, the
+    rising and the falling windows are returned apart.
     """
     ref_starts = np.asarray(ref_starts, dtype=float)
     div_starts = np.asarray(div_starts, dtype=float)
@@ -538,19 +622,30 @@ def sweep_windows(ref_starts, div_starts, lag):
     for (_, stop), (start, _) in zip(windows, windows[1:]):
         if start <= stop:
             raise MeasureError("a falling-edge window runs into a rising one")
-    return windows
+    return (rising, falling) if split else windows
 
 
-def sweep(vdd, code, skew, netlist):
-    """Applied error and net pump charge at each step of the offset sweep."""
+def sweep(vdd, code, skew, ref_delay, end, netlist):
+    """Applied error and net pump charge at each step of the offset sweep.
+
+    ref_delay is the time from a reference source edge's start to its refclk
+    crossing and end the last pump switch off after it (pulse_end), both
+    from the calibration run.
+    """
     held = int(np.ceil((SWEEP_ENABLE - REF_DELAY) / PERIOD))
     offsets = [0.0] * held + [error for error in SWEEP_ERRORS for _ in range(SWEEP_CYCLES)]
     starts = [REF_DELAY + index * PERIOD + offset - skew for index, offset in enumerate(offsets)]
     stop = REF_DELAY + (len(offsets) - 1) * PERIOD + PERIOD / 2 + 3e-9
-    windows = sweep_windows(reference_starts(len(offsets))[held:], starts[held:], -skew)
+    references = reference_starts(len(offsets))
+    rising, falling = sweep_windows(references[held:], starts[held:], -skew, split=True)
+    windows = sorted(rising + falling)
+    counted = np.arange(held + SWEEP_CYCLES - 1, len(offsets), SWEEP_CYCLES)
+    fine = counted_windows(references[counted] + ref_delay, np.array(offsets)[counted], end)
+    layers = [(rising, EDGE_SPACING, EDGE_LIMIT), (falling, FALL_SPACING, FALL_LIMIT),
+              (fine, FINE_SPACING, FINE_LIMIT)]
     data = checked_run(f"pfd_sweep_code{code}", sweep_circuit(vdd, starts, code, netlist),
-                       stop, windows, ["v(refclk)", "v(divin)", "i(vmeter)"], vdd / 2,
-                       corners=source_corners(starts, len(offsets)))
+                       stop, windows, ["v(refclk)", "v(divin)", "i(vmeter)", "v(up)", "v(dn)"],
+                       vdd / 2, corners=source_corners(starts, len(offsets)), layers=layers)
 
     level = vdd / 2
     for vector in ("v(refclk)", "v(divin)"):
@@ -559,6 +654,17 @@ def sweep(vdd, code, skew, netlist):
         if late.size:
             raise MeasureError(f"code {code}: {vector} falls at {late[0]:g} s, outside the "
                                f"fine-step windows")
+
+    # Every counted pump pulse must end well inside its fine window.
+    for vector in ("v(up)", "v(dn)"):
+        ends = waves.crossings(data["scale"], data[vector], level, "fall")
+        ends = ends[ends > fine[0][0]]
+        ends = ends[np.any([(ends >= start) & (ends <= stop + PERIOD / 2) for start, stop in fine],
+                           axis=0)]
+        late = uncovered(ends, fine)
+        if late.size:
+            raise MeasureError(f"code {code}: {vector} pulse ends at {late[0]:g} s, outside the "
+                               f"counted cycle's fine window")
 
     ref_edges = edges(data, "v(refclk)", level)
     div_edges = edges(data, "v(divin)", level)
@@ -630,6 +736,10 @@ def main():
     if ref_edges.size != 3 or div_edges.size != 3:
         raise MeasureError(f"{ref_edges.size} refclk and {div_edges.size} div edges, not 3")
     skew = float(np.mean(div_edges - ref_edges))
+    ref_delay = float(np.mean(ref_edges - reference_starts(3)))
+    enabled = ref_edges > ENABLE_AT
+    end = pulse_end(calibration["scale"], calibration["v(upb)"], calibration["v(dn)"],
+                    ref_edges[enabled], div_edges[enabled], level)
 
     # Every case holds one cycle while disabled and one setting cycle of the other window
     # state before the counted cycles, so the window must both set and clear.
@@ -683,7 +793,7 @@ def main():
     with open(where["dir"] / "pfd_sweep.csv", "w") as table:
         table.write("code,phase_error_ps,net_charge_fc\n")
         for label, code in sweep_codes:
-            applied, charges = sweep(vdd, code, skew, where["netlist"])
+            applied, charges = sweep(vdd, code, skew, ref_delay, end, where["netlist"])
             up_current, dn_current = currents[code]
             swept[label] = {
                 "offset": zero_charge_error(applied, charges),

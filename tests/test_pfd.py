@@ -536,3 +536,69 @@ def test_divider_corners_keep_twelve_digits():
     # six digits put a falling corner 1 ps from a breakpoint at ss_hot, and the run stopped
     text = pfd.divider_wave(1.71, [1.4174861303088367e-07])
     assert "1.41748613031e-07 0 1.41848613031e-07 1.71 1.51748613031e-07 1.71" in text
+
+
+# ------------------------------------------------------------------------------
+# Fine steps of the counted sweep cycles
+# ------------------------------------------------------------------------------
+
+def test_fine_layer_replaces_the_coarse_grid_inside_its_windows():
+    times = pfd.layered_grid([([(1e-9, 1.4e-9)], 100e-12), ([(1.1e-9, 1.25e-9)], 25e-12)],
+                             10e-9)
+    assert times == pytest.approx([0.0, 1e-9, 1.1e-9, 1.125e-9, 1.15e-9, 1.175e-9, 1.2e-9,
+                                   1.225e-9, 1.25e-9, 1.3e-9, 1.4e-9], abs=1e-15)
+
+
+def test_later_layer_wins_in_both_orders():
+    coarse, fine = ([(1e-9, 1.4e-9)], 100e-12), ([(1e-9, 1.4e-9)], 50e-12)
+    assert pfd.layered_grid([coarse, fine], 10e-9).size == 10
+    assert pfd.layered_grid([fine, coarse], 10e-9).size == 6
+
+
+def test_layered_grid_without_layers_raises():
+    with pytest.raises(pfd.MeasureError):
+        pfd.layered_grid([], 10e-9)
+
+
+def test_pulse_end_follows_the_later_edge():
+    # up runs 600 ps from a reference edge, dn starts 200 ps later and ends with it
+    upb = VDD - wave([10.3e-9, 30.3e-9], [600e-12, 600e-12])
+    dn = wave([10.5e-9, 30.5e-9], [400e-12, 400e-12])
+    end = pfd.pulse_end(TIME, upb, dn, REFS[:2], REFS[:2] + 200e-12, LEVEL)
+    assert end == pytest.approx(700e-12, rel=1e-3, abs=0)
+    swapped = pfd.pulse_end(TIME, VDD - wave([10.5e-9, 30.5e-9], [400e-12, 400e-12]),
+                            wave([10.3e-9, 30.3e-9], [600e-12, 600e-12]),
+                            REFS[:2] + 200e-12, REFS[:2], LEVEL)
+    assert swapped == pytest.approx(700e-12, rel=1e-3, abs=0)
+
+
+def test_pulse_end_takes_the_upb_low_pulse_not_its_high_time():
+    upb = VDD - wave([10.3e-9], [600e-12])
+    dn = wave([10.3e-9], [300e-12])
+    assert pfd.pulse_end(TIME, upb, dn, REFS[:1], REFS[:1], LEVEL) == pytest.approx(
+        900e-12, rel=1e-3, abs=0)
+
+
+def test_pulse_end_without_a_pulse_raises():
+    upb = VDD - wave([10.3e-9], [600e-12])
+    with pytest.raises(pfd.MeasureError):
+        pfd.pulse_end(TIME, upb, np.zeros_like(TIME), REFS[:1], REFS[:1], LEVEL)
+    with pytest.raises(pfd.MeasureError):
+        pfd.pulse_end(TIME, upb, wave([10.3e-9], [300e-12]), REFS[:1], REFS[:2], LEVEL)
+
+
+def test_counted_windows_span_both_crossings_and_the_pulse():
+    windows = np.array(pfd.counted_windows([10e-9, 30e-9], [-200e-12, 50e-12], 1e-9,
+                                           before=100e-12, after=300e-12))
+    assert windows.ravel() == pytest.approx([9.7e-9, 11.3e-9, 29.9e-9, 31.35e-9], abs=1e-15)
+
+
+@pytest.mark.parametrize("crossings, errors, end", [
+    ([10e-9], [0.0, 20e-12], 1e-9),
+    ([np.nan], [0.0], 1e-9),
+    ([10e-9], [0.0], -1e-9),
+    ([10e-9], [0.0], np.nan),
+])
+def test_garbled_counted_windows_raise(crossings, errors, end):
+    with pytest.raises(pfd.MeasureError):
+        pfd.counted_windows(crossings, errors, end)

@@ -38,7 +38,9 @@ side (e > 0), over 20 to 200 ps of error. The bench prints the following figures
 Every worst value is the one of largest magnitude, with its sign.
 
 Each sweep cycle is stepped through breakpoints 25 ps apart in a window on its rising source
-edges, as before, and in a second window on its falling source edges. The falling window runs
+edges, as before, and 50 ps apart in a second window on its falling source edges. The counted
+cycle of each step takes breakpoints 12.5 ps apart from 100 ps ahead of its first input
+crossing to 350 ps past the last pump switch turning off (`pump-charge-gain.md`, section 5). The falling window runs
 from the earlier falling source edge to 0.8 ns after the later one. At tt, refclk crosses half
 supply 0.96 ns after its source starts to fall and divin 0.71 to 0.81 ns after its own. The
 run fails when a falling crossing of refclk or divin lies outside a window or within 0.2 ns
