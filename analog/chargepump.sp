@@ -13,6 +13,17 @@ XPdiode    ibias   ibias   vdd     vdd  sky130_fd_pr__pfet_01v8 w=20    l=4    n
 XPnref     nref    ibias   vdd     vdd  sky130_fd_pr__pfet_01v8 w=6     l=4    nf=6   ad=1.74   as=1.74   pd=15.48  ps=15.48    $ six source fingers, 3 uA
 XNnref     nref    nref    vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=4    nf=2   ad=0.58   as=0.58   pd=5.16   ps=5.16     $ two sink fingers, 3 uA
 
+* cascode gate bias
+* Each gate is a long diode at 3 uA, so it follows its cascode's threshold over
+* the corners. At code 20 and 0.9 V celln sits at 0.33, 0.40 and 0.49 V, and cellp
+* 0.45, 0.40 and 0.37 V below vdd, at ff_cold, tt and ss_hot. With a 2 um XPcasb
+* and a 16 um XPcas the pfet cells ran short of headroom and the up current fell
+* 7% at code 29 and 13% at code 45.
+XPcasn     vcasn   ibias   vdd     vdd  sky130_fd_pr__pfet_01v8 w=6     l=4    nf=6   ad=1.74   as=1.74   pd=15.48  ps=15.48    $ 3 uA
+XNcasb     vcasn   vcasn   vss     vss  sky130_fd_pr__nfet_01v8 w=0.5   l=6    ad=0.145  as=0.145  pd=1.58   ps=1.58     $ 1.16 V at tt
+XNcasp     vcasp   nref    vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=4    nf=2   ad=0.58   as=0.58   pd=5.16   ps=5.16     $ 3 uA
+XPcasb     vcasp   vcasp   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1     l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58     $ 0.24 V at tt
+
 * code inverters
 XPinv5     codeb5  code5   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XNinv5     codeb5  code5   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -77,18 +88,18 @@ XNoff0     ngate0  codeb0  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 a
 * Every mirror finger is the same 1/4 device, so model bins and narrow-width
 * shifts cancel in the ratios. Each cell is one device of whole fingers (nf),
 * which simulates exactly as the fingers drawn apart.
-XPsrc5     srcp    pgate5  vdd     vdd  sky130_fd_pr__pfet_01v8 w=96    l=4    nf=96  ad=27.84  as=27.84  pd=247.7  ps=247.7    $ 32 units of three fingers, 48 uA
-XNsnk5     srcn    ngate5  vss     vss  sky130_fd_pr__nfet_01v8 w=32    l=4    nf=32  ad=9.28   as=9.28   pd=82.56  ps=82.56    $ 32 units of one finger
-XPsrc4     srcp    pgate4  vdd     vdd  sky130_fd_pr__pfet_01v8 w=48    l=4    nf=48  ad=13.92  as=13.92  pd=123.8  ps=123.8    $ 16 units of three fingers, 24 uA
-XNsnk4     srcn    ngate4  vss     vss  sky130_fd_pr__nfet_01v8 w=16    l=4    nf=16  ad=4.64   as=4.64   pd=41.28  ps=41.28    $ 16 units of one finger
-XPsrc3     srcp    pgate3  vdd     vdd  sky130_fd_pr__pfet_01v8 w=24    l=4    nf=24  ad=6.96   as=6.96   pd=61.92  ps=61.92    $ 8 units of three fingers, 12 uA
-XNsnk3     srcn    ngate3  vss     vss  sky130_fd_pr__nfet_01v8 w=8     l=4    nf=8   ad=2.32   as=2.32   pd=20.64  ps=20.64    $ 8 units of one finger
-XPsrc2     srcp    pgate2  vdd     vdd  sky130_fd_pr__pfet_01v8 w=12    l=4    nf=12  ad=3.48   as=3.48   pd=30.96  ps=30.96    $ 4 units of three fingers, 6 uA
-XNsnk2     srcn    ngate2  vss     vss  sky130_fd_pr__nfet_01v8 w=4     l=4    nf=4   ad=1.16   as=1.16   pd=10.32  ps=10.32    $ 4 units of one finger
-XPsrc1     srcp    pgate1  vdd     vdd  sky130_fd_pr__pfet_01v8 w=6     l=4    nf=6   ad=1.74   as=1.74   pd=15.48  ps=15.48    $ 2 units of three fingers, 3 uA
-XNsnk1     srcn    ngate1  vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=4    nf=2   ad=0.58   as=0.58   pd=5.16   ps=5.16     $ 2 units of one finger
-XPsrc0     srcp    pgate0  vdd     vdd  sky130_fd_pr__pfet_01v8 w=3     l=4    nf=3   ad=0.87   as=0.87   pd=7.74   ps=7.74     $ 1 unit of three fingers, 1.5 uA
-XNsnk0     srcn    ngate0  vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=4    nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58     $ 1 unit of one finger
+XPsrc5     cellp   pgate5  vdd     vdd  sky130_fd_pr__pfet_01v8 w=96    l=4    nf=96  ad=27.84  as=27.84  pd=247.7  ps=247.7    $ 32 units of three fingers, 48 uA
+XNsnk5     celln   ngate5  vss     vss  sky130_fd_pr__nfet_01v8 w=32    l=4    nf=32  ad=9.28   as=9.28   pd=82.56  ps=82.56    $ 32 units of one finger
+XPsrc4     cellp   pgate4  vdd     vdd  sky130_fd_pr__pfet_01v8 w=48    l=4    nf=48  ad=13.92  as=13.92  pd=123.8  ps=123.8    $ 16 units of three fingers, 24 uA
+XNsnk4     celln   ngate4  vss     vss  sky130_fd_pr__nfet_01v8 w=16    l=4    nf=16  ad=4.64   as=4.64   pd=41.28  ps=41.28    $ 16 units of one finger
+XPsrc3     cellp   pgate3  vdd     vdd  sky130_fd_pr__pfet_01v8 w=24    l=4    nf=24  ad=6.96   as=6.96   pd=61.92  ps=61.92    $ 8 units of three fingers, 12 uA
+XNsnk3     celln   ngate3  vss     vss  sky130_fd_pr__nfet_01v8 w=8     l=4    nf=8   ad=2.32   as=2.32   pd=20.64  ps=20.64    $ 8 units of one finger
+XPsrc2     cellp   pgate2  vdd     vdd  sky130_fd_pr__pfet_01v8 w=12    l=4    nf=12  ad=3.48   as=3.48   pd=30.96  ps=30.96    $ 4 units of three fingers, 6 uA
+XNsnk2     celln   ngate2  vss     vss  sky130_fd_pr__nfet_01v8 w=4     l=4    nf=4   ad=1.16   as=1.16   pd=10.32  ps=10.32    $ 4 units of one finger
+XPsrc1     cellp   pgate1  vdd     vdd  sky130_fd_pr__pfet_01v8 w=6     l=4    nf=6   ad=1.74   as=1.74   pd=15.48  ps=15.48    $ 2 units of three fingers, 3 uA
+XNsnk1     celln   ngate1  vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=4    nf=2   ad=0.58   as=0.58   pd=5.16   ps=5.16     $ 2 units of one finger
+XPsrc0     cellp   pgate0  vdd     vdd  sky130_fd_pr__pfet_01v8 w=3     l=4    nf=3   ad=0.87   as=0.87   pd=7.74   ps=7.74     $ 1 unit of three fingers, 1.5 uA
+XNsnk0     celln   ngate0  vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=4    nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58     $ 1 unit of one finger
 
 * cancel banks
 * Each dummy node also carries a copy of the other side's cell current, so an
@@ -108,6 +119,16 @@ XPcann3    dummyn  pgate3  vdd     vdd  sky130_fd_pr__pfet_01v8 w=24    l=4    n
 XPcann2    dummyn  pgate2  vdd     vdd  sky130_fd_pr__pfet_01v8 w=12    l=4    nf=12  ad=3.48   as=3.48   pd=30.96  ps=30.96
 XPcann1    dummyn  pgate1  vdd     vdd  sky130_fd_pr__pfet_01v8 w=6     l=4    nf=6   ad=1.74   as=1.74   pd=15.48  ps=15.48
 XPcann0    dummyn  pgate0  vdd     vdd  sky130_fd_pr__pfet_01v8 w=3     l=4    nf=3   ad=0.87   as=0.87   pd=7.74   ps=7.74
+
+* cascodes
+* The cascodes sit beside the switches and hold the cell drains, so srcp and srcn
+* carry only the switches, the cascode drains and a short local wire, while the
+* run from the cell array is on cellp and celln. With the cells' drains and that
+* wire on srcp and srcn, those nodes followed out through the switch that was on
+* and lagged it on the one that was off, and the charge gain read 9 to 12% low at
+* 200 ps of error.
+XPcas      srcp    vcasp   cellp   vdd  sky130_fd_pr__pfet_01v8 w=32    l=0.5  nf=8   ad=4.64   as=4.64   pd=41.28  ps=41.28    $ up to 94.5 uA
+XNcas      srcn    vcasn   celln   vss  sky130_fd_pr__nfet_01v8 w=16    l=0.5  nf=4   ad=2.32   as=2.32   pd=20.64  ps=20.64    $ low Vgs at code 63
 
 * steering switches
 * The switches are kept narrow (8 um pfets, 2 um nfets) because the channel
@@ -197,8 +218,12 @@ XNoutd     dummyn  mirnd   vss     vss  sky130_fd_pr__nfet_01v8 w=30    l=0.5  n
 
 Cw_ibias  ibias   vss  20f
 Cw_nref   nref    vss  10f
-Cw_srcp   srcp    vss  40f
-Cw_srcn   srcn    vss  40f
+Cw_cellp  cellp   vss  40f
+Cw_celln  celln   vss  40f
+Cw_srcp   srcp    vss  5f
+Cw_srcn   srcn    vss  5f
+Cw_vcasp  vcasp   vss  5f
+Cw_vcasn  vcasn   vss  5f
 Cw_replica replica vss  10f
 Cw_dummyp dummyp  vss  10f
 Cw_dummyn dummyn  vss  10f

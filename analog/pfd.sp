@@ -36,6 +36,9 @@ XNdnact    dnact   dnn     vss     vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad
 * and the dummy on before the main turns off, so srcp and srcn never float.
 * Charge left on srcp by a gap drains to dummy while srcn refills from out,
 * which gave the first cut a 160 ps offset.
+* XPdnmaina is narrower than its neighbours, which delays the dn main switch's
+* turn-on a few ps and centres the zero-charge error over the corners. At 3 um
+* the cascoded pump read +20.4 ps at ss_hot, at 2 um -17.0 ps.
 XPupmaina  upmain  upn     vdd     vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 XPupmainb  upmain  upside  vdd     vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 XNupmaina  upmain  upn     upmains vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
@@ -44,7 +47,7 @@ XPupsidea  upside  upact   vdd     vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad
 XPupsideb  upside  upmain  vdd     vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 XNupsidea  upside  upact   upsides vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 XNupsideb  upsides upmain  vss     vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-XPdnmaina  dnmain  dnn     vdd     vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+XPdnmaina  dnmain  dnn     vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.7  l=0.15 ad=0.783  as=0.783  pd=5.98  ps=5.98
 XPdnmainb  dnmain  dnside  vdd     vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 XNdnmaina  dnmain  dnn     dnmains vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 XNdnmainb  dnmains dnside  vss     vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
