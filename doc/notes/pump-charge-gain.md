@@ -170,8 +170,8 @@ against 15,707 to 16,170 before.
 ## 6. Figures
 
 The figures after come from `signoff sim signoff/ludlaneclock.toml BENCH --corner C --out
-build/work/a3_pfd_C -j 1` (pfd) and `build/work/a1b_pump_C` (pump, the pump of attempts 2 and
-3). The pump figures before come from the bench's DC deck run by hand on the pump at 6597da7.
+build/work/final_BENCH_C -j 1` on the committed circuit and bench, which repeated the
+attempt 3 runs figure for figure. The pump figures before come from the bench's DC deck run by hand on the pump at 6597da7.
 CPU figures are user time of the whole run, with three runs at once.
 
 | Figure (limit) | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
@@ -193,12 +193,13 @@ CPU figures are user time of the whole run, with three runs at once.
 | pump iup_ua_code29 | 43.501 | 43.227 | 35.579 | 35.395 | 53.534 | 53.146 |
 | pump leak_na (10) | 0.0011 | 0.0011 | 0.0202 | 0.0202 | 0.0013 | 0.0013 |
 | pump preset_settle_us (1) | | 0.5752 | | 0.7305 | | 0.4589 |
-| pfd CPU (minutes) | 2.12 | 2.14 | 2.20 | 2.18 | 2.18 | 2.09 |
+| pfd CPU (minutes) | 2.12 | 2.11 | 2.20 | 2.13 | 2.18 | 2.05 |
+| pump CPU (minutes) | | 0.37 | | 0.29 | | 0.54 |
 
 The late, early, locked and disabled rows read 5, 5, 0 and 0 at every corner before and
 after. The preset run gives the same vctrl wave with the pump before the change (hand run of
 the bench's preset deck at tt), so its rise against the figures of `pump-dummy-nodes.md`
-comes from the filter and not from this change. The pump bench's CPU was not recorded.
+comes from the filter and not from this change.
 
 The ff_cold lag gain (-8.5% at 200 ps, -7.9% at 5 ps) has the least margin. Part of it comes
 from the PFD. With the pump before the change (tt, code 13, 10 ps breakpoints) the difference
