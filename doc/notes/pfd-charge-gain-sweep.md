@@ -6,15 +6,17 @@ The pfd testbench drives the pump from the PFD into the loop filter, started at 
 sweeps the phase error through -200, -100, -50, -20, 0, +20, +50, +100 and +200 ps. Each
 error is held for two reference cycles and the net pump charge of the second is counted.
 The sweep runs at two codes: the pump code that the loop uses at the corner and code 30.
-The loop's codes are those the logic chose in the model at N = 16 in the CI run of f7ecccc,
-kept in the table LOOP_CODES of `benches/pfd.py`. A corner that is not in the table makes
-the bench fail before any simulation.
+The loop's codes are those the logic chose in the model at N = 16 with GAIN = 44 (model
+bench runs of 3968463 at each corner), kept in the table LOOP_CODES of `benches/pfd.py`. The
+model bench's row loop_code_match fails where its code at N = 16 differs from the table's.
+A corner that is not in the table makes the bench fail before any simulation. The figures
+of the later sections that name codes 9, 14 and 7 were taken with the earlier filter.
 
 | Corner | Loop code |
 |---|---|
-| tt | 9 |
-| ss_hot | 14 |
-| ff_cold | 7 |
+| tt | 13 |
+| ss_hot | 20 |
+| ff_cold | 11 |
 
 The pump current that the gain is judged against is measured in the same bench. A DC deck
 of the pump and bias holds out with a source swept from 0.85 to 0.95 V, sets each code, and
