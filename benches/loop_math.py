@@ -90,6 +90,22 @@ def frequency(params, band, vctrl, table="tune_a"):
     return float(f[k] + (f[k + 1] - f[k]) * (vctrl - v[k]) / (v[k + 1] - v[k]))
 
 
+def table_lock_voltage(params, band, target, table="tune_a"):
+    """Vctrl at which a band's table gives the target frequency, end segments extended."""
+    rows = np.asarray(params[table][band], dtype=float)
+    if rows.ndim != 2 or rows.shape[0] < 2 or not np.all(np.isfinite(rows)):
+        raise MeasureError(f"band {band} has no usable tuning table")
+    v, f = rows[:, 0], rows[:, 1]
+    if np.any(np.diff(v) <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError(f"the table of band {band} does not rise")
+    k = int(np.clip(np.searchsorted(f, target) - 1, 0, len(v) - 2))
+    vctrl = float(v[k] + (target - f[k]) * (v[k + 1] - v[k]) / (f[k + 1] - f[k]))
+    if not WINDOW[0] <= vctrl <= WINDOW[1]:
+        raise MeasureError(f"band {band} reaches {target / 1e6:.1f} MHz at {vctrl:.3f} V, "
+                           "outside the tuning window")
+    return vctrl
+
+
 def local_slope(params, band, vctrl, table="tune_a", span=0.02):
     """Tuning slope in Hz/V at vctrl, averaged over vctrl +- span."""
     return (frequency(params, band, vctrl + span, table)
@@ -102,6 +118,33 @@ def unit_current(params, vctrl):
     up = np.interp(vctrl, rows[:, 0], rows[:, 1])
     dn = np.interp(vctrl, rows[:, 0], rows[:, 2])
     return float((up + dn) / 2)
+
+
+def cycle_charge(params, code, error):
+    """Net pump charge of one cycle at a phase error, from the table as in the model."""
+    (low, low_rows), (high, high_rows) = sorted(params["charge"].items())
+    charges = []
+    for rows in (low_rows, high_rows):
+        rows = np.asarray(rows, dtype=float)
+        k = int(np.clip(np.searchsorted(rows[:, 0], error) - 1, 0, len(rows) - 2))
+        charges.append(rows[k, 1] + (rows[k + 1, 1] - rows[k, 1]) * (error - rows[k, 0])
+                       / (rows[k + 1, 0] - rows[k, 0]))
+    return float(charges[0] + (charges[1] - charges[0]) * (code - low) / (high - low))
+
+
+def charge_gain_pct(params, code, error, vout):
+    """Deviation in percent of the table's charge gain from code times the DC current.
+
+    The gain runs from zero error to error, so the zero-error charge drops out.
+    A late divider (error > 0) is judged against the up current and an early
+    one against the dn current.
+    """
+    if not (math.isfinite(error) and error != 0):
+        raise MeasureError(f"phase error {error!r} must be finite and not zero")
+    rows = np.asarray(params["pump"], dtype=float)
+    unit = np.interp(vout, rows[:, 0], rows[:, 1] if error > 0 else rows[:, 2])
+    gain = (cycle_charge(params, code, error) - cycle_charge(params, code, 0.0)) / error
+    return float(100.0 * (gain / (code * unit) - 1.0))
 
 
 def filter_values(params):

@@ -21,8 +21,9 @@ from benches import bias as bias_bench, noise_budget, pfd, pump, sim, waves  # n
 # loop algebra, also importable from here for the loop bench and the plots
 from benches.loop_math import (BANDS, BANDWIDTH, CODE_MAX, F_REF, FILTER,  # noqa: E402,F401
                                PUMP_UNIT, T_REF, WINDOW, MeasureError, bias_lines, bits,
-                               channel_loop, crossover, filter_impedance, filter_values,
-                               frequency, local_slope, open_loop, pump_code, sampled_margin,
+                               channel_loop, charge_gain_pct, crossover, cycle_charge,
+                               filter_impedance, filter_values, frequency, local_slope,
+                               open_loop, pump_code, sampled_margin, table_lock_voltage,
                                unit_current)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -66,6 +67,22 @@ PFD_MAX_STEP   = "20p"
 # pulse and flags in 40% of the steps of the pfd bench's 20 ns period. A
 # shorter period puts the second reference edge on the enable's own rise at 8 ns.
 PFD_PERIOD     = 8e-9
+
+# Charge per cycle of the PFD and pump, at two codes that bracket the loop's
+# codes at N = 16 (11 to 20). The model takes the charge between them linearly
+# in the code and between the errors linearly in the error.
+CHARGE_CODES   = (8, 24)
+CHARGE_WORKERS = 2
+
+# The errors fall from cycle to cycle, as they do after the loop's phase step,
+# and each is held for one cycle. The pump's nodes recover for some ns after a
+# pulse, so a cycle's charge depends on the cycle before by up to 3%, which a
+# second cycle at each error would settle at about twice the CPU time.
+CHARGE_ERRORS  = tuple(1e-12 * error for error in (1000, 100, 0, -100, -1000))
+CHARGE_CYCLES  = 1
+
+# charge gain figures, at this error and ten times it
+GAIN_ERROR     = 100e-12
 
 # The sparse solver gives the band and pfd runs of the default one in about two
 # thirds of the CPU time, to 1e-11 at tt and within 0.03% of a table point at
@@ -198,6 +215,20 @@ def write_params(params, path):
     for vout, up, dn, leak in pumps:
         lines.append(f"pump           {vout:.4f} {up:.6e} {dn:.6e} {leak:.6e}")
 
+    table = params.get("charge", {})
+    if len(table) != 2:
+        raise MeasureError(f"the charge table holds {len(table)} codes, not 2")
+    codes = sorted(table)
+    for code in codes:
+        check_charge_rows(code, table[code])
+    if len(table[codes[0]]) != len(table[codes[1]]):
+        raise MeasureError("both charge codes must have the same points")
+    lines.append(f"charge_codes   {codes[0]} {codes[1]}")
+    lines.append(f"charge_points  {len(table[codes[0]])}")
+    for code in codes:
+        for error, charge in table[code]:
+            lines.append(f"charge         {code} {error:.6e} {charge:.6e}")
+
     # A table set may leave bands out (tune_mask), and the model stops on the
     # first use of one.
     measured = [band for band in BANDS if params["tune_a"].get(band)]
@@ -216,9 +247,31 @@ def write_params(params, path):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
+def check_charge_rows(code, rows):
+    """Raise unless rows of (error, charge) at code rise in both and cross zero.
+
+    A pump whose up and dn are swapped gives a falling table.
+    """
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) \
+            or not 1 <= code <= CODE_MAX:
+        raise MeasureError(f"charge code {code!r} is outside 1 to {CODE_MAX}")
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 2 or rows.shape[0] < 2:
+        raise MeasureError(f"charge table of code {code} needs two or more rows of two values")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"charge table of code {code} holds a value that is not finite")
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise MeasureError(f"charge table of code {code} is not in rising error")
+    if np.any(np.diff(rows[:, 1]) <= 0):
+        raise MeasureError(f"charge of code {code} does not rise with the error")
+    if not rows[0, 1] < 0 < rows[-1, 1]:
+        raise MeasureError(f"charge of code {code} does not change sign over the table")
+
+
 def read_params(path):
     """Read a parameter file; any garbled, unknown or missing entry raises."""
     params = {"pump": [], "tune_a": {b: [] for b in BANDS}, "tune_b": {b: [] for b in BANDS}}
+    charge_codes, charge_rows = None, {}
     counts = {}
     try:
         text = pathlib.Path(path).read_text()
@@ -238,10 +291,18 @@ def read_params(path):
                 params[key] = float(words[1])
                 if not (math.isfinite(params[key]) and params[key] > 0):
                     raise ValueError("not positive")
-            elif key in ("pump_points", "tune_points", "tune_mask") and len(words) == 2:
+            elif key in ("pump_points", "tune_points", "tune_mask", "charge_points") \
+                    and len(words) == 2:
                 counts[key] = int(words[1])
             elif key == "pump" and len(words) == 5:
                 params["pump"].append(tuple(float(w) for w in words[1:]))
+            elif key == "charge_codes" and len(words) == 3:
+                if charge_codes is not None:
+                    raise ValueError("repeated")
+                charge_codes = (int(words[1]), int(words[2]))
+            elif key == "charge" and len(words) == 4:
+                charge_rows.setdefault(int(words[1]), []).append(
+                    (float(words[2]), float(words[3])))
             elif key in ("tune_a", "tune_b") and len(words) == 4:
                 band = int(words[1])
                 if band not in BANDS:
@@ -256,6 +317,15 @@ def read_params(path):
         raise MeasureError(f"{path}: missing " + ", ".join(missing))
     if counts.get("pump_points") != len(params["pump"]) or len(params["pump"]) < 2:
         raise MeasureError(f"{path}: pump rows do not match pump_points")
+    if charge_codes is None or not charge_codes[0] < charge_codes[1]:
+        raise MeasureError(f"{path}: charge_codes missing or not two rising codes")
+    if sorted(charge_rows) != list(charge_codes):
+        raise MeasureError(f"{path}: charge rows are not of the codes {charge_codes}")
+    for code in charge_codes:
+        if len(charge_rows[code]) != counts.get("charge_points"):
+            raise MeasureError(f"{path}: charge rows of code {code} do not match charge_points")
+        check_charge_rows(code, charge_rows[code])
+    params["charge"] = charge_rows
     mask = counts.get("tune_mask", (1 << len(BANDS)) - 1)
     if not 0 <= mask < 1 << len(BANDS):
         raise MeasureError(f"{path}: tune_mask {mask} is out of range")
@@ -683,11 +753,11 @@ def pfd_circuit(vdd, starts, netlist, period=PFD_PERIOD):
     return "\n".join(lines) + "\n"
 
 
-def fit_pfd(vdd, netlist, folder, period=PFD_PERIOD):
-    """Reset pulse width and lock-window threshold of the pfd.
+def pfd_skew(vdd, netlist, folder, period=PFD_PERIOD):
+    """Delay of the divider buffer less that of the reference receiver.
 
-    A short run first finds the skew of the divider buffer against the
-    reference receiver, so the sweep lands on the intended errors at the pfd.
+    The sweeps start each divider edge this much earlier, so that they land on
+    the intended errors at the pfd.
     """
     level = vdd / 2
     calibration = sim.run("model_pfd_skew",
@@ -699,8 +769,12 @@ def fit_pfd(vdd, netlist, folder, period=PFD_PERIOD):
     div_edges = waves.crossings(calibration["scale"], calibration["v(divin)"], level)
     if ref_edges.size != 2 or div_edges.size != 2:
         raise MeasureError("the pfd skew run gave the wrong number of edges")
-    skew = float(np.mean(div_edges - ref_edges))
+    return float(np.mean(div_edges - ref_edges))
 
+
+def fit_pfd(vdd, netlist, folder, skew, period=PFD_PERIOD):
+    """Reset pulse width and lock-window threshold of the pfd."""
+    level = vdd / 2
     offsets = [0.0, 0.0, 0.0] + list(WINDOW_ERRORS) + [-e for e in WINDOW_ERRORS]
     starts = [pfd.REF_DELAY + index * period + offset - skew
               for index, offset in enumerate(offsets)]
@@ -721,6 +795,75 @@ def fit_pfd(vdd, netlist, folder, period=PFD_PERIOD):
     late = window_threshold(applied[2:2 + sweep], flags[2:2 + sweep])
     early = window_threshold(-applied[2 + sweep:], flags[2 + sweep:])
     return {"reset_pulse": float(np.mean(widths)), "window_late": late, "window_early": early}
+
+
+def charge_circuit(vdd, starts, code, netlist, hold):
+    """The pfd bench's sweep circuit with the pump output and filter started at hold."""
+    lines = pfd.sweep_circuit(vdd, starts, code, netlist).splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [".ic"]]
+    if len(found) != 1:
+        raise MeasureError(f"the pfd bench's sweep circuit holds {len(found)} .ic lines")
+    nodes = [word.split("=")[0] for word in lines[found[0]].split()[1:]]
+    if not nodes or not all(node.startswith("v(") for node in nodes):
+        raise MeasureError(f"garbled .ic line {lines[found[0]]!r}")
+    lines[found[0]] = ".ic " + " ".join(f"{node}={hold:.4f}" for node in nodes)
+    return "\n".join(lines) + "\n"
+
+
+def charge_offsets(errors=CHARGE_ERRORS, cycles=CHARGE_CYCLES):
+    """Divider offset of every reference cycle, the held cycles first."""
+    held = int(np.ceil((pfd.SWEEP_ENABLE - pfd.REF_DELAY) / pfd.PERIOD))
+    return [0.0] * held + [error for error in errors for _ in range(cycles)]
+
+
+def cycle_table(time, refclk, divin, current, level, errors=CHARGE_ERRORS,
+                cycles=CHARGE_CYCLES, enable=pfd.SWEEP_ENABLE):
+    """Applied error and pump charge of the last cycle at each error, by rising error."""
+    ref_edges = waves.crossings(time, refclk, level, "rise")
+    div_edges = waves.crossings(time, divin, level, "rise")
+    enabled = ref_edges[ref_edges > enable]
+    if enabled.size != len(errors) * cycles or div_edges.size == 0:
+        raise MeasureError(f"{enabled.size} reference edges after enable, "
+                           f"not {len(errors) * cycles}")
+    applied = np.array([div_edges[np.argmin(np.abs(div_edges - edge))] - edge
+                        for edge in enabled])
+    charges = pfd.cycle_charges(time, current, enabled, pfd.PERIOD)
+    applied = applied.reshape(len(errors), cycles)[:, -1]
+    charges = charges.reshape(len(errors), cycles)[:, -1]
+    if np.max(np.abs(applied - np.asarray(errors))) > pfd.OFFSET_TOLERANCE:
+        raise MeasureError(f"applied errors {applied} stray from the sweep")
+    return sorted((float(error), float(charge)) for error, charge in zip(applied, charges))
+
+
+def charge_sweep(vdd, code, skew, netlist, hold, errors=CHARGE_ERRORS):
+    """Pump charge a cycle at each error at one code, held near hold.
+
+    The run is the pfd bench's, with its breakpoints, step checks and 20 ns
+    period, because the pump's nodes recover over several ns after a pulse.
+    """
+    offsets = charge_offsets(errors)
+    held = len(offsets) - len(errors) * CHARGE_CYCLES
+    starts = [pfd.REF_DELAY + index * pfd.PERIOD + offset - skew
+              for index, offset in enumerate(offsets)]
+    windows = pfd.sweep_windows(pfd.reference_starts(len(offsets))[held:], starts[held:], -skew)
+    stop = max(pfd.REF_DELAY + (len(offsets) - 1) * pfd.PERIOD + pfd.PERIOD / 2 + 3e-9,
+               windows[-1][1] + 0.5e-9)
+    data = pfd.checked_run(f"model_charge_code{code}",
+                           charge_circuit(vdd, starts, code, netlist, hold), stop, windows,
+                           ["v(refclk)", "v(divin)", "i(vmeter)"], vdd / 2,
+                           corners=pfd.source_corners(starts, len(offsets)))
+    rows = cycle_table(data["scale"], data["v(refclk)"], data["v(divin)"], data["i(vmeter)"],
+                       vdd / 2, errors)
+    check_charge_rows(code, rows)
+    return rows
+
+
+def fit_charge(vdd, netlist, skew, hold, codes=CHARGE_CODES):
+    """Charge table of the PFD and pump at each code, the runs side by side."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=CHARGE_WORKERS) as pool:
+        runs = {code: pool.submit(charge_sweep, vdd, code, skew, netlist, hold)
+                for code in codes}
+    return {code: run.result() for code, run in runs.items()}
 
 
 def window_threshold(errors, flags):
@@ -816,7 +959,9 @@ def fit(corner, folder, bands=BANDS):
                                              PRESET_START, bias["vcal_mid"])
 
     params["pump"] = fit_pump(vdd, folder)
-    params.update(fit_pfd(vdd, corner["netlist"], folder))
+    skew = pfd_skew(vdd, corner["netlist"], folder)
+    params.update(fit_pfd(vdd, corner["netlist"], folder, skew))
+    params["charge"] = fit_charge(vdd, corner["netlist"], skew, params["vcal_mid"])
 
     params["tune_a"] = params["tune_b"] = {}
     tune_bands(params, bands, folder)
@@ -902,6 +1047,10 @@ def main():
     if target:
         chosen = target[0]
         print(f"loop_code_offset = {chosen['code'] - pfd.loop_code(corner['name'])}")
+        for side, error in (("lag", GAIN_ERROR), ("lead", -GAIN_ERROR)):
+            for scale, label in ((1, "near"), (10, "far")):
+                gain = charge_gain_pct(params, chosen["code"], scale * error, chosen["vlock"])
+                print(f"charge_gain_{side}_{label}_pct = {gain:.2f}")
         print("noise budget: the jitter figures are estimates from device .noise and the "
               "ring's impulse sensitivity, not from a transient")
         for name, value in noise_budget.budget(corner, params, chosen["band"], chosen["code"],

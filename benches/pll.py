@@ -871,10 +871,19 @@ def transistor_cycles(vdd, fit, settled, free, folder):
 # ------------------------------------------------------------------------------
 
 def model_figures(params, fit, settled, folder, step_response=model.step_response):
+    """Model's step response against the settling run's, each from its own lock.
+
+    The model's tuning table is not the settling run's, and at the run's lock
+    voltage the model's vco ran up to 0.5% slow, which added close to 100 ps a
+    cycle to the step. The model therefore starts where its own table gives
+    the target, and the two differ only by the phase step.
+    """
     errors = settled["errors"]
-    trace = step_response(params, fit["band"], fit["code"], fit["vlock"], errors[0],
+    vstart = model.table_lock_voltage(params, fit["band"], F_TARGET)
+    trace = step_response(params, fit["band"], fit["code"], vstart, errors[0],
                           errors.size, folder)
-    return {"model_error_pct": model_error_pct(trace, errors, errors[0])}
+    return {"model_error_pct": model_error_pct(trace, errors, errors[0]),
+            "model_lock_offset_mv": 1e3 * (vstart - fit["vlock"])}
 
 
 # ------------------------------------------------------------------------------

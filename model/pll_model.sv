@@ -31,6 +31,8 @@ module pll_model (
   real reset_pulse, window_late, window_early;
   int  pump_points, tune_points;
   real pump_vout [16], pump_up [16], pump_dn [16], pump_leak [16];
+  int  charge_code [2], charge_points, charge_count [2];
+  real charge_error [2][16], charge_q [2][16];
   real tune_vctrl [2][BANDS][16], tune_hz [2][BANDS][16];
   int  tune_count [2][BANDS];
   int  tune_mask;
@@ -50,6 +52,9 @@ module pll_model (
     seen  = 0;
     pump_points = 0;
     tune_points = 0;
+    charge_points = 0;
+    charge_code = '{0, 0};
+    charge_count = '{0, 0};
     tune_mask   = (1 << BANDS) - 1;
     for (int set = 0; set < 2; set++)
       for (int k = 0; k < BANDS; k++) tune_count[set][k] = 0;
@@ -96,6 +101,32 @@ module pll_model (
           if (got != 2 || band < 0 || band >= (1 << BANDS)) fail_params("bad tune_mask");
           tune_mask = band;
         end
+        "charge_codes": begin
+          int low, high;
+          got = $sscanf(line, "%s %d %d", key, low, high);
+          if (got != 3 || low < 1 || high > 63 || low >= high || charge_code[0] != 0)
+            fail_params("bad charge_codes");
+          charge_code = '{low, high};
+        end
+        "charge_points": begin
+          got = $sscanf(line, "%s %d", key, band);
+          if (got != 2 || band < 2 || band > 16) fail_params("bad count in charge_points");
+          charge_points = band;
+        end
+        "charge": begin
+          int set;
+          got = $sscanf(line, "%s %d %f %f", key, band, a, b);
+          if (got != 4 || charge_code[0] == 0) fail_params("bad charge row");
+          if (band == charge_code[0]) set = 0;
+          else if (band == charge_code[1]) set = 1;
+          else fail_params("charge row of a code outside charge_codes");
+          if (charge_count[set] >= 16) fail_params("too many charge rows");
+          if (charge_count[set] > 0 && !(a > charge_error[set][charge_count[set] - 1]))
+            fail_params("charge rows not in rising error");
+          charge_error[set][charge_count[set]] = a;
+          charge_q[set][charge_count[set]]     = b;
+          charge_count[set]++;
+        end
         "pump": begin
           got = $sscanf(line, "%s %f %f %f %f", key, a, b, c, d);
           if (got != 5 || pumps >= 16) fail_params("bad pump row");
@@ -122,6 +153,8 @@ module pll_model (
 
     if (seen != 14) fail_params("a scalar is missing or repeated");
     if (pump_points == 0 || pumps != pump_points) fail_params("pump rows do not match pump_points");
+    if (charge_points == 0 || charge_count[0] != charge_points || charge_count[1] != charge_points)
+      fail_params("charge rows do not match charge_points");
     for (int set = 0; set < 2; set++)
       for (int k = 0; k < BANDS; k++)
         if (tune_points == 0 || tune_count[set][k] != (tune_mask[k] ? tune_points : 0))
@@ -205,6 +238,8 @@ module pll_model (
   real    vctrl = 0.0;
   real    updated = 0.0;          // time of the state x, s
   real    pump_current = 0.0;     // held since updated, A
+  real    switched = 0.0;         // pump current less leakage, A
+  real    pulse_charge = 0.0;     // switched charge since the pulse began, C
   real    held_vcal = 0.0;
   logic   held_preset = 1'b0;
 
@@ -219,6 +254,7 @@ module pll_model (
     if (!ready) return;
     t = now_s();
     if (t > updated) begin
+      pulse_charge += switched * (t - updated);
       x = filter_step(x, t - updated, pump_current, c1, r1, c2, r3, c3,
                       held_preset ? 1.0 / preset_ohm : 0.0, held_vcal);
       updated = t;
@@ -232,6 +268,7 @@ module pll_model (
 
   logic up = 1'b0;
   logic dn = 1'b0;
+  real  overlap_current = 0.0;    // while up and dn are both high, A
 
   function automatic real unit_current(input real currents [16], input real vout);
     real clipped;
@@ -240,12 +277,28 @@ module pll_model (
     return interpolate(pump_vout, currents, pump_points, clipped);
   endfunction
 
-  // I = code (Iup_unit up - Idn_unit dn) + leakage, at the pump output voltage
+  // Net charge of one cycle at the phase error, from the fitted table: linear
+  // in the error within each code and in the code between the two codes.
+  function automatic real cycle_charge(input real error);
+    real low, high;
+    low  = interpolate(charge_error[0], charge_q[0], charge_points, error);
+    high = interpolate(charge_error[1], charge_q[1], charge_points, error);
+    return low + (high - low) * real'(int'(code) - charge_code[0])
+                 / real'(charge_code[1] - charge_code[0]);
+  endfunction
+
+  // The pump drives its DC current while one switch is on, and during the
+  // reset overlap whatever brings the pulse to the table's charge. The edges
+  // lose charge that current times width does not see, and unequally on the
+  // two sides.
   function automatic void set_pump();
     if (!ready) return;
-    pump_current = real'(code) * ((up ? unit_current(pump_up, x[1]) : 0.0)
-                                - (dn ? unit_current(pump_dn, x[1]) : 0.0))
-                 + unit_current(pump_leak, x[1]);
+    if (up && dn)
+      switched = overlap_current;
+    else
+      switched = real'(code) * ((up ? unit_current(pump_up, x[1]) : 0.0)
+                              - (dn ? unit_current(pump_dn, x[1]) : 0.0));
+    pump_current = switched + unit_current(pump_leak, x[1]);
   endfunction
 
   always @(code, preset, vcal) begin
@@ -340,6 +393,7 @@ module pll_model (
     reference_edge = now_s();
     if (pfd_en) begin
       advance();
+      if (!up && !dn) pulse_charge = 0.0;
       up = 1'b1;
       set_pump();
     end
@@ -349,15 +403,21 @@ module pll_model (
     divider_edge = now_s();
     if (pfd_en) begin
       advance();
+      if (!up && !dn) pulse_charge = 0.0;
       dn = 1'b1;
       set_pump();
     end
   end
 
+  // The table's charge holds a cycle's leakage, which the model adds apart.
   always @(posedge both) begin
     phase_error = divider_edge - reference_edge;
     pfd_cycles++;
     if (step_mode != 0) $display("EDGE %0d %.6e %.6f", pfd_cycles, phase_error, vctrl);
+    advance();
+    overlap_current = (cycle_charge(phase_error) - REF_PERIOD * unit_current(pump_leak, x[1])
+                       - pulse_charge) / reset_pulse;
+    set_pump();
     #(reset_pulse / UNIT);
     advance();
     up = 1'b0;

@@ -264,6 +264,172 @@ def test_pfd_circuit_without_its_reference_fails(tmp_path, monkeypatch):
 
 
 # ------------------------------------------------------------------------------
+# Charge per cycle
+# ------------------------------------------------------------------------------
+
+def square(time, rises, level=1.8, edge=50e-12, width=10e-9):
+    """Clock wave with a rising edge starting at each of rises."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave += np.clip((time - rise) / edge, 0, 1) - np.clip((time - rise - width) / edge, 0, 1)
+    return level * wave
+
+
+def sweep_waves(errors, currents, width=0.5e-9):
+    """Reference and divider clocks at the sweep's errors, with a pump pulse per cycle.
+
+    Each pulse carries currents[k] for its width from the earlier edge, so its
+    charge is currents[k] times the width plus the error.
+    """
+    period = model.pfd.PERIOD
+    held = len(model.charge_offsets(errors)) - len(errors)
+    time = np.arange(0.0, (held + len(errors) + 1) * period, 5e-12)
+    refs = model.pfd.REF_DELAY + period * np.arange(held + len(errors))
+    divs = refs + np.array(model.charge_offsets(errors))
+    current = np.zeros_like(time)
+    for ref, div, value in zip(refs[held:], divs[held:], currents):
+        start = min(ref, div) + 25e-12
+        current[(time >= start) & (time < start + abs(div - ref) + width)] = value
+    return time, square(time, refs), square(time, divs), current
+
+
+def test_cycle_table_of_a_known_sweep():
+    errors = model.CHARGE_ERRORS
+    currents = [20e-6 if error >= 0 else -10e-6 for error in errors]
+    time, refclk, divin, current = sweep_waves(errors, currents)
+    rows = model.cycle_table(time, refclk, divin, current, 0.9, errors)
+    assert [row[0] for row in rows] == pytest.approx(sorted(errors), rel=0, abs=1e-13)
+    expected = sorted((error, value * (abs(error) + 0.5e-9))
+                      for error, value in zip(errors, currents))
+    for (_, charge), (_, wanted) in zip(rows, expected):
+        assert charge == pytest.approx(wanted, rel=0.01, abs=0)
+
+
+def test_cycle_table_of_swapped_up_and_dn_fails_the_check():
+    errors = model.CHARGE_ERRORS
+    currents = [-20e-6 if error >= 0 else 10e-6 for error in errors]
+    rows = model.cycle_table(*sweep_waves(errors, currents), 0.9, errors)
+    with pytest.raises(model.MeasureError, match="does not rise"):
+        model.check_charge_rows(8, rows)
+
+
+def test_cycle_table_with_a_missing_edge_fails():
+    errors = model.CHARGE_ERRORS
+    time, refclk, divin, current = sweep_waves(errors, [1e-6] * len(errors))
+    refclk[time > time[-1] - 2 * model.pfd.PERIOD] = 0.0
+    with pytest.raises(model.MeasureError):
+        model.cycle_table(time, refclk, divin, current, 0.9, errors)
+
+
+def test_cycle_table_with_a_stray_error_fails():
+    errors = model.CHARGE_ERRORS
+    time, refclk, divin, current = sweep_waves(errors, [1e-6] * len(errors))
+    shifted = tuple(error + 50e-12 for error in errors)
+    with pytest.raises(model.MeasureError, match="stray"):
+        model.cycle_table(time, refclk, divin, current, 0.9, shifted)
+
+
+def test_cycle_table_with_a_garbled_current_fails():
+    errors = model.CHARGE_ERRORS
+    time, refclk, divin, current = sweep_waves(errors, [1e-6] * len(errors))
+    current[len(current) // 2] = np.nan
+    with pytest.raises((model.MeasureError, model.pfd.MeasureError)):
+        model.cycle_table(time, refclk, divin, current, 0.9, errors)
+
+
+def test_charge_offsets_hold_the_first_cycles():
+    offsets = model.charge_offsets((1e-9, -1e-9), 2)
+    held = offsets[:-4]
+    assert held and all(offset == 0.0 for offset in held)
+    assert offsets[-4:] == [1e-9, 1e-9, -1e-9, -1e-9]
+    assert model.pfd.REF_DELAY + len(held) * model.pfd.PERIOD > model.pfd.SWEEP_ENABLE
+
+
+GOOD_ROWS = [(-1e-9, -10e-15), (0.0, -0.1e-15), (1e-9, 12e-15)]
+
+
+@pytest.mark.parametrize("code, rows", [
+    (8, GOOD_ROWS[::-1]),                                   # falling error
+    (8, [(e, -q) for e, q in GOOD_ROWS]),                   # up and dn swapped
+    (8, [(-1e-9, 1e-15), (0.0, 2e-15), (1e-9, 3e-15)]),     # no sign change
+    (8, [(-1e-9, -1e-15), (0.0, np.nan), (1e-9, 3e-15)]),   # not finite
+    (8, GOOD_ROWS[:1]),                                     # one row
+    (0, GOOD_ROWS),                                         # code out of range
+    (64, GOOD_ROWS),
+    (8.0, GOOD_ROWS),
+])
+def test_bad_charge_rows_fail(code, rows):
+    with pytest.raises(model.MeasureError):
+        model.check_charge_rows(code, rows)
+
+
+def test_good_charge_rows_pass():
+    model.check_charge_rows(8, GOOD_ROWS)
+
+
+def test_charge_circuit_holds_every_node_at_the_hold_voltage(tmp_path):
+    text = model.charge_circuit(1.8, [1e-9, 21e-9], 8, pfd_netlist(tmp_path), 0.8529)
+    line = next(line for line in text.splitlines() if line.startswith(".ic"))
+    values = dict(word.split("=") for word in line.split()[1:])
+    assert set(values) == {"v(pumpout)", "v(filterin)", "v(vctrl)", "v(xfilter.zero)"}
+    assert all(float(value) == 0.8529 for value in values.values())
+    assert "xpump" in text and str(model.pfd.LOCK_VOLTAGE) not in line
+
+
+def test_charge_circuit_without_its_ic_line_fails(tmp_path, monkeypatch):
+    original = model.pfd.sweep_circuit
+
+    def stripped(*arguments, **keywords):
+        text = original(*arguments, **keywords)
+        return "\n".join(line for line in text.splitlines() if not line.startswith(".ic"))
+
+    monkeypatch.setattr(model.pfd, "sweep_circuit", stripped)
+    with pytest.raises(model.MeasureError):
+        model.charge_circuit(1.8, [1e-9], 8, pfd_netlist(tmp_path), 0.85)
+
+
+def charge_params():
+    # 8 and 24 of a pump of 1.5 uA a code up and 1.25 uA down, with 0.2 fC
+    # a code lost on either side and an offset of -0.1 fC a code
+    params = model.read_params(CASES / "params_tt.txt")
+    params["pump"] = [(0.4, 1.5e-6, 1.25e-6, 0.0), (1.3, 1.5e-6, 1.25e-6, 0.0)]
+    params["charge"] = {
+        code: [(-1e-9, code * (-1.25e-15 + 0.2e-15 - 0.1e-15)), (0.0, code * -0.1e-15),
+               (1e-9, code * (1.5e-15 - 0.2e-15 - 0.1e-15))]
+        for code in (24, 8)}
+    return params
+
+
+def test_cycle_charge_between_codes_and_errors():
+    params = charge_params()
+    assert loop_math.cycle_charge(params, 16, 0.0) == pytest.approx(-1.6e-15, rel=1e-9, abs=0)
+    assert loop_math.cycle_charge(params, 16, 0.5e-9) == pytest.approx(16 * 0.55e-15,
+                                                                      rel=1e-9, abs=0)
+    assert loop_math.cycle_charge(params, 32, 2e-9) == pytest.approx(32 * 2.5e-15,
+                                                                    rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("error, wanted", [(1e-9, -100 * 0.2 / 1.5), (1e-10, -100 * 0.2 / 1.5),
+                                          (-1e-9, -100 * 0.2 / 1.25), (-5e-10, -16.0)])
+def test_charge_gain_on_either_side(error, wanted):
+    assert loop_math.charge_gain_pct(charge_params(), 12, error, 0.9) == pytest.approx(
+        wanted, rel=1e-6)
+
+
+def test_charge_gain_of_swapped_up_and_dn_shows():
+    params = charge_params()
+    params["charge"] = {code: [(e, -q) for e, q in rows] for code, rows in params["charge"].items()}
+    assert loop_math.charge_gain_pct(params, 12, 1e-9, 0.9) == pytest.approx(
+        -100 * (1 + 1.3 / 1.5), rel=1e-6)
+
+
+@pytest.mark.parametrize("error", [0.0, float("nan")])
+def test_charge_gain_at_no_error_fails(error):
+    with pytest.raises(loop_math.MeasureError):
+        loop_math.charge_gain_pct(charge_params(), 12, error, 0.9)
+
+
+# ------------------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------------------
 
@@ -280,6 +446,51 @@ def test_parameter_file_round_trip(tmp_path):
     for key in model.SCALARS:
         assert again[key] == pytest.approx(params[key], rel=1e-6, abs=0)
     assert np.ravel(again["tune_a"][3]) == pytest.approx(np.ravel(params["tune_a"][3]), rel=1e-6)
+    assert sorted(again["charge"]) == sorted(params["charge"]) == list(model.CHARGE_CODES)
+    for code in model.CHARGE_CODES:
+        assert np.ravel(again["charge"][code]) == pytest.approx(np.ravel(params["charge"][code]),
+                                                                rel=1e-6, abs=0)
+
+
+def test_charge_table_round_trip(tmp_path):
+    params = charge_params()
+    model.write_params(params, tmp_path / "params.txt")
+    text = (tmp_path / "params.txt").read_text()
+    assert "charge_codes   8 24\n" in text and "charge_points  3\n" in text
+    again = model.read_params(tmp_path / "params.txt")
+    assert again["charge"][24][2] == pytest.approx((1e-9, 24 * 1.2e-15), rel=1e-6, abs=0)
+    assert loop_math.cycle_charge(again, 16, 0.0) == pytest.approx(-1.6e-15, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("charge_points  3", "charge_points  2"),                  # row count
+    ("charge_codes   8 24", "charge_codes   8 20"),            # rows of another code
+    ("charge_codes   8 24", "charge_codes   24 8"),            # codes not rising
+    ("charge_codes   8 24", "# charge_codes"),                 # codes missing
+    ("charge_codes   8 24", "charge_codes   8 24 32"),         # three codes
+    ("charge         8 -1.000000e-09", "charge         8 x"),  # garbled error
+    ("1.000000e-09 2.880000e-14", "1.000000e-09 -2.880000e-14"),  # falling charge
+    ("charge         8 0.000000e+00", "charge         9 0.000000e+00"),  # stray code
+])
+def test_garbled_charge_lines_fail(tmp_path, old, new):
+    model.write_params(charge_params(), tmp_path / "params.txt")
+    text = (tmp_path / "params.txt").read_text()
+    assert old in text
+    (tmp_path / "params.txt").write_text(text.replace(old, new, 1))
+    with pytest.raises(model.MeasureError):
+        model.read_params(tmp_path / "params.txt")
+
+
+@pytest.mark.parametrize("change", [
+    lambda table: {8: table[8]},                                    # one code
+    lambda table: {8: table[8], 24: table[24][:2]},                 # unequal points
+    lambda table: {8: table[8], 24: [(e, -q) for e, q in table[24]]},  # swapped sign
+])
+def test_bad_charge_table_is_not_written(tmp_path, change):
+    params = charge_params()
+    params["charge"] = change(params["charge"])
+    with pytest.raises(model.MeasureError):
+        model.write_params(params, tmp_path / "params.txt")
 
 
 @pytest.mark.parametrize("change", [
@@ -434,6 +645,30 @@ def test_local_slope_of_a_linear_table():
     params = linear_params()
     assert loop_math.local_slope(params, 2, 0.85) == pytest.approx(500e6)
     assert loop_math.frequency(params, 2, 1.4) == pytest.approx(1000e6)
+
+
+def test_table_lock_voltage_of_a_linear_table():
+    params = linear_params()
+    assert loop_math.table_lock_voltage(params, 2, 800e6) == pytest.approx(1.0, rel=1e-9)
+    assert loop_math.table_lock_voltage(params, 2, 725e6) == pytest.approx(0.85, rel=1e-9)
+
+
+def test_table_lock_voltage_on_an_end_segment():
+    params = {"tune_a": {0: [(0.5, 600e6), (0.7, 700e6), (0.9, 750e6)]}}
+    assert loop_math.table_lock_voltage(params, 0, 800e6) == pytest.approx(1.1, rel=1e-9)
+    assert loop_math.table_lock_voltage(params, 0, 550e6) == pytest.approx(0.4, rel=1e-9)
+    assert loop_math.table_lock_voltage(params, 0, 725e6) == pytest.approx(0.8, rel=1e-9)
+
+
+@pytest.mark.parametrize("rows, target", [
+    ([(0.5, 700e6), (0.9, 600e6)], 650e6),          # falling table
+    ([(0.5, 600e6), (0.9, 700e6)], 900e6),          # target beyond the window
+    ([(0.5, 600e6), (0.9, float("nan"))], 650e6),   # garbled
+    ([(0.5, 600e6)], 600e6),                        # one point
+])
+def test_table_lock_voltage_of_a_bad_table_fails(rows, target):
+    with pytest.raises(loop_math.MeasureError):
+        loop_math.table_lock_voltage({"tune_a": {0: rows}}, 0, target)
 
 
 @pytest.mark.parametrize("order", [1, -1])

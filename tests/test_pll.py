@@ -584,12 +584,24 @@ class EchoModel:
 
 
 def test_model_figures_pass_the_run_start_to_the_model(tmp_path):
+    # band 6 reaches 800 MHz at 0.91 V on the model's own table
     run = step_trace()
     model = EchoModel(0.2e-9)
     fit = {"band": 6, "code": 11, "vlock": 0.898}
-    figures = pll.model_figures(None, fit, {"errors": run}, tmp_path, model.step_response)
+    params = {"tune_a": {6: [(0.81, 700e6), (1.01, 900e6)]}}
+    figures = pll.model_figures(params, fit, {"errors": run}, tmp_path, model.step_response)
     assert figures["model_error_pct"] == pytest.approx(10.0)
-    assert model.asked == (6, 11, 0.898, run[0], run.size)
+    assert figures["model_lock_offset_mv"] == pytest.approx(12.0, rel=1e-6)
+    assert model.asked[:2] == (6, 11) and model.asked[3:] == (run[0], run.size)
+    assert model.asked[2] == pytest.approx(0.91, rel=1e-9)
+
+
+def test_model_figures_without_a_table_for_the_band_fail(tmp_path):
+    params = {"tune_a": {6: [(0.81, 900e6), (1.01, 700e6)]}}
+    fit = {"band": 6, "code": 11, "vlock": 0.898}
+    with pytest.raises(pll.MeasureError):
+        pll.model_figures(params, fit, {"errors": step_trace()}, tmp_path,
+                          EchoModel(0.0).step_response)
 
 
 
