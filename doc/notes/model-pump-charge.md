@@ -185,6 +185,15 @@ channel (code 13, 0.9120 V) the table's charge gain read +11.58% (lag, near), -1
 far), +5.73% (lead, near) and -10.79% (lead, far). The fit took 1.61 CPU minutes before and
 2.21 after, and the model runs with the noise budget 1.04 and 1.16.
 
+The logic and bring-up benches build the same model and run it on the typical parameter
+file. They were run with `signoff sim signoff/ludlaneclock.toml BENCH --out build/work/NAME
+-j 1` before and after. The bring-up row reads 0 in both, with the channels' lock times 0.02
+to 0.08 us longer after. The logic bench fails in both, on two counts that the change does
+not touch: the case band_too_fast fails its check on model assertions after the step (five
+assertions before, six after, every one a vco period step while locked, the first -13.79%),
+and the listed miss drift_fitted passes, which ends the bench. Its other cases agree within
+0.1 us of lock time and 0.1 mV of vctrl.
+
 ## 5. Run time
 
 The charge fit took 30.2, 35.8 and 29.8 CPU s at tt, ss_hot and ff_cold for both codes,
