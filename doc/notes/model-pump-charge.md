@@ -91,6 +91,13 @@ within 1.5 fC over cycles 1 to 5, against 0.8 to 3.2 fC for current times width.
 (+1562 ps) it was 27.24 fC against 25.84 fC from the table and 30.45 fC from current times
 width, and in cycle 3 (+843 ps) 14.24, 14.24 and 16.44 fC.
 
+A copy of the model that displays each pulse's switched charge at the end of its reset
+overlap was run in step mode on the parameters of the ss_hot loop bench run of section 4
+(band 7, code 20, a 1.854 ns step, 40 cycles). Over the first 20 pulses, from +1851.8 to
+-175.4 ps, it matched the table's charge less a period of leakage to the five digits printed
+(37.6192 fC at +1851.8 ps, -2.0708 fC at -95.8 ps), and the bench's own reading of the table
+gave the same within 0.001 fC.
+
 ## 3. Attempt 1: charge table alone
 
 ### 3.1 Failure
@@ -163,7 +170,7 @@ At tt and ff_cold the transistor runs started from the same point and gave the s
 At ss_hot the model's calibration, now with the fitted pump, put the band table's centre
 elsewhere, the lock voltage moved by 0.1 mV, and the settling run ended in another limit
 cycle. Both settling runs at ss_hot end in a cycle of three to four reference cycles, from
--18.6 to -23.6 ps before and from -15.3 to -31.4 ps after, so lock_typical (5.041 to
+-18.6 to -23.7 ps before and from -15.3 to -31.4 ps after, so lock_typical (5.041 to
 16.1 ps) and settle (0.1525 to 2.176 ps) follow the start and not the model. Both still meet
 their limits.
 
