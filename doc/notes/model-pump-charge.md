@@ -174,23 +174,31 @@ cycle. Both settling runs at ss_hot end in a cycle of three to four reference cy
 16.1 ps) and settle (0.1525 to 2.176 ps) follow the start and not the model. Both still meet
 their limits.
 
-The model bench was run at tt before and after. Its rows are listed below.
+The model bench was run at each corner before and after. Its rows are listed below.
 
-| Row (limit) | tt before | tt after |
-|---|---|---|
-| bandwidth_low (1.5 MHz or more) | 1.959 | 1.959 |
-| bandwidth_high (3 MHz or less) | 2.219 | 2.219 |
-| phase_margin (55 degrees or more) | 63.41 | 63.41 |
-| lock_time (25 us or less) | 18.32 | 19.54 |
-| model_assertions (0) | 0 | 0 |
-| jitter (12 ps), listed in signoff/pending | 14.11 | 14.11 |
-| loop_code_match (0) | 0 | 0 |
+| Row (limit) | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| bandwidth_low (1.5 MHz or more) | 1.959 | 1.959 | 2.058 | 2.058 | 1.858 | 1.858 |
+| bandwidth_high (3 MHz or less) | 2.219 | 2.219 | 2.28 | 2.28 | 2.185 | 2.185 |
+| phase_margin (55 degrees or more) | 63.41 | 63.41 | 62.26 | 62.26 | 63.05 | 63.05 |
+| lock_time (25 us or less) | 18.32 | 19.54 | 18.30 | 18.94 | 18.74 | 20.10 |
+| model_assertions (0) | 0 | 0 | 0 | 0 | 0 | 0 |
+| jitter (12 ps), listed in signoff/pending | 14.11 | 14.11 | 11.07 | 10.99 | 13.54 | 13.54 |
+| loop_code_match (0) | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The lock time is that of the forced retry at N = 12, which rose from 18.32 to 19.54 us. The
-nine channels locked in 12.16 to 13.04 us before and 12.18 to 13.10 us after. At the N = 16
-channel (code 13, 0.9120 V) the table's charge gain read +11.58% (lag, near), -14.31% (lag,
-far), +5.73% (lead, near) and -10.79% (lead, far). The fit took 1.61 CPU minutes before and
-2.21 after, and the model runs with the noise budget 1.04 and 1.16.
+Bandwidth and margin come from the DC pump current and did not move. The lock time is that
+of the forced retry at N = 12 at every corner, and it rose by 1.22, 0.64 and 1.36 us. At
+ff_cold it now reads 20.10 us, which meets the row but not a target of 20 us. The nine
+channels locked in 12.16 to 13.04 us before and 12.18 to 13.10 us after at tt, and within
+0.12 us of their times before at ss_hot and ff_cold. The retry at ff_cold locks in band 1 at
+code 3, below the table's codes. A sweep of the same circuit at code 3 at ff_cold read
+-4.954, -0.578, -0.074, +0.544 and +4.600 fC at -1000, -100, 0, +100 and +1000 ps, and the
+table's line through codes 8 and 24 gives -4.851, -0.542, -0.061, +0.499 and +4.495 fC, so
+the longer retry follows from the pump's lower charge over large errors and not from the
+extension below code 8. At the N = 16 channel the table's charge gain read +11.58, +6.92 and
++7.50% (lag, near), -14.31, -16.54 and -14.38% (lag, far), +5.73, -2.46 and -8.97% (lead,
+near) and -10.79, -11.90 and -11.88% (lead, far) at tt, ss_hot and ff_cold. The fit took
+1.61, 1.55 and 2.25 CPU minutes before and 2.21, 1.86 and 2.35 after.
 
 The logic and bring-up benches build the same model and run it on the typical parameter
 file. They were run with `signoff sim signoff/ludlaneclock.toml BENCH --out build/work/NAME
