@@ -1046,7 +1046,11 @@ def main():
     target = [channel for channel in channels if channel["divide"] == noise_budget.DIVIDE]
     if target:
         chosen = target[0]
-        print(f"loop_code_offset = {chosen['code'] - pfd.loop_code(corner['name'])}")
+        if corner["name"] in pfd.LOOP_CODES:
+            print(f"loop_code_offset = {chosen['code'] - pfd.loop_code(corner['name'])}")
+        else:
+            print(f"the pfd bench has no loop code at {corner['name']}, so loop_code_offset "
+                  "is not measured", file=sys.stderr)
         for side, error in (("lag", GAIN_ERROR), ("lead", -GAIN_ERROR)):
             for scale, label in ((1, "near"), (10, "far")):
                 gain = charge_gain_pct(params, chosen["code"], scale * error, chosen["vlock"])
