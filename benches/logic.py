@@ -28,8 +28,8 @@ CASE_TASK = {"drift_fitted": "drift"}
 # failure count. A listed case that passes ends the bench, so the list cannot
 # go stale.
 LISTED_MISSES = {
-    "drift_fitted": "band 7 kept at -40 C misses its window at 125 C "
-                    "(doc/notes/logic-drift-tables.md)",
+    "band_too_fast": "the vco period steps by about 2% a cycle while lock is still high "
+                     "after the 16% step (doc/notes/logic-band-too-fast.md)",
 }
 
 SEED         = 1

@@ -749,8 +749,9 @@ their figures and reasons. In brief:
 - At the crossings outside CI (``make crossings``, ``doc/notes/corner-crossings.md``) the
   ring's calibration window misses at 125 C with low R and C and at ss, -40 C, and the PFD
   and pump offset cannot be measured at ff, 125 C, 1.71 V.
-- A band calibrated at -40 C can leave its calibration window when the part warms to 125 C
-  with lock high (logic-bench case ``drift_fitted``, a listed miss).
+- A band calibrated at -40 C runs near the edges of its control window when the part warms
+  to 125 C with lock high (logic-bench case ``drift_fitted`` passes with vctrl between 0.589
+  and 1.149 V on tables fitted with the earlier filter).
 - The switched-out band capacitors' bottom plates are defined only by leakage.
 - The CI run takes longer than the 30 minutes aimed at (33.5 minutes on eight cores), and
   158.3 CPU minutes against 150.

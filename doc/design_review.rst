@@ -129,9 +129,9 @@ The table lists each finding with its failing case, its fix and its cover.
      - Logic-bench case ``drift`` at tt, locked on one table set and drifted to a set
        at 0.862 of it and back (row ``logic_failures``). Case ``drift_fitted``, locked on
        the model's tables fitted at tt and 1.80 V at -40 C and drifted to those at 125 C
-       and back, fails: band 7, kept at -40 C, misses 800 MHz within its window at
-       125 C. It runs as a listed miss of the logic bench, outside the failure count,
-       and is listed in ``signoff/pending`` (doc/notes/logic-drift-tables.md).
+       and back, counts in the same row. It failed until the shorter start-up sequence
+       and the filter of the second revision, and passes now with vctrl between 0.589
+       and 1.149 V (doc/notes/logic-drift-tables.md).
    * - S4
      - A retry of the neighbour band adds a second pair of 128-cycle counts and takes
        lock to 25.1 us.

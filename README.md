@@ -201,8 +201,9 @@ the search. Band 0 as a wrong starting band locked 24.16 us after its start in t
 f7ecccc, on the earlier sequence, and that figure was not read again. The bring-up code, its cases and its figures are
 described in `doc/notes/bringup.md`. The logic bench holds two cases for the starting band
 (`start_band` and `start_wrong`) and the drift case on the tables fitted at -40 C and
-125 C (`drift_fitted`), which fails and is a listed miss of the bench
-(`doc/notes/logic-drift-tables.md`), so it runs 21 cases.
+125 C (`drift_fitted`), which passes (`doc/notes/logic-drift-tables.md`), so it runs 21
+cases. The case `band_too_fast` fails on model assertions after its 16% step and is a
+listed miss of the bench (`doc/notes/logic-band-too-fast.md`).
 
 ### 2.1 Routed logic
 

@@ -185,8 +185,10 @@ looked into further.
 
 ### 3.5 Drift from -40 C to 125 C
 
-The logic bench's drift case on the tables of section 2.6 (`drift_fitted`) fails, and runs as
-a listed miss of the logic bench. The cause is given in `logic-drift-tables.md`.
+The logic bench's drift case on the tables of section 2.6 (`drift_fitted`) failed and ran
+as a listed miss of the logic bench, for the cause given in `logic-drift-tables.md`. Since
+the shorter start-up sequence and the filter of the second revision it passes on the same
+tables (`logic-drift-tables.md`, section 4).
 
 ## 4. Earlier runs
 

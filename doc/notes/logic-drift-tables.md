@@ -34,11 +34,17 @@ when the part warms. The loop itself still holds lock inside the control window 
 
 ## 4. Status
 
-Open, listed in `signoff/pending` under `crossing_drift`. The case runs in the logic bench
-as `drift_fitted`, on the same task as `drift`, and is a listed miss there: its failed
-checks are printed with the bench's figures but kept out of the count that the row
-logic_failures holds, and the bench stops with an error if it ever passes, so that the list
-is brought up to date. The case `drift`, on one table set and a set at 0.862 of it, stays in
+The case runs in the logic bench as `drift_fitted`, on the same task as `drift`. It was a
+listed miss there, and the bench stops with an error when a listed case passes. After the
+shorter start-up sequence, the filter of C1 35 pF and R1 14 kOhm and GAIN 44, it passed on
+the same tables (`signoff sim signoff/ludlaneclock.toml logic --out build/work/logic_main
+-j 1` at commit 2e0ebca). Band 7 locked at -40 C at 0.591 V, held lock while warmed with
+vctrl down to 0.589 V, and the case locked band 5 at 1.149 V at the other end with no lock
+fall and no model assertion. It left the list and counts in logic_failures. Which of the
+three changes made it pass was not traced, and the tables still hold the earlier filter and
+the earlier ring's bias, so the margin of the case is small (0.589 V against the window's
+0.40 V on one side, 1.149 V against 1.30 V on the other).
+The earlier status follows. The case `drift`, on one table set and a set at 0.862 of it, stays in
 the count and passes. With this split the bench (`signoff sim signoff/ludlaneclock.toml
 logic --corner tt`) read 21 cases, 0 failures and 1 listed miss. A floor that follows
 temperature less, or a recalibration when vctrl leaves the window with lock high, was not
