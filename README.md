@@ -99,13 +99,20 @@ settled error reads 18.2 (tt), -27.8 (ss_hot) and 33.7 ps (ff_cold). The transis
 then run every block as transistors, started from the settling run's filter voltages
 corrected by the transistor divider's own period measured over 70 ns with the PFD held off:
 ten cycles in lock give the count, spur and power, and six cycles started 500 ps off give
-the sign of every correction. The whole transistor loop, every block as transistors from the same start for
-the whole settling time, is kept as `make loop-full CORNER=...`. At tt on the drawn vco of
-commit df3e495 it locked in band 6 at pump code 8 with lock_ps 0.855, drift_ps 2.021,
-start_error_ps 1919, no window error, a spur of -53.26 dBc and 10.53 mW, in 29.0 CPU
-minutes. That run prints no cycle_errors or model_error_pct, which belong to the two runs,
-so signoff reports those rows as not measured and the target ends with an error status. It
-was not run on the present vco and pump, or at ss_hot or ff_cold.
+the sign of every correction. The whole transistor loop, every block as transistors for the whole settling time, is kept
+as `make loop-full CORNER=...`, from the same step or from a start near lock
+(`doc/notes/loop-full-run.md`). A run of 120 reference cycles near lock at tt (`make
+loop-full CORNER=tt START=lock CYCLES=120`, on the circuits of commit 6597da7, before the
+pump's cascodes) locked in band 7 at pump code 11 with lock_ps 8.799, drift_ps 3.417, a spur
+of -48.11 dBc and 10.44 mW, in 34.8 CPU minutes for the run and 1.45 for its fit. It was not
+quiet: over its last 20 cycles the error moved by up to 4.23 ps a cycle around -22.5 ps
+(quiet_move_ps and quiet_mean_ps), because the ring's frequency creeps up at a fixed vctrl
+while its switched-out band plates float (`vco_band_plates` in `signoff/pending`), and the
+loop rests where the pump gives the charge that the creep takes, -0.26 fC a cycle at its end.
+The cause of the static offset is traced in `doc/notes/loop-static-phase-offset.md`. That
+run prints no cycle_errors, model_error_pct, start_error_ps or window_errors, so signoff
+reports those rows as not measured and the target ends with an error status. It was not run
+at ss_hot or ff_cold, or on the cascoded pump.
 
 The plots under `doc/plots/` come from the bench runs of that CI run at tt: the lock
 transient of the settling run (`lock.png`), the tuning curves of the eight bands
