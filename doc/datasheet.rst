@@ -14,8 +14,8 @@ sets the pump code that holds the loop bandwidth near 2.1 MHz, and reports lock 
 over a two-wire register port.
 
 The blocks are a beta-multiplier bias, a reference receiver, a three-state PFD with a reset
-delay and a lock-window flip-flop, a current-steering charge pump with a 6-bit code and a
-dummy node with its own follower for each steering pair, a third-order passive filter of res_high_po and cap_mim_m3_1 with a preset to the calibration
+delay and a lock-window flip-flop, a current-steering charge pump with a 6-bit code, cascoded
+cells and a dummy node with its own follower for each steering pair, a third-order passive filter of res_high_po and cap_mim_m3_1 with a preset to the calibration
 voltages, a four-stage current-starved differential ring with seven switched band capacitors
 on each node, eight phase buffers and a divider buffer, the prescaler and the swallow
 counter. The control logic is synthesisable SystemVerilog clocked from the reference.
@@ -128,19 +128,19 @@ the search.
      - ss_hot
      - ff_cold
    * - Lock, N = 8 to 16 (us)
-     - 12.30 to 13.06
-     - 10.45 to 13.42
-     - 12.14 to 13.25
+     - 12.16 to 13.08
+     - 10.65 to 13.34
+     - 12.18 to 12.93
    * - Lock after a forced neighbour retry (us)
-     - 18.58
-     - 18.86
-     - 18.46
+     - 19.00
+     - 18.66
+     - 19.76
 
-The figures of this section come from the model and bring-up benches run on this sequence
-with ``signoff sim`` (``doc/notes/logic-lock-time.md``). Section 3.2 and sections 5 to 8
-come from the CI run of commit f7ecccc, which ran the earlier sequence (96-cycle wait,
-64-cycle search steps, 56-cycle preset waits), so the lock_time row of section 5 reads its
-24.26 us.
+The lock times come from the model bench of the CI run of commit c0b02a0, whose pump
+delivers the charge per cycle fitted to the transistor PFD and pump
+(``doc/notes/model-pump-charge.md``), and the kept, searched and dropped starting bands from
+the bring-up bench run on this sequence (``doc/notes/logic-lock-time.md``). Sections 3.2,
+3.3 and 5 to 8 come from the same CI run.
 
 3.2 Calibration results
 -----------------------
@@ -158,17 +158,17 @@ of the loop bench's fit, are listed below.
      - Kvco (MHz/V)
    * - tt
      - 6
-     - 9
+     - 13
      - 0.9094
      - 838.6
    * - ss_hot
      - 7
-     - 14
+     - 20
      - 0.8623
      - 601.9
    * - ff_cold
      - 4
-     - 7
+     - 11
      - 0.9657
      - 976.9
 
@@ -209,9 +209,8 @@ pole near 72 MHz. The MIM plates cover 17,695 um2 and the resistors 30.7 um2, ag
 14,212 and 42.4 um2 for the former filter (R1 22 kOhm, C1 28 pF), which gave 56.71 degrees
 of margin at ss_hot in the CI run of f7ecccc.
 
-The model bench's figures for the present filter and G are given below. They come from
-``signoff sim`` runs of the model bench at each corner, not from a CI run, and the margin
-includes the PFD's sampling lag of half a reference period.
+The model bench's figures for the present filter and G are given below, from the CI run of
+commit c0b02a0. The margin includes the PFD's sampling lag of half a reference period.
 
 .. list-table::
    :header-rows: 1
@@ -221,21 +220,21 @@ includes the PFD's sampling lag of half a reference period.
      - ss_hot
      - ff_cold
    * - Bandwidth, N = 8 to 16 (MHz)
-     - 1.959 to 2.245
-     - 1.882 to 2.232
-     - 2.030 to 2.185
+     - 1.936 to 2.192
+     - 2.042 to 2.260
+     - 1.831 to 2.149
    * - Least phase margin (deg)
-     - 63.29 (N = 10)
-     - 62.57 (N = 16)
-     - 63.05 (N = 13)
+     - 63.53 (N = 9)
+     - 62.38 (N = 9)
+     - 63.12 (N = 13)
    * - Pump codes, N = 8 to 16
      - 11 to 13
      - 15 to 20
-     - 8 to 11
+     - 7 to 11
    * - Jitter estimate at N = 16 (ps)
-     - 14.16
-     - 11.15
-     - 13.56
+     - 14.26
+     - 11.16
+     - 13.73
    * - Preset settling, pump bench (us)
      - 0.575
      - 0.731
@@ -310,7 +309,7 @@ The error codes are listed below. The loop is never released on a band after an 
 5. Characteristics
 ==================
 
-Every figure below was printed by the CI run of commit f7ecccc (``.ci/run``, ``signoff run``
+Every figure below was printed by the CI run of commit c0b02a0 (``.ci/run``, ``signoff run``
 on each configuration in ``signoff/``) on a clean clone with an empty HOME. The vco is the extracted netlist of its drawn layout
 (capacitance only) in every bench that holds it, and the other blocks are schematics with
 junction areas and estimated wire loads. The model rows come from the real-number model
@@ -324,7 +323,7 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
 
 .. rows begin
 ..
-   Written by doc/rows.py from the CI run of f7ecccc; do not edit by hand.
+   Written by doc/rows.py from the CI run of c0b02a0; do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -387,30 +386,30 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - bandwidth_low (MHz)
      - at least 1.5
-     - 2.099
-     - 1.916
-     - 2.029
+     - 1.936
+     - 2.042
+     - 1.831
      - model, model bench
      - met
    * - bandwidth_high (MHz)
      - at most 3
-     - 2.37
-     - 2.36
-     - 2.309
+     - 2.192
+     - 2.26
+     - 2.149
      - model, model bench
      - met
    * - phase_margin (deg)
      - at least 55
-     - 59.33
-     - 56.71
-     - 61.13
+     - 63.53
+     - 62.38
+     - 63.12
      - model, model bench
      - met
    * - lock_time (us)
      - at most 25
-     - 23.96
-     - 24.26
-     - 24.2
+     - 19
+     - 18.66
+     - 19.76
      - model, model bench
      - met
    * - model_assertions
@@ -422,37 +421,37 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - jitter (ps)
      - at most 12
-     - 14.29
-     - 11.28
-     - 14.68
+     - 14.26
+     - 11.16
+     - 13.73
      - model estimate, model bench
      - open, listed
    * - jitter_stretch (ps)
      - at most 9
-     - 14.29
-     - 11.28
-     - 14.68
+     - 14.26
+     - 11.16
+     - 13.73
      - model estimate, model bench
      - stretch, missed
    * - lock_typical (ps)
      - at most 20
-     - 0.1972
+     - 0.0157
      -
      -
      - settling run with extracted-vco fit, loop bench
      - met
    * - lock_corners (ps)
      - at most 20
-     - 0.1972
-     - 5.521
-     - 2.119
+     - 0.0157
+     - 4.711
+     - 0.01351
      - settling run with extracted-vco fit, loop bench
      - met
    * - settle (ps)
      - at most 5
-     - 0.2734
-     - 0.1034
-     - 0.2831
+     - 0.016
+     - 0.02815
+     - 0.02101
      - settling run with extracted-vco fit, loop bench
      - met
    * - transistor_cycles
@@ -464,9 +463,9 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - phase_step (ps)
      - at least 1000
-     - 1915
+     - 1914
      - 1854
-     - 1962
+     - 1959
      - settling run with extracted-vco fit, loop bench
      - met
    * - lock_window
@@ -478,30 +477,30 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - spur (dBc)
      - at most -35
-     - -54.08
-     - -49.72
-     - -65.43
+     - -54.25
+     - -50.26
+     - -60.33
      - transistors with extracted vco, loop bench cycles
      - met
    * - spur_stretch (dBc)
      - at most -45
-     - -54.08
-     - -49.72
-     - -65.43
+     - -54.25
+     - -50.26
+     - -60.33
      - transistors with extracted vco, loop bench cycles
      - stretch, met
    * - power (mW)
      - at most 14
-     - 11.09
+     - 11.14
      -
      -
      - transistors with extracted vco, loop bench cycles
      - met
    * - model_agreement (%)
      - at most 20
-     - 6.321
-     - 6.153
-     - 10.79
+     - 1.334
+     - 2.594
+     - 1.93
      - model against settling run, loop bench
      - met
    * - logic_failures
@@ -534,14 +533,14 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - setup_slack (ns)
      - at least 0
-     - 0.6335
+     - 0.6984
      -
      -
      - routed logic, flow bench
      - met
    * - hold_slack (ns)
      - at least 0
-     - 0.1224
+     - 0.1339
      -
      -
      - routed logic, flow bench
@@ -611,37 +610,58 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - pfd_dead_zone (ps)
      - at least 300
-     - 448
-     - 610.5
-     - 356.6
+     - 448.4
+     - 609.9
+     - 356.2
      - schematic, pfd bench
      - met
    * - pfd_pair_skew (ps)
      - at most 50
-     - 23.23
-     - 39.24
-     - 19.17
+     - 24.26
+     - 40.46
+     - 19.32
      - schematic, pfd bench
      - met
    * - pfd_gain (%)
      - -5 to 5
-     - -0.8258
-     - -0.9788
-     - -0.81
+     - -0.8443
+     - -1.029
+     - -0.9439
      - schematic, pfd bench
      - met
    * - pfd_offset (ps)
-     - -50 to 50
-     - 31.1
-     - -31.97
-     - 44.7
+     - -20 to 20
+     - 4.128
+     - 12.7
+     - -5.235
      - schematic, pfd bench
+     - met
+   * - pump_gain_lead (%)
+     - -10 to 10
+     - -3.525
+     - -2.775
+     - -3.99
+     - schematic, pfd bench
+     - met
+   * - pump_gain_lag (%)
+     - -10 to 10
+     - -6.057
+     - 3.446
+     - -8.537
+     - schematic, pfd bench
+     - met
+   * - loop_code_match
+     - 0 to 0
+     - 0
+     - 0
+     - 0
+     - model, model bench
      - met
    * - pump_mismatch (%)
      - at most 10
-     - 1.858
-     - 1.854
-     - 3.045
+     - 1.849
+     - 1.443
+     - 3.153
      - schematic, pump bench
      - met
    * - pump_leakage (nA)
@@ -653,9 +673,9 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - preset_settling (us)
      - at most 1
-     - 0.4565
-     - 0.5784
-     - 0.3657
+     - 0.5752
+     - 0.7305
+     - 0.4589
      - schematic, pump bench
      - met
 
@@ -677,15 +697,15 @@ below.
    * - Figure
      - Result
    * - Setup slack, worst of slow and fast
-     - 0.6335 ns (slow corner)
+     - 0.6984 ns (slow corner)
    * - Hold slack, worst of slow and fast
-     - 0.1224 ns (fast corner)
+     - 0.1339 ns (fast corner)
    * - Router DRC markers and antenna violations
      - 0
    * - Cells (fill and well taps aside), cell area
-     - 1958 cells, 17,033 um2
+     - 2057 cells, 17,678 um2
    * - Die
-     - 230.06 by 230.06 um, 33.2% of the core in cells
+     - 235.06 by 235.06 um, 32.9% of the core in cells
 
 7. Drawn vco
 ============
@@ -746,6 +766,9 @@ their figures and reasons. In brief:
 
 - The jitter estimate misses 12 ps at tt and ff_cold (section 5), led by the flicker noise of
   the vco's bias replica and the floor filter's resistors.
+- The logic bench's case ``band_too_fast`` reads five model assertions beyond the one its
+  16% vco step allows, while lock is still high, and is a listed miss of that bench
+  (``doc/notes/logic-band-too-fast.md``).
 - At the crossings outside CI (``make crossings``, ``doc/notes/corner-crossings.md``) the
   ring's calibration window misses at 125 C with low R and C and at ss, -40 C, and the PFD
   and pump offset cannot be measured at ff, 125 C, 1.71 V.
@@ -753,5 +776,7 @@ their figures and reasons. In brief:
   to 125 C with lock high (logic-bench case ``drift_fitted`` passes with vctrl between 0.589
   and 1.149 V on tables fitted with the earlier filter).
 - The switched-out band capacitors' bottom plates are defined only by leakage.
-- The CI run takes longer than the 30 minutes aimed at (33.5 minutes on eight cores), and
-  158.3 CPU minutes against 150.
+- The CI run of commit c0b02a0 took 16.3 minutes on eight cores and 83.7 CPU minutes, inside
+  the 30 minutes and 150 CPU minutes aimed at, on a machine that ran the unchanged benches
+  1.8 to 2.7 times faster than the one of the earlier runs, which took 33 to 36 minutes and
+  158 to 186 CPU minutes (README, section 5).
