@@ -174,8 +174,17 @@ The search is now 4.2 us longer than the kept band's single count, and the settl
 by tenths of a microsecond, so the case now checks that the loop is released at least the
 three search windows (192 cycles) sooner (210 cycles in the run above) and locks sooner.
 
-## 8. Not run
+## 8. Later runs
 
-The loop bench was not run. Its settling run takes band and code from the model's
-calibration at N = 16, where ss_hot now gives code 13 against 14. The crossings, the logic
-bench's fault rerun under `signoff run` and the loop filter fault were not run.
+The runs of section 7 were made before the filter of C1 35 pF and R1 14 kOhm with GAIN 44
+and before the model's pump delivered the charge per cycle fitted to the transistor PFD and
+pump (`model-pump-charge.md`). With both, model bench runs outside CI read 20.10 us at
+ff_cold for the forced retry, over the 20 us target, because the fitted pump gives 10 to 18%
+less charge than current times width over large errors (attempt 2). The CI run of c0b02a0,
+with the cascoded pump, then read lock_time 19.00, 18.66 and 19.76 us at tt, ss_hot and
+ff_cold, each the forced retry at N = 12, and the nine channels 12.16 to 13.08, 10.65 to
+13.34 and 12.18 to 12.93 us. Every corner is inside 20 us there, with 0.24 us to spare at
+ff_cold. The logic bench of the same run asserted lock 644.5 reference cycles (12.89 us)
+after reset release at N = 16, and its forced retry locked at 16.56 us.
+
+The crossings were not rerun on this sequence.

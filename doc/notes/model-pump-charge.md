@@ -241,3 +241,7 @@ with the drawn 0.25 pF and 168.7 fF measured over the ring's cycle. The model be
 bandwidth and margin still come from the DC pump current, while the charge gain is 6 to
 13% above code times that current over the first 100 ps on the lag side and 10 to 18% below
 it over 1 ns.
+
+In the CI run of c0b02a0, on the cascoded pump, the model bench read lock_time 19.00, 18.66
+and 19.76 us and model_agreement 1.334 to 2.594% over the three corners
+(`logic-lock-time.md`, section 8).
