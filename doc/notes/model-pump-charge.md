@@ -243,5 +243,5 @@ bandwidth and margin still come from the DC pump current, while the charge gain 
 it over 1 ns.
 
 In the CI run of c0b02a0, on the cascoded pump, the model bench read lock_time 19.00, 18.66
-and 19.76 us and model_agreement 1.334 to 2.594% over the three corners
+and 19.76 us, and the loop bench model_agreement 1.334 to 2.594% over the three corners
 (`logic-lock-time.md`, section 8).
