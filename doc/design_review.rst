@@ -242,8 +242,10 @@ The table lists each finding with its failing case, its fix and its cover.
        run stepped finely at every edge the loop hunted at ss_hot (lock_ps 21.25 ps).
      - serious
      - A dummy node and follower for each pair, fed from the replica buffer, with cancel
-       banks on each dummy node and the replica buffer trimmed, and steering switches of
-       8 um (pfet) and 2 um (nfet).
+       banks on each dummy node and the replica buffer trimmed, steering switches of 8 um
+       (pfet) and 2 um (nfet), and cascodes beside the switches so that the switch nodes
+       carry no long wire. The model's pump delivers the charge per cycle fitted to the
+       transistor PFD and pump.
      - Rows ``pump_gain_lead`` and ``pump_gain_lag`` (each side's charge gain within 10% of
        the pump current from 20 to 200 ps) and ``pfd_offset`` (20 ps), at the loop's code at
        each corner and code 30 (pfd bench), the row ``loop_code_match`` that holds the
