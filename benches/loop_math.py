@@ -82,12 +82,17 @@ def pump_code(kvco_hz, divide, unit=PUMP_UNIT, bandwidth=BANDWIDTH, values=FILTE
 # Fitted tables
 # ------------------------------------------------------------------------------
 
+def extended(points, values, at):
+    """Linear interpolation in rising points, the end segments extended as in the model."""
+    k = int(np.clip(np.searchsorted(points, at) - 1, 0, len(points) - 2))
+    return float(values[k] + (values[k + 1] - values[k]) * (at - points[k])
+                 / (points[k + 1] - points[k]))
+
+
 def frequency(params, band, vctrl, table="tune_a"):
     """Vco frequency of a band at vctrl, the end segments extended as in the model."""
     rows = np.asarray(params[table][band], dtype=float)
-    v, f = rows[:, 0], rows[:, 1]
-    k = int(np.clip(np.searchsorted(v, vctrl) - 1, 0, len(v) - 2))
-    return float(f[k] + (f[k + 1] - f[k]) * (vctrl - v[k]) / (v[k + 1] - v[k]))
+    return extended(rows[:, 0], rows[:, 1], vctrl)
 
 
 def table_lock_voltage(params, band, target, table="tune_a"):
@@ -98,8 +103,7 @@ def table_lock_voltage(params, band, target, table="tune_a"):
     v, f = rows[:, 0], rows[:, 1]
     if np.any(np.diff(v) <= 0) or np.any(np.diff(f) <= 0):
         raise MeasureError(f"the table of band {band} does not rise")
-    k = int(np.clip(np.searchsorted(f, target) - 1, 0, len(v) - 2))
-    vctrl = float(v[k] + (target - f[k]) * (v[k + 1] - v[k]) / (f[k + 1] - f[k]))
+    vctrl = extended(f, v, target)
     if not WINDOW[0] <= vctrl <= WINDOW[1]:
         raise MeasureError(f"band {band} reaches {target / 1e6:.1f} MHz at {vctrl:.3f} V, "
                            "outside the tuning window")
@@ -126,9 +130,7 @@ def cycle_charge(params, code, error):
     charges = []
     for rows in (low_rows, high_rows):
         rows = np.asarray(rows, dtype=float)
-        k = int(np.clip(np.searchsorted(rows[:, 0], error) - 1, 0, len(rows) - 2))
-        charges.append(rows[k, 1] + (rows[k + 1, 1] - rows[k, 1]) * (error - rows[k, 0])
-                       / (rows[k + 1, 0] - rows[k, 0]))
+        charges.append(extended(rows[:, 0], rows[:, 1], error))
     return float(charges[0] + (charges[1] - charges[0]) * (code - low) / (high - low))
 
 
