@@ -818,20 +818,12 @@ def charge_offsets(errors=CHARGE_ERRORS, cycles=CHARGE_CYCLES):
 
 def cycle_table(time, refclk, divin, current, level, errors=CHARGE_ERRORS,
                 cycles=CHARGE_CYCLES, enable=pfd.SWEEP_ENABLE):
-    """Applied error and pump charge of the last cycle at each error, by rising error."""
-    ref_edges = waves.crossings(time, refclk, level, "rise")
-    div_edges = waves.crossings(time, divin, level, "rise")
-    enabled = ref_edges[ref_edges > enable]
-    if enabled.size != len(errors) * cycles or div_edges.size == 0:
-        raise MeasureError(f"{enabled.size} reference edges after enable, "
-                           f"not {len(errors) * cycles}")
-    applied = np.array([div_edges[np.argmin(np.abs(div_edges - edge))] - edge
-                        for edge in enabled])
-    charges = pfd.cycle_charges(time, current, enabled, pfd.PERIOD)
-    applied = applied.reshape(len(errors), cycles)[:, -1]
-    charges = charges.reshape(len(errors), cycles)[:, -1]
-    if np.max(np.abs(applied - np.asarray(errors))) > pfd.OFFSET_TOLERANCE:
-        raise MeasureError(f"applied errors {applied} stray from the sweep")
+    """Applied error and pump charge of each error (pfd.step_charges), by rising error."""
+    try:
+        applied, charges = pfd.step_charges(time, refclk, divin, current, level, errors, cycles,
+                                            enable)
+    except pfd.MeasureError as problem:
+        raise MeasureError(str(problem)) from problem
     return sorted((float(error), float(charge)) for error, charge in zip(applied, charges))
 
 

@@ -215,6 +215,16 @@ def _sweep(points, values):
     return points, values
 
 
+def _pair(first, second, what):
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.size == 0 or first.shape != second.shape:
+        raise MeasureError(f"{what} must be equal 1-D arrays")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasureError(f"{what} hold a value that is not finite")
+    return first, second
+
+
 def zero_charge_error(errors, charges):
     """Phase error at which the net charge per cycle rises through zero.
 
@@ -286,12 +296,7 @@ def edge_windows(ref_starts, div_starts, lag=0.0, after=EDGE_AFTER):
     lag is how much later than the divider buffer the receiver passes an edge,
     so a reference edge counts at its start plus lag.
     """
-    ref_starts = np.asarray(ref_starts, dtype=float)
-    div_starts = np.asarray(div_starts, dtype=float)
-    if ref_starts.ndim != 1 or ref_starts.size == 0 or ref_starts.shape != div_starts.shape:
-        raise MeasureError("reference and divider edges must be equal 1-D arrays")
-    if not (np.all(np.isfinite(ref_starts)) and np.all(np.isfinite(div_starts))):
-        raise MeasureError("an edge time is not finite")
+    ref_starts, div_starts = _pair(ref_starts, div_starts, "reference and divider edges")
     if not (after > 0 and np.isfinite(lag)):
         raise MeasureError("window must reach past the edges")
     starts = np.minimum(ref_starts, div_starts)
@@ -362,11 +367,7 @@ def pulse_end(time, upb, dn, ref_edges, div_edges, level, period=PERIOD):
     must have one pulse of each.
     """
     time, upb = _wave(time, upb)
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    div_edges = np.asarray(div_edges, dtype=float)
-    if (ref_edges.ndim != 1 or ref_edges.size == 0 or ref_edges.shape != div_edges.shape
-            or not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(div_edges)))):
-        raise MeasureError("reference and divider edges must be equal, finite 1-D arrays")
+    ref_edges, div_edges = _pair(ref_edges, div_edges, "reference and divider edges")
     up_starts, up_widths = pulses(time, -upb, -level)
     dn_starts, dn_widths = pulses(time, dn, level)
     offs = []
@@ -387,12 +388,7 @@ def counted_windows(ref_crossings, errors, end, before=FINE_BEFORE, after=FINE_A
     are placed against the calibrated buffer skew, and the last switch turns
     off end after the later crossing (pulse_end).
     """
-    ref_crossings = np.asarray(ref_crossings, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if ref_crossings.ndim != 1 or ref_crossings.size == 0 or ref_crossings.shape != errors.shape:
-        raise MeasureError("crossings and errors must be equal 1-D arrays")
-    if not (np.all(np.isfinite(ref_crossings)) and np.all(np.isfinite(errors))):
-        raise MeasureError("a crossing or error is not finite")
+    ref_crossings, errors = _pair(ref_crossings, errors, "crossings and errors")
     if not (np.isfinite(end) and end > 0 and before >= 0 and after > 0):
         raise MeasureError(f"pulse end {end!r} must be a finite time after the crossings")
     return [(float(cross + min(0.0, error) - before), float(cross + max(0.0, error) + end + after))
@@ -666,21 +662,32 @@ def sweep(vdd, code, skew, ref_delay, end, netlist):
             raise MeasureError(f"code {code}: {vector} pulse ends at {late[0]:g} s, outside the "
                                f"counted cycle's fine window")
 
-    ref_edges = edges(data, "v(refclk)", level)
-    div_edges = edges(data, "v(divin)", level)
-    enabled = ref_edges[ref_edges > SWEEP_ENABLE]
-    if enabled.size != len(SWEEP_ERRORS) * SWEEP_CYCLES:
-        raise MeasureError(f"code {code}: {enabled.size} refclk edges after enable, "
-                           f"not {len(SWEEP_ERRORS) * SWEEP_CYCLES}")
-    applied = np.array([div_edges[np.argmin(np.abs(div_edges - edge))] - edge for edge in enabled])
-    charges = cycle_charges(data["scale"], data["i(vmeter)"], enabled, PERIOD)
+    try:
+        return step_charges(data["scale"], data["v(refclk)"], data["v(divin)"],
+                            data["i(vmeter)"], level, SWEEP_ERRORS, SWEEP_CYCLES)
+    except MeasureError as problem:
+        raise MeasureError(f"code {code}: {problem}") from problem
 
-    # The first cycle of each step is left out, because it still carries the pump
-    # nodes' recovery from the step before.
-    applied = applied.reshape(len(SWEEP_ERRORS), SWEEP_CYCLES)[:, 1:].mean(axis=1)
-    charges = charges.reshape(len(SWEEP_ERRORS), SWEEP_CYCLES)[:, 1:].mean(axis=1)
-    if np.max(np.abs(applied - np.array(SWEEP_ERRORS))) > OFFSET_TOLERANCE:
-        raise MeasureError(f"code {code}: applied errors {applied} stray from the sweep")
+
+def step_charges(time, refclk, divin, current, level, errors, cycles, enable=SWEEP_ENABLE):
+    """Applied error and net pump charge of each step of a sweep, in the sweep's order.
+
+    Each step holds cycles reference cycles after the enable. Where it holds more
+    than one, the first is left out, because it still carries the pump nodes'
+    recovery from the step before, and the others are averaged.
+    """
+    ref_edges = waves.crossings(time, refclk, level, "rise")
+    div_edges = waves.crossings(time, divin, level, "rise")
+    enabled = ref_edges[ref_edges > enable]
+    if enabled.size != len(errors) * cycles or div_edges.size == 0:
+        raise MeasureError(f"{enabled.size} refclk edges after enable, not {len(errors) * cycles}")
+    applied = np.array([div_edges[np.argmin(np.abs(div_edges - edge))] - edge for edge in enabled])
+    charges = cycle_charges(time, current, enabled, PERIOD)
+    kept = slice(1, None) if cycles > 1 else slice(None)
+    applied = applied.reshape(len(errors), cycles)[:, kept].mean(axis=1)
+    charges = charges.reshape(len(errors), cycles)[:, kept].mean(axis=1)
+    if np.max(np.abs(applied - np.asarray(errors))) > OFFSET_TOLERANCE:
+        raise MeasureError(f"applied errors {applied} stray from the sweep")
     return applied, charges
 
 

@@ -251,14 +251,19 @@ def test_sweep_period_leaves_one_edge_before_the_enable():
     assert second - (model.pfd.ENABLE_AT + model.pfd.DIV_EDGE) >= 0.5e-9
 
 
-def test_pfd_circuit_without_its_reference_fails(tmp_path, monkeypatch):
-    original = model.pfd.circuit
+def strip_lines(monkeypatch, name, prefix):
+    """Make model.pfd.NAME leave out the deck lines that start with prefix."""
+    original = getattr(model.pfd, name)
 
     def stripped(*arguments, **keywords):
         text = original(*arguments, **keywords)
-        return "\n".join(line for line in text.splitlines() if not line.startswith("vref"))
+        return "\n".join(line for line in text.splitlines() if not line.startswith(prefix))
 
-    monkeypatch.setattr(model.pfd, "circuit", stripped)
+    monkeypatch.setattr(model.pfd, name, stripped)
+
+
+def test_pfd_circuit_without_its_reference_fails(tmp_path, monkeypatch):
+    strip_lines(monkeypatch, "circuit", "vref")
     with pytest.raises(model.MeasureError):
         model.pfd_circuit(1.8, [1e-9], pfd_netlist(tmp_path))
 
@@ -377,13 +382,7 @@ def test_charge_circuit_holds_every_node_at_the_hold_voltage(tmp_path):
 
 
 def test_charge_circuit_without_its_ic_line_fails(tmp_path, monkeypatch):
-    original = model.pfd.sweep_circuit
-
-    def stripped(*arguments, **keywords):
-        text = original(*arguments, **keywords)
-        return "\n".join(line for line in text.splitlines() if not line.startswith(".ic"))
-
-    monkeypatch.setattr(model.pfd, "sweep_circuit", stripped)
+    strip_lines(monkeypatch, "sweep_circuit", ".ic")
     with pytest.raises(model.MeasureError):
         model.charge_circuit(1.8, [1e-9], 8, pfd_netlist(tmp_path), 0.85)
 
