@@ -74,13 +74,14 @@ follow out through the switch that is on (`doc/notes/pump-charge-gain.md`). The 
 sweeps the transistor PFD and pump at the loop's code at each corner (13, 20 and 11, which
 the model's row loop_code_match holds to the logic's choice at N = 16) and at code 30,
 from -200 to +200 ps, with breakpoints 12.5 ps apart through each counted cycle. In the CI
-run the charge gain on each side stays within 3.99% (divider leading) and 8.54% (lagging,
+run, on the schematic PFD and pump, the charge gain on each side stays within 3.99% (divider leading) and 8.54% (lagging,
 ff_cold) of the pump current from 20 to 200 ps against the rows pump_gain_lead and
 pump_gain_lag (10%), and the zero-charge error reads +4.13, +12.70 and -5.24 ps at tt,
 ss_hot and ff_cold against pfd_offset's 20 ps. With one shared dummy node the gain had been
 13 uA leading and 29 uA within 100 ps of lagging at 13.6 uA (tt, code 9). The model's pump
 delivers the charge per cycle measured on the transistor PFD and pump at codes 8 and 24
-(`doc/notes/model-pump-charge.md`), so model_agreement reads 1.3 to 2.6%.
+(`doc/notes/model-pump-charge.md`), so model_agreement (the model against the settling run)
+reads 1.3 to 2.6% in the CI run.
 
 The band and pump code that the logic chose in the model at N = 16, and the lock voltage and
 local gain of the loop bench's fit, are given below.
