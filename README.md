@@ -351,7 +351,9 @@ times a corner with the loop bench and the fault), and the pfd bench sweeps each
 cycle at 12.5 ps. On the machine of the earlier runs the same benches would be expected near
 the 171 CPU minutes of f7ecccc, an estimate from these ratios and not a run, so the budget
 holds on a machine of this one's speed. `cpu_budget` has left `signoff/pending` with this
-run (`doc/notes/ci-run-time.md`).
+run (`doc/notes/ci-run-time.md`). A second CI run on a clean clone of commit df9ea7b, which
+only shares code between the pfd bench and the model's charge fit, printed the same rows and
+figures in 16.7 minutes and 77.1 CPU minutes (75.1 user and 2.0 system).
 
 CPU seconds depend on the machine and on how many simulations share it. On the machine of
 the earlier runs, idle after the run of f7ecccc, the first 0.2 us of the tt settling deck took 26.3 CPU seconds alone, 32 to

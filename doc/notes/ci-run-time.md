@@ -138,4 +138,6 @@ because of a cut in the benches. The run meets the 150 CPU minutes and the 30-mi
 `cpu_budget` left `signoff/pending` with it. On a machine of the earlier runs' speed the same
 benches would be expected near 170 CPU minutes again, which is an estimate from the ratios
 above and not a run. The first 0.2 us of the settling deck of section 5 was not timed again
-here, because the deck has changed since (breakpoints on every edge).
+here, because the deck has changed since (breakpoints on every edge). A second run on a clean clone of
+commit df9ea7b, whose benches share code without changing their figures, printed the same
+rows in 16.7 minutes and 77.1 CPU minutes.
