@@ -38,19 +38,29 @@ def filter_impedance(frequency, values=FILTER):
     return node * (1 / (s * values["c3"])) / branch
 
 
-def open_loop(frequency, pump_current, kvco_hz, divide, values=FILTER):
-    """Open-loop gain of the charge-pump loop, Kvco in Hz/V."""
+def tuning_lag(frequency, vco_pole):
+    """First-order lag from vctrl to the vco's frequency, pole in Hz (math.inf for none)."""
+    if not vco_pole > 0:
+        raise MeasureError(f"vco tuning pole {vco_pole!r} must be positive")
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    if math.isinf(vco_pole):
+        return np.ones_like(s)
+    return 1 / (1 + s / (2 * np.pi * vco_pole))
+
+
+def open_loop(frequency, pump_current, kvco_hz, divide, values=FILTER, *, vco_pole):
+    """Open-loop gain of the charge-pump loop, Kvco in Hz/V, vco pole in Hz."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     return (pump_current / (2 * np.pi)) * filter_impedance(frequency, values) \
-        * (2 * np.pi * kvco_hz / s) / divide
+        * (2 * np.pi * kvco_hz / s) * tuning_lag(frequency, vco_pole) / divide
 
 
-def crossover(pump_current, kvco_hz, divide, values=FILTER):
+def crossover(pump_current, kvco_hz, divide, values=FILTER, *, vco_pole):
     """Unity-gain frequency and phase margin in degrees (PFD sampling lag excluded)."""
     if pump_current <= 0 or kvco_hz <= 0 or divide <= 0:
         raise MeasureError("pump current, Kvco and N must be positive")
     grid = np.logspace(3, 9, 6001)
-    gain = np.abs(open_loop(grid, pump_current, kvco_hz, divide, values))
+    gain = np.abs(open_loop(grid, pump_current, kvco_hz, divide, values, vco_pole=vco_pole))
     below = np.nonzero(gain < 1)[0]
     if below.size == 0 or below[0] == 0:
         raise MeasureError("no unity-gain crossing between 1 kHz and 1 GHz")
@@ -58,7 +68,8 @@ def crossover(pump_current, kvco_hz, divide, values=FILTER):
     lower = upper - 1
     fraction = math.log(gain[lower]) / (math.log(gain[lower]) - math.log(gain[upper]))
     unity = grid[lower] * (grid[upper] / grid[lower]) ** fraction
-    phase = np.degrees(np.angle(open_loop(unity, pump_current, kvco_hz, divide, values)))
+    phase = np.degrees(np.angle(open_loop(unity, pump_current, kvco_hz, divide, values,
+                                          vco_pole=vco_pole)))
     return unity, 180 + phase
 
 
@@ -67,11 +78,12 @@ def sampled_margin(unity, margin):
     return margin - 360.0 * unity * T_REF / 2
 
 
-def pump_code(kvco_hz, divide, unit=PUMP_UNIT, bandwidth=BANDWIDTH, values=FILTER):
+def pump_code(kvco_hz, divide, unit=PUMP_UNIT, bandwidth=BANDWIDTH, values=FILTER, *,
+              vco_pole):
     """Pump code whose unity-gain frequency lies nearest the target bandwidth."""
     best = None
     for code in range(1, CODE_MAX + 1):
-        unity, _ = crossover(code * unit, kvco_hz, divide, values)
+        unity, _ = crossover(code * unit, kvco_hz, divide, values, vco_pole=vco_pole)
         distance = abs(math.log(unity / bandwidth))
         if best is None or distance < best[0]:
             best = (distance, code)
@@ -153,11 +165,21 @@ def filter_values(params):
     return {key: params[key] for key in ("c1", "r1", "c2", "r3", "c3")}
 
 
+def fitted_pole(params):
+    """The vco's tuning pole in Hz from the model parameters."""
+    pole = params.get("vco_pole")
+    if isinstance(pole, bool) or not isinstance(pole, (int, float)) \
+            or not (math.isfinite(pole) and pole > 0):
+        raise MeasureError(f"the parameters hold no usable vco_pole ({pole!r})")
+    return float(pole)
+
+
 def channel_loop(params, divide, band, code, vlock):
     """Bandwidth and margin of one channel with the local slope at its lock voltage."""
     kvco = local_slope(params, band, vlock)
     current = code * unit_current(params, vlock)
-    unity, margin = crossover(current, kvco, divide, filter_values(params))
+    unity, margin = crossover(current, kvco, divide, filter_values(params),
+                              vco_pole=fitted_pole(params))
     return {"bw_mhz": unity / 1e6, "pm_deg": sampled_margin(unity, margin),
             "kvco_mhz_per_v": kvco / 1e6, "icp_ua": current * 1e6}
 

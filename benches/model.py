@@ -22,9 +22,9 @@ from benches import bias as bias_bench, noise_budget, pfd, pump, sim, waves  # n
 from benches.loop_math import (BANDS, BANDWIDTH, CODE_MAX, F_REF, FILTER,  # noqa: E402,F401
                                PUMP_UNIT, T_REF, WINDOW, MeasureError, bias_lines, bits,
                                channel_loop, charge_gain_pct, crossover, cycle_charge,
-                               filter_impedance, filter_values, frequency, local_slope,
-                               open_loop, pump_code, sampled_margin, table_lock_voltage,
-                               unit_current)
+                               filter_impedance, filter_values, fitted_pole, frequency,
+                               local_slope, open_loop, pump_code, sampled_margin,
+                               table_lock_voltage, tuning_lag, unit_current)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = pathlib.Path(os.environ.get("LUDLANECLOCK_RTL", ROOT / "rtl"))
@@ -98,6 +98,18 @@ TUNE_STEPS     = 40
 TUNE_EDGE      = 0.2e-9
 TUNE_WORKERS   = 2
 
+# Tuning pole, from an .ac run of the vco at the lock point of N = 16, read
+# at the starving gates. The logic's search counts at preset voltages for
+# microseconds against the pole's nanosecond, so the first search runs with
+# the pole at the plan's target, and a second one with the measured pole must
+# find the same point.
+POLE_SWEEP     = (1e3, 20e9, 20)    # start, stop, points a decade
+POLE_PHASE     = -45.0
+POLE_DIVIDE    = 16
+POLE_SEARCH    = 150e6
+POLE_MATCH     = 5e-3
+FLAT_PHASE     = 1.0                # most phase at the sweep's first point, deg
+
 # band edges that size the hold time and step limit only; the drawn ring's
 # band 0 runs down to about 190 MHz at 0.40 V at ss_hot
 LOWEST_HZ      = 160e6
@@ -105,7 +117,7 @@ HIGHEST_HZ     = 1400e6
 BAND_STEP      = 1.16
 
 SCALARS = ("vdd", "bias_start", "vcal_lo", "vcal_mid", "vcal_hi", "c1", "r1", "c2", "r3", "c3",
-           "preset_ohm", "reset_pulse", "window_late", "window_early")
+           "preset_ohm", "reset_pulse", "window_late", "window_early", "vco_pole")
 
 
 class MissingBand(MeasureError):
@@ -369,7 +381,8 @@ def gain_scale(params, channels, bandwidth=BANDWIDTH):
         for channel in channels:
             kvco = local_slope(params, channel["band"], channel["vlock"])
             current = scale * channel["code"] * unit_current(params, channel["vlock"])
-            widths.append(crossover(current, kvco, channel["divide"], filter_values(params))[0])
+            widths.append(crossover(current, kvco, channel["divide"], filter_values(params),
+                                    vco_pole=fitted_pole(params))[0])
         return math.sqrt(min(widths) * max(widths))
 
     low, high = 0.05, 20.0
@@ -886,6 +899,24 @@ def tuning_points(vcal):
     return kept
 
 
+def vco_lines(vdd, band, vctrl_source):
+    """The vco at one band with its loads, the bias block and a vctrl source."""
+    loads = "".join(f"xload{k} ph{k} vload 0 sampler_load\n" for k in range(8))
+    return (
+        f".include {ROOT / 'benches' / 'sampler_load.sp'}\n"
+        f"vsupply vdd 0 {vdd}\n"
+        f"vload vload 0 {vdd}\n"
+        + bias_lines()
+        + "XMcp ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 "
+          "ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+        + f"vvctrl vctrl 0 {vctrl_source}\n"
+        + f"xvco vdd 0 vctrl ibias_vco {' '.join(bits(band, 3))} "
+          "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv 0 vco\n"
+        + loads
+        + "cclkdiv clkdiv 0 10f\n"
+        + f".nodeset v(xbias.pbias)={vdd - 1.2:g} v(xbias.nbias)=0.6\n")
+
+
 def tune_band(vdd, band, levels, folder):
     """Frequency at each vctrl level of one band, with the bias block's ibias_vco."""
     slowest = LOWEST_HZ * BAND_STEP ** band
@@ -902,21 +933,8 @@ def tune_band(vdd, band, levels, folder):
             now += TUNE_EDGE
         starts.append(now + TUNE_SETTLE)
         now += hold
-    loads = "".join(f"xload{k} ph{k} vload 0 sampler_load\n" for k in range(8))
-    deck = (
-        f".include {ROOT / 'benches' / 'sampler_load.sp'}\n"
-        f"vsupply vdd 0 {vdd}\n"
-        f"vload vload 0 {vdd}\n"
-        + bias_lines()
-        + "XMcp ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 "
-          "ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-        + f"vvctrl vctrl 0 pwl({' '.join(points)})\n"
-        + f"xvco vdd 0 vctrl ibias_vco {' '.join(bits(band, 3))} "
-          "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv 0 vco\n"
-        + loads
-        + "cclkdiv clkdiv 0 10f\n"
-        + f".nodeset v(xbias.pbias)={vdd - 1.2:g} v(xbias.nbias)=0.6\n"
-        + f".ic v(xvco.n0)=0 v(xvco.n4)={vdd:g}\n")
+    deck = (vco_lines(vdd, band, f"pwl({' '.join(points)})")
+            + f".ic v(xvco.n0)=0 v(xvco.n4)={vdd:g}\n")
     values = sim.run(f"model_band{band}", deck,
                      f"{SOLVER}\ntran 10p {now:.4e} 0 {max_step:.3e}", ["v(ph0)"],
                      folder=folder)
@@ -929,11 +947,122 @@ def tune_band(vdd, band, levels, folder):
     return rows
 
 
+# ------------------------------------------------------------------------------
+# Vco tuning pole
+# ------------------------------------------------------------------------------
+
+def check_sweep(frequency, *responses):
+    """Raise unless the sweep rises from above zero and every response matches it."""
+    frequency = np.asarray(frequency, dtype=float)
+    responses = [np.asarray(response, dtype=complex) for response in responses]
+    if frequency.ndim != 1 or frequency.size < 3 \
+            or any(response.shape != frequency.shape for response in responses):
+        raise MeasureError("a transfer needs three or more points of equal length")
+    if not all(np.all(np.isfinite(values)) for values in [frequency] + responses):
+        raise MeasureError("a transfer holds a value that is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("a transfer's frequencies do not rise from above zero")
+    return frequency, responses
+
+
+def tuning_transfer(frequency, vbp, vbt):
+    """Mean of the vbp and vbt responses to vctrl, each over its low-frequency value.
+
+    The heads and tails starve the stages together, so the ring follows the
+    mean of the two gates.
+    """
+    frequency, gates = check_sweep(frequency, vbp, vbt)
+    for name, gate in zip(("vbp", "vbt"), gates):
+        if gate[0] == 0:
+            raise MeasureError(f"{name} does not follow vctrl")
+        if abs(gate[0].imag) > math.tan(math.radians(FLAT_PHASE)) * abs(gate[0].real):
+            raise MeasureError(f"{name} already lags vctrl at {frequency[0]:.3g} Hz")
+    return (gates[0] / gates[0][0] + gates[1] / gates[1][0]) / 2
+
+
+def transfer_phase(transfer):
+    """Unwrapped phase in degrees."""
+    return np.degrees(np.unwrap(np.angle(transfer)))
+
+
+def pole_frequency(frequency, transfer, phase=POLE_PHASE):
+    """Frequency at which the transfer's phase first reaches phase, interpolated in log f."""
+    frequency, (transfer,) = check_sweep(frequency, transfer)
+    degrees = transfer_phase(transfer)
+    reached = np.nonzero(degrees <= phase)[0]
+    if reached.size == 0:
+        raise MeasureError(f"the tuning transfer does not reach {phase:g} degrees up to "
+                           f"{frequency[-1]:.3g} Hz")
+    upper = reached[0]
+    if upper == 0:
+        raise MeasureError(f"the tuning transfer lags {-degrees[0]:.1f} degrees at its "
+                           "first point")
+    lower = upper - 1
+    fraction = (degrees[lower] - phase) / (degrees[lower] - degrees[upper])
+    return float(frequency[lower] * (frequency[upper] / frequency[lower]) ** fraction)
+
+
+def transfer_lag(frequency, transfer, at):
+    """Phase lag in degrees of the transfer at a frequency inside the sweep."""
+    frequency, (transfer,) = check_sweep(frequency, transfer)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:.3g} Hz lies outside the sweep")
+    return float(-np.interp(math.log(at), np.log(frequency), transfer_phase(transfer)))
+
+
+def pole_run(vdd, band, vctrl, folder):
+    """Tuning transfer and its pole at one band and vctrl, from an .ac run.
+
+    .ac linearises the ring about its DC operating point, a balanced state
+    with every ring node near mid-supply that never oscillates, so the stages
+    load vbp and vbt as at mid-swing rather than as averaged over a cycle.
+    """
+    start, stop, per_decade = POLE_SWEEP
+    gates = {"vbp": "v(xvco.vbp)", "vbt": "v(xvco.vbt)"}
+    analysis = f"ac dec {per_decade} {start:g} {stop:g}\n" + "".join(
+        f"let {name}_re = real({vector})\nlet {name}_im = imag({vector})\n"
+        for name, vector in gates.items())
+    values = sim.run("model_pole", vco_lines(vdd, band, f"dc {vctrl:.4f} ac 1"), analysis,
+                     [f"{name}_{part}" for name in gates for part in ("re", "im")],
+                     folder=folder)
+    frequency = values["scale"]
+    transfer = tuning_transfer(frequency, values["vbp_re"] + 1j * values["vbp_im"],
+                               values["vbt_re"] + 1j * values["vbt_im"])
+    return {"band": band, "vctrl": vctrl, "frequency": frequency, "transfer": transfer,
+            "vco_pole": pole_frequency(frequency, transfer)}
+
+
+def lock_point(params, divide, folder):
+    chosen = calibrate_measuring(params, divide, folder)
+    if chosen["error"] or not chosen["locked"]:
+        raise MeasureError(f"N = {divide} does not lock (status {chosen['status']}), so the "
+                           "vco's tuning pole has no lock point")
+    return int(chosen["band"]), float(chosen["vlock"])
+
+
+def fit_vco_pole(params, folder, divide=POLE_DIVIDE):
+    """Tuning pole at the band and lock voltage that the model's logic finds at N = divide.
+
+    Sets params["vco_pole"] and returns the pole run. Bands that the search
+    visits without a table are measured on the way.
+    """
+    params["vco_pole"] = POLE_SEARCH
+    band, vctrl = lock_point(params, divide, folder)
+    measured = pole_run(params["vdd"], band, vctrl, folder)
+    params["vco_pole"] = measured["vco_pole"]
+    again_band, again_vctrl = lock_point(params, divide, folder)
+    if again_band != band or abs(again_vctrl - vctrl) > POLE_MATCH:
+        raise MeasureError(f"with the measured vco pole N = {divide} locks in band {again_band} "
+                           f"at {again_vctrl:.4f} V, not in band {band} at {vctrl:.4f} V")
+    return measured
+
+
 def fit(corner, folder, bands=BANDS):
     """Block measurements at the corner, returned as model parameters; writes params.txt.
 
     Only the bands given get a tuning table. calibrate_measuring adds the others
-    as the model asks for them.
+    as the model asks for them, first in the search for the tuning pole's lock
+    point.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -957,6 +1086,7 @@ def fit(corner, folder, bands=BANDS):
 
     params["tune_a"] = params["tune_b"] = {}
     tune_bands(params, bands, folder)
+    params["pole_run"] = fit_vco_pole(params, folder)
 
     write_params(params, folder / "params.txt")
     return params
@@ -1010,6 +1140,7 @@ def main():
     print(f"reset_pulse_ps = {params['reset_pulse'] * 1e12:.1f}")
     print(f"window_late_ps = {params['window_late'] * 1e12:.1f}")
     print(f"window_early_ps = {params['window_early'] * 1e12:.1f}")
+    print(f"vco_pole_mhz = {params['vco_pole'] / 1e6:.1f}")
 
     started = child_seconds()
     channels, unlocked = [], []
@@ -1038,6 +1169,9 @@ def main():
     target = [channel for channel in channels if channel["divide"] == noise_budget.DIVIDE]
     if target:
         chosen = target[0]
+        pole = params["pole_run"]
+        lag = transfer_lag(pole["frequency"], pole["transfer"], chosen["bw_mhz"] * 1e6)
+        print(f"vco_pole_lag_deg = {lag:.2f}")
         if corner["name"] in pfd.LOOP_CODES:
             print(f"loop_code_offset = {chosen['code'] - pfd.loop_code(corner['name'])}")
         else:

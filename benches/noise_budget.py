@@ -156,7 +156,7 @@ def white_and_flicker(frequency, density):
 
 def loop_gain(frequency, loop):
     return loop_math.open_loop(frequency, loop["icp"], loop["kvco"], loop["divide"],
-                               loop["filter"])
+                               loop["filter"], vco_pole=loop["vco_pole"])
 
 
 def vco_shaping(frequency, loop):
@@ -173,7 +173,8 @@ def reference_shaping(frequency, loop):
 def vctrl_shaping(frequency, loop):
     """|phi_out / v_ctrl|^2 in rad^2/V^2 for a noise voltage at the vco's input."""
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
-    return np.abs(2 * math.pi * loop["kvco"] / s / (1 + loop_gain(frequency, loop))) ** 2
+    vco = 2 * math.pi * loop["kvco"] / s * loop_math.tuning_lag(frequency, loop["vco_pole"])
+    return np.abs(vco / (1 + loop_gain(frequency, loop))) ** 2
 
 
 def pump_shaping(frequency, loop):
@@ -785,7 +786,7 @@ def budget(corner, params, band, code, vlock, folder):
     # closed loop at the corner's fitted filter, pump current and local slope
     loop = {"icp": code * loop_math.unit_current(params, vlock),
             "kvco": loop_math.local_slope(params, band, vlock), "divide": DIVIDE,
-            "filter": loop_math.filter_values(params)}
+            "filter": loop_math.filter_values(params), "vco_pole": loop_math.fitted_pole(params)}
     kelvin = corner["temp"] + 273.15
     sources = {
         "ring":   free * vco_shaping(grid, loop),

@@ -1068,10 +1068,11 @@ def lean_fit(corner, folder, use_model, standins=()):
         return measure.cache[key]
     measure.cache = {}
 
+    # the behavioural stand-in tunes without lag
     if "vco" in standins:
-        code = pump_code(STANDIN_KVCO, N_LOOP)
+        code = pump_code(STANDIN_KVCO, N_LOOP, vco_pole=math.inf)
         return {"band": 0, "vlock": STANDIN_VCENTRE, "slope": STANDIN_KVCO, "code": code,
-                "params": None}
+                "vco_pole": math.inf, "params": None}
 
     # The model's own calibration chooses band and code. It starts with no
     # tuning table and each band is measured when the search first visits it.
@@ -1099,10 +1100,15 @@ def lean_fit(corner, folder, use_model, standins=()):
         code = None
     table = band_table(measure, band, centre, with_centre=chosen is not None)
     vlock, slope = lock_from_table(table)
+    if params is not None:
+        pole = params["vco_pole"]
+    else:
+        pole = model.pole_run(corner["vdd"], band, vlock, folder / "pole")["vco_pole"]
     if code is None:
-        code = pump_code(slope, N_LOOP)
+        code = pump_code(slope, N_LOOP, vco_pole=pole)
     return {"band": band, "vlock": vlock, "slope": slope, "code": code, "table": table,
-            "vctrl_cap": vctrl_capacitance(corner, band, vlock, folder), "params": params}
+            "vco_pole": pole, "vctrl_cap": vctrl_capacitance(corner, band, vlock, folder),
+            "params": params}
 
 
 def print_figures(figures):
@@ -1146,7 +1152,8 @@ def main():
     # lean fit
     started = child_seconds()
     fit = lean_fit(corner, folder, not arguments.full, standins)
-    unity, margin = crossover(fit["code"] * PUMP_UNIT, fit["slope"], N_LOOP)
+    unity, margin = crossover(fit["code"] * PUMP_UNIT, fit["slope"], N_LOOP,
+                              vco_pole=fit["vco_pole"])
     print(f"lock_band = {fit['band']}")
     print(f"lock_vctrl = {fit['vlock']:.4f}")
     print(f"kvco_mhz_per_v = {fit['slope'] / 1e6:.1f}")

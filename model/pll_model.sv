@@ -29,6 +29,7 @@ module pll_model (
   real vdd, bias_start, vcal_lo, vcal_mid, vcal_hi;
   real c1, r1, c2, r3, c3, preset_ohm;
   real reset_pulse, window_late, window_early;
+  real vco_pole;
   int  pump_points, tune_points;
   real pump_vout [16], pump_up [16], pump_dn [16], pump_leak [16];
   int  charge_code [2], charge_points, charge_count [2];
@@ -67,7 +68,7 @@ module pll_model (
       case (key)
         "corner": continue;
         "vdd", "bias_start", "vcal_lo", "vcal_mid", "vcal_hi", "c1", "r1", "c2", "r3", "c3",
-        "preset_ohm", "reset_pulse", "window_late", "window_early": begin
+        "preset_ohm", "reset_pulse", "window_late", "window_early", "vco_pole": begin
           got = $sscanf(line, "%s %f", key, a);
           if (got != 2) fail_params({"no value for ", key});
           if (!(a > 0.0)) fail_params({key, " is not positive"});
@@ -86,6 +87,7 @@ module pll_model (
             "reset_pulse":  reset_pulse  = a;
             "window_late":  window_late  = a;
             "window_early": window_early = a;
+            "vco_pole":     vco_pole     = a;
             default: ;
           endcase
           seen++;
@@ -151,7 +153,7 @@ module pll_model (
     end
     $fclose(fd);
 
-    if (seen != 14) fail_params("a scalar is missing or repeated");
+    if (seen != 15) fail_params("a scalar is missing or repeated");
     if (pump_points == 0 || pumps != pump_points) fail_params("pump rows do not match pump_points");
     if (charge_points == 0 || charge_count[0] != charge_points || charge_count[1] != charge_points)
       fail_params("charge rows do not match charge_points");
@@ -231,11 +233,12 @@ module pll_model (
     endcase
 
   // ---------------------------------------------------------------------------
-  // Filter state and exact update
+  // Filter and tuning lag, exact update
   // ---------------------------------------------------------------------------
 
-  vector3 x = '{0.0, 0.0, 0.0};
+  vector4 x = '{0.0, 0.0, 0.0, 0.0};
   real    vctrl = 0.0;
+  real    vtune = 0.0;            // vctrl as the ring's starving gates follow it, V
   real    updated = 0.0;          // time of the state x, s
   real    pump_current = 0.0;     // held since updated, A
   real    switched = 0.0;         // pump current less leakage, A
@@ -255,10 +258,11 @@ module pll_model (
     t = now_s();
     if (t > updated) begin
       pulse_charge += switched * (t - updated);
-      x = filter_step(x, t - updated, pump_current, c1, r1, c2, r3, c3,
-                      held_preset ? 1.0 / preset_ohm : 0.0, held_vcal);
+      x = loop_step(x, t - updated, pump_current, c1, r1, c2, r3, c3,
+                    held_preset ? 1.0 / preset_ohm : 0.0, held_vcal, vco_pole);
       updated = t;
       vctrl = x[2];
+      vtune = x[3];
     end
   endfunction
 
@@ -359,13 +363,13 @@ module pll_model (
 
   logic vco_run = 1'b0;
 
-  // Each period is set by vctrl at the edge that starts it.
+  // Each period is set by the lagged vctrl at the edge that starts it.
   initial begin
     real next, change;
     wait (vco_run);
     forever begin
       advance();
-      next = 1.0 / vco_frequency(int'(band), vctrl);
+      next = 1.0 / vco_frequency(int'(band), vtune);
       if (lock && vco_period > 0.0) begin
         change = (next - vco_period) / vco_period;
         if (change > GLITCH_BOUND || change < -GLITCH_BOUND)
@@ -531,8 +535,9 @@ module pll_model (
     wait (ready);
     #1;
     if (step_mode != 0) begin
-      x = '{step_vstart, step_vstart, step_vstart};
+      x = '{step_vstart, step_vstart, step_vstart, step_vstart};
       vctrl = step_vstart;
+      vtune = step_vstart;
       count = 0;
       modulus = 16;
       start = STEP_EDGE + step_error - 16.0 / vco_frequency(step_band, step_vstart);

@@ -18,6 +18,9 @@ CASES = ROOT / "tests" / "cases"
 # R1 alone at the crossover: C1 huge, C2 and C3 negligible, R3 negligible
 RESISTIVE = {"c1": 1.0, "r1": 10e3, "c2": 1e-18, "r3": 1e-3, "c3": 1e-18}
 
+# no tuning pole
+NONE = math.inf
+
 
 # ------------------------------------------------------------------------------
 # Loop gain
@@ -25,27 +28,27 @@ RESISTIVE = {"c1": 1.0, "r1": 10e3, "c2": 1e-18, "r3": 1e-3, "c3": 1e-18}
 
 def test_single_pole_crossover():
     # |G| = Icp R1 Kvco / (2 pi f N) = 1 at f = 10 uA 10 kOhm 500 MHz/V / (2 pi 16)
-    unity, margin = loop_math.crossover(10e-6, 500e6, 16, RESISTIVE)
+    unity, margin = loop_math.crossover(10e-6, 500e6, 16, RESISTIVE, vco_pole=NONE)
     assert unity == pytest.approx(10e-6 * 10e3 * 500e6 / (2 * math.pi * 16), rel=1e-3)
     assert margin == pytest.approx(90.0, abs=0.1)
 
 
 def test_twice_the_pump_current_twice_the_crossover():
-    single, _ = loop_math.crossover(10e-6, 500e6, 16, RESISTIVE)
-    double, _ = loop_math.crossover(20e-6, 500e6, 16, RESISTIVE)
+    single, _ = loop_math.crossover(10e-6, 500e6, 16, RESISTIVE, vco_pole=NONE)
+    double, _ = loop_math.crossover(20e-6, 500e6, 16, RESISTIVE, vco_pole=NONE)
     assert double / single == pytest.approx(2.0, rel=1e-3)
 
 
 def test_crossover_follows_n_inversely():
-    low, _ = loop_math.crossover(10e-6, 500e6, 8, RESISTIVE)
-    high, _ = loop_math.crossover(10e-6, 500e6, 16, RESISTIVE)
+    low, _ = loop_math.crossover(10e-6, 500e6, 8, RESISTIVE, vco_pole=NONE)
+    high, _ = loop_math.crossover(10e-6, 500e6, 16, RESISTIVE, vco_pole=NONE)
     assert low / high == pytest.approx(2.0, rel=1e-3)
 
 
 def test_design_filter_margin():
     # drawn filter at 2.1 MHz and 800 MHz/V: 72 degrees, 64 after the sampling lag
-    code = loop_math.pump_code(800e6, 16)
-    unity, margin = loop_math.crossover(code * loop_math.PUMP_UNIT, 800e6, 16)
+    code = loop_math.pump_code(800e6, 16, vco_pole=NONE)
+    unity, margin = loop_math.crossover(code * loop_math.PUMP_UNIT, 800e6, 16, vco_pole=NONE)
     assert code == 13
     assert unity == pytest.approx(2.1e6, rel=0.05)
     assert margin == pytest.approx(72.0, abs=0.5)
@@ -58,7 +61,7 @@ def test_zero_sets_the_margin():
     zero = 1e6
     values = dict(RESISTIVE, c1=1 / (2 * math.pi * 10e3 * zero))
     current = 2 * math.pi * 2 * zero * 16 / (10e3 * math.sqrt(1.25) * 500e6)
-    unity, margin = loop_math.crossover(current, 500e6, 16, values)
+    unity, margin = loop_math.crossover(current, 500e6, 16, values, vco_pole=NONE)
     assert unity == pytest.approx(2 * zero, rel=1e-3)
     assert margin == pytest.approx(math.degrees(math.atan(2.0)), abs=0.05)
 
@@ -69,7 +72,7 @@ def test_ripple_pole_takes_its_phase():
     pole = 1e6
     values = dict(RESISTIVE, c2=1 / (2 * math.pi * 10e3 * pole))
     current = 2 * math.pi * 2 * pole * 16 * math.sqrt(5) / (10e3 * 500e6)
-    unity, margin = loop_math.crossover(current, 500e6, 16, values)
+    unity, margin = loop_math.crossover(current, 500e6, 16, values, vco_pole=NONE)
     assert unity == pytest.approx(2 * pole, rel=1e-3)
     assert margin == pytest.approx(90 - math.degrees(math.atan(2.0)), abs=0.05)
 
@@ -82,7 +85,62 @@ def test_sampling_lag_is_half_a_reference_period():
 
 def test_crossover_rejects_a_negative_current():
     with pytest.raises(loop_math.MeasureError):
-        loop_math.crossover(-10e-6, 500e6, 16)
+        loop_math.crossover(-10e-6, 500e6, 16, vco_pole=NONE)
+
+
+@pytest.mark.parametrize("frequency", [0.5e6, 2.335e6, 10e6])
+def test_vco_pole_takes_exactly_its_phase(frequency):
+    values = model.FILTER
+    bare = loop_math.open_loop(frequency, 20e-6, 500e6, 16, values, vco_pole=NONE)
+    lagged = loop_math.open_loop(frequency, 20e-6, 500e6, 16, values, vco_pole=50e6)
+    lost = math.degrees(np.angle(bare) - np.angle(lagged))
+    assert lost == pytest.approx(math.degrees(math.atan(frequency / 50e6)), rel=1e-9, abs=0)
+    assert abs(lagged) == pytest.approx(abs(bare) / math.hypot(1, frequency / 50e6), rel=1e-9)
+
+
+def test_vco_pole_of_50_mhz_costs_2p7_degrees():
+    # the plan's example, 2.335 MHz against a 50 MHz pole
+    lost = math.degrees(math.atan(2.335e6 / 50e6))
+    assert lost == pytest.approx(2.67, abs=0.01)
+
+
+def test_crossover_counts_the_vco_pole():
+    # R1 alone, so the margin is 90 degrees less the pole's phase at the crossover
+    unity, margin = loop_math.crossover(10e-6, 500e6, 16, RESISTIVE, vco_pole=100e6)
+    bare, _ = loop_math.crossover(10e-6, 500e6, 16, RESISTIVE, vco_pole=NONE)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(unity / 100e6)), abs=0.01)
+    assert unity == pytest.approx(bare / math.hypot(1, unity / 100e6), rel=1e-3)
+
+
+def test_pump_code_with_a_pole_is_the_nearest_with_that_pole():
+    code = loop_math.pump_code(800e6, 16, vco_pole=5e6)
+    distance = {c: abs(math.log(loop_math.crossover(c * loop_math.PUMP_UNIT, 800e6, 16,
+                                                    vco_pole=5e6)[0] / loop_math.BANDWIDTH))
+                for c in (code - 1, code, code + 1)}
+    assert min(distance, key=distance.get) == code
+    assert code > loop_math.pump_code(800e6, 16, vco_pole=NONE)
+
+
+@pytest.mark.parametrize("pole", [0.0, -50e6, float("nan")])
+def test_bad_vco_pole_fails(pole):
+    with pytest.raises(loop_math.MeasureError):
+        loop_math.crossover(10e-6, 500e6, 16, vco_pole=pole)
+
+
+@pytest.mark.parametrize("pole", [None, 0.0, float("inf"), float("nan"), "150e6", True])
+def test_fitted_pole_must_be_measured(pole):
+    params = {} if pole is None else {"vco_pole": pole}
+    with pytest.raises(loop_math.MeasureError):
+        loop_math.fitted_pole(params)
+
+
+def test_channel_loop_counts_the_fitted_pole():
+    params = dict(linear_params(), vco_pole=1e15)
+    bare = loop_math.channel_loop(params, 16, 2, 20, 0.85)
+    params["vco_pole"] = 20e6
+    lagged = loop_math.channel_loop(params, 16, 2, 20, 0.85)
+    lost = math.degrees(math.atan(lagged["bw_mhz"] / 20))
+    assert bare["pm_deg"] - lagged["pm_deg"] == pytest.approx(lost, abs=0.3)
 
 
 def imported_benches(module):
@@ -181,6 +239,133 @@ def test_filter_elements_not_finite_fail():
     v_in[3] = np.nan
     with pytest.raises(model.MeasureError):
         model.filter_from_ac(frequency, v_in, v_zero, v_ctrl)
+
+
+# ------------------------------------------------------------------------------
+# Vco tuning pole
+# ------------------------------------------------------------------------------
+
+SWEEP = np.logspace(3, math.log10(20e9), 148)
+
+
+def first_order(pole, frequency=SWEEP):
+    return 1 / (1 + 1j * frequency / pole)
+
+
+@pytest.mark.parametrize("made, matches", [(150e6, True), (300e6, False), (75e6, False)])
+def test_first_order_transfer_gives_its_pole(made, matches):
+    found = model.pole_frequency(SWEEP, first_order(made))
+    assert (abs(found / 150e6 - 1) < 0.01) == matches
+
+
+@pytest.mark.parametrize("pole", [44e6, 277e6, 1.2e9])
+def test_pole_within_one_percent(pole):
+    assert model.pole_frequency(SWEEP, first_order(pole)) == pytest.approx(pole, rel=0.01)
+
+
+def test_gates_are_normalised_before_the_mean():
+    # vbp falls and vbt rises with vctrl, at different gains
+    transfer = model.tuning_transfer(SWEEP, -0.19 * first_order(150e6), 0.14 * first_order(150e6))
+    assert transfer[0] == pytest.approx(1.0)
+    assert model.pole_frequency(SWEEP, transfer) == pytest.approx(150e6, rel=0.01)
+
+
+def test_mean_of_two_gates_lies_between_their_poles():
+    transfer = model.tuning_transfer(SWEEP, first_order(100e6), first_order(400e6))
+    found = model.pole_frequency(SWEEP, transfer)
+    assert 100e6 < found < 400e6
+    assert np.degrees(np.angle(np.interp(found, SWEEP, transfer))) == pytest.approx(-45, abs=0.5)
+
+
+def test_transfer_that_never_reaches_45_degrees_fails():
+    with pytest.raises(model.MeasureError):
+        model.pole_frequency(SWEEP, first_order(100e9))
+
+
+def test_transfer_past_45_degrees_at_its_start_fails():
+    with pytest.raises(model.MeasureError):
+        model.pole_frequency(SWEEP, first_order(100.0))
+
+
+def test_lag_at_the_unity_gain_frequency():
+    lag = model.transfer_lag(SWEEP, first_order(150e6), 2.1e6)
+    assert lag == pytest.approx(math.degrees(math.atan(2.1e6 / 150e6)), rel=1e-3)
+    with pytest.raises(model.MeasureError):
+        model.transfer_lag(SWEEP, first_order(150e6), 100.0)
+
+
+@pytest.mark.parametrize("change", [
+    lambda f, p, t: (f[:-1], p, t),                     # unequal lengths
+    lambda f, p, t: (f, np.where(f > 1e6, np.nan, p), t),  # not finite
+    lambda f, p, t: (f[::-1], p, t),                    # falling frequency
+    lambda f, p, t: (f, p * 0, t),                      # vbp does not move
+    lambda f, p, t: (f, p, t * np.exp(0.2j)),           # vbt lags at the first point
+    lambda f, p, t: (f[:2], p[:2], t[:2]),              # too few points
+])
+def test_garbled_gate_responses_fail(change):
+    frequency, vbp, vbt = change(SWEEP, -0.19 * first_order(150e6), 0.14 * first_order(150e6))
+    with pytest.raises(model.MeasureError):
+        model.tuning_transfer(frequency, vbp, vbt)
+
+
+def test_pole_run_reads_both_gates(tmp_path, monkeypatch):
+    seen = {}
+
+    def run(name, circuit, analysis, vectors, folder=None):
+        seen.update(circuit=circuit, analysis=analysis, vectors=vectors)
+        vbp, vbt = -0.2 * first_order(120e6), 0.1 * first_order(180e6)
+        return {"scale": SWEEP, "vbp_re": vbp.real, "vbp_im": vbp.imag,
+                "vbt_re": vbt.real, "vbt_im": vbt.imag}
+
+    monkeypatch.setattr(model.sim, "run", run)
+    result = model.pole_run(1.8, 6, 0.912, tmp_path)
+    assert "vvctrl vctrl 0 dc 0.9120 ac 1\n" in seen["circuit"]
+    assert "xvco vdd 0 vctrl ibias_vco vdd vdd 0 " in seen["circuit"]
+    assert "v(xvco.vbp)" in seen["analysis"] and "v(xvco.vbt)" in seen["analysis"]
+    assert "klu" not in seen["analysis"]
+    assert 120e6 < result["vco_pole"] < 180e6
+    assert (result["band"], result["vctrl"]) == (6, 0.912)
+
+
+def pole_fit(monkeypatch, points, pole=140e6):
+    calls = []
+
+    def calibrate_measuring(params, divide, folder):
+        calls.append(params["vco_pole"])
+        return points[len(calls) - 1]
+
+    def pole_run(vdd, band, vctrl, folder):
+        return {"band": band, "vctrl": vctrl, "vco_pole": pole}
+
+    monkeypatch.setattr(model, "calibrate_measuring", calibrate_measuring)
+    monkeypatch.setattr(model, "pole_run", pole_run)
+    return calls
+
+
+def locked(band, vlock, locked=1, error=0):
+    return {"band": band, "vlock": vlock, "locked": locked, "error": error, "status": 3}
+
+
+def test_pole_fit_checks_the_lock_point_again(tmp_path, monkeypatch):
+    calls = pole_fit(monkeypatch, [locked(6, 0.912), locked(6, 0.9125)])
+    params = {"vdd": 1.8}
+    assert model.fit_vco_pole(params, tmp_path)["vco_pole"] == 140e6
+    assert params["vco_pole"] == 140e6
+    assert calls == [model.POLE_SEARCH, 140e6]
+
+
+@pytest.mark.parametrize("second", [locked(5, 0.912), locked(6, 0.93), locked(6, 0.912, 0),
+                                    locked(6, 0.912, 1, 4)])
+def test_pole_fit_whose_lock_point_moves_or_fails(tmp_path, monkeypatch, second):
+    pole_fit(monkeypatch, [locked(6, 0.912), second])
+    with pytest.raises(model.MeasureError):
+        model.fit_vco_pole({"vdd": 1.8}, tmp_path)
+
+
+def test_pole_fit_without_lock_fails(tmp_path, monkeypatch):
+    pole_fit(monkeypatch, [locked(6, 0.912, 0)])
+    with pytest.raises(model.MeasureError):
+        model.fit_vco_pole({"vdd": 1.8}, tmp_path)
 
 
 # ------------------------------------------------------------------------------
@@ -499,6 +684,8 @@ def test_bad_charge_table_is_not_written(tmp_path, change):
     ("pump_points    7", "pump_points    6"),    # row count
     ("c2 ", "c2 -"),                     # negative element
     ("vdd ", "frequency 1 #"),           # unknown key
+    ("vco_pole", "# vco_pole"),          # no tuning pole
+    ("vco_pole       ", "vco_pole       -"),  # negative pole
 ])
 def test_garbled_parameter_file_fails(tmp_path, change):
     text = (CASES / "params_tt.txt").read_text()
@@ -507,6 +694,13 @@ def test_garbled_parameter_file_fails(tmp_path, change):
     (tmp_path / "params.txt").write_text(text.replace(old, new, 1))
     with pytest.raises(model.MeasureError):
         model.read_params(tmp_path / "params.txt")
+
+
+def test_parameters_without_a_pole_are_not_written(tmp_path):
+    params = model.read_params(CASES / "params_tt.txt")
+    del params["vco_pole"]
+    with pytest.raises(model.MeasureError):
+        model.write_params(params, tmp_path / "params.txt")
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -689,7 +883,8 @@ def test_gain_scale_centres_the_bandwidth():
     channels = [{"divide": n, "band": 2, "code": 20, "vlock": 0.85} for n in (8, 16)]
     scale = model.gain_scale(params, channels)
     widths = [model.crossover(scale * 20 * model.unit_current(params, 0.85), 500e6, n,
-                              model.filter_values(params))[0] for n in (8, 16)]
+                              model.filter_values(params), vco_pole=params["vco_pole"])[0]
+              for n in (8, 16)]
     assert math.sqrt(widths[0] * widths[1]) == pytest.approx(2.1e6, rel=1e-3)
 
 

@@ -13,7 +13,8 @@ from benches import loop_math, noise_budget
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
-LOOP = {"icp": 8 * 1.5e-6, "kvco": 870e6, "divide": 16, "filter": loop_math.FILTER}
+LOOP = {"icp": 8 * 1.5e-6, "kvco": 870e6, "divide": 16, "filter": loop_math.FILTER,
+        "vco_pole": 150e6}
 PERIOD = 1.25e-9
 NODES = noise_budget.RING_NODES
 

@@ -156,29 +156,29 @@ def test_power_garbled_input_raises():
 
 def test_crossover_of_a_resistor_filter():
     plain = {"c1": 1.0, "r1": 22e3, "c2": 1e-18, "r3": 1e-3, "c3": 1e-18}
-    unity, _ = pll.crossover(44e-6, 230e6, 16, plain)
+    unity, _ = pll.crossover(44e-6, 230e6, 16, plain, vco_pole=math.inf)
     assert unity == pytest.approx(44e-6 * 230e6 * 22e3 / (2 * np.pi * 16), rel=1e-2)
 
 
 def test_first_cut_filter_margin():
     # code 45 (67.5 uA) at 230 MHz/V and N = 16: 2.12 MHz and 72 degrees before sampling
-    unity, margin = pll.crossover(67.5e-6, 230e6, 16)
+    unity, margin = pll.crossover(67.5e-6, 230e6, 16, vco_pole=math.inf)
     assert 1.8e6 < unity < 2.5e6
     assert 65 < margin < 75
 
 
 def test_pump_code_follows_n_over_kvco():
-    low = pll.pump_code(460e6, 16)
-    high = pll.pump_code(230e6, 16)
+    low = pll.pump_code(460e6, 16, vco_pole=math.inf)
+    high = pll.pump_code(230e6, 16, vco_pole=math.inf)
     assert high == pytest.approx(2 * low, abs=1)
     assert 40 <= high <= 50
 
 
 def test_crossover_rejects_bad_input():
     with pytest.raises(pll.MeasureError):
-        pll.crossover(0.0, 230e6, 16)
+        pll.crossover(0.0, 230e6, 16, vco_pole=math.inf)
     with pytest.raises(pll.MeasureError):
-        pll.crossover(44e-6, -1.0, 16)
+        pll.crossover(44e-6, -1.0, 16, vco_pole=math.inf)
 
 
 # ------------------------------------------------------------------------------

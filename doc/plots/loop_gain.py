@@ -51,7 +51,8 @@ def main():
         band, code, vlock = int(chosen["band"]), int(chosen["code"]), chosen["vlock"]
         kvco = model.local_slope(params, band, vlock)
         current = code * model.unit_current(params, vlock)
-        gain = model.open_loop(grid, current, kvco, divide, model.filter_values(params))
+        gain = model.open_loop(grid, current, kvco, divide, model.filter_values(params),
+                               vco_pole=model.fitted_pole(params))
         loop = model.channel_loop(params, divide, band, code, vlock)
         label = (f"N = {divide}, band {band}, code {code}: "
                  f"{loop['bw_mhz']:.2f} MHz, {loop['pm_deg']:.1f} deg")
