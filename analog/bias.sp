@@ -45,7 +45,7 @@ XMstart pbias     sense   vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=1  ad=0
 
 * current outputs
 XMcp    ibias_cp  ngate   vss      vss  sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58  ps=40.58  $ copy of XMsink
-XMvco   ibias_vco nbias   vss      vss  sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58  ps=40.58  $ copy of XMn1, 10 uA
+XMvco   ibias_vco ngate   vss      vss  sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8  as=5.8  pd=40.58  ps=40.58  $ copy of XMsink, 10 uA with the resistor's coefficient
 
 * ------------------------------------------------------------------------------
 * Calibration window

@@ -8,8 +8,8 @@
 
 .subckt vco_stage ina inb outa outb vbp vbt vdd vss
 * starving devices, shared by both halves
-XMhead   head  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=264  l=0.3  ad=76.56 as=76.56 pd=528.58 ps=528.58 $ 79.2 um2, three times XMpdiode
-XMtail   tail  vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=120  l=0.3  ad=34.8  as=34.8  pd=240.58 ps=240.58 $ 36 um2, three times XMndiode
+XMhead   head  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=633.6 l=0.5 ad=183.7 as=183.7 pd=1268.2 ps=1268.2 $ 317 um2 for flicker, three times XMpass
+XMtail   tail  vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=288  l=0.5  ad=83.52 as=83.52 pd=576.58 ps=576.58 $ 144 um2, three times XMndiode
 
 * inverters
 XMpa     outa  ina   head  vdd  sky130_fd_pr__pfet_01v8     w=24   l=0.15 ad=6.96  as=6.96  pd=48.58  ps=48.58  $ twice the nfet for equal edges
@@ -28,7 +28,7 @@ XMlnb    outb  outa  tail  vss  sky130_fd_pr__nfet_01v8_lvt w=3.6  l=0.15 ad=1.0
 * Band capacitors of one ring node
 * ------------------------------------------------------------------------------
 
-.subckt vco_band node t1 t2 t3 t4 t5 t6 t7 vss
+.subckt vco_band node t1 t2 t3 t4 t5 t6 t7 vdd vss
 * steps of 1.16 on a ring node of about 160 fF
 * (the kit model adds 0.15 um to w and l)
 XC1      node  s1    sky130_fd_pr__cap_mim_m3_1 w=3.43 l=3.43
@@ -47,6 +47,16 @@ XMs4     s4    t4    vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.7
 XMs5     s5    t5    vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58  ps=12.58
 XMs6     s6    t6    vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58  ps=12.58
 XMs7     s7    t7    vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58  ps=12.58
+* plate holds
+* A switched-out plate is pulled to vdd through a weak pfet. Left floating it
+* charged slowly through the switch junction, and the ring crept for microseconds.
+XMh1     s1    t1    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42   ps=1.42  $ weak, about 30 ns with the plate
+XMh2     s2    t2    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42   ps=1.42
+XMh3     s3    t3    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42   ps=1.42
+XMh4     s4    t4    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42   ps=1.42
+XMh5     s5    t5    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42   ps=1.42
+XMh6     s6    t6    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42   ps=1.42
+XMh7     s7    t7    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42   ps=1.42
 .ends vco_band
 
 * ------------------------------------------------------------------------------
@@ -128,42 +138,69 @@ XMn      out   in    vss   vss  sky130_fd_pr__nfet_01v8     w=1.2  l=0.15 ad=0.3
 
 .subckt vco vdd vss vctrl ibias band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkdiv preset
 * floor bias from ibias
+* ibias is a copy of the pump's unit current, a supply-divider voltage over a
+* res_high_po, so the floor carries the resistor's coefficient and no threshold.
 XMdiode  ibias ibias vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 10 uA from the bias sink
 XMmirror vbn   ibias vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1:1 copy into the floor diode
-XMbn     vbn   vbn   vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ long for flicker
+XMbn     vbn   vbn   vss   vss  sky130_fd_pr__nfet_01v8     w=8    l=4    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ long for flicker, matches XMfloor
 
 * floor gate filter
-* vbn carries a static current, so a pole near 200 kHz on the XMfloor gate
-* removes the noise of the bias block and XMbn without slowing the tuning path.
-* The filter alone settles with a time constant of about 0.8 us after the bias
-* starts, while the floor sets up to half of the ring current at the
-* calibration levels and the first search count starts 1.9 us after reset.
-* XMbypass shorts the filter while the loop filter is preset, through every
-* calibration, and the floor gate keeps its settled voltage when the loop closes.
-XRf1     vbn   vbf1  vss        sky130_fd_pr__res_high_po   w=0.35 l=50                                        $ 50 kOhm each, 200 kOhm in all
+* The pole near 47 kHz takes the noise of the bias block and XMbn off the floor
+* gate. It settles in about 3.4 us, so XMbypass shorts it while the loop filter
+* is preset, through every calibration count.
+XRf1     vbn   vbf1  vss        sky130_fd_pr__res_high_po   w=0.35 l=50                                        $ 50 kOhm each, 600 kOhm in all
 XRf2     vbf1  vbf2  vss        sky130_fd_pr__res_high_po   w=0.35 l=50
 XRf3     vbf2  vbf3  vss        sky130_fd_pr__res_high_po   w=0.35 l=50
-XRf4     vbf3  vbf   vss        sky130_fd_pr__res_high_po   w=0.35 l=50
-XCf1     vbf   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                                     $ 1.3 pF each, about 3.9 pF with the XMfloor gate
+XRf4     vbf3  vbf4  vss        sky130_fd_pr__res_high_po   w=0.35 l=50
+XRf5     vbf4  vbf5  vss        sky130_fd_pr__res_high_po   w=0.35 l=50
+XRf6     vbf5  vbf6  vss        sky130_fd_pr__res_high_po   w=0.35 l=50
+XRf7     vbf6  vbf7  vss        sky130_fd_pr__res_high_po   w=0.35 l=50
+XRf8     vbf7  vbf8  vss        sky130_fd_pr__res_high_po   w=0.35 l=50
+XRf9     vbf8  vbf9  vss        sky130_fd_pr__res_high_po   w=0.35 l=50
+XRf10    vbf9  vbf10 vss        sky130_fd_pr__res_high_po   w=0.35 l=50
+XRf11    vbf10 vbf11 vss        sky130_fd_pr__res_high_po   w=0.35 l=50
+XRf12    vbf11 vbf   vss        sky130_fd_pr__res_high_po   w=0.35 l=50
+XCf1     vbf   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                                     $ 1.3 pF each, about 5.6 pF with the XMfloor gate
 XCf2     vbf   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XMbypass vbn   preset vbf  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 50 uV step on the floor gate at release
+XMbypass vbn   preset vbf  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ small step on the floor gate at release
+XMfloor  vsense vbf  vss   vss  sky130_fd_pr__nfet_01v8     w=88   l=4    ad=25.52 as=25.52 pd=176.58 ps=176.58 $ 110 uA at tt, 352 um2 for flicker, saturated from vsense 0.30 V
 
 * tuning current, vctrl to vbp
-* The stages copy one degenerated branch instead of starving through vctrl
-* themselves. In the stage the tuning device had only 0.13 V across it and
-* the floor set the current, so the curves bent over inside the window.
-XMfloor  vbp   vbf   vss   vss  sky130_fd_pr__nfet_01v8     w=95   l=2    ad=27.55 as=27.55 pd=190.58 ps=190.58 $ 260 uA floor at tt, runs the ring at 0.40 V, 190 um2 for flicker
-* XMfloor is about 24 times XMbn because at l=2 its higher drain voltage no
-* longer adds current, and the wider buffers slow the ring at the floor.
-XMtune   vbp   vctrl deg   vss  sky130_fd_pr__nfet_01v8     w=160  l=0.3  ad=46.4  as=46.4  pd=320.58 ps=320.58 $ wide, knee below vcal_lo at every corner
-XRdeg1   deg   vss   vss        sky130_fd_pr__res_high_po   w=0.69 l=8                                         $ 4.3 kOhm each, the five set the slope above the knee
-XRdeg2   deg   vss   vss        sky130_fd_pr__res_high_po   w=0.69 l=8
-XRdeg3   deg   vss   vss        sky130_fd_pr__res_high_po   w=0.69 l=8
-XRdeg4   deg   vss   vss        sky130_fd_pr__res_high_po   w=0.69 l=8
-XRdeg5   deg   vss   vss        sky130_fd_pr__res_high_po   w=0.69 l=8                                         $ band 7 reaches vcal_hi's target at ss_hot despite the buffer load
-XMpdiode vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=88   l=0.3  ad=25.52 as=25.52 pd=176.58 ps=176.58 $ a third of XMhead
-XMpcopy  vbt   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=88   l=0.3  ad=25.52 as=25.52 pd=176.58 ps=176.58 $ same current into the tail diode
-XMndiode vbt   vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=40   l=0.3  ad=11.6  as=11.6  pd=80.58 ps=80.58  $ a third of XMtail
+* The amplifier holds vsense at vctrl, so XMpass carries vctrl over XRt plus
+* the floor, with no threshold in it. XMpass is the replica that every head
+* copies, so its gate is vbp itself.
+XMpass   vsense vbp  vdd   vdd  sky130_fd_pr__pfet_01v8     w=211.2 l=0.5 ad=61.25 as=61.25 pd=423.0 ps=423.0  $ 106 um2, four times the old replica diode
+XRt1     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=8                                         $ 4.3 kOhm each, 2.15 kOhm sets the slope
+XRt2     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=8
+XMpcopy  vbt   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=211.2 l=0.5 ad=61.25 as=61.25 pd=423.0 ps=423.0  $ same current into the tail diode
+XMndiode vbt   vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=96   l=0.5  ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 48 um2, four times the old tail diode
+
+* tuning amplifier
+* vctrl spans 0.40 to 1.30 V on 1.71 V, so both input pairs are needed. The
+* nfet pair works above about 0.75 V and the lvt pfet pair below about 1.2 V.
+* vbp carries every head's gate, so it is the dominant pole. The pfet tail
+* outweighs the nfet one to hold the loop near 100 MHz at the window's bottom,
+* where the nfet pair is off, without peaking in the middle.
+XManbs   amp_nb ibias vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 10 uA
+XManb    amp_nb amp_nb vss vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMacs    amp_cp amp_nb vss vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 10 uA
+XMacb    amp_cp amp_cp vdd vdd  sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ long, leaves the top sources 0.2 V
+XMancs   amp_cn ibias vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 10 uA
+XMancb   amp_cn amp_cn vss vss  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ long, leaves the sinks 0.2 V
+XMatp    amp_tailp ibias vdd vdd sky130_fd_pr__pfet_01v8    w=16   l=1    ad=4.64  as=4.64  pd=32.58 ps=32.58  $ 80 uA
+XMaip1   amp_sink1 vsense amp_tailp vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ large for flicker, noise adds to vctrl
+XMaip2   amp_sink2 vctrl  amp_tailp vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMatn    amp_tailn amp_nb vss vss sky130_fd_pr__nfet_01v8    w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ 30 uA
+XMain1   amp_fold1 vsense amp_tailn vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6  as=11.6  pd=80.58 ps=80.58
+XMain2   amp_fold2 vctrl  amp_tailn vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6  as=11.6  pd=80.58 ps=80.58
+XMat1    amp_fold1 ibias vdd vdd sky130_fd_pr__pfet_01v8     w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 40 uA
+XMat2    amp_fold2 ibias vdd vdd sky130_fd_pr__pfet_01v8     w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMac1    amp_mirror amp_cp amp_fold1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMac2    vbp    amp_cp amp_fold2 vdd sky130_fd_pr__pfet_01v8 w=8  l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMan1    amp_mirror amp_cn amp_sink1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMan2    vbp    amp_cn amp_sink2 vss sky130_fd_pr__nfet_01v8 w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMas1    amp_sink1 amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMas2    amp_sink2 amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * ring, node nk at 45k degrees
 Xs0      n3    n7    n0    n4    vbp vbt vdd vss vco_stage
@@ -173,14 +210,14 @@ Xs3      n6    n2    n3    n7    vbp vbt vdd vss vco_stage
 
 * bands
 Xdec     band2 band1 band0 t1 t2 t3 t4 t5 t6 t7 vdd vss vco_decoder
-Xb0      n0    t1 t2 t3 t4 t5 t6 t7 vss vco_band
-Xb1      n1    t1 t2 t3 t4 t5 t6 t7 vss vco_band
-Xb2      n2    t1 t2 t3 t4 t5 t6 t7 vss vco_band
-Xb3      n3    t1 t2 t3 t4 t5 t6 t7 vss vco_band
-Xb4      n4    t1 t2 t3 t4 t5 t6 t7 vss vco_band
-Xb5      n5    t1 t2 t3 t4 t5 t6 t7 vss vco_band
-Xb6      n6    t1 t2 t3 t4 t5 t6 t7 vss vco_band
-Xb7      n7    t1 t2 t3 t4 t5 t6 t7 vss vco_band
+Xb0      n0    t1 t2 t3 t4 t5 t6 t7 vdd vss vco_band
+Xb1      n1    t1 t2 t3 t4 t5 t6 t7 vdd vss vco_band
+Xb2      n2    t1 t2 t3 t4 t5 t6 t7 vdd vss vco_band
+Xb3      n3    t1 t2 t3 t4 t5 t6 t7 vdd vss vco_band
+Xb4      n4    t1 t2 t3 t4 t5 t6 t7 vdd vss vco_band
+Xb5      n5    t1 t2 t3 t4 t5 t6 t7 vdd vss vco_band
+Xb6      n6    t1 t2 t3 t4 t5 t6 t7 vdd vss vco_band
+Xb7      n7    t1 t2 t3 t4 t5 t6 t7 vdd vss vco_band
 
 * phase buffers
 Xp0      n0    ph0   vdd   vss  vco_buffer
