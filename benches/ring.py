@@ -2,6 +2,7 @@
 # ring.py                     Oscillator tuning testbench and its measurements
 # ==============================================================================
 
+import numbers
 import pathlib
 import resource
 import sys
@@ -257,45 +258,67 @@ def frequency_at(rows, band, vctrl, bands=BANDS):
 
 
 # ------------------------------------------------------------------------------
+# Frequency in time windows
+# ------------------------------------------------------------------------------
+
+def window_frequencies(time, wave, threshold, windows):
+    """Mean frequency in Hz of a wave inside each (start, stop) window."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    result = []
+    for start, stop in windows:
+        if not stop > start:
+            raise TuningError(f"window {start:g} to {stop:g} s is empty")
+        inside = (time >= start) & (time <= stop)
+        result.append(waves.frequency(time[inside], wave[inside], threshold))
+    return result
+
+
+# ------------------------------------------------------------------------------
 # Testbench
 # ------------------------------------------------------------------------------
 
 def calibration_voltages(folder):
     """vcal_lo, vcal_mid and vcal_hi of the bias at the corner, with its consumers."""
-    values = sim.run("ring_vcal", BIAS + "Vdd vdd 0 {vdd}\nXMvco ibias ibias vdd vdd "
+    values = sim.run("ring_vcal", bias_block() + "Vdd vdd 0 {vdd}\nXMvco ibias ibias vdd vdd "
                      "sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n",
                      f"tran 10n {VCAL_RUN:g}", list(WINDOW_VECTORS), folder=folder)
     return tuple(float(values[vector][-1]) for vector in WINDOW_VECTORS)
 
 
-
 # The bias runs from its own supply, so the supply current of the bench is the
 # oscillator's alone. Its pump output sinks from a diode as the pump's would.
-BIAS = """
+def bias_block(supply="vdd"):
+    return f"""
 * bias and its pump consumer
-Vbias   vbias 0     {vdd}
+Vbias   vbias 0     {{{supply}}}
 Xbias   vbias 0 ibias_cp ibias vcal_lo vcal_mid vcal_hi bias
 XMcp    ibias_cp ibias_cp vbias vbias sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 """
 
 
-def circuit(vctrl_source, band):
-    bits = [(band >> bit) & 1 for bit in (2, 1, 0)]
+def circuit(vctrl_source, band, supply="vdd"):
+    """Testbench at one band, or with band given as the band2, band1 and band0
+    sources. supply is the expression of every supply and high band bit."""
+    if isinstance(band, numbers.Integral):
+        sources = [f"{{{(band >> bit) & 1}*{supply}}}" for bit in (2, 1, 0)]
+    else:
+        sources = list(band)
     phases = " ".join(f"ph{k}" for k in range(8))
     loads = "\n".join(f"Xload{k}  ph{k}  vload vss  sampler_load" for k in range(8))
     return f"""
 .include {ROOT / 'benches' / 'sampler_load.sp'}
 
 * supplies and band select
-Vdd     vdd   0     {{vdd}}
-Vload   vload 0     {{vdd}}
+Vdd     vdd   0     {{{supply}}}
+Vload   vload 0     {{{supply}}}
 Vss     vss   0     0
-Vband2  band2 0     {{{bits[0]}*vdd}}
-Vband1  band1 0     {{{bits[1]}*vdd}}
-Vband0  band0 0     {{{bits[2]}*vdd}}
+Vband2  band2 0     {sources[0]}
+Vband1  band1 0     {sources[1]}
+Vband0  band0 0     {sources[2]}
 Vvctrl  vctrl 0     {vctrl_source}
 
-{BIAS}
+{bias_block(supply)}
 * oscillator and its loads
 Xvco    vdd vss vctrl ibias band2 band1 band0 {phases} clkdiv vss vco
 {loads}
@@ -303,7 +326,7 @@ Xvco    vdd vss vctrl ibias band2 band1 band0 {phases} clkdiv vss vco
 Cclkdiv clkdiv vss  {CLKDIV_LOAD}
 
 * start-up kick, differential on ring node 0
-.ic v(xvco.n0)=0 v(xvco.n4)={{vdd}}
+.ic v(xvco.n0)=0 v(xvco.n4)={{{supply}}}
 """
 
 
@@ -347,31 +370,36 @@ def sweep_band(band, levels, folder, top_hz, stretch=1.0):
     waves_out = sim.run(f"ring_band{band}", circuit(source, band),
                         f"{SOLVER}\ntran 10p {now:.4e} 0 {step_limit(top_hz):.3e}\nrusage all",
                         ["v(ph0)", *WINDOW_VECTORS], folder=folder)
-    time, ph0 = waves_out["scale"], waves_out["v(ph0)"]
-    threshold = 0.5 * sim.corner()["vdd"]
-    rows = []
-    for index, level in enumerate(levels):
-        stop = starts[index] + holds[index] - SETTLE
-        inside = (time >= starts[index]) & (time <= stop)
-        rows.append((band, level, waves.frequency(time[inside], ph0[inside], threshold) / 1e6))
+    windows = [(start, start + hold - SETTLE) for start, hold in zip(starts, holds)]
+    hertz = window_frequencies(waves_out["scale"], waves_out["v(ph0)"],
+                               0.5 * sim.corner()["vdd"], windows)
+    rows = [(band, level, value / 1e6) for level, value in zip(levels, hertz)]
     return rows, tuple(float(waves_out[vector][-1]) for vector in WINDOW_VECTORS)
 
 
-def measure_band(band, levels, folder, top_hz):
-    """Sweep one band, again with longer holds on too few edges and again at its
-    own top when it runs faster than top_hz."""
+def run_with_retries(run, top_hz, what):
+    """Call run(top_hz, stretch) for rows that end in MHz, again with longer holds
+    on too few edges and again at the rows' own top when they run faster than
+    top_hz."""
     stretch = 1.0
     try:
-        rows, window = sweep_band(band, levels, folder, top_hz)
+        rows, window = run(top_hz, stretch)
     except waves.WaveError as error:
-        print(f"ring: band {band} again with longer holds ({error})", file=sys.stderr)
+        print(f"ring: {what} again with longer holds ({error})", file=sys.stderr)
         stretch = RETRY_STRETCH
-        rows, window = sweep_band(band, levels, folder, top_hz, stretch)
-    fastest = 1e6 * max(row[2] for row in rows)
+        rows, window = run(top_hz, stretch)
+    fastest = 1e6 * max(row[-1] for row in rows)
     if fastest > top_hz:
-        print(f"ring: band {band} again at its top of {fastest / 1e6:.1f} MHz", file=sys.stderr)
-        rows, window = sweep_band(band, levels, folder, TOP_MARGIN * fastest, stretch)
+        print(f"ring: {what} again at its top of {fastest / 1e6:.1f} MHz", file=sys.stderr)
+        rows, window = run(TOP_MARGIN * fastest, stretch)
     return rows, window
+
+
+def measure_band(band, levels, folder, top_hz):
+    """Sweep one band, with the retries of run_with_retries."""
+    return run_with_retries(
+        lambda top, stretch: sweep_band(band, levels, folder, top, stretch),
+        top_hz, f"band {band}")
 
 
 def cap_and_power(band, vctrl, folder, top_hz):
@@ -471,6 +499,7 @@ def main():
     print(f"vctrl_cap_ff = {cap_ff:.1f}")
     print(f"power_800_mw = {power_mw:.2f}")
     print(f"f_power_mhz = {measured_mhz:.1f}")
+
     print(f"ring_cpu_minutes = {(child_seconds() - started) / 60:.2f}")
 
 
