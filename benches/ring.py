@@ -63,6 +63,16 @@ VCAL_RUN        = 3e-6
 VCAL_AGREE      = 2e-3
 WINDOW_VECTORS  = ("v(vcal_lo)", "v(vcal_mid)", "v(vcal_hi)")
 
+# Runs at another temperature take their step limit and holds from the
+# corner's own frequencies. The step limit allows a ring 20% faster and the
+# holds keep four cycles on a ring 23% slower. A ring outside that is run again
+# at its own top or with longer holds.
+REFERENCE_TEMP  = 27.0
+TEMPERATURES    = (-40.0, 27.0, 125.0)
+ENDS            = {-40.0: "cold", 125.0: "hot"}
+ESTIMATE_MARGIN = 1.2
+HOLD_MARGIN     = 1.3
+
 
 class TuningError(ValueError):
     pass
@@ -258,7 +268,7 @@ def frequency_at(rows, band, vctrl, bands=BANDS):
 
 
 # ------------------------------------------------------------------------------
-# Frequency in time windows
+# Temperature measurements
 # ------------------------------------------------------------------------------
 
 def window_frequencies(time, wave, threshold, windows):
@@ -274,15 +284,77 @@ def window_frequencies(time, wave, threshold, windows):
     return result
 
 
+def drift_table(rows, temperatures, bands=BANDS):
+    """MHz keyed by (temperature, band) from (temperature, band, MHz) rows.
+
+    Every band must have exactly one row at every temperature, and no other
+    rows are accepted.
+    """
+    try:
+        table = np.asarray(rows, dtype=float)
+    except (TypeError, ValueError):
+        raise TuningError("temperature rows are not numbers of equal length") from None
+    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] == 0:
+        raise TuningError("temperature rows must be temperature, band, MHz")
+    if not np.all(np.isfinite(table)):
+        raise TuningError("temperature rows hold a value that is not finite")
+    if np.any(table[:, 2] <= 0):
+        raise TuningError("temperature rows hold a frequency that is not positive")
+
+    mhz = {}
+    used = np.zeros(len(table), dtype=bool)
+    for temp in temperatures:
+        for band in bands:
+            match = (np.abs(table[:, 0] - temp) < 1e-6) & (table[:, 1] == band)
+            count = np.count_nonzero(match)
+            if count != 1:
+                raise TuningError(f"band {band} has {count} rows at {temp:g} C, not one")
+            mhz[(temp, band)] = float(table[match, 2][0])
+            used |= match
+    if not np.all(used):
+        temp, band, _ = table[~used][0]
+        raise TuningError(f"row of band {band:g} at {temp:g} C is not expected")
+    return mhz
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise TuningError("no finite values to take the worst of")
+    return max(values, key=abs)
+
+
+def temperature_drift(rows, reference=REFERENCE_TEMP, ends=tuple(ENDS), bands=BANDS):
+    """Signed change in percent of the band that moves most from its frequency
+    at the reference temperature, for each end."""
+    mhz = drift_table(rows, (reference, *ends), bands)
+    drift = {}
+    for end in ends:
+        drift[end] = worst_signed(100.0 * (mhz[end, band] / mhz[reference, band] - 1.0)
+                                  for band in bands)
+    return drift
+
+
 # ------------------------------------------------------------------------------
 # Testbench
 # ------------------------------------------------------------------------------
 
-def calibration_voltages(folder):
-    """vcal_lo, vcal_mid and vcal_hi of the bias at the corner, with its consumers."""
-    values = sim.run("ring_vcal", bias_block() + "Vdd vdd 0 {vdd}\nXMvco ibias ibias vdd vdd "
+def temperature_label(temp):
+    """Deck name part of a temperature: m40 for -40 C."""
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
+def calibration_voltages(folder, temp=None):
+    """vcal_lo, vcal_mid and vcal_hi of the bias at the corner, with its consumers,
+    at the corner's own temperature or at temp."""
+    name, analysis = "ring_vcal", f"tran 10n {VCAL_RUN:g}"
+    if temp is not None:
+        name += "_" + temperature_label(temp)
+        analysis = f"option temp={temp:g}\n" + analysis
+    values = sim.run(name, bias_block() + "Vdd vdd 0 {vdd}\nXMvco ibias ibias vdd vdd "
                      "sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n",
-                     f"tran 10n {VCAL_RUN:g}", list(WINDOW_VECTORS), folder=folder)
+                     analysis, list(WINDOW_VECTORS), folder=folder)
     return tuple(float(values[vector][-1]) for vector in WINDOW_VECTORS)
 
 
@@ -402,6 +474,82 @@ def measure_band(band, levels, folder, top_hz):
         top_hz, f"band {band}")
 
 
+def band_sources(bands, switches, supply_v):
+    """PWL sources of band2, band1 and band0 that hold bands[0] and step to each
+    next band at the matching switch time."""
+    if len(switches) != len(bands) - 1 or np.any(np.diff([0.0, *switches]) <= STEP_EDGE):
+        raise TuningError("each band after the first needs its own later switch time")
+    sources = []
+    for bit in (2, 1, 0):
+        levels = [supply_v * ((band >> bit) & 1) for band in bands]
+        points = [f"0 {levels[0]:g}"]
+        for index, switch in enumerate(switches):
+            points.append(f"{switch:.4e} {levels[index]:g}")
+            points.append(f"{switch + STEP_EDGE:.4e} {levels[index + 1]:g}")
+        sources.append("pwl(" + " ".join(points) + ")")
+    return sources
+
+
+def sweep_temperature(temp, vctrl, expected_mhz, folder, top_hz, stretch=1.0):
+    """MHz of every band held in turn at vctrl, in one run at temp.
+
+    expected_mhz gives each band's frequency at the corner's own temperature,
+    which sizes its hold.
+    """
+    bands = sorted(expected_mhz)
+    switches, windows = [], []
+    now = START
+    for index, band in enumerate(bands):
+        if index:
+            switches.append(now)
+            now += STEP_EDGE
+        hold = SETTLE + CYCLES * HOLD_MARGIN * stretch / (1e6 * expected_mhz[band])
+        windows.append((now + SETTLE, now + hold))
+        now += hold
+    vdd = sim.corner()["vdd"]
+    values = sim.run(f"ring_drift_{temperature_label(temp)}",
+                     circuit(f"{vctrl:.4f}", band_sources(bands, switches, vdd)),
+                     f"{SOLVER}\noption temp={temp:g}\n"
+                     f"tran 10p {now:.4e} 0 {step_limit(top_hz):.3e}\nrusage all",
+                     ["v(ph0)", *WINDOW_VECTORS], folder=folder)
+    hertz = window_frequencies(values["scale"], values["v(ph0)"], 0.5 * vdd, windows)
+    rows = [(temp, band, value / 1e6) for band, value in zip(bands, hertz)]
+    return rows, tuple(float(values[vector][-1]) for vector in WINDOW_VECTORS)
+
+
+def measure_temperature(temp, vctrl, expected_mhz, folder):
+    """Every band at vctrl and temp, stepped finely enough for a drift of
+    ESTIMATE_MARGIN above the fastest expected band."""
+    top_hz = ESTIMATE_MARGIN * 1e6 * max(expected_mhz.values())
+    return run_with_retries(
+        lambda top, stretch: sweep_temperature(temp, vctrl, expected_mhz, folder, top, stretch),
+        top_hz, f"the run at {temp:g} C")
+
+
+def temperature_rows(table, vcal_mid, folder, own_temp):
+    """(temperature, band, MHz) rows of every band at each temperature's own
+    vcal_mid, written to temperature.csv. The corner's own temperature is read
+    from the tuning table."""
+    expected = {band: frequency_at(table, band, vcal_mid) for band in BANDS}
+    rows, middles = [], {}
+    for temp in TEMPERATURES:
+        if abs(temp - own_temp) < 0.5:
+            rows.extend((temp, band, mhz) for band, mhz in expected.items())
+            middles[temp] = vcal_mid
+            continue
+        window = calibration_voltages(folder, temp)
+        measured, deck_window = measure_temperature(temp, window[1], expected, folder)
+        check_window(window, deck_window)
+        rows.extend(measured)
+        middles[temp] = window[1]
+
+    with open(pathlib.Path(folder) / "temperature.csv", "w") as out:
+        out.write("temp_c,band,vctrl,mhz\n")
+        for temp, band, mhz in sorted(rows):
+            out.write(f"{temp:g},{band},{middles[temp]:.4f},{mhz:.2f}\n")
+    return rows
+
+
 def cap_and_power(band, vctrl, folder, top_hz):
     """vctrl input capacitance from a slow ramp, and supply power at vctrl."""
     max_step = step_limit(top_hz)
@@ -500,6 +648,16 @@ def main():
     print(f"power_800_mw = {power_mw:.2f}")
     print(f"f_power_mhz = {measured_mhz:.1f}")
 
+    # drift at vcal_mid over temperature
+    added = child_seconds()
+    drift_rows = temperature_rows(table, vcal_mid, where["dir"], where["temp"])
+    drift = temperature_drift(drift_rows)
+    print(f"ring: temperature runs took {(child_seconds() - added) / 60:.2f} "
+          f"CPU minutes", file=sys.stderr)
+
+    print(f"temp_drift_pct = {worst_signed(drift.values()):.2f}")
+    for end, name in ENDS.items():
+        print(f"temp_drift_{name}_pct = {drift[end]:.2f}")
     print(f"ring_cpu_minutes = {(child_seconds() - started) / 60:.2f}")
 
 
