@@ -63,8 +63,8 @@ VCAL_RUN        = 3e-6
 VCAL_AGREE      = 2e-3
 WINDOW_VECTORS  = ("v(vcal_lo)", "v(vcal_mid)", "v(vcal_hi)")
 
-# Runs at another temperature take their step limit and holds from the
-# corner's own frequencies. The step limit allows a ring 20% faster and the
+# Runs at another temperature or supply take their step limit and holds from
+# the corner's own frequencies. The step limit allows a ring 20% faster and the
 # holds keep four cycles on a ring 23% slower. A ring outside that is run again
 # at its own top or with longer holds.
 REFERENCE_TEMP  = 27.0
@@ -72,6 +72,7 @@ TEMPERATURES    = (-40.0, 27.0, 125.0)
 ENDS            = {-40.0: "cold", 125.0: "hot"}
 ESTIMATE_MARGIN = 1.2
 HOLD_MARGIN     = 1.3
+SUPPLY_STEP     = 0.05
 
 
 class TuningError(ValueError):
@@ -268,7 +269,7 @@ def frequency_at(rows, band, vctrl, bands=BANDS):
 
 
 # ------------------------------------------------------------------------------
-# Temperature measurements
+# Temperature and supply measurements
 # ------------------------------------------------------------------------------
 
 def window_frequencies(time, wave, threshold, windows):
@@ -334,6 +335,24 @@ def temperature_drift(rows, reference=REFERENCE_TEMP, ends=tuple(ENDS), bands=BA
         drift[end] = worst_signed(100.0 * (mhz[end, band] / mhz[reference, band] - 1.0)
                                   for band in bands)
     return drift
+
+
+def supply_slope(rows):
+    """MHz/V between two (supply, MHz) rows."""
+    try:
+        points = np.asarray(rows, dtype=float)
+    except (TypeError, ValueError):
+        raise TuningError("supply rows are not numbers of equal length") from None
+    if points.shape != (2, 2):
+        raise TuningError("a supply slope takes two rows of supply and MHz")
+    if not np.all(np.isfinite(points)):
+        raise TuningError("supply rows hold a value that is not finite")
+    if np.any(points <= 0):
+        raise TuningError("supply rows hold a supply or frequency that is not positive")
+    (low_v, low_mhz), (high_v, high_mhz) = points[np.argsort(points[:, 0])]
+    if high_v - low_v < 1e-3:
+        raise TuningError(f"supplies {low_v:.4f} and {high_v:.4f} V do not differ")
+    return float((high_mhz - low_mhz) / (high_v - low_v))
 
 
 # ------------------------------------------------------------------------------
@@ -550,6 +569,27 @@ def temperature_rows(table, vcal_mid, folder, own_temp):
     return rows
 
 
+def sweep_supply(band, vctrl, supply_v, expected_mhz, folder, top_hz, stretch=1.0):
+    """MHz of one band at vctrl with every supply at supply_v."""
+    name = "ring_supply_" + ("high" if supply_v > sim.corner()["vdd"] else "low")
+    stop = START + SETTLE + CYCLES * HOLD_MARGIN * stretch / (1e6 * expected_mhz)
+    values = sim.run(name, circuit(f"{vctrl:.4f}", band, supply=f"{supply_v:.4f}"),
+                     f"{SOLVER}\ntran 10p {stop:.4e} 0 {step_limit(top_hz):.3e}\nrusage all",
+                     ["v(ph0)"], folder=folder)
+    hertz = window_frequencies(values["scale"], values["v(ph0)"], 0.5 * supply_v,
+                               [(START + SETTLE, stop)])
+    return [(supply_v, hertz[0] / 1e6)], None
+
+
+def measure_supply(band, vctrl, supply_v, expected_mhz, folder):
+    """One band at vctrl and supply_v, with the retries of run_with_retries."""
+    rows, _ = run_with_retries(
+        lambda top, stretch: sweep_supply(band, vctrl, supply_v, expected_mhz, folder, top,
+                                          stretch),
+        ESTIMATE_MARGIN * 1e6 * expected_mhz, f"the run at {supply_v:.3f} V")
+    return rows[0]
+
+
 def cap_and_power(band, vctrl, folder, top_hz):
     """vctrl input capacitance from a slow ramp, and supply power at vctrl."""
     max_step = step_limit(top_hz)
@@ -648,16 +688,19 @@ def main():
     print(f"power_800_mw = {power_mw:.2f}")
     print(f"f_power_mhz = {measured_mhz:.1f}")
 
-    # drift at vcal_mid over temperature
+    # drift at vcal_mid over temperature, and over supply at 800 MHz
     added = child_seconds()
     drift_rows = temperature_rows(table, vcal_mid, where["dir"], where["temp"])
     drift = temperature_drift(drift_rows)
-    print(f"ring: temperature runs took {(child_seconds() - added) / 60:.2f} "
+    supply_rows = [measure_supply(band, vctrl, where["vdd"] + step, measured_mhz, where["dir"])
+                   for step in (-SUPPLY_STEP, SUPPLY_STEP)]
+    print(f"ring: temperature and supply runs took {(child_seconds() - added) / 60:.2f} "
           f"CPU minutes", file=sys.stderr)
 
     print(f"temp_drift_pct = {worst_signed(drift.values()):.2f}")
     for end, name in ENDS.items():
         print(f"temp_drift_{name}_pct = {drift[end]:.2f}")
+    print(f"supply_mhz_per_v = {supply_slope(supply_rows):.1f}")
     print(f"ring_cpu_minutes = {(child_seconds() - started) / 60:.2f}")
 
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_ring_drift.py          Ring windows and temperature drift
+# test_ring_drift.py          Ring windows, temperature drift and supply slope
 # ==============================================================================
 
 import math
@@ -148,6 +148,29 @@ def test_garbled_temperature_rows_raise(rows):
 
 
 # ------------------------------------------------------------------------------
+# Supply slope
+# ------------------------------------------------------------------------------
+
+def test_supply_slope():
+    assert ring.supply_slope([(1.75, 785.0), (1.85, 814.0)]) == pytest.approx(290.0)
+
+
+def test_supply_slope_ignores_row_order_and_keeps_its_sign():
+    assert ring.supply_slope([(1.85, 814.0), (1.75, 785.0)]) == pytest.approx(290.0)
+    assert ring.supply_slope([(1.75, 814.0), (1.85, 785.0)]) == pytest.approx(-290.0)
+    assert ring.supply_slope([(1.85, 785.0), (1.75, 814.0)]) == pytest.approx(-290.0)
+
+
+@pytest.mark.parametrize("rows", [[(1.75, 785.0)], [(1.75, 785.0), (1.80, 800.0), (1.85, 814.0)],
+                                  [(1.75, 785.0), (1.75, 814.0)], [(1.75, math.nan), (1.85, 814.0)],
+                                  [(1.75, 785.0), (1.85, 0.0)], [(1.75, 785.0), (1.85,)],
+                                  [(1.75, "fast"), (1.85, 814.0)], []])
+def test_bad_supply_rows_raise(rows):
+    with pytest.raises(ring.TuningError):
+        ring.supply_slope(rows)
+
+
+# ------------------------------------------------------------------------------
 # Band sequence of one run
 # ------------------------------------------------------------------------------
 
@@ -226,6 +249,18 @@ def test_temperature_run_with_too_few_edges_runs_longer(monkeypatch):
     monkeypatch.setattr(ring, "sweep_temperature", fake_temperature(results, calls))
     ring.measure_temperature(-40.0, 0.9, EXPECTED, None)
     assert [stretch for _, stretch in calls] == [1.0, ring.RETRY_STRETCH]
+
+
+def test_supply_run_past_its_margin_runs_again(monkeypatch):
+    calls = []
+
+    def sweep(band, vctrl, supply_v, expected_mhz, folder, top_hz, stretch=1.0):
+        calls.append(top_hz)
+        return [(supply_v, 990.0)], None
+    monkeypatch.setattr(ring, "sweep_supply", sweep)
+    assert ring.measure_supply(6, 0.91, 1.85, 800.0, None) == (1.85, 990.0)
+    assert calls == [pytest.approx(ring.ESTIMATE_MARGIN * 800e6),
+                     pytest.approx(ring.TOP_MARGIN * 990e6)]
 
 
 # ------------------------------------------------------------------------------
