@@ -67,6 +67,9 @@ BIAS_NETS       = ("ibias", "vbn", "vbf", "vbp", "vbt")
 STARVING_GATES  = ("vbp", "vbt")
 RING_GROUPS     = ("vco_bias", "stages")
 
+# groups whose white noise reaches the ring only through the bias nodes
+SHARED_GROUPS   = ("bias", "vco_bias")
+
 
 class NoiseError(ValueError):
     pass
@@ -378,35 +381,69 @@ def point_noise(vectors, frequencies):
             "gain": vectors["onoise_spectrum"] / vectors["inoise_spectrum"]}
 
 
-def ring_spectrum(points, keep=None):
-    """Cycle-averaged phase-rate density of every device, or of those that keep() selects.
+def ring_sources(points, shared):
+    """Cycle-averaged phase-rate density of each noise source, as {name: (power, amplitude)}.
 
-    Returns the white part, averaged in power over the bias points, and the
-    flicker part. A flicker source is slow against the cycle, so its effects
-    at the bias points add in amplitude. .noise gives no sign, so the flicker
-    taken this way is an upper bound, and exact for one source whose weighted
-    effect keeps its sign over the cycle.
+    A device's noise at bias point k reaches the phase rate with a weight a_k.
+    Flicker is slow against the cycle, so it sees the mean of a_k and its
+    densities at the bias points add in amplitude. White noise of the shared
+    bias (shared(name) true) reaches the ring through the bias nodes, whose
+    poles lie well below 800 MHz, so at the offsets that matter it is slow too
+    and adds in amplitude. White noise that meets the ring nodes directly is
+    cyclostationary and adds in power. The power part is the latter, the
+    amplitude part the former two.
+
+    .noise gives no sign, so a sum in amplitude is an upper bound, exact for
+    a source whose weighted effect keeps its sign over the cycle. A sum in
+    power is never below a sum in amplitude, so a source of doubtful speed is
+    left in power.
     """
     if len(points) < 2:
         raise NoiseError("the ring needs two or more bias points")
-    names = sorted(set().union(*(point["flicker"].keys() for point in points)))
+    names = set(points[0]["devices"])
+    for point in points:
+        if set(point["devices"]) != names or set(point["flicker"]) != names:
+            raise NoiseError("the bias points hold different noise sources")
+
+    sources = {}
+    for name in sorted(names):
+        device = np.array([point["devices"][name] for point in points])
+        flicker = np.array([point["flicker"][name] for point in points])
+        white = device - flicker
+        if not (np.all(np.isfinite(device)) and np.all(flicker >= 0)) \
+                or np.any(white < -1e-9 * device):
+            raise NoiseError(f"noise source {name} has more flicker than noise, or a value "
+                             "that is not finite")
+        white = np.maximum(white, 0.0)
+        amplitude = np.mean(np.sqrt(flicker), axis=0) ** 2
+        if shared(name):
+            sources[name] = (np.zeros(device.shape[1]),
+                             amplitude + np.mean(np.sqrt(white), axis=0) ** 2)
+        else:
+            sources[name] = (np.mean(white, axis=0), amplitude)
+    return sources
+
+
+def ring_spectrum(points, shared, keep=None):
+    """Cycle-averaged phase-rate density as its power and amplitude parts (see ring_sources).
+
+    With keep, only the sources that keep(name) selects are summed. Without
+    it, noise that no listed source carries is added to the power part.
+    """
+    sources = ring_sources(points, shared)
+    selected = [name for name in sources if keep is None or keep(name)]
+    width = np.shape(points[0]["total"])
+    power = sum((sources[name][0] for name in selected), np.zeros(width))
+    amplitude = sum((sources[name][1] for name in selected), np.zeros(width))
     if keep is None:
-        totals = np.array([point["total"] for point in points])
-    else:
-        names = [name for name in names if keep(name)]
-        totals = np.array([sum((point["devices"][name] for name in names),
-                               np.zeros_like(point["total"])) for point in points])
-    flicker_power = np.array([sum((point["flicker"].get(name, 0.0) for name in names),
-                                  np.zeros_like(point["total"])) for point in points])
-    white = np.mean(totals - flicker_power, axis=0)
-    coherent = np.zeros(totals.shape[1])
-    for name in names:
-        amplitude = np.mean([np.sqrt(point["flicker"].get(name, 0.0)) for point in points],
-                            axis=0)
-        coherent = coherent + amplitude ** 2
-    if np.any(white < 0) or not np.all(np.isfinite(white + coherent)):
-        raise NoiseError("the ring's white noise is negative or not finite")
-    return white, coherent
+        rest = np.array([point["total"] - sum(point["devices"].values(), np.zeros(width))
+                         for point in points])
+        if np.any(rest < -1e-6 * np.array([point["total"] for point in points])):
+            raise NoiseError("the ring's sources add up to more than its total noise")
+        power = power + np.mean(np.maximum(rest, 0.0), axis=0)
+    if not np.all(np.isfinite(power + amplitude)):
+        raise NoiseError("the ring's noise is not finite")
+    return power, amplitude
 
 
 # ------------------------------------------------------------------------------
@@ -726,19 +763,25 @@ def device_group(name, groups):
     return "other"
 
 
+def shared_source(groups):
+    """Test of a noise vector name for a source of the shared bias."""
+    return lambda name: device_group(name, groups) in SHARED_GROUPS
+
+
 def group_shares(points, groups, index):
     """Percent of the ring's phase-rate density at one frequency index, by group.
 
     A group with no noise source raises instead of reading 0.
     """
-    white, coherent = ring_spectrum(points)
-    total = float((white + coherent)[index])
+    shared = shared_source(groups)
+    total = float(sum(ring_spectrum(points, shared))[index])
     names = set().union(*(point["flicker"].keys() for point in points))
     shares = {}
     for group in ("bias",) + RING_GROUPS:
         if not any(device_group(name, groups) == group for name in names):
             raise NoiseError(f"the ring noise run has no source of group {group}")
-        part = sum(ring_spectrum(points, lambda name, g=group: device_group(name, groups) == g))
+        part = sum(ring_spectrum(points, shared,
+                                 lambda name, g=group: device_group(name, groups) == g))
         shares[group] = 100 * float(part[index]) / total
     return shares
 
@@ -766,8 +809,7 @@ def budget(corner, params, band, code, vlock, folder):
         points, pump_states = ring_run.result(), pump_run.result()
 
     # free ring
-    white, coherent = ring_spectrum(points)
-    ring_density = white + coherent
+    ring_density = sum(ring_spectrum(points, shared_source(groups)))
     grid = offset_grid()
     free = free_ring_noise(grid, density_on_grid(grid, NOISE_POINTS, ring_density))
     at_1mhz = NOISE_POINTS.index(1e6)

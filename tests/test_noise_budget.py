@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_noise.py               Jitter integral, loop shaping, ISF and .noise output
+# test_noise_budget.py        Jitter integral, loop shaping, ISF and .noise output
 # ==============================================================================
 
 import math
@@ -201,23 +201,91 @@ def test_noise_point_is_read():
 
 
 def test_ring_spectrum_splits_white_and_flicker():
+    # the bias block's white noise and every flicker add in amplitude, a stage's white in power
     point = noise_budget.point_noise(noise_budget.read_raw(CASES / "noise_point.txt"),
                                      (1e5, 1e6))
-    white, coherent = noise_budget.ring_spectrum([point, point])
-    assert white == pytest.approx([147.0, 147.0])
-    assert coherent == pytest.approx([4.0, 0.4])
     groups = noise_budget.vco_groups((CASES / "noise_vco_schematic.sp").read_text())
-    stages, _ = noise_budget.ring_spectrum(
-        [point, point], lambda name: noise_budget.device_group(name, groups) == "stages")
-    assert stages == pytest.approx([3.0, 3.0])
+    shared = noise_budget.shared_source(groups)
+    power, amplitude = noise_budget.ring_spectrum([point, point], shared)
+    assert power == pytest.approx([3.0, 3.0])
+    assert amplitude == pytest.approx([148.0, 144.4])
+    stages = noise_budget.ring_spectrum(
+        [point, point], shared, lambda name: noise_budget.device_group(name, groups) == "stages")
+    assert stages[0] == pytest.approx([3.0, 3.0])
+    assert stages[1] == pytest.approx([4.0, 0.4])
+
+
+def cycle_points(sources):
+    """Bias points of sources given as {name: [(white, flicker) at each point]}."""
+    count = len(next(iter(sources.values())))
+    points = []
+    for index in range(count):
+        devices = {name: np.array([sum(values[index])]) for name, values in sources.items()}
+        flicker = {name: np.array([values[index][1]]) for name, values in sources.items()}
+        points.append({"total": sum(devices.values()), "flicker": flicker, "devices": devices})
+    return points
+
+
+def bias_names(name):
+    return name.startswith("bias")
+
+
+def test_equal_points_give_the_point_density_either_way():
+    # a weight that stays put over the cycle leaves one bias point's density
+    points = cycle_points({"bias": [(3.0, 0.0), (3.0, 0.0)], "stage": [(3.0, 0.0), (3.0, 0.0)]})
+    sources = noise_budget.ring_sources(points, bias_names)
+    assert sources["bias"][0][0] == pytest.approx(0.0)
+    assert sources["bias"][1][0] == pytest.approx(3.0, rel=1e-12)
+    assert sources["stage"][0][0] == pytest.approx(3.0, rel=1e-12)
+    assert sources["stage"][1][0] == pytest.approx(0.0)
+
+
+def test_shared_white_adds_in_amplitude_and_stage_white_in_power():
+    # 0 and 4 at the two points: mean amplitude 1, so 1, against a mean power of 2
+    points = cycle_points({"bias": [(0.0, 0.0), (4.0, 0.0)], "stage": [(4.0, 0.0), (0.0, 0.0)]})
+    power, amplitude = noise_budget.ring_spectrum(points, bias_names)
+    assert power[0] == pytest.approx(2.0, rel=1e-12)
+    assert amplitude[0] == pytest.approx(1.0, rel=1e-12)
 
 
 def test_flicker_adds_in_amplitude_over_the_cycle():
-    # one device at 1 and 9 over two bias points: mean amplitude 2, so 4 and not 5
-    points = [{"total": np.array([a]), "flicker": {"m": np.array([a])},
-               "devices": {"m": np.array([a])}} for a in (1.0, 9.0)]
-    white, coherent = noise_budget.ring_spectrum(points)
-    assert coherent[0] == pytest.approx(4.0)
+    # flicker at 1 and 9: mean amplitude 2, so 4 and not 5, for a stage as for the bias
+    for shared in (lambda name: False, lambda name: True):
+        points = cycle_points({"m": [(0.0, 1.0), (0.0, 9.0)]})
+        power, amplitude = noise_budget.ring_spectrum(points, shared)
+        assert power[0] == pytest.approx(0.0, abs=1e-12)
+        assert amplitude[0] == pytest.approx(4.0, rel=1e-12)
+
+
+def test_white_and_flicker_of_one_source_add_in_amplitude_apart():
+    # white 1 and 9 give 4, flicker 4 and 16 give 9
+    points = cycle_points({"bias": [(1.0, 4.0), (9.0, 16.0)]})
+    power, amplitude = noise_budget.ring_spectrum(points, bias_names)
+    assert amplitude[0] == pytest.approx(13.0, rel=1e-12)
+
+
+def test_noise_outside_the_sources_adds_in_power():
+    points = cycle_points({"bias": [(4.0, 0.0), (4.0, 0.0)]})
+    points[0]["total"] = points[0]["total"] + 2.0
+    power, amplitude = noise_budget.ring_spectrum(points, bias_names)
+    assert power[0] == pytest.approx(1.0, rel=1e-12)
+    kept = noise_budget.ring_spectrum(points, bias_names, bias_names)
+    assert kept[0][0] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("change", ["lost", "flicker", "total", "single"])
+def test_bad_bias_points_raise(change):
+    points = cycle_points({"bias": [(4.0, 1.0), (4.0, 1.0)], "stage": [(1.0, 1.0), (1.0, 1.0)]})
+    if change == "lost":
+        del points[1]["devices"]["stage"], points[1]["flicker"]["stage"]
+    elif change == "flicker":
+        points[1]["flicker"]["stage"] = np.array([3.0])
+    elif change == "total":
+        points[0]["total"] = np.array([5.0])
+    else:
+        points = points[:1]
+    with pytest.raises(noise_budget.NoiseError):
+        noise_budget.ring_spectrum(points, bias_names)
 
 
 @pytest.mark.parametrize("case", ["noise_garbled.txt", "noise_nan.txt", "noise_missing.txt",
