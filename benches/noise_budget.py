@@ -63,12 +63,16 @@ SOLVER          = "option klu"
 # ring noise groups, found by connectivity because the extracted vco keeps
 # its net labels but not the schematic's instance names
 SUPPLY_NETS     = ("vdd", "vss")
-BIAS_NETS       = ("ibias", "vbn", "vbf", "vbp", "vbt")
+AMPLIFIER_NET   = re.compile(r"(^|[./_])amp_")
+FLOOR_NETS      = ("ibias", "vbn", "vbf")
+REPLICA_NETS    = ("vsense", "vbp", "vbt")
 STARVING_GATES  = ("vbp", "vbt")
-RING_GROUPS     = ("vco_bias", "stages")
+VCO_BIAS_GROUPS = ("amplifier", "floor", "replica")
+RING_GROUPS     = VCO_BIAS_GROUPS + ("stages",)
+TOP_SOURCES     = 5
 
 # groups whose white noise reaches the ring only through the bias nodes
-SHARED_GROUPS   = ("bias", "vco_bias")
+SHARED_GROUPS   = ("bias",) + VCO_BIAS_GROUPS
 
 
 class NoiseError(ValueError):
@@ -382,16 +386,16 @@ def point_noise(vectors, frequencies):
 
 
 def ring_sources(points, shared):
-    """Cycle-averaged phase-rate density of each noise source, as {name: (power, amplitude)}.
+    """Cycle-averaged phase-rate density of each noise source.
 
-    A device's noise at bias point k reaches the phase rate with a weight a_k.
-    Flicker is slow against the cycle, so it sees the mean of a_k and its
-    densities at the bias points add in amplitude. White noise of the shared
-    bias (shared(name) true) reaches the ring through the bias nodes, whose
-    poles lie well below 800 MHz, so at the offsets that matter it is slow too
-    and adds in amplitude. White noise that meets the ring nodes directly is
-    cyclostationary and adds in power. The power part is the latter, the
-    amplitude part the former two.
+    Returns {name: (white in power, white in amplitude, flicker)}. A source's
+    noise at bias point k reaches the phase rate with a weight a_k. Flicker is
+    slow against the cycle, so it sees the mean of a_k and its densities at
+    the bias points add in amplitude. White noise of the shared bias
+    (shared(name) true) reaches the ring through the bias nodes, whose poles
+    lie well below 800 MHz, so at the offsets that matter it is slow too and
+    adds in amplitude. White noise that meets the ring nodes directly is
+    cyclostationary and adds in power.
 
     .noise gives no sign, so a sum in amplitude is an upper bound, exact for
     a source whose weighted effect keeps its sign over the cycle. A sum in
@@ -415,26 +419,26 @@ def ring_sources(points, shared):
             raise NoiseError(f"noise source {name} has more flicker than noise, or a value "
                              "that is not finite")
         white = np.maximum(white, 0.0)
-        amplitude = np.mean(np.sqrt(flicker), axis=0) ** 2
-        if shared(name):
-            sources[name] = (np.zeros(device.shape[1]),
-                             amplitude + np.mean(np.sqrt(white), axis=0) ** 2)
-        else:
-            sources[name] = (np.mean(white, axis=0), amplitude)
+        none = np.zeros(device.shape[1])
+        coherent = np.mean(np.sqrt(white), axis=0) ** 2
+        sources[name] = (none if shared(name) else np.mean(white, axis=0),
+                         coherent if shared(name) else none,
+                         np.mean(np.sqrt(flicker), axis=0) ** 2)
     return sources
 
 
 def ring_spectrum(points, shared, keep=None):
-    """Cycle-averaged phase-rate density as its power and amplitude parts (see ring_sources).
+    """Cycle-averaged phase-rate density, as its parts added in power and in amplitude.
 
     With keep, only the sources that keep(name) selects are summed. Without
-    it, noise that no listed source carries is added to the power part.
+    it, noise that no listed source carries is added in power.
     """
     sources = ring_sources(points, shared)
     selected = [name for name in sources if keep is None or keep(name)]
     width = np.shape(points[0]["total"])
     power = sum((sources[name][0] for name in selected), np.zeros(width))
-    amplitude = sum((sources[name][1] for name in selected), np.zeros(width))
+    amplitude = sum((sources[name][1] + sources[name][2] for name in selected),
+                    np.zeros(width))
     if keep is None:
         rest = np.array([point["total"] - sum(point["devices"].values(), np.zeros(width))
                          for point in points])
@@ -658,7 +662,7 @@ def spice_lines(text):
 
 
 def leaf_devices(netlist, name="vco"):
-    """Kit devices of a subcircuit, flattened, as {path: (model, nets)}.
+    """Kit devices of a subcircuit, flattened, as {path: (model, nets, parameters)}.
 
     A path is the instance names below the subcircuit joined by dots, as in
     ngspice's noise vectors, and a net inside a lower subcircuit carries the
@@ -696,7 +700,8 @@ def leaf_devices(netlist, name="vco"):
                                      f"{len(cells[model][0])} ports of {model}")
                 flatten(model, dict(zip(cells[model][0], mapped)), path + ".", depth + 1)
             else:
-                devices[path] = (model, mapped)
+                devices[path] = (model, mapped,
+                                 dict(word.split("=", 1) for word in words[1:] if "=" in word))
 
     flatten(name, {port: port for port in cells[name][0]}, "", 0)
     return devices
@@ -705,13 +710,17 @@ def leaf_devices(netlist, name="vco"):
 def vco_groups(netlist, name="vco"):
     """Ring noise group of every transistor and resistor of the vco, by connectivity.
 
-    vco_bias holds every device whose channel reaches a bias net through other
-    channels (floor mirror and filter, tuning branch, replica diodes).
-    stages holds the transistors gated by vbp or vbt outside that group, and
-    every transistor whose channel meets their head or tail nets.
+    amplifier holds every device with a terminal other than a gate on an
+    amp_ net. floor holds the devices whose channel reaches ibias, vbn or vbf
+    through other channels (the floor mirror and filter), and the transistors
+    gated by those nets (the floor sink). replica holds the rest of the bias
+    that channels join to vsense, vbp or vbt (pass device, tuning resistor,
+    vbt branch). stages holds the transistors gated by vbp or vbt outside
+    those groups, and every transistor whose channel meets their head or
+    tail nets.
     """
     transistors, resistors = {}, {}
-    for path, (model, nets) in leaf_devices(netlist, name).items():
+    for path, (model, nets, _) in leaf_devices(netlist, name).items():
         if "fet" in model and len(nets) == 4:
             transistors[path] = nets
         elif "res" in model and len(nets) >= 2:
@@ -719,48 +728,70 @@ def vco_groups(netlist, name="vco"):
     channels = {path: set(nets[0:3:2]) for path, nets in transistors.items()}
     channels.update({path: set(nets[:2]) for path, nets in resistors.items()})
     channels = {path: nets - set(SUPPLY_NETS) for path, nets in channels.items()}
+    terminals = {path: nets[:1] + nets[2:] for path, nets in transistors.items()}
+    terminals.update(resistors)
 
-    bias_nets, bias = set(BIAS_NETS), set()
-    while True:
-        found = {path for path, nets in channels.items() if nets & bias_nets} - bias
-        if not found:
-            break
-        bias |= found
-        for path in found:
-            bias_nets |= channels[path]
+    def reached(starts, free):
+        nets, found = set(starts), set()
+        while True:
+            more = {path for path in free - found if channels[path] & nets}
+            if not more:
+                return found
+            found |= more
+            for path in more:
+                nets |= channels[path]
+
+    amplifier = {path for path, nets in terminals.items()
+                 if any(AMPLIFIER_NET.search(net) for net in nets)}
+    floor = reached(FLOOR_NETS, set(channels) - amplifier)
+    floor_nets = set(FLOOR_NETS).union(*(channels[path] for path in floor))
+    floor |= {path for path, nets in transistors.items()
+              if nets[1] in floor_nets and path not in amplifier}
+    replica = reached(REPLICA_NETS, set(channels) - amplifier - floor)
+    bias = amplifier | floor | replica
 
     starving = {path for path, nets in transistors.items()
                 if nets[1] in STARVING_GATES and path not in bias}
-    starved_nets = set().union(*(channels[path] for path in starving)) if starving else set()
+    starved_nets = set().union(*(channels[path] for path in starving))
     stages = starving | {path for path in transistors
                          if path not in bias and channels[path] & starved_nets}
 
     groups = {path: "other" for path in channels}
-    groups.update({path: "vco_bias" for path in bias})
-    groups.update({path: "stages" for path in stages})
+    for group, members in (("amplifier", amplifier), ("floor", floor), ("replica", replica),
+                           ("stages", stages)):
+        groups.update({path: group for path in members})
     for group in RING_GROUPS:
         if group not in groups.values():
             raise NoiseError(f"the vco has no device of ring noise group {group}")
     return groups
 
 
+def source_path(name, paths, top):
+    """Path below instance top of the device that a noise vector name belongs to.
+
+    None for a source outside top. A source under top that paths does not
+    hold raises, so that a netlist and a noise run that disagree never read
+    as a share of 0.
+    """
+    instances = [word for word in name.split(".") if word.startswith("x")]
+    if instances[:1] != [top] or len(instances) < 2:
+        return None
+    for depth in range(2, len(instances) + 1):
+        path = ".".join(instances[1:depth])
+        if path in paths:
+            return path
+    raise NoiseError(f"noise source {name} is not a device of the {top[1:]} netlist")
+
+
 def device_group(name, groups):
     """Ring noise group of an ngspice noise vector name.
 
     groups is vco_groups() of the vco, whose devices sit under instance xvco.
-    A vco device that groups does not hold raises, so that a netlist and a
-    noise run that disagree never read as a share of 0.
     """
-    instances = [word for word in name.split(".") if word.startswith("x")]
-    if instances[:1] == ["xbias"]:
+    if [word for word in name.split(".") if word.startswith("x")][:1] == ["xbias"]:
         return "bias"
-    if instances[:1] == ["xvco"] and len(instances) > 1:
-        for depth in range(2, len(instances) + 1):
-            path = ".".join(instances[1:depth])
-            if path in groups:
-                return groups[path]
-        raise NoiseError(f"noise source {name} is not a device of the vco netlist")
-    return "other"
+    path = source_path(name, groups, "xvco")
+    return "other" if path is None else groups[path]
 
 
 def shared_source(groups):
@@ -768,22 +799,67 @@ def shared_source(groups):
     return lambda name: device_group(name, groups) in SHARED_GROUPS
 
 
-def group_shares(points, groups, index):
-    """Percent of the ring's phase-rate density at one frequency index, by group.
+def source_shares(points, groups, index):
+    """Each noise source's percent of the ring's phase-rate density at one frequency index.
 
-    A group with no noise source raises instead of reading 0.
+    Rows of (name, group, share, flicker's percent of that share), largest
+    share first.
     """
     shared = shared_source(groups)
     total = float(sum(ring_spectrum(points, shared))[index])
-    names = set().union(*(point["flicker"].keys() for point in points))
+    if not total > 0:
+        raise NoiseError("the ring's noise is not positive")
+    rows = []
+    for name, parts in ring_sources(points, shared).items():
+        part = float(sum(parts)[index])
+        flicker = 100 * float(parts[2][index]) / part if part > 0 else 0.0
+        rows.append((name, device_group(name, groups), 100 * part / total, flicker))
+    return sorted(rows, key=lambda row: (-row[2], row[0]))
+
+
+def group_shares(points, groups, index):
+    """Percent of the ring's phase-rate density at one frequency index, by group.
+
+    vco_bias is the sum of the vco's own bias groups. A group with no noise
+    source raises instead of reading 0.
+    """
+    rows = source_shares(points, groups, index)
     shares = {}
     for group in ("bias",) + RING_GROUPS:
-        if not any(device_group(name, groups) == group for name in names):
+        members = [row[2] for row in rows if row[1] == group]
+        if not members:
             raise NoiseError(f"the ring noise run has no source of group {group}")
-        part = sum(ring_spectrum(points, shared,
-                                 lambda name, g=group: device_group(name, groups) == g))
-        shares[group] = 100 * float(part[index]) / total
+        shares[group] = sum(members)
+    shares["vco_bias"] = sum(shares[group] for group in VCO_BIAS_GROUPS)
     return shares
+
+
+def source_devices(netlist):
+    """Kit devices of the vco and the bias block, keyed by their instance tops."""
+    return {"xvco": leaf_devices(netlist, "vco"), "xbias": leaf_devices(netlist, "bias")}
+
+
+def source_label(name, devices):
+    """Instance path and a short description (model, nets, size) of a noise source."""
+    for top, members in devices.items():
+        path = source_path(name, members, top)
+        if path is not None:
+            model, nets, parameters = members[path]
+            size = " ".join(f"{key}={parameters[key]}" for key in ("w", "l", "m")
+                            if key in parameters)
+            return f"{top}.{path}", f"{model.replace('sky130_fd_pr__', '')} " \
+                f"{' '.join(nets)} {size}".strip()
+    return ".".join(word for word in name.split(".") if word.startswith("x")), ""
+
+
+def write_sources(path, rows, devices):
+    """Every ring noise source and its share into a table, largest first."""
+    with open(path, "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["source", "group", "share_pct", "flicker_pct", "device"])
+        for name, group, share, flicker in rows:
+            label, device = source_label(name, devices)
+            writer.writerow([label, group, f"{share:.3f}", f"{flicker:.1f}", device])
 
 
 def budget(corner, params, band, code, vlock, folder):
@@ -799,6 +875,7 @@ def budget(corner, params, band, code, vlock, folder):
     probe_path = folder / "vco_probe.sp"
     probe_path.write_text(probe_vco(netlist))
     groups = vco_groups(netlist)
+    devices = source_devices(netlist)
 
     # ring sensitivity, then the ring and pump noise runs side by side
     ring = ring_sensitivity(vdd, band, vlock, probe_path, folder)
@@ -814,6 +891,16 @@ def budget(corner, params, band, code, vlock, folder):
     free = free_ring_noise(grid, density_on_grid(grid, NOISE_POINTS, ring_density))
     at_1mhz = NOISE_POINTS.index(1e6)
     shares = group_shares(points, groups, at_1mhz)
+
+    # largest single sources
+    rows = source_shares(points, groups, at_1mhz)
+    write_sources(folder / "ring_sources.csv", rows, devices)
+    print("largest ring noise sources at 1 MHz (ring_sources.csv holds them all):",
+          file=sys.stderr)
+    for name, group, share, flicker in rows[:TOP_SOURCES]:
+        label, device = source_label(name, devices)
+        print(f"  {label:<16} {group:<10} {share:5.1f}% of the ring, {flicker:3.0f}% of it "
+              f"flicker, {device}", file=sys.stderr)
     corner_white, corner_flicker = white_and_flicker(NOISE_POINTS, ring_density)
     gains = np.array([point["gain"][0] for point in points])
 
@@ -854,6 +941,9 @@ def budget(corner, params, band, code, vlock, folder):
     figures.update({
         "ring_l1mhz_dbc": float(dbc(free_ring_noise(1e6, ring_density[at_1mhz]))),
         "ring_bias_pct": shares["bias"],
+        "ring_amp_pct": shares["amplifier"],
+        "ring_floor_pct": shares["floor"],
+        "ring_replica_pct": shares["replica"],
         "ring_vco_bias_pct": shares["vco_bias"],
         "ring_stages_pct": shares["stages"],
         "isf_rms_rad_per_fc": isf_rms * 1e-15,

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_noise_budget.py        Jitter integral, loop shaping, ISF and .noise output
+# test_noise_budget.py        Jitter integral, shaping, ISF, noise output and groups
 # ==============================================================================
 
 import math
@@ -204,7 +204,7 @@ def test_ring_spectrum_splits_white_and_flicker():
     # the bias block's white noise and every flicker add in amplitude, a stage's white in power
     point = noise_budget.point_noise(noise_budget.read_raw(CASES / "noise_point.txt"),
                                      (1e5, 1e6))
-    groups = noise_budget.vco_groups((CASES / "noise_vco_schematic.sp").read_text())
+    groups = noise_budget.vco_groups((CASES / "noise_vco_amp_schematic.sp").read_text())
     shared = noise_budget.shared_source(groups)
     power, amplitude = noise_budget.ring_spectrum([point, point], shared)
     assert power == pytest.approx([3.0, 3.0])
@@ -331,52 +331,85 @@ def test_a_ring_without_its_nodes_raises():
 # Ring noise groups
 # ------------------------------------------------------------------------------
 
-SCHEMATIC_BIAS = {"xmdiode", "xmmirror", "xmbn", "xrf1", "xrf2", "xmfloor", "xmtune", "xrdeg1",
-                  "xmpdiode", "xmpcopy", "xmndiode"}
-SCHEMATIC_STAGES = {f"xs{stage}.{device}" for stage in (0, 1)
-                    for device in ("xmhead", "xmtail", "xmpa", "xmna", "xmla")}
-EXTRACTED_BIAS = {f"x{k}" for k in (0, 1, 2, 3, 4, 6, 7, 8, 9, 10, 11, 12)}
-EXTRACTED_STAGES = {f"x{k}" for k in range(13, 22)}
+AMPLIFIER_DEVICES = ("xmnb", "xmcp", "xmcpb", "xrcn", "xmcn", "xmtailn", "xmn1", "xmn2",
+                     "xmtailp", "xmp1", "xmp2", "xmf1", "xmf2", "xms1", "xms2", "xmc1", "xmc2",
+                     "xmc3", "xmc4", "xmm1")
+SCHEMATIC = {
+    "amplifier": {"xmab"} | {f"xamp.{device}" for device in AMPLIFIER_DEVICES},
+    "floor":     {"xmdiode", "xmmirror", "xmbn", "xrf1", "xrf2", "xmbypass", "xmsink"},
+    "replica":   {"xmpass", "xrt1", "xrt2", "xmpcopy", "xmndiode"},
+    "stages":    {f"xs{stage}.{device}" for stage in (0, 1)
+                  for device in ("xmhead", "xmtail", "xmpa", "xmna", "xmla")},
+    "other":     {"xms1", "xp0.xmp1", "xp0.xmn1"},
+}
+EXTRACTED = {
+    "amplifier": {f"x{k}" for k in range(20)},
+    "floor":     {f"x{k}" for k in (26, 27, 28, 29, 30, 32, 33)},
+    "replica":   {f"x{k}" for k in range(20, 26)},
+    "stages":    {f"x{k}" for k in range(34, 43)},
+    "other":     {"x44", "x45", "x46"},
+}
+BIAS_BLOCK = """.subckt bias vdd vss
+XRcp     vdd   nbias vss  sky130_fd_pr__res_high_po w=0.35 l=20
+.ends bias
+"""
 
 
 def members(groups, group):
     return {path for path, name in groups.items() if name == group}
 
 
-def test_schematic_groups_follow_the_bias_nets_and_the_starved_nodes():
-    groups = noise_budget.vco_groups((CASES / "noise_vco_schematic.sp").read_text())
-    assert members(groups, "vco_bias") == SCHEMATIC_BIAS
-    assert members(groups, "stages") == SCHEMATIC_STAGES
-    assert members(groups, "other") == {"xms1", "xp0.xmp1", "xp0.xmn1"}
+def case_groups(case):
+    return noise_budget.vco_groups((CASES / case).read_text())
+
+
+def test_schematic_groups_follow_the_bias_connectivity():
+    groups = case_groups("noise_vco_amp_schematic.sp")
+    for group, expected in SCHEMATIC.items():
+        assert members(groups, group) == expected, group
+    assert set(groups) == set().union(*SCHEMATIC.values())
 
 
 def test_extracted_groups_need_no_instance_names():
-    # generated filter nets, drain and source swapped, a continued line, wire capacitors
-    groups = noise_budget.vco_groups((CASES / "noise_vco_extracted.sp").read_text())
-    assert members(groups, "vco_bias") == EXTRACTED_BIAS
-    assert members(groups, "stages") == EXTRACTED_STAGES
-    assert members(groups, "other") == {"x23", "x24", "x25"}
+    # generated nets, drain and source swapped, continued lines, wire capacitors
+    groups = case_groups("noise_vco_amp_extracted.sp")
+    for group, expected in EXTRACTED.items():
+        assert members(groups, group) == expected, group
 
 
-def test_noise_names_find_their_group():
-    groups = noise_budget.vco_groups((CASES / "noise_vco_schematic.sp").read_text())
-    group = noise_budget.device_group
-    assert group("onoise.m.xvco.xs1.xmhead.msky130_fd_pr__pfet_01v8", groups) == "stages"
-    assert group("onoise_r.xvco.xrf2.rbody", groups) == "vco_bias"
-    assert group("onoise.m.xvco.xp0.xmn1.msky130_fd_pr__nfet_01v8", groups) == "other"
-    assert group("onoise_r.xbias.xrcp.rbody", groups) == "bias"
-    extracted = noise_budget.vco_groups((CASES / "noise_vco_extracted.sp").read_text())
-    assert group("onoise_r.xvco.x8.x0.rbody", extracted) == "vco_bias"
-    assert group("onoise.m.xvco.x13.msky130_fd_pr__pfet_01v8", extracted) == "stages"
+def test_an_amplifier_device_gated_by_ibias_stays_in_the_amplifier():
+    # XMab mirrors ibias into the amplifier's bias, X33 (floor sink) reaches vsense
+    assert case_groups("noise_vco_amp_schematic.sp")["xmab"] == "amplifier"
+    extracted = case_groups("noise_vco_amp_extracted.sp")
+    assert extracted["x0"] == "amplifier"
+    assert extracted["x33"] == "floor"
+    assert extracted["x20"] == "replica"
 
 
-def test_a_vco_source_outside_the_netlist_raises():
-    groups = noise_budget.vco_groups((CASES / "noise_vco_extracted.sp").read_text())
-    with pytest.raises(noise_budget.NoiseError):
-        noise_budget.device_group("onoise.m.xvco.x99.msky130_fd_pr__nfet_01v8", groups)
+def test_an_amplifier_net_inside_a_name_is_found():
+    text = (CASES / "noise_vco_amp_extracted.sp").read_text().replace("amp_", "xamp_amp_")
+    assert members(noise_budget.vco_groups(text), "amplifier") == EXTRACTED["amplifier"]
 
 
 @pytest.mark.parametrize("case", ["noise_vco_schematic.sp", "noise_vco_extracted.sp"])
+def test_a_vco_without_the_amplifier_raises(case):
+    # the vco of the tuning nfet and its degeneration, without amp_ nets
+    with pytest.raises(noise_budget.NoiseError, match="amplifier"):
+        case_groups(case)
+
+
+@pytest.mark.parametrize("group, nets", [("floor", noise_budget.FLOOR_NETS),
+                                         ("replica", noise_budget.REPLICA_NETS)])
+def test_a_vco_without_a_bias_group_raises(group, nets):
+    # every net of the group relabelled
+    text = (CASES / "noise_vco_amp_extracted.sp").read_text()
+    for name in nets:
+        text = re.sub(rf"\b{name}\b", f"net_{name}", text)
+    with pytest.raises(noise_budget.NoiseError, match=group):
+        noise_budget.vco_groups(text)
+
+
+@pytest.mark.parametrize("case", ["noise_vco_amp_schematic.sp", "noise_vco_amp_extracted.sp"])
 def test_a_vco_without_starving_devices_raises(case):
     # the labels vbp and vbt lost, as in an extraction that drops them
     text = re.sub(r"\bvbp\b", "net_1", (CASES / case).read_text())
@@ -385,12 +418,25 @@ def test_a_vco_without_starving_devices_raises(case):
         noise_budget.vco_groups(text)
 
 
-def test_a_vco_without_bias_nets_raises():
-    text = (CASES / "noise_vco_schematic.sp").read_text()
-    for net in noise_budget.BIAS_NETS:
-        text = re.sub(rf"\b{net}\b", f"net_{net}", text)
-    with pytest.raises(noise_budget.NoiseError, match="vco_bias"):
-        noise_budget.vco_groups(text)
+def test_noise_names_find_their_group():
+    groups = case_groups("noise_vco_amp_schematic.sp")
+    group = noise_budget.device_group
+    assert group("onoise.m.xvco.xs1.xmhead.msky130_fd_pr__pfet_01v8", groups) == "stages"
+    assert group("onoise_r.xvco.xrf2.rbody", groups) == "floor"
+    assert group("onoise.m.xvco.xamp.xmc4.msky130_fd_pr__nfet_01v8", groups) == "amplifier"
+    assert group("onoise.m.xvco.xmndiode.msky130_fd_pr__nfet_01v8", groups) == "replica"
+    assert group("onoise.m.xvco.xp0.xmn1.msky130_fd_pr__nfet_01v8", groups) == "other"
+    assert group("onoise_r.xbias.xrcp.rbody", groups) == "bias"
+    assert group("onoise.m.xload0.xmtail.msky130_fd_pr__nfet_01v8", groups) == "other"
+    extracted = case_groups("noise_vco_amp_extracted.sp")
+    assert group("onoise_r.xvco.x21.x0.rbody", extracted) == "replica"
+    assert group("onoise.m.xvco.x34.msky130_fd_pr__pfet_01v8", extracted) == "stages"
+
+
+def test_a_vco_source_outside_the_netlist_raises():
+    groups = case_groups("noise_vco_amp_extracted.sp")
+    with pytest.raises(noise_budget.NoiseError):
+        noise_budget.device_group("onoise.m.xvco.x99.msky130_fd_pr__nfet_01v8", groups)
 
 
 def test_a_netlist_without_the_vco_raises():
@@ -398,26 +444,97 @@ def test_a_netlist_without_the_vco_raises():
         noise_budget.vco_groups(RING.replace(".subckt vco ", ".subckt ring "))
 
 
-def test_group_shares_of_a_known_run():
-    # at 1 MHz: bias block 8, vco bias 40 + 10, stages 30, buffer 12, in all 100
-    groups = noise_budget.vco_groups((CASES / "noise_vco_extracted.sp").read_text())
+# ------------------------------------------------------------------------------
+# Ring noise shares
+# ------------------------------------------------------------------------------
+
+def groups_run():
     point = noise_budget.point_noise(noise_budget.read_raw(CASES / "noise_groups.txt"),
                                      (1e5, 1e6))
-    shares = noise_budget.group_shares([point, point], groups, 1)
-    assert shares["bias"] == pytest.approx(8.0)
-    assert shares["vco_bias"] == pytest.approx(50.0)
-    assert shares["stages"] == pytest.approx(30.0)
-    low = noise_budget.group_shares([point, point], groups, 0)
-    assert low["vco_bias"] == pytest.approx(100 * 100 / 184)
+    return [point, point], case_groups("noise_vco_amp_extracted.sp")
+
+
+def test_group_shares_of_a_known_run():
+    # at 1 MHz: bias block 8, amplifier 10, floor 20, replica 30, stages 25, others 4 + 3
+    points, groups = groups_run()
+    shares = noise_budget.group_shares(points, groups, 1)
+    expected = {"bias": 8.0, "amplifier": 10.0, "floor": 20.0, "replica": 30.0,
+                "stages": 25.0, "vco_bias": 60.0}
+    assert shares == pytest.approx(expected, rel=1e-9)
+    low = noise_budget.group_shares(points, groups, 0)
+    assert low["replica"] == pytest.approx(45.0, rel=1e-9)
+    assert low["vco_bias"] == pytest.approx(80.0, rel=1e-9)
+
+
+def test_group_shares_weigh_the_shared_white_noise_in_amplitude():
+    # white 0 and 4 at the two points: 1 for the floor resistor and 2 for the stage device
+    names = {"floor": "onoise_r.xvco.x29.x0.rbody",
+             "stages": "onoise.m.xvco.x37.msky130_fd_pr__pfet_01v8",
+             "amplifier": "onoise.m.xvco.x3.msky130_fd_pr__nfet_01v8",
+             "replica": "onoise.m.xvco.x24.msky130_fd_pr__nfet_01v8",
+             "bias": "onoise_r.xbias.xrcp.rbody"}
+    levels = {group: [(0.0, 0.0), (4.0, 0.0)] if group in ("floor", "stages")
+              else [(0.0, 1.0), (0.0, 1.0)] for group in names}
+    points = cycle_points({names[group]: values for group, values in levels.items()})
+    shares = noise_budget.group_shares(points, case_groups("noise_vco_amp_extracted.sp"), 0)
+    assert shares["floor"] == pytest.approx(100 * 1 / 6, rel=1e-9)
+    assert shares["stages"] == pytest.approx(100 * 2 / 6, rel=1e-9)
+    assert shares["bias"] == pytest.approx(100 * 1 / 6, rel=1e-9)
 
 
 def test_a_run_without_a_group_raises_and_never_reads_zero():
     # the case run holds a stage device and the bias block but no vco bias device
-    groups = noise_budget.vco_groups((CASES / "noise_vco_schematic.sp").read_text())
+    groups = case_groups("noise_vco_amp_schematic.sp")
     point = noise_budget.point_noise(noise_budget.read_raw(CASES / "noise_point.txt"),
                                      (1e5, 1e6))
-    with pytest.raises(noise_budget.NoiseError, match="vco_bias"):
+    with pytest.raises(noise_budget.NoiseError, match="amplifier"):
         noise_budget.group_shares([point, point], groups, 1)
+
+
+def test_sources_are_ranked_by_share_whatever_their_order():
+    points, groups = groups_run()
+    rows = noise_budget.source_shares(points, groups, 1)
+    assert [(row[0], row[1]) for row in rows[:5]] == [
+        ("onoise.m.xvco.x24.msky130_fd_pr__nfet_01v8", "replica"),
+        ("onoise.m.xvco.x37.msky130_fd_pr__pfet_01v8", "stages"),
+        ("onoise_r.xvco.x29.x0.rbody", "floor"),
+        ("onoise.m.xvco.x3.msky130_fd_pr__nfet_01v8", "amplifier"),
+        ("onoise_r.xbias.xrcp.rbody", "bias")]
+    assert [row[2] for row in rows] == pytest.approx([30, 25, 20, 10, 8, 4, 3], rel=1e-9)
+    assert rows[0][3] == pytest.approx(100 * 20 / 30, rel=1e-9)
+
+    # the two largest swapped
+    swapped = [dict(point) for point in points]
+    for point in swapped:
+        point["devices"] = dict(point["devices"])
+        point["flicker"] = dict(point["flicker"])
+        first, second = rows[0][0], rows[1][0]
+        for part in ("devices", "flicker"):
+            point[part][first], point[part][second] = point[part][second], point[part][first]
+    reranked = noise_budget.source_shares(swapped, groups, 1)
+    assert [row[0] for row in reranked[:2]] == [second, first]
+    assert reranked[0][2] == pytest.approx(30.0, rel=1e-9)
+
+
+def test_the_source_table_names_each_device(tmp_path):
+    points, groups = groups_run()
+    netlist = (CASES / "noise_vco_amp_extracted.sp").read_text() + BIAS_BLOCK
+    devices = noise_budget.source_devices(netlist)
+    rows = noise_budget.source_shares(points, groups, 1)
+    noise_budget.write_sources(tmp_path / "sources.csv", rows, devices)
+    lines = (tmp_path / "sources.csv").read_text().splitlines()
+    assert lines[0] == "source,group,share_pct,flicker_pct,device"
+    assert lines[1] == "xvco.x24,replica,30.000,66.7,nfet_01v8 vss vbt vbt vss w=12 l=0.3 m=6"
+    assert lines[5] == "xbias.xrcp,bias,8.000,25.0,res_high_po vdd nbias vss w=0.35 l=20"
+    assert lines[7] == "xload0.xmtail,other,3.000,0.0,"
+    assert len(lines) == 8
+
+
+def test_a_source_missing_from_the_bias_netlist_raises():
+    devices = noise_budget.source_devices((CASES / "noise_vco_amp_extracted.sp").read_text()
+                                          + BIAS_BLOCK)
+    with pytest.raises(noise_budget.NoiseError):
+        noise_budget.source_label("onoise.m.xbias.xmn9.msky130_fd_pr__nfet_01v8", devices)
 
 
 # ------------------------------------------------------------------------------
