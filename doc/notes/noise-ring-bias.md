@@ -219,7 +219,55 @@ model_agreement on it (see the note on phase spacing), so analog/vco.sp is that 
 The vbt branch and the floor filter alone do not move the ring's DC operating point, but
 they were not run without the buffer and layout changes.
 
-## 6. Status
+## 6. Sums over the cycle
+
+The budget reads each source's noise at 20 bias points of the cycle. Flicker is slow against
+the 800 MHz cycle, so its effects at the bias points add in amplitude. The white noise of the
+bias block and of the vco's own bias reaches the ring only through the bias nodes, whose
+poles lie well below 800 MHz, so at the offsets that matter it is slow as well and now adds
+in amplitude too. The white noise of the stages, and of every device at the ring nodes
+(buffers, band switches, sampler loads), is cyclostationary and still adds in power. .noise
+gives no sign, so a sum in amplitude is an upper bound, and a sum in power is never below it.
+
+The model bench at tt on the extracted vco of commit be697d1 (band 6, code 13, 0.912 V) read
+the budget both ways from the same noise runs, as given below.
+
+| Figure | White bias noise in power | In amplitude |
+|---|---|---|
+| ring_l1mhz_dbc (free ring) | -84.86 | -84.89 |
+| jitter_ring_ps | 13.91 | 13.87 |
+| jitter_ps | 14.26 | 14.21 |
+| ring_bias_pct | 28.7 | 28.6 |
+| ring_vco_bias_pct | 68.1 | 68.2 |
+| ring_stages_pct | 3.2 | 3.2 |
+
+The change is small because the weight of each bias source moves by only about 11% rms over
+the cycle, so its mean amplitude and its rms differ by about 1.3%. It therefore does not
+explain why the budget reads 1 to 1.5 dB above a second estimate (the ring's frequency
+sensitivity to each bias node times .noise of the bias network, correlations kept), which
+gave -86.4 dBc/Hz against -84.9. The scale of the weights does. In the same run they give a
+sensitivity to vctrl (isf_kvco_mhz_per_v) of 990 MHz/V, against 802 MHz/V for the fitted
+tuning table at the lock point, 1.8 dB in power. The bias noise moves the same stage
+currents as vctrl, so it is likely overstated by about as much, which would put the free
+ring near -86.7 dBc/Hz.
+
+The vco's own bias is counted in three groups, so that the redesigned tuning path can be
+read apart. Each group is found by connectivity on the flat extracted netlist, as given
+below.
+
+| Group | Figure | Devices |
+|---|---|---|
+| Amplifier | ring_amp_pct | every device with a terminal other than its gate on an amp_ net |
+| Floor | ring_floor_pct | devices whose channels reach ibias, vbn or vbf, and the transistors gated by those nets (floor sink) |
+| Replica | ring_replica_pct | the rest of the bias joined by channels to vsense, vbp or vbt (pass device, tuning resistor, vbt branch) |
+| Stages | ring_stages_pct | transistors gated by vbp or vbt outside the groups above, and every transistor on their head and tail nets |
+
+ring_vco_bias_pct is the sum of the first three. A vco without a device of one of the groups,
+or a noise run without a source of one of them, stops the bench. The bench writes every
+source's share at 1 MHz to ring_sources.csv in its noise folder, largest first, and logs the
+five largest.
+
+## 7. Status
 
 Open. The committed vco (the circuit of df3e495 with the floor bypass and the mirrored
 slices of b0dcd1d) reads 14.3 ps at tt, 11.93 at ss_hot and 14.7 at ff_cold in the CI run of
