@@ -267,6 +267,40 @@ or a noise run without a source of one of them, stops the bench. The bench write
 source's share at 1 MHz to ring_sources.csv in its noise folder, largest first, and logs the
 five largest.
 
+The model bench at tt on the schematic of the vco with the tuning amplifier (commit 7c6464d,
+band 2, code 26, 0.907 V) gave the figures below. The drawn vco did not yet match that
+schematic, so no extracted run was made.
+
+| Figure | tt, schematic |
+|---|---|
+| jitter_ps | 6.781 |
+| jitter_ring_ps | 6.549 |
+| jitter_pump_ps | 1.019 |
+| jitter_filter_ps | 1.336 |
+| jitter_ref_ps | 0.514 |
+| ring_l1mhz_dbc (free ring) | -90.78 |
+| ring_bias_pct | 0.61 |
+| ring_amp_pct | 7.92 |
+| ring_floor_pct | 6.98 |
+| ring_replica_pct | 77.9 |
+| ring_vco_bias_pct | 92.8 |
+| ring_stages_pct | 6.59 |
+| isf_kvco_mhz_per_v, against the table's slope | 579.9, 417.8 |
+
+The largest single sources in the same run are listed below.
+
+| Device | Group | Share at 1 MHz | Flicker part |
+|---|---|---|---|
+| XMndiode, vbt diode 96/0.5 | replica | 64.9% | 90% |
+| XMpass | replica | 8.9% | 27% |
+| XMfloor | floor | 3.9% | 20% |
+| XMpcopy | replica | 3.5% | 28% |
+| XMas1 and XMas2, amplifier sinks | amplifier | 2.9% each | 79% |
+
+The sum in amplitude moved this run by less than 0.01 dB, because flicker sets the ring's
+noise there. The weights read the sensitivity to vctrl 39% above the table's slope, 2.8 dB
+in power, so the ring's part of the estimate is likely high by up to that much.
+
 ## 7. Status
 
 Open. The committed vco (the circuit of df3e495 with the floor bypass and the mirrored
