@@ -2,11 +2,16 @@
 # logic.py                    Logic bench around the model, and reset test
 # ==============================================================================
 
+import math
 import os
 import pathlib
 import re
 import subprocess
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches.loop_math import local_slope  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -47,6 +52,18 @@ BANDS        = range(8)
 DRIFT_SCALE  = 0.862
 DRIFT_FROM   = ROOT / "tests" / "cases" / "params_tt_cold.txt"
 DRIFT_TO     = ROOT / "tests" / "cases" / "params_tt_hot.txt"
+
+# Legs of the drift task as (N, direction), direction 0 from set A to set B
+# and 1 back, with the sets that the leg starts and ends on.
+DRIFT_LEGS   = ((16, 0), (16, 1), (8, 0), (8, 1))
+LEG_SETS     = {0: ("tune_a", "tune_b"), 1: ("tune_b", "tune_a")}
+
+# The hold after a temperature swing is judged only on the fitted tables,
+# since the scaled set of the case drift is a process bound and not a
+# temperature end. The window is the pump's working range less 50 mV.
+HOLD_CASES   = ("drift_fitted",)
+HOLD_WINDOW  = (0.45, 1.25)
+SLOPE_LIMIT  = 1.25
 
 # Lint and style warnings are kept out of the bench build. The logic is
 # linted alone with -Wall, and its warning count is printed.
@@ -154,6 +171,91 @@ def scaled_params(text, scale=DRIFT_SCALE):
     end = "\n".join(f"tune_a {band} {vctrl:.4f} {hz * scale:.6e}"
                     for band, vctrl, hz in tune_rows(text))
     return drift_params(text, end)
+
+
+# ------------------------------------------------------------------------------
+# Hold after a drift
+# ------------------------------------------------------------------------------
+
+def tuning_tables(text):
+    """Sets A and B of a parameter file as (vctrl, Hz) rows by band, in rising vctrl."""
+    tables = {}
+    for name in ("tune_a", "tune_b"):
+        bands = {band: [] for band in BANDS}
+        for band, vctrl, hz in tune_rows(text, name):
+            if not (math.isfinite(vctrl) and math.isfinite(hz)):
+                raise LogicError(f"{name} band {band} holds a value that is not finite")
+            bands[band].append((vctrl, hz))
+        for band, rows in bands.items():
+            if len(rows) < 2:
+                raise LogicError(f"{name} band {band} holds {len(rows)} rows, not 2 or more")
+            if any(not later[0] > earlier[0] for earlier, later in zip(rows, rows[1:])):
+                raise LogicError(f"{name} band {band} is not in rising vctrl")
+        tables[name] = bands
+    return tables
+
+
+def tuning_slope(tables, name, band, vctrl):
+    """Local tuning slope in Hz/V of one band of one set, interpolated as in the model."""
+    if name not in tables or band not in tables[name]:
+        raise LogicError(f"no {name} table of band {band}")
+    if not math.isfinite(vctrl):
+        raise LogicError(f"vctrl {vctrl} is not finite")
+    slope = local_slope(tables, band, vctrl, name)
+    if not slope > 0:
+        raise LogicError(f"{name} band {band} does not rise at {vctrl:.3f} V")
+    return slope
+
+
+def slope_ratio(first, second):
+    """Larger over smaller of two tuning slopes."""
+    if not (first > 0 and second > 0):
+        raise LogicError(f"slopes {first:g} and {second:g} Hz/V are not both positive")
+    return max(first, second) / min(first, second)
+
+
+def leg_figures(figures, task, n, direction):
+    """Calibrated band and vctrl at calibration and at the end of one drift leg."""
+    found = {}
+    for name in ("band", "vctrl_cal", "vctrl_end"):
+        key = f"{task}_{name}_{n}_{direction}"
+        if key not in figures:
+            raise LogicError(f"no figure {key}")
+        found[name] = figures[key]
+    if found["band"] not in BANDS:
+        raise LogicError(f"band {found['band']:g} of leg {n}_{direction} is not a band")
+    found["band"] = int(found["band"])
+    return found
+
+
+def hold_checks(figures, tables, task="drift", legs=DRIFT_LEGS):
+    """Slope ratio of every leg, the number of checks, and the failed ones as FAIL lines."""
+    ratios = {}
+    lines = []
+    low, high = HOLD_WINDOW
+    for n, direction in legs:
+        leg = leg_figures(figures, task, n, direction)
+        start, end = LEG_SETS[direction]
+        ratio = slope_ratio(tuning_slope(tables, start, leg["band"], leg["vctrl_cal"]),
+                            tuning_slope(tables, end, leg["band"], leg["vctrl_end"]))
+        ratios[f"{task}_slope_ratio_{n}_{direction}"] = ratio
+        if not low <= leg["vctrl_end"] <= high:
+            lines.append(f"{task}: vctrl {leg['vctrl_end']:.4f} V at the end of leg "
+                         f"{n}_{direction}, outside {low:.2f} to {high:.2f} V")
+        if not ratio <= SLOPE_LIMIT:
+            lines.append(f"{task}: tuning slope ratio {ratio:.3f} of band {leg['band']} in leg "
+                         f"{n}_{direction}, above {SLOPE_LIMIT:.2f}")
+    return ratios, 2 * len(legs), lines
+
+
+def add_hold_checks(result, text, task="drift"):
+    """A case result with the hold checks of its legs on its own tables counted in."""
+    ratios, checks, lines = hold_checks(result["figures"], tuning_tables(text), task)
+    return {**result,
+            "checks": result["checks"] + checks,
+            "failures": result["failures"] + len(lines),
+            "figures": {**result["figures"], **ratios},
+            "lines": result["lines"] + lines}
 
 
 def count_warnings(text):
