@@ -35,6 +35,9 @@ CASE_TASK = {"drift_fitted": "drift"}
 LISTED_MISSES = {
     "band_too_fast": "the vco period steps by about 2% a cycle while lock is still high "
                      "after the 16% step (doc/notes/logic-band-too-fast.md)",
+    "drift_fitted": "the tables fitted on the first drawn ring move 34% from -40 to 125 C, so "
+                    "the tuning slope at the other end is off by up to 2.11:1 and vctrl ends "
+                    "at 0.425 V after lock fell once at N = 8 (doc/notes/logic-drift-tables.md)",
 }
 
 SEED         = 1
@@ -453,14 +456,25 @@ def main():
     binary = build(folder, model_dir)
     files = case_params(folder, params)
     results = {name: run_case(binary, folder, name, files[name]) for name in CASES}
+    for name in HOLD_CASES:
+        if results[name] is None:
+            continue
+        try:
+            results[name] = add_hold_checks(results[name], pathlib.Path(files[name]).read_text(),
+                                            CASE_TASK.get(name, name))
+        except LogicError as error:
+            print(f"logic case {name}: {error}", file=sys.stderr)
+            results[name] = None
     failures, cases, failed, missed = summarize(results)
 
     for name, result in results.items():
         if result is None:
             continue
-        for line in result["lines"]:
-            print(f"failed check {line}", file=sys.stderr)
         task = CASE_TASK.get(name, name)
+        for line in result["lines"]:
+            if line.startswith(task + ":"):
+                line = name + line[len(task):]
+            print(f"failed check {line}", file=sys.stderr)
         for figure, value in result["figures"].items():
             if figure.startswith(task + "_"):
                 figure = name + figure[len(task):]

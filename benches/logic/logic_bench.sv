@@ -914,43 +914,66 @@ module logic_bench;
         check(retry_seen == 2, "retry end count not pushed");
     endtask
 
-    // Locked on one set of tables, drifted slowly to the other with lock
-    // high. The figures say what the loop did. The monitors above fail the
-    // case if lock stays high off frequency or outside the control window.
+    // Each leg locks on one table set, drifts slowly to the other with lock
+    // high and holds there. The next leg recalibrates on that set and drifts
+    // back. A leg must end locked on its calibrated band with no lock fall,
+    // and the bench script judges vctrl and the tuning slope from the
+    // figures against the case's own tables.
     task automatic case_drift();
-        for (int direction = 0; direction < 2; direction++) begin
-            real from, to;
-            int  falls_before;
-            from = direction == 0 ? 0.0 : 1.0;
-            to   = 1.0 - from;
-            if (direction == 0) begin
-                reset_release();
-                settle(16, 0, 1);
-            end else begin
-                fork
-                    host_write(REG_CTRL, CTRL_START);
-                    begin
-                        @(posedge dut.refclk iff dut.ctrl.restart);
-                        cycles(2);
-                        drift = from;
-                    end
-                join
-                settle(16, 0, 1);
+        int divides [2] = '{16, 8};
+        foreach (divides[i]) begin
+            for (int direction = 0; direction < 2; direction++) begin
+                real   from, to, vctrl_cal;
+                int    n, band_cal, falls_before;
+                string leg;
+                n    = divides[i];
+                from = direction == 0 ? 0.0 : 1.0;
+                to   = 1.0 - from;
+                leg  = $sformatf("%0d_%0d", n, direction);
+
+                // calibration on the starting set
+                if (i == 0 && direction == 0) begin
+                    reset_release();
+                    settle(16, 0, 1);
+                end else begin
+                    set_channel(n);
+                    fork
+                        host_write(REG_CTRL, CTRL_START);
+                        begin
+                            @(posedge dut.refclk iff dut.ctrl.restart);
+                            cycles(2);
+                            drift = from;
+                        end
+                    join
+                    settle(n, 0, 1);
+                end
+                falls_before = lock_falls;
+                microseconds(2.0);
+                band_cal  = int'(dut.ctrl.band);
+                vctrl_cal = dut.vctrl;
+
+                // drift and hold
+                locked_vmin = 10.0;
+                locked_vmax = -10.0;
+                for (int step = 1; step <= 400; step++) begin
+                    drift = from + (to - from) * step / 400.0;
+                    microseconds(0.1);
+                end
+                microseconds(5.0);
+
+                figure({"band_", leg}, band_cal);
+                figure({"lock_falls_", leg}, lock_falls - falls_before);
+                figure({"vctrl_cal_", leg}, vctrl_cal);
+                figure({"vctrl_end_", leg}, dut.vctrl);
+                figure({"vmin_", leg}, locked_vmin);
+                figure({"vmax_", leg}, locked_vmax);
+                check(lock, $sformatf("lock low at the end of leg %s", leg));
+                check(lock_falls == falls_before,
+                      $sformatf("%0d lock falls in leg %s", lock_falls - falls_before, leg));
+                check(int'(dut.ctrl.band) == band_cal,
+                      $sformatf("band %0d at the end of leg %s, calibrated on band %0d",
+                                dut.ctrl.band, leg, band_cal));
             end
-            locked_vmin  = 10.0;
-            locked_vmax  = -10.0;
-            falls_before = lock_falls;
-            for (int i = 1; i <= 400; i++) begin
-                drift = from + (to - from) * i / 400.0;
-                microseconds(0.1);
-            end
-            microseconds(5.0);
-            figure($sformatf("band_%0d", direction), dut.ctrl.band);
-            figure($sformatf("locked_%0d", direction), lock);
-            figure($sformatf("lock_falls_%0d", direction), lock_falls - falls_before);
-            figure($sformatf("vctrl_%0d", direction), dut.vctrl);
-            figure($sformatf("vmin_%0d", direction), locked_vmin);
-            figure($sformatf("vmax_%0d", direction), locked_vmax);
         end
     endtask
 
