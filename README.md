@@ -213,10 +213,13 @@ bench of the CI run a kept starting band locked 8.00 us after its start, against
 with the search. Band 0 as a wrong starting band locked 24.16 us after its start in the CI run of
 f7ecccc, on the earlier sequence, and that figure was not read again. The bring-up code, its cases and its figures are
 described in `doc/notes/bringup.md`. The logic bench holds two cases for the starting band
-(`start_band` and `start_wrong`) and the drift case on the tables fitted at -40 C and
-125 C (`drift_fitted`), which passes (`doc/notes/logic-drift-tables.md`), so it runs 21
-cases. The case `band_too_fast` fails on model assertions after its 16% step and is a
-listed miss of the bench (`doc/notes/logic-band-too-fast.md`).
+(`start_band` and `start_wrong`) and runs 21 cases. The case `band_too_fast` fails on model
+assertions after its 16% step and is a listed miss of the bench
+(`doc/notes/logic-band-too-fast.md`). The drift case on the tables fitted at -40 C and 125 C
+(`drift_fitted`) calibrates at each end at N = 16 and N = 8 and holds lock while the tables
+drift to the other end. On the tables of the first drawn ring its tuning slope at the other
+end is off by up to 2.11:1, and at N = 8 lock falls once and vctrl ends at 0.425 V, so it is
+the bench's second listed miss (`doc/notes/logic-drift-tables.md`).
 
 ### 2.1 Routed logic
 

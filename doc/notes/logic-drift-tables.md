@@ -2,50 +2,67 @@
 
 ## 1. Design
 
-The logic bench's drift case locks at N = 16 on one table set of the model, drifts the
-vco linearly to the other set over 40 us with lock high, holds 5 us, then restarts the
-calibration on the second set and drifts back. The case was run on the model's tables
-fitted at tt and 1.80 V at -40 C (`tests/cases/params_tt_cold.txt`, set A with every other
-parameter) and at 125 C (`tests/cases/params_tt_hot.txt`, its set A taken as set B). Both
-files were written by `make crossing-params` at commit 5d483d7. The case `drift` keeps set B
-at set A of the typical file times 0.862.
+The logic bench's drift task runs four legs on a pair of table sets of the model. Each leg
+calibrates on one set, waits 2 us after lock, drifts the vco linearly to the other set over
+40 us with lock high, and holds there for 5 us. The next leg recalibrates on that set and
+drifts back. The legs run at N = 16 and then at N = 8, and every leg is named by its divide
+value and direction (direction 0 from set A to set B, direction 1 back).
 
-## 2. Failure
+The case `drift_fitted` runs the task on the model's tables fitted at tt and 1.80 V at -40 C
+(`tests/cases/params_tt_cold.txt`, set A with every other parameter) and at 125 C
+(`tests/cases/params_tt_hot.txt`, its set A taken as set B). Both files are written by
+`make crossing-params`. The case `drift` runs the same task on the typical file with set B at
+set A times 0.862, a bound on the drift of one part across process, so only the first three
+checks below apply to it.
 
-`signoff sim signoff/ludlaneclock.toml logic --corner tt` read logic_failures 1 of 18
-cases, the drift case, with one model assertion.
+## 2. Checks
 
-| Direction | Band | Lock at the end | Lock falls | vctrl at the end (V) | vctrl while locked (V) |
+A leg passes when every check below holds at the end of its hold. The tuning slope is read by
+the bench script from the case's own parameter file, as the mean slope over vctrl +-20 mV of
+the calibrated band, interpolated with extended end segments as in the model.
+
+| Check | Requirement |
+|---|---|
+| Lock | high at the end of the leg |
+| Lock falls | none from the lock of the calibration to the end of the leg |
+| Band | the calibrated band |
+| vctrl at the end | 0.45 to 1.25 V, the pump's working range less 50 mV |
+| Slope ratio | larger over smaller of the slope on the starting set at the calibrated vctrl and on the end set at the final vctrl, at most 1.25 |
+
+The window and slope follow the hold target of the second revision of the ring. The model's
+own assertions and the bench's monitors (outputs frozen while locked, lock never high outside
+0.40 to 1.30 V or off frequency) apply to every case as well.
+
+## 3. Results on the present tables
+
+The tables of both files were fitted on the first drawn ring at commit 5d483d7, with the
+charge rows of a later fit. The bench (`signoff sim signoff/ludlaneclock.toml logic --corner
+tt -j 1`) read the legs of `drift_fitted` given below.
+
+| Leg | Band | Lock falls | vctrl at calibration (V) | vctrl at the end (V) | Slope ratio |
 |---|---|---|---|---|---|
-| -40 C to 125 C | 7 | high | 1 | 0.591 | 0.590 to 0.948 |
-| 125 C to -40 C | 5 | high | 0 | 1.149 | 0.873 to 1.149 |
+| N = 16, -40 C to 125 C | 7 | 0 | 0.948 | 0.591 | 2.111 |
+| N = 16, 125 C to -40 C | 5 | 0 | 0.872 | 1.149 | 1.260 |
+| N = 8, -40 C to 125 C | 2 | 1 | 0.872 | 0.425 | 2.075 |
+| N = 8, 125 C to -40 C | 0 | 0 | 0.770 | 1.076 | 1.217 |
 
-On the way to 125 C lock fell once and rose again on band 7 at 55.17 us, where the model
-flagged that band 7's window (840.4 to 1136.6 MHz at 125 C) misses 800 MHz. On the way
-back band 5 held lock with vctrl 32 mV above vcal_hi, inside the control window.
+The case failed six checks. Three are slope ratios above 1.25, one is vctrl below 0.45 V at
+N = 8, and one is the lock fall of that leg. The sixth is the model's assertion at 484.21 us
+that band 2, locked again after the fall, has a window of 435.8 to 636.7 MHz that misses
+400 MHz. The case `drift` passed all four legs on the typical file, with vctrl between
+0.814 and 1.111 V at the ends.
 
-## 3. Cause
+## 4. Cause
 
-Band 7 at vcal_mid runs 746.9 MHz at -40 C and 1003.4 MHz at 125 C, 34% apart, where
-the former set B was 14% below set A. The floor current of every stage copies ibias_vco,
-which rises with temperature, so a band kept at -40 C runs out of its calibration window
-when the part warms. The loop itself still holds lock inside the control window (0.40 to
-1.30 V), and only the window test at the rise of lock catches the wrong band.
+Band 7 at vcal_mid runs 746.9 MHz at -40 C and 1003.4 MHz at 125 C, 34% apart. The floor
+current of every stage of the first drawn ring copies ibias_vco, which rises with
+temperature, and the tuning nfet's threshold falls. A loop calibrated at one end therefore
+sits near the other end of its tuning curve when the part has warmed or cooled, where the
+tables' slope differs by about 2:1 on the way to 125 C.
 
-## 4. Status
+## 5. Status
 
-The case runs in the logic bench as `drift_fitted`, on the same task as `drift`. It was a
-listed miss there, and the bench stops with an error when a listed case passes. After the
-shorter start-up sequence, the filter of C1 35 pF and R1 14 kOhm and GAIN 44, it passed on
-the same tables (`signoff sim signoff/ludlaneclock.toml logic --out build/work/logic_main
--j 1` at commit 2e0ebca). Band 7 locked at -40 C at 0.591 V, held lock while warmed with
-vctrl down to 0.589 V, and the case locked band 5 at 1.149 V at the other end with no lock
-fall and no model assertion. It left the list and counts in logic_failures. Which of the
-three changes made it pass was not traced, and the tables still hold the earlier filter and
-the earlier ring's bias, so the margin of the case is small (0.589 V against the window's
-0.40 V on one side, 1.149 V against 1.30 V on the other).
-The earlier status follows. The case `drift`, on one table set and a set at 0.862 of it, stays in
-the count and passes. With this split the bench (`signoff sim signoff/ludlaneclock.toml
-logic --corner tt`) read 21 cases, 0 failures and 1 listed miss. A floor that follows
-temperature less, or a recalibration when vctrl leaves the window with lock high, was not
-tried.
+The case stays in the bench's count as a listed miss, outside the count of row
+logic_failures, and is listed in `signoff/pending` under `logic_drift_fitted`. The bench
+ends with an error when a listed case passes, so the entry must be removed once the tables
+refitted on the second revision of the ring pass every check.
