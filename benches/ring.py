@@ -2,6 +2,7 @@
 # ring.py                     Oscillator tuning testbench and its measurements
 # ==============================================================================
 
+import numbers
 import pathlib
 import resource
 import sys
@@ -61,6 +62,17 @@ POWER_CYCLES    = 10
 VCAL_RUN        = 3e-6
 VCAL_AGREE      = 2e-3
 WINDOW_VECTORS  = ("v(vcal_lo)", "v(vcal_mid)", "v(vcal_hi)")
+
+# Runs at another temperature or supply take their step limit and holds from
+# the corner's own frequencies. The step limit allows a ring 20% faster and the
+# holds keep four cycles on a ring 23% slower. A ring outside that is run again
+# at its own top or with longer holds.
+REFERENCE_TEMP  = 27.0
+TEMPERATURES    = (-40.0, 27.0, 125.0)
+ENDS            = {-40.0: "cold", 125.0: "hot"}
+ESTIMATE_MARGIN = 1.2
+HOLD_MARGIN     = 1.3
+SUPPLY_STEP     = 0.05
 
 
 class TuningError(ValueError):
@@ -257,45 +269,147 @@ def frequency_at(rows, band, vctrl, bands=BANDS):
 
 
 # ------------------------------------------------------------------------------
+# Temperature and supply measurements
+# ------------------------------------------------------------------------------
+
+def window_frequencies(time, wave, threshold, windows):
+    """Mean frequency in Hz of a wave inside each (start, stop) window."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    result = []
+    for start, stop in windows:
+        if not stop > start:
+            raise TuningError(f"window {start:g} to {stop:g} s is empty")
+        inside = (time >= start) & (time <= stop)
+        result.append(waves.frequency(time[inside], wave[inside], threshold))
+    return result
+
+
+def drift_table(rows, temperatures, bands=BANDS):
+    """MHz keyed by (temperature, band) from (temperature, band, MHz) rows.
+
+    Every band must have exactly one row at every temperature, and no other
+    rows are accepted.
+    """
+    try:
+        table = np.asarray(rows, dtype=float)
+    except (TypeError, ValueError):
+        raise TuningError("temperature rows are not numbers of equal length") from None
+    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] == 0:
+        raise TuningError("temperature rows must be temperature, band, MHz")
+    if not np.all(np.isfinite(table)):
+        raise TuningError("temperature rows hold a value that is not finite")
+    if np.any(table[:, 2] <= 0):
+        raise TuningError("temperature rows hold a frequency that is not positive")
+
+    mhz = {}
+    used = np.zeros(len(table), dtype=bool)
+    for temp in temperatures:
+        for band in bands:
+            match = (np.abs(table[:, 0] - temp) < 1e-6) & (table[:, 1] == band)
+            count = np.count_nonzero(match)
+            if count != 1:
+                raise TuningError(f"band {band} has {count} rows at {temp:g} C, not one")
+            mhz[(temp, band)] = float(table[match, 2][0])
+            used |= match
+    if not np.all(used):
+        temp, band, _ = table[~used][0]
+        raise TuningError(f"row of band {band:g} at {temp:g} C is not expected")
+    return mhz
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise TuningError("no finite values to take the worst of")
+    return max(values, key=abs)
+
+
+def temperature_drift(rows, reference=REFERENCE_TEMP, ends=tuple(ENDS), bands=BANDS):
+    """Signed change in percent of the band that moves most from its frequency
+    at the reference temperature, for each end."""
+    mhz = drift_table(rows, (reference, *ends), bands)
+    drift = {}
+    for end in ends:
+        drift[end] = worst_signed(100.0 * (mhz[end, band] / mhz[reference, band] - 1.0)
+                                  for band in bands)
+    return drift
+
+
+def supply_slope(rows):
+    """MHz/V between two (supply, MHz) rows."""
+    try:
+        points = np.asarray(rows, dtype=float)
+    except (TypeError, ValueError):
+        raise TuningError("supply rows are not numbers of equal length") from None
+    if points.shape != (2, 2):
+        raise TuningError("a supply slope takes two rows of supply and MHz")
+    if not np.all(np.isfinite(points)):
+        raise TuningError("supply rows hold a value that is not finite")
+    if np.any(points <= 0):
+        raise TuningError("supply rows hold a supply or frequency that is not positive")
+    (low_v, low_mhz), (high_v, high_mhz) = points[np.argsort(points[:, 0])]
+    if high_v - low_v < 1e-3:
+        raise TuningError(f"supplies {low_v:.4f} and {high_v:.4f} V do not differ")
+    return float((high_mhz - low_mhz) / (high_v - low_v))
+
+
+# ------------------------------------------------------------------------------
 # Testbench
 # ------------------------------------------------------------------------------
 
-def calibration_voltages(folder):
-    """vcal_lo, vcal_mid and vcal_hi of the bias at the corner, with its consumers."""
-    values = sim.run("ring_vcal", BIAS + "Vdd vdd 0 {vdd}\nXMvco ibias ibias vdd vdd "
-                     "sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n",
-                     f"tran 10n {VCAL_RUN:g}", list(WINDOW_VECTORS), folder=folder)
-    return tuple(float(values[vector][-1]) for vector in WINDOW_VECTORS)
+def temperature_label(temp):
+    """Deck name part of a temperature: m40 for -40 C."""
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
 
+
+def calibration_voltages(folder, temp=None):
+    """vcal_lo, vcal_mid and vcal_hi of the bias at the corner, with its consumers,
+    at the corner's own temperature or at temp."""
+    name, analysis = "ring_vcal", f"tran 10n {VCAL_RUN:g}"
+    if temp is not None:
+        name += "_" + temperature_label(temp)
+        analysis = f"option temp={temp:g}\n" + analysis
+    values = sim.run(name, bias_block() + "Vdd vdd 0 {vdd}\nXMvco ibias ibias vdd vdd "
+                     "sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n",
+                     analysis, list(WINDOW_VECTORS), folder=folder)
+    return tuple(float(values[vector][-1]) for vector in WINDOW_VECTORS)
 
 
 # The bias runs from its own supply, so the supply current of the bench is the
 # oscillator's alone. Its pump output sinks from a diode as the pump's would.
-BIAS = """
+def bias_block(supply="vdd"):
+    return f"""
 * bias and its pump consumer
-Vbias   vbias 0     {vdd}
+Vbias   vbias 0     {{{supply}}}
 Xbias   vbias 0 ibias_cp ibias vcal_lo vcal_mid vcal_hi bias
 XMcp    ibias_cp ibias_cp vbias vbias sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 """
 
 
-def circuit(vctrl_source, band):
-    bits = [(band >> bit) & 1 for bit in (2, 1, 0)]
+def circuit(vctrl_source, band, supply="vdd"):
+    """Testbench at one band, or with band given as the band2, band1 and band0
+    sources. supply is the expression of every supply and high band bit."""
+    if isinstance(band, numbers.Integral):
+        sources = [f"{{{(band >> bit) & 1}*{supply}}}" for bit in (2, 1, 0)]
+    else:
+        sources = list(band)
     phases = " ".join(f"ph{k}" for k in range(8))
     loads = "\n".join(f"Xload{k}  ph{k}  vload vss  sampler_load" for k in range(8))
     return f"""
 .include {ROOT / 'benches' / 'sampler_load.sp'}
 
 * supplies and band select
-Vdd     vdd   0     {{vdd}}
-Vload   vload 0     {{vdd}}
+Vdd     vdd   0     {{{supply}}}
+Vload   vload 0     {{{supply}}}
 Vss     vss   0     0
-Vband2  band2 0     {{{bits[0]}*vdd}}
-Vband1  band1 0     {{{bits[1]}*vdd}}
-Vband0  band0 0     {{{bits[2]}*vdd}}
+Vband2  band2 0     {sources[0]}
+Vband1  band1 0     {sources[1]}
+Vband0  band0 0     {sources[2]}
 Vvctrl  vctrl 0     {vctrl_source}
 
-{BIAS}
+{bias_block(supply)}
 * oscillator and its loads
 Xvco    vdd vss vctrl ibias band2 band1 band0 {phases} clkdiv vss vco
 {loads}
@@ -303,7 +417,7 @@ Xvco    vdd vss vctrl ibias band2 band1 band0 {phases} clkdiv vss vco
 Cclkdiv clkdiv vss  {CLKDIV_LOAD}
 
 * start-up kick, differential on ring node 0
-.ic v(xvco.n0)=0 v(xvco.n4)={{vdd}}
+.ic v(xvco.n0)=0 v(xvco.n4)={{{supply}}}
 """
 
 
@@ -347,31 +461,133 @@ def sweep_band(band, levels, folder, top_hz, stretch=1.0):
     waves_out = sim.run(f"ring_band{band}", circuit(source, band),
                         f"{SOLVER}\ntran 10p {now:.4e} 0 {step_limit(top_hz):.3e}\nrusage all",
                         ["v(ph0)", *WINDOW_VECTORS], folder=folder)
-    time, ph0 = waves_out["scale"], waves_out["v(ph0)"]
-    threshold = 0.5 * sim.corner()["vdd"]
-    rows = []
-    for index, level in enumerate(levels):
-        stop = starts[index] + holds[index] - SETTLE
-        inside = (time >= starts[index]) & (time <= stop)
-        rows.append((band, level, waves.frequency(time[inside], ph0[inside], threshold) / 1e6))
+    windows = [(start, start + hold - SETTLE) for start, hold in zip(starts, holds)]
+    hertz = window_frequencies(waves_out["scale"], waves_out["v(ph0)"],
+                               0.5 * sim.corner()["vdd"], windows)
+    rows = [(band, level, value / 1e6) for level, value in zip(levels, hertz)]
     return rows, tuple(float(waves_out[vector][-1]) for vector in WINDOW_VECTORS)
 
 
-def measure_band(band, levels, folder, top_hz):
-    """Sweep one band, again with longer holds on too few edges and again at its
-    own top when it runs faster than top_hz."""
+def run_with_retries(run, top_hz, what):
+    """Call run(top_hz, stretch) for rows that end in MHz, again with longer holds
+    on too few edges and again at the rows' own top when they run faster than
+    top_hz."""
     stretch = 1.0
     try:
-        rows, window = sweep_band(band, levels, folder, top_hz)
+        rows, window = run(top_hz, stretch)
     except waves.WaveError as error:
-        print(f"ring: band {band} again with longer holds ({error})", file=sys.stderr)
+        print(f"ring: {what} again with longer holds ({error})", file=sys.stderr)
         stretch = RETRY_STRETCH
-        rows, window = sweep_band(band, levels, folder, top_hz, stretch)
-    fastest = 1e6 * max(row[2] for row in rows)
+        rows, window = run(top_hz, stretch)
+    fastest = 1e6 * max(row[-1] for row in rows)
     if fastest > top_hz:
-        print(f"ring: band {band} again at its top of {fastest / 1e6:.1f} MHz", file=sys.stderr)
-        rows, window = sweep_band(band, levels, folder, TOP_MARGIN * fastest, stretch)
+        print(f"ring: {what} again at its top of {fastest / 1e6:.1f} MHz", file=sys.stderr)
+        rows, window = run(TOP_MARGIN * fastest, stretch)
     return rows, window
+
+
+def measure_band(band, levels, folder, top_hz):
+    """Sweep one band, with the retries of run_with_retries."""
+    return run_with_retries(
+        lambda top, stretch: sweep_band(band, levels, folder, top, stretch),
+        top_hz, f"band {band}")
+
+
+def band_sources(bands, switches, supply_v):
+    """PWL sources of band2, band1 and band0 that hold bands[0] and step to each
+    next band at the matching switch time."""
+    if len(switches) != len(bands) - 1 or np.any(np.diff([0.0, *switches]) <= STEP_EDGE):
+        raise TuningError("each band after the first needs its own later switch time")
+    sources = []
+    for bit in (2, 1, 0):
+        levels = [supply_v * ((band >> bit) & 1) for band in bands]
+        points = [f"0 {levels[0]:g}"]
+        for index, switch in enumerate(switches):
+            points.append(f"{switch:.4e} {levels[index]:g}")
+            points.append(f"{switch + STEP_EDGE:.4e} {levels[index + 1]:g}")
+        sources.append("pwl(" + " ".join(points) + ")")
+    return sources
+
+
+def sweep_temperature(temp, vctrl, expected_mhz, folder, top_hz, stretch=1.0):
+    """MHz of every band held in turn at vctrl, in one run at temp.
+
+    expected_mhz gives each band's frequency at the corner's own temperature,
+    which sizes its hold.
+    """
+    bands = sorted(expected_mhz)
+    switches, windows = [], []
+    now = START
+    for index, band in enumerate(bands):
+        if index:
+            switches.append(now)
+            now += STEP_EDGE
+        hold = SETTLE + CYCLES * HOLD_MARGIN * stretch / (1e6 * expected_mhz[band])
+        windows.append((now + SETTLE, now + hold))
+        now += hold
+    vdd = sim.corner()["vdd"]
+    values = sim.run(f"ring_drift_{temperature_label(temp)}",
+                     circuit(f"{vctrl:.4f}", band_sources(bands, switches, vdd)),
+                     f"{SOLVER}\noption temp={temp:g}\n"
+                     f"tran 10p {now:.4e} 0 {step_limit(top_hz):.3e}\nrusage all",
+                     ["v(ph0)", *WINDOW_VECTORS], folder=folder)
+    hertz = window_frequencies(values["scale"], values["v(ph0)"], 0.5 * vdd, windows)
+    rows = [(temp, band, value / 1e6) for band, value in zip(bands, hertz)]
+    return rows, tuple(float(values[vector][-1]) for vector in WINDOW_VECTORS)
+
+
+def measure_temperature(temp, vctrl, expected_mhz, folder):
+    """Every band at vctrl and temp, stepped finely enough for a drift of
+    ESTIMATE_MARGIN above the fastest expected band."""
+    top_hz = ESTIMATE_MARGIN * 1e6 * max(expected_mhz.values())
+    return run_with_retries(
+        lambda top, stretch: sweep_temperature(temp, vctrl, expected_mhz, folder, top, stretch),
+        top_hz, f"the run at {temp:g} C")
+
+
+def temperature_rows(table, vcal_mid, folder, own_temp):
+    """(temperature, band, MHz) rows of every band at each temperature's own
+    vcal_mid, written to temperature.csv. The corner's own temperature is read
+    from the tuning table."""
+    expected = {band: frequency_at(table, band, vcal_mid) for band in BANDS}
+    rows, middles = [], {}
+    for temp in TEMPERATURES:
+        if abs(temp - own_temp) < 0.5:
+            rows.extend((temp, band, mhz) for band, mhz in expected.items())
+            middles[temp] = vcal_mid
+            continue
+        window = calibration_voltages(folder, temp)
+        measured, deck_window = measure_temperature(temp, window[1], expected, folder)
+        check_window(window, deck_window)
+        rows.extend(measured)
+        middles[temp] = window[1]
+
+    with open(pathlib.Path(folder) / "temperature.csv", "w") as out:
+        out.write("temp_c,band,vctrl,mhz\n")
+        for temp, band, mhz in sorted(rows):
+            out.write(f"{temp:g},{band},{middles[temp]:.4f},{mhz:.2f}\n")
+    return rows
+
+
+def sweep_supply(band, vctrl, supply_v, expected_mhz, folder, top_hz, stretch=1.0):
+    """MHz of one band at vctrl with every supply at supply_v."""
+    name = "ring_supply_" + ("high" if supply_v > sim.corner()["vdd"] else "low")
+    stop = START + SETTLE + CYCLES * HOLD_MARGIN * stretch / (1e6 * expected_mhz)
+    values = sim.run(name, circuit(f"{vctrl:.4f}", band, supply=f"{supply_v:.4f}"),
+                     f"{SOLVER}\ntran 10p {stop:.4e} 0 {step_limit(top_hz):.3e}\nrusage all",
+                     ["v(ph0)"], folder=folder)
+    hertz = window_frequencies(values["scale"], values["v(ph0)"], 0.5 * supply_v,
+                               [(START + SETTLE, stop)])
+    return [(supply_v, hertz[0] / 1e6)], None
+
+
+def measure_supply(band, vctrl, supply_v, expected_mhz, folder):
+    """One band at vctrl and supply_v, with the retries of run_with_retries."""
+    rows, _ = run_with_retries(
+        lambda top, stretch: sweep_supply(band, vctrl, supply_v, expected_mhz, folder, top,
+                                          stretch),
+        ESTIMATE_MARGIN * 1e6 * expected_mhz, f"the run at {supply_v:.3f} V")
+    return rows[0]
 
 
 def cap_and_power(band, vctrl, folder, top_hz):
@@ -471,6 +687,20 @@ def main():
     print(f"vctrl_cap_ff = {cap_ff:.1f}")
     print(f"power_800_mw = {power_mw:.2f}")
     print(f"f_power_mhz = {measured_mhz:.1f}")
+
+    # drift at vcal_mid over temperature, and over supply at 800 MHz
+    added = child_seconds()
+    drift_rows = temperature_rows(table, vcal_mid, where["dir"], where["temp"])
+    drift = temperature_drift(drift_rows)
+    supply_rows = [measure_supply(band, vctrl, where["vdd"] + step, measured_mhz, where["dir"])
+                   for step in (-SUPPLY_STEP, SUPPLY_STEP)]
+    print(f"ring: temperature and supply runs took {(child_seconds() - added) / 60:.2f} "
+          f"CPU minutes", file=sys.stderr)
+
+    print(f"temp_drift_pct = {worst_signed(drift.values()):.2f}")
+    for end, name in ENDS.items():
+        print(f"temp_drift_{name}_pct = {drift[end]:.2f}")
+    print(f"supply_mhz_per_v = {supply_slope(supply_rows):.1f}")
     print(f"ring_cpu_minutes = {(child_seconds() - started) / 60:.2f}")
 
 
