@@ -213,31 +213,31 @@ class Row:
         self.lift = 0.0
         return found
 
-    def resistor(self, high):
-        """res_high_po, w 0.69, l 8, lying along the row; low end on the rail."""
+    def resistor(self, high, length):
+        """res_high_po, w 0.69, lying along the row; low end on the rail."""
         x = snap(max(self.cursor + 0.6, self.last_pin + self.pin_step + 0.2))
         centre_y = 1.2
-        middle = x + 6.28
-        body = 4.0
-        self.box("poly", middle - 6.08, centre_y - 0.345, middle + 6.08, centre_y + 0.345)
+        body = length / 2
+        middle = x + body + 2.28
+        self.box("poly", middle - body - 2.08, centre_y - 0.345, middle + body + 2.08, centre_y + 0.345)
         self.box("polyres", middle - body, centre_y - 0.345, middle + body, centre_y + 0.345)
-        self.box("rpm", middle - 6.28, centre_y - 0.635, middle + 6.28, centre_y + 0.635)
-        self.box("psdm", middle - 6.19, centre_y - 0.455, middle + 6.19, centre_y + 0.455)
-        self.box("npc", middle - 6.175, centre_y - 0.44, middle + 6.175, centre_y + 0.44)
+        self.box("rpm", middle - body - 2.28, centre_y - 0.635, middle + body + 2.28, centre_y + 0.635)
+        self.box("psdm", middle - body - 2.19, centre_y - 0.455, middle + body + 2.19, centre_y + 0.455)
+        self.box("npc", middle - body - 2.175, centre_y - 0.44, middle + body + 2.175, centre_y + 0.44)
         for side in (-1, 1):
-            inner, outer = middle + side * body, middle + side * 6.0
+            inner, outer = middle + side * body, middle + side * (body + 2.0)
             self.box("licon", inner, centre_y - 0.095, outer, centre_y + 0.095)
-            self.box("li", middle + side * 3.92, centre_y - 0.345, middle + side * 6.08, centre_y + 0.345)
+            self.box("li", middle + side * (body - 0.08), centre_y - 0.345, middle + side * (body + 2.08), centre_y + 0.345)
             for k in range(6):
-                cx = middle + side * (4.095 + 0.36 * k)
+                cx = middle + side * (body + 0.095 + 0.36 * k)
                 for dy in (-0.18, 0.18):
                     self.square("mcon", cx, centre_y + dy, 0.085)
-            self.box("met1", middle + side * 3.945, centre_y - 0.295, middle + side * 6.05, centre_y + 0.295)
-        left_pin = self.point(middle - 5.0, centre_y)
+            self.box("met1", middle + side * (body - 0.055), centre_y - 0.295, middle + side * (body + 2.05), centre_y + 0.295)
+        left_pin = self.point(middle - body - 1.0, centre_y)
         self.pins.append((high, *left_pin))
-        self.box("met1", middle + 4.8, RAIL[1], middle + 5.3, centre_y)
+        self.box("met1", middle + body + 0.8, RAIL[1], middle + body + 1.3, centre_y)
         self.last_pin = left_pin[0]
-        self.cursor = middle + 6.28 + 0.6
+        self.cursor = middle + body + 2.28 + 0.6
         self.tallest = max(self.tallest, centre_y + 0.7)
 
     def finish(self, rail_left, rail_right, net):
@@ -354,6 +354,47 @@ RING = {0: ("n3", "n7"), 1: ("n4", "n0"), 2: ("n5", "n1"), 3: ("n6", "n2")}
 STACK = (2, 3, 1, 0)                     # slices from the bottom; every link spans one or two
 BAND_SIZES = (3.43, 3.67, 3.95, 4.21, 4.55, 4.87, 5.31)
 
+# finger width, length and finger count of each device of analog/vco.sp
+SIZES = {
+    "XMhead":   (13.2, 0.5,  48),
+    "XMtail":   (12.0, 0.5,  24),
+    "XMdiode":  (2.0,  1.0,  1),
+    "XMmirror": (2.0,  1.0,  1),
+    "XMbn":     (8.0,  4.0,  1),
+    "XMbypass": (1.0,  0.15, 1),
+    "XMfloor":  (11.0, 4.0,  8),
+    "XMpass":   (13.2, 0.5,  16),
+    "XMpcopy":  (13.2, 0.5,  16),
+    "XMndiode": (12.0, 0.5,  8),
+    "XManbs":   (2.0,  1.0,  1),
+    "XManb":    (2.0,  1.0,  1),
+    "XMacs":    (2.0,  1.0,  1),
+    "XMacb":    (1.0,  4.0,  1),
+    "XMancs":   (2.0,  1.0,  1),
+    "XMancb":   (1.0,  4.0,  1),
+    "XMatp":    (8.0,  1.0,  2),
+    "XMaip1":   (10.0, 1.0,  8),
+    "XMaip2":   (10.0, 1.0,  8),
+    "XMatn":    (6.0,  1.0,  1),
+    "XMain1":   (10.0, 1.0,  4),
+    "XMain2":   (10.0, 1.0,  4),
+    "XMat1":    (8.0,  1.0,  1),
+    "XMat2":    (8.0,  1.0,  1),
+    "XMac1":    (8.0,  0.5,  1),
+    "XMac2":    (8.0,  0.5,  1),
+    "XMan1":    (4.0,  0.5,  1),
+    "XMan2":    (4.0,  0.5,  1),
+    "XMas1":    (8.0,  1.0,  1),
+    "XMas2":    (8.0,  1.0,  1),
+}
+TUNE_LENGTH    = 8.0                     # XRt1 and XRt2, res_high_po w 0.69 in parallel
+TUNE_COUNT     = 2
+
+
+def part(name, **nets):
+    w, l, nf = SIZES[name]
+    return dev(w=w, l=l, nf=nf, **nets)
+
 
 def slice_devices(stage):
     """nmos and pmos lists and track order of one ring stage with its buffers.
@@ -400,8 +441,8 @@ def slice_devices(stage):
                                   f"mid_{twin_b}", f"mid_{phase_b}"]
 
     # starving devices
-    nmos.append(dev(w=12, l=0.3, nf=10, d=tail, g="vbt", rail=True))
-    pmos.append(dev(w=13.2, l=0.3, nf=20, d=head, g="vbp", rail=True))
+    nmos.append(part("XMtail", d=tail, g="vbt", rail=True))
+    pmos.append(part("XMhead", d=head, g="vbp", rail=True))
 
     # buffer input stages
     for out, node in (outputs[0], outputs[1], outputs[3], outputs[2]):
@@ -464,25 +505,47 @@ def decoder_devices():
     return n, p, nets
 
 
-def resistor(row):
-    row.resistor("deg")
+def tuning_resistor(row):
+    row.resistor("vsense", TUNE_LENGTH)
 
 
-resistor.height = 1.9
+tuning_resistor.height = 1.9
 
 
 def bias_devices():
-    nmos = [dev(w=4, l=2, d="vbn", g="vbn", rail=True),
-            dev(w=1, l=0.15, d="vbn", g="preset", s="vbf"),
-            dev(w=9.5, l=2, nf=10, d="vbp", g="vbf", rail=True),
-            dev(w=10, l=0.3, nf=16, d="vbp", g="vctrl", s="deg"),
-            resistor, resistor, resistor, resistor, resistor,
-            dev(w=10, l=0.3, nf=4, d="vbt", g="vbt", rail=True)]
-    pmos = [dev(w=2, l=1, d="ibias", g="ibias", rail=True),
-            dev(w=2, l=1, d="vbn", g="ibias", rail=True),
-            dev(w=11, l=0.3, nf=8, d="vbp", g="vbp", rail=True),
-            dev(w=11, l=0.3, nf=8, d="vbt", g="vbp", rail=True)]
-    nets = ["preset", "vctrl", "deg", "vbn", "vbf", "ibias", "vbp", "vbt"]
+    nmos = [part("XMbn", d="vbn", g="vbn", rail=True),
+            part("XMbypass", d="vbn", g="preset", s="vbf"),
+            part("XMfloor", d="vsense", g="vbf", rail=True)]
+    nmos += [tuning_resistor] * TUNE_COUNT
+    nmos += [part("XMain1", d="amp_fold1", g="vsense", s="amp_tailn"),
+             part("XMain2", d="amp_fold2", g="vctrl", s="amp_tailn"),
+             part("XMatn", d="amp_tailn", g="amp_nb", rail=True),
+             part("XManb", d="amp_nb", g="amp_nb", rail=True),
+             part("XMacs", d="amp_cp", g="amp_nb", rail=True),
+             part("XMancb", d="amp_cn", g="amp_cn", rail=True),
+             part("XMan1", d="amp_mirror", g="amp_cn", s="amp_sink1"),
+             part("XMan2", d="vbp", g="amp_cn", s="amp_sink2"),
+             part("XMas1", d="amp_sink1", g="amp_mirror", rail=True),
+             part("XMas2", d="amp_sink2", g="amp_mirror", rail=True),
+             part("XMndiode", d="vbt", g="vbt", rail=True)]
+    pmos = [part("XMdiode", d="ibias", g="ibias", rail=True),
+            part("XMmirror", d="vbn", g="ibias", rail=True),
+            part("XMpass", d="vsense", g="vbp", rail=True),
+            part("XMpcopy", d="vbt", g="vbp", rail=True),
+            part("XMatp", d="amp_tailp", g="ibias", rail=True),
+            part("XMaip1", d="amp_sink1", g="vsense", s="amp_tailp", lvt=True),
+            part("XMaip2", d="amp_sink2", g="vctrl", s="amp_tailp", lvt=True),
+            part("XManbs", d="amp_nb", g="ibias", rail=True),
+            part("XMancs", d="amp_cn", g="ibias", rail=True),
+            part("XMacb", d="amp_cp", g="amp_cp", rail=True),
+            part("XMat1", d="amp_fold1", g="ibias", rail=True),
+            part("XMat2", d="amp_fold2", g="ibias", rail=True),
+            part("XMac1", d="amp_mirror", g="amp_cp", s="amp_fold1"),
+            part("XMac2", d="vbp", g="amp_cp", s="amp_fold2")]
+    # vbn and vbf drop to the filter below, vbp and vbt rise to the stages
+    nets = ["preset", "vctrl", "vsense", "vbn", "vbf", "ibias", "amp_nb", "amp_cp", "amp_cn",
+            "amp_tailp", "amp_tailn", "amp_fold1", "amp_fold2", "amp_mirror", "amp_sink1",
+            "amp_sink2", "vbp", "vbt"]
     return nmos, pmos, nets
 
 
