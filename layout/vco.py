@@ -389,6 +389,8 @@ SIZES = {
 }
 TUNE_LENGTH    = 8.0                     # XRt1 and XRt2, res_high_po w 0.69 in parallel
 TUNE_COUNT     = 2
+FILTER_LENGTH  = 50.0                    # XRf1 to XRf12, res_high_po w 0.35 in series
+FILTER_COUNT   = 12
 
 
 def part(name, **nets):
@@ -553,15 +555,14 @@ def bias_devices():
 # Floor gate filter under the bias block
 # ------------------------------------------------------------------------------
 
-FILTER_BODY    = 50.0                    # res_high_po w 0.35, four in series
-FILTER_PITCH   = 1.27                    # rpm of the four segments merges
+FILTER_PITCH   = 1.27                    # rpm of the segments merges
 FILTER_CAP     = 25.0
 FILTER_RISERS  = {"vbn": 3.4, "vbf": 4.2}
 
 
 def filter_segment(draw, left, y):
     """One res_high_po of width 0.35 along x; returns its left and right pin x."""
-    half = FILTER_BODY / 2
+    half = FILTER_LENGTH / 2
     middle = left + half + 2.28
     draw.box("poly", middle - half - 2.08, y - 0.175, middle + half + 2.08, y + 0.175)
     draw.box("polyres", middle - half, y - 0.175, middle + half, y + 0.175)
@@ -583,27 +584,29 @@ def filter_segment(draw, left, y):
 def floor_filter(draw, top, tracks):
     """Series resistor from vbn and two MIMs to vss on vbf; returns the lowest y."""
     left = FILTER_RISERS["vbf"] + 0.8
-    heights = [top - 1.0 - FILTER_PITCH * k for k in range(4)]
+    if FILTER_COUNT % 2:
+        raise SystemExit("the filter serpentine must end on its left")
+    heights = [top - 1.0 - FILTER_PITCH * k for k in range(FILTER_COUNT)]
     pins = [filter_segment(draw, left, y) for y in heights]
 
-    # serpentine joins, ends on the left
-    for k, side in ((0, 1), (1, 0), (2, 1)):
-        x = pins[k][side]
+    # serpentine joins
+    for k in range(FILTER_COUNT - 1):
+        x = pins[k][1 - k % 2]
         draw.box("met1", x - 0.145, heights[k + 1], x + 0.145, heights[k])
 
     # risers from the bias tracks
-    for net, y in (("vbn", heights[0]), ("vbf", heights[3])):
-        x = FILTER_RISERS[net]
+    for net, k in (("vbn", 0), ("vbf", FILTER_COUNT - 1)):
+        x, y = FILTER_RISERS[net], heights[k]
         via3(draw, x, tracks[net])
         via3(draw, x, y)
         via2(draw, x, y)
         via1(draw, x, y)
         draw.box("met3", x - 0.25, y - 0.3, x + 0.25, y + 0.3)
-        draw.box("met1", x - 0.16, y - 0.145, pins[0 if net == "vbn" else 3][0], y + 0.145)
+        draw.box("met1", x - 0.16, y - 0.145, pins[k][0], y + 0.145)
         met4_line(draw, x, y, x, tracks[net])
 
     # capacitors, top plates on the vbf riser, bottom plates to the vss spine
-    cap_top = heights[3] - 2.0
+    cap_top = heights[-1] - 2.0
     x = left + PLATE_MARGIN
     centres = []
     for index in range(2):
@@ -617,7 +620,7 @@ def floor_filter(draw, top, tracks):
             draw.square("via3", cx + dx, cy, 0.1)
     riser = FILTER_RISERS["vbf"]
     met4_line(draw, riser, centres[0][1], centres[-1][0] + 1.0, centres[0][1])
-    met4_line(draw, riser, heights[3], riser, centres[0][1])
+    met4_line(draw, riser, heights[-1], riser, centres[0][1])
     bottom = cap_top - FILTER_CAP - 2 * PLATE_MARGIN
     strap = bottom + 0.6
     draw.box("met3", -0.5, strap - 0.4, centres[-1][0], strap + 0.4)
