@@ -391,6 +391,8 @@ TUNE_LENGTH    = 8.0                     # XRt1 and XRt2, res_high_po w 0.69 in 
 TUNE_COUNT     = 2
 FILTER_LENGTH  = 50.0                    # XRf1 to XRf12, res_high_po w 0.35 in series
 FILTER_COUNT   = 12
+HOLD_WIDTH     = 0.42                    # XMh1 to XMh7 of every band row
+HOLD_LENGTH    = 4.0
 
 
 def part(name, **nets):
@@ -633,8 +635,11 @@ def floor_filter(draw, top, tracks):
 # Band capacitors, one row of seven switches and MIMs a ring node
 # ------------------------------------------------------------------------------
 
-CAP_CENTRE = 9.75
-ROW_STEP   = 10.5
+CAP_CENTRE  = 9.75
+ROW_STEP    = 10.5
+HOLD_STEP   = 0.55                       # hold right of its switch gate contact
+HOLD_BASE   = 0.6
+HOLD_SUPPLY = 7.2                        # vdd line of a row, above the switch drains
 
 
 def cap_columns(x):
@@ -647,10 +652,53 @@ def cap_columns(x):
     return columns, edge - PLATE_SPACE
 
 
-def cap_row(draw, columns, y, node, jog_x, rail_right):
+def plate_hold(draw, gate, plate_y, y):
+    """Weak pfet from a bottom plate to vdd, its channel along y beside the switch."""
+    gate_x, gate_y = gate
+    x = gate_x + HOLD_STEP
+    half = HOLD_WIDTH / 2
+    bottom = y + HOLD_BASE
+    channel = (bottom + 0.45, bottom + 0.45 + HOLD_LENGTH)
+    top = channel[1] + 0.45
+    tap_top = top + 0.45
+    if channel[1] > gate_y - 0.5:
+        raise SystemExit("plate hold runs into its switch gate contact")
+
+    # well, diffusion and butted tap
+    draw.box("nwell", x - 0.45, bottom - 0.18, x + 0.45, tap_top + 0.18)
+    draw.box("diff", x - half, bottom, x + half, top)
+    draw.box("psdm", x - half - 0.125, bottom - 0.125, x + half + 0.125, top)
+    draw.box("tap", x - half, top, x + half, tap_top)
+    draw.box("nsdm", x - half - 0.125, top, x + half + 0.125, tap_top + 0.125)
+
+    # The gate joins the switch gate contact in poly, so the band line needs
+    # no second via and every row keeps the same metal.
+    draw.box("poly", gate_x - 0.165, channel[0], x + half + 0.13, channel[1])
+    draw.box("poly", gate_x - 0.165, channel[0], gate_x + 0.165, gate_y)
+
+    # drain up to the plate
+    drain_y = bottom + 0.225
+    draw.square("licon", x, drain_y, 0.085)
+    draw.box("li", x - 0.085, drain_y - 0.165, x + 0.085, drain_y + 0.165)
+    draw.square("mcon", x, drain_y, 0.085)
+    via1(draw, x, drain_y)
+    draw.box("met2", x - 0.15, drain_y, x + 0.15, plate_y)
+    via2(draw, x, plate_y)
+
+    # source and tap up to the vdd line
+    source_y, tap_y = channel[1] + 0.225, top + 0.225
+    for contact_y in (source_y, tap_y):
+        draw.square("licon", x, contact_y, 0.085)
+        draw.square("mcon", x, contact_y, 0.085)
+    draw.box("li", x - 0.085, source_y - 0.165, x + 0.085, tap_y + 0.165)
+    draw.box("met1", x - 0.15, source_y - 0.145, x + 0.15, y + HOLD_SUPPLY + 0.15)
+    return x
+
+
+def cap_row(draw, columns, y, node, jog_x, rail_right, supply_right):
     """Seven switched MIMs of one node; returns the switch gate x of each column."""
     row = Row(draw, "n", columns[0] - 3.0, y)
-    gates = []
+    gates, holds = [], []
     strap_y = y + CAP_CENTRE
     for centre, size in zip(columns, BAND_SIZES):
         drain_offset = CONTACT_SD + 0.15 + 0.145
@@ -668,10 +716,13 @@ def cap_row(draw, columns, y, node, jog_x, rail_right):
                  centre + half + PLATE_MARGIN, strap_y + half + PLATE_MARGIN)
         draw.box("capm", centre - half, strap_y - half, centre + half, strap_y + half)
         draw.square("via3", centre, strap_y, 0.1)
+        holds.append(plate_hold(draw, pins["g"], drain_y, y))
     row.cursor = max(row.cursor, columns[-1] + 1.5)
     row.finish(row.x0 + 0.2, rail_right + 0.5, "vss")
     met4_line(draw, jog_x, strap_y, columns[-1], strap_y)
-    return gates, strap_y
+    supply_y = y + HOLD_SUPPLY
+    draw.box("met1", holds[0] - 0.15, supply_y - 0.15, supply_right + 0.5, supply_y + 0.15)
+    return gates, strap_y, supply_y
 
 
 # ------------------------------------------------------------------------------
@@ -723,6 +774,7 @@ def main():
     array_left = jog_b + 0.2 + PLATE_SPACE + 0.3
     columns, array_right = cap_columns(array_left)
     spine_right = array_right + 2.0
+    supply_right = spine_right + spine_vdd
     band_lines = {k: [] for k in range(7)}
     node_heights = {net: [] for net in nodes}
     for stage, block in slices.items():
@@ -738,11 +790,12 @@ def main():
         for node, jog, row_y in ((node_a, jog_a, base), (node_b, jog_b, base + ROW_STEP)):
             yt = block.ends[node][2]
             via3(draw, jog, yt)
-            gates, strap_y = cap_row(draw, columns, row_y, node, jog, spine_right)
+            gates, strap_y, supply_y = cap_row(draw, columns, row_y, node, jog, spine_right, supply_right)
             met4_line(draw, jog, yt, jog, strap_y)
             for k, gate in enumerate(gates):
                 band_lines[k].append(gate)
             rails.append(("vss", row_y + 0.5 * sum(RAIL), spine_right))
+            rails.append(("vdd", supply_y, supply_right))
     # A link that spans one stage gets an open extension as long as the
     # two-stage links, so that every ring node carries the same strap.
     longest = max(max(heights) - min(heights) for heights in node_heights.values())
@@ -788,16 +841,22 @@ def main():
         block.pmos.finish(spine_vss - 0.5, block.right, "vdd")
         rails.append(("vss", block.nmos.rail[2], None))
         rails.append(("vdd", block.pmos.rail[2], None))
-    decoder_rail = decoder.nmos.rail[2]
-    draw.box("met1", decoder.right, decoder_rail - 0.25, spine_right + 0.5, decoder_rail + 0.25)
-    rails.append(("vss", decoder_rail, spine_right))
+    for net, right in (("vss", spine_right), ("vdd", supply_right)):
+        rail = (decoder.nmos if net == "vss" else decoder.pmos).rail[2]
+        draw.box("met1", decoder.right, rail - 0.25, right + 0.5, rail + 0.25)
+        rails.append((net, rail, right))
     top = decoder.top
     bottom = bias.y + RAIL[0]
     for net, x in (("vss", spine_vss), ("vdd", spine_vdd)):
         low = filter_bottom if net == "vss" else bottom
         draw.box("met2", x - 0.5, low, x + 0.5, top)
         draw.label("met2", x, bottom + 0.6, net)
-    draw.box("met2", spine_right - 0.5, bottom, spine_right + 0.5, decoder_rail + 0.5)
+
+    # The right spines end at the lowest band row, since the bias block reaches
+    # under the band array.
+    for right in (spine_right, supply_right):
+        heights = [height for _, height, x in rails if x == right]
+        draw.box("met2", right - 0.5, min(heights) - 0.5, right + 0.5, max(heights) + 0.5)
     for net, height, right in rails:
         x = right if right is not None else (spine_vss if net == "vss" else spine_vdd)
         for dx in (-0.2, 0.2):
