@@ -213,31 +213,31 @@ class Row:
         self.lift = 0.0
         return found
 
-    def resistor(self, high):
-        """res_high_po, w 0.69, l 8, lying along the row; low end on the rail."""
+    def resistor(self, high, length):
+        """res_high_po, w 0.69, lying along the row; low end on the rail."""
         x = snap(max(self.cursor + 0.6, self.last_pin + self.pin_step + 0.2))
         centre_y = 1.2
-        middle = x + 6.28
-        body = 4.0
-        self.box("poly", middle - 6.08, centre_y - 0.345, middle + 6.08, centre_y + 0.345)
+        body = length / 2
+        middle = x + body + 2.28
+        self.box("poly", middle - body - 2.08, centre_y - 0.345, middle + body + 2.08, centre_y + 0.345)
         self.box("polyres", middle - body, centre_y - 0.345, middle + body, centre_y + 0.345)
-        self.box("rpm", middle - 6.28, centre_y - 0.635, middle + 6.28, centre_y + 0.635)
-        self.box("psdm", middle - 6.19, centre_y - 0.455, middle + 6.19, centre_y + 0.455)
-        self.box("npc", middle - 6.175, centre_y - 0.44, middle + 6.175, centre_y + 0.44)
+        self.box("rpm", middle - body - 2.28, centre_y - 0.635, middle + body + 2.28, centre_y + 0.635)
+        self.box("psdm", middle - body - 2.19, centre_y - 0.455, middle + body + 2.19, centre_y + 0.455)
+        self.box("npc", middle - body - 2.175, centre_y - 0.44, middle + body + 2.175, centre_y + 0.44)
         for side in (-1, 1):
-            inner, outer = middle + side * body, middle + side * 6.0
+            inner, outer = middle + side * body, middle + side * (body + 2.0)
             self.box("licon", inner, centre_y - 0.095, outer, centre_y + 0.095)
-            self.box("li", middle + side * 3.92, centre_y - 0.345, middle + side * 6.08, centre_y + 0.345)
+            self.box("li", middle + side * (body - 0.08), centre_y - 0.345, middle + side * (body + 2.08), centre_y + 0.345)
             for k in range(6):
-                cx = middle + side * (4.095 + 0.36 * k)
+                cx = middle + side * (body + 0.095 + 0.36 * k)
                 for dy in (-0.18, 0.18):
                     self.square("mcon", cx, centre_y + dy, 0.085)
-            self.box("met1", middle + side * 3.945, centre_y - 0.295, middle + side * 6.05, centre_y + 0.295)
-        left_pin = self.point(middle - 5.0, centre_y)
+            self.box("met1", middle + side * (body - 0.055), centre_y - 0.295, middle + side * (body + 2.05), centre_y + 0.295)
+        left_pin = self.point(middle - body - 1.0, centre_y)
         self.pins.append((high, *left_pin))
-        self.box("met1", middle + 4.8, RAIL[1], middle + 5.3, centre_y)
+        self.box("met1", middle + body + 0.8, RAIL[1], middle + body + 1.3, centre_y)
         self.last_pin = left_pin[0]
-        self.cursor = middle + 6.28 + 0.6
+        self.cursor = middle + body + 2.28 + 0.6
         self.tallest = max(self.tallest, centre_y + 0.7)
 
     def finish(self, rail_left, rail_right, net):
@@ -354,6 +354,51 @@ RING = {0: ("n3", "n7"), 1: ("n4", "n0"), 2: ("n5", "n1"), 3: ("n6", "n2")}
 STACK = (2, 3, 1, 0)                     # slices from the bottom; every link spans one or two
 BAND_SIZES = (3.43, 3.67, 3.95, 4.21, 4.55, 4.87, 5.31)
 
+# finger width, length and finger count of each device of analog/vco.sp
+SIZES = {
+    "XMhead":   (13.2, 0.5,  48),
+    "XMtail":   (12.0, 0.5,  24),
+    "XMdiode":  (2.0,  1.0,  1),
+    "XMmirror": (2.0,  1.0,  1),
+    "XMbn":     (8.0,  4.0,  1),
+    "XMbypass": (1.0,  0.15, 1),
+    "XMfloor":  (11.0, 4.0,  8),
+    "XMpass":   (13.2, 0.5,  16),
+    "XMpcopy":  (13.2, 0.5,  16),
+    "XMndiode": (12.0, 0.5,  8),
+    "XManbs":   (2.0,  1.0,  1),
+    "XManb":    (2.0,  1.0,  1),
+    "XMacs":    (2.0,  1.0,  1),
+    "XMacb":    (1.0,  4.0,  1),
+    "XMancs":   (2.0,  1.0,  1),
+    "XMancb":   (1.0,  4.0,  1),
+    "XMatp":    (8.0,  1.0,  2),
+    "XMaip1":   (10.0, 1.0,  8),
+    "XMaip2":   (10.0, 1.0,  8),
+    "XMatn":    (6.0,  1.0,  1),
+    "XMain1":   (10.0, 1.0,  4),
+    "XMain2":   (10.0, 1.0,  4),
+    "XMat1":    (8.0,  1.0,  1),
+    "XMat2":    (8.0,  1.0,  1),
+    "XMac1":    (8.0,  0.5,  1),
+    "XMac2":    (8.0,  0.5,  1),
+    "XMan1":    (4.0,  0.5,  1),
+    "XMan2":    (4.0,  0.5,  1),
+    "XMas1":    (8.0,  1.0,  1),
+    "XMas2":    (8.0,  1.0,  1),
+}
+TUNE_LENGTH    = 8.0                     # XRt1 and XRt2, res_high_po w 0.69 in parallel
+TUNE_COUNT     = 2
+FILTER_LENGTH  = 50.0                    # XRf1 to XRf12, res_high_po w 0.35 in series
+FILTER_COUNT   = 12
+HOLD_WIDTH     = 0.42                    # XMh1 to XMh7 of every band row
+HOLD_LENGTH    = 4.0
+
+
+def part(name, **nets):
+    w, l, nf = SIZES[name]
+    return dev(w=w, l=l, nf=nf, **nets)
+
 
 def slice_devices(stage):
     """nmos and pmos lists and track order of one ring stage with its buffers.
@@ -400,8 +445,8 @@ def slice_devices(stage):
                                   f"mid_{twin_b}", f"mid_{phase_b}"]
 
     # starving devices
-    nmos.append(dev(w=12, l=0.3, nf=10, d=tail, g="vbt", rail=True))
-    pmos.append(dev(w=13.2, l=0.3, nf=20, d=head, g="vbp", rail=True))
+    nmos.append(part("XMtail", d=tail, g="vbt", rail=True))
+    pmos.append(part("XMhead", d=head, g="vbp", rail=True))
 
     # buffer input stages
     for out, node in (outputs[0], outputs[1], outputs[3], outputs[2]):
@@ -464,25 +509,47 @@ def decoder_devices():
     return n, p, nets
 
 
-def resistor(row):
-    row.resistor("deg")
+def tuning_resistor(row):
+    row.resistor("vsense", TUNE_LENGTH)
 
 
-resistor.height = 1.9
+tuning_resistor.height = 1.9
 
 
 def bias_devices():
-    nmos = [dev(w=4, l=2, d="vbn", g="vbn", rail=True),
-            dev(w=1, l=0.15, d="vbn", g="preset", s="vbf"),
-            dev(w=9.5, l=2, nf=10, d="vbp", g="vbf", rail=True),
-            dev(w=10, l=0.3, nf=16, d="vbp", g="vctrl", s="deg"),
-            resistor, resistor, resistor, resistor, resistor,
-            dev(w=10, l=0.3, nf=4, d="vbt", g="vbt", rail=True)]
-    pmos = [dev(w=2, l=1, d="ibias", g="ibias", rail=True),
-            dev(w=2, l=1, d="vbn", g="ibias", rail=True),
-            dev(w=11, l=0.3, nf=8, d="vbp", g="vbp", rail=True),
-            dev(w=11, l=0.3, nf=8, d="vbt", g="vbp", rail=True)]
-    nets = ["preset", "vctrl", "deg", "vbn", "vbf", "ibias", "vbp", "vbt"]
+    nmos = [part("XMbn", d="vbn", g="vbn", rail=True),
+            part("XMbypass", d="vbn", g="preset", s="vbf"),
+            part("XMfloor", d="vsense", g="vbf", rail=True)]
+    nmos += [tuning_resistor] * TUNE_COUNT
+    nmos += [part("XMain1", d="amp_fold1", g="vsense", s="amp_tailn"),
+             part("XMain2", d="amp_fold2", g="vctrl", s="amp_tailn"),
+             part("XMatn", d="amp_tailn", g="amp_nb", rail=True),
+             part("XManb", d="amp_nb", g="amp_nb", rail=True),
+             part("XMacs", d="amp_cp", g="amp_nb", rail=True),
+             part("XMancb", d="amp_cn", g="amp_cn", rail=True),
+             part("XMan1", d="amp_mirror", g="amp_cn", s="amp_sink1"),
+             part("XMan2", d="vbp", g="amp_cn", s="amp_sink2"),
+             part("XMas1", d="amp_sink1", g="amp_mirror", rail=True),
+             part("XMas2", d="amp_sink2", g="amp_mirror", rail=True),
+             part("XMndiode", d="vbt", g="vbt", rail=True)]
+    pmos = [part("XMdiode", d="ibias", g="ibias", rail=True),
+            part("XMmirror", d="vbn", g="ibias", rail=True),
+            part("XMpass", d="vsense", g="vbp", rail=True),
+            part("XMpcopy", d="vbt", g="vbp", rail=True),
+            part("XMatp", d="amp_tailp", g="ibias", rail=True),
+            part("XMaip1", d="amp_sink1", g="vsense", s="amp_tailp", lvt=True),
+            part("XMaip2", d="amp_sink2", g="vctrl", s="amp_tailp", lvt=True),
+            part("XManbs", d="amp_nb", g="ibias", rail=True),
+            part("XMancs", d="amp_cn", g="ibias", rail=True),
+            part("XMacb", d="amp_cp", g="amp_cp", rail=True),
+            part("XMat1", d="amp_fold1", g="ibias", rail=True),
+            part("XMat2", d="amp_fold2", g="ibias", rail=True),
+            part("XMac1", d="amp_mirror", g="amp_cp", s="amp_fold1"),
+            part("XMac2", d="vbp", g="amp_cp", s="amp_fold2")]
+    # vbn and vbf drop to the filter below, vbp and vbt rise to the stages
+    nets = ["preset", "vctrl", "vsense", "vbn", "vbf", "ibias", "amp_nb", "amp_cp", "amp_cn",
+            "amp_tailp", "amp_tailn", "amp_fold1", "amp_fold2", "amp_mirror", "amp_sink1",
+            "amp_sink2", "vbp", "vbt"]
     return nmos, pmos, nets
 
 
@@ -490,15 +557,14 @@ def bias_devices():
 # Floor gate filter under the bias block
 # ------------------------------------------------------------------------------
 
-FILTER_BODY    = 50.0                    # res_high_po w 0.35, four in series
-FILTER_PITCH   = 1.27                    # rpm of the four segments merges
+FILTER_PITCH   = 1.27                    # rpm of the segments merges
 FILTER_CAP     = 25.0
 FILTER_RISERS  = {"vbn": 3.4, "vbf": 4.2}
 
 
 def filter_segment(draw, left, y):
     """One res_high_po of width 0.35 along x; returns its left and right pin x."""
-    half = FILTER_BODY / 2
+    half = FILTER_LENGTH / 2
     middle = left + half + 2.28
     draw.box("poly", middle - half - 2.08, y - 0.175, middle + half + 2.08, y + 0.175)
     draw.box("polyres", middle - half, y - 0.175, middle + half, y + 0.175)
@@ -520,27 +586,29 @@ def filter_segment(draw, left, y):
 def floor_filter(draw, top, tracks):
     """Series resistor from vbn and two MIMs to vss on vbf; returns the lowest y."""
     left = FILTER_RISERS["vbf"] + 0.8
-    heights = [top - 1.0 - FILTER_PITCH * k for k in range(4)]
+    if FILTER_COUNT % 2:
+        raise SystemExit("the filter serpentine must end on its left")
+    heights = [top - 1.0 - FILTER_PITCH * k for k in range(FILTER_COUNT)]
     pins = [filter_segment(draw, left, y) for y in heights]
 
-    # serpentine joins, ends on the left
-    for k, side in ((0, 1), (1, 0), (2, 1)):
-        x = pins[k][side]
+    # serpentine joins
+    for k in range(FILTER_COUNT - 1):
+        x = pins[k][1 - k % 2]
         draw.box("met1", x - 0.145, heights[k + 1], x + 0.145, heights[k])
 
     # risers from the bias tracks
-    for net, y in (("vbn", heights[0]), ("vbf", heights[3])):
-        x = FILTER_RISERS[net]
+    for net, k in (("vbn", 0), ("vbf", FILTER_COUNT - 1)):
+        x, y = FILTER_RISERS[net], heights[k]
         via3(draw, x, tracks[net])
         via3(draw, x, y)
         via2(draw, x, y)
         via1(draw, x, y)
         draw.box("met3", x - 0.25, y - 0.3, x + 0.25, y + 0.3)
-        draw.box("met1", x - 0.16, y - 0.145, pins[0 if net == "vbn" else 3][0], y + 0.145)
+        draw.box("met1", x - 0.16, y - 0.145, pins[k][0], y + 0.145)
         met4_line(draw, x, y, x, tracks[net])
 
     # capacitors, top plates on the vbf riser, bottom plates to the vss spine
-    cap_top = heights[3] - 2.0
+    cap_top = heights[-1] - 2.0
     x = left + PLATE_MARGIN
     centres = []
     for index in range(2):
@@ -554,7 +622,7 @@ def floor_filter(draw, top, tracks):
             draw.square("via3", cx + dx, cy, 0.1)
     riser = FILTER_RISERS["vbf"]
     met4_line(draw, riser, centres[0][1], centres[-1][0] + 1.0, centres[0][1])
-    met4_line(draw, riser, heights[3], riser, centres[0][1])
+    met4_line(draw, riser, heights[-1], riser, centres[0][1])
     bottom = cap_top - FILTER_CAP - 2 * PLATE_MARGIN
     strap = bottom + 0.6
     draw.box("met3", -0.5, strap - 0.4, centres[-1][0], strap + 0.4)
@@ -567,8 +635,11 @@ def floor_filter(draw, top, tracks):
 # Band capacitors, one row of seven switches and MIMs a ring node
 # ------------------------------------------------------------------------------
 
-CAP_CENTRE = 9.75
-ROW_STEP   = 10.5
+CAP_CENTRE  = 9.75
+ROW_STEP    = 10.5
+HOLD_STEP   = 0.55                       # hold right of its switch gate contact
+HOLD_BASE   = 0.6
+HOLD_SUPPLY = 7.2                        # vdd line of a row, above the switch drains
 
 
 def cap_columns(x):
@@ -581,10 +652,53 @@ def cap_columns(x):
     return columns, edge - PLATE_SPACE
 
 
-def cap_row(draw, columns, y, node, jog_x, rail_right):
+def plate_hold(draw, gate, plate_y, y):
+    """Weak pfet from a bottom plate to vdd, its channel along y beside the switch."""
+    gate_x, gate_y = gate
+    x = gate_x + HOLD_STEP
+    half = HOLD_WIDTH / 2
+    bottom = y + HOLD_BASE
+    channel = (bottom + 0.45, bottom + 0.45 + HOLD_LENGTH)
+    top = channel[1] + 0.45
+    tap_top = top + 0.45
+    if channel[1] > gate_y - 0.5:
+        raise SystemExit("plate hold runs into its switch gate contact")
+
+    # well, diffusion and butted tap
+    draw.box("nwell", x - 0.45, bottom - 0.18, x + 0.45, tap_top + 0.18)
+    draw.box("diff", x - half, bottom, x + half, top)
+    draw.box("psdm", x - half - 0.125, bottom - 0.125, x + half + 0.125, top)
+    draw.box("tap", x - half, top, x + half, tap_top)
+    draw.box("nsdm", x - half - 0.125, top, x + half + 0.125, tap_top + 0.125)
+
+    # The gate joins the switch gate contact in poly, so the band line needs
+    # no second via and every row keeps the same metal.
+    draw.box("poly", gate_x - 0.165, channel[0], x + half + 0.13, channel[1])
+    draw.box("poly", gate_x - 0.165, channel[0], gate_x + 0.165, gate_y)
+
+    # drain up to the plate
+    drain_y = bottom + 0.225
+    draw.square("licon", x, drain_y, 0.085)
+    draw.box("li", x - 0.085, drain_y - 0.165, x + 0.085, drain_y + 0.165)
+    draw.square("mcon", x, drain_y, 0.085)
+    via1(draw, x, drain_y)
+    draw.box("met2", x - 0.15, drain_y, x + 0.15, plate_y)
+    via2(draw, x, plate_y)
+
+    # source and tap up to the vdd line
+    source_y, tap_y = channel[1] + 0.225, top + 0.225
+    for contact_y in (source_y, tap_y):
+        draw.square("licon", x, contact_y, 0.085)
+        draw.square("mcon", x, contact_y, 0.085)
+    draw.box("li", x - 0.085, source_y - 0.165, x + 0.085, tap_y + 0.165)
+    draw.box("met1", x - 0.15, source_y - 0.145, x + 0.15, y + HOLD_SUPPLY + 0.15)
+    return x
+
+
+def cap_row(draw, columns, y, node, jog_x, rail_right, supply_right):
     """Seven switched MIMs of one node; returns the switch gate x of each column."""
     row = Row(draw, "n", columns[0] - 3.0, y)
-    gates = []
+    gates, holds = [], []
     strap_y = y + CAP_CENTRE
     for centre, size in zip(columns, BAND_SIZES):
         drain_offset = CONTACT_SD + 0.15 + 0.145
@@ -602,10 +716,13 @@ def cap_row(draw, columns, y, node, jog_x, rail_right):
                  centre + half + PLATE_MARGIN, strap_y + half + PLATE_MARGIN)
         draw.box("capm", centre - half, strap_y - half, centre + half, strap_y + half)
         draw.square("via3", centre, strap_y, 0.1)
+        holds.append(plate_hold(draw, pins["g"], drain_y, y))
     row.cursor = max(row.cursor, columns[-1] + 1.5)
     row.finish(row.x0 + 0.2, rail_right + 0.5, "vss")
     met4_line(draw, jog_x, strap_y, columns[-1], strap_y)
-    return gates, strap_y
+    supply_y = y + HOLD_SUPPLY
+    draw.box("met1", holds[0] - 0.15, supply_y - 0.15, supply_right + 0.5, supply_y + 0.15)
+    return gates, strap_y, supply_y
 
 
 # ------------------------------------------------------------------------------
@@ -657,6 +774,7 @@ def main():
     array_left = jog_b + 0.2 + PLATE_SPACE + 0.3
     columns, array_right = cap_columns(array_left)
     spine_right = array_right + 2.0
+    supply_right = spine_right + spine_vdd
     band_lines = {k: [] for k in range(7)}
     node_heights = {net: [] for net in nodes}
     for stage, block in slices.items():
@@ -672,11 +790,12 @@ def main():
         for node, jog, row_y in ((node_a, jog_a, base), (node_b, jog_b, base + ROW_STEP)):
             yt = block.ends[node][2]
             via3(draw, jog, yt)
-            gates, strap_y = cap_row(draw, columns, row_y, node, jog, spine_right)
+            gates, strap_y, supply_y = cap_row(draw, columns, row_y, node, jog, spine_right, supply_right)
             met4_line(draw, jog, yt, jog, strap_y)
             for k, gate in enumerate(gates):
                 band_lines[k].append(gate)
             rails.append(("vss", row_y + 0.5 * sum(RAIL), spine_right))
+            rails.append(("vdd", supply_y, supply_right))
     # A link that spans one stage gets an open extension as long as the
     # two-stage links, so that every ring node carries the same strap.
     longest = max(max(heights) - min(heights) for heights in node_heights.values())
@@ -722,16 +841,22 @@ def main():
         block.pmos.finish(spine_vss - 0.5, block.right, "vdd")
         rails.append(("vss", block.nmos.rail[2], None))
         rails.append(("vdd", block.pmos.rail[2], None))
-    decoder_rail = decoder.nmos.rail[2]
-    draw.box("met1", decoder.right, decoder_rail - 0.25, spine_right + 0.5, decoder_rail + 0.25)
-    rails.append(("vss", decoder_rail, spine_right))
+    for net, right in (("vss", spine_right), ("vdd", supply_right)):
+        rail = (decoder.nmos if net == "vss" else decoder.pmos).rail[2]
+        draw.box("met1", decoder.right, rail - 0.25, right + 0.5, rail + 0.25)
+        rails.append((net, rail, right))
     top = decoder.top
     bottom = bias.y + RAIL[0]
     for net, x in (("vss", spine_vss), ("vdd", spine_vdd)):
         low = filter_bottom if net == "vss" else bottom
         draw.box("met2", x - 0.5, low, x + 0.5, top)
         draw.label("met2", x, bottom + 0.6, net)
-    draw.box("met2", spine_right - 0.5, bottom, spine_right + 0.5, decoder_rail + 0.5)
+
+    # The right spines end at the lowest band row, since the bias block reaches
+    # under the band array.
+    for right in (spine_right, supply_right):
+        heights = [height for _, height, x in rails if x == right]
+        draw.box("met2", right - 0.5, min(heights) - 0.5, right + 0.5, max(heights) + 0.5)
     for net, height, right in rails:
         x = right if right is not None else (spine_vss if net == "vss" else spine_vdd)
         for dx in (-0.2, 0.2):
