@@ -8,8 +8,8 @@
 
 .subckt vco_stage ina inb outa outb vbp vbt vdd vss
 * starving devices, shared by both halves
-XMhead   head  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=633.6 l=0.5 ad=183.7 as=183.7 pd=1268.2 ps=1268.2 $ 317 um2 for flicker, three times XMpass
-XMtail   tail  vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=288  l=0.5  ad=83.52 as=83.52 pd=576.58 ps=576.58 $ 144 um2, three times XMndiode
+XMhead   head  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=633.6 l=0.5 ad=183.7 as=183.7 pd=1268.2 ps=1268.2 $ 317 um2 for flicker, XMpass's size, copies it 1:1
+XMtail   tail  vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=288  l=0.5  ad=83.52 as=83.52 pd=576.58 ps=576.58 $ 144 um2, 1.5 times XMndiode
 
 * inverters
 XMpa     outa  ina   head  vdd  sky130_fd_pr__pfet_01v8     w=24   l=0.15 ad=6.96  as=6.96  pd=48.58  ps=48.58  $ twice the nfet for equal edges
@@ -29,15 +29,16 @@ XMlnb    outb  outa  tail  vss  sky130_fd_pr__nfet_01v8_lvt w=3.6  l=0.15 ad=1.0
 * ------------------------------------------------------------------------------
 
 .subckt vco_band node t1 t2 t3 t4 t5 t6 t7 vdd vss
-* steps of 1.16 on a ring node of about 160 fF
+* steps of 1.16 on a ring node of about 160 fF, half as large again in area as
+* the first drawn ring's, so band 0 reaches 380 MHz at ff_cold over the wiring
 * (the kit model adds 0.15 um to w and l)
-XC1      node  s1    sky130_fd_pr__cap_mim_m3_1 w=3.43 l=3.43
-XC2      node  s2    sky130_fd_pr__cap_mim_m3_1 w=3.67 l=3.67
-XC3      node  s3    sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95
-XC4      node  s4    sky130_fd_pr__cap_mim_m3_1 w=4.21 l=4.21
-XC5      node  s5    sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
-XC6      node  s6    sky130_fd_pr__cap_mim_m3_1 w=4.87 l=4.87
-XC7      node  s7    sky130_fd_pr__cap_mim_m3_1 w=5.31 l=5.31
+XC1      node  s1    sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18
+XC2      node  s2    sky130_fd_pr__cap_mim_m3_1 w=4.48 l=4.48
+XC3      node  s3    sky130_fd_pr__cap_mim_m3_1 w=4.82 l=4.82
+XC4      node  s4    sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
+XC5      node  s5    sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+XC6      node  s6    sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
+XC7      node  s7    sky130_fd_pr__cap_mim_m3_1 w=6.48 l=6.48
 
 * switches to vss
 XMs1     s1    t1    vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58  ps=12.58  $ RC near 10 ps with XC7
@@ -163,17 +164,22 @@ XRf12    vbf11 vbf   vss        sky130_fd_pr__res_high_po   w=0.35 l=50
 XCf1     vbf   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                                     $ 1.3 pF each, about 5.6 pF with the XMfloor gate
 XCf2     vbf   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XMbypass vbn   preset vbf  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ small step on the floor gate at release
-XMfloor  vsense vbf  vss   vss  sky130_fd_pr__nfet_01v8     w=88   l=4    ad=25.52 as=25.52 pd=176.58 ps=176.58 $ 110 uA at tt, 352 um2 for flicker, saturated from vsense 0.30 V
+XMfloor  vsense vbf  vss   vss  sky130_fd_pr__nfet_01v8     w=12   l=4    ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 15 uA at tt, keeps the ring running with vctrl near 0
 
 * tuning current, vctrl to vbp
 * The amplifier holds vsense at vctrl, so XMpass carries vctrl over XRt plus
 * the floor, with no threshold in it. XMpass is the replica that every head
 * copies, so its gate is vbp itself.
-XMpass   vsense vbp  vdd   vdd  sky130_fd_pr__pfet_01v8     w=211.2 l=0.5 ad=61.25 as=61.25 pd=423.0 ps=423.0  $ 106 um2, four times the old replica diode
-XRt1     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=8                                         $ 4.3 kOhm each, 2.15 kOhm sets the slope
+XMpass   vsense vbp  vdd   vdd  sky130_fd_pr__pfet_01v8     w=633.6 l=0.5 ad=183.74 as=183.74 pd=1267.78 ps=1267.78 $ 317 um2, a head's size, so a low XRt keeps vsense's pole high
+XRt1     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=8                                         $ 4.3 kOhm each, the seven set 614 Ohm and the slope
 XRt2     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=8
-XMpcopy  vbt   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=211.2 l=0.5 ad=61.25 as=61.25 pd=423.0 ps=423.0  $ same current into the tail diode
-XMndiode vbt   vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=96   l=0.5  ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 48 um2, four times the old tail diode
+XRt3     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=8
+XRt4     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=8
+XRt5     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=8
+XRt6     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=8
+XRt7     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=8
+XMpcopy  vbt   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=422.4 l=0.5 ad=122.50 as=122.50 pd=845.38 ps=845.38 $ two thirds of XMpass into the tail diode, its pole near 200 MHz at ss_hot
+XMndiode vbt   vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=192 l=0.5 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 96 um2, the tails copy it 1.5:1
 
 * tuning amplifier
 * vctrl spans 0.40 to 1.30 V on 1.71 V, so both input pairs are needed. The
@@ -187,20 +193,20 @@ XMacs    amp_cp amp_nb vss vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.5
 XMacb    amp_cp amp_cp vdd vdd  sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ long, leaves the top sources 0.2 V
 XMancs   amp_cn ibias vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 10 uA
 XMancb   amp_cn amp_cn vss vss  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ long, leaves the sinks 0.2 V
-XMatp    amp_tailp ibias vdd vdd sky130_fd_pr__pfet_01v8    w=16   l=1    ad=4.64  as=4.64  pd=32.58 ps=32.58  $ 80 uA
-XMaip1   amp_sink1 vsense amp_tailp vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ large for flicker, noise adds to vctrl
-XMaip2   amp_sink2 vctrl  amp_tailp vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMatn    amp_tailn amp_nb vss vss sky130_fd_pr__nfet_01v8    w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  $ 30 uA
-XMain1   amp_fold1 vsense amp_tailn vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6  as=11.6  pd=80.58 ps=80.58
-XMain2   amp_fold2 vctrl  amp_tailn vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6  as=11.6  pd=80.58 ps=80.58
-XMat1    amp_fold1 ibias vdd vdd sky130_fd_pr__pfet_01v8     w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 40 uA
-XMat2    amp_fold2 ibias vdd vdd sky130_fd_pr__pfet_01v8     w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
-XMac1    amp_mirror amp_cp amp_fold1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32  as=2.32  pd=16.58 ps=16.58
-XMac2    vbp    amp_cp amp_fold2 vdd sky130_fd_pr__pfet_01v8 w=8  l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58
-XMan1    amp_mirror amp_cn amp_sink1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMan2    vbp    amp_cn amp_sink2 vss sky130_fd_pr__nfet_01v8 w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMas1    amp_sink1 amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
-XMas2    amp_sink2 amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMatp    amp_tailp ibias vdd vdd sky130_fd_pr__pfet_01v8    w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 160 uA, gm against vbp's 9 pF
+XMaip1   amp_sink1 vsense amp_tailp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58 $ half the gate of the first amplifier, its gate loads vsense
+XMaip2   amp_sink2 vctrl  amp_tailp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58 $ as XMaip1
+XMatn    amp_tailn amp_nb vss vss sky130_fd_pr__nfet_01v8    w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 60 uA
+XMain1   amp_fold1 vsense amp_tailn vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ loads vsense as XMaip1
+XMain2   amp_fold2 vctrl  amp_tailn vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ as XMain1
+XMat1    amp_fold1 ibias vdd vdd sky130_fd_pr__pfet_01v8     w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 80 uA
+XMat2    amp_fold2 ibias vdd vdd sky130_fd_pr__pfet_01v8     w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 80 uA
+XMac1    amp_mirror amp_cp amp_fold1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode of the folded branch
+XMac2    vbp    amp_cp amp_fold2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XMac1, drives vbp
+XMan1    amp_mirror amp_cn amp_sink1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode of the sink
+XMan2    vbp    amp_cn amp_sink2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMan1
+XMas1    amp_sink1 amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sink of the folded branch
+XMas2    amp_sink2 amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XMas1
 
 * ring, node nk at 45k degrees
 Xs0      n3    n7    n0    n4    vbp vbt vdd vss vco_stage

@@ -352,7 +352,7 @@ def dev(**kwargs):
 
 RING = {0: ("n3", "n7"), 1: ("n4", "n0"), 2: ("n5", "n1"), 3: ("n6", "n2")}
 STACK = (2, 3, 1, 0)                     # slices from the bottom; every link spans one or two
-BAND_SIZES = (3.43, 3.67, 3.95, 4.21, 4.55, 4.87, 5.31)
+BAND_SIZES = (4.18, 4.48, 4.82, 5.14, 5.55, 5.94, 6.48)
 
 # finger width, length and finger count of each device of analog/vco.sp
 SIZES = {
@@ -362,33 +362,33 @@ SIZES = {
     "XMmirror": (2.0,  1.0,  1),
     "XMbn":     (8.0,  4.0,  1),
     "XMbypass": (1.0,  0.15, 1),
-    "XMfloor":  (11.0, 4.0,  8),
-    "XMpass":   (13.2, 0.5,  16),
-    "XMpcopy":  (13.2, 0.5,  16),
-    "XMndiode": (12.0, 0.5,  8),
+    "XMfloor":  (12.0, 4.0,  1),
+    "XMpass":   (13.2, 0.5,  48),
+    "XMpcopy":  (13.2, 0.5,  32),
+    "XMndiode": (12.0, 0.5,  16),
     "XManbs":   (2.0,  1.0,  1),
     "XManb":    (2.0,  1.0,  1),
     "XMacs":    (2.0,  1.0,  1),
     "XMacb":    (1.0,  4.0,  1),
     "XMancs":   (2.0,  1.0,  1),
     "XMancb":   (1.0,  4.0,  1),
-    "XMatp":    (8.0,  1.0,  2),
-    "XMaip1":   (10.0, 1.0,  8),
-    "XMaip2":   (10.0, 1.0,  8),
-    "XMatn":    (6.0,  1.0,  1),
-    "XMain1":   (10.0, 1.0,  4),
-    "XMain2":   (10.0, 1.0,  4),
-    "XMat1":    (8.0,  1.0,  1),
-    "XMat2":    (8.0,  1.0,  1),
-    "XMac1":    (8.0,  0.5,  1),
-    "XMac2":    (8.0,  0.5,  1),
-    "XMan1":    (4.0,  0.5,  1),
-    "XMan2":    (4.0,  0.5,  1),
-    "XMas1":    (8.0,  1.0,  1),
-    "XMas2":    (8.0,  1.0,  1),
+    "XMatp":    (8.0,  1.0,  4),
+    "XMaip1":   (10.0, 1.0,  4),
+    "XMaip2":   (10.0, 1.0,  4),
+    "XMatn":    (6.0,  1.0,  2),
+    "XMain1":   (10.0, 1.0,  2),
+    "XMain2":   (10.0, 1.0,  2),
+    "XMat1":    (8.0,  1.0,  2),
+    "XMat2":    (8.0,  1.0,  2),
+    "XMac1":    (8.0,  0.5,  2),
+    "XMac2":    (8.0,  0.5,  2),
+    "XMan1":    (4.0,  0.5,  2),
+    "XMan2":    (4.0,  0.5,  2),
+    "XMas1":    (8.0,  1.0,  2),
+    "XMas2":    (8.0,  1.0,  2),
 }
-TUNE_LENGTH    = 8.0                     # XRt1 and XRt2, res_high_po w 0.69 in parallel
-TUNE_COUNT     = 2
+TUNE_LENGTH    = 8.0                     # XRt1 to XRt7, res_high_po w 0.69 in parallel
+TUNE_COUNT     = 7
 FILTER_LENGTH  = 50.0                    # XRf1 to XRf12, res_high_po w 0.35 in series
 FILTER_COUNT   = 12
 HOLD_WIDTH     = 0.42                    # XMh1 to XMh7 of every band row
