@@ -640,6 +640,7 @@ ROW_STEP    = 10.5
 HOLD_STEP   = 0.55                       # hold right of its switch gate contact
 HOLD_BASE   = 0.6
 HOLD_SUPPLY = 7.2                        # vdd line of a row, above the switch drains
+PLATE_VIA   = 0.25                       # via2 centre below a capm: half via, capm.8 0.1, 0.05 spare
 
 
 def cap_columns(x):
@@ -700,6 +701,9 @@ def cap_row(draw, columns, y, node, jog_x, rail_right, supply_right):
     row = Row(draw, "n", columns[0] - 3.0, y)
     gates, holds = [], []
     strap_y = y + CAP_CENTRE
+    # The bottom plates take their via2 below the largest top plate, which
+    # reaches down past the switch drains.
+    lowest_plate = strap_y - max(BAND_SIZES) / 2
     for centre, size in zip(columns, BAND_SIZES):
         drain_offset = CONTACT_SD + 0.15 + 0.145
         row.cursor, row.last_pin = centre - drain_offset, -math.inf
@@ -708,15 +712,17 @@ def cap_row(draw, columns, y, node, jog_x, rail_right, supply_right):
         gates.append(pins["g"])
 
         # drain up to the bottom plate, gate onto its band line
+        plate_y = snap(min(drain_y, lowest_plate - PLATE_VIA))
         via1(draw, drain_x, drain_y)
-        via2(draw, drain_x, drain_y)
+        draw.box("met2", drain_x - 0.15, plate_y, drain_x + 0.15, drain_y)
+        via2(draw, drain_x, plate_y)
         draw.square("via", *pins["g"], 0.075)
         half = size / 2
-        draw.box("met3", centre - half - PLATE_MARGIN, drain_y - 0.25,
+        draw.box("met3", centre - half - PLATE_MARGIN, plate_y - 0.25,
                  centre + half + PLATE_MARGIN, strap_y + half + PLATE_MARGIN)
         draw.box("capm", centre - half, strap_y - half, centre + half, strap_y + half)
         draw.square("via3", centre, strap_y, 0.1)
-        holds.append(plate_hold(draw, pins["g"], drain_y, y))
+        holds.append(plate_hold(draw, pins["g"], plate_y, y))
     row.cursor = max(row.cursor, columns[-1] + 1.5)
     row.finish(row.x0 + 0.2, rail_right + 0.5, "vss")
     met4_line(draw, jog_x, strap_y, columns[-1], strap_y)
