@@ -8,8 +8,8 @@
 
 .subckt vco_stage ina inb outa outb vbp vbt vdd vss
 * starving devices, shared by both halves
-XMhead   head  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=633.6 l=0.5 ad=183.7 as=183.7 pd=1268.2 ps=1268.2 $ 317 um2 for flicker, XMpass's size, copies it 1:1
-XMtail   tail  vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=288  l=0.5  ad=83.52 as=83.52 pd=576.58 ps=576.58 $ 144 um2, 1.5 times XMndiode
+XMhead   head  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=633.6 l=0.5 ad=183.7 as=183.7 pd=1268.2 ps=1268.2 $ 317 um2 for flicker, twice XMpass
+XMtail   tail  vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=288  l=0.5  ad=83.52 as=83.52 pd=576.58 ps=576.58 $ 144 um2, three times XMndiode
 
 * inverters
 XMpa     outa  ina   head  vdd  sky130_fd_pr__pfet_01v8     w=24   l=0.15 ad=6.96  as=6.96  pd=48.58  ps=48.58  $ twice the nfet for equal edges
@@ -29,16 +29,16 @@ XMlnb    outb  outa  tail  vss  sky130_fd_pr__nfet_01v8_lvt w=3.6  l=0.15 ad=1.0
 * ------------------------------------------------------------------------------
 
 .subckt vco_band node t1 t2 t3 t4 t5 t6 t7 vdd vss
-* steps of 1.16 on a ring node of about 160 fF, half as large again in area as
-* the first drawn ring's, so band 0 reaches 380 MHz at ff_cold over the wiring
+* steps of 1.16 on a ring node of about 160 fF, 1.74 times the first drawn
+* ring's in area, so band 0 stays under 380 MHz at ff_cold over the wiring
 * (the kit model adds 0.15 um to w and l)
-XC1      node  s1    sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18
-XC2      node  s2    sky130_fd_pr__cap_mim_m3_1 w=4.48 l=4.48
-XC3      node  s3    sky130_fd_pr__cap_mim_m3_1 w=4.82 l=4.82
-XC4      node  s4    sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
-XC5      node  s5    sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
-XC6      node  s6    sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
-XC7      node  s7    sky130_fd_pr__cap_mim_m3_1 w=6.48 l=6.48
+XC1      node  s1    sky130_fd_pr__cap_mim_m3_1 w=4.51 l=4.51
+XC2      node  s2    sky130_fd_pr__cap_mim_m3_1 w=4.84 l=4.84
+XC3      node  s3    sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
+XC4      node  s4    sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+XC5      node  s5    sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
+XC6      node  s6    sky130_fd_pr__cap_mim_m3_1 w=6.80 l=6.80                                                   $ band 1 to 2 a step of 1.17 or more at ff_cold
+XC7      node  s7    sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
 
 * switches to vss
 XMs1     s1    t1    vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58  ps=12.58  $ RC near 10 ps with XC7
@@ -170,16 +170,16 @@ XMfloor  vsense vbf  vss   vss  sky130_fd_pr__nfet_01v8     w=12   l=4    ad=3.4
 * The amplifier holds vsense at vctrl, so XMpass carries vctrl over XRt plus
 * the floor, with no threshold in it. XMpass is the replica that every head
 * copies, so its gate is vbp itself.
-XMpass   vsense vbp  vdd   vdd  sky130_fd_pr__pfet_01v8     w=633.6 l=0.5 ad=183.74 as=183.74 pd=1267.78 ps=1267.78 $ 317 um2, a head's size, so a low XRt keeps vsense's pole high
-XRt1     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=8                                         $ 4.3 kOhm each, the seven set 614 Ohm and the slope
-XRt2     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=8
-XRt3     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=8
-XRt4     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=8
-XRt5     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=8
-XRt6     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=8
-XRt7     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=8
-XMpcopy  vbt   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=422.4 l=0.5 ad=122.50 as=122.50 pd=845.38 ps=845.38 $ two thirds of XMpass into the tail diode, its pole near 200 MHz at ss_hot
-XMndiode vbt   vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=192 l=0.5 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 96 um2, the tails copy it 1.5:1
+XMpass   vsense vbp  vdd   vdd  sky130_fd_pr__pfet_01v8     w=316.8 l=0.5 ad=91.87 as=91.87 pd=634.18 ps=634.18 $ 158 um2, half a head, each head copies it 2:1
+XRt1     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=16                                        $ 8.6 kOhm each, the seven set 1.23 kOhm and the slope
+XRt2     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=16
+XRt3     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=16
+XRt4     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=16
+XRt5     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=16
+XRt6     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=16
+XRt7     vsense vss  vss        sky130_fd_pr__res_high_po   w=0.69 l=16
+XMpcopy  vbt   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=211.2 l=0.5 ad=61.25 as=61.25 pd=422.98 ps=422.98 $ a third of a head into the tail diode
+XMndiode vbt   vbt   vss   vss  sky130_fd_pr__nfet_01v8     w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 48 um2, the tails copy it 3:1, its pole above 150 MHz
 
 * tuning amplifier
 * vctrl spans 0.40 to 1.30 V on 1.71 V, so both input pairs are needed. The

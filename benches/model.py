@@ -111,8 +111,8 @@ POLE_MATCH     = 5e-3
 FLAT_PHASE     = 1.0                # most phase at the sweep's first point, deg
 
 # band edges that size the hold time and step limit only; the drawn ring's
-# band 0 runs down to about 190 MHz at 0.40 V at ss_hot
-LOWEST_HZ      = 160e6
+# band 0 runs down to about 130 MHz at 0.40 V at ss_hot
+LOWEST_HZ      = 120e6
 HIGHEST_HZ     = 1400e6
 BAND_STEP      = 1.16
 

@@ -47,6 +47,7 @@ PUMP_POINTS     = (1e4, 1e5, 1e6, 1e7)
 KICKS           = 20
 KICK_CHARGE     = 4.8e-15
 KICK_WIDTH      = 4e-12
+GLITCH_WIDTH    = 20e-12   # far under half a cycle, five kick widths
 KICK_SPACING    = 4
 KICK_RECOVERY   = 3.0
 KICK_SHARE      = (0.5, 3.0)
@@ -214,12 +215,33 @@ def filter_resistor_noise(frequency, values, kelvin):
 # Impulse sensitivity
 # ------------------------------------------------------------------------------
 
+def drop_glitches(rises, falls, width=GLITCH_WIDTH):
+    """Rises and falls without the pairs that a kick makes on a node crossing the level.
+
+    A kick that lands while a node crosses the level can take it back across for a few
+    picoseconds, which adds a rise and a fall that the kick-free run lacks. Two neighbouring
+    crossings closer than width are dropped together.
+    """
+    merged = sorted([(float(t), "rise") for t in rises] + [(float(t), "fall") for t in falls])
+    kept, index = [], 0
+    while index < len(merged):
+        if index + 1 < len(merged) and merged[index + 1][0] - merged[index][0] < width:
+            index += 2
+            continue
+        kept.append(merged[index])
+        index += 1
+    return (np.array([t for t, edge in kept if edge == "rise"]),
+            np.array([t for t, edge in kept if edge == "fall"]))
+
+
 def node_edges(time, voltages, level):
-    """Rising and falling crossings of every ring node, keyed (node, edge)."""
+    """Rising and falling crossings of every ring node, keyed (node, edge), without
+    the glitches of drop_glitches."""
     edges = {}
     for node, wave in voltages.items():
-        for edge in ("rise", "fall"):
-            edges[(node, edge)] = waves.crossings(time, wave, level, edge)
+        rises, falls = drop_glitches(waves.crossings(time, wave, level, "rise"),
+                                     waves.crossings(time, wave, level, "fall"))
+        edges[(node, "rise")], edges[(node, "fall")] = rises, falls
     return edges
 
 

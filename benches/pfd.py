@@ -60,12 +60,13 @@ GAIN_SPAN     = (20e-12, 200e-12)
 SPAN_SLACK    = 5e-12
 CURRENT_SPAN  = 0.05
 
-# pump code that the logic chose in the model at N = 16 with GAIN = 44, model bench
-# runs of 3968463 at each corner; the model bench's row loop_code_match holds them
+# pump code that the logic chose in the model at N = 16 with GAIN = 48, model bench
+# runs on the second revision of the ring's current at each corner; the model
+# bench's row loop_code_match holds them
 LOOP_CODES = {
-    "tt":      13,
-    "ss_hot":  20,
-    "ff_cold": 11,
+    "tt":      14,
+    "ss_hot":  30,
+    "ff_cold": 16,
 }
 TOP_CODE      = 30
 

@@ -23,13 +23,12 @@ IDEAL_DEG       = 360.0 / PHASES
 TURN_TOLERANCE  = 1.0
 PERIOD_SPREAD   = 0.1
 
-# target MHz: band and vctrl of the first search run, in the middle of the
-# points that the 20 samples settled on at tt in the CI run of 923b930 (band 0
-# at 0.930 to 0.961 V for 400 MHz in 16 samples, band 6 at 0.881 to 0.948 V for
-# 800 MHz in all 20), so that most samples need a single run
+# target MHz: band and vctrl of the first search run, where the ring bench's
+# table of the extracted ring at tt reaches the target (band 2 at 0.81 V for
+# 400 MHz, band 6 at 0.857 V for 800 MHz), so that most samples need a single run
 TARGETS = {
-    400: (0, 0.945),
-    800: (6, 0.905),
+    400: (2, 0.810),
+    800: (6, 0.857),
 }
 
 # vctrl range of the search, close to vcal_lo and vcal_hi at tt
@@ -50,11 +49,13 @@ REACHED_LIMIT   = 0.03
 FREQUENCY_START = 3e-9
 
 # target MHz: periods from the kick to the first measured edge
-# Band 6 at 800 MHz moves a spacing by up to 0.08 degree a period until the
-# fifth and about 0.01 after it, while band 0 at 400 MHz has settled within
-# 0.02 degree by the third. Against periods 7 to 10, a spacing moves by up to
-# 0.03 degree.
-WARM_CYCLES     = {400: 3, 800: 5}
+# The ring's bias settles after the kick: at tt the period overshoots to the
+# sixth cycle and the eight spacings add up to 360 within 0.05 degree from the
+# sixth cycle at 400 MHz (band 2) and the eighth at 800 MHz (band 6). At 800 MHz
+# a spacing still moves by up to 0.05 degree a cycle from the 12th to the 24th
+# cycle while the switched-out band plates settle, so a reading at the 12th
+# cycle carries that drift (doc/notes/vco-tuning-current.md).
+WARM_CYCLES     = {400: 6, 800: 12}
 MEASURED_CYCLES = 2
 
 # The record runs this many periods past the measured ones, which still holds

@@ -41,15 +41,27 @@ FAST_MARGIN     = 1.1
 
 # The step limit keeps 50 steps a cycle at the top of each band. Band 0's top
 # comes from a probe deck, and each band above is taken to top out at most
-# BAND_STEP times the band below. A band that runs faster than its limit allows
-# is run again at its own measured top.
+# TOP_STEP times the band below (the drawn ring's steps at 1.30 V read up to
+# 1.19). A band that runs faster than its limit allows is run again at its own
+# measured top.
 TOP_MARGIN      = 1.02
+TOP_STEP        = 1.20
 
 # Levels above the tuning knee are held for fewer nanoseconds. The hold takes
 # a band to run 1 + 1.2 (vctrl - 0.5 V) times its slowest estimate, and a level
 # that runs slower than that shows too few edges and fails.
 LEVEL_SPEEDUP   = 1.2
 LEVEL_KNEE      = 0.5
+
+# The tuning amplifier slews vbp at about 10 mV/ns, so a step of vctrl larger
+# than SLEW_FREE waits SLEW_SETTLE a volt beyond it before its count starts (the
+# steps between the window's ends and vcal_lo or vcal_hi).
+SLEW_FREE       = 0.1
+SLEW_SETTLE     = 40e-9
+
+# Band 0's top at tt. A corner whose band 0 tops out lower holds every level
+# longer by the ratio, so that its slow bands need no second run.
+TOP0_TT_HZ      = 420e6
 
 # A band that shows too few edges is run once more with every hold this many
 # times longer, which covers the slow crossing (ss at -40 C).
@@ -248,7 +260,7 @@ def next_top(rows):
     mhz = np.asarray([row[2] for row in rows], dtype=float)
     if mhz.size == 0 or not np.all(np.isfinite(mhz)) or np.any(mhz <= 0):
         raise TuningError("the band below has no positive frequencies")
-    return BAND_STEP * 1e6 * float(mhz.max())
+    return TOP_STEP * 1e6 * float(mhz.max())
 
 
 def step_limit(top_hz):
@@ -421,6 +433,11 @@ Cclkdiv clkdiv vss  {CLKDIV_LOAD}
 """
 
 
+def slew_wait(step):
+    """Added wait after a vctrl step of step volts, for the tuning amplifier's slew."""
+    return SLEW_SETTLE * max(0.0, abs(step) - SLEW_FREE)
+
+
 def band_timing(band, level=WINDOW_ENDS[0], stretch=1.0):
     """Hold of one vctrl level from the slowest estimate, and the typical step limit."""
     slowest = LOWEST_TT_HZ * BAND_STEP ** band / stretch
@@ -431,9 +448,19 @@ def band_timing(band, level=WINDOW_ENDS[0], stretch=1.0):
 
 
 def band_top(band, folder):
-    """Frequency of one band held at the top of the window, from its own deck."""
+    """Frequency of one band held at the top of the window, from its own deck,
+    again with longer holds when it shows too few edges."""
+    try:
+        return band_top_run(band, folder)
+    except waves.WaveError as error:
+        print(f"ring: band {band}'s top again with longer holds ({error})", file=sys.stderr)
+        return band_top_run(band, folder, RETRY_STRETCH)
+
+
+def band_top_run(band, folder, stretch=1.0):
+    """One run of band_top, its holds stretched by stretch."""
     level = WINDOW_ENDS[1]
-    hold, max_step = band_timing(band, level)
+    hold, max_step = band_timing(band, level, stretch)
     stop = START + hold
     values = sim.run(f"ring_top{band}", circuit(f"{level}", band),
                      f"{SOLVER}\ntran 10p {stop:.4e} 0 {max_step:.3e}\nrusage all",
@@ -454,9 +481,10 @@ def sweep_band(band, levels, folder, top_hz, stretch=1.0):
             points.append(f"{now + STEP_EDGE:.4e} {level}")
             now += STEP_EDGE
         hold, _ = band_timing(band, level, stretch)
-        starts.append(now + SETTLE)
+        extra = slew_wait(level - levels[index - 1]) if index else 0.0
+        starts.append(now + SETTLE + extra)
         holds.append(hold)
-        now += hold
+        now += hold + extra
     source = "pwl(" + " ".join(points) + ")"
     waves_out = sim.run(f"ring_band{band}", circuit(source, band),
                         f"{SOLVER}\ntran 10p {now:.4e} 0 {step_limit(top_hz):.3e}\nrusage all",
@@ -468,16 +496,15 @@ def sweep_band(band, levels, folder, top_hz, stretch=1.0):
     return rows, tuple(float(waves_out[vector][-1]) for vector in WINDOW_VECTORS)
 
 
-def run_with_retries(run, top_hz, what):
-    """Call run(top_hz, stretch) for rows that end in MHz, again with longer holds
-    on too few edges and again at the rows' own top when they run faster than
-    top_hz."""
-    stretch = 1.0
+def run_with_retries(run, top_hz, what, stretch=1.0):
+    """Call run(top_hz, stretch) for rows that end in MHz, again with holds
+    RETRY_STRETCH times longer on too few edges and again at the rows' own top
+    when they run faster than top_hz."""
     try:
         rows, window = run(top_hz, stretch)
     except waves.WaveError as error:
         print(f"ring: {what} again with longer holds ({error})", file=sys.stderr)
-        stretch = RETRY_STRETCH
+        stretch *= RETRY_STRETCH
         rows, window = run(top_hz, stretch)
     fastest = 1e6 * max(row[-1] for row in rows)
     if fastest > top_hz:
@@ -486,11 +513,18 @@ def run_with_retries(run, top_hz, what):
     return rows, window
 
 
-def measure_band(band, levels, folder, top_hz):
+def measure_band(band, levels, folder, top_hz, stretch=1.0):
     """Sweep one band, with the retries of run_with_retries."""
     return run_with_retries(
         lambda top, stretch: sweep_band(band, levels, folder, top, stretch),
-        top_hz, f"band {band}")
+        top_hz, f"band {band}", stretch)
+
+
+def corner_stretch(top0_hz):
+    """Hold stretch of a corner whose band 0 tops out at top0_hz, never below 1."""
+    if not np.isfinite(top0_hz) or top0_hz <= 0:
+        raise TuningError(f"band 0's top of {top0_hz} Hz is not a frequency")
+    return max(1.0, TOP0_TT_HZ / top0_hz)
 
 
 def band_sources(bands, switches, supply_v):
@@ -655,9 +689,11 @@ def main():
 
     # bands in rising order, each step limit from the band below
     rows = []
-    top_hz = TOP_MARGIN * band_top(BANDS[0], where["dir"])
+    top0 = band_top(BANDS[0], where["dir"])
+    stretch = corner_stretch(top0)
+    top_hz = TOP_MARGIN * top0
     for band in BANDS:
-        measured, window = measure_band(band, levels, where["dir"], top_hz)
+        measured, window = measure_band(band, levels, where["dir"], top_hz, stretch)
         check_window((vcal_lo, vcal_mid, vcal_hi), window)
         rows.extend(measured)
         top_hz = next_top(measured)

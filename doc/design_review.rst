@@ -11,8 +11,8 @@ set of cases, found by reading the plan, was added later (S1 to S4). Every
 finding below was fixed in the plan or in the circuits, and each is covered by
 the row, bench or run named in the last column, or is marked plainly as not
 built yet. The review of the first closed loop added F1 to F6 and G1 to G5, and the review
-of the drawn loop added H1 to H9 and K1 to K5, of which H1 to H4, H6, H9 and K5 are built
-and listed here. H5, H7, H8 and K1 to K4 are not built yet and have no cover. Rows named here are rows of ``signoff/ludlaneclock.toml`` and its locked limits. The
+of the drawn loop added H1 to H9 and K1 to K5, of which H1 to H7, H9, K1 to K3 and K5 are
+built and listed here. H8 and K4 are not built yet and have no cover. Rows named here are rows of ``signoff/ludlaneclock.toml`` and its locked limits. The
 severity is that of the failing case.
 
 1.1 Findings
@@ -307,6 +307,55 @@ The table lists each finding with its failing case, its fix and its cover.
        in ``doc/notes/loop-full-run.md``, and the printed ``quiet_move_ps``,
        ``quiet_mean_ps`` and ``quiet_charge_fc`` (``doc/notes/loop-static-phase-offset.md``).
        The floating band plates stay in ``signoff/pending`` as ``vco_band_plates``.
+   * - H5
+     - The ring's frequency at a fixed vctrl rose 34 to 40% from -40 to 125 C, because the
+       floor copied the beta multiplier's ibias and the tuning nfet's threshold fell 76 mV,
+       so a loop calibrated at one end of the range lost its band at the other.
+     - serious
+     - The tuning current is vctrl over a res_high_po, forced by an amplifier through a pfet
+       pass device whose gate is vbp, with no threshold in it; the floor is a 12/4 copy of
+       the pump's unit current (a supply-divider voltage over a res_high_po) behind the
+       600 kOhm floor filter.
+     - The ring bench's ``temp_drift_pct`` (each band at vcal_mid at -40 and 125 C against
+       27 C, at the corner's process and supply), and the logic bench's case
+       ``drift_fitted`` on the model's tables at tt, -40 and 125 C
+       (``doc/notes/vco-tuning-current.md``, ``doc/notes/logic-drift-tables.md``).
+   * - H7
+     - The ring's phase noise was set by its shared bias (the vbt diode 40/0.3, the bias
+       block and the floor filter's resistors), -84.9 dBc/Hz at 1 MHz, and jitter read
+       14.3 ps at tt against 12.
+     - serious
+     - Replica and starving devices of four times the gate area at l = 0.5 um, the floor
+       cut to 15 uA behind its filter, the amplifier's input pairs at 40/1 and 20/1, and the
+       white part of the bias noise added over the cycle as its flicker is.
+     - Row ``jitter`` at every corner (model estimate), with the budget's groups
+       ``ring_amp_pct``, ``ring_floor_pct``, ``ring_replica_pct`` and ``ring_stages_pct``
+       printed by the model bench.
+   * - K1
+     - An nfet follower under the replica pfet diode cannot carry vctrl: its drain sits
+       at 0.17 to 0.44 V while its source must follow vctrl up to 1.30 V.
+     - serious
+     - The amplifier drives a pfet pass device, source at vdd and drain on the resistor,
+       whose gate is vbp.
+     - The ring bench's tuning curves to 1.30 V at 1.71 V (ss_hot), rows
+       ``band_slope_cal`` and ``band_top_cal``.
+   * - K2
+     - The amplifier's and the replicas' poles cost phase at the loop's crossover, with
+       under 2 degrees of margin left at ss_hot.
+     - serious
+     - The replicas' area taken from width at l = 0.5 um, the amplifier's pairs halved and
+       its currents doubled so that its loop does not peak; the tuning pole reads 53 to
+       102 MHz over the corners, not the plan's 150 MHz, and is measured and counted.
+     - Row ``phase_margin`` with the tuning pole measured by the model bench at N = 16's
+       lock point and put into the model's vco (``vco_pole_mhz``, ``vco_pole_lag_deg``).
+   * - K3
+     - The window's 5% search margin and the res_high_po's 8.7% over temperature made a
+       hold inside vcal_lo to vcal_hi impossible to meet.
+     - moderate
+     - The hold is judged inside 0.45 to 1.25 V with the local tuning slope within 1.25:1
+       of the calibrated one.
+     - The logic bench's case ``drift_fitted`` (calibration at one end, the other end's
+       tables, N = 8 and 16) and the ring bench's ``temp_drift_pct``.
    * - K5
      - A few pF on the shared dummy node cuts the kick only 15 to 30 times against the 57
        needed at 20 ps and code 9.

@@ -352,7 +352,7 @@ def dev(**kwargs):
 
 RING = {0: ("n3", "n7"), 1: ("n4", "n0"), 2: ("n5", "n1"), 3: ("n6", "n2")}
 STACK = (2, 3, 1, 0)                     # slices from the bottom; every link spans one or two
-BAND_SIZES = (4.18, 4.48, 4.82, 5.14, 5.55, 5.94, 6.48)
+BAND_SIZES = (4.51, 4.84, 5.21, 5.55, 5.99, 6.80, 7.00)
 
 # finger width, length and finger count of each device of analog/vco.sp
 SIZES = {
@@ -363,9 +363,9 @@ SIZES = {
     "XMbn":     (8.0,  4.0,  1),
     "XMbypass": (1.0,  0.15, 1),
     "XMfloor":  (12.0, 4.0,  1),
-    "XMpass":   (13.2, 0.5,  48),
-    "XMpcopy":  (13.2, 0.5,  32),
-    "XMndiode": (12.0, 0.5,  16),
+    "XMpass":   (13.2, 0.5,  24),
+    "XMpcopy":  (13.2, 0.5,  16),
+    "XMndiode": (12.0, 0.5,  8),
     "XManbs":   (2.0,  1.0,  1),
     "XManb":    (2.0,  1.0,  1),
     "XMacs":    (2.0,  1.0,  1),
@@ -387,7 +387,7 @@ SIZES = {
     "XMas1":    (8.0,  1.0,  2),
     "XMas2":    (8.0,  1.0,  2),
 }
-TUNE_LENGTH    = 8.0                     # XRt1 to XRt7, res_high_po w 0.69 in parallel
+TUNE_LENGTH    = 16.0                    # XRt1 to XRt7, res_high_po w 0.69 in parallel
 TUNE_COUNT     = 7
 FILTER_LENGTH  = 50.0                    # XRf1 to XRf12, res_high_po w 0.35 in series
 FILTER_COUNT   = 12

@@ -565,3 +565,41 @@ def test_only_the_transients_use_the_sparse_solver(monkeypatch, tmp_path):
     assert noise_budget.SOLVER in decks["ring_free"]
     assert "noise v(wsum)" in decks["ring_noise"]
     assert "klu" not in decks["ring_noise"].lower()
+
+
+# ------------------------------------------------------------------------------
+# Glitches that a kick makes on a crossing node
+# ------------------------------------------------------------------------------
+
+def test_a_glitch_on_a_falling_crossing_is_dropped():
+    rises, falls = noise_budget.drop_glitches([1e-9, 2.0012e-9], [1.5e-9, 2e-9, 2.003e-9])
+    assert rises.tolist() == [1e-9]
+    assert falls.tolist() == [1.5e-9, 2.003e-9]
+
+
+def test_a_glitch_on_a_rising_crossing_is_dropped():
+    rises, falls = noise_budget.drop_glitches([1e-9, 2e-9, 2.003e-9], [1.5e-9, 2.0012e-9])
+    assert rises.tolist() == [1e-9, 2.003e-9]
+    assert falls.tolist() == [1.5e-9]
+
+
+def test_crossings_twice_the_width_apart_are_kept():
+    gap = 2 * noise_budget.GLITCH_WIDTH
+    rises, falls = noise_budget.drop_glitches([1e-9, 1e-9 + 2 * gap], [1e-9 + gap])
+    assert rises.size == 2 and falls.size == 1
+
+
+def test_a_kicked_wave_keeps_the_edges_of_the_kick_free_wave():
+    time = np.arange(0, 10e-9, 1e-12)
+    period = 1.25e-9
+    clean = 0.9 + 0.9 * np.sin(2 * np.pi * time / period)
+    kicked = clean.copy()
+    # a 3 ps bump of 30 mV on the falling crossing near 5.625 ns
+    fall = 4.5 * period
+    bump = (time > fall + 0.5e-12) & (time < fall + 3.5e-12)
+    kicked[bump] += 0.03
+    plain = noise_budget.node_edges(time, {"n0": clean}, 0.9)
+    glitched = noise_budget.node_edges(time, {"n0": kicked}, 0.9)
+    for key in plain:
+        assert glitched[key].size == plain[key].size
+        assert np.max(np.abs(glitched[key] - plain[key])) < 5e-12

@@ -356,9 +356,9 @@ def test_garbled_pump_current_raises(voltage, current, point):
 
 
 def test_loop_code_of_each_corner():
-    assert pfd.loop_code("tt") == 13
-    assert pfd.loop_code("ss_hot") == 20
-    assert pfd.loop_code("ff_cold") == 11
+    assert pfd.loop_code("tt") == 14
+    assert pfd.loop_code("ss_hot") == 30
+    assert pfd.loop_code("ff_cold") == 16
 
 
 @pytest.mark.parametrize("corner", ["ss_cold", "", "TT"])

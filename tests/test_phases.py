@@ -341,8 +341,8 @@ def test_garbled_wave_fails_the_crossings():
 # ------------------------------------------------------------------------------
 
 def test_record_lengths():
-    assert phases.record_length(400) == pytest.approx(16.25e-9)
-    assert phases.record_length(800) == pytest.approx(10.625e-9)
+    assert phases.record_length(400) == pytest.approx(23.75e-9)
+    assert phases.record_length(800) == pytest.approx(19.375e-9)
 
 
 @pytest.mark.parametrize("target", [400, 800])
@@ -352,7 +352,8 @@ def test_record_holds_the_measured_edges_of_a_slow_ring(target):
     start = phases.WARM_CYCLES[target] / (target * 1e6)
     for shift in np.linspace(0.0, 1.0, 9):
         delays = [(k / 8 + shift) * period for k in range(8)]
-        time, voltages = smooth_waves(delays, period=period, cycles=12)
+        time, voltages = smooth_waves(delays, period=period,
+                                      cycles=phases.WARM_CYCLES[target] + 6)
         keep = time <= phases.record_length(target)
         _, worst, measured = phases.measure(time[keep], [v[keep] for v in voltages],
                                             0.9, start, phases.MEASURED_CYCLES)
@@ -363,7 +364,7 @@ def test_record_holds_the_measured_edges_of_a_slow_ring(target):
 def test_record_one_period_short_fails():
     period = 1.03 * PERIOD
     delays = [(k / 8 + 0.9) * period for k in range(8)]
-    time, voltages = smooth_waves(delays, period=period, cycles=12)
+    time, voltages = smooth_waves(delays, period=period, cycles=phases.WARM_CYCLES[800] + 6)
     keep = time <= phases.record_length(800) - PERIOD
     with pytest.raises(phases.PhaseError):
         phases.measure(time[keep], [v[keep] for v in voltages], 0.9,

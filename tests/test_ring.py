@@ -369,7 +369,7 @@ def test_step_limit_of_a_bad_top_raises(top):
 @pytest.mark.parametrize("mhz", [(300.0, 400.0, 500.0), (500.0, 400.0, 300.0)])
 def test_next_top_is_a_band_step_above_the_fastest_row(mhz):
     rows = [(0, level, f) for level, f in zip((0.40, 0.85, 1.30), mhz)]
-    assert ring.next_top(rows) == pytest.approx(ring.BAND_STEP * 500e6)
+    assert ring.next_top(rows) == pytest.approx(ring.TOP_STEP * 500e6)
 
 
 @pytest.mark.parametrize("rows", [[], [(0, 0.40, math.nan)], [(0, 0.40, 0.0), (0, 1.30, 500.0)]])
@@ -434,3 +434,59 @@ def test_band_failing_twice_raises(monkeypatch):
     monkeypatch.setattr(ring, "sweep_band", fake)
     with pytest.raises(waves.WaveError):
         ring.measure_band(1, LEVELS, None, 510e6)
+
+
+# ------------------------------------------------------------------------------
+# Waits for the tuning amplifier's slew, and the retry of band 0's top
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("step", [0.275, -0.275])
+def test_a_large_step_waits_for_its_volts_beyond_the_free_step(step):
+    assert ring.slew_wait(step) == pytest.approx(ring.SLEW_SETTLE * (0.275 - ring.SLEW_FREE))
+    assert ring.slew_wait(step) == pytest.approx(7e-9)
+
+
+@pytest.mark.parametrize("step", [0.0, 0.055, -0.1])
+def test_a_small_step_waits_no_longer(step):
+    assert ring.slew_wait(step) == 0.0
+
+
+def test_band_top_with_too_few_edges_runs_again_with_longer_holds(monkeypatch):
+    calls = []
+
+    def fake(band, folder, stretch=1.0):
+        calls.append(stretch)
+        if len(calls) == 1:
+            raise waves.WaveError("only 3 rising edges")
+        return 420e6
+
+    monkeypatch.setattr(ring, "band_top_run", fake)
+    assert ring.band_top(0, None) == 420e6
+    assert calls == [1.0, ring.RETRY_STRETCH]
+
+
+def test_band_top_failing_twice_raises(monkeypatch):
+    def fake(band, folder, stretch=1.0):
+        raise waves.WaveError("only 2 rising edges")
+
+    monkeypatch.setattr(ring, "band_top_run", fake)
+    with pytest.raises(waves.WaveError):
+        ring.band_top(0, None)
+
+
+@pytest.mark.parametrize("top0, stretch", [(210e6, 2.0), (420e6, 1.0), (840e6, 1.0)])
+def test_a_slow_corner_stretches_its_holds_by_band_0s_top(top0, stretch):
+    assert ring.corner_stretch(top0 * ring.TOP0_TT_HZ / 420e6) == pytest.approx(stretch)
+
+
+@pytest.mark.parametrize("top0", [0.0, -1e6, math.nan])
+def test_a_band_0_top_that_is_no_frequency_raises(top0):
+    with pytest.raises(ring.TuningError):
+        ring.corner_stretch(top0)
+
+
+def test_the_corner_stretch_reaches_the_first_run_and_grows_on_a_retry(monkeypatch):
+    fake = FakeSweep([waves.WaveError("only 3 rising edges"), (300.0, 400.0, 500.0)])
+    monkeypatch.setattr(ring, "sweep_band", fake)
+    ring.measure_band(1, LEVELS, None, 510e6, 1.4)
+    assert fake.calls == [(510e6, 1.4), (510e6, pytest.approx(1.4 * ring.RETRY_STRETCH))]
