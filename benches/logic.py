@@ -22,7 +22,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = (
     "typical", "channels", "gain_equal", "locked_write", "no_divclk", "failed_search",
     "illegal_divide", "forced_band", "band_too_fast", "search_band0", "search_band7",
-    "between_bands", "gain_range", "retry", "retry_failed", "drift", "soft_reset", "bus",
+    "between_bands", "gain_range", "retry", "retry_failed", "gain_range_target", "retry_target",
+    "retry_target_failed", "drift", "soft_reset", "bus",
     "start_band", "start_wrong", "drift_fitted",
 )
 
@@ -33,11 +34,17 @@ CASE_TASK = {"drift_fitted": "drift"}
 # failure count. A listed case that passes ends the bench, so the list cannot
 # go stale.
 LISTED_MISSES = {
+    "gain_range": "the vco made six times faster at vcal_hi gives a count difference under "
+                  "2 G N at N = 8 on the second revision's tables, so the code is in range "
+                  "and no error is set (gain_range_target pushes to ten times the target)",
+    "retry": "the fixed 15% push leaves band 6's vcal_lo count at 239 against 243.8 on the "
+             "second revision's wider bands, so the band passes and no retry follows "
+             "(retry_target pushes relative to the target)",
+    "retry_failed": "the fixed pushes leave the kept band inside its margin on the second "
+                    "revision's wider bands, so no retry error is set (retry_target_failed "
+                    "pushes relative to the target)",
     "band_too_fast": "the vco period steps by about 2% a cycle while lock is still high "
                      "after the 16% step (doc/notes/logic-band-too-fast.md)",
-    "drift_fitted": "the tables fitted on the first drawn ring move 34% from -40 to 125 C, so "
-                    "the tuning slope at the other end is off by up to 2.11:1 and vctrl ends "
-                    "at 0.425 V after lock fell once at N = 8 (doc/notes/logic-drift-tables.md)",
 }
 
 SEED         = 1

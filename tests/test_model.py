@@ -684,8 +684,8 @@ def test_bad_charge_table_is_not_written(tmp_path, change):
     ("pump_points    7", "pump_points    6"),    # row count
     ("c2 ", "c2 -"),                     # negative element
     ("vdd ", "frequency 1 #"),           # unknown key
-    ("vco_pole       1", "# vco_pole       1"),  # no tuning pole
-    ("vco_pole       ", "vco_pole       -"),  # negative pole
+    ("\nvco_pole ", "\n# vco_pole "),        # no tuning pole
+    ("\nvco_pole       ", "\nvco_pole       -"),  # negative pole
 ])
 def test_garbled_parameter_file_fails(tmp_path, change):
     text = (CASES / "params_tt.txt").read_text()

@@ -882,6 +882,71 @@ module logic_bench;
             gain_push  = 0;
         end
 
+    // Pushes relative to the target, whatever the band's span. At each of the
+    // first target_pushes end counts the vco is scaled so that the counted
+    // band's end lies TARGET_SHORT short of the target, so the band fails its
+    // margin; target_gain scales the vco at vcal_hi to ten times the target.
+    localparam real TARGET_SHORT = 0.10;
+    int   target_pushes = 0;
+    int   target_seen   = 0;
+    int   target_divide = 16;
+    bit   target_gain   = 0;
+    logic [1:0] target_sel_last = VCAL_MID;
+
+    always @(posedge dut.refclk) begin
+        if (dut.ctrl.preset && dut.ctrl.sel != VCAL_MID && dut.ctrl.sel != target_sel_last
+            && target_seen < target_pushes) begin
+            real target_hz, end_hz;
+            target_hz = target_divide / REF_PERIOD;
+            end_hz = dut.vco_frequency(int'(dut.ctrl.band),
+                                       dut.ctrl.sel == VCAL_HI ? dut.vcal_hi : dut.vcal_lo);
+            tune_scale = dut.ctrl.sel == VCAL_HI ? tune_scale * (1.0 - TARGET_SHORT) * target_hz / end_hz
+                                                 : tune_scale * (1.0 + TARGET_SHORT) * target_hz / end_hz;
+            target_seen++;
+        end
+        if (target_gain && dut.ctrl.preset && dut.ctrl.sel == VCAL_HI) begin
+            tune_scale = tune_scale * 10.0 * target_divide / REF_PERIOD
+                         / dut.vco_frequency(int'(dut.ctrl.band), dut.vcal_hi);
+            target_gain = 0;
+        end
+        target_sel_last = dut.ctrl.sel;
+    end
+
+    task automatic case_gain_range_target();
+        reset_release();
+        settle(16, 0, 1);
+        target_divide = 8;
+        target_gain   = 1;
+        calibrate_scaled(8, scale_for(8, 2, 1.03), ERROR_GAIN);
+        check(!target_gain, "no end count at vcal_hi to push");
+    endtask
+
+    task automatic case_retry_target();
+        reset_release();
+        settle(16, 0, 1);
+        target_divide = 16;
+        target_pushes = 1;
+        target_seen   = 0;
+        host_write(REG_CTRL, CTRL_START);
+        settle(16, 0, 1);
+        target_pushes = 0;
+        check(target_seen == 1, "no end count to push");
+        check(replay_retries == 1, "no neighbour retry");
+        figure("lock_us", lock_us());
+    endtask
+
+    task automatic case_retry_target_failed();
+        reset_release();
+        settle(16, 0, 1);
+        target_divide = 16;
+        target_pushes = 2;
+        target_seen   = 0;
+        host_write(REG_CTRL, CTRL_START);
+        settle(16, ERROR_RETRY, 0);
+        target_pushes = 0;
+        check(target_seen == 2, "retry end count not pushed");
+    endtask
+
     task automatic case_gain_range();
         reset_release();
         settle(16, 0, 1);
@@ -1073,6 +1138,9 @@ module logic_bench;
             "gain_range",
             "retry",
             "retry_failed",
+            "gain_range_target",
+            "retry_target",
+            "retry_target_failed",
             "drift",
             "soft_reset",
             "bus",
@@ -1111,6 +1179,9 @@ module logic_bench;
     initial begin #1; if (case_name == "gain_range")     begin case_gain_range();     case_done = 1; end end
     initial begin #1; if (case_name == "retry")          begin case_retry();          case_done = 1; end end
     initial begin #1; if (case_name == "retry_failed")   begin case_retry_failed();   case_done = 1; end end
+    initial begin #1; if (case_name == "gain_range_target")   begin case_gain_range_target();   case_done = 1; end end
+    initial begin #1; if (case_name == "retry_target")        begin case_retry_target();        case_done = 1; end end
+    initial begin #1; if (case_name == "retry_target_failed") begin case_retry_target_failed(); case_done = 1; end end
     initial begin #1; if (case_name == "drift")          begin case_drift();          case_done = 1; end end
     initial begin #1; if (case_name == "soft_reset")     begin case_soft_reset();     case_done = 1; end end
     initial begin #1; if (case_name == "bus")            begin case_bus();            case_done = 1; end end

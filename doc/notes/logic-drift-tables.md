@@ -60,9 +60,23 @@ temperature, and the tuning nfet's threshold falls. A loop calibrated at one end
 sits near the other end of its tuning curve when the part has warmed or cooled, where the
 tables' slope differs by about 2:1 on the way to 125 C.
 
-## 5. Status
+## 5. Tables of the second revision
 
-The case stays in the bench's count as a listed miss, outside the count of row
-logic_failures, and is listed in `signoff/pending` under `logic_drift_fitted`. The bench
-ends with an error when a listed case passes, so the entry must be removed once the tables
-refitted on the second revision of the ring pass every check.
+The ring's current is now vctrl over a res_high_po with no threshold in it, and a floor of
+15 uA (`doc/notes/vco-tuning-current.md`). `make crossing-params` refitted the tables at tt
+and 1.80 V at -40 and 125 C on the extracted vco of commit 7b602f3
+(`tests/cases/params_tt_cold.txt`, `params_tt_hot.txt`), and the logic bench
+(`signoff sim signoff/ludlaneclock.toml logic --corner tt -j 1`) read the legs of
+`drift_fitted` given below. Every check passed.
+
+| Leg | Band | Lock falls | vctrl at calibration (V) | vctrl at the end (V) | Slope ratio |
+|---|---|---|---|---|---|
+| N = 16, -40 C to 125 C | 6 | 0 | 0.875 | 0.880 | 1.082 |
+| N = 16, 125 C to -40 C | 6 | 0 | 0.880 | 0.875 | 1.082 |
+| N = 8, -40 C to 125 C | 2 | 0 | 0.820 | 0.827 | 1.001 |
+| N = 8, 125 C to -40 C | 2 | 0 | 0.827 | 0.820 | 1.001 |
+
+## 6. Status
+
+The case `drift_fitted` is in the bench's count of row logic_failures and has left the
+bench's list of known misses and `signoff/pending`.
