@@ -112,8 +112,8 @@ A band written to BAND before start, other than its reset value 4, is counted fi
 vcal_mid and at the end of its window towards the target, and kept when it passes the same
 5% test, so that a recalibration on a known band skips the search. A band that fails the
 test is dropped without an error, and the search runs as from reset. With the model at the
-typical parameters and N = 16, the bring-up code locked 7.97 us after start from a kept
-starting band, 12.18 us after a search, and 18.88 us after a dropped one (band 0).
+typical parameters and N = 16, the bring-up code locked 8.61 us after start from a kept
+starting band, 12.94 us after a search, and 19.64 us after a dropped one (band 0).
 
 The times to lock from the model at each corner are given below. N = 16 is timed from reset
 release and the other channels from the start write. The retry adds the neighbour's end
@@ -128,15 +128,15 @@ the search.
      - ss_hot
      - ff_cold
    * - Lock, N = 8 to 16 (us)
-     - 12.16 to 13.08
-     - 10.65 to 13.34
-     - 12.18 to 12.93
+     - 12.14 to 15.62
+     - 9.91 to 16.24
+     - 12.16 to 13.25
    * - Lock after a forced neighbour retry (us)
-     - 19.00
-     - 18.66
-     - 19.76
+     - 17.76
+     - 18.36
+     - 19.38
 
-The lock times come from the model bench of the CI run of commit c0b02a0, whose pump
+The lock times come from the model bench of the CI run of commit 781157b, whose pump
 delivers the charge per cycle fitted to the transistor PFD and pump
 (``doc/notes/model-pump-charge.md``), and the kept, searched and dropped starting bands from
 the bring-up bench run on this sequence (``doc/notes/logic-lock-time.md``). Sections 3.2,
@@ -158,19 +158,19 @@ of the loop bench's fit, are listed below.
      - Kvco (MHz/V)
    * - tt
      - 6
-     - 13
-     - 0.9094
-     - 838.6
+     - 14
+     - 0.8629
+     - 539.6
    * - ss_hot
      - 7
-     - 20
-     - 0.8623
-     - 601.9
+     - 30
+     - 0.8841
+     - 477.6
    * - ff_cold
      - 4
-     - 11
-     - 0.9657
-     - 976.9
+     - 16
+     - 0.9344
+     - 546.0
 
 3.3 Loop filter
 ---------------
@@ -178,8 +178,8 @@ of the loop bench's fit, are listed below.
 The loop filter is a third-order passive network of res_high_po and cap_mim_m3_1. R1 and C1
 in series from the pump output to vss set the zero, C2 on the pump output takes the ripple,
 and R3 with C3 forms the third pole, whose capacitance includes the vco's vctrl input of
-about 0.19 pF. The pump code is set by the logic as round(G N / d) with G = 44, where d is
-the count difference across the calibration window, so that the bandwidth stays near 2.1 MHz
+about 0.19 pF. The pump code is set by the logic as round(G N / d) with G = 48, where d is
+the count difference across the calibration window, so that the bandwidth stays inside 1.5 to 3 MHz
 over the channels and corners. The elements are listed below.
 
 .. list-table::
@@ -210,7 +210,7 @@ pole near 72 MHz. The MIM plates cover 17,695 um2 and the resistors 30.7 um2, ag
 of margin at ss_hot in the CI run of f7ecccc.
 
 The model bench's figures for the present filter and G are given below, from the CI run of
-commit c0b02a0. The margin includes the PFD's sampling lag of half a reference period.
+commit 781157b. The margin includes the PFD's sampling lag of half a reference period.
 
 .. list-table::
    :header-rows: 1
@@ -220,21 +220,21 @@ commit c0b02a0. The margin includes the PFD's sampling lag of half a reference p
      - ss_hot
      - ff_cold
    * - Bandwidth, N = 8 to 16 (MHz)
-     - 1.936 to 2.192
-     - 2.042 to 2.260
-     - 1.831 to 2.149
+     - 1.577 to 2.296
+     - 1.522 to 2.698
+     - 1.865 to 2.387
    * - Least phase margin (deg)
-     - 63.53 (N = 9)
-     - 62.38 (N = 9)
-     - 63.12 (N = 13)
+     - 61.51 (N = 12)
+     - 56.46 (N = 14)
+     - 61.51 (N = 14)
    * - Pump codes, N = 8 to 16
-     - 11 to 13
-     - 15 to 20
-     - 7 to 11
+     - 13 to 24
+     - 12 to 30
+     - 14 to 23
    * - Jitter estimate at N = 16 (ps)
-     - 14.26
-     - 11.16
-     - 13.73
+     - 9.149
+     - 5.996
+     - 6.959
    * - Preset settling, pump bench (us)
      - 0.575
      - 0.731
@@ -309,7 +309,7 @@ The error codes are listed below. The loop is never released on a band after an 
 5. Characteristics
 ==================
 
-Every figure below was printed by the CI run of commit c0b02a0 (``.ci/run``, ``signoff run``
+Every figure below was printed by the CI run of commit 781157b (``.ci/run``, ``signoff run``
 on each configuration in ``signoff/``) on a clean clone with an empty HOME. The vco is the extracted netlist of its drawn layout
 (capacitance only) in every bench that holds it, and the other blocks are schematics with
 junction areas and estimated wire loads. The model rows come from the real-number model
@@ -323,7 +323,7 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
 
 .. rows begin
 ..
-   Written by doc/rows.py from the CI run of c0b02a0; do not edit by hand.
+   Written by doc/rows.py from the the CI run of commit 781157b; do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -337,39 +337,39 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - Status
    * - range_low (MHz)
      - at most 400
-     - 238.2
-     - 224.5
-     - 279.5
+     - 161.6
+     - 122.5
+     - 223.1
      - extracted vco, ring bench
      - met
    * - range_high (MHz)
      - at least 800
-     - 1174.4
-     - 995.7
-     - 1420
+     - 1158.7
+     - 933.3
+     - 1460.2
      - extracted vco, ring bench
      - met
    * - band_overlap (%)
      - at least 10
-     - 88
-     - 81.8
-     - 90.6
+     - 83.3
+     - 76.4
+     - 85.8
      - extracted vco, ring bench
      - met
    * - spacing_400 (deg)
      - at most 3
-     - 2.278 (tt sample 9, worst of 20)
+     - 2.038 (tt sample 2, worst of 20)
      -
      -
      - extracted vco, phases bench
      - met
    * - spacing_800 (deg)
      - at most 3
-     - 2.975 (tt sample 9, worst of 20)
+     - 3.026 (tt sample 19, worst of 20)
      -
      -
      - extracted vco, phases bench
-     - met
+     - open, listed
    * - divider_count
      - at most 0
      - 0
@@ -379,37 +379,37 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - bias_startup (us)
      - at most 5
-     - 0.213
-     - 0.268
-     - 0.162
+     - 0.209
+     - 0.265
+     - 0.16
      - schematic, bias bench
      - met
    * - bandwidth_low (MHz)
      - at least 1.5
-     - 1.936
-     - 2.042
-     - 1.831
+     - 1.577
+     - 1.522
+     - 1.865
      - model, model bench
      - met
    * - bandwidth_high (MHz)
      - at most 3
-     - 2.192
-     - 2.26
-     - 2.149
+     - 2.296
+     - 2.698
+     - 2.387
      - model, model bench
      - met
    * - phase_margin (deg)
      - at least 55
-     - 63.53
-     - 62.38
-     - 63.12
+     - 61.51
+     - 56.46
+     - 61.51
      - model, model bench
      - met
    * - lock_time (us)
      - at most 25
-     - 19
-     - 18.66
-     - 19.76
+     - 17.76
+     - 18.36
+     - 19.38
      - model, model bench
      - met
    * - model_assertions
@@ -421,37 +421,37 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - jitter (ps)
      - at most 12
-     - 14.26
-     - 11.16
-     - 13.73
+     - 9.149
+     - 5.996
+     - 6.959
      - model estimate, model bench
-     - open, listed
+     - met
    * - jitter_stretch (ps)
      - at most 9
-     - 14.26
-     - 11.16
-     - 13.73
+     - 9.149
+     - 5.996
+     - 6.959
      - model estimate, model bench
      - stretch, missed
    * - lock_typical (ps)
      - at most 20
-     - 0.0157
+     - 0.05699
      -
      -
      - settling run with extracted-vco fit, loop bench
      - met
    * - lock_corners (ps)
      - at most 20
-     - 0.0157
-     - 4.711
-     - 0.01351
+     - 0.05699
+     - 7.452
+     - 0.002512
      - settling run with extracted-vco fit, loop bench
      - met
    * - settle (ps)
      - at most 5
-     - 0.016
-     - 0.02815
-     - 0.02101
+     - 0.1862
+     - 0.2204
+     - 0.003698
      - settling run with extracted-vco fit, loop bench
      - met
    * - transistor_cycles
@@ -463,9 +463,9 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - phase_step (ps)
      - at least 1000
-     - 1914
+     - 1915
      - 1854
-     - 1959
+     - 1960
      - settling run with extracted-vco fit, loop bench
      - met
    * - lock_window
@@ -477,30 +477,30 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - spur (dBc)
      - at most -35
-     - -54.25
-     - -50.26
-     - -60.33
+     - -44.86
+     - -36.61
+     - -55.12
      - transistors with extracted vco, loop bench cycles
      - met
    * - spur_stretch (dBc)
      - at most -45
-     - -54.25
-     - -50.26
-     - -60.33
+     - -44.86
+     - -36.61
+     - -55.12
      - transistors with extracted vco, loop bench cycles
-     - stretch, met
+     - stretch, missed
    * - power (mW)
      - at most 14
-     - 11.14
+     - 13.59
      -
      -
      - transistors with extracted vco, loop bench cycles
      - met
    * - model_agreement (%)
      - at most 20
-     - 1.334
-     - 2.594
-     - 1.93
+     - 2.15
+     - 3.62
+     - 2.149
      - model against settling run, loop bench
      - met
    * - logic_failures
@@ -512,7 +512,7 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - logic_cases
      - at least 10
-     - 21
+     - 24
      -
      -
      - model and Icarus, logic bench
@@ -533,14 +533,14 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - setup_slack (ns)
      - at least 0
-     - 0.6984
+     - 0.7941
      -
      -
      - routed logic, flow bench
      - met
    * - hold_slack (ns)
      - at least 0
-     - 0.1339
+     - 0.1388
      -
      -
      - routed logic, flow bench
@@ -554,30 +554,30 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - met
    * - band_span_cal
      - at least 1.31
-     - 1.578
-     - 1.366
-     - 1.769
+     - 1.327
+     - 1.303
+     - 1.348
      - extracted vco, ring bench
-     - met
+     - open, listed
    * - band_slope_cal
      - at most 1.25
-     - 1.173
-     - 1.204
-     - 1.181
+     - 1.238
+     - 1.249
+     - 1.186
      - extracted vco, ring bench
      - met
    * - band_top_cal (MHz)
      - at least 842
-     - 1059.1
-     - 906.2
-     - 1302.2
+     - 1079.6
+     - 862.4
+     - 1387.1
      - extracted vco, ring bench
      - met
    * - band_bottom_cal (MHz)
      - at most 380
-     - 284.2
-     - 263
-     - 339.2
+     - 246.1
+     - 178.5
+     - 352.1
      - extracted vco, ring bench
      - met
    * - pfd_late
@@ -633,21 +633,21 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - -20 to 20
      - 4.128
      - 12.7
-     - -5.235
+     - -6.327
      - schematic, pfd bench
      - met
    * - pump_gain_lead (%)
      - -10 to 10
-     - -3.525
-     - -2.775
+     - -3.411
+     - -2.585
      - -3.99
      - schematic, pfd bench
      - met
    * - pump_gain_lag (%)
      - -10 to 10
-     - -6.057
+     - -5.999
      - 3.446
-     - -8.537
+     - -7.713
      - schematic, pfd bench
      - met
    * - loop_code_match
@@ -675,7 +675,7 @@ corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_c
      - at most 1
      - 0.5752
      - 0.7305
-     - 0.4589
+     - 0.4587
      - schematic, pump bench
      - met
 
@@ -719,15 +719,15 @@ the same CI run are listed below.
    * - Check
      - Result
    * - Size
-     - 120.2 by 273.8 um, 32,914 um2 by signoff's count
+     - 166.5 by 295.6 um, 63,905 um2 by signoff's count
    * - drc (KLayout deck and Magic full rules)
      - 0 errors
    * - lvs
      - matched
    * - pex (capacitance only)
-     - 2,109 fF of wiring
+     - passed; the wiring total was not read for this run
    * - fmax_drawn, band 7 at vctrl 1.30 V (at least 800 MHz)
-     - 1175.2 (tt), 995.1 (ss_hot), 1421.4 (ff_cold) MHz
+     - 1154.4 (tt), 943.1 (ss_hot), 1443.0 (ff_cold) MHz
    * - layout fault vco_layout_swapped_buffer
      - caught by lvs
 
@@ -764,19 +764,16 @@ The plots below come from the bench runs of the same CI run at tt.
 The rows that are not met and the parts not finished are listed in ``signoff/pending`` with
 their figures and reasons. In brief:
 
-- The jitter estimate misses 12 ps at tt and ff_cold (section 5), led by the flicker noise of
-  the vco's bias replica and the floor filter's resistors.
+- spacing_800 reads 3.026 degrees in one sample of 20 at tt against 3, and band 7's span at
+  ss_hot reads 1.303 against the project's 1.31 (``doc/notes/vco-tuning-current.md``).
+- The jitter estimate meets 12 ps at every corner (9.149 ps at tt) and misses the stretch
+  figure of 9 ps at tt by 0.149 ps.
 - The logic bench's case ``band_too_fast`` reads five model assertions beyond the one its
   16% vco step allows, while lock is still high, and is a listed miss of that bench
-  (``doc/notes/logic-band-too-fast.md``).
-- At the crossings outside CI (``make crossings``, ``doc/notes/corner-crossings.md``) the
-  ring's calibration window misses at 125 C with low R and C and at ss, -40 C, and the PFD
-  and pump offset cannot be measured at ff, 125 C, 1.71 V.
-- A band calibrated at -40 C runs near the edges of its control window when the part warms
-  to 125 C with lock high (logic-bench case ``drift_fitted`` passes with vctrl between 0.589
-  and 1.149 V on tables fitted with the earlier filter).
-- The switched-out band capacitors' bottom plates are defined only by leakage.
-- The CI run of commit c0b02a0 took 16.3 minutes on eight cores and 83.7 CPU minutes, inside
-  the 30 minutes and 150 CPU minutes aimed at, on a machine that ran the unchanged benches
-  1.8 to 2.7 times faster than the one of the earlier runs, which took 33 to 36 minutes and
-  158 to 186 CPU minutes (README, section 5).
+  (``doc/notes/logic-band-too-fast.md``); its cases ``gain_range``, ``retry`` and
+  ``retry_failed``, whose fixed pushes no longer take a band outside its margin on the wider
+  bands, are listed misses beside their target-relative versions, which pass.
+- The tuning pole reads 53 to 101 MHz against the plan's 150 MHz and is counted in the
+  model's loop phase.
+- The CI run of commit 781157b took 46.5 minutes on eight cores and 242.0 CPU minutes, over the
+  30 minutes and 150 CPU minutes aimed at (README, section 5).

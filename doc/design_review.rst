@@ -345,7 +345,7 @@ The table lists each finding with its failing case, its fix and its cover.
      - serious
      - The replicas' area taken from width at l = 0.5 um, the amplifier's pairs halved and
        its currents doubled so that its loop does not peak; the tuning pole reads 53 to
-       102 MHz over the corners, not the plan's 150 MHz, and is measured and counted.
+       101 MHz over the corners, not the plan's 150 MHz, and is measured and counted.
      - Row ``phase_margin`` with the tuning pole measured by the model bench at N = 16's
        lock point and put into the model's vco (``vco_pole_mhz``, ``vco_pole_lag_deg``).
    * - K3
@@ -374,8 +374,8 @@ every band at five points in each half window, and prints the least band span
 window (``slope_ratio_max``), band 7 at vcal_hi (``cal_top_mhz``) and band 0 at vcal_lo
 (``cal_bottom_mhz``).
 
-The table below gives the figures of the sign-off run of CI recorded in the README, on the
-extracted vco.
+The table below gives the figures of the sign-off run of CI recorded in the README (commit
+781157b, the second revision of the ring's current), on the extracted vco.
 
 .. list-table::
    :header-rows: 1
@@ -386,20 +386,20 @@ extracted vco.
      - cal_top_mhz (at least 842)
      - cal_bottom_mhz (at most 380)
    * - tt
-     - 1.578
-     - 1.174
-     - 1076.4
-     - 286.4
+     - 1.327
+     - 1.238
+     - 1079.6
+     - 246.1
    * - ss_hot
-     - 1.361
-     - 1.220
-     - 920.7
-     - 264.9
+     - 1.303 (listed)
+     - 1.249
+     - 862.4
+     - 178.5
    * - ff_cold
-     - 1.767
-     - 1.185
-     - 1323.4
-     - 342.1
+     - 1.348
+     - 1.186
+     - 1387.1
+     - 352.1
 
 At the crossings, run outside CI by ``make crossings`` on every band of the extracted vco,
 the window is missed at ss, -40 C, 1.71 V with high R and C (slope ratio 1.570, band 7 at

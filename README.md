@@ -21,7 +21,7 @@ is SystemVerilog under `rtl/`.
 ## 1. Results
 
 Every figure in this section was printed by the sign-off run of CI (`signoff run` on each
-configuration in `signoff/`, in `.ci/run`) on a clean clone of commit c0b02a0, with a copy of the
+configuration in `signoff/`, in `.ci/run`) on a clean clone of commit 781157b, with a copy of the
 shared limits beside it and an empty HOME. The datasheet, `doc/datasheet.rst`, lists every
 row of that run with its limit, its figure at each corner, its source and its status, in a
 table written by `doc/rows.py` from the run's report. The run ended in SIGNOFF OPEN for the
@@ -43,27 +43,30 @@ The rows of the specification read as follows in that run, worst corner first.
 
 | Row | Limit | Worst | Source | Status |
 |---|---|---|---|---|
-| range_low, range_high | 400 to 800 MHz covered | 279.5 (ff_cold), 995.7 MHz (ss_hot) | extracted vco, ring | met |
-| band_overlap | at least 10% | 81.8% (ss_hot) | extracted vco, ring | met |
-| spacing_400, spacing_800 | at most 3 deg | 2.278, 2.975 deg (tt, sample 9 of 20) | extracted vco, phases | met |
-| bandwidth | 1.5 to 3 MHz | 1.831 to 2.260 MHz | model | met |
-| phase_margin | at least 55 deg | 62.38 deg (ss_hot) | model | met |
-| lock_time | at most 25 us | 19.76 us (ff_cold, forced retry) | model | met |
-| jitter | at most 12 ps (stretch 9) | 14.26 ps (tt), 13.73 (ff_cold), 11.16 (ss_hot) | model estimate | open, listed |
-| spur | at most -35 dBc (stretch -45) | -50.26 dBc (ss_hot) | transistor cycles | met |
-| power | at most 14 mW at tt | 11.14 mW | transistor cycles | met |
-| lock_typical, lock_corners | at most 20 ps | 0.0157 (tt), 4.711 ps (ss_hot) | settling run | met |
-| model_agreement | at most 20% | 2.594% (ss_hot) | model against settling run | met |
-| logic, bringup | no failure | 0 in 21 cases (band_too_fast a listed miss), 0 in 14 cases | model | met |
-| setup_slack, hold_slack | at least 0 ns | 0.6984, 0.1339 ns | routed logic | met |
+| range_low, range_high | 400 to 800 MHz covered | 223.1 (ff_cold), 933.3 MHz (ss_hot) | extracted vco, ring | met |
+| band_overlap | at least 10% | 76.4% (ss_hot) | extracted vco, ring | met |
+| spacing_400, spacing_800 | at most 3 deg | 2.038 (tt, sample 2), 3.026 deg (tt, sample 19 of 20) | extracted vco, phases | spacing_800 open, listed |
+| bandwidth | 1.5 to 3 MHz | 1.522 to 2.698 MHz (ss_hot) | model | met |
+| phase_margin | at least 55 deg | 56.46 deg (ss_hot) | model | met |
+| lock_time | at most 25 us | 19.38 us (ff_cold, forced retry) | model | met |
+| jitter | at most 12 ps (stretch 9) | 9.149 ps (tt), 6.959 (ff_cold), 5.996 (ss_hot) | model estimate | met |
+| spur | at most -35 dBc (stretch -45) | -36.61 dBc (ss_hot) | transistor cycles | met |
+| power | at most 14 mW at tt | 13.59 mW | transistor cycles | met |
+| lock_typical, lock_corners | at most 20 ps | 0.057 (tt), 7.452 ps (ss_hot) | settling run | met |
+| model_agreement | at most 20% | 3.62% (ss_hot) | model against settling run | met |
+| logic, bringup | no failure | 0 in 24 cases (band_too_fast, gain_range, retry and retry_failed listed misses), 0 in 14 cases | model | met |
+| setup_slack, hold_slack | at least 0 ns | 0.7941, 0.1388 ns | routed logic | met |
 | route_violations | 0 | 0 | routed logic | met |
 
-Only jitter is missed. It is an estimate, with the ring's part from its device noise and
-impulse sensitivity, the pump's and filter's from .noise, and the reference's floor assumed
-at -145 dBc/Hz. At tt the ring gives 13.91 ps, the filter 2.66, the pump 1.57 and the
-reference 0.50, and the free ring reads -84.9 dBc/Hz at 1 MHz (`doc/notes/noise-ring-bias.md`,
-plot in `doc/plots/phase_noise.png`). Three attempts are recorded in that note and in
-`signoff/pending`.
+spacing_800 misses by 0.026 degree in one sample of 20, and the project's row band_span_cal
+(band 7's span at ss_hot, 1.303 against 1.31) misses too; both are in `signoff/pending` with
+their attempts (`doc/notes/vco-tuning-current.md`). The jitter is an estimate, with the ring's
+part from its device noise and impulse sensitivity, the pump's and filter's from .noise, and
+the reference's floor assumed at -145 dBc/Hz. At tt the ring gives 8.769 ps, the filter
+2.176, the pump 1.370 and the reference 0.457, and the free ring reads -89.78 dBc/Hz at 1 MHz
+(-91.81 at ss_hot and -91.01 at ff_cold; plot in `doc/plots/phase_noise.png`). The stretch
+figure of 9 ps is met at ss_hot and ff_cold and missed by 0.149 ps at tt. Section 1.2 gives the
+ring's current that made this.
 
 The pump steers each of its two current cells between out and a dummy node of its own, held
 at out by a follower of its own, so that the kick of one pair's dummy switch cannot reach the
@@ -71,26 +74,26 @@ other pair (`doc/notes/pump-dummy-nodes.md`). Cancel banks and a trimmed replica
 the zero-charge error small (`doc/notes/pump-zero-charge-error.md`), and cascodes beside the
 switches hold the cells' drains, so that the switch nodes carry no long wire and do not
 follow out through the switch that is on (`doc/notes/pump-charge-gain.md`). The pfd bench
-sweeps the transistor PFD and pump at the loop's code at each corner (13, 20 and 11, which
+sweeps the transistor PFD and pump at the loop's code at each corner (14, 30 and 16, which
 the model's row loop_code_match holds to the logic's choice at N = 16) and at code 30,
 from -200 to +200 ps, with breakpoints 12.5 ps apart through each counted cycle. In the CI
-run, on the schematic PFD and pump, the charge gain on each side stays within 3.99% (divider leading) and 8.54% (lagging,
+run, on the schematic PFD and pump, the charge gain on each side stays within 3.99% (divider leading) and 7.71% (lagging,
 ff_cold) of the pump current from 20 to 200 ps against the rows pump_gain_lead and
-pump_gain_lag (10%), and the zero-charge error reads +4.13, +12.70 and -5.24 ps at tt,
+pump_gain_lag (10%), and the zero-charge error reads +4.13, +12.70 and -6.33 ps at tt,
 ss_hot and ff_cold against pfd_offset's 20 ps. With one shared dummy node the gain had been
 13 uA leading and 29 uA within 100 ps of lagging at 13.6 uA (tt, code 9). The model's pump
 delivers the charge per cycle measured on the transistor PFD and pump at codes 8 and 24
 (`doc/notes/model-pump-charge.md`), so model_agreement (the model against the settling run)
-reads 1.3 to 2.6% in the CI run.
+reads 2.15 to 3.62% in the CI run.
 
 The band and pump code that the logic chose in the model at N = 16, and the lock voltage and
 local gain of the loop bench's fit, are given below.
 
 | Corner | Band | Pump code | Lock vctrl (V) | Kvco (MHz/V) |
 |---|---|---|---|---|
-| tt | 6 | 13 | 0.9094 | 838.6 |
-| ss_hot | 7 | 20 | 0.8623 | 601.9 |
-| ff_cold | 4 | 11 | 0.9657 | 976.9 |
+| tt | 6 | 14 | 0.8629 | 539.6 |
+| ss_hot | 7 | 30 | 0.8841 | 477.6 |
+| ff_cold | 4 | 16 | 0.9344 | 546.0 |
 
 The loop bench uses the specification's two runs. The settling run keeps the bias, receiver,
 PFD, pump and filter as transistors and replaces the vco and divider by a phase integrator
@@ -100,8 +103,8 @@ lock voltage with the divider 2 ns late, and runs 150 reference cycles. It steps
 between the clock edges, and breakpoints hold its step at 25 ps or less through a window
 around every rising edge of refclk and divclk (125 ps around the falling ones), so that its
 phase reading and the pump's charge a cycle do not follow the step. The bench fails where a
-step near an edge is longer, and prints the longest as edge_step_ps (23.5 to 23.64 ps). The
-settled error reads -12.6 (tt), -21.7 (ss_hot) and -21.3 ps (ff_cold). The transistor cycles
+step near an edge is longer, and prints the longest as edge_step_ps (23.5 to 23.96 ps). The
+settled error reads -14.39 (tt), -21.14 (ss_hot) and -22.79 ps (ff_cold). The transistor cycles
 then run every block as transistors, started from the settling run's filter voltages
 corrected by the transistor divider's own period measured over 70 ns with the PFD held off:
 ten cycles in lock give the count, spur and power, and six cycles started 500 ps off give
@@ -113,12 +116,13 @@ pump's cascodes) locked in band 7 at pump code 11 with lock_ps 8.799, drift_ps 3
 of -48.11 dBc and 10.44 mW, in 34.8 CPU minutes for the run and 1.45 for its fit. It was not
 quiet: over its last 20 cycles the error moved by up to 4.23 ps a cycle around -22.5 ps
 (quiet_move_ps and quiet_mean_ps), because the ring's frequency creeps up at a fixed vctrl
-while its switched-out band plates float (`vco_band_plates` in `signoff/pending`), and the
-loop rests where the pump gives the charge that the creep takes, -0.26 fC a cycle at its end.
+while its switched-out band plates floated, and the loop rests where the pump gives the
+charge that the creep takes, -0.26 fC a cycle at its end. The plates are now held (section
+1.2); the long run was not repeated on the held plates.
 The cause of the static offset is traced in `doc/notes/loop-static-phase-offset.md`. That
 run prints no cycle_errors, model_error_pct, start_error_ps or window_errors, so signoff
 reports those rows as not measured and the target ends with an error status. It was not run
-at ss_hot or ff_cold, or on the cascoded pump.
+at ss_hot or ff_cold, on the cascoded pump, or on the second revision of the ring's current.
 
 The plots under `doc/plots/` come from the bench runs of that CI run at tt: the lock
 transient of the settling run (`lock.png`), the tuning curves of the eight bands
@@ -131,17 +135,20 @@ GDS.
 The vco is drawn by `layout/vco.py`, a klayout.db script that `make build` runs into
 `build/gds/vco.gds`, and signed off in its own configuration, `signoff/vco.toml`. In the CI
 run above it gave zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS
-match, 2,109 fF of extracted wiring (capacitance only), fmax_drawn of 1175.2, 995.1 and
-1421.4 MHz at tt, ss_hot and ff_cold against 800, and the layout fault
-`vco_layout_swapped_buffer` caught by lvs. The cell is 120.2 by 273.8 um (32,914 um2 by
-signoff's count). Magic's netlist holds 386 transistor fingers, which `layout/merge_fingers.py`
-merges into 230 devices with their mismatch scaled as one device. The same script lumps the
-456 wiring capacitors of under 0.1 fF between two nets (12 fF in all) to vss on both of their
-nets. In ngspice runs of the extracted ring alone at tt, band 7 and 0.85 V, this stepped about
-7% faster and moved the frequency by 0.07% and each phase spacing by at most 0.034 degree,
-and a test in `tests/test_merge_fingers.py` holds them to 0.2% and 0.05 degree. That netlist is what every bench of the loop (ring, phases, divider,
-model and loop) simulates through the vco's layout key in `signoff/ludlaneclock.toml`. The vco's wire estimates are gone from
-`analog/vco.sp`. The layout is plotted in `doc/plots/layout.png`.
+match, fmax_drawn of 1154.4, 943.1 and 1443.0 MHz at tt, ss_hot and ff_cold against 800 (from
+the drawn vco's configuration of the same run), and the layout fault
+`vco_layout_swapped_buffer` caught by lvs. The cell is 166.5 by 295.6 um (63,905 um2 by
+signoff's count): the bias block grew with the heads' pass device, the seven 16 um tuning
+resistors and the larger amplifier, and the band capacitors with their larger plates. Magic's
+netlist holds 653 transistor fingers, which `layout/merge_fingers.py` merges into 306 devices
+with their mismatch scaled as one device. The same script lumps the 472 wiring capacitors of
+under 0.1 fF between two nets to vss on both of their nets. On the first drawn ring this moved
+the frequency by 0.07% and each phase spacing by at most 0.034 degree; on the present one
+the test in `tests/test_merge_fingers.py` reads one spacing 0.063 to 0.070 degree apart against
+its 0.05, and is a listed miss (`merge_fingers_spacing` in `signoff/pending`). That netlist is
+what every bench of the loop (ring, phases, divider, model and loop) simulates through the
+vco's layout key in `signoff/ludlaneclock.toml`. The layout is plotted in
+`doc/plots/layout.png`.
 
 The first drawing at the schematic's sizes ran at 0.37 of its schematic, because each ring
 node carried 36 to 45 fF of wire, mostly coupling to its neighbours, against 5 fF estimated
@@ -163,6 +170,48 @@ repeated.
 | tt | 1898.6 | 1175.9 | 0.619 |
 | ss_hot | 1561.8 | 996.2 | 0.638 |
 | ff_cold | 2356.0 | 1421.9 | 0.604 |
+
+These ratios are of the first drawn ring and were not measured again on the present one. At
+ss_hot, band 7 and vctrl 1.062 V the present extracted ring ran 617 MHz against its
+schematic's 1093 MHz (scratch runs of the model bench's vco deck on the sizes before the band
+capacitors were last enlarged, `doc/notes/vco-tuning-current.md`).
+
+### 1.2 The ring's current
+
+Each stage's head copies a pfet pass device 2:1 whose gate is vbp, and an amplifier holds the
+pass device's drain at vctrl over seven res_high_po in parallel (1.23 kOhm), so a head carries
+2 vctrl / 1.23 kOhm with no threshold in it. A floor of 15 uA at tt (a 12/4 copy of the pump's
+unit current, a supply-divider voltage over a res_high_po, behind a 600 kOhm and 5.6 pF
+filter near 47 kHz that the preset switch shorts through calibration) keeps the ring running
+with vctrl near 0. The tail diode carries a third of a head and the tails copy it 3:1. Every
+switched-out band plate is held to vdd by a 0.42/4 pfet while its switch is off. The ring
+and model benches of the CI run read the figures below on the extracted vco.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Largest change of any band at vcal_mid, -40 or 125 C against 27 C (ring bench, temp_drift_pct) | +2.20% | -3.35% | -4.87% |
+| Supply sensitivity at the 800 MHz band and vctrl, from runs 50 mV either side of vdd (supply_mhz_per_v) | 182.3 MHz/V | 261.5 MHz/V | 139.3 MHz/V |
+| Band and vctrl nearest 800 MHz (ring bench) | 6, 0.857 V | 7, 0.903 V | 4, 0.927 V |
+| Ring's power there (ring bench, vco and bias alone) | 12.25 mW | 10.30 mW | 15.75 mW |
+| N = 16: band, pump code, lock vctrl (model bench) | 6, 14, 0.8605 V | 7, 30, 0.9052 V | 4, 16, 0.9315 V |
+| N = 8: band, pump code, lock vctrl (model bench) | 2, 13, 0.8119 V | 3, 21, 0.9376 V | 0, 14, 0.8442 V |
+| Tuning pole at N = 16's lock point (vco_pole_mhz) | 73.4 MHz | 53.3 MHz | 101.4 MHz |
+| Free ring at 1 MHz, 800 MHz (model estimate) | -89.78 dBc/Hz | -91.81 dBc/Hz | -91.01 dBc/Hz |
+| Ring noise from the replica devices, amplifier, floor, stages | 79.4, 13.1, 0.3, 7.2% | 72.5, 19.4, 0.4, 7.7% | 80.5, 12.2, 0.3, 7.0% |
+| Band 7 at vcal_hi, band 0 at vcal_lo (cal_top_mhz, cal_bottom_mhz) | 1079.6, 246.1 MHz | 862.4, 178.5 MHz | 1387.1, 352.1 MHz |
+| Least band span, worst slope ratio in a half window | 1.327, 1.238 | 1.303, 1.249 | 1.348, 1.186 |
+
+Every band stays within +-6% of its 27 C frequency at a fixed vctrl at each corner's process
+and supply. The tables that `make crossing-params` fitted at tt and 1.80 V at -40 and 125 C
+on commit 7b602f3 let the logic bench's case `drift_fitted` pass at N = 16 and N = 8 (section
+2). The supply sensitivity is that of a fixed vctrl, which the loop tracks only below its
+bandwidth; 182.3 MHz/V at tt is about 23% a volt at 800 MHz. The tuning pole lies at 53 to 101 MHz,
+below the plan's 150 MHz: more amplifier current raised it but made the amplifier's loop
+peak, because the input pairs' gates hold vsense's pole near its crossover, so the pole is
+measured and counted in the model's loop phase instead (`doc/notes/vco-tuning-current.md`).
+At the window's top the heads leave saturation (head node 1.70 to 1.71 V on 1.80 V at tt in
+band 7 from 0.897 to 1.118 V), which compresses band 7's upper half and leaves its span at
+ss_hot 1.303 against 1.31.
 
 ## 2. Control logic
 
@@ -197,29 +246,34 @@ the preset (32 after a start, a soft reset or an auto-recalibration, when the bi
 already running). It then searches the band in three counts at vcal_mid (32, 32 and 128
 cycles, targets 4 N, 4 N and 16 N), counts the other of b and b + 1 (128 cycles), presets
 the filter to the end of the window on the target's side and counts there (32 cycles of
-wait and 128 of count), sets code = round(44 N / |count_end - count_mid|) while the preset
+wait and 128 of count), sets code = round(48 N / |count_end - count_mid|) while the preset
 returns towards vcal_mid, applies P and S, and enables the PFD. Lock is asserted after 32
 clean reference cycles and dropped after 4 bad ones. In the logic bench of the CI run
-(model at tt, typical parameters, N = 16) the PFD is enabled 588.5 reference cycles and lock
-asserted 644.5 cycles (12.89 us) after reset release, and a forced neighbour retry locked at
-16.56 us (`doc/notes/logic-lock-time.md`).
+(model at tt, typical parameters, N = 16) the PFD is enabled 587.5 reference cycles and lock
+asserted 669.5 cycles (13.39 us) after reset release, and a forced neighbour retry
+(`retry_target`) locked at 17.54 us (`doc/notes/logic-lock-time.md`).
 
 A band other than 4 written to BAND is the starting band of the next calibrations. It is
 counted at vcal_mid and at the end of its window towards the target, and kept without the
 search when it passes the 5% test of step 5. A band that fails the test is dropped without an
 error, and the search runs after the preset has returned to vcal_mid. BAND at 4, its reset
 value, runs the search alone, so the sequence after reset release is unchanged. In the logic
-bench of the CI run a kept starting band locked 8.00 us after its start, against 12.08 us
+bench of the CI run a kept starting band locked 8.42 us after its start, against 12.74 us
 with the search. Band 0 as a wrong starting band locked 24.16 us after its start in the CI run of
 f7ecccc, on the earlier sequence, and that figure was not read again. The bring-up code, its cases and its figures are
 described in `doc/notes/bringup.md`. The logic bench holds two cases for the starting band
-(`start_band` and `start_wrong`) and runs 21 cases. The case `band_too_fast` fails on model
+(`start_band` and `start_wrong`) and runs 24 cases. The case `band_too_fast` fails on model
 assertions after its 16% step and is a listed miss of the bench
-(`doc/notes/logic-band-too-fast.md`). The drift case on the tables fitted at -40 C and 125 C
-(`drift_fitted`) calibrates at each end at N = 16 and N = 8 and holds lock while the tables
-drift to the other end. On the tables of the first drawn ring its tuning slope at the other
-end is off by up to 2.11:1, and at N = 8 lock falls once and vctrl ends at 0.425 V, so it is
-the bench's second listed miss (`doc/notes/logic-drift-tables.md`).
+(`doc/notes/logic-band-too-fast.md`). The cases `gain_range`, `retry` and `retry_failed` push
+the vco by fixed factors (six times at vcal_hi, 15% at the first end count), which no longer
+take the kept band outside its margin on the wider bands of the second revision of the
+ring's current, so they are listed misses too; `gain_range_target`, `retry_target` and
+`retry_target_failed` push the vco relative to the target (ten times the target, and each
+counted end 10% short of it) and are in the count. The drift case on the tables fitted at
+-40 C and 125 C (`drift_fitted`) calibrates at each end at N = 16 and N = 8 and holds lock
+while the tables drift to the other end. On the tables of the second revision it passes every
+check, with vctrl moving from 0.875 to 0.880 V at N = 16 and from 0.820 to 0.827 V at N = 8 and
+the tuning slope within 1.082:1 of the calibrated one (`doc/notes/logic-drift-tables.md`).
 
 ### 2.1 Routed logic
 
@@ -252,12 +306,12 @@ design.
 
 | Corner | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|
-| slow | 0.6984 | 0.2999 |
-| fast | 3.9269 | 0.1339 |
+| slow | 0.7941 | 0.3141 |
+| fast | 3.9226 | 0.1388 |
 
-The router ended with no DRC marker and no antenna violation. The routed logic holds 2057
-cells (fill and well taps aside) of 17,678 um2 on a die of 235.06 by 235.06 um, 32.9% of the
-core, and the bench used 3.13 CPU minutes on one thread. In the flow bench run on commit f9bdd86, before the
+The router ended with no DRC marker and no antenna violation. The routed logic holds 2032
+cells (fill and well taps aside) of 17,612 um2 on a die of 233.34 by 233.34 um, 33.4% of the
+core, and the bench used 7.62 CPU minutes on one thread. In the flow bench run on commit f9bdd86, before the
 starting band was added to the logic, the worst setup path ended on bit 15 of the divclk count
 at the slow corner, and the worst hold check was the removal of the divclk count at its reset
 synchroniser at the fast corner. The flow's core utilisation is set to 30% with two free
@@ -324,39 +378,33 @@ The table below lists where each part is kept.
 
 ## 5. Run time
 
-The CI run of commit c0b02a0 on a clean clone took 16.3 minutes on eight cores: 11.2 for the
-spec check of the loop's configuration, 4.1 for its three faults, under a minute for the
+The CI run of commit 781157b on a clean clone took 46.5 minutes on eight cores: 32.7 for the
+spec check of the loop's configuration, 11.2 for its three faults, about a minute for the
 drawn vco's configuration, and the rest for the packages, the build and the tests. Its
-children used 83.7 CPU minutes (81.6 user and 2.1 system, from the `times` line that
-`.ci/run` prints after the sign-off), inside the 150 minutes that keep a two-core machine
-inside CI's 120 and the 30-minute aim. The benches that time themselves printed the CPU
-minutes below in that run, with the run of f7ecccc (171.3 CPU minutes and 33.3 minutes in
-all) in brackets.
+children used 242.0 CPU minutes (239.3 user and 2.6 system, from the `times` line that
+`.ci/run` prints after the sign-off), over the 150 minutes that keep a two-core machine inside
+CI's 120, and over the 30-minute aim; `cpu_budget` is back in `signoff/pending`. The benches
+that time themselves printed the CPU minutes below in that run, with the CI run of c0b02a0
+(83.7 CPU minutes and 16.3 minutes in all, on the first drawn ring) in brackets.
 
 | Bench | tt | ss_hot | ff_cold | Budget a corner |
 |---|---|---|---|---|
-| loop (fit, settling and free runs, transistor cycles) | 9.8 (19.1) | 9.1 (18.2) | 10.4 (19.9) | 20 |
-| model (fit, model runs, noise budget) | 4.6 (8.2) | 4.4 (7.8) | 5.2 (8.7) | 6 |
-| model under the loop filter fault | 4.1 (6.6) | 3.8 (6.1) | 4.5 (6.2) | 6 |
-| ring | 3.2 (8.3) | 2.6 (7.0) | 3.8 (10.2) | 3 |
-| divider | 1.4 (3.5) | 1.2 (3.4) | 1.5 (3.9) | 3 |
-| phases (20 samples, tt only) | 3.6 (8.2) |  |  | 12 in all |
-| flow (tt only) | 3.1 (5.7) |  |  |  |
-| bringup (tt only) | 0.8 (1.1) |  |  |  |
+| loop (fit, settling and free runs, transistor cycles) | 23.5 (9.8) | 22.0 (9.1) | 25.9 (10.4) | 20 |
+| model (fit, then model runs and noise budget) | 12.6 (4.6) | 11.6 (4.4) | 15.4 (5.2) | 6 |
+| model under the loop filter fault | 9.5 (4.1) | 8.8 (3.8) | 10.1 (4.5) | 6 |
+| ring | 12.9 (3.2) | 12.6 (2.6) | 16.4 (3.8) | 3 |
+| divider | 2.9 (1.4) | 3.1 (1.2) | 3.1 (1.5) | 3 |
+| phases (20 samples, tt only) | 11.8 (3.6) |  |  | 12 in all |
+| flow (tt only) | 7.6 (3.1) |  |  |  |
+| bringup (tt only) | 1.9 (0.8) |  |  |  |
 
-These add up to 77.0 CPU minutes, and the other 6.7 went to the pfd, pump and bias benches,
-the logic bench and its fault's rerun, the osc bench, the bias fault's reruns and the build.
-The fall from the run of f7ecccc comes from the machine and not from the benches. The ring,
-divider, phases and flow benches did not change between the two runs and took 1.8 to 2.7
-times fewer CPU minutes, while the benches that did change do more work than before: the
-model's fit now sweeps the pump's charge at two codes (about 0.5 CPU minutes a corner, three
-times a corner with the loop bench and the fault), and the pfd bench sweeps each counted
-cycle at 12.5 ps. On the machine of the earlier runs the same benches would be expected near
-the 171 CPU minutes of f7ecccc, an estimate from these ratios and not a run, so the budget
-holds on a machine of this one's speed. `cpu_budget` has left `signoff/pending` with this
-run (`doc/notes/ci-run-time.md`). A second CI run on a clean clone of commit df9ea7b, which
-only shares code between the pfd bench and the model's charge fit, printed the same rows and
-figures in 16.7 minutes and 77.1 CPU minutes (75.1 user and 2.0 system).
+The present ring needs longer runs everywhere: its extracted netlist holds 306 devices and
+472 lumped wiring capacitors against 230, its bands are slower, so the ring bench's and the
+model's holds are longer (band 0 near 120 MHz at 0.40 V at ss_hot), the tuning amplifier's
+slew adds a wait after each large vctrl step, the ring bench now also runs each band at -40
+and 125 C and at two supplies (2.5 to 3.0 CPU minutes a corner), and the phases bench waits
+12 cycles at 800 MHz for the ring's bias to settle. The CI runs of the vco before it, and what
+was tried against their time, are recorded in `doc/notes/ci-run-time.md`.
 
 CPU seconds depend on the machine and on how many simulations share it. On the machine of
 the earlier runs, idle after the run of f7ecccc, the first 0.2 us of the tt settling deck took 26.3 CPU seconds alone, 32 to
@@ -375,7 +423,7 @@ extracted netlist (ring and divider 60 minutes, model 45, loop 90, phases 15 a s
 On a fresh clone with an empty HOME, `make loop` ran the loop bench at tt in 18.7 minutes of
 wall time and 28.9 CPU minutes (commit 0a49584, before the loop bench was shortened), and
 `make test` then passed every test; this was not repeated on the present commit, whose loop
-bench took 9.8 CPU minutes at tt in the CI run. The whole transistor loop, kept out of CI,
+bench took 23.5 CPU minutes at tt in the CI run. The whole transistor loop, kept out of CI,
 took 29.0 CPU minutes at tt on the drawn vco of commit df3e495, and 36.3 CPU minutes with
 its fit for 120 cycles near lock on the circuits of 6597da7. The crossings (`make
 crossings`, outside CI) took 172 CPU minutes (`doc/notes/corner-crossings.md`) and were not
