@@ -773,6 +773,9 @@ their figures and reasons. In brief:
   (``doc/notes/logic-band-too-fast.md``); its cases ``gain_range``, ``retry`` and
   ``retry_failed``, whose fixed pushes no longer take a band outside its margin on the wider
   bands, are listed misses beside their target-relative versions, which pass.
+- At the crossings outside CI (``make crossings``, ``doc/notes/corner-crossings.md``) band
+  7's span and slope ratio miss at 125 C with low R and C, the divider's low probe fails at
+  ff, 125 C, 1.71 V, and the PFD and pump are not measured there.
 - The tuning pole reads 53 to 101 MHz against the plan's 150 MHz and is counted in the
   model's loop phase.
 - The CI run of commit 781157b took 46.5 minutes on eight cores and 242.0 CPU minutes, over the

@@ -426,5 +426,7 @@ wall time and 28.9 CPU minutes (commit 0a49584, before the loop bench was shorte
 bench took 23.5 CPU minutes at tt in the CI run. The whole transistor loop, kept out of CI,
 took 29.0 CPU minutes at tt on the drawn vco of commit df3e495, and 36.3 CPU minutes with
 its fit for 120 cycles near lock on the circuits of 6597da7. The crossings (`make
-crossings`, outside CI) took 172 CPU minutes (`doc/notes/corner-crossings.md`) and were not
-rerun.
+crossings`, outside CI) ran again at commit 783e825 in 63.0 CPU minutes, without the pfd
+bench, which has no loop code at a crossing; at 125 C with low R and C band 7's span and
+slope ratio miss, and ss_cold now meets the ring rows (`doc/notes/corner-crossings.md`,
+section 0).

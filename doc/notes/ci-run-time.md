@@ -141,3 +141,15 @@ above and not a run. The first 0.2 us of the settling deck of section 5 was not 
 here, because the deck has changed since (breakpoints on every edge). A second run on a clean clone of
 commit df9ea7b, whose benches share code without changing their figures, printed the same
 rows in 16.7 minutes and 77.1 CPU minutes.
+
+## The CI run of 781157b
+
+The CI run of commit 781157b on a clean clone, the first on the second revision of the
+ring's current, took 46.5 minutes on eight cores and 242.0 CPU minutes (239.3 user and 2.6
+system) against 150. Its benches printed: loop 22.0 to 25.9 CPU minutes a corner, model 11.6
+to 15.4 and 8.8 to 10.1 again under the loop filter fault, ring 12.6 to 16.4, divider 2.9 to
+3.1, phases 11.8 over its 20 samples, flow 7.6 and bring-up 1.9. The extracted netlist holds
+306 devices and 472 lumped wiring capacitors against 230 before, the slower bands lengthen
+the holds of the ring and model benches, the ring bench adds its temperature and supply runs
+(2.5 to 3.0 CPU minutes a corner), and the phases bench waits 12 cycles at 800 MHz. No bench
+was cut for this ring yet, and `cpu_budget` is back in `signoff/pending`.

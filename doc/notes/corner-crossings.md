@@ -1,5 +1,41 @@
 # Corner crossings run outside CI
 
+## 0. Run on the second revision of the ring's current
+
+`make crossings` ran again at commit 783e825 (the circuits of the CI run of 781157b), four
+simulations at a time. Sections 1 to 4 below are the earlier runs on the first drawn ring
+and were not repeated. The ring bench read the figures below on the extracted vco.
+
+| Figure | ss_cold | ff_hot | ss_lowrc | ff_highrc |
+|---|---|---|---|---|
+| cal_span_min (at least 1.31) | 1.340 | 1.288 (missed) | 1.219 (missed) | 1.425 |
+| slope_ratio_max (at most 1.25) | 1.245 | 1.277 (missed) | 1.429 (missed) | 1.205 |
+| cal_top_mhz (at least 842) | 842.4 | 1174.9 | 962.7 | 1178.8 |
+| cal_bottom_mhz (at most 380) | 174.2 | 318.2 | 278.0 | 223.0 |
+| fmin_mhz, fmax_mhz | 119.4, 928.8 | 224.2, 1265.4 | 197.3, 1016.6 | 137.8, 1257.2 |
+| temp_drift_pct | -5.83 | -6.67 | -3.06 | -4.69 |
+| supply_mhz_per_v | 514.3 | 97.2 | 374.9 | 65.3 |
+| ring CPU minutes | 11.46 | 11.02 | 9.64 | 15.45 |
+
+The ss_cold ring rows are met; band 7 at vcal_hi reads 842.4 MHz against 842, where the first
+drawn ring read 717.0 MHz, and its slope ratio 1.245, where it read 1.570. At ff_hot and
+ss_lowrc (125 C, low R and C) band 7's span and slope ratio miss: its heads leave saturation
+at the window's top, as at ss_hot in CI (`doc/notes/vco-tuning-current.md`). At ff_hot band 7
+moves 6.67% between 27 and 125 C at vcal_mid, beyond the +-6% target.
+
+The osc bench read fmax_drawn at 924.9 (ss_cold), 1279.3 (ff_hot), 1028.6 (ss_lowrc) and
+1258.1 MHz (ff_highrc) against 800. The pump bench read mismatch 0.57 to 3.89% and preset
+settling 0.42 to 1.17 us (1.1663 us at ss_cold against the row's 1 us), and the bias bench
+started in 0.18 to 0.31 us. The pfd bench ran at no crossing: it takes the loop's pump code
+from `LOOP_CODES` in `benches/pfd.py`, which holds only the sign-off corners, and exited
+with an error at each crossing, so pfd_offset and the pump's charge gain were not measured
+at the crossings in this run. The divider bench counted without error at ss_cold, ss_lowrc and
+ff_highrc (input from 119.4 to 1258.9 MHz), and failed at ff_hot: its low probe, band 0 at the
+window's bottom, read periods from 4.188 to 4.490 ns, more than the bench's 10% spread, also
+when run three times longer; the cause was not traced. The crossings took 63.0 CPU minutes in
+all (ring 48.2, divider 9.2, osc 3.4, pump 1.8, bias 0.4, pfd none), from the `cpu_minutes` lines that
+`make crossings` prints.
+
 ## 1. Crossings
 
 The crossings of the specification's ranges are run outside CI by `make crossings`. Its two
