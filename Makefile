@@ -7,7 +7,7 @@ CONFIG  := signoff/ludlaneclock.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/ludlaneclock.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all deps build gds extracted model-binary test loop loop-full ring phases divider bias pfd pump model logic bringup flow osc params plots signoff crossings crossing-params clean
+.PHONY: all deps build gds extracted model-binary test loop loop-full ring phases divider bias pfd pump preset model logic bringup flow osc params plots signoff crossings crossing-params clean
 
 all: build
 
@@ -57,7 +57,7 @@ test: deps
 # Benches at one corner (CORNER=tt, ss_hot or ff_cold)
 # ------------------------------------------------------------------------------
 
-ring phases divider bias pfd pump: deps extracted
+ring phases divider bias pfd pump preset: deps extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 model: deps extracted model-binary
@@ -114,7 +114,7 @@ plots: deps gds
 
 CROSSINGS        := ss_cold ff_hot ss_lowrc ff_highrc
 CROSSING_DIR     := build/crossings
-CROSSING_SINGLE  := $(foreach bench,ring osc pfd pump bias,$(foreach corner,$(CROSSINGS),$(CROSSING_DIR)/$(bench).$(corner).log))
+CROSSING_SINGLE  := $(foreach bench,ring osc pfd pump preset bias,$(foreach corner,$(CROSSINGS),$(CROSSING_DIR)/$(bench).$(corner).log))
 CROSSING_DIVIDER := $(foreach corner,$(CROSSINGS),$(CROSSING_DIR)/divider.$(corner).log)
 
 # The divider bench runs its two settings side by side, so it goes two at a time

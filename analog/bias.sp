@@ -8,7 +8,7 @@
 
 .subckt bias_ota vdd vss inp inn out nbias
 * tail and input pair
-XMtail  tail   nbias  vss  vss  sky130_fd_pr__nfet_01v8 w=60 l=2   ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 30 uA, slews 28 pF at 1 V/us
+XMtail  tail   nbias  vss  vss  sky130_fd_pr__nfet_01v8 w=60 l=2   ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 30 uA, its gm sets the output resistance under its loads
 XMinp   mirror inp    tail vss  sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58  ps=80.58  $ weak inversion, works down to 0.80 V in
 XMinn   out    inn    tail vss  sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58  ps=80.58  $ matches XMinp
 
@@ -17,7 +17,7 @@ XMload  mirror mirror vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=1   ad=5.8  as=5.
 XMout   out    mirror vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=1   ad=5.8  as=5.8  pd=40.58  ps=40.58  $ matches XMload
 
 * output capacitor
-XCout   out    vss              sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                  $ 2 pF, phase margin with the switch open
+XCout   out    vss              sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                  $ 2 pF, the dominant pole under the light load of the level select
 
 * wire estimates
 Cw_tail    tail    vss  2f
@@ -62,12 +62,10 @@ XRd2    tap2      tap1    vss           sky130_fd_pr__res_high_po w=1 l=110
 XRd1    tap1      vss     vss           sky130_fd_pr__res_high_po w=1 l=110
 
 * followers
-* vcal_lo leaves the tail of its nfet pair 0.07 V at ff_cold. The follower
-* still holds its output within 1 mV there, but slews C1 more slowly.
-* vcal_mid has two followers in parallel, so the preset from 0.40 V settles
-* inside 1 us at ss_hot with twice the slew current into C1.
+* They drive only the loop filter's level select and XRcp; the filter's own
+* driver charges C1. vcal_lo leaves the tail of its nfet pair 0.07 V at
+* ff_cold, and the follower still holds its output within 1 mV there.
 Xmid    vdd vss mid_tap vcal_mid vcal_mid nbias bias_ota
-Xmid2   vdd vss mid_tap vcal_mid vcal_mid nbias bias_ota
 Xlo     vdd vss lo_tap  vcal_lo  vcal_lo  nbias bias_ota
 Xhi     vdd vss hi_tap  vcal_hi  vcal_hi  nbias bias_ota
 

@@ -34,26 +34,58 @@ Xdechi   sel0    sel1    preset  vss vss vdd vdd  en_hi   sky130_fd_sc_hd__and3b
 Xinvlo   en_lo                   vss vss vdd vdd  enb_lo  sky130_fd_sc_hd__inv_1
 Xinvmid  en_mid                  vss vss vdd vdd  enb_mid sky130_fd_sc_hd__inv_1
 Xinvhi   en_hi                   vss vss vdd vdd  enb_hi  sky130_fd_sc_hd__inv_1
+Xinvpre  preset                  vss vss vdd vdd  presetb sky130_fd_sc_hd__inv_1
 
 * ------------------------------------------------------------------------------
-* Preset switches, to C1 and to vctrl
+* Level select, the chosen vcal onto the driver's input
 * ------------------------------------------------------------------------------
 
-* L of 0.3 um keeps the off leakage of the hot corner in the low nA
-XNzlo    vcal_lo   en_lo   zero  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XPzlo    vcal_lo   enb_lo  zero  vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNvlo    vcal_lo   en_lo   vctrl vss  sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XPvlo    vcal_lo   enb_lo  vctrl vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The switches charge only the driver's gate and carry no current, so small
+* lvt pairs serve: they still conduct at mid-rail on 1.71 V at -40 C.
+XNslo    vcal_lo   en_lo   pin   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load only
+XPslo    vcal_lo   enb_lo  pin   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts where the nfet fades
+XNsmid   vcal_mid  en_mid  pin   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPsmid   vcal_mid  enb_mid pin   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNshi    vcal_hi   en_hi   pin   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPshi    vcal_hi   enb_hi  pin   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XNzmid   vcal_mid  en_mid  zero  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XPzmid   vcal_mid  enb_mid zero  vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNvmid   vcal_mid  en_mid  vctrl vss  sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XPvmid   vcal_mid  enb_mid vctrl vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ------------------------------------------------------------------------------
+* Preset driver, a follower onto C1 that is on only while preset is high
+* ------------------------------------------------------------------------------
 
-XNzhi    vcal_hi   en_hi   zero  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XPzhi    vcal_hi   enb_hi  zero  vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNvhi    vcal_hi   en_hi   vctrl vss  sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XPvhi    vcal_hi   enb_hi  vctrl vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* A symmetrical OTA in unity gain: its output is C1's node itself, so no
+* switch stands in the charging path, and vctrl follows through R1 and R3
+* within tens of ns, as no current flows there. The input pair's drains sit
+* on two equal diodes, so only the output pair's drains move with the level.
+* reference, 18 uA at tt from a res_high_po across the supply
+XMdon    dtop    presetb vdd   vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ turns the reference on with preset
+XRd      dtop    dgate   vss        sky130_fd_pr__res_high_po   w=0.35 l=60                               $ 60 kOhm
+XMdd     dgate   dgate   vss   vss  sky130_fd_pr__nfet_01v8     w=10 l=1   ad=2.9  as=2.9  pd=20.58 ps=20.58 $ diode of the tail
+XMdoff   dgate   presetb vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ holds the tail off
+
+* supply of the pfets, cut and pulled to vss while preset is low: the lvt
+* output pfet then has C1's node as its source and a gate at vdd, so it
+* leaks nothing into C1 when hot, and the head's own leakage goes to vss
+XMdhead  dvdd    presetb vdd   vdd  sky130_fd_pr__pfet_01v8     w=20 l=0.15 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 30 mV at tt with the driver on
+XMdpull  dvdd    presetb vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* input pair on two pfet diodes
+XMdt     dtail   dgate   vss   vss  sky130_fd_pr__nfet_01v8     w=40 l=1   ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 72 uA at tt, four times the diode
+XMdip    da      pin     dtail vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=1   ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt, leaves the tail room at vcal_lo on 1.71 V
+XMdin    db      zero    dtail vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=1   ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XMdip, its gate is the output
+XMda     da      da      dvdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=2   ad=5.8  as=5.8  pd=40.58 ps=40.58 $ lvt, keeps XMdip saturated at vcal_hi on 1.71 V
+XMdb     db      db      dvdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=2   ad=5.8  as=5.8  pd=40.58 ps=40.58 $ matches XMda
+
+* output pair, twice the input branch each way
+XMdo     zero    da      dvdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=40 l=2   ad=11.6 as=11.6 pd=80.58 ps=80.58 $ sources 72 uA at tt, slews 35 pF by 0.2 V in 0.1 us
+XMdc     dc      db      dvdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=2   ad=5.8  as=5.8  pd=40.58 ps=40.58 $ copy of XMdb into the sink's diode
+XMde     dc      dc      vss   vss  sky130_fd_pr__nfet_01v8     w=10 l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58 $ diode of the sink
+XMdf     zero    dc      vss   vss  sky130_fd_pr__nfet_01v8     w=20 l=2   ad=5.8  as=5.8  pd=40.58 ps=40.58 $ sinks 72 uA at tt
+
+* off: every mirror gate to its rail, so the output pair is off
+XMdoffa  da      preset  vdd   vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMdoffb  db      preset  vdd   vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMdoffc  dc      presetb vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ------------------------------------------------------------------------------
 * Wire estimates
@@ -65,5 +97,12 @@ Cw_vctrl  vctrl   vss  5f
 Cw_enlo   en_lo   vss  2f
 Cw_enmid  en_mid  vss  2f
 Cw_enhi   en_hi   vss  2f
+Cw_pin    pin     vss  3f
+Cw_da     da      vss  3f
+Cw_db     db      vss  3f
+Cw_dc     dc      vss  3f
+Cw_dvdd   dvdd    vss  5f
+Cw_dtail  dtail   vss  3f
+Cw_dgate  dgate   vss  2f
 
 .ends loopfilter

@@ -152,13 +152,14 @@ def expm(matrix):
 
 
 def filter_transition(dt, current, values, preset_conductance=0.0, vcal=0.0):
-    """Augmented state matrix of the filter over dt with constant inputs."""
+    """Augmented state matrix of the filter over dt with constant inputs; the
+    preset drives C1's node alone, and vctrl follows through R1 and R3."""
     c1, r1, c2, r3, c3 = (values[k] for k in ("c1", "r1", "c2", "r3", "c3"))
     g1, g3, gp = 1 / r1, 1 / r3, preset_conductance
     matrix = np.array([
         [-(g1 + gp) / c1, g1 / c1, 0.0, gp * vcal / c1],
         [g1 / c2, -(g1 + g3) / c2, g3 / c2, current / c2],
-        [0.0, g3 / c3, -(g3 + gp) / c3, gp * vcal / c3],
+        [0.0, g3 / c3, -g3 / c3, 0.0],
         [0.0, 0.0, 0.0, 0.0]]) * dt
     return expm(matrix)
 
@@ -193,7 +194,8 @@ def preset_settle(values, preset_ohm, start, target, band=PRESET_BAND, step=2e-9
 
 
 def preset_resistance(values, settle, start, target):
-    """Switch resistance whose model preset settles in the measured time."""
+    """Output resistance of the preset driver onto C1's node whose model
+    preset settles in the measured time."""
     if not settle > 0:
         raise MeasureError(f"preset settle time {settle!r} is not positive")
     low, high = 10.0, 1e7

@@ -192,7 +192,9 @@ def pump_analysis(vdd):
     return "\n".join(lines), vectors
 
 
-def preset_circuit(vdd):
+def idle_pump(vdd):
+    """Supplies, bias and the pump held idle into node in, as while the pfd is
+    disabled; low and high are the logic levels."""
     return f"""
 * supplies and bias
 Vdd      vdd   0  {vdd:g}
@@ -203,7 +205,11 @@ XPvco    ibias_vco ibias_vco vdd vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as
 Vlow     low   0  0
 Vhigh    high  0  {vdd:g}
 Xpump    vdd 0 low high low high ibias_cp low high high high low high in  chargepump
+"""
 
+
+def preset_circuit(vdd):
+    return idle_pump(vdd) + f"""
 * filter preset to vcal_mid from a low start
 Vpreset  preset 0  PWL(0 0 {PRESET_RISE:g} 0 {PRESET_RISE + PRESET_EDGE:g} {vdd:g})
 Xfilter  vdd 0 in vctrl vcal_lo vcal_mid vcal_hi preset low high  loopfilter

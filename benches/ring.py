@@ -459,14 +459,19 @@ def band_top(band, folder):
 
 def band_top_run(band, folder, stretch=1.0):
     """One run of band_top, its holds stretched by stretch."""
-    level = WINDOW_ENDS[1]
+    return band_frequency(band, WINDOW_ENDS[1], folder, f"ring_top{band}", stretch)
+
+
+def band_frequency(band, level, folder, name, stretch=1.0, settle=SETTLE):
+    """Frequency of one band with vctrl held at level, from its own deck,
+    counted from settle after START."""
     hold, max_step = band_timing(band, level, stretch)
-    stop = START + hold
-    values = sim.run(f"ring_top{band}", circuit(f"{level}", band),
+    stop = START + hold + settle - SETTLE
+    values = sim.run(name, circuit(f"{level:.6g}", band),
                      f"{SOLVER}\ntran 10p {stop:.4e} 0 {max_step:.3e}\nrusage all",
                      ["v(ph0)"], folder=folder)
     time, ph0 = values["scale"], values["v(ph0)"]
-    inside = time >= START + SETTLE
+    inside = time >= START + settle
     return waves.frequency(time[inside], ph0[inside], 0.5 * sim.corner()["vdd"])
 
 

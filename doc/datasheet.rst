@@ -15,8 +15,8 @@ over a two-wire register port.
 
 The blocks are a beta-multiplier bias, a reference receiver, a three-state PFD with a reset
 delay and a lock-window flip-flop, a current-steering charge pump with a 6-bit code, cascoded
-cells and a dummy node with its own follower for each steering pair, a third-order passive filter of res_high_po and cap_mim_m3_1 with a preset to the calibration
-voltages, a four-stage current-starved differential ring with seven switched band capacitors
+cells and a dummy node with its own follower for each steering pair, a third-order passive filter of res_high_po and cap_mim_m3_1 with a follower that presets C1's
+node to the calibration voltages, a four-stage current-starved differential ring with seven switched band capacitors
 on each node, eight phase buffers and a divider buffer, the prescaler and the swallow
 counter. The control logic is synthesisable SystemVerilog clocked from the reference.
 

@@ -12,7 +12,8 @@ finding below was fixed in the plan or in the circuits, and each is covered by
 the row, bench or run named in the last column, or is marked plainly as not
 built yet. The review of the first closed loop added F1 to F6 and G1 to G5, and the review
 of the drawn loop added H1 to H9 and K1 to K5, of which H1 to H7, H9, K1 to K3 and K5 are
-built and listed here. H8 and K4 are not built yet and have no cover. Rows named here are rows of ``signoff/ludlaneclock.toml`` and its locked limits. The
+built and listed here. H8 and K4 are not built yet and have no cover. P1 came from a
+calibration failure at the crossing ss_cold. Rows named here are rows of ``signoff/ludlaneclock.toml`` and its locked limits. The
 severity is that of the failing case.
 
 1.1 Findings
@@ -63,11 +64,12 @@ The table lists each finding with its failing case, its fix and its cover.
        one preset input.
      - serious
      - vcal_mid from a res_high_po divider across vdd, vcal_lo and vcal_hi =
-       vcal_mid -/+ Ibias Rk, buffered, selected by sel1 sel0, driving C1 and vctrl.
+       vcal_mid -/+ Ibias Rk, buffered, selected by sel1 sel0 onto one follower that
+       drives C1.
      - The bias bench prints the three voltages at every corner, and the crossings
        run outside CI are recorded in ``doc/notes/corner-crossings.md``. The pump
-       bench times the preset (``preset_settle_us``). The model presets the filter
-       through the switches' fitted resistance, inside row ``lock_time``.
+       bench times the preset (``preset_settle_us``). The model presets C1's node
+       through the driver's fitted resistance, inside row ``lock_time``.
    * - R6
      - Eight bands of 1.3:1 stepping 1.19 did not span the range, and binary
        capacitors left a negative overlap at the top.
@@ -363,6 +365,12 @@ The table lists each finding with its failing case, its fix and its cover.
      - One dummy node and follower for each pair, as in H1.
      - The pfd bench's sweep at 0, 20, 50, 100 and 200 ps either side at the loop's code
        of each corner, and rows ``pump_gain_lead`` and ``pump_gain_lag``.
+   * - P1
+     - The vcal_hi switches barely conducted when slow and cold.
+     - serious
+     - A follower on C1's node, its input selected.
+     - Rows ``preset_hi_settling``, ``preset_lo_settling`` and ``band7_end_count``
+       (``doc/notes/preset-vcal-hi-cold.md``).
 
 1.2 Calibration window of the ring
 ----------------------------------

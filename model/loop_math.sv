@@ -66,7 +66,8 @@ package loop_math;
 
   // State x = (v_zero, v_in, v_ctrl, v_tune): C1, C2 and C3, and vctrl seen
   // through the vco's tuning pole. The pump current enters node in; with
-  // preset, g_preset ties zero and vctrl to vcal. The constant inputs ride in
+  // preset, the filter's driver ties zero to vcal through 1 / g_preset, and
+  // vctrl follows through R1 and R3. The constant inputs ride in
   // the fifth column, so one exponential of the augmented matrix gives the
   // exact state after dt.
   function automatic vector4 loop_step(input vector4 x, input real dt, input real current,
@@ -95,10 +96,9 @@ package loop_math;
     m[1][2] =  g3 / c2;
     m[1][4] =  current / c2;
 
-    // C3 dv_ctrl/dt = g3 (v_in - v_ctrl) + g_preset (vcal - v_ctrl)
+    // C3 dv_ctrl/dt = g3 (v_in - v_ctrl)
     m[2][1] =  g3 / c3;
-    m[2][2] = -(g3 + g_preset) / c3;
-    m[2][4] =  g_preset * vcal / c3;
+    m[2][2] = -g3 / c3;
 
     // dv_tune/dt = 2 pi f_pole (v_ctrl - v_tune)
     m[3][2] =  rate;

@@ -187,6 +187,15 @@ def test_filter_step_presets_to_vcal():
     assert state == pytest.approx([0.85, 0.85, 0.85], abs=1e-6)
 
 
+def test_preset_drives_c1_node_alone():
+    # in 1 ns the driver moves C1's node by about dt / (R C1); vctrl, two
+    # resistors away, has not yet moved by a tenth of that
+    state = model.filter_step([0.4, 0.4, 0.4], 1e-9, 0.0, model.FILTER, 1 / 1e3, 0.85)
+    moved = state[0] - 0.4
+    assert moved == pytest.approx(0.45 * 1e-9 / (1e3 * model.FILTER["c1"]), rel=0.05)
+    assert abs(state[2] - 0.4) < 0.1 * moved
+
+
 def test_preset_settle_matches_single_steps():
     # the cached transition must settle exactly as repeated filter steps do
     state, time, inside = [0.40, 0.40, 0.40], 0.0, None

@@ -36,6 +36,23 @@ when run three times longer; the cause was not traced. The crossings took 63.0 C
 all (ring 48.2, divider 9.2, osc 3.4, pump 1.8, bias 0.4, pfd none), from the `cpu_minutes` lines that
 `make crossings` prints.
 
+## 0a. The preset bench at the crossings
+
+The preset bench (`make preset`, and `make crossings` from now on) was run at the four
+crossings on the loop filter's preset driver and the vco of section 0. The ring and the other
+benches were not run again for this change; the bias lost only its second vcal_mid follower.
+
+| Figure | ss_cold | ff_hot | ss_lowrc | ff_highrc |
+|---|---|---|---|---|
+| hi_settle_us (at most 0.64) | 0.168 | 0.137 | 0.135 | 0.162 |
+| lo_settle_us (at most 0.64) | 0.183 | 0.134 | 0.136 | 0.159 |
+| hi_vctrl_short_mv | 1.68 | 2.14 | 2.18 | 1.98 |
+| band7_end_count (at least 272.7) | 270.20 (missed) | 377.60 | 309.97 | 377.46 |
+| pump preset_settle_us (at most 1) | 0.246 | 0.181 | 0.177 | 0.250 |
+
+At ss_cold band 7 at vcal_hi clears the 270 that N = 16 needs by 0.07% only
+(`doc/notes/preset-vcal-hi-cold.md`).
+
 ## 1. Crossings
 
 The crossings of the specification's ranges are run outside CI by `make crossings`. Its two
