@@ -10,7 +10,7 @@ integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 2P + S, with
 16, and gives eight phases 45 degrees apart from 400 to 800 MHz in 50 MHz channels. Each
 phase drives one lane's sampler input. The divider is a TSPC pulse-swallow counter around a
 dual-modulus 2/3 prescaler. The IP calibrates itself after reset: it searches the vco band,
-sets the pump code that holds the loop bandwidth near 2.1 MHz, and reports lock and errors
+sets the pump code that holds the loop's open-loop unity-gain frequency near 2.1 MHz, and reports lock and errors
 over a two-wire register port.
 
 The blocks are a beta-multiplier bias, a reference receiver, a three-state PFD with a reset
@@ -118,7 +118,8 @@ starting band, 12.94 us after a search, and 19.64 us after a dropped one (band 0
 The times to lock from the model at each corner are given below. N = 16 is timed from reset
 release and the other channels from the start write. The retry adds the neighbour's end
 count and settles more slowly, because the model bench forces it by stepping the vco after
-the search.
+the search. At ss_hot the accepted ranges of bands 6 and 7 do not meet (band_span_cal), and
+N = 14 can fail its calibration there with error 5.
 
 .. list-table::
    :header-rows: 1
@@ -179,8 +180,10 @@ The loop filter is a third-order passive network of res_high_po and cap_mim_m3_1
 in series from the pump output to vss set the zero, C2 on the pump output takes the ripple,
 and R3 with C3 forms the third pole, whose capacitance includes the vco's vctrl input of
 about 0.19 pF. The pump code is set by the logic as round(G N / d) with G = 48, where d is
-the count difference across the calibration window, so that the bandwidth stays inside 1.5 to 3 MHz
-over the channels and corners. The elements are listed below.
+the count difference across the calibration window, so that the open-loop unity-gain
+bandwidth stays inside 1.5 to 3 MHz over the channels and corners. The loop filter's preset
+is a follower whose output is C1's node, on only while preset is high, with the chosen
+calibration voltage at its input. The elements are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +222,7 @@ commit 781157b. The margin includes the PFD's sampling lag of half a reference p
      - tt
      - ss_hot
      - ff_cold
-   * - Bandwidth, N = 8 to 16 (MHz)
+   * - Open-loop unity-gain bandwidth, N = 8 to 16 (MHz)
      - 1.577 to 2.296
      - 1.522 to 2.698
      - 1.865 to 2.387
@@ -317,8 +320,8 @@ around the unchanged logic, fitted at the same corner. The jitter is a model est
 .noise and the ring's impulse sensitivity, with the reference's floor assumed at
 -145 dBc/Hz. The loop rows come from the settling run (transistor bias, receiver, PFD, pump
 and filter around a fitted vco and divider) or from the transistor cycles (every block as
-transistors). A row marked listed is open in ``signoff/pending`` with its reason. The
-corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff,
+transistors). bandwidth_low and bandwidth_high are the open-loop unity-gain bandwidth. A
+row marked listed is open in ``signoff/pending`` with its reason. The corners are tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff,
 1.89 V, -40 C, low R and C).
 
 .. rows begin
@@ -766,6 +769,9 @@ their figures and reasons. In brief:
 
 - spacing_800 reads 3.026 degrees in one sample of 20 at tt against 3, and band 7's span at
   ss_hot reads 1.303 against the project's 1.31 (``doc/notes/vco-tuning-current.md``).
+  spacing_400 and spacing_800 are measured at tt only; at ss_hot a sample at 800 MHz also
+  exceeds 3 degrees. At ss_hot the accepted ranges of bands 6 and 7 do not meet
+  (band_span_cal), and N = 14 can fail its calibration there with error 5.
 - The jitter estimate meets 12 ps at every corner (9.149 ps at tt) and misses the stretch
   figure of 9 ps at tt by 0.149 ps.
 - The logic bench's case ``band_too_fast`` reads five model assertions beyond the one its

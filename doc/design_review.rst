@@ -13,7 +13,7 @@ the row, bench or run named in the last column, or is marked plainly as not
 built yet. The review of the first closed loop added F1 to F6 and G1 to G5, and the review
 of the drawn loop added H1 to H9 and K1 to K5, of which H1 to H7, H9, K1 to K3 and K5 are
 built and listed here. H8 and K4 are not built yet and have no cover. P1 came from a
-calibration failure at the crossing ss_cold. Rows named here are rows of ``signoff/ludlaneclock.toml`` and its locked limits. The
+calibration failure at the crossing ss_cold, and P2 from a reading of the datasheet. Rows named here are rows of ``signoff/ludlaneclock.toml`` and its locked limits. The
 severity is that of the failing case.
 
 1.1 Findings
@@ -371,6 +371,12 @@ The table lists each finding with its failing case, its fix and its cover.
      - A follower on C1's node, its input selected.
      - Rows ``preset_hi_settling``, ``preset_lo_settling`` and ``band7_end_count``
        (``doc/notes/preset-vcal-hi-cold.md``).
+   * - P2
+     - The datasheet left bandwidth undefined, claimed every N at ss_hot, and hid that
+       spacing is measured at tt.
+     - moderate
+     - Bandwidth named open-loop unity gain; N = 14 at ss_hot and tt-only spacing stated.
+     - Datasheet sections 1, 3, 5, 9; README section 1.
 
 1.2 Calibration window of the ring
 ----------------------------------

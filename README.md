@@ -5,7 +5,7 @@ integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 2P + S (N = 
 and gives eight phases 45 degrees apart, 400 to 800 MHz in 50 MHz channels, to the lanes'
 samplers. Its divider is a TSPC pulse-swallow counter around a dual-modulus 2/3 prescaler.
 The control logic calibrates the loop itself: it searches the vco band, sets the pump code
-that holds the loop bandwidth, and reports lock and errors over a two-wire port. Every
+that holds the loop's open-loop unity-gain bandwidth, and reports lock and errors over a two-wire port. Every
 analog block is a hand-written SPICE subcircuit of kit devices under `analog/`, and the logic
 is SystemVerilog under `rtl/`.
 
@@ -46,7 +46,7 @@ The rows of the specification read as follows in that run, worst corner first.
 | range_low, range_high | 400 to 800 MHz covered | 223.1 (ff_cold), 933.3 MHz (ss_hot) | extracted vco, ring | met |
 | band_overlap | at least 10% | 76.4% (ss_hot) | extracted vco, ring | met |
 | spacing_400, spacing_800 | at most 3 deg | 2.038 (tt, sample 2), 3.026 deg (tt, sample 19 of 20) | extracted vco, phases | spacing_800 open, listed |
-| bandwidth | 1.5 to 3 MHz | 1.522 to 2.698 MHz (ss_hot) | model | met |
+| bandwidth (open-loop unity gain) | 1.5 to 3 MHz | 1.522 to 2.698 MHz (ss_hot) | model | met |
 | phase_margin | at least 55 deg | 56.46 deg (ss_hot) | model | met |
 | lock_time | at most 25 us | 19.38 us (ff_cold, forced retry) | model | met |
 | jitter | at most 12 ps (stretch 9) | 9.149 ps (tt), 6.959 (ff_cold), 5.996 (ss_hot) | model estimate | met |
@@ -60,7 +60,10 @@ The rows of the specification read as follows in that run, worst corner first.
 
 spacing_800 misses by 0.026 degree in one sample of 20, and the project's row band_span_cal
 (band 7's span at ss_hot, 1.303 against 1.31) misses too; both are in `signoff/pending` with
-their attempts (`doc/notes/vco-tuning-current.md`). The jitter is an estimate, with the ring's
+their attempts (`doc/notes/vco-tuning-current.md`). spacing_400 and spacing_800 are measured
+at tt only; at ss_hot a sample at 800 MHz also exceeds 3 degrees. At ss_hot the accepted
+ranges of bands 6 and 7 do not meet (band_span_cal), and N = 14 can fail its calibration
+there with error 5. The jitter is an estimate, with the ring's
 part from its device noise and impulse sensitivity, the pump's and filter's from .noise, and
 the reference's floor assumed at -145 dBc/Hz. At tt the ring gives 8.769 ps, the filter
 2.176, the pump 1.370 and the reference 0.457, and the free ring reads -89.78 dBc/Hz at 1 MHz
