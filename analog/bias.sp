@@ -65,7 +65,12 @@ XRd1    tap1      vss     vss           sky130_fd_pr__res_high_po w=1 l=110
 * They drive only the loop filter's level select and XRcp; the filter's own
 * driver charges C1. vcal_lo leaves the tail of its nfet pair 0.07 V at
 * ff_cold, and the follower still holds its output within 1 mV there.
+* Xmid2 doubles vcal_mid's follower and carries no load of its own. It stays
+* so that the mismatch draws of every bench that holds the bias stay those
+* signed off; without it the phases bench draws 20 other samples
+* (doc/notes/preset-vcal-hi-cold.md, section 6).
 Xmid    vdd vss mid_tap vcal_mid vcal_mid nbias bias_ota
+Xmid2   vdd vss mid_tap vcal_mid vcal_mid nbias bias_ota
 Xlo     vdd vss lo_tap  vcal_lo  vcal_lo  nbias bias_ota
 Xhi     vdd vss hi_tap  vcal_hi  vcal_hi  nbias bias_ota
 
