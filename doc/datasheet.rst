@@ -129,15 +129,15 @@ N = 14 can fail its calibration there with error 5.
      - ss_hot
      - ff_cold
    * - Lock, N = 8 to 16 (us)
-     - 12.14 to 15.62
-     - 9.91 to 16.24
-     - 12.16 to 13.25
+     - 12.62 to 13.00
+     - 10.55 to 16.92
+     - 12.14 to 13.15
    * - Lock after a forced neighbour retry (us)
+     - 17.58
      - 17.76
-     - 18.36
-     - 19.38
+     - 19.54
 
-The lock times come from the model bench of the CI run of commit 781157b, whose pump
+The lock times come from the model bench of the CI run of commit 9368403, whose pump
 delivers the charge per cycle fitted to the transistor PFD and pump
 (``doc/notes/model-pump-charge.md``), and the kept, searched and dropped starting bands from
 the bring-up bench run on this sequence (``doc/notes/logic-lock-time.md``). Sections 3.2,
@@ -160,18 +160,18 @@ of the loop bench's fit, are listed below.
    * - tt
      - 6
      - 14
-     - 0.8629
-     - 539.6
+     - 0.8632
+     - 539.7
    * - ss_hot
      - 7
      - 30
-     - 0.8841
-     - 477.6
+     - 0.8844
+     - 478.2
    * - ff_cold
      - 4
      - 16
-     - 0.9344
-     - 546.0
+     - 0.9345
+     - 546.5
 
 3.3 Loop filter
 ---------------
@@ -213,7 +213,7 @@ pole near 72 MHz. The MIM plates cover 17,695 um2 and the resistors 30.7 um2, ag
 of margin at ss_hot in the CI run of f7ecccc.
 
 The model bench's figures for the present filter and G are given below, from the CI run of
-commit 781157b. The margin includes the PFD's sampling lag of half a reference period.
+commit 9368403. The margin includes the PFD's sampling lag of half a reference period.
 
 .. list-table::
    :header-rows: 1
@@ -223,25 +223,29 @@ commit 781157b. The margin includes the PFD's sampling lag of half a reference p
      - ss_hot
      - ff_cold
    * - Open-loop unity-gain bandwidth, N = 8 to 16 (MHz)
-     - 1.577 to 2.296
-     - 1.522 to 2.698
-     - 1.865 to 2.387
+     - 1.471 (N = 14) to 2.299
+     - 1.524 to 2.703
+     - 1.867 to 2.389
    * - Least phase margin (deg)
-     - 61.51 (N = 12)
-     - 56.46 (N = 14)
-     - 61.51 (N = 14)
+     - 61.84 (N = 12)
+     - 56.54 (N = 14)
+     - 61.79 (N = 14)
    * - Pump codes, N = 8 to 16
-     - 13 to 24
+     - 12 to 25
      - 12 to 30
      - 14 to 23
    * - Jitter estimate at N = 16 (ps)
-     - 9.149
-     - 5.996
-     - 6.959
-   * - Preset settling, pump bench (us)
-     - 0.575
-     - 0.731
-     - 0.459
+     - 9.131
+     - 5.982
+     - 6.949
+   * - Preset settling from 0.40 V to vcal_mid, pump bench (us)
+     - 0.208
+     - 0.288
+     - 0.152
+   * - Preset from vcal_mid to vcal_hi, and to vcal_lo, preset bench (us)
+     - 0.144, 0.143
+     - 0.216, 0.210
+     - 0.099, 0.100
 
 4. Registers
 ============
@@ -312,7 +316,7 @@ The error codes are listed below. The loop is never released on a band after an 
 5. Characteristics
 ==================
 
-Every figure below was printed by the CI run of commit 781157b (``.ci/run``, ``signoff run``
+Every figure below was printed by the CI run of commit 9368403 (``.ci/run``, ``signoff run``
 on each configuration in ``signoff/``) on a clean clone with an empty HOME. The vco is the extracted netlist of its drawn layout
 (capacitance only) in every bench that holds it, and the other blocks are schematics with
 junction areas and estimated wire loads. The model rows come from the real-number model
@@ -326,7 +330,7 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
 
 .. rows begin
 ..
-   Written by doc/rows.py from the the CI run of commit 781157b; do not edit by hand.
+   Written by doc/rows.py from the the CI run of commit 9368403; do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -389,30 +393,30 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
      - met
    * - bandwidth_low (MHz)
      - at least 1.5
-     - 1.577
-     - 1.522
-     - 1.865
+     - 1.471
+     - 1.524
+     - 1.867
      - model, model bench
-     - met
+     - open, listed
    * - bandwidth_high (MHz)
      - at most 3
-     - 2.296
-     - 2.698
-     - 2.387
+     - 2.299
+     - 2.703
+     - 2.389
      - model, model bench
      - met
    * - phase_margin (deg)
      - at least 55
-     - 61.51
-     - 56.46
-     - 61.51
+     - 61.84
+     - 56.54
+     - 61.79
      - model, model bench
      - met
    * - lock_time (us)
      - at most 25
+     - 17.58
      - 17.76
-     - 18.36
-     - 19.38
+     - 19.54
      - model, model bench
      - met
    * - model_assertions
@@ -424,37 +428,37 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
      - met
    * - jitter (ps)
      - at most 12
-     - 9.149
-     - 5.996
-     - 6.959
+     - 9.131
+     - 5.982
+     - 6.949
      - model estimate, model bench
      - met
    * - jitter_stretch (ps)
      - at most 9
-     - 9.149
-     - 5.996
-     - 6.959
+     - 9.131
+     - 5.982
+     - 6.949
      - model estimate, model bench
      - stretch, missed
    * - lock_typical (ps)
      - at most 20
-     - 0.05699
+     - 0.06168
      -
      -
      - settling run with extracted-vco fit, loop bench
      - met
    * - lock_corners (ps)
      - at most 20
-     - 0.05699
-     - 7.452
-     - 0.002512
+     - 0.06168
+     - 3.42
+     - 0.002531
      - settling run with extracted-vco fit, loop bench
      - met
    * - settle (ps)
      - at most 5
-     - 0.1862
-     - 0.2204
-     - 0.003698
+     - 0.2171
+     - 0.1053
+     - 0.003726
      - settling run with extracted-vco fit, loop bench
      - met
    * - transistor_cycles
@@ -480,16 +484,16 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
      - met
    * - spur (dBc)
      - at most -35
-     - -44.86
-     - -36.61
-     - -55.12
+     - -46.24
+     - -36.36
+     - -55.54
      - transistors with extracted vco, loop bench cycles
      - met
    * - spur_stretch (dBc)
      - at most -45
-     - -44.86
-     - -36.61
-     - -55.12
+     - -46.24
+     - -36.36
+     - -55.54
      - transistors with extracted vco, loop bench cycles
      - stretch, missed
    * - power (mW)
@@ -501,9 +505,9 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
      - met
    * - model_agreement (%)
      - at most 20
-     - 2.15
-     - 3.62
-     - 2.149
+     - 2.113
+     - 3.52
+     - 2.147
      - model against settling run, loop bench
      - met
    * - logic_failures
@@ -634,23 +638,23 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
      - met
    * - pfd_offset (ps)
      - -20 to 20
-     - 4.128
-     - 12.7
-     - -6.327
+     - 4.122
+     - 12.69
+     - -6.332
      - schematic, pfd bench
      - met
    * - pump_gain_lead (%)
      - -10 to 10
-     - -3.411
-     - -2.585
-     - -3.99
+     - -3.392
+     - -2.563
+     - -3.983
      - schematic, pfd bench
      - met
    * - pump_gain_lag (%)
      - -10 to 10
-     - -5.999
-     - 3.446
-     - -7.713
+     - -5.991
+     - 3.453
+     - -7.776
      - schematic, pfd bench
      - met
    * - loop_code_match
@@ -676,10 +680,31 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
      - met
    * - preset_settling (us)
      - at most 1
-     - 0.5752
-     - 0.7305
-     - 0.4587
+     - 0.2078
+     - 0.2875
+     - 0.1523
      - schematic, pump bench
+     - met
+   * - preset_hi_settling (us)
+     - at most 0.64
+     - 0.144
+     - 0.2159
+     - 0.0994
+     - schematic filter and extracted vco, preset bench
+     - met
+   * - preset_lo_settling (us)
+     - at most 0.64
+     - 0.1428
+     - 0.2095
+     - 0.0995
+     - schematic filter and extracted vco, preset bench
+     - met
+   * - band7_end_count
+     - at least 272.7
+     - 346.49
+     - 278.02
+     - 443.46
+     - schematic filter and extracted vco, preset bench
      - met
 
 .. rows end
@@ -772,8 +797,15 @@ their figures and reasons. In brief:
   spacing_400 and spacing_800 are measured at tt only; at ss_hot a sample at 800 MHz also
   exceeds 3 degrees. At ss_hot the accepted ranges of bands 6 and 7 do not meet
   (band_span_cal), and N = 14 can fail its calibration there with error 5.
-- The jitter estimate meets 12 ps at every corner (9.149 ps at tt) and misses the stretch
-  figure of 9 ps at tt by 0.149 ps.
+- The jitter estimate meets 12 ps at every corner (9.131 ps at tt) and misses the stretch
+  figure of 9 ps at tt by 0.131 ps.
+- bandwidth_low reads 1.471 MHz at tt, N = 14, against 1.5: the channel's code is 13 where
+  its count difference is 50, and a GAIN of 49 or 50 that gives it code 14 takes N = 14 at
+  ss_hot to code 13 and 54.78 degrees of margin. The fault ``loopfilter_short_r1``, which
+  must fail bandwidth_low, cannot be judged while the row misses without it
+  (``doc/notes/preset-vcal-hi-cold.md``).
+- At the crossing ss_cold band 7's end count at N = 16 reads 270.2 against the 270 that the
+  channel needs and the row's 272.7 (1% margin); N = 16 is accepted there with 0.07%.
 - The logic bench's case ``band_too_fast`` reads five model assertions beyond the one its
   16% vco step allows, while lock is still high, and is a listed miss of that bench
   (``doc/notes/logic-band-too-fast.md``); its cases ``gain_range``, ``retry`` and
@@ -784,5 +816,7 @@ their figures and reasons. In brief:
   ff, 125 C, 1.71 V, and the PFD and pump are not measured there.
 - The tuning pole reads 53 to 101 MHz against the plan's 150 MHz and is counted in the
   model's loop phase.
-- The CI run of commit 781157b took 46.5 minutes on eight cores and 242.0 CPU minutes, over the
-  30 minutes and 150 CPU minutes aimed at (README, section 5).
+- The CI run of commit 9368403 took 24.8 minutes on eight cores and 123.3 CPU minutes, inside
+  the 30 minutes and 150 CPU minutes aimed at, but the ring and model benches are over their
+  lines of the CPU budget, and the same circuits took 242.0 CPU minutes on a busier machine
+  (README, section 5).

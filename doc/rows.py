@@ -23,6 +23,7 @@ SOURCE = {
     "bias":    "schematic, bias bench",
     "pfd":     "schematic, pfd bench",
     "pump":    "schematic, pump bench",
+    "preset":  "schematic filter and extracted vco, preset bench",
     "model":   "model, model bench",
     "logic":   "model and Icarus, logic bench",
     "bringup": "model through Verilator, bringup bench",

@@ -21,7 +21,7 @@ is SystemVerilog under `rtl/`.
 ## 1. Results
 
 Every figure in this section was printed by the sign-off run of CI (`signoff run` on each
-configuration in `signoff/`, in `.ci/run`) on a clean clone of commit 781157b, with a copy of the
+configuration in `signoff/`, in `.ci/run`) on a clean clone of commit 9368403, with a copy of the
 shared limits beside it and an empty HOME. The datasheet, `doc/datasheet.rst`, lists every
 row of that run with its limit, its figure at each corner, its source and its status, in a
 table written by `doc/rows.py` from the run's report. The run ended in SIGNOFF OPEN for the
@@ -46,14 +46,14 @@ The rows of the specification read as follows in that run, worst corner first.
 | range_low, range_high | 400 to 800 MHz covered | 223.1 (ff_cold), 933.3 MHz (ss_hot) | extracted vco, ring | met |
 | band_overlap | at least 10% | 76.4% (ss_hot) | extracted vco, ring | met |
 | spacing_400, spacing_800 | at most 3 deg | 2.038 (tt, sample 2), 3.026 deg (tt, sample 19 of 20) | extracted vco, phases | spacing_800 open, listed |
-| bandwidth (open-loop unity gain) | 1.5 to 3 MHz | 1.522 to 2.698 MHz (ss_hot) | model | met |
-| phase_margin | at least 55 deg | 56.46 deg (ss_hot) | model | met |
-| lock_time | at most 25 us | 19.38 us (ff_cold, forced retry) | model | met |
-| jitter | at most 12 ps (stretch 9) | 9.149 ps (tt), 6.959 (ff_cold), 5.996 (ss_hot) | model estimate | met |
-| spur | at most -35 dBc (stretch -45) | -36.61 dBc (ss_hot) | transistor cycles | met |
+| bandwidth (open-loop unity gain) | 1.5 to 3 MHz | 1.471 (tt, N = 14) to 2.703 MHz (ss_hot) | model | bandwidth_low open at tt, listed |
+| phase_margin | at least 55 deg | 56.54 deg (ss_hot) | model | met |
+| lock_time | at most 25 us | 19.54 us (ff_cold, forced retry) | model | met |
+| jitter | at most 12 ps (stretch 9) | 9.131 ps (tt), 6.949 (ff_cold), 5.982 (ss_hot) | model estimate | met |
+| spur | at most -35 dBc (stretch -45) | -36.36 dBc (ss_hot) | transistor cycles | met |
 | power | at most 14 mW at tt | 13.59 mW | transistor cycles | met |
-| lock_typical, lock_corners | at most 20 ps | 0.057 (tt), 7.452 ps (ss_hot) | settling run | met |
-| model_agreement | at most 20% | 3.62% (ss_hot) | model against settling run | met |
+| lock_typical, lock_corners | at most 20 ps | 0.062 (tt), 3.420 ps (ss_hot) | settling run | met |
+| model_agreement | at most 20% | 3.52% (ss_hot) | model against settling run | met |
 | logic, bringup | no failure | 0 in 24 cases (band_too_fast, gain_range, retry and retry_failed listed misses), 0 in 14 cases | model | met |
 | setup_slack, hold_slack | at least 0 ns | 0.7941, 0.1388 ns | routed logic | met |
 | route_violations | 0 | 0 | routed logic | met |
@@ -65,10 +65,10 @@ at tt only; at ss_hot a sample at 800 MHz also exceeds 3 degrees. At ss_hot the 
 ranges of bands 6 and 7 do not meet (band_span_cal), and N = 14 can fail its calibration
 there with error 5. The jitter is an estimate, with the ring's
 part from its device noise and impulse sensitivity, the pump's and filter's from .noise, and
-the reference's floor assumed at -145 dBc/Hz. At tt the ring gives 8.769 ps, the filter
-2.176, the pump 1.370 and the reference 0.457, and the free ring reads -89.78 dBc/Hz at 1 MHz
+the reference's floor assumed at -145 dBc/Hz. At tt the ring gives 8.749 ps, the filter
+2.178, the pump 1.369 and the reference 0.457, and the free ring reads -89.78 dBc/Hz at 1 MHz
 (-91.81 at ss_hot and -91.01 at ff_cold; plot in `doc/plots/phase_noise.png`). The stretch
-figure of 9 ps is met at ss_hot and ff_cold and missed by 0.149 ps at tt. Section 1.2 gives the
+figure of 9 ps is met at ss_hot and ff_cold and missed by 0.131 ps at tt. Section 1.2 gives the
 ring's current that made this.
 
 The pump steers each of its two current cells between out and a dummy node of its own, held
@@ -80,23 +80,35 @@ follow out through the switch that is on (`doc/notes/pump-charge-gain.md`). The 
 sweeps the transistor PFD and pump at the loop's code at each corner (14, 30 and 16, which
 the model's row loop_code_match holds to the logic's choice at N = 16) and at code 30,
 from -200 to +200 ps, with breakpoints 12.5 ps apart through each counted cycle. In the CI
-run, on the schematic PFD and pump, the charge gain on each side stays within 3.99% (divider leading) and 7.71% (lagging,
+run, on the schematic PFD and pump, the charge gain on each side stays within 3.98% (divider leading) and 7.78% (lagging,
 ff_cold) of the pump current from 20 to 200 ps against the rows pump_gain_lead and
-pump_gain_lag (10%), and the zero-charge error reads +4.13, +12.70 and -6.33 ps at tt,
+pump_gain_lag (10%), and the zero-charge error reads +4.12, +12.69 and -6.33 ps at tt,
 ss_hot and ff_cold against pfd_offset's 20 ps. With one shared dummy node the gain had been
 13 uA leading and 29 uA within 100 ps of lagging at 13.6 uA (tt, code 9). The model's pump
 delivers the charge per cycle measured on the transistor PFD and pump at codes 8 and 24
 (`doc/notes/model-pump-charge.md`), so model_agreement (the model against the settling run)
-reads 2.15 to 3.62% in the CI run.
+reads 2.11 to 3.52% in the CI run.
+
+The loop filter presets C1's node through a follower of its own, a symmetrical OTA in unity
+gain that is on only while preset is high and takes the chosen calibration voltage at its
+input (`analog/loopfilter.sp`). The preset bench moves the preset from vcal_mid to each end of
+the window at the sequencer's timing: in the CI run C1 and vctrl came within 5 mV of vcal_hi
+in 0.144 to 0.216 us and of vcal_lo in 0.100 to 0.210 us, inside the 32-cycle wait of 0.64
+us, and band 7's end count at N = 16 read 346.49, 278.02 and 443.46 at tt, ss_hot and
+ff_cold against the row's 272.7 (1% over the 270 that N = 16 needs). At the crossing ss_cold,
+run outside CI, band 7 reads 844.4 MHz there, a count of 270.2: N = 16 is accepted, with
+under the row's margin. With the preset complete, N = 14 at tt gets code 13 and 1.471 MHz
+against bandwidth_low's 1.5; no whole GAIN serves that channel and N = 14 at ss_hot at once
+(`doc/notes/preset-vcal-hi-cold.md`).
 
 The band and pump code that the logic chose in the model at N = 16, and the lock voltage and
 local gain of the loop bench's fit, are given below.
 
 | Corner | Band | Pump code | Lock vctrl (V) | Kvco (MHz/V) |
 |---|---|---|---|---|
-| tt | 6 | 14 | 0.8629 | 539.6 |
-| ss_hot | 7 | 30 | 0.8841 | 477.6 |
-| ff_cold | 4 | 16 | 0.9344 | 546.0 |
+| tt | 6 | 14 | 0.8632 | 539.7 |
+| ss_hot | 7 | 30 | 0.8844 | 478.2 |
+| ff_cold | 4 | 16 | 0.9345 | 546.5 |
 
 The loop bench uses the specification's two runs. The settling run keeps the bias, receiver,
 PFD, pump and filter as transistors and replaces the vco and divider by a phase integrator
@@ -106,8 +118,8 @@ lock voltage with the divider 2 ns late, and runs 150 reference cycles. It steps
 between the clock edges, and breakpoints hold its step at 25 ps or less through a window
 around every rising edge of refclk and divclk (125 ps around the falling ones), so that its
 phase reading and the pump's charge a cycle do not follow the step. The bench fails where a
-step near an edge is longer, and prints the longest as edge_step_ps (23.5 to 23.96 ps). The
-settled error reads -14.39 (tt), -21.14 (ss_hot) and -22.79 ps (ff_cold). The transistor cycles
+step near an edge is longer, and prints the longest as edge_step_ps (23.5 to 23.99 ps). The
+settled error reads -14.39 (tt), -20.79 (ss_hot) and -22.79 ps (ff_cold). The transistor cycles
 then run every block as transistors, started from the settling run's filter voltages
 corrected by the transistor divider's own period measured over 70 ns with the PFD held off:
 ten cycles in lock give the count, spur and power, and six cycles started 500 ps off give
@@ -197,7 +209,7 @@ and model benches of the CI run read the figures below on the extracted vco.
 | Band and vctrl nearest 800 MHz (ring bench) | 6, 0.857 V | 7, 0.903 V | 4, 0.927 V |
 | Ring's power there (ring bench, vco and bias alone) | 12.25 mW | 10.30 mW | 15.75 mW |
 | N = 16: band, pump code, lock vctrl (model bench) | 6, 14, 0.8605 V | 7, 30, 0.9052 V | 4, 16, 0.9315 V |
-| N = 8: band, pump code, lock vctrl (model bench) | 2, 13, 0.8119 V | 3, 21, 0.9376 V | 0, 14, 0.8442 V |
+| N = 8: band, pump code, lock vctrl (model bench) | 2, 14, 0.8119 V | 3, 23, 0.9376 V | 0, 14, 0.8442 V |
 | Tuning pole at N = 16's lock point (vco_pole_mhz) | 73.4 MHz | 53.3 MHz | 101.4 MHz |
 | Free ring at 1 MHz, 800 MHz (model estimate) | -89.78 dBc/Hz | -91.81 dBc/Hz | -91.01 dBc/Hz |
 | Ring noise from the replica devices, amplifier, floor, stages | 79.4, 13.1, 0.3, 7.2% | 72.5, 19.4, 0.4, 7.7% | 80.5, 12.2, 0.3, 7.0% |
@@ -381,27 +393,33 @@ The table below lists where each part is kept.
 
 ## 5. Run time
 
-The CI run of commit 781157b on a clean clone took 46.5 minutes on eight cores: 32.7 for the
-spec check of the loop's configuration, 11.2 for its three faults, about a minute for the
+The CI run of commit 9368403 on a clean clone took 24.8 minutes on eight cores: 16.7 for the
+spec check of the loop's configuration, 6.1 for its three faults, about a minute for the
 drawn vco's configuration, and the rest for the packages, the build and the tests. Its
-children used 242.0 CPU minutes (239.3 user and 2.6 system, from the `times` line that
-`.ci/run` prints after the sign-off), over the 150 minutes that keep a two-core machine inside
-CI's 120, and over the 30-minute aim; `cpu_budget` is back in `signoff/pending`. The benches
-that time themselves printed the CPU minutes below in that run, with the CI run of c0b02a0
-(83.7 CPU minutes and 16.3 minutes in all, on the first drawn ring) in brackets.
+children used 123.3 CPU minutes (120.5 user and 2.8 system, from the `times` line that
+`.ci/run` prints after the sign-off), inside the 150 minutes that keep a two-core machine
+inside CI's 120 and the 30-minute aim. The same circuits but the loop filter took 242.0 CPU
+minutes and 46.5 minutes in the CI run of 781157b, with the ring bench alone at 12.6 to 16.4
+a corner against 5.5 to 6.9 here, so the sum moves with the machine's load (review finding
+L4), and the ring and model benches are still over their lines: `cpu_budget` stays in
+`signoff/pending`. The benches that time themselves printed the CPU minutes below in the run
+of 9368403, with the CI run of 781157b in brackets.
 
 | Bench | tt | ss_hot | ff_cold | Budget a corner |
 |---|---|---|---|---|
-| loop (fit, settling and free runs, transistor cycles) | 23.5 (9.8) | 22.0 (9.1) | 25.9 (10.4) | 20 |
-| model (fit, then model runs and noise budget) | 12.6 (4.6) | 11.6 (4.4) | 15.4 (5.2) | 6 |
-| model under the loop filter fault | 9.5 (4.1) | 8.8 (3.8) | 10.1 (4.5) | 6 |
-| ring | 12.9 (3.2) | 12.6 (2.6) | 16.4 (3.8) | 3 |
-| divider | 2.9 (1.4) | 3.1 (1.2) | 3.1 (1.5) | 3 |
-| phases (20 samples, tt only) | 11.8 (3.6) |  |  | 12 in all |
-| flow (tt only) | 7.6 (3.1) |  |  |  |
-| bringup (tt only) | 1.9 (0.8) |  |  |  |
+| loop (fit, settling and free runs, transistor cycles) | 12.5 (23.5) | 11.7 (22.0) | 14.0 (25.9) | 20 |
+| model (fit, then model runs and noise budget) | 7.7 (12.6) | 7.1 (11.6) | 8.6 (15.4) | 6 |
+| model under the loop filter fault | 6.4 (9.5) | 5.9 (8.8) | 6.6 (10.1) | 6 |
+| ring | 5.6 (12.9) | 5.5 (12.6) | 6.9 (16.4) | 3 |
+| divider | 1.5 (2.9) | 1.6 (3.1) | 1.8 (3.1) | 3 |
+| phases (20 samples, tt only) | 5.8 (11.8) |  |  | 12 in all |
+| flow (tt only) | 4.5 (7.6) |  |  |  |
+| bringup (tt only) | 1.2 (1.9) |  |  |  |
 
-The present ring needs longer runs everywhere: its extracted netlist holds 306 devices and
+The preset bench, new in this run, prints no time of its own; it ran in 0.2 CPU minutes a
+corner outside CI.
+
+The present ring needs longer runs than the first drawn one: its extracted netlist holds 306 devices and
 472 lumped wiring capacitors against 230, its bands are slower, so the ring bench's and the
 model's holds are longer (band 0 near 120 MHz at 0.40 V at ss_hot), the tuning amplifier's
 slew adds a wait after each large vctrl step, the ring bench now also runs each band at -40
@@ -426,10 +444,11 @@ extracted netlist (ring and divider 60 minutes, model 45, loop 90, phases 15 a s
 On a fresh clone with an empty HOME, `make loop` ran the loop bench at tt in 18.7 minutes of
 wall time and 28.9 CPU minutes (commit 0a49584, before the loop bench was shortened), and
 `make test` then passed every test; this was not repeated on the present commit, whose loop
-bench took 23.5 CPU minutes at tt in the CI run. The whole transistor loop, kept out of CI,
+bench took 12.5 CPU minutes at tt in the CI run. The whole transistor loop, kept out of CI,
 took 29.0 CPU minutes at tt on the drawn vco of commit df3e495, and 36.3 CPU minutes with
 its fit for 120 cycles near lock on the circuits of 6597da7. The crossings (`make
 crossings`, outside CI) ran again at commit 783e825 in 63.0 CPU minutes, without the pfd
 bench, which has no loop code at a crossing; at 125 C with low R and C band 7's span and
 slope ratio miss, and ss_cold now meets the ring rows (`doc/notes/corner-crossings.md`,
-section 0).
+section 0). The preset bench ran at the four crossings on the present loop filter
+(section 0a of that note).
