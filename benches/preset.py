@@ -107,9 +107,7 @@ def settle_or_run(time, wave, vcal, end, node):
     never comes within SETTLE_BAND, which then fails the row as a lower bound."""
     try:
         return pump.settle_time(time, wave, vcal, STEP_AT, SETTLE_BAND)
-    except pump.MeasureError as error:
-        if "never settled" not in str(error):
-            raise
+    except pump.NotSettled as error:
         print(f"preset: {node} never within {SETTLE_BAND * 1e3:g} mV of vcal_{end} "
               f"({error}); its settling is read as the run, a lower bound", file=sys.stderr)
         return float(time[-1] - STEP_AT)
@@ -148,13 +146,10 @@ def main():
     # Band 7 held at the mean vctrl of the high end count. The count is taken
     # from the frequency at the mean level, not as the mean of the frequency.
     level = runs["hi"]["vctrl"]
-    try:
-        top = ring.band_frequency(TOP_BAND, level, where["dir"], "preset_band7",
-                                  settle=TOP_SETTLE)
-    except waves.WaveError as error:
-        print(f"preset: band 7 again with longer holds ({error})", file=sys.stderr)
-        top = ring.band_frequency(TOP_BAND, level, where["dir"], "preset_band7",
-                                  ring.RETRY_STRETCH, settle=TOP_SETTLE)
+    top = ring.with_longer_holds(
+        lambda stretch: ring.band_frequency(TOP_BAND, level, where["dir"], "preset_band7",
+                                            stretch, settle=TOP_SETTLE),
+        f"band {TOP_BAND} at {level:.4f} V")
     count = end_count(top)
 
     for end, run in runs.items():

@@ -34,6 +34,10 @@ class MeasureError(ValueError):
     pass
 
 
+class NotSettled(MeasureError):
+    """A wave that ends outside its settling band."""
+
+
 # ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
@@ -121,7 +125,7 @@ def settle_time(time, wave, target, start, band=SETTLE_BAND):
     after = time >= start
     inside = np.abs(wave - target) <= band
     if not inside[-1]:
-        raise MeasureError(f"wave ends {wave[-1] - target:+.4f} V from the target, never settled")
+        raise NotSettled(f"wave ends {wave[-1] - target:+.4f} V from the target, never settled")
     outside = np.nonzero(~inside & after)[0]
     if outside.size == 0:
         return 0.0

@@ -447,14 +447,21 @@ def band_timing(band, level=WINDOW_ENDS[0], stretch=1.0):
     return hold, 1.0 / (STEPS_PER_CYCLE * fastest)
 
 
+def with_longer_holds(run, what):
+    """run(stretch) at stretch 1, again with holds RETRY_STRETCH times longer
+    when it shows too few edges."""
+    try:
+        return run(1.0)
+    except waves.WaveError as error:
+        print(f"ring: {what} again with longer holds ({error})", file=sys.stderr)
+        return run(RETRY_STRETCH)
+
+
 def band_top(band, folder):
     """Frequency of one band held at the top of the window, from its own deck,
     again with longer holds when it shows too few edges."""
-    try:
-        return band_top_run(band, folder)
-    except waves.WaveError as error:
-        print(f"ring: band {band}'s top again with longer holds ({error})", file=sys.stderr)
-        return band_top_run(band, folder, RETRY_STRETCH)
+    return with_longer_holds(lambda stretch: band_top_run(band, folder, stretch),
+                             f"band {band}'s top")
 
 
 def band_top_run(band, folder, stretch=1.0):
