@@ -17,7 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from benches import bias as bias_bench, noise_budget, pfd, pump, sim, waves  # noqa: E402
+from benches import bias as bias_bench, noise_budget, pfd, pump, ring, sim, waves  # noqa: E402
 # loop algebra, also importable from here for the loop bench and the plots
 from benches.loop_math import (BANDS, BANDWIDTH, CODE_MAX, F_REF, FILTER,  # noqa: E402,F401
                                PUMP_UNIT, T_REF, WINDOW, MeasureError, bias_lines, bits,
@@ -92,6 +92,10 @@ SOLVER         = "option klu"
 
 # 40 steps a cycle read band 6 at tt within 0.15% of 60 steps, and keep the fit
 # inside its CPU budget at ff_cold, where the sampler loads converge slowly.
+# The step from 0.40 V to vcal_lo waits the ring bench's slew wait as well
+# (ring.slew_wait): without it band 5 read 544.2 MHz at vcal_lo at tt against
+# the 583 MHz it settles to, and the lower half window's count difference
+# came out a third too large.
 TUNE_SETTLE    = 1.5e-9
 TUNE_CYCLES    = 3
 TUNE_STEPS     = 40
@@ -933,8 +937,9 @@ def tune_band(vdd, band, levels, folder):
             points.append(f"{now:.4e} {levels[index - 1]}")
             points.append(f"{now + TUNE_EDGE:.4e} {level}")
             now += TUNE_EDGE
-        starts.append(now + TUNE_SETTLE)
-        now += hold
+        extra = ring.slew_wait(level - levels[index - 1]) if index else 0.0
+        starts.append(now + TUNE_SETTLE + extra)
+        now += hold + extra
     deck = (vco_lines(vdd, band, f"pwl({' '.join(points)})")
             + f".ic v(xvco.n0)=0 v(xvco.n4)={vdd:g}\n")
     values = sim.run(f"model_band{band}", deck,

@@ -61,12 +61,13 @@ SPAN_SLACK    = 5e-12
 CURRENT_SPAN  = 0.05
 
 # pump code that the logic chose in the model at N = 16 with GAIN = 48, model bench
-# runs on the second revision of the ring's current at each corner; the model
-# bench's row loop_code_match holds them
+# runs on the second revision of the ring's current, with the tuning tables read
+# after the slew wait, at each corner; the model bench's row loop_code_match
+# holds them
 LOOP_CODES = {
-    "tt":      14,
-    "ss_hot":  30,
-    "ff_cold": 16,
+    "tt":      18,
+    "ss_hot":  28,
+    "ff_cold": 17,
 }
 TOP_CODE      = 30
 

@@ -843,6 +843,46 @@ def test_tuning_points_merge_a_close_vcal_lo():
     assert model.tuning_points(vcal)[:2] == pytest.approx([0.40, 0.63])
 
 
+def settling_vco(lag_after_large, lag_after_small, hz_per_v=500e6):
+    """A stand-in for sim.run: ph0 of a vco that runs at 500 MHz + 500 MHz/V
+    (vctrl - 0.4 V), and keeps its old frequency for a lag after each step of
+    the deck's pwl vctrl, the longer lag after a step of more than 0.2 V."""
+    def run(name, deck, control, vectors, folder):
+        words = deck.split("pwl(")[1].split(")")[0].split()
+        points = [(float(t), float(v)) for t, v in zip(words[0::2], words[1::2])]
+        stop = float(control.split("tran")[1].split()[1])
+        time = np.arange(0.0, stop, 2e-12)
+        level = np.full_like(time, points[0][1])
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if v1 != v0:
+                lag = lag_after_large if abs(v1 - v0) > 0.2 else lag_after_small
+                level[time >= t1 + lag] = v1
+        hertz = 500e6 + hz_per_v * (level - 0.4)
+        phase = np.cumsum(hertz) * 2e-12
+        return {"scale": time, "v(ph0)": 0.9 + 0.9 * np.sin(2 * np.pi * phase - 0.5)}
+    return run
+
+
+def test_tune_band_reads_each_level_settled(monkeypatch, tmp_path):
+    # 6 ns after the 0.275 V step to vcal_lo, inside the ring bench's slew wait,
+    # and 1 ns after the 0.11 V steps, inside the settle
+    monkeypatch.setattr(model.sim, "run", settling_vco(6e-9, 1e-9))
+    levels = [0.40, 0.675, 0.7861, 0.8972, 1.0076, 1.1179]
+    rows = model.tune_band(1.8, 5, levels, tmp_path)
+    assert [v for v, _ in rows] == levels
+    for level, hertz in rows:
+        assert hertz == pytest.approx(500e6 + 500e6 * (level - 0.4), rel=2e-3)
+
+
+def test_tune_band_without_the_slew_wait_reads_vcal_lo_low(monkeypatch, tmp_path):
+    # the same vco with the step to vcal_lo lagging 12 ns: the reading there
+    # falls short, which shows that the test above can see a missing wait
+    monkeypatch.setattr(model.sim, "run", settling_vco(12e-9, 1e-9))
+    rows = model.tune_band(1.8, 5, [0.40, 0.675, 0.7861], tmp_path)
+    assert rows[1][1] < 0.97 * (500e6 + 500e6 * 0.275)
+    assert rows[2][1] == pytest.approx(500e6 + 500e6 * 0.3861, rel=2e-3)
+
+
 def test_local_slope_of_a_linear_table():
     params = linear_params()
     assert loop_math.local_slope(params, 2, 0.85) == pytest.approx(500e6)
