@@ -37,12 +37,6 @@ LISTED_MISSES = {
     "gain_range": "the vco made six times faster at vcal_hi gives a count difference under "
                   "2 G N at N = 8 on the second revision's tables, so the code is in range "
                   "and no error is set (gain_range_target pushes to ten times the target)",
-    "retry": "the fixed 15% push leaves band 6's vcal_lo count at 239 against 243.8 on the "
-             "second revision's wider bands, so the band passes and no retry follows "
-             "(retry_target pushes relative to the target)",
-    "retry_failed": "the fixed pushes leave the kept band inside its margin on the second "
-                    "revision's wider bands, so no retry error is set (retry_target_failed "
-                    "pushes relative to the target)",
     "band_too_fast": "the vco period steps by about 2% a cycle while lock is still high "
                      "after the 16% step (doc/notes/logic-band-too-fast.md)",
 }

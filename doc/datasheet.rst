@@ -799,18 +799,13 @@ their figures and reasons. In brief:
   (band_span_cal), and N = 14 can fail its calibration there with error 5.
 - The jitter estimate meets 12 ps at every corner (9.131 ps at tt) and misses the stretch
   figure of 9 ps at tt by 0.131 ps.
-- bandwidth_low reads 1.471 MHz at tt, N = 14, against 1.5: the channel's code is 13 where
-  its count difference is 50, and a GAIN of 49 or 50 that gives it code 14 takes N = 14 at
-  ss_hot to code 13 and 54.78 degrees of margin. The fault ``loopfilter_short_r1``, which
-  must fail bandwidth_low, cannot be judged while the row misses without it
-  (``doc/notes/preset-vcal-hi-cold.md``).
 - At the crossing ss_cold band 7's end count at N = 16 reads 270.2 against the 270 that the
   channel needs and the row's 272.7 (1% margin); N = 16 is accepted there with 0.07%.
 - The logic bench's case ``band_too_fast`` reads five model assertions beyond the one its
   16% vco step allows, while lock is still high, and is a listed miss of that bench
-  (``doc/notes/logic-band-too-fast.md``); its cases ``gain_range``, ``retry`` and
-  ``retry_failed``, whose fixed pushes no longer take a band outside its margin on the wider
-  bands, are listed misses beside their target-relative versions, which pass.
+  (``doc/notes/logic-band-too-fast.md``); its case ``gain_range``, whose fixed push no
+  longer takes the count difference under 2 G N on the wider bands, is a listed miss beside
+  ``gain_range_target``, which passes.
 - At the crossings outside CI (``make crossings``, ``doc/notes/corner-crossings.md``) band
   7's span and slope ratio miss at 125 C with low R and C, the divider's low probe fails at
   ff, 125 C, 1.71 V, and the PFD and pump are not measured there.

@@ -97,9 +97,7 @@ in 0.144 to 0.216 us and of vcal_lo in 0.100 to 0.210 us, inside the 32-cycle wa
 us, and band 7's end count at N = 16 read 346.49, 278.02 and 443.46 at tt, ss_hot and
 ff_cold against the row's 272.7 (1% over the 270 that N = 16 needs). At the crossing ss_cold,
 run outside CI, band 7 reads 844.4 MHz there, a count of 270.2: N = 16 is accepted, with
-under the row's margin. With the preset complete, N = 14 at tt gets code 13 and 1.471 MHz
-against bandwidth_low's 1.5; no whole GAIN serves that channel and N = 14 at ss_hot at once
-(`doc/notes/preset-vcal-hi-cold.md`).
+under the row's margin (`doc/notes/preset-vcal-hi-cold.md`).
 
 The band and pump code that the logic chose in the model at N = 16, and the lock voltage and
 local gain of the loop bench's fit, are given below.
@@ -279,16 +277,18 @@ f7ecccc, on the earlier sequence, and that figure was not read again. The bring-
 described in `doc/notes/bringup.md`. The logic bench holds two cases for the starting band
 (`start_band` and `start_wrong`) and runs 24 cases. The case `band_too_fast` fails on model
 assertions after its 16% step and is a listed miss of the bench
-(`doc/notes/logic-band-too-fast.md`). The cases `gain_range`, `retry` and `retry_failed` push
-the vco by fixed factors (six times at vcal_hi, 15% at the first end count), which no longer
-take the kept band outside its margin on the wider bands of the second revision of the
-ring's current, so they are listed misses too; `gain_range_target`, `retry_target` and
-`retry_target_failed` push the vco relative to the target (ten times the target, and each
-counted end 10% short of it) and are in the count. The drift case on the tables fitted at
+(`doc/notes/logic-band-too-fast.md`). The case `gain_range` pushes the vco six times faster
+at vcal_hi, which no longer gives a count difference under 2 G N at N = 8 on the wider bands
+of the second revision of the ring's current, so it is a listed miss too; `gain_range_target`
+pushes the vco to ten times the target and is in the count. The cases `retry` and
+`retry_failed` push by fixed factors (15% at the first end count) and pass on the typical
+tables read after the tuning amplifier's slew (`doc/notes/model-tuning-slew.md`), as do
+`retry_target` and `retry_target_failed`, which put each counted end 10% short of the
+target. The drift case on the tables fitted at
 -40 C and 125 C (`drift_fitted`) calibrates at each end at N = 16 and N = 8 and holds lock
 while the tables drift to the other end. On the tables of the second revision it passes every
-check, with vctrl moving from 0.875 to 0.880 V at N = 16 and from 0.820 to 0.827 V at N = 8 and
-the tuning slope within 1.082:1 of the calibrated one (`doc/notes/logic-drift-tables.md`).
+check, with vctrl moving between 0.871 and 0.881 V at N = 16 and between 0.821 and 0.830 V at
+N = 8 and the tuning slope within 1.116:1 of the calibrated one (`doc/notes/logic-drift-tables.md`).
 
 ### 2.1 Routed logic
 

@@ -88,6 +88,10 @@ only below 48.21, so no whole GAIN serves both. GAIN stays 48 and bandwidth_low 
 listed in signoff/pending. A count difference that moves by one count flips the code there,
 which the count's own phase can do on silicon as well.
 
+This miss was later traced to the model's tuning tables, whose vcal_lo points were read
+before the vco had settled after the step from 0.40 V; read after the slew, bandwidth_low is
+met at every corner (`doc/notes/model-tuning-slew.md`).
+
 ## 6. The second vcal_mid follower and the phases bench's draws
 
 With the second vcal_mid follower removed from the bias, a CI run on a clean clone (commit
