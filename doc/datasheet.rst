@@ -129,15 +129,15 @@ N = 14 can fail its calibration there with error 5.
      - ss_hot
      - ff_cold
    * - Lock, N = 8 to 16 (us)
-     - 12.62 to 13.00
-     - 10.55 to 16.92
-     - 12.14 to 13.15
+     - 12.60 to 12.96
+     - 10.71 to 16.68
+     - 12.36 to 13.17
    * - Lock after a forced neighbour retry (us)
-     - 17.58
-     - 17.76
-     - 19.54
+     - 16.80
+     - 16.98
+     - 17.52
 
-The lock times come from the model bench of the CI run of commit 9368403, whose pump
+The lock times come from the model bench of the CI run of commit 0fd8f66, whose pump
 delivers the charge per cycle fitted to the transistor PFD and pump
 (``doc/notes/model-pump-charge.md``), and the kept, searched and dropped starting bands from
 the bring-up bench run on this sequence (``doc/notes/logic-lock-time.md``). Sections 3.2,
@@ -159,19 +159,19 @@ of the loop bench's fit, are listed below.
      - Kvco (MHz/V)
    * - tt
      - 6
-     - 14
+     - 18
      - 0.8632
-     - 539.7
+     - 539.5
    * - ss_hot
      - 7
-     - 30
-     - 0.8844
-     - 478.2
+     - 28
+     - 0.8845
+     - 477.4
    * - ff_cold
      - 4
-     - 16
+     - 17
      - 0.9345
-     - 546.5
+     - 547.1
 
 3.3 Loop filter
 ---------------
@@ -213,7 +213,7 @@ pole near 72 MHz. The MIM plates cover 17,695 um2 and the resistors 30.7 um2, ag
 of margin at ss_hot in the CI run of f7ecccc.
 
 The model bench's figures for the present filter and G are given below, from the CI run of
-commit 9368403. The margin includes the PFD's sampling lag of half a reference period.
+commit 0fd8f66. The margin includes the PFD's sampling lag of half a reference period.
 
 .. list-table::
    :header-rows: 1
@@ -223,21 +223,21 @@ commit 9368403. The margin includes the PFD's sampling lag of half a reference p
      - ss_hot
      - ff_cold
    * - Open-loop unity-gain bandwidth, N = 8 to 16 (MHz)
-     - 1.471 (N = 14) to 2.299
-     - 1.524 to 2.703
-     - 1.867 to 2.389
+     - 2.012 (N = 14) to 2.329
+     - 2.046 to 2.480 (N = 13)
+     - 2.009 to 2.359
    * - Least phase margin (deg)
-     - 61.84 (N = 12)
-     - 56.54 (N = 14)
-     - 61.79 (N = 14)
+     - 61.68 (N = 12)
+     - 58.37 (N = 13)
+     - 61.89 (N = 12)
    * - Pump codes, N = 8 to 16
-     - 12 to 25
-     - 12 to 30
-     - 14 to 23
+     - 15 to 24
+     - 17 to 28
+     - 15 to 22
    * - Jitter estimate at N = 16 (ps)
-     - 9.131
-     - 5.982
-     - 6.949
+     - 7.768
+     - 6.245
+     - 7.077
    * - Preset settling from 0.40 V to vcal_mid, pump bench (us)
      - 0.208
      - 0.288
@@ -316,7 +316,7 @@ The error codes are listed below. The loop is never released on a band after an 
 5. Characteristics
 ==================
 
-Every figure below was printed by the CI run of commit 9368403 (``.ci/run``, ``signoff run``
+Every figure below was printed by the CI run of commit 0fd8f66 (``.ci/run``, ``signoff run``
 on each configuration in ``signoff/``) on a clean clone with an empty HOME. The vco is the extracted netlist of its drawn layout
 (capacitance only) in every bench that holds it, and the other blocks are schematics with
 junction areas and estimated wire loads. The model rows come from the real-number model
@@ -330,7 +330,7 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
 
 .. rows begin
 ..
-   Written by doc/rows.py from the the CI run of commit 9368403; do not edit by hand.
+   Written by doc/rows.py from the CI run of commit 0fd8f66; do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -393,30 +393,30 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
      - met
    * - bandwidth_low (MHz)
      - at least 1.5
-     - 1.471
-     - 1.524
-     - 1.867
+     - 2.012
+     - 2.046
+     - 2.009
      - model, model bench
-     - open, listed
+     - met
    * - bandwidth_high (MHz)
      - at most 3
-     - 2.299
-     - 2.703
-     - 2.389
+     - 2.329
+     - 2.48
+     - 2.359
      - model, model bench
      - met
    * - phase_margin (deg)
      - at least 55
-     - 61.84
-     - 56.54
-     - 61.79
+     - 61.68
+     - 58.37
+     - 61.89
      - model, model bench
      - met
    * - lock_time (us)
      - at most 25
-     - 17.58
-     - 17.76
-     - 19.54
+     - 16.8
+     - 16.98
+     - 17.52
      - model, model bench
      - met
    * - model_assertions
@@ -428,37 +428,37 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
      - met
    * - jitter (ps)
      - at most 12
-     - 9.131
-     - 5.982
-     - 6.949
+     - 7.768
+     - 6.245
+     - 7.077
      - model estimate, model bench
      - met
    * - jitter_stretch (ps)
      - at most 9
-     - 9.131
-     - 5.982
-     - 6.949
+     - 7.768
+     - 6.245
+     - 7.077
      - model estimate, model bench
-     - stretch, missed
+     - stretch, met
    * - lock_typical (ps)
      - at most 20
-     - 0.06168
+     - 0.0736
      -
      -
      - settling run with extracted-vco fit, loop bench
      - met
    * - lock_corners (ps)
      - at most 20
-     - 0.06168
-     - 3.42
-     - 0.002531
+     - 0.0736
+     - 2.265
+     - 0.007883
      - settling run with extracted-vco fit, loop bench
      - met
    * - settle (ps)
      - at most 5
-     - 0.2171
-     - 0.1053
-     - 0.003726
+     - 0.1707
+     - 0.05463
+     - 0.01128
      - settling run with extracted-vco fit, loop bench
      - met
    * - transistor_cycles
@@ -470,7 +470,7 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
      - met
    * - phase_step (ps)
      - at least 1000
-     - 1915
+     - 1914
      - 1854
      - 1960
      - settling run with extracted-vco fit, loop bench
@@ -484,30 +484,30 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
      - met
    * - spur (dBc)
      - at most -35
-     - -46.24
-     - -36.36
-     - -55.54
+     - -44.34
+     - -36.98
+     - -55.97
      - transistors with extracted vco, loop bench cycles
      - met
    * - spur_stretch (dBc)
      - at most -45
-     - -46.24
-     - -36.36
-     - -55.54
+     - -44.34
+     - -36.98
+     - -55.97
      - transistors with extracted vco, loop bench cycles
      - stretch, missed
    * - power (mW)
      - at most 14
-     - 13.59
+     - 13.61
      -
      -
      - transistors with extracted vco, loop bench cycles
      - met
    * - model_agreement (%)
      - at most 20
-     - 2.113
-     - 3.52
-     - 2.147
+     - 1.593
+     - 5.599
+     - 2.156
      - model against settling run, loop bench
      - met
    * - logic_failures
@@ -639,22 +639,22 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
    * - pfd_offset (ps)
      - -20 to 20
      - 4.122
-     - 12.69
-     - -6.332
+     - 13.03
+     - -5.716
      - schematic, pfd bench
      - met
    * - pump_gain_lead (%)
      - -10 to 10
-     - -3.392
-     - -2.563
+     - -3.352
+     - -2.604
      - -3.983
      - schematic, pfd bench
      - met
    * - pump_gain_lag (%)
      - -10 to 10
-     - -5.991
-     - 3.453
-     - -7.776
+     - -5.853
+     - 3.469
+     - -7.746
      - schematic, pfd bench
      - met
    * - loop_code_match
@@ -797,11 +797,12 @@ their figures and reasons. In brief:
   spacing_400 and spacing_800 are measured at tt only; at ss_hot a sample at 800 MHz also
   exceeds 3 degrees. At ss_hot the accepted ranges of bands 6 and 7 do not meet
   (band_span_cal), and N = 14 can fail its calibration there with error 5.
-- The jitter estimate meets 12 ps at every corner (9.131 ps at tt) and misses the stretch
-  figure of 9 ps at tt by 0.131 ps.
+- The jitter estimate is a model estimate; it meets 12 ps and the stretch figure of 9 ps at
+  every corner (7.768 ps at tt). The reference spur misses its stretch figure of -45 dBc at
+  ss_hot (-36.98 dBc) and tt (-44.34 dBc).
 - At the crossing ss_cold band 7's end count at N = 16 reads 270.2 against the 270 that the
   channel needs and the row's 272.7 (1% margin); N = 16 is accepted there with 0.07%.
-- The logic bench's case ``band_too_fast`` reads five model assertions beyond the one its
+- The logic bench's case ``band_too_fast`` reads three model assertions beyond the one its
   16% vco step allows, while lock is still high, and is a listed miss of that bench
   (``doc/notes/logic-band-too-fast.md``); its case ``gain_range``, whose fixed push no
   longer takes the count difference under 2 G N on the wider bands, is a listed miss beside
@@ -811,7 +812,7 @@ their figures and reasons. In brief:
   ff, 125 C, 1.71 V, and the PFD and pump are not measured there.
 - The tuning pole reads 53 to 101 MHz against the plan's 150 MHz and is counted in the
   model's loop phase.
-- The CI run of commit 9368403 took 24.8 minutes on eight cores and 123.3 CPU minutes, inside
-  the 30 minutes and 150 CPU minutes aimed at, but the ring and model benches are over their
-  lines of the CPU budget, and the same circuits took 242.0 CPU minutes on a busier machine
-  (README, section 5).
+- The CI run of commit 0fd8f66 took 26.0 minutes on eight cores and 125.7 CPU minutes, inside
+  the 30 minutes and 150 CPU minutes aimed at, but the ring and model benches are
+  over their lines of the CPU budget, and the same ring took 242.0 CPU minutes on a busier
+  machine in an earlier run (README, section 5).

@@ -389,7 +389,7 @@ window (``slope_ratio_max``), band 7 at vcal_hi (``cal_top_mhz``) and band 0 at 
 (``cal_bottom_mhz``).
 
 The table below gives the figures of the sign-off run of CI recorded in the README (commit
-9368403, the second revision of the ring's current with the loop filter's preset driver),
+0fd8f66, the second revision of the ring's current with the loop filter's preset driver),
 on the extracted vco.
 
 .. list-table::

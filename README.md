@@ -21,7 +21,7 @@ is SystemVerilog under `rtl/`.
 ## 1. Results
 
 Every figure in this section was printed by the sign-off run of CI (`signoff run` on each
-configuration in `signoff/`, in `.ci/run`) on a clean clone of commit 9368403, with a copy of the
+configuration in `signoff/`, in `.ci/run`) on a clean clone of commit 0fd8f66, with a copy of the
 shared limits beside it and an empty HOME. The datasheet, `doc/datasheet.rst`, lists every
 row of that run with its limit, its figure at each corner, its source and its status, in a
 table written by `doc/rows.py` from the run's report. The run ended in SIGNOFF OPEN for the
@@ -46,15 +46,15 @@ The rows of the specification read as follows in that run, worst corner first.
 | range_low, range_high | 400 to 800 MHz covered | 223.1 (ff_cold), 933.3 MHz (ss_hot) | extracted vco, ring | met |
 | band_overlap | at least 10% | 76.4% (ss_hot) | extracted vco, ring | met |
 | spacing_400, spacing_800 | at most 3 deg | 2.038 (tt, sample 2), 3.026 deg (tt, sample 19 of 20) | extracted vco, phases | spacing_800 open, listed |
-| bandwidth (open-loop unity gain) | 1.5 to 3 MHz | 1.471 (tt, N = 14) to 2.703 MHz (ss_hot) | model | bandwidth_low open at tt, listed |
-| phase_margin | at least 55 deg | 56.54 deg (ss_hot) | model | met |
-| lock_time | at most 25 us | 19.54 us (ff_cold, forced retry) | model | met |
-| jitter | at most 12 ps (stretch 9) | 9.131 ps (tt), 6.949 (ff_cold), 5.982 (ss_hot) | model estimate | met |
-| spur | at most -35 dBc (stretch -45) | -36.36 dBc (ss_hot) | transistor cycles | met |
-| power | at most 14 mW at tt | 13.59 mW | transistor cycles | met |
-| lock_typical, lock_corners | at most 20 ps | 0.062 (tt), 3.420 ps (ss_hot) | settling run | met |
-| model_agreement | at most 20% | 3.52% (ss_hot) | model against settling run | met |
-| logic, bringup | no failure | 0 in 24 cases (band_too_fast, gain_range, retry and retry_failed listed misses), 0 in 14 cases | model | met |
+| bandwidth (open-loop unity gain) | 1.5 to 3 MHz | 2.009 (ff_cold, N = 16) to 2.480 MHz (ss_hot, N = 13) | model | met |
+| phase_margin | at least 55 deg | 58.37 deg (ss_hot) | model | met |
+| lock_time | at most 25 us | 17.52 us (ff_cold, forced retry) | model | met |
+| jitter | at most 12 ps (stretch 9) | 7.768 ps (tt), 7.077 (ff_cold), 6.245 (ss_hot) | model estimate | met, stretch met |
+| spur | at most -35 dBc (stretch -45) | -36.98 dBc (ss_hot) | transistor cycles | met, stretch missed |
+| power | at most 14 mW at tt | 13.61 mW | transistor cycles | met |
+| lock_typical, lock_corners | at most 20 ps | 0.074 (tt), 2.265 ps (ss_hot) | settling run | met |
+| model_agreement | at most 20% | 5.60% (ss_hot) | model against settling run | met |
+| logic, bringup | no failure | 0 in 24 cases (band_too_fast and gain_range listed misses), 0 in 14 cases | model | met |
 | setup_slack, hold_slack | at least 0 ns | 0.7941, 0.1388 ns | routed logic | met |
 | route_violations | 0 | 0 | routed logic | met |
 
@@ -65,11 +65,11 @@ at tt only; at ss_hot a sample at 800 MHz also exceeds 3 degrees. At ss_hot the 
 ranges of bands 6 and 7 do not meet (band_span_cal), and N = 14 can fail its calibration
 there with error 5. The jitter is an estimate, with the ring's
 part from its device noise and impulse sensitivity, the pump's and filter's from .noise, and
-the reference's floor assumed at -145 dBc/Hz. At tt the ring gives 8.749 ps, the filter
-2.178, the pump 1.369 and the reference 0.457, and the free ring reads -89.78 dBc/Hz at 1 MHz
-(-91.81 at ss_hot and -91.01 at ff_cold; plot in `doc/plots/phase_noise.png`). The stretch
-figure of 9 ps is met at ss_hot and ff_cold and missed by 0.131 ps at tt. Section 1.2 gives the
-ring's current that made this.
+the reference's floor assumed at -145 dBc/Hz. At tt the ring gives 7.406 ps, the filter
+1.911, the pump 1.257 and the reference 0.506, and the free ring reads -89.88 dBc/Hz at 1 MHz
+at N = 16's lock point (-91.92 at ss_hot and -90.39 at ff_cold; plot in
+`doc/plots/phase_noise.png`). The stretch figure of 9 ps is met at every corner. Section 1.2
+gives the ring's current that made this.
 
 The pump steers each of its two current cells between out and a dummy node of its own, held
 at out by a follower of its own, so that the kick of one pair's dummy switch cannot reach the
@@ -77,23 +77,23 @@ other pair (`doc/notes/pump-dummy-nodes.md`). Cancel banks and a trimmed replica
 the zero-charge error small (`doc/notes/pump-zero-charge-error.md`), and cascodes beside the
 switches hold the cells' drains, so that the switch nodes carry no long wire and do not
 follow out through the switch that is on (`doc/notes/pump-charge-gain.md`). The pfd bench
-sweeps the transistor PFD and pump at the loop's code at each corner (14, 30 and 16, which
+sweeps the transistor PFD and pump at the loop's code at each corner (18, 28 and 17, which
 the model's row loop_code_match holds to the logic's choice at N = 16) and at code 30,
 from -200 to +200 ps, with breakpoints 12.5 ps apart through each counted cycle. In the CI
-run, on the schematic PFD and pump, the charge gain on each side stays within 3.98% (divider leading) and 7.78% (lagging,
+run, on the schematic PFD and pump, the charge gain on each side stays within 3.98% (divider leading) and 7.75% (lagging,
 ff_cold) of the pump current from 20 to 200 ps against the rows pump_gain_lead and
-pump_gain_lag (10%), and the zero-charge error reads +4.12, +12.69 and -6.33 ps at tt,
+pump_gain_lag (10%), and the zero-charge error reads +4.12, +13.03 and -5.72 ps at tt,
 ss_hot and ff_cold against pfd_offset's 20 ps. With one shared dummy node the gain had been
 13 uA leading and 29 uA within 100 ps of lagging at 13.6 uA (tt, code 9). The model's pump
 delivers the charge per cycle measured on the transistor PFD and pump at codes 8 and 24
 (`doc/notes/model-pump-charge.md`), so model_agreement (the model against the settling run)
-reads 2.11 to 3.52% in the CI run.
+reads 1.59 to 5.60% in the CI run.
 
 The loop filter presets C1's node through a follower of its own, a symmetrical OTA in unity
 gain that is on only while preset is high and takes the chosen calibration voltage at its
 input (`analog/loopfilter.sp`). The preset bench moves the preset from vcal_mid to each end of
 the window at the sequencer's timing: in the CI run C1 and vctrl came within 5 mV of vcal_hi
-in 0.144 to 0.216 us and of vcal_lo in 0.100 to 0.210 us, inside the 32-cycle wait of 0.64
+in 0.099 to 0.216 us and of vcal_lo in 0.100 to 0.210 us, inside the 32-cycle wait of 0.64
 us, and band 7's end count at N = 16 read 346.49, 278.02 and 443.46 at tt, ss_hot and
 ff_cold against the row's 272.7 (1% over the 270 that N = 16 needs). At the crossing ss_cold,
 run outside CI, band 7 reads 844.4 MHz there, a count of 270.2: N = 16 is accepted, with
@@ -104,9 +104,9 @@ local gain of the loop bench's fit, are given below.
 
 | Corner | Band | Pump code | Lock vctrl (V) | Kvco (MHz/V) |
 |---|---|---|---|---|
-| tt | 6 | 14 | 0.8632 | 539.7 |
-| ss_hot | 7 | 30 | 0.8844 | 478.2 |
-| ff_cold | 4 | 16 | 0.9345 | 546.5 |
+| tt | 6 | 18 | 0.8632 | 539.5 |
+| ss_hot | 7 | 28 | 0.8845 | 477.4 |
+| ff_cold | 4 | 17 | 0.9345 | 547.1 |
 
 The loop bench uses the specification's two runs. The settling run keeps the bias, receiver,
 PFD, pump and filter as transistors and replaces the vco and divider by a phase integrator
@@ -117,7 +117,7 @@ between the clock edges, and breakpoints hold its step at 25 ps or less through 
 around every rising edge of refclk and divclk (125 ps around the falling ones), so that its
 phase reading and the pump's charge a cycle do not follow the step. The bench fails where a
 step near an edge is longer, and prints the longest as edge_step_ps (23.5 to 23.99 ps). The
-settled error reads -14.39 (tt), -20.79 (ss_hot) and -22.79 ps (ff_cold). The transistor cycles
+settled error reads -14.43 (tt), -20.92 (ss_hot) and -22.64 ps (ff_cold). The transistor cycles
 then run every block as transistors, started from the settling run's filter voltages
 corrected by the transistor divider's own period measured over 70 ns with the PFD held off:
 ten cycles in lock give the count, spur and power, and six cycles started 500 ps off give
@@ -206,17 +206,17 @@ and model benches of the CI run read the figures below on the extracted vco.
 | Supply sensitivity at the 800 MHz band and vctrl, from runs 50 mV either side of vdd (supply_mhz_per_v) | 182.3 MHz/V | 261.5 MHz/V | 139.3 MHz/V |
 | Band and vctrl nearest 800 MHz (ring bench) | 6, 0.857 V | 7, 0.903 V | 4, 0.927 V |
 | Ring's power there (ring bench, vco and bias alone) | 12.25 mW | 10.30 mW | 15.75 mW |
-| N = 16: band, pump code, lock vctrl (model bench) | 6, 14, 0.8605 V | 7, 30, 0.9052 V | 4, 16, 0.9315 V |
-| N = 8: band, pump code, lock vctrl (model bench) | 2, 14, 0.8119 V | 3, 23, 0.9376 V | 0, 14, 0.8442 V |
+| N = 16: band, pump code, lock vctrl (model bench) | 6, 18, 0.8608 V | 7, 28, 0.9060 V | 4, 17, 0.9299 V |
+| N = 8: band, pump code, lock vctrl (model bench) | 2, 15, 0.8111 V | 3, 21, 0.9367 V | 0, 15, 0.8428 V |
 | Tuning pole at N = 16's lock point (vco_pole_mhz) | 73.4 MHz | 53.3 MHz | 101.4 MHz |
-| Free ring at 1 MHz, 800 MHz (model estimate) | -89.78 dBc/Hz | -91.81 dBc/Hz | -91.01 dBc/Hz |
-| Ring noise from the replica devices, amplifier, floor, stages | 79.4, 13.1, 0.3, 7.2% | 72.5, 19.4, 0.4, 7.7% | 80.5, 12.2, 0.3, 7.0% |
+| Free ring at 1 MHz, 800 MHz, at N = 16's lock point (model estimate) | -89.88 dBc/Hz | -91.92 dBc/Hz | -90.39 dBc/Hz |
+| Ring noise from the replica devices, amplifier, floor, stages | 78.5, 14.2, 0.3, 7.0% | 72.1, 20.0, 0.4, 7.5% | 81.6, 11.1, 0.3, 6.9% |
 | Band 7 at vcal_hi, band 0 at vcal_lo (cal_top_mhz, cal_bottom_mhz) | 1079.6, 246.1 MHz | 862.4, 178.5 MHz | 1387.1, 352.1 MHz |
 | Least band span, worst slope ratio in a half window | 1.327, 1.238 | 1.303, 1.249 | 1.348, 1.186 |
 
 Every band stays within +-6% of its 27 C frequency at a fixed vctrl at each corner's process
 and supply. The tables that `make crossing-params` fitted at tt and 1.80 V at -40 and 125 C
-on commit 7b602f3 let the logic bench's case `drift_fitted` pass at N = 16 and N = 8 (section
+on commit 57e3401 let the logic bench's case `drift_fitted` pass at N = 16 and N = 8 (section
 2). The supply sensitivity is that of a fixed vctrl, which the loop tracks only below its
 bandwidth; 182.3 MHz/V at tt is about 23% a volt at 800 MHz. The tuning pole lies at 53 to 101 MHz,
 below the plan's 150 MHz: more amplifier current raised it but made the amplifier's loop
@@ -393,31 +393,31 @@ The table below lists where each part is kept.
 
 ## 5. Run time
 
-The CI run of commit 9368403 on a clean clone took 24.8 minutes on eight cores: 16.7 for the
-spec check of the loop's configuration, 6.1 for its three faults, about a minute for the
+The CI run of commit 0fd8f66 on a clean clone took 26.0 minutes on eight cores: 17.3 for the
+spec check of the loop's configuration, 6.7 for its three faults, about a minute for the
 drawn vco's configuration, and the rest for the packages, the build and the tests. Its
-children used 123.3 CPU minutes (120.5 user and 2.8 system, from the `times` line that
+children used 125.7 CPU minutes (122.9 user and 2.8 system, from the `times` line that
 `.ci/run` prints after the sign-off), inside the 150 minutes that keep a two-core machine
-inside CI's 120 and the 30-minute aim. The same circuits but the loop filter took 242.0 CPU
-minutes and 46.5 minutes in the CI run of 781157b, with the ring bench alone at 12.6 to 16.4
-a corner against 5.5 to 6.9 here, so the sum moves with the machine's load (review finding
-L4), and the ring and model benches are still over their lines: `cpu_budget` stays in
-`signoff/pending`. The benches that time themselves printed the CPU minutes below in the run
-of 9368403, with the CI run of 781157b in brackets.
+inside CI's 120 and the 30-minute aim. The same ring and bias but the loop filter took 242.0
+CPU minutes and 46.5 minutes in the CI run of 781157b, with the ring bench alone at 12.6 to
+16.4 a corner against 5.5 to 7.2 here, so the sum moves with the machine's load (review
+finding L4), and the ring and model benches are still over their lines: `cpu_budget` stays
+in `signoff/pending`. The benches that time themselves printed the CPU minutes below in the
+run of 0fd8f66, with the CI run of 9368403 in brackets. The model's fit now waits for the
+tuning amplifier's slew after the step to vcal_lo (`doc/notes/model-tuning-slew.md`).
 
 | Bench | tt | ss_hot | ff_cold | Budget a corner |
 |---|---|---|---|---|
-| loop (fit, settling and free runs, transistor cycles) | 12.5 (23.5) | 11.7 (22.0) | 14.0 (25.9) | 20 |
-| model (fit, then model runs and noise budget) | 7.7 (12.6) | 7.1 (11.6) | 8.6 (15.4) | 6 |
-| model under the loop filter fault | 6.4 (9.5) | 5.9 (8.8) | 6.6 (10.1) | 6 |
-| ring | 5.6 (12.9) | 5.5 (12.6) | 6.9 (16.4) | 3 |
-| divider | 1.5 (2.9) | 1.6 (3.1) | 1.8 (3.1) | 3 |
-| phases (20 samples, tt only) | 5.8 (11.8) |  |  | 12 in all |
-| flow (tt only) | 4.5 (7.6) |  |  |  |
-| bringup (tt only) | 1.2 (1.9) |  |  |  |
+| loop (fit, settling and free runs, transistor cycles) | 12.3 (12.5) | 11.7 (11.7) | 15.2 (14.0) | 20 |
+| model (fit, then model runs and noise budget) | 7.8 (7.7) | 7.6 (7.1) | 8.8 (8.6) | 6 |
+| model under the loop filter fault | 6.5 (6.4) | 6.1 (5.9) | 7.3 (6.6) | 6 |
+| ring | 5.7 (5.6) | 5.5 (5.5) | 7.2 (6.9) | 3 |
+| divider | 1.5 (1.5) | 1.4 (1.6) | 1.7 (1.8) | 3 |
+| phases (20 samples, tt only) | 5.4 (5.8) |  |  | 12 in all |
+| flow (tt only) | 4.2 (4.5) |  |  |  |
+| bringup (tt only) | 1.1 (1.2) |  |  |  |
 
-The preset bench, new in this run, prints no time of its own; it ran in 0.2 CPU minutes a
-corner outside CI.
+The preset bench prints no time of its own; it ran in 0.2 CPU minutes a corner outside CI.
 
 The present ring needs longer runs than the first drawn one: its extracted netlist holds 306 devices and
 472 lumped wiring capacitors against 230, its bands are slower, so the ring bench's and the
