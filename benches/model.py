@@ -92,10 +92,10 @@ SOLVER         = "option klu"
 
 # 40 steps a cycle read band 6 at tt within 0.15% of 60 steps, and keep the fit
 # inside its CPU budget at ff_cold, where the sampler loads converge slowly.
-# The step from 0.40 V to vcal_lo waits the ring bench's slew wait as well
-# (ring.slew_wait): without it band 5 read 544.2 MHz at vcal_lo at tt against
-# the 583 MHz it settles to, and the lower half window's count difference
-# came out a third too large.
+# The levels are stepped as the ring bench steps them (ring.level_steps), so the
+# step from 0.40 V to vcal_lo waits for the tuning amplifier's slew and vcal_lo
+# reads settled, as the calibration's counts do after their 32-cycle wait
+# (doc/notes/model-tuning-slew.md).
 TUNE_SETTLE    = 1.5e-9
 TUNE_CYCLES    = 3
 TUNE_STEPS     = 40
@@ -929,17 +929,8 @@ def tune_band(vdd, band, levels, folder):
     fastest = HIGHEST_HZ * BAND_STEP ** (band - 7)
     hold = TUNE_SETTLE + TUNE_CYCLES / slowest
     max_step = 1 / (TUNE_STEPS * fastest)
-    points = [f"0 {levels[0]}"]
-    starts = []
-    now = 2e-9
-    for index, level in enumerate(levels):
-        if index:
-            points.append(f"{now:.4e} {levels[index - 1]}")
-            points.append(f"{now + TUNE_EDGE:.4e} {level}")
-            now += TUNE_EDGE
-        extra = ring.slew_wait(level - levels[index - 1]) if index else 0.0
-        starts.append(now + TUNE_SETTLE + extra)
-        now += hold + extra
+    points, starts, now = ring.level_steps(levels, [hold] * len(levels), 2e-9, TUNE_EDGE,
+                                           TUNE_SETTLE)
     deck = (vco_lines(vdd, band, f"pwl({' '.join(points)})")
             + f".ic v(xvco.n0)=0 v(xvco.n4)={vdd:g}\n")
     values = sim.run(f"model_band{band}", deck,

@@ -482,21 +482,28 @@ def band_frequency(band, level, folder, name, stretch=1.0, settle=SETTLE):
     return waves.frequency(time[inside], ph0[inside], 0.5 * sim.corner()["vdd"])
 
 
-def sweep_band(band, levels, folder, top_hz, stretch=1.0):
-    """MHz at every vctrl level of one band, from ph0's rising crossings."""
-    points, starts, holds = [], [], []
-    now = START
-    points.append(f"0 {levels[0]}")
-    for index, level in enumerate(levels):
+def level_steps(levels, holds, start, edge, settle):
+    """pwl points of vctrl stepped through levels from start, each over edge and
+    held for its hold plus the slew wait of its step; also the time at which
+    each level's count starts (settle and the slew wait after its edge) and the
+    end of the last hold."""
+    points, starts = [f"0 {levels[0]}"], []
+    now = start
+    for index, (level, hold) in enumerate(zip(levels, holds)):
         if index:
             points.append(f"{now:.4e} {levels[index - 1]}")
-            points.append(f"{now + STEP_EDGE:.4e} {level}")
-            now += STEP_EDGE
-        hold, _ = band_timing(band, level, stretch)
+            points.append(f"{now + edge:.4e} {level}")
+            now += edge
         extra = slew_wait(level - levels[index - 1]) if index else 0.0
-        starts.append(now + SETTLE + extra)
-        holds.append(hold)
+        starts.append(now + settle + extra)
         now += hold + extra
+    return points, starts, now
+
+
+def sweep_band(band, levels, folder, top_hz, stretch=1.0):
+    """MHz at every vctrl level of one band, from ph0's rising crossings."""
+    holds = [band_timing(band, level, stretch)[0] for level in levels]
+    points, starts, now = level_steps(levels, holds, START, STEP_EDGE, SETTLE)
     source = "pwl(" + " ".join(points) + ")"
     waves_out = sim.run(f"ring_band{band}", circuit(source, band),
                         f"{SOLVER}\ntran 10p {now:.4e} 0 {step_limit(top_hz):.3e}\nrusage all",

@@ -451,6 +451,25 @@ def test_a_small_step_waits_no_longer(step):
     assert ring.slew_wait(step) == 0.0
 
 
+def test_level_steps_wait_the_slew_after_each_edge():
+    # 10 ns holds from 5 ns, 0.2 ns edges, counts 2 ns after each edge, and the
+    # slew wait after the 0.275 V step (7 ns) and the 0.1111 V step (0.444 ns)
+    points, starts, end = ring.level_steps([0.4, 0.675, 0.7861], [10e-9] * 3, 5e-9,
+                                           0.2e-9, 2e-9)
+    assert points == ["0 0.4", "1.5000e-08 0.4", "1.5200e-08 0.675",
+                      "3.2200e-08 0.675", "3.2400e-08 0.7861"]
+    assert starts == pytest.approx([7e-9, 24.2e-9, 34.844e-9], abs=1e-13)
+    assert end == pytest.approx(42.844e-9, abs=1e-13)
+
+
+def test_level_steps_take_each_level_its_own_hold():
+    # a longer second hold moves the third level's edge and count by the difference
+    _, short, _ = ring.level_steps([0.8, 0.85, 0.9], [5e-9, 5e-9, 5e-9], 0.0, 0.2e-9, 1e-9)
+    _, long, _ = ring.level_steps([0.8, 0.85, 0.9], [5e-9, 8e-9, 5e-9], 0.0, 0.2e-9, 1e-9)
+    assert long[:2] == pytest.approx(short[:2])
+    assert long[2] - short[2] == pytest.approx(3e-9)
+
+
 def test_band_top_with_too_few_edges_runs_again_with_longer_holds(monkeypatch):
     calls = []
 
