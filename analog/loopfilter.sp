@@ -93,8 +93,8 @@ XMfb     db      ea      vss   vss  sky130_fd_pr__nfet_01v8     w=10 l=2   ad=2.
 XMda     da      da      dvdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=30 l=3   ad=8.7  as=8.7  pd=60.58 ps=60.58 $ lvt, keeps XMdip saturated at vcal_hi on 1.71 V
 XMdb     db      db      dvdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=30 l=3   ad=8.7  as=8.7  pd=60.58 ps=60.58 $ matches XMda
 
-* output pair, twice the diodes each way. At l=3 the output's drain swing
-* leaves half the offset of l=2, where l=4 rings on C1.
+* output pair, twice the diodes each way. l=3 trims the offset that the output's
+* drain swing leaves at l=2, and l=4 rings on C1.
 XMdo     zero    da      dvdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=60 l=3   ad=17.4 as=17.4 pd=120.6 ps=120.6 $ sources 72 uA at tt
 XMdc     dc      db      dvdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=30 l=3   ad=8.7  as=8.7  pd=60.58 ps=60.58 $ copy of XMdb into the sink's diode
 XMde     dc      dc      vss   vss  sky130_fd_pr__nfet_01v8     w=15 l=3   ad=4.35 as=4.35 pd=30.58 ps=30.58 $ diode of the sink

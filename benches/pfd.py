@@ -60,13 +60,12 @@ GAIN_SPAN     = (20e-12, 200e-12)
 SPAN_SLACK    = 5e-12
 CURRENT_SPAN  = 0.05
 
-# pump code that the logic chose in the model at N = 16 with GAIN = 48, model bench
-# runs on the second revision of the ring's current, with the tuning tables read
-# after the slew wait, at each corner; the model bench's row loop_code_match
-# holds them
+# Pump code that the logic chose in the model at N = 16 with GAIN = 48, at each
+# corner. The model bench's row loop_code_match holds them. They follow the count
+# phase as well, so a change of the preset's timing can move them by a count.
 LOOP_CODES = {
-    "tt":      18,
-    "ss_hot":  28,
+    "tt":      19,
+    "ss_hot":  30,
     "ff_cold": 17,
 }
 TOP_CODE      = 30

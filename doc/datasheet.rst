@@ -183,7 +183,9 @@ about 0.19 pF. The pump code is set by the logic as round(G N / d) with G = 48, 
 the count difference across the calibration window, so that the open-loop unity-gain
 bandwidth stays inside 1.5 to 3 MHz over the channels and corners. The loop filter's preset
 is a follower whose output is C1's node, on only while preset is high, with the chosen
-calibration voltage at its input. The elements are listed below.
+calibration voltage at its input. An nfet_01v8 input pair serves the upper half of the
+window and a pfet_01v8_lvt pair the lower half, and both conduct near vcal_mid. The
+elements are listed below.
 
 .. list-table::
    :header-rows: 1

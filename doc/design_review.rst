@@ -13,7 +13,8 @@ the row, bench or run named in the last column, or is marked plainly as not
 built yet. The review of the first closed loop added F1 to F6 and G1 to G5, and the review
 of the drawn loop added H1 to H9 and K1 to K5, of which H1 to H7, H9, K1 to K3 and K5 are
 built and listed here. H8 and K4 are not built yet and have no cover. P1 came from a
-calibration failure at the crossing ss_cold, and P2 from a reading of the datasheet. Rows named here are rows of ``signoff/ludlaneclock.toml`` and its locked limits. The
+calibration failure at the crossing ss_cold, P2 from a reading of the datasheet and P3
+from a reading of the loop filter's netlist. Rows named here are rows of ``signoff/ludlaneclock.toml`` and its locked limits. The
 severity is that of the failing case.
 
 1.1 Findings
@@ -377,6 +378,12 @@ The table lists each finding with its failing case, its fix and its cover.
      - moderate
      - Bandwidth named open-loop unity gain; N = 14 at ss_hot and tt-only spacing stated.
      - Datasheet sections 1, 3, 5, 9; README section 1.
+   * - P3
+     - The preset driver's input pair and select gates were nfet_01v8_lvt, kept to the ring
+       and prescaler.
+     - minor
+     - An nfet_01v8 and a pfet_01v8_lvt pair together.
+     - ``tests/test_devices.py``; preset bench (``doc/notes/preset-driver-lvt.md``).
 
 1.2 Calibration window of the ring
 ----------------------------------

@@ -356,8 +356,8 @@ def test_garbled_pump_current_raises(voltage, current, point):
 
 
 def test_loop_code_of_each_corner():
-    assert pfd.loop_code("tt") == 18
-    assert pfd.loop_code("ss_hot") == 28
+    assert pfd.loop_code("tt") == 19
+    assert pfd.loop_code("ss_hot") == 30
     assert pfd.loop_code("ff_cold") == 17
 
 

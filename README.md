@@ -91,7 +91,9 @@ reads 1.59 to 5.60% in the CI run.
 
 The loop filter presets C1's node through a follower of its own, a symmetrical OTA in unity
 gain that is on only while preset is high and takes the chosen calibration voltage at its
-input (`analog/loopfilter.sp`). The preset bench moves the preset from vcal_mid to each end of
+input (`analog/loopfilter.sp`). Its input stage holds an nfet_01v8 pair for the upper half of
+the window and a pfet_01v8_lvt pair for the lower half, because neither spans the window
+alone on 1.71 V at -40 C (`doc/notes/preset-driver-lvt.md`). The preset bench moves the preset from vcal_mid to each end of
 the window at the sequencer's timing: in the CI run C1 and vctrl came within 5 mV of vcal_hi
 in 0.099 to 0.216 us and of vcal_lo in 0.100 to 0.210 us, inside the 32-cycle wait of 0.64
 us, and band 7's end count at N = 16 read 346.49, 278.02 and 443.46 at tt, ss_hot and

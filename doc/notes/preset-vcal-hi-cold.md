@@ -48,6 +48,9 @@ regular pfet loads left its input pair in triode at vcal_hi (10 to 17 mV short),
 lvt loads it was 6 to 14 mV short at vcal_lo, from the unequal drains of the pair and of the
 mirror. The model presets C1's node alone through a fitted resistance.
 
+The lvt nfets of this driver were later replaced by an nfet_01v8 and a pfet_01v8_lvt input
+pair (`doc/notes/preset-driver-lvt.md`).
+
 The preset bench on the new filter, at the three sign-off corners and the four crossings,
 read settling of 0.10 to 0.22 us at both ends, and C1 and vctrl within 2.3 mV of vcal_hi
 and 0.6 mV of vcal_lo over the end count. The pump bench's preset from 0.40 V to vcal_mid
