@@ -118,8 +118,8 @@ starting band, 12.94 us after a search, and 19.64 us after a dropped one (band 0
 The times to lock from the model at each corner are given below. N = 16 is timed from reset
 release and the other channels from the start write. The retry adds the neighbour's end
 count and settles more slowly, because the model bench forces it by stepping the vco after
-the search. At ss_hot the accepted ranges of bands 6 and 7 do not meet (band_span_cal), and
-N = 14 can fail its calibration there with error 5.
+the search. At ss_hot the accepted ranges of bands 6 and 7 do not meet (band_span_cal), but
+no channel falls between them.
 
 .. list-table::
    :header-rows: 1
@@ -797,8 +797,9 @@ their figures and reasons. In brief:
 - spacing_800 reads 3.026 degrees in one sample of 20 at tt against 3, and band 7's span at
   ss_hot reads 1.303 against the project's 1.31 (``doc/notes/vco-tuning-current.md``).
   spacing_400 and spacing_800 are measured at tt only; at ss_hot a sample at 800 MHz also
-  exceeds 3 degrees. At ss_hot the accepted ranges of bands 6 and 7 do not meet
-  (band_span_cal), and N = 14 can fail its calibration there with error 5.
+  exceeds 3 degrees. On another set of 20 draws (CI run of 8d2e143) spacing_400 read 3.069
+  degrees and spacing_800 4.275. At ss_hot the accepted ranges of bands 6 and 7 do not meet
+  (band_span_cal), but no channel falls between them.
 - The jitter estimate is a model estimate; it meets 12 ps and the stretch figure of 9 ps at
   every corner (7.768 ps at tt). The reference spur misses its stretch figure of -45 dBc at
   ss_hot (-36.98 dBc) and tt (-44.34 dBc).

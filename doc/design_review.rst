@@ -13,7 +13,7 @@ the row, bench or run named in the last column, or is marked plainly as not
 built yet. The review of the first closed loop added F1 to F6 and G1 to G5, and the review
 of the drawn loop added H1 to H9 and K1 to K5, of which H1 to H7, H9, K1 to K3 and K5 are
 built and listed here. H8 and K4 are not built yet and have no cover. P1 came from a
-calibration failure at the crossing ss_cold, P2 from a reading of the datasheet and P3
+calibration failure at the crossing ss_cold, P2 and P4 from readings of the datasheet and P3
 from a reading of the loop filter's netlist. Rows named here are rows of ``signoff/ludlaneclock.toml`` and its locked limits. The
 severity is that of the failing case.
 
@@ -376,7 +376,7 @@ The table lists each finding with its failing case, its fix and its cover.
      - The datasheet left bandwidth undefined, claimed every N at ss_hot, and hid that
        spacing is measured at tt.
      - moderate
-     - Bandwidth named open-loop unity gain; N = 14 at ss_hot and tt-only spacing stated.
+     - Bandwidth named open-loop unity gain; tt-only spacing stated.
      - Datasheet sections 1, 3, 5, 9; README section 1.
    * - P3
      - The preset driver's input pair and select gates were nfet_01v8_lvt, kept to the ring
@@ -384,6 +384,12 @@ The table lists each finding with its failing case, its fix and its cover.
      - minor
      - An nfet_01v8 and a pfet_01v8_lvt pair together.
      - ``tests/test_devices.py``; preset bench (``doc/notes/preset-driver-lvt.md``).
+   * - P4
+     - The datasheet said N = 14 can fail at ss_hot, which its lock table contradicts, and
+       gave the spacing rows from one set of draws.
+     - moderate
+     - Claim withdrawn; the second set of draws stated.
+     - Datasheet sections 3.1, 9; README section 1.
 
 1.2 Calibration window of the ring
 ----------------------------------

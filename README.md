@@ -61,9 +61,10 @@ The rows of the specification read as follows in that run, worst corner first.
 spacing_800 misses by 0.026 degree in one sample of 20, and the project's row band_span_cal
 (band 7's span at ss_hot, 1.303 against 1.31) misses too; both are in `signoff/pending` with
 their attempts (`doc/notes/vco-tuning-current.md`). spacing_400 and spacing_800 are measured
-at tt only; at ss_hot a sample at 800 MHz also exceeds 3 degrees. At ss_hot the accepted
-ranges of bands 6 and 7 do not meet (band_span_cal), and N = 14 can fail its calibration
-there with error 5. The jitter is an estimate, with the ring's
+at tt only; at ss_hot a sample at 800 MHz also exceeds 3 degrees. On another set of 20 draws
+(CI run of 8d2e143) spacing_400 read 3.069 degrees and spacing_800 4.275. At ss_hot the
+accepted ranges of bands 6 and 7 do not meet (band_span_cal), but no channel falls between
+them. The jitter is an estimate, with the ring's
 part from its device noise and impulse sensitivity, the pump's and filter's from .noise, and
 the reference's floor assumed at -145 dBc/Hz. At tt the ring gives 7.406 ps, the filter
 1.911, the pump 1.257 and the reference 0.506, and the free ring reads -89.88 dBc/Hz at 1 MHz
