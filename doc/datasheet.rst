@@ -112,8 +112,8 @@ A band written to BAND before start, other than its reset value 4, is counted fi
 vcal_mid and at the end of its window towards the target, and kept when it passes the same
 5% test, so that a recalibration on a known band skips the search. A band that fails the
 test is dropped without an error, and the search runs as from reset. With the model at the
-typical parameters and N = 16, the bring-up code locked 8.61 us after start from a kept
-starting band, 12.94 us after a search, and 19.64 us after a dropped one (band 0).
+typical parameters and N = 16, the bring-up code locked 7.99 us after start from a kept
+starting band, 12.18 us after a search, and 18.94 us after a dropped one (band 0).
 
 The times to lock from the model at each corner are given below. N = 16 is timed from reset
 release and the other channels from the start write. The retry adds the neighbour's end
@@ -129,15 +129,15 @@ no channel falls between them.
      - ss_hot
      - ff_cold
    * - Lock, N = 8 to 16 (us)
-     - 12.60 to 12.96
-     - 10.71 to 16.68
-     - 12.36 to 13.17
+     - 12.58 to 13.00
+     - 10.85 to 16.80
+     - 12.38 to 13.07
    * - Lock after a forced neighbour retry (us)
-     - 16.80
-     - 16.98
-     - 17.52
+     - 16.76
+     - 16.90
+     - 17.48
 
-The lock times come from the model bench of the CI run of commit 0fd8f66, whose pump
+The lock times come from the model bench of the CI run of commit 0d0b08e, whose pump
 delivers the charge per cycle fitted to the transistor PFD and pump
 (``doc/notes/model-pump-charge.md``), and the kept, searched and dropped starting bands from
 the bring-up bench run on this sequence (``doc/notes/logic-lock-time.md``). Sections 3.2,
@@ -159,12 +159,12 @@ of the loop bench's fit, are listed below.
      - Kvco (MHz/V)
    * - tt
      - 6
-     - 18
+     - 19
      - 0.8632
      - 539.5
    * - ss_hot
      - 7
-     - 28
+     - 30
      - 0.8845
      - 477.4
    * - ff_cold
@@ -215,7 +215,7 @@ pole near 72 MHz. The MIM plates cover 17,695 um2 and the resistors 30.7 um2, ag
 of margin at ss_hot in the CI run of f7ecccc.
 
 The model bench's figures for the present filter and G are given below, from the CI run of
-commit 0fd8f66. The margin includes the PFD's sampling lag of half a reference period.
+commit 0d0b08e. The margin includes the PFD's sampling lag of half a reference period.
 
 .. list-table::
    :header-rows: 1
@@ -226,28 +226,28 @@ commit 0fd8f66. The margin includes the PFD's sampling lag of half a reference p
      - ff_cold
    * - Open-loop unity-gain bandwidth, N = 8 to 16 (MHz)
      - 2.012 (N = 14) to 2.329
-     - 2.046 to 2.480 (N = 13)
-     - 2.009 to 2.359
+     - 2.046 to 2.519 (N = 11)
+     - 2.009 to 2.388
    * - Least phase margin (deg)
-     - 61.68 (N = 12)
-     - 58.37 (N = 13)
-     - 61.89 (N = 12)
+     - 61.72 (N = 12)
+     - 58.06 (N = 11)
+     - 61.86 (N = 14)
    * - Pump codes, N = 8 to 16
-     - 15 to 24
-     - 17 to 28
-     - 15 to 22
+     - 15 to 23
+     - 17 to 30
+     - 15 to 23
    * - Jitter estimate at N = 16 (ps)
-     - 7.768
-     - 6.245
-     - 7.077
+     - 7.507
+     - 6.013
+     - 7.080
    * - Preset settling from 0.40 V to vcal_mid, pump bench (us)
-     - 0.208
-     - 0.288
-     - 0.152
+     - 0.138
+     - 0.137
+     - 0.110
    * - Preset from vcal_mid to vcal_hi, and to vcal_lo, preset bench (us)
-     - 0.144, 0.143
-     - 0.216, 0.210
-     - 0.099, 0.100
+     - 0.079, 0.080
+     - 0.115, 0.117
+     - 0.056, 0.058
 
 4. Registers
 ============
@@ -318,7 +318,7 @@ The error codes are listed below. The loop is never released on a band after an 
 5. Characteristics
 ==================
 
-Every figure below was printed by the CI run of commit 0fd8f66 (``.ci/run``, ``signoff run``
+Every figure below was printed by the CI run of commit 0d0b08e (``.ci/run``, ``signoff run``
 on each configuration in ``signoff/``) on a clean clone with an empty HOME. The vco is the extracted netlist of its drawn layout
 (capacitance only) in every bench that holds it, and the other blocks are schematics with
 junction areas and estimated wire loads. The model rows come from the real-number model
@@ -332,7 +332,7 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
 
 .. rows begin
 ..
-   Written by doc/rows.py from the CI run of commit 0fd8f66; do not edit by hand.
+   Written by doc/rows.py from the CI run of commit 0d0b08e; do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -403,22 +403,22 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
    * - bandwidth_high (MHz)
      - at most 3
      - 2.329
-     - 2.48
-     - 2.359
+     - 2.519
+     - 2.388
      - model, model bench
      - met
    * - phase_margin (deg)
      - at least 55
-     - 61.68
-     - 58.37
-     - 61.89
+     - 61.72
+     - 58.06
+     - 61.86
      - model, model bench
      - met
    * - lock_time (us)
      - at most 25
-     - 16.8
-     - 16.98
-     - 17.52
+     - 16.76
+     - 16.9
+     - 17.48
      - model, model bench
      - met
    * - model_assertions
@@ -430,37 +430,37 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
      - met
    * - jitter (ps)
      - at most 12
-     - 7.768
-     - 6.245
-     - 7.077
+     - 7.507
+     - 6.013
+     - 7.08
      - model estimate, model bench
      - met
    * - jitter_stretch (ps)
      - at most 9
-     - 7.768
-     - 6.245
-     - 7.077
+     - 7.507
+     - 6.013
+     - 7.08
      - model estimate, model bench
      - stretch, met
    * - lock_typical (ps)
      - at most 20
-     - 0.0736
+     - 0.07479
      -
      -
      - settling run with extracted-vco fit, loop bench
      - met
    * - lock_corners (ps)
      - at most 20
-     - 0.0736
-     - 2.265
-     - 0.007883
+     - 0.07479
+     - 7.168
+     - 0.008377
      - settling run with extracted-vco fit, loop bench
      - met
    * - settle (ps)
      - at most 5
-     - 0.1707
-     - 0.05463
-     - 0.01128
+     - 0.2049
+     - 0.08786
+     - 0.01192
      - settling run with extracted-vco fit, loop bench
      - met
    * - transistor_cycles
@@ -486,30 +486,30 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
      - met
    * - spur (dBc)
      - at most -35
-     - -44.34
-     - -36.98
-     - -55.97
+     - -44.04
+     - -36.09
+     - -56
      - transistors with extracted vco, loop bench cycles
      - met
    * - spur_stretch (dBc)
      - at most -45
-     - -44.34
-     - -36.98
-     - -55.97
+     - -44.04
+     - -36.09
+     - -56
      - transistors with extracted vco, loop bench cycles
      - stretch, missed
    * - power (mW)
      - at most 14
-     - 13.61
+     - 13.62
      -
      -
      - transistors with extracted vco, loop bench cycles
      - met
    * - model_agreement (%)
      - at most 20
-     - 1.593
-     - 5.599
-     - 2.156
+     - 1.507
+     - 5.319
+     - 2.139
      - model against settling run, loop bench
      - met
    * - logic_failures
@@ -641,22 +641,22 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
    * - pfd_offset (ps)
      - -20 to 20
      - 4.122
-     - 13.03
+     - 12.69
      - -5.716
      - schematic, pfd bench
      - met
    * - pump_gain_lead (%)
      - -10 to 10
-     - -3.352
-     - -2.604
+     - -3.333
+     - -2.563
      - -3.983
      - schematic, pfd bench
      - met
    * - pump_gain_lag (%)
      - -10 to 10
-     - -5.853
-     - 3.469
-     - -7.746
+     - -5.803
+     - 3.453
+     - -7.745
      - schematic, pfd bench
      - met
    * - loop_code_match
@@ -682,30 +682,30 @@ row marked listed is open in ``signoff/pending`` with its reason. The corners ar
      - met
    * - preset_settling (us)
      - at most 1
-     - 0.2078
-     - 0.2875
-     - 0.1523
+     - 0.1383
+     - 0.1373
+     - 0.1098
      - schematic, pump bench
      - met
    * - preset_hi_settling (us)
      - at most 0.64
-     - 0.144
-     - 0.2159
-     - 0.0994
+     - 0.0793
+     - 0.1146
+     - 0.0557
      - schematic filter and extracted vco, preset bench
      - met
    * - preset_lo_settling (us)
      - at most 0.64
-     - 0.1428
-     - 0.2095
-     - 0.0995
+     - 0.0804
+     - 0.1174
+     - 0.0582
      - schematic filter and extracted vco, preset bench
      - met
    * - band7_end_count
      - at least 272.7
-     - 346.49
-     - 278.02
-     - 443.46
+     - 346.6
+     - 278.09
+     - 443.59
      - schematic filter and extracted vco, preset bench
      - met
 
@@ -727,15 +727,15 @@ below.
    * - Figure
      - Result
    * - Setup slack, worst of slow and fast
-     - 0.6984 ns (slow corner)
+     - 0.7941 ns (slow corner)
    * - Hold slack, worst of slow and fast
-     - 0.1339 ns (fast corner)
+     - 0.1388 ns (fast corner)
    * - Router DRC markers and antenna violations
      - 0
    * - Cells (fill and well taps aside), cell area
-     - 2057 cells, 17,678 um2
+     - 2032 cells, 17,612 um2
    * - Die
-     - 235.06 by 235.06 um, 32.9% of the core in cells
+     - 233.34 by 233.34 um, 33.4% of the core in cells
 
 7. Drawn vco
 ============
@@ -749,7 +749,7 @@ the same CI run are listed below.
    * - Check
      - Result
    * - Size
-     - 166.5 by 295.6 um, 63,905 um2 by signoff's count
+     - 216.2 by 295.6 um, 63,905 um2 by signoff's count
    * - drc (KLayout deck and Magic full rules)
      - 0 errors
    * - lvs
@@ -757,7 +757,7 @@ the same CI run are listed below.
    * - pex (capacitance only)
      - passed; the wiring total was not read for this run
    * - fmax_drawn, band 7 at vctrl 1.30 V (at least 800 MHz)
-     - 1154.4 (tt), 943.1 (ss_hot), 1443.0 (ff_cold) MHz
+     - 1165.3 (tt), 946.5 (ss_hot), 1462.9 (ff_cold) MHz
    * - layout fault vco_layout_swapped_buffer
      - caught by lvs
 
@@ -801,10 +801,10 @@ their figures and reasons. In brief:
   degrees and spacing_800 4.275. At ss_hot the accepted ranges of bands 6 and 7 do not meet
   (band_span_cal), but no channel falls between them.
 - The jitter estimate is a model estimate; it meets 12 ps and the stretch figure of 9 ps at
-  every corner (7.768 ps at tt). The reference spur misses its stretch figure of -45 dBc at
-  ss_hot (-36.98 dBc) and tt (-44.34 dBc).
-- At the crossing ss_cold band 7's end count at N = 16 reads 270.2 against the 270 that the
-  channel needs and the row's 272.7 (1% margin); N = 16 is accepted there with 0.07%.
+  every corner (7.507 ps at tt). The reference spur misses its stretch figure of -45 dBc at
+  ss_hot (-36.09 dBc) and tt (-44.04 dBc).
+- At the crossing ss_cold band 7's end count at N = 16 reads 270.27 against the 270 that the
+  channel needs and the row's 272.7 (1% margin); N = 16 is accepted there with 0.10%.
 - The logic bench's case ``band_too_fast`` reads three model assertions beyond the one its
   16% vco step allows, while lock is still high, and is a listed miss of that bench
   (``doc/notes/logic-band-too-fast.md``); its case ``gain_range``, whose fixed push no
@@ -815,7 +815,7 @@ their figures and reasons. In brief:
   ff, 125 C, 1.71 V, and the PFD and pump are not measured there.
 - The tuning pole reads 53 to 101 MHz against the plan's 150 MHz and is counted in the
   model's loop phase.
-- The CI run of commit 0fd8f66 took 26.0 minutes on eight cores and 125.7 CPU minutes, inside
+- The CI run of commit 0d0b08e took 25.1 minutes on eight cores and 126.8 CPU minutes, inside
   the 30 minutes and 150 CPU minutes aimed at, but the ring and model benches are
   over their lines of the CPU budget, and the same ring took 242.0 CPU minutes on a busier
   machine in an earlier run (README, section 5).

@@ -402,8 +402,8 @@ window (``slope_ratio_max``), band 7 at vcal_hi (``cal_top_mhz``) and band 0 at 
 (``cal_bottom_mhz``).
 
 The table below gives the figures of the sign-off run of CI recorded in the README (commit
-0fd8f66, the second revision of the ring's current with the loop filter's preset driver),
-on the extracted vco.
+0d0b08e, the second revision of the ring's current with the loop filter's complementary
+preset driver), on the extracted vco.
 
 .. list-table::
    :header-rows: 1
@@ -429,9 +429,7 @@ on the extracted vco.
      - 1387.1
      - 352.1
 
-At the crossings, run outside CI by ``make crossings`` on every band of the extracted vco,
-the window is missed at ss, -40 C, 1.71 V with high R and C (slope ratio 1.570, band 7 at
-vcal_hi 717.0 MHz), at ff, 125 C, 1.71 V with low R and C (band 0 at vcal_lo 469.3 MHz,
-span 1.307) and at ss, 125 C, 1.71 V with low R and C (band 0 at vcal_lo 391.1 MHz, span
-1.279, slope ratio 1.288). These are listed in ``signoff/pending``
-(doc/notes/corner-crossings.md).
+At the crossings, run outside CI by ``make crossings`` at commit 783e825 on every band of
+the extracted vco, the window is missed at ff, 125 C, 1.71 V with low R and C (span 1.288,
+slope ratio 1.277) and at ss, 125 C, 1.71 V with low R and C (span 1.219, slope ratio
+1.429). These are listed in ``signoff/pending`` (doc/notes/corner-crossings.md, section 0).

@@ -21,7 +21,7 @@ is SystemVerilog under `rtl/`.
 ## 1. Results
 
 Every figure in this section was printed by the sign-off run of CI (`signoff run` on each
-configuration in `signoff/`, in `.ci/run`) on a clean clone of commit 0fd8f66, with a copy of the
+configuration in `signoff/`, in `.ci/run`) on a clean clone of commit 0d0b08e, with a copy of the
 shared limits beside it and an empty HOME. The datasheet, `doc/datasheet.rst`, lists every
 row of that run with its limit, its figure at each corner, its source and its status, in a
 table written by `doc/rows.py` from the run's report. The run ended in SIGNOFF OPEN for the
@@ -46,14 +46,14 @@ The rows of the specification read as follows in that run, worst corner first.
 | range_low, range_high | 400 to 800 MHz covered | 223.1 (ff_cold), 933.3 MHz (ss_hot) | extracted vco, ring | met |
 | band_overlap | at least 10% | 76.4% (ss_hot) | extracted vco, ring | met |
 | spacing_400, spacing_800 | at most 3 deg | 2.038 (tt, sample 2), 3.026 deg (tt, sample 19 of 20) | extracted vco, phases | spacing_800 open, listed |
-| bandwidth (open-loop unity gain) | 1.5 to 3 MHz | 2.009 (ff_cold, N = 16) to 2.480 MHz (ss_hot, N = 13) | model | met |
-| phase_margin | at least 55 deg | 58.37 deg (ss_hot) | model | met |
-| lock_time | at most 25 us | 17.52 us (ff_cold, forced retry) | model | met |
-| jitter | at most 12 ps (stretch 9) | 7.768 ps (tt), 7.077 (ff_cold), 6.245 (ss_hot) | model estimate | met, stretch met |
-| spur | at most -35 dBc (stretch -45) | -36.98 dBc (ss_hot) | transistor cycles | met, stretch missed |
-| power | at most 14 mW at tt | 13.61 mW | transistor cycles | met |
-| lock_typical, lock_corners | at most 20 ps | 0.074 (tt), 2.265 ps (ss_hot) | settling run | met |
-| model_agreement | at most 20% | 5.60% (ss_hot) | model against settling run | met |
+| bandwidth (open-loop unity gain) | 1.5 to 3 MHz | 2.009 (ff_cold, N = 16) to 2.519 MHz (ss_hot, N = 11) | model | met |
+| phase_margin | at least 55 deg | 58.06 deg (ss_hot) | model | met |
+| lock_time | at most 25 us | 17.48 us (ff_cold, forced retry) | model | met |
+| jitter | at most 12 ps (stretch 9) | 7.507 ps (tt), 7.08 (ff_cold), 6.013 (ss_hot) | model estimate | met, stretch met |
+| spur | at most -35 dBc (stretch -45) | -36.09 dBc (ss_hot) | transistor cycles | met, stretch missed |
+| power | at most 14 mW at tt | 13.62 mW | transistor cycles | met |
+| lock_typical, lock_corners | at most 20 ps | 0.075 (tt), 7.168 ps (ss_hot) | settling run | met |
+| model_agreement | at most 20% | 5.32% (ss_hot) | model against settling run | met |
 | logic, bringup | no failure | 0 in 24 cases (band_too_fast and gain_range listed misses), 0 in 14 cases | model | met |
 | setup_slack, hold_slack | at least 0 ns | 0.7941, 0.1388 ns | routed logic | met |
 | route_violations | 0 | 0 | routed logic | met |
@@ -66,8 +66,8 @@ at tt only; at ss_hot a sample at 800 MHz also exceeds 3 degrees. On another set
 accepted ranges of bands 6 and 7 do not meet (band_span_cal), but no channel falls between
 them. The jitter is an estimate, with the ring's
 part from its device noise and impulse sensitivity, the pump's and filter's from .noise, and
-the reference's floor assumed at -145 dBc/Hz. At tt the ring gives 7.406 ps, the filter
-1.911, the pump 1.257 and the reference 0.506, and the free ring reads -89.88 dBc/Hz at 1 MHz
+the reference's floor assumed at -145 dBc/Hz. At tt the ring gives 7.146 ps, the filter
+1.862, the pump 1.245 and the reference 0.518, and the free ring reads -89.88 dBc/Hz at 1 MHz
 at N = 16's lock point (-91.92 at ss_hot and -90.39 at ff_cold; plot in
 `doc/plots/phase_noise.png`). The stretch figure of 9 ps is met at every corner. Section 1.2
 gives the ring's current that made this.
@@ -78,17 +78,17 @@ other pair (`doc/notes/pump-dummy-nodes.md`). Cancel banks and a trimmed replica
 the zero-charge error small (`doc/notes/pump-zero-charge-error.md`), and cascodes beside the
 switches hold the cells' drains, so that the switch nodes carry no long wire and do not
 follow out through the switch that is on (`doc/notes/pump-charge-gain.md`). The pfd bench
-sweeps the transistor PFD and pump at the loop's code at each corner (18, 28 and 17, which
+sweeps the transistor PFD and pump at the loop's code at each corner (19, 30 and 17, which
 the model's row loop_code_match holds to the logic's choice at N = 16) and at code 30,
 from -200 to +200 ps, with breakpoints 12.5 ps apart through each counted cycle. In the CI
 run, on the schematic PFD and pump, the charge gain on each side stays within 3.98% (divider leading) and 7.75% (lagging,
 ff_cold) of the pump current from 20 to 200 ps against the rows pump_gain_lead and
-pump_gain_lag (10%), and the zero-charge error reads +4.12, +13.03 and -5.72 ps at tt,
+pump_gain_lag (10%), and the zero-charge error reads +4.12, +12.69 and -5.72 ps at tt,
 ss_hot and ff_cold against pfd_offset's 20 ps. With one shared dummy node the gain had been
 13 uA leading and 29 uA within 100 ps of lagging at 13.6 uA (tt, code 9). The model's pump
 delivers the charge per cycle measured on the transistor PFD and pump at codes 8 and 24
 (`doc/notes/model-pump-charge.md`), so model_agreement (the model against the settling run)
-reads 1.59 to 5.60% in the CI run.
+reads 1.51 to 5.32% in the CI run.
 
 The loop filter presets C1's node through a follower of its own, a symmetrical OTA in unity
 gain that is on only while preset is high and takes the chosen calibration voltage at its
@@ -96,10 +96,10 @@ input (`analog/loopfilter.sp`). Its input stage holds an nfet_01v8 pair for the 
 the window and a pfet_01v8_lvt pair for the lower half, because neither spans the window
 alone on 1.71 V at -40 C (`doc/notes/preset-driver-lvt.md`). The preset bench moves the preset from vcal_mid to each end of
 the window at the sequencer's timing: in the CI run C1 and vctrl came within 5 mV of vcal_hi
-in 0.099 to 0.216 us and of vcal_lo in 0.100 to 0.210 us, inside the 32-cycle wait of 0.64
-us, and band 7's end count at N = 16 read 346.49, 278.02 and 443.46 at tt, ss_hot and
+in 0.056 to 0.115 us and of vcal_lo in 0.058 to 0.117 us, inside the 32-cycle wait of 0.64
+us, and band 7's end count at N = 16 read 346.60, 278.09 and 443.59 at tt, ss_hot and
 ff_cold against the row's 272.7 (1% over the 270 that N = 16 needs). At the crossing ss_cold,
-run outside CI, band 7 reads 844.4 MHz there, a count of 270.2: N = 16 is accepted, with
+run outside CI on commit ccf9fbc, band 7 reads 844.6 MHz there, a count of 270.27: N = 16 is accepted, with
 under the row's margin (`doc/notes/preset-vcal-hi-cold.md`).
 
 The band and pump code that the logic chose in the model at N = 16, and the lock voltage and
@@ -107,8 +107,8 @@ local gain of the loop bench's fit, are given below.
 
 | Corner | Band | Pump code | Lock vctrl (V) | Kvco (MHz/V) |
 |---|---|---|---|---|
-| tt | 6 | 18 | 0.8632 | 539.5 |
-| ss_hot | 7 | 28 | 0.8845 | 477.4 |
+| tt | 6 | 19 | 0.8632 | 539.5 |
+| ss_hot | 7 | 30 | 0.8845 | 477.4 |
 | ff_cold | 4 | 17 | 0.9345 | 547.1 |
 
 The loop bench uses the specification's two runs. The settling run keeps the bias, receiver,
@@ -120,7 +120,7 @@ between the clock edges, and breakpoints hold its step at 25 ps or less through 
 around every rising edge of refclk and divclk (125 ps around the falling ones), so that its
 phase reading and the pump's charge a cycle do not follow the step. The bench fails where a
 step near an edge is longer, and prints the longest as edge_step_ps (23.5 to 23.99 ps). The
-settled error reads -14.43 (tt), -20.92 (ss_hot) and -22.64 ps (ff_cold). The transistor cycles
+settled error reads -14.45 (tt), -20.86 (ss_hot) and -22.64 ps (ff_cold). The transistor cycles
 then run every block as transistors, started from the settling run's filter voltages
 corrected by the transistor divider's own period measured over 70 ns with the PFD held off:
 ten cycles in lock give the count, spur and power, and six cycles started 500 ps off give
@@ -151,9 +151,9 @@ GDS.
 The vco is drawn by `layout/vco.py`, a klayout.db script that `make build` runs into
 `build/gds/vco.gds`, and signed off in its own configuration, `signoff/vco.toml`. In the CI
 run above it gave zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS
-match, fmax_drawn of 1154.4, 943.1 and 1443.0 MHz at tt, ss_hot and ff_cold against 800 (from
+match, fmax_drawn of 1165.3, 946.5 and 1462.9 MHz at tt, ss_hot and ff_cold against 800 (from
 the drawn vco's configuration of the same run), and the layout fault
-`vco_layout_swapped_buffer` caught by lvs. The cell is 166.5 by 295.6 um (63,905 um2 by
+`vco_layout_swapped_buffer` caught by lvs. The cell is 216.2 by 295.6 um (63,905 um2 by
 signoff's count): the bias block grew with the heads' pass device, the seven 16 um tuning
 resistors and the larger amplifier, and the band capacitors with their larger plates. Magic's
 netlist holds 653 transistor fingers, which `layout/merge_fingers.py` merges into 306 devices
@@ -209,8 +209,8 @@ and model benches of the CI run read the figures below on the extracted vco.
 | Supply sensitivity at the 800 MHz band and vctrl, from runs 50 mV either side of vdd (supply_mhz_per_v) | 182.3 MHz/V | 261.5 MHz/V | 139.3 MHz/V |
 | Band and vctrl nearest 800 MHz (ring bench) | 6, 0.857 V | 7, 0.903 V | 4, 0.927 V |
 | Ring's power there (ring bench, vco and bias alone) | 12.25 mW | 10.30 mW | 15.75 mW |
-| N = 16: band, pump code, lock vctrl (model bench) | 6, 18, 0.8608 V | 7, 28, 0.9060 V | 4, 17, 0.9299 V |
-| N = 8: band, pump code, lock vctrl (model bench) | 2, 15, 0.8111 V | 3, 21, 0.9367 V | 0, 15, 0.8428 V |
+| N = 16: band, pump code, lock vctrl (model bench) | 6, 19, 0.8608 V | 7, 30, 0.9060 V | 4, 17, 0.9299 V |
+| N = 8: band, pump code, lock vctrl (model bench) | 2, 15, 0.8111 V | 3, 23, 0.9367 V | 0, 15, 0.8428 V |
 | Tuning pole at N = 16's lock point (vco_pole_mhz) | 73.4 MHz | 53.3 MHz | 101.4 MHz |
 | Free ring at 1 MHz, 800 MHz, at N = 16's lock point (model estimate) | -89.88 dBc/Hz | -91.92 dBc/Hz | -90.39 dBc/Hz |
 | Ring noise from the replica devices, amplifier, floor, stages | 78.5, 14.2, 0.3, 7.0% | 72.1, 20.0, 0.4, 7.5% | 81.6, 11.1, 0.3, 6.9% |
@@ -219,7 +219,7 @@ and model benches of the CI run read the figures below on the extracted vco.
 
 Every band stays within +-6% of its 27 C frequency at a fixed vctrl at each corner's process
 and supply. The tables that `make crossing-params` fitted at tt and 1.80 V at -40 and 125 C
-on commit 57e3401 let the logic bench's case `drift_fitted` pass at N = 16 and N = 8 (section
+on commit ccf9fbc let the logic bench's case `drift_fitted` pass at N = 16 and N = 8 (section
 2). The supply sensitivity is that of a fixed vctrl, which the loop tracks only below its
 bandwidth; 182.3 MHz/V at tt is about 23% a volt at 800 MHz. The tuning pole lies at 53 to 101 MHz,
 below the plan's 150 MHz: more amplifier current raised it but made the amplifier's loop
@@ -265,16 +265,16 @@ the filter to the end of the window on the target's side and counts there (32 cy
 wait and 128 of count), sets code = round(48 N / |count_end - count_mid|) while the preset
 returns towards vcal_mid, applies P and S, and enables the PFD. Lock is asserted after 32
 clean reference cycles and dropped after 4 bad ones. In the logic bench of the CI run
-(model at tt, typical parameters, N = 16) the PFD is enabled 587.5 reference cycles and lock
-asserted 669.5 cycles (13.39 us) after reset release, and a forced neighbour retry
-(`retry_target`) locked at 17.54 us (`doc/notes/logic-lock-time.md`).
+(model at tt, typical parameters, N = 16) the PFD is enabled 589.5 reference cycles and lock
+asserted 633.5 cycles (12.67 us) after reset release, and a forced neighbour retry
+(`retry_target`) locked at 16.32 us (`doc/notes/logic-lock-time.md`).
 
 A band other than 4 written to BAND is the starting band of the next calibrations. It is
 counted at vcal_mid and at the end of its window towards the target, and kept without the
 search when it passes the 5% test of step 5. A band that fails the test is dropped without an
 error, and the search runs after the preset has returned to vcal_mid. BAND at 4, its reset
 value, runs the search alone, so the sequence after reset release is unchanged. In the logic
-bench of the CI run a kept starting band locked 8.42 us after its start, against 12.74 us
+bench of the CI run a kept starting band locked 7.80 us after its start, against 11.98 us
 with the search. Band 0 as a wrong starting band locked 24.16 us after its start in the CI run of
 f7ecccc, on the earlier sequence, and that figure was not read again. The bring-up code, its cases and its figures are
 described in `doc/notes/bringup.md`. The logic bench holds two cases for the starting band
@@ -329,7 +329,7 @@ design.
 
 The router ended with no DRC marker and no antenna violation. The routed logic holds 2032
 cells (fill and well taps aside) of 17,612 um2 on a die of 233.34 by 233.34 um, 33.4% of the
-core, and the bench used 7.62 CPU minutes on one thread. In the flow bench run on commit f9bdd86, before the
+core, and the bench used 4.61 CPU minutes on one thread. In the flow bench run on commit f9bdd86, before the
 starting band was added to the logic, the worst setup path ended on bit 15 of the divclk count
 at the slow corner, and the worst hold check was the removal of the divclk count at its reset
 synchroniser at the fast corner. The flow's core utilisation is set to 30% with two free
@@ -396,31 +396,32 @@ The table below lists where each part is kept.
 
 ## 5. Run time
 
-The CI run of commit 0fd8f66 on a clean clone took 26.0 minutes on eight cores: 17.3 for the
-spec check of the loop's configuration, 6.7 for its three faults, about a minute for the
+The CI run of commit 0d0b08e on a clean clone took 25.1 minutes on eight cores: 16.8 for the
+spec check of the loop's configuration, 6.4 for its three faults, about a minute for the
 drawn vco's configuration, and the rest for the packages, the build and the tests. Its
-children used 125.7 CPU minutes (122.9 user and 2.8 system, from the `times` line that
+children used 126.8 CPU minutes (123.9 user and 2.9 system, from the `times` line that
 `.ci/run` prints after the sign-off), inside the 150 minutes that keep a two-core machine
 inside CI's 120 and the 30-minute aim. The same ring and bias but the loop filter took 242.0
 CPU minutes and 46.5 minutes in the CI run of 781157b, with the ring bench alone at 12.6 to
-16.4 a corner against 5.5 to 7.2 here, so the sum moves with the machine's load (review
+16.4 a corner against 5.6 to 7.2 here, so the sum moves with the machine's load (review
 finding L4), and the ring and model benches are still over their lines: `cpu_budget` stays
 in `signoff/pending`. The benches that time themselves printed the CPU minutes below in the
-run of 0fd8f66, with the CI run of 9368403 in brackets. The model's fit now waits for the
-tuning amplifier's slew after the step to vcal_lo (`doc/notes/model-tuning-slew.md`).
+run of 0d0b08e, with the CI run of 0fd8f66, before the loop filter's preset driver was
+changed (`doc/notes/preset-driver-lvt.md`), in brackets.
 
 | Bench | tt | ss_hot | ff_cold | Budget a corner |
 |---|---|---|---|---|
-| loop (fit, settling and free runs, transistor cycles) | 12.3 (12.5) | 11.7 (11.7) | 15.2 (14.0) | 20 |
-| model (fit, then model runs and noise budget) | 7.8 (7.7) | 7.6 (7.1) | 8.8 (8.6) | 6 |
-| model under the loop filter fault | 6.5 (6.4) | 6.1 (5.9) | 7.3 (6.6) | 6 |
-| ring | 5.7 (5.6) | 5.5 (5.5) | 7.2 (6.9) | 3 |
-| divider | 1.5 (1.5) | 1.4 (1.6) | 1.7 (1.8) | 3 |
-| phases (20 samples, tt only) | 5.4 (5.8) |  |  | 12 in all |
-| flow (tt only) | 4.2 (4.5) |  |  |  |
-| bringup (tt only) | 1.1 (1.2) |  |  |  |
+| loop (fit, settling and free runs, transistor cycles) | 12.7 (12.3) | 12.0 (11.7) | 13.8 (15.2) | 20 |
+| model (fit, then model runs and noise budget) | 7.9 (7.8) | 7.5 (7.6) | 9.4 (8.8) | 6 |
+| model under the loop filter fault | 5.9 (6.5) | 5.5 (6.1) | 7.5 (7.3) | 6 |
+| ring | 5.8 (5.7) | 5.6 (5.5) | 7.2 (7.2) | 3 |
+| divider | 1.4 (1.5) | 1.6 (1.4) | 1.7 (1.7) | 3 |
+| phases (20 samples, tt only) | 5.9 (5.4) |  |  | 12 in all |
+| flow (tt only) | 4.6 (4.2) |  |  |  |
+| bringup (tt only) | 1.4 (1.1) |  |  |  |
 
-The preset bench prints no time of its own; it ran in 0.2 CPU minutes a corner outside CI.
+The preset bench prints no time of its own; at the crossings, run four at a time outside CI
+on commit ccf9fbc, it used 0.4 to 0.6 CPU minutes a corner.
 
 The present ring needs longer runs than the first drawn one: its extracted netlist holds 306 devices and
 472 lumped wiring capacitors against 230, its bands are slower, so the ring bench's and the
@@ -447,7 +448,7 @@ extracted netlist (ring and divider 60 minutes, model 45, loop 90, phases 15 a s
 On a fresh clone with an empty HOME, `make loop` ran the loop bench at tt in 18.7 minutes of
 wall time and 28.9 CPU minutes (commit 0a49584, before the loop bench was shortened), and
 `make test` then passed every test; this was not repeated on the present commit, whose loop
-bench took 12.5 CPU minutes at tt in the CI run. The whole transistor loop, kept out of CI,
+bench took 12.7 CPU minutes at tt in the CI run. The whole transistor loop, kept out of CI,
 took 29.0 CPU minutes at tt on the drawn vco of commit df3e495, and 36.3 CPU minutes with
 its fit for 120 cycles near lock on the circuits of 6597da7. The crossings (`make
 crossings`, outside CI) ran again at commit 783e825 in 63.0 CPU minutes, without the pfd

@@ -38,20 +38,23 @@ all (ring 48.2, divider 9.2, osc 3.4, pump 1.8, bias 0.4, pfd none), from the `c
 
 ## 0a. The preset bench at the crossings
 
-The preset bench (`make preset`, and `make crossings` from now on) was run at the four
-crossings on the loop filter's preset driver and the vco of section 0. The ring and the other
-benches were not run again for this change; the bias lost only its second vcal_mid follower.
+The preset and pump benches were run at the four crossings on commit ccf9fbc, whose loop
+filter presets C1 through a driver with an nfet_01v8 and a pfet_01v8_lvt input pair
+(`doc/notes/preset-driver-lvt.md`), with the vco of section 0. The ring and the other benches
+were not run again for this change.
 
 | Figure | ss_cold | ff_hot | ss_lowrc | ff_highrc |
 |---|---|---|---|---|
-| hi_settle_us (at most 0.64) | 0.168 | 0.137 | 0.135 | 0.162 |
-| lo_settle_us (at most 0.64) | 0.183 | 0.134 | 0.136 | 0.159 |
-| hi_vctrl_short_mv | 1.68 | 2.14 | 2.18 | 1.98 |
-| band7_end_count (at least 272.7) | 270.20 (missed) | 377.60 | 309.97 | 377.46 |
-| pump preset_settle_us (at most 1) | 0.246 | 0.181 | 0.177 | 0.250 |
+| hi_settle_us (at most 0.64) | 0.124 | 0.067 | 0.074 | 0.096 |
+| lo_settle_us (at most 0.64) | 0.117 | 0.073 | 0.071 | 0.094 |
+| hi_vctrl_short_mv | 1.09 | 2.30 | 1.73 | 1.20 |
+| lo_vctrl_short_mv | 0.50 | 1.15 | 1.03 | 0.38 |
+| band7_end_count (at least 272.7) | 270.27 (missed) | 377.58 | 310.01 | 377.62 |
+| pump preset_settle_us (at most 1) | 0.179 | 0.123 | 0.125 | 0.136 |
 
-At ss_cold band 7 at vcal_hi clears the 270 that N = 16 needs by 0.07% only
-(`doc/notes/preset-vcal-hi-cold.md`).
+At ss_cold band 7 at vcal_hi clears the 270 that N = 16 needs by 0.10% only
+(`doc/notes/preset-vcal-hi-cold.md`). The pump bench's figures were read on commit 0d0b08e,
+whose loop filter differs from ccf9fbc's in a comment only.
 
 ## 1. Crossings
 
