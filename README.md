@@ -92,15 +92,16 @@ reads 1.51 to 5.32% in the CI run.
 
 The loop filter presets C1's node through a follower of its own, a symmetrical OTA in unity
 gain that is on only while preset is high and takes the chosen calibration voltage at its
-input (`analog/loopfilter.sp`). Its input stage holds an nfet_01v8 pair for the upper half of
-the window and a pfet_01v8_lvt pair for the lower half, because neither spans the window
-alone on 1.71 V at -40 C (`doc/notes/preset-driver-lvt.md`). The preset bench moves the preset from vcal_mid to each end of
-the window at the sequencer's timing: in the CI run C1 and vctrl came within 5 mV of vcal_hi
-in 0.056 to 0.115 us and of vcal_lo in 0.058 to 0.117 us, inside the 32-cycle wait of 0.64
-us, and band 7's end count at N = 16 read 346.60, 278.09 and 443.59 at tt, ss_hot and
-ff_cold against the row's 272.7 (1% over the 270 that N = 16 needs). At the crossing ss_cold,
-run outside CI on commit ccf9fbc, band 7 reads 844.6 MHz there, a count of 270.27: N = 16 is accepted, with
-under the row's margin (`doc/notes/preset-vcal-hi-cold.md`).
+input (`analog/loopfilter.sp`). Its input stage holds an nfet_01v8 pair for the upper half
+of the window and a pfet_01v8_lvt pair for the lower half, because neither spans the window
+alone on 1.71 V at -40 C (`doc/notes/preset-driver-lvt.md`). The preset bench moves the
+preset from vcal_mid to each end of the window at the sequencer's timing: in the CI run C1
+and vctrl came within 5 mV of vcal_hi in 0.056 to 0.115 us and of vcal_lo in 0.058 to 0.117
+us, inside the 32-cycle wait of 0.64 us, and band 7's end count at N = 16 read 346.60,
+278.09 and 443.59 at tt, ss_hot and ff_cold against the row's 272.7 (1% over the 270 that N
+= 16 needs). At the crossing ss_cold, run outside CI on commit ccf9fbc, band 7 reads 844.6
+MHz there, a count of 270.27: N = 16 is accepted, with under the row's margin
+(`doc/notes/preset-vcal-hi-cold.md`).
 
 The band and pump code that the logic chose in the model at N = 16, and the lock voltage and
 local gain of the loop bench's fit, are given below.
