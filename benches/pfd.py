@@ -796,22 +796,26 @@ def main():
              for true_wave, complement in (("v(up)", "v(upb)"), ("v(dn)", "v(dnb)"))]
 
     # pfd and pump offset and charge gain
-    currents = pump_currents(vdd, [code for _, code in sweep_codes])
-    swept = {}
+    # The loop's code can be TOP_CODE itself, so each code is swept once.
+    codes = list(dict.fromkeys(code for _, code in sweep_codes))
+    currents = pump_currents(vdd, codes)
+    runs = {code: sweep(vdd, code, skew, ref_delay, end, where["netlist"]) for code in codes}
     with open(where["dir"] / "pfd_sweep.csv", "w") as table:
         table.write("code,phase_error_ps,net_charge_fc\n")
-        for label, code in sweep_codes:
-            applied, charges = sweep(vdd, code, skew, ref_delay, end, where["netlist"])
-            up_current, dn_current = currents[code]
-            swept[label] = {
-                "offset": zero_charge_error(applied, charges),
-                "lead":   side_gain_error(applied, charges, dn_current, "lead"),
-                "lag":    side_gain_error(applied, charges, up_current, "lag"),
-                "up":     up_current,
-                "dn":     dn_current,
-            }
+        for code, (applied, charges) in runs.items():
             for error, charge in zip(applied, charges):
                 table.write(f"{code},{1e12 * error:.2f},{1e15 * charge:.4f}\n")
+    swept = {}
+    for label, code in sweep_codes:
+        applied, charges = runs[code]
+        up_current, dn_current = currents[code]
+        swept[label] = {
+            "offset": zero_charge_error(applied, charges),
+            "lead":   side_gain_error(applied, charges, dn_current, "lead"),
+            "lag":    side_gain_error(applied, charges, up_current, "lag"),
+            "up":     up_current,
+            "dn":     dn_current,
+        }
 
     start, stop = aligned["edges"][0], aligned["edges"][-1]
     figures = {
