@@ -815,7 +815,8 @@ their figures and reasons. In brief:
   ff, 125 C, 1.71 V, and the PFD and pump are not measured there.
 - The tuning pole reads 53 to 101 MHz against the plan's 150 MHz and is counted in the
   model's loop phase.
-- The CI run of commit 0d0b08e took 25.1 minutes on eight cores and 126.8 CPU minutes, inside
+- The CI run of commit 0d0b08e took 25.1 minutes on eight cores and 126.8 CPU minutes (the
+  run of f1f4ab8, with the same row figures, 26.8 and 125.2), inside
   the 30 minutes and 150 CPU minutes aimed at, but the ring and model benches are
   over their lines of the CPU budget, and the same ring took 242.0 CPU minutes on a busier
   machine in an earlier run (README, section 5).

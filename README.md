@@ -99,8 +99,8 @@ preset from vcal_mid to each end of the window at the sequencer's timing: in the
 and vctrl came within 5 mV of vcal_hi in 0.056 to 0.115 us and of vcal_lo in 0.058 to 0.117
 us, inside the 32-cycle wait of 0.64 us, and band 7's end count at N = 16 read 346.60,
 278.09 and 443.59 at tt, ss_hot and ff_cold against the row's 272.7 (1% over the 270 that N
-= 16 needs). At the crossing ss_cold, run outside CI on commit ccf9fbc, band 7 reads 844.6
-MHz there, a count of 270.27: N = 16 is accepted, with under the row's margin
+= 16 needs). At the crossing ss_cold, run outside CI on commit ccf9fbc, band 7 of the
+extracted vco reads 844.6 MHz there, a count of 270.27: N = 16 is accepted, with under the row's margin
 (`doc/notes/preset-vcal-hi-cold.md`).
 
 The band and pump code that the logic chose in the model at N = 16, and the lock voltage and
@@ -402,13 +402,17 @@ spec check of the loop's configuration, 6.4 for its three faults, about a minute
 drawn vco's configuration, and the rest for the packages, the build and the tests. Its
 children used 126.8 CPU minutes (123.9 user and 2.9 system, from the `times` line that
 `.ci/run` prints after the sign-off), inside the 150 minutes that keep a two-core machine
-inside CI's 120 and the 30-minute aim. The same ring and bias but the loop filter took 242.0
-CPU minutes and 46.5 minutes in the CI run of 781157b, with the ring bench alone at 12.6 to
-16.4 a corner against 5.6 to 7.2 here, so the sum moves with the machine's load (review
-finding L4), and the ring and model benches are still over their lines: `cpu_budget` stays
-in `signoff/pending`. The benches that time themselves printed the CPU minutes below in the
-run of 0d0b08e, with the CI run of 0fd8f66, before the loop filter's preset driver was
-changed (`doc/notes/preset-driver-lvt.md`), in brackets.
+inside CI's 120 and the 30-minute aim. The last CI run, of commit f1f4ab8, whose pfd bench
+sweeps each pump code once, printed the same figure for every row and took 26.8 minutes on
+eight cores (16.3 for the spec check, 8.2 for the faults) and 125.2 CPU minutes (122.4 user
+and 2.8 system); its model bench under the loop filter fault took 7.0 to 9.4 CPU minutes a
+corner. The same ring and bias but the loop filter took 242.0 CPU minutes and 46.5 minutes
+in the CI run of 781157b, with the ring bench alone at 12.6 to 16.4 a corner against 5.6 to
+7.2 here, so the sum moves with the machine's load (review finding L4), and the ring and
+model benches are still over their lines: `cpu_budget` stays in `signoff/pending`. The
+benches that time themselves printed the CPU minutes below in the run of 0d0b08e, with the
+CI run of 0fd8f66, before the loop filter's preset driver was changed
+(`doc/notes/preset-driver-lvt.md`), in brackets.
 
 | Bench | tt | ss_hot | ff_cold | Budget a corner |
 |---|---|---|---|---|

@@ -25,7 +25,9 @@ pair's drains sit on nfet diodes whose mirrors cross over into the two pfet diod
 nfet pair, so the diodes stay equal wherever either pair fades. The select gates' nfet halves
 are nfet_01v8; they carry no current, and their pfet_01v8_lvt halves conduct at vcal_hi.
 
-Two lengths of the output pair and its mirrors were run before l=3 was kept:
+Two lengths of the output pair and its mirrors were run before l=3 was kept, each in the
+preset bench (schematic filter, extracted vco) outside CI on an uncommitted netlist at the
+seven corners of section 4:
 
 | Output length | vctrl short of vcal_hi at tt, worst of seven corners (mV) | Overshoot of C1's node at tt (mV) |
 |---|---|---|
@@ -35,8 +37,8 @@ Two lengths of the output pair and its mirrors were run before l=3 was kept:
 
 ## 4. Results
 
-The preset bench on the final netlist (commit ccf9fbc), at the three sign-off corners and the
-four crossings, run outside CI:
+The preset bench (schematic filter, extracted vco) on the final netlist (commit ccf9fbc), at
+the three sign-off corners and the four crossings, run outside CI:
 
 | Corner | hi settling (us) | vctrl short of vcal_hi (mV) | lo settling (us) | vctrl short of vcal_lo (mV) | band 7 end count |
 |---|---|---|---|---|---|
@@ -49,21 +51,22 @@ four crossings, run outside CI:
 | ff_highrc | 0.096 | 1.20 | 0.094 | 0.38 | 377.62 |
 
 With the lvt driver the same bench read 0.10 to 0.22 us, and vctrl within 2.3 mV of vcal_hi
-and 0.6 mV of vcal_lo. Band 7's end count at ss_cold moved from 270.2 to 270.27; it still
+and 0.6 mV of vcal_lo (`doc/notes/preset-vcal-hi-cold.md`, section 3). Band 7's end count at ss_cold moved from 270.2 to 270.27; it still
 misses the project's row of 272.7 (`doc/notes/preset-vcal-hi-cold.md`, section 4). The pump
 bench's preset from 0.40 V to vcal_mid now settles in 0.110 to 0.179 us at the same seven
-corners (0.15 to 0.29 before), and pump_leakage is unchanged.
+corners on the schematic (0.15 to 0.29 in the same note), and pump_leakage is unchanged.
 
-Two hand runs of the filter alone were made and not committed. With the driver off and the
+Two hand runs of the schematic filter alone, at commit ccf9fbc and at the lvt driver of
+7df715a, were made outside CI and not committed. With the driver off and the
 filter's input held at 0.40 to 1.30 V, an operating point at ff_hot read 0.57 to 0.61 nA
 drawn from C1's node, against 0.47 to 0.51 nA for the lvt driver; the output nfet XMdf
-carried 0.36 nA of it at 0.855 V. An AC run at 1 kHz read 35.91 pF at the input with the driver off, 0.20 pF over
-the lvt driver, from the wider pairs' gates on C1's node. The model bench's fit of C1 at tt
+carried 0.36 nA of it at 0.855 V. An AC run at 1 kHz and tt read 35.91 pF at the input with the driver off,
+0.20 pF over the lvt driver, from the wider pairs' gates on C1's node. The model bench's fit of C1 at tt
 moved from 34.97 to 35.17 pF.
 
 ## 5. Pump codes at N = 16
 
-The model bench on the new netlist chose pump codes 19 at tt and 30 at ss_hot at N = 16,
+The model bench (model, fitted at each corner) on the new netlist, run outside CI, chose pump codes 19 at tt and 30 at ss_hot at N = 16,
 where it had chosen 18 and 28; ff_cold stays 17. The code is round(768 / d) for a count
 difference d, so one count can move it, and near d = 27 by two (round(768 / 27) is 28 and
 round(768 / 26) is 30). The model's preset resistance, fitted to the faster settling, fell
